@@ -44,7 +44,8 @@ def run(deck: str, run_dir: Path, name: str = "deck", timeout_runs: int = 1) -> 
                        capture_output=True, text=True)
     out = r.stdout + r.stderr
     (run_dir / f"{name}.out").write_text(out)
-    if r.returncode != 0 or re.search(r"^Error|fatal|Unknown model type|could not find", out, re.M | re.I):
+    # a failed .meas prints "Error: measure ..." but is no failed run: it is only absent from the result
+    if r.returncode != 0 or re.search(r"^Error(?!: measure)|fatal|Unknown model type|could not find", out, re.M | re.I):
         tail = "\n".join(out.strip().splitlines()[-8:])
         raise SpiceError(f"{path}: ngspice failed (exit {r.returncode}):\n{tail}")
     res = {}

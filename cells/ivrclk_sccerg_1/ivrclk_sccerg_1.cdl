@@ -6,7 +6,7 @@
 * CKB = NOR(CLK, EN): the delayed inverted clock.  Pull-down stronger than pull-up (trip below VDD/2),
 * so CKB falls late enough on a rising sine to open the capture window and rises too late on a
 * falling sine to open a second one.  Long gates slow it to set the window width.
-MNCK  CKB CLK VSS VSS sg13_lv_nmos W=0.15u L=0.8u
+MNCK  CKB CLK VSS VSS sg13_lv_nmos W=0.15u L=1.0u
 MNCKE CKB EN  VSS VSS sg13_lv_nmos W=0.3u  L=0.13u
 MPCK  ckp CLK VDD VDD sg13_lv_pmos W=0.3u  L=1.0u
 MPCKE CKB EN  ckp VDD sg13_lv_pmos W=0.3u  L=1.0u
@@ -20,22 +20,22 @@ MNDG  DG  DB  VSS VSS sg13_lv_nmos W=0.3u  L=0.13u
 MPDG  DG  DB  VDD VDD sg13_lv_pmos W=0.42u L=0.13u
 * Set request: X falls in the window (CLK and CKB high) when D=1 and QB=1 (conditional capture).
 * The sine drives the bottom device directly.
-MNS1  X   CKB s1  VSS sg13_lv_nmos W=1.0u  L=0.13u
-MNS2  s1  QB  s2  VSS sg13_lv_nmos W=1.0u  L=0.13u
-MNS3  s2  DG  s3  VSS sg13_lv_nmos W=1.0u  L=0.13u
-MNS4  s3  CLK VSS VSS sg13_lv_nmos W=1.0u  L=0.13u
+MNS1  X   CKB s1  VSS sg13_lv_nmos W=0.8u  L=0.13u
+MNS2  s1  QB  s2  VSS sg13_lv_nmos W=0.8u  L=0.13u
+MNS3  s2  DG  s3  VSS sg13_lv_nmos W=0.8u  L=0.13u
+MNS4  s3  CLK VSS VSS sg13_lv_nmos W=0.8u  L=0.13u
 * X is never left floating: restored by QB low (after a set) and kept by QI low (weak keeper).
 MPXR  X   QB  VDD VDD sg13_lv_pmos W=0.3u  L=0.13u
 MPXK  X   QI  VDD VDD sg13_lv_pmos W=0.15u L=0.5u
 * Set: X low pulls the storage node QI high.
-MPSET QI  X   VDD VDD sg13_lv_pmos W=0.84u L=0.13u
+MPSET QI  X   VDD VDD sg13_lv_pmos W=0.42u L=0.13u
 * Reset: QI falls in the window when DB=1.
-MNR1  QI  CKB r1  VSS sg13_lv_nmos W=1.0u  L=0.13u
-MNR2  r1  DB  r2  VSS sg13_lv_nmos W=1.0u  L=0.13u
-MNR3  r2  CLK VSS VSS sg13_lv_nmos W=1.0u  L=0.13u
+MNR1  QI  CKB r1  VSS sg13_lv_nmos W=0.8u  L=0.13u
+MNR2  r1  DB  r2  VSS sg13_lv_nmos W=0.8u  L=0.13u
+MNR3  r2  CLK VSS VSS sg13_lv_nmos W=0.8u  L=0.13u
 * Stack nodes isolated by two held-off gates are clamped while gated, so they cannot drift.
-MNCS  s1  EN  VSS VSS sg13_lv_nmos W=0.15u L=0.13u
-MNCR  r1  EN  VSS VSS sg13_lv_nmos W=0.15u L=0.13u
+MNCS  s1  EN  VSS VSS sg13_lv_nmos W=0.8u  L=0.13u
+MNCR  r1  EN  VSS VSS sg13_lv_nmos W=0.8u  L=0.13u
 * Static storage: QB = NOT(QI), weak feedback QI = NOT(QB), output Q = NOT(QB).
 MPQB  QB  QI  VDD VDD sg13_lv_pmos W=0.42u L=0.13u
 MNQB  QB  QI  VSS VSS sg13_lv_nmos W=0.3u  L=0.13u

@@ -1,0 +1,195 @@
+"""ivrclk_sccerg_1 layout: klayout.db over the kit's rule table (manifest: why not lclayout).
+
+Floorplan, left to right:
+  L  data NOR + DG inverter, clock NOR: NMOS low, PMOS high, a wide channel between them where
+     nets run in Metal1 across the GatPoly gate columns (levels LV);
+  J  a staircase lifting L's levels onto M's tracks;
+  M  reset and set stacks (NMOS only); the PMOS row above them is a routing field: Metal1 tracks
+     (TR) joined to the stacks' gates through GatPoly columns;
+  R  X pull-ups, QB inverter, output and weak feedback.
+An S/D net of both rows (DB, CKB, QB, QI) joins through one of its own gate columns, so no Metal1
+wire has to cross the channel; crossings of Metal1 wires go under in GatPoly.
+Metal1 only inside the cell, as the kit's flops.
+"""
+from ivrclk.layout import nm, N_ACT_MIN, P_ACT_MAX, SD_CONTACTED, CNT, CNT_ACT
+
+NY = N_ACT_MIN                      # NMOS strips share this bottom edge
+PY = P_ACT_MAX                      # PMOS strips share this top edge
+GAP = nm(0.21) + 10                 # between strips: Act_b and a margin
+L13 = 130
+PITCH = 340                         # Metal1 width + space
+LV = [1120 + k * PITCH for k in range(5)]          # channel levels in L
+TR = [1500 + k * PITCH for k in range(6)]          # tracks over M
+LINK = 1050                         # contact height of the stack nodes linked along the N row
+LOW = NY + CNT_ACT + CNT // 2      # lowest contact in an NMOS strip (VSS, short way to the rail)
+XLV = 2600                          # R: X pull-up drains to the MPSET gate column
+QBLV = 2180                         # R: QB from M to the MPXR gate and the feedback gate column
+QBB = 1950                          # R: QB inverter drains to the output gate columns
+
+
+def draw(c):
+    m1, poly, pc = c.m1, c.poly, c.polycon
+    x = 110
+    # ---- L1: DG inverter + data NOR ---------------------------------------------------------
+    nd = c.nstrip(x, NY, 420, [("c", "DG"), ("s", "DG", 150), ("g", "DB", L13, 300), ("c", "VSS"), ("g", "D"), ("c", "DB"),
+                               ("g", "EN"), ("c", "VSS")])
+    pd = c.pstrip(x, PY, 600, [("c", "DG"), ("s", "DG", 150), ("g", "DB", L13, 420), ("c", "VDD"), ("g", "D"),
+                               ("s", "dp", SD_CONTACTED), ("g", "EN"), ("c", "DB")], top_aligned=True)
+    x = max(nd.x1, pd.x1) + GAP + 200
+    # ---- L2: clock NOR, pull-down stronger than pull-up -------------------------------------
+    nc = c.nstrip(x, NY, 300, [("c", "VSS"), ("g", "CLK", 1000, 150), ("c", "CKB"), ("g", "EN"), ("c", "VSS")])
+    pcs = c.pstrip(x, PY, 300, [("c", "VDD"), ("g", "CLK", 1000), ("s", "ckp", 310), ("g", "EN", 1000),
+                                ("c", "CKB")], top_aligned=True)
+    xj = max(nc.x1, pcs.x1) + 300
+    # ---- M: reset stack, set stack -----------------------------------------------------------
+    x = xj + 6 * PITCH + 200
+    rs = c.nstrip(x, NY, 800, [("c", "r1", LINK), ("g", "DB"), ("s", "r2", 350), ("g", "CLK"), ("c", "VSS", LOW),
+                               ("g", "EN"), ("c", "r1", LINK), ("g", "CKB"), ("s", "QI", 300), ("c", "QI", LINK)])
+    x = rs.x1 + GAP
+    ss = c.nstrip(x, NY, 800, [("c", "s1", LINK), ("g", "QB"), ("s", "s2", 350), ("g", "DG"), ("s", "s3", 350),
+                               ("g", "CLK"), ("c", "VSS", LOW), ("g", "EN"), ("c", "s1", LINK), ("g", "CKB"),
+                               ("c", "X", LINK)])
+    xr = ss.x1 + GAP
+
+    # ---- rails -------------------------------------------------------------------------------
+    for st in (nd, nc, rs, ss):
+        for net, cx, cy in st.contacts:
+            if net == "VSS":
+                m1((cx, cy), (cx, 0))
+    for st in (pd, pcs):
+        for net, cx, cy in st.contacts:
+            if net == "VDD":
+                m1((cx, cy), (cx, 3780))
+
+    # ---- L routing ---------------------------------------------------------------------------
+    xdb, xd, xen1 = nd.g(0), nd.g(1), nd.g(2)
+    # DG: both drains at the left end, one Metal1 column; leaves east on LV[3]
+    dgx = nd.c(0)[0]
+    m1(nd.c(0), pd.c(0))
+    m1((dgx, LV[3]), (xj + 2 * PITCH, LV[3]), (xj + 2 * PITCH, TR[3]))
+    # DB: NMOS drain on LV[0], PMOS drain on LV[4], joined by the DB gate column; leaves east on LV[4]
+    m1(nd.c(2), (nd.c(2)[0], LV[0]), (xdb, LV[0])); pc(xdb, LV[0])
+    m1(pd.c(2), (pd.c(2)[0], LV[4]), (xdb, LV[4])); pc(xdb, LV[4])
+    m1((pd.c(2)[0], LV[4]), (xj + PITCH, LV[4]), (xj + PITCH, TR[4]))
+    # D: pin on the D column at LV[2]
+    pc(xd, LV[2])
+    c.pin("D", xd - 300, LV[2] - 80, xd + 300, LV[2] + 80)
+    # EN: both EN columns on LV[1]; leaves east on LV[1]
+    xen2 = nc.g(1)
+    pc(xen1, LV[1]); pc(xen2, LV[1])
+    m1((xen1, LV[1]), (xj + 4 * PITCH, LV[1]), (xj + 4 * PITCH, TR[1]))
+    c.pin("EN", xen1 + 200, LV[1] - 80, xen1 + 800, LV[1] + 80)
+    # gate columns through the channel (N gate top to P gate bottom)
+    for n_st, p_st, k in ((nd, pd, 0), (nd, pd, 1), (nd, pd, 2)):
+        x0, x1, _ = n_st.gx(k)
+        poly(((x0 + x1) // 2, n_st.y0), ((x0 + x1) // 2, p_st.y0))
+    # CLK slab: N and P long gates joined; pin on LV[2]; leaves east on LV[2]
+    cx0, cx1, _ = nc.gx(0)
+    px0, px1, _ = pcs.gx(0)
+    c.rect("GatPoly", max(cx0, px0), nc.y0, min(cx1, px1), pcs.y0)
+    xclk = (max(cx0, px0) + min(cx1, px1)) // 2
+    pc(xclk, LV[2])
+    m1((xclk, LV[2]), (xj + 3 * PITCH, LV[2]), (xj + 3 * PITCH, TR[2]))
+    c.pin("CLK", xclk - 300, LV[2] - 80, xclk + 300, LV[2] + 80)
+    # EN column of the clock NOR: N gate up into the P gate
+    ex0, ex1, _ = nc.gx(1)
+    poly(((ex0 + ex1) // 2, nc.y0), ((ex0 + ex1) // 2, pcs.y0 - pcs.w - 100))   # into the P gate's end cap
+    # CKB: NMOS drain on LV[0] -> TR[0]; PMOS drain east at its own height -> TR[5]
+    m1(nc.c(1), (nc.c(1)[0], LV[0]), (xj + 5 * PITCH, LV[0]), (xj + 5 * PITCH, TR[0]))
+    m1(pcs.c(1), (xj, pcs.c(1)[1]), (xj, TR[5]))
+
+    # ---- M tracks ----------------------------------------------------------------------------
+    def column(st, k, *ys):
+        """Gate k of a stack rises to the highest track; a poly contact on each listed track."""
+        gxm = st.g(k)
+        poly((gxm, st.y0 + st.w), (gxm, max(ys)))
+        for y in ys:
+            pc(gxm, y)
+        ys = sorted(ys)
+        for a, b in zip(ys, ys[1:]):
+            if b - a < 2 * PITCH:          # neighbouring pads on one column: fill the notch between them
+                c.rect("GatPoly", gxm - 150, a, gxm + 150, b)
+        return gxm
+    c_db, c_clk_r, c_en_r, c_ckb_r = (column(rs, 0, TR[4]), column(rs, 1, TR[2]), column(rs, 2, TR[1]),
+                                      column(rs, 3, TR[0], TR[4], TR[5]))
+    c_qb, c_dg, c_clk_s, c_en_s, c_ckb_s = (column(ss, 0, TR[5]), column(ss, 1, TR[3]), column(ss, 2, TR[2]),
+                                            column(ss, 3, TR[1]), column(ss, 4, TR[4]))
+    m1((xj + 5 * PITCH, TR[0]), (c_ckb_r, TR[0]))           # CKB (low half)
+    m1((xj + 4 * PITCH, TR[1]), (c_en_s, TR[1]))            # EN
+    m1((xj + 3 * PITCH, TR[2]), (c_clk_s, TR[2]))           # CLK
+    m1((xj + 2 * PITCH, TR[3]), (c_dg, TR[3]))              # DG
+    m1((xj + PITCH, TR[4]), (c_db, TR[4]))                  # DB
+    m1((c_ckb_r, TR[4]), (c_ckb_s, TR[4]))                  # CKB to the set stack
+    m1((xj, TR[5]), (c_ckb_r, TR[5]))                       # CKB (high half)
+    # stack node links along the N row
+    m1(rs.c(0), rs.c(2)); m1(ss.c(0), ss.c(2))
+    # QI rises from the reset stack onto TR[0]; QB arrives on TR[5]; X leaves east at LINK
+    m1(rs.c(3), (rs.c(3)[0], TR[0]), (xr + 400, TR[0]))
+    # QB comes down from TR[5] at the edge of R to its level in R
+    m1((c_qb, TR[5]), (xr, TR[5]), (xr, QBLV))
+    m1(ss.c(3), (xr, LINK))
+    m1((rs.c(3)[0], TR[0]), (xr, TR[0]))
+
+    # ---- R: X pull-ups | set device + weak feedback + output | QB inverter --------------------
+    x = xr + 400
+    pxg = c.pstrip(x, PY, 300, [("c", "X"), ("g", "QB"), ("c", "VDD"), ("g", "QI", 500, 150), ("c", "X")],
+                   top_aligned=True)
+    x = pxg.x1 + GAP
+    pm = c.pstrip(x, PY, 420, [("c", "VDD"), ("g", "X"), ("s", "QI", 550), ("c", "QI"), ("g", "QB", 500, 150),
+                               ("c", "VDD"), ("g", "QB", L13, 1120), ("s", "Q", 550), ("c", "Q")], top_aligned=True)
+    xqi = pm.c(1)[0]
+    nm_ = c.nstrip(xqi - CNT // 2 - CNT_ACT, NY, 740, [("c", "QI"), ("g", "QB", 500, 150), ("c", "VSS"), ("g", "QB"),
+                                                     ("s", "Q", 550), ("c", "Q", LOW)])
+    assert nm_.gx(0)[0] == pm.gx(1)[0] and nm_.gx(1)[0] == pm.gx(2)[0], "fb/out columns misaligned"
+    x = max(pm.x1, nm_.x1) + GAP
+    pq = c.pstrip(x, PY, 420, [("c", "VDD"), ("g", "QI"), ("c", "QB")], top_aligned=True)
+    nq = c.nstrip(x, NY, 300, [("c", "VSS"), ("g", "QI"), ("c", "QB")])
+    c.right = max(pq.x1, nq.x1)
+    for st in (nm_, nq):
+        for net, cx, cy in st.contacts:
+            if net == "VSS":
+                m1((cx, cy), (cx, 0))
+    for st in (pxg, pm, pq):
+        for net, cx, cy in st.contacts:
+            if net == "VDD":
+                m1((cx, cy), (cx, 3780))
+    # X: from the set stack on LINK to the MPSET gate column; the pull-up drains join it on XLV
+    xg = pm.g(0)
+    poly((xg, LINK), (xg, PY - 420))
+    pc(xg, LINK)
+    m1((xr, LINK), (xg, LINK))
+    m1(pxg.c(0), (pxg.c(0)[0], XLV), (xg, XLV)); m1(pxg.c(2), (pxg.c(2)[0], XLV))
+    pc(xg, XLV)
+    # QI: TR[0] to the MPXK gate and the QI column (MPSET, MPFB, MNFB drains), then under Q to MPQB/MNQB
+    xk = pxg.g(1)
+    poly((xk, TR[0]), (xk, PY - 150))
+    pc(xk, TR[0])
+    m1((xr, TR[0]), (xqi, TR[0]))
+    m1(nm_.c(0), pm.c(1))
+    xq = pm.c(3)[0]
+    xiu = xq - 80 - 180 - 130                     # QI's poly contact west of the Q column
+    m1((xqi, TR[0]), (xiu, TR[0])); pc(xiu, TR[0])
+    xqg = pq.g(0)
+    poly((xiu, TR[0]), (xqg, TR[0]))
+    poly((xqg, nq.y0), (xqg, PY))                 # MPQB/MNQB gate column
+    # QB: level QBLV to the MPXR gate, then under the QI column onto the feedback gate column
+    xb = pxg.g(0)
+    poly((xb, QBLV), (xb, PY - 300))
+    pc(xb, QBLV)
+    xbu = xqi - 80 - 180 - 80                     # QB's poly contact west of the QI column
+    m1((xr, QBLV), (xbu, QBLV)); pc(xbu, QBLV, False)
+    xfb = pm.g(1)
+    poly((xbu, QBLV), (xfb, QBLV))
+    poly((xfb, nm_.y0), (xfb, PY))                # MPFB/MNFB gate column
+    xo = pm.g(2)
+    poly((xo, nm_.y0), (xo, PY))                  # MPQ/MNQ gate column
+    # QB inverter drains: one Metal1 column; west over its gate, under Q in poly, onto the output gates
+    xqb = pq.c(1)[0]
+    m1(nq.c(1), pq.c(1))
+    xbd = xq + 80 + 180 + 80
+    m1((xqb, QBB), (xbd, QBB)); pc(xbd, QBB, False)
+    poly((xbd, QBB), (xfb, QBB))
+    # Q: output column
+    m1(nm_.c(2), pm.c(3))
+    c.pin("Q", xq - 80, 1000, xq + 80, 2500)
+    c.strips = dict(nd=nd, pd=pd, nc=nc, pcs=pcs, rs=rs, ss=ss, pxg=pxg, pm=pm, nm=nm_, pq=pq, nq=nq)

@@ -1,0 +1,831 @@
+"""The routed block: a shift chain of sine-clocked flops placed and routed by ORFS on ihp-sg13g2,
+then checked directly: the sine net carries nothing but flop clock pins, the merged GDS is DRC clean
+with the kit's deck, and it matches its CDL in the kit's LVS.
+
+    .venv/bin/python -m ivrclk.block            # whole flow into build/block, summary on stdout
+
+Every number of the SDC and of the per-corner RC comes from spec.yaml (ivrclk.spec); the flow's
+fixed choices are in flow/block/config.mk and its hooks."""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import BUILD, ROOT
+from . import cells as cells_mod
+from . import sta
+from .kit import Kit, python_exe
+from .spec import SPEC_FILE, sine_edge_10_90, sine_period, spec, signoff_corners, corners as spec_corners
+
+FLOW_DIR = ROOT / "flow" / "block"
+CONFIG_MK = FLOW_DIR / "config.mk"
+SDC_TEMPLATE = FLOW_DIR / "constraint.sdc.in"
+BLOCK_DIR = BUILD / "block"                 # ORFS work home: results/ logs/ reports/ objects/
+INPUTS_DIR = BLOCK_DIR / "inputs"           # what ivrclk.block writes for ORFS
+CHECK_DIR = BLOCK_DIR / "checks"            # clock-net check, DRC, LVS, STA run folders
+PLATFORM = "ihp-sg13g2"
+DELAY_CELL = "sg13g2_dlygate4sd3_1"         # kit delay gate; our own delay cells do not exist yet
+DELAY_PINS = ("A", "X")
+STANDIN_FLOP = "sg13g2_dfrbpq_1"            # kit flop used until our cell's views exist
+MAX_DELAYS_PER_STAGE = 6                    # hold planning gives up past this count
+FLOW_CORES = 2
+TIGHT_TMPDIR = "/tmp"                       # Yosys's abc hangs with a long TMPDIR and no TERM
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------------------------
+# the flop the chain is built from
+# --------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Flop:
+    """A flop as the block needs it: pin roles and its files.  Kit cells have their LEF, GDS and
+    Liberty in the platform already (lef/gds/libs empty); cdl names the master file for LVS."""
+    name: str
+    clock: str
+    data: str
+    enable: str
+    q: str
+    kit: bool
+    lef: Path = None
+    gds: Path = None
+    cdl: Path = None
+    libs: dict = field(default_factory=dict)    # spec corner -> Liberty
+
+    def views(self) -> list:
+        return [p for p in [self.lef, self.gds, self.cdl, *self.libs.values()] if p is not None]
+
+    def missing_views(self) -> list:
+        return [p for p in self.views() if not Path(p).exists()]
+
+
+def kit_flop(name: str = STANDIN_FLOP) -> Flop:
+    """The stand-in: a kit flop with reset.  The block's EN port drives its RESET_B, so the
+    chain keeps the same ports and nets as with our flop."""
+    if name != STANDIN_FLOP:
+        raise BlockError(f"no pin map for kit flop {name!r}; known: {STANDIN_FLOP}")
+    return Flop(name, clock="CLK", data="D", enable="RESET_B", q="Q", kit=True, cdl=Kit().stdcell_cdl)
+
+
+def cell_flop(cell) -> Flop:
+    """One of our flops from the cell registry, with its committed and built views."""
+    pins = {p["name"]: p for p in cell.manifest["pins"]}
+    clocks = [n for n, p in pins.items() if p["use"] == "clock"]
+    outputs = [n for n, p in pins.items() if p["direction"] == "output"]
+    for need in ("D", "EN"):
+        if need not in pins:
+            raise BlockError(f"{cell.dir}/manifest.yaml: flop {cell.name} has no pin {need}")
+    if len(clocks) != 1 or len(outputs) != 1:
+        raise BlockError(f"{cell.dir}/manifest.yaml: flop {cell.name} needs one clock and one output pin")
+    libs = {c["name"]: cell.liberty(c["name"]) for c in spec_corners()}
+    return Flop(cell.name, clock=clocks[0], data="D", enable="EN", q=outputs[0], kit=False,
+                lef=cell.lef, gds=cell.gds, cdl=cell.cdl_path, libs=libs)
+
+
+def block_flop() -> Flop:
+    """Our first flop whose views all exist, else the kit stand-in.  IVRCLK_BLOCK_FLOP names one
+    explicitly (a registry cell or the stand-in); an explicit cell with missing views is an error."""
+    want = os.environ.get("IVRCLK_BLOCK_FLOP")
+    if want == STANDIN_FLOP:
+        return kit_flop()
+    if want:
+        f = cell_flop(cells_mod.cell(want))
+        if f.missing_views():
+            raise BlockError(f"IVRCLK_BLOCK_FLOP={want}: missing views " + ", ".join(map(str, f.missing_views())))
+        return f
+    for c in cells_mod.flops():
+        f = cell_flop(c)
+        if not f.missing_views():
+            return f
+    return kit_flop()
+
+
+# --------------------------------------------------------------------------------------------
+# inputs generated from spec.yaml
+# --------------------------------------------------------------------------------------------
+def block_spec() -> dict:
+    b = spec().get("block")
+    if not b:
+        raise BlockError(f"{SPEC_FILE}: no block section")
+    return b
+
+
+def clock_period_ns() -> float:
+    """spec block.clock_period_ns, which must equal 1 / sine.frequency_hz."""
+    p = float(block_spec()["clock_period_ns"])
+    if not math.isclose(p, sine_period() * 1e9, rel_tol=1e-9):
+        raise BlockError(f"{SPEC_FILE}: block.clock_period_ns {p} differs from 1/sine.frequency_hz "
+                         f"= {sine_period() * 1e9:.9g} ns")
+    return p
+
+
+def sdc_values() -> dict:
+    """The numbers the SDC carries, in the Liberty units (ns, pF), straight from spec.yaml."""
+    b = block_spec()
+    return {
+        "block_name": b["name"],
+        "clock_port": b["clock_port"],
+        "clock_period_ns": clock_period_ns(),
+        "clock_transition_ns": sine_edge_10_90() * 1e9,
+        "input_delay_ns": float(b["input_delay_ns"]),
+        "output_delay_ns": float(b["output_delay_ns"]),
+        "max_transition_ns": float(b["max_transition_ns"]),
+        "max_capacitance_pf": float(b["max_capacitance_pf"]),
+        "max_fanout": int(b["max_fanout"]),
+        "derate_early": float(b["derate"]["early"]),
+        "derate_late": float(b["derate"]["late"]),
+    }
+
+
+def _num(v) -> str:
+    return str(v) if isinstance(v, (int, str)) else format(v, ".9g")
+
+
+def sdc_text(values: dict = None) -> str:
+    values = values or sdc_values()
+    return Template(SDC_TEMPLATE.read_text()).substitute({k: _num(v) for k, v in values.items()})
+
+
+SPEC_REL_TOL = 1e-6     # generated numbers carry 9 significant digits; a spec change moves them more
+
+
+def read_sdc_values(text: str) -> dict:
+    """The numbers of a generated SDC, keyed like sdc_values(), read back from its commands."""
+    pats = {
+        "clock_period_ns": r"^set clk_period (\S+)",
+        "clock_transition_ns": r"^set_clock_transition (\S+)",
+        "clock_input_transition_ns": r"^set_input_transition (\S+) \[get_ports",
+        "input_delay_ns": r"^set_input_delay (\S+)",
+        "output_delay_ns": r"^set_output_delay (\S+)",
+        "max_transition_ns": r"^set_max_transition (\S+)",
+        "max_capacitance_pf": r"^set_max_capacitance (\S+)",
+        "max_fanout": r"^set_max_fanout (\S+)",
+        "derate_early": r"^set_timing_derate -early (\S+)",
+        "derate_late": r"^set_timing_derate -late (\S+)",
+    }
+    out = {}
+    for k, p in pats.items():
+        found = re.findall(p, text, re.M)
+        if len(found) != 1:
+            raise BlockError(f"generated SDC: {len(found)} lines for {k} (expected 1)")
+        out[k] = float(found[0])
+    m = re.search(r"^create_clock -name \S+ -period \$clk_period \[get_ports (\S+)\]", text, re.M)
+    if not m:
+        raise BlockError("generated SDC: no create_clock on the clock_period variable")
+    out["clock_port"] = m.group(1)
+    return out
+
+
+def mismatches(found: dict, expected: dict, rel_tol: float = SPEC_REL_TOL) -> list:
+    """Every key whose found value differs from the expected one by more than rel_tol (numbers)
+    or at all (names); a key missing on either side is a mismatch."""
+    out = []
+    for k in sorted(set(found) | set(expected)):
+        if k not in found or k not in expected:
+            out.append(f"{k}: {'missing in generated' if k not in found else 'not expected'}")
+            continue
+        f, e = found[k], expected[k]
+        if isinstance(e, str) or isinstance(f, str):
+            if f != e:
+                out.append(f"{k}: generated {f!r}, spec {e!r}")
+        elif not math.isclose(float(f), float(e), rel_tol=rel_tol, abs_tol=0.0):
+            out.append(f"{k}: generated {f}, spec {e}")
+    return out
+
+
+_RC_LINE = re.compile(r"^\s*(set_layer_rc|set_wire_rc)\s+(.*?)\s*$")
+
+
+def platform_rc(path: Path = None) -> list:
+    """The platform setRC.tcl as [(command, {option: value or None})], options in file order."""
+    path = path or Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / PLATFORM / "setRC.tcl"
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise BlockError(f"{path}: cannot read the platform RC ({e.strerror})") from e
+    out = []
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0]
+        m = _RC_LINE.match(line)
+        if not m:
+            if line.strip():
+                raise BlockError(f"{path}:{no}: not a set_layer_rc/set_wire_rc line: {raw.strip()!r}")
+            continue
+        words, opts, i = m.group(2).split(), {}, 0
+        while i < len(words):
+            w = words[i]
+            if not w.startswith("-"):
+                raise BlockError(f"{path}:{no}: cannot read {w!r}")
+            if w in ("-resistance", "-capacitance", "-layer", "-via", "-corner"):
+                opts[w] = words[i + 1]
+                i += 2
+            else:
+                opts[w] = None
+                i += 1
+        if "-corner" in opts:
+            raise BlockError(f"{path}:{no}: already per corner")
+        out.append((m.group(1), opts))
+    if not out:
+        raise BlockError(f"{path}: no RC lines")
+    return out
+
+
+def corner_rc() -> dict:
+    """ORFS corner name -> RC scale, checked against the spec corners' ORFS names."""
+    b = block_spec()
+    rc = {k: float(v) for k, v in b["corner_rc"].items()}
+    orfs = [c["orfs"] for c in spec_corners()]
+    if sorted(rc) != sorted(orfs) or any(c["rc"] not in rc for c in spec_corners()):
+        raise BlockError(f"{SPEC_FILE}: block.corner_rc {sorted(rc)} must name the corners' ORFS/rc names {orfs}")
+    return rc
+
+
+def layer_rc_text() -> str:
+    lines = ["# Per-corner RC for ORFS (LAYER_PARASITICS_FILE).  Generated by ivrclk.block: the platform",
+             "# setRC.tcl values times spec.yaml block.corner_rc[corner]; edit spec.yaml, never this file."]
+    for corner, scale in corner_rc().items():
+        lines.append(f"# corner {corner}: scale {_num(scale)}")
+        for cmd, opts in platform_rc():
+            words = [cmd]
+            for k, v in opts.items():
+                if k in ("-resistance", "-capacitance"):
+                    v = _num(float(v) * scale)
+                words += [k] if v is None else [k, v]
+            words += ["-corner", corner]
+            lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
+
+
+def read_layer_rc(text: str) -> dict:
+    """A generated LAYER_PARASITICS_FILE back as {(command, key, corner, 'r'|'c'): value}."""
+    out = {}
+    for no, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        opts, i = {}, 1
+        while i < len(words):
+            if words[i] in ("-resistance", "-capacitance", "-layer", "-via", "-corner"):
+                opts[words[i]] = words[i + 1]
+                i += 2
+            else:
+                opts[words[i]] = None
+                i += 1
+        if "-corner" not in opts:
+            raise BlockError(f"layer RC line {no}: no -corner: {line!r}")
+        key = opts.get("-layer") or opts.get("-via") or " ".join(k for k, v in opts.items() if v is None)
+        for opt, tag in (("-resistance", "r"), ("-capacitance", "c")):
+            if opt in opts:
+                out[(words[0], key, opts["-corner"], tag)] = float(opts[opt])
+    return out
+
+
+def port_names() -> dict:
+    b = block_spec()
+    n = int(b["stages"])
+    return {"clock": b["clock_port"], "enable": "EN", "data": "D0", "q": f"Q{n}"}
+
+
+def netlist_text(flop: Flop, delays: list = None) -> str:
+    """The chain as gate-level Verilog: D0 -> stage1.D, stageN.Q -> stageN+1.D, last Q -> output;
+    every CLK on the clock port, every enable on EN.  delays[i] kit delay gates sit in front of
+    stage i+1's D (i = 0: behind the D0 port)."""
+    b = block_spec()
+    n = int(b["stages"])
+    delays = list(delays or [0] * n)
+    if len(delays) != n or any(d < 0 for d in delays):
+        raise BlockError(f"delays {delays}: need {n} counts >= 0")
+    ports = port_names()
+    top = b["name"]
+    body, wires = [], []
+    prev = ports["data"]
+    for i in range(1, n + 1):
+        for k in range(1, delays[i - 1] + 1):
+            out = f"d{i}_{k}"
+            wires.append(out)
+            body.append(f"  {DELAY_CELL} dly{i}_{k} (.{DELAY_PINS[0]}({prev}), .{DELAY_PINS[1]}({out}));")
+            prev = out
+        q = ports["q"] if i == n else f"q{i}"
+        if i != n:
+            wires.append(q)
+        body.append(f"  {flop.name} stage{i} (.{flop.clock}({ports['clock']}), .{flop.enable}({ports['enable']}), "
+                    f".{flop.data}({prev}), .{flop.q}({q}));")
+        prev = q
+    head = [f"// {top}: {n}-stage shift chain of {flop.name} on the sine clock {ports['clock']}.",
+            "// Generated by ivrclk.block from spec.yaml; hand-instantiated cells, no synthesis.",
+            f"module {top} ({ports['clock']}, {ports['enable']}, {ports['data']}, {ports['q']});",
+            f"  input {ports['clock']};", f"  input {ports['enable']};", f"  input {ports['data']};",
+            f"  output {ports['q']};"]
+    head += [f"  wire {w};" for w in wires]
+    return "\n".join(head + body + ["endmodule"]) + "\n"
+
+
+def generated_mk(flop: Flop) -> str:
+    b = block_spec()
+    cs = spec_corners()
+    lines = ["# Generated by ivrclk.block from spec.yaml and the chosen flop; edit those, never this file.",
+             f"export DESIGN_NAME = {b['name']}",
+             f"export OR_SEED = {int(b['seed'])}",
+             f"export CORNERS = {' '.join(c['orfs'] for c in cs)}",
+             f"export BLOCK_CLOCK_NET = {b['clock_port']}",
+             f"export BLOCK_DELAY_CELL = {DELAY_CELL}",
+             f"export BLOCK_FLOP = {flop.name}"]
+    if not flop.kit:
+        lines += [f"export ADDITIONAL_LEFS = {flop.lef}",
+                  f"export ADDITIONAL_GDS = {flop.gds}"]
+        for c in cs:
+            lines.append(f"export ADDITIONAL_{c['orfs'].upper()}_LIBS = {flop.libs[c['name']]}")
+        # hand-instantiated only: nothing else may map to it
+        lines.append(f"export DONT_USE_CELLS += {flop.name}")
+    return "\n".join(lines) + "\n"
+
+
+def _write(path: Path, text: str):
+    """Write through a temp file so a failed run never leaves half a file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def write_inputs(flop: Flop, delays: list, inputs_dir: Path = INPUTS_DIR) -> dict:
+    files = {"netlist": inputs_dir / "netlist.v", "sdc": inputs_dir / "constraint.sdc",
+             "layer_rc": inputs_dir / "layer_rc.tcl", "mk": inputs_dir / "generated.mk"}
+    _write(files["netlist"], netlist_text(flop, delays))
+    _write(files["sdc"], sdc_text())
+    _write(files["layer_rc"], layer_rc_text())
+    _write(files["mk"], generated_mk(flop))
+    return files
+
+
+# --------------------------------------------------------------------------------------------
+# timing: hold delays before the flow, setup/hold on the routed result
+# --------------------------------------------------------------------------------------------
+def sta_libs(flop: Flop, corners=None) -> dict:
+    """spec corner -> [kit Liberty, our flop's Liberty] for OpenSTA."""
+    kit = Kit()
+    out = {}
+    for c in corners or signoff_corners():
+        libs = [kit.stdcell_lib[c["name"]]]
+        if not flop.kit:
+            libs.append(flop.libs[c["name"]])
+        out[c["name"]] = libs
+    return out
+
+
+def plan_delays(flop: Flop, run_dir: Path = None, extra_sdc: str = "") -> list:
+    """Delay gates per stage so that every flop D meets hold at every sign-off corner, found by
+    running STA on the unplaced chain and adding one gate where hold fails, until none fails.
+    Gives up (BlockError) past MAX_DELAYS_PER_STAGE gates in front of one flop.
+    extra_sdc is appended to the spec SDC (tests use it to tighten hold)."""
+    run_dir = Path(run_dir or CHECK_DIR / "hold_plan")
+    n = int(block_spec()["stages"])
+    top = block_spec()["name"]
+    delays = [0] * n
+    sdc = run_dir / "constraint.sdc"
+    _write(sdc, sdc_text() + extra_sdc)
+    for attempt in range(n * MAX_DELAYS_PER_STAGE + 1):
+        net = run_dir / "netlist.v"
+        _write(net, netlist_text(flop, delays))
+        t = sta.check_timing(net, top, sdc, sta_libs(flop), run_dir, name=f"hold_{attempt}")
+        failing = set()
+        for (corner, kind), by_end in t.slacks.items():
+            for end, s in by_end.items():
+                m = re.fullmatch(r"stage(\d+)/" + re.escape(flop.data), end)
+                if kind == "min" and s < 0 and m:
+                    failing.add(int(m.group(1)))
+        if not failing:
+            return delays
+        for i in failing:
+            delays[i - 1] += 1
+            if delays[i - 1] > MAX_DELAYS_PER_STAGE:
+                raise BlockError(f"{t.log}: hold at stage{i}/{flop.data} still fails with "
+                                 f"{MAX_DELAYS_PER_STAGE} x {DELAY_CELL} in front of it")
+    raise BlockError(f"{run_dir}: hold planning did not converge")
+
+
+# --------------------------------------------------------------------------------------------
+# the ORFS run
+# --------------------------------------------------------------------------------------------
+def results_dir(block_dir: Path = BLOCK_DIR) -> Path:
+    return block_dir / "results" / PLATFORM / block_spec()["name"] / "base"
+
+
+def flow_env() -> dict:
+    e = dict(os.environ)
+    if "FLOW_HOME" not in e:
+        raise BlockError("FLOW_HOME is not set: cannot find OpenROAD-flow-scripts")
+    e["TMPDIR"] = TIGHT_TMPDIR
+    e["TERM"] = e.get("TERM") or "dumb"
+    e["PDK_ROOT"] = str(Kit().dir.parent)
+    e.pop("PDK", None)       # $PDK names another kit on this machine; ORFS goes by PLATFORM
+    return e
+
+
+def run_orfs(flop: Flop, delays: list, block_dir: Path = BLOCK_DIR, cores: int = FLOW_CORES) -> Path:
+    """Clean run of the whole ORFS flow in block_dir; returns the results folder.
+    Raises BlockError naming the log on failure."""
+    missing = flop.missing_views()
+    if missing:
+        raise BlockError(f"flop {flop.name}: missing views " + ", ".join(map(str, missing)))
+    for sub in ("results", "logs", "reports", "objects"):
+        shutil.rmtree(block_dir / sub, ignore_errors=True)
+    inputs = write_inputs(flop, delays, block_dir / "inputs")
+    env = flow_env()
+    cmd = ["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG_MK}",
+           f"BLOCK_INPUTS={inputs['mk'].parent}", f"NUM_CORES={cores}", f"WORK_HOME={block_dir}", "finish"]
+    log = block_dir / "flow.log"
+    with open(log, "w") as fh:
+        fh.write(" ".join(cmd) + "\n")
+        fh.flush()
+        r = subprocess.run(cmd, cwd=block_dir, env=env, stdout=fh, stderr=subprocess.STDOUT)
+    res = results_dir(block_dir)
+    if r.returncode != 0:
+        tail = "\n".join(log.read_text().strip().splitlines()[-15:])
+        raise BlockError(f"{log}: ORFS failed (exit {r.returncode}):\n{tail}")
+    for f in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef"):
+        if not (res / f).exists():
+            raise BlockError(f"{log}: ORFS finished without {res / f}")
+    return res
+
+
+# --------------------------------------------------------------------------------------------
+# checks on the routed result
+# --------------------------------------------------------------------------------------------
+def run_openroad(script: str, run_dir: Path, name: str) -> str:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path = run_dir / f"{name}.tcl"
+    path.write_text(script)
+    r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", path.name], cwd=run_dir,
+                       capture_output=True, text=True, env=flow_env())
+    out = r.stdout + r.stderr
+    (run_dir / f"{name}.log").write_text(out)
+    if r.returncode != 0 or re.search(r"^\[?ERROR|^Error", out, re.M):
+        tail = "\n".join(out.strip().splitlines()[-10:])
+        raise BlockError(f"{path}: openroad failed (exit {r.returncode}):\n{tail}")
+    return out
+
+
+def _liberty_reads(flop: Flop, corner: str = "tt") -> list:
+    kit = Kit()
+    lines = [f"read_liberty {{{kit.stdcell_lib[corner]}}}"]
+    if not flop.kit:
+        lines.append(f"read_liberty {{{flop.libs[corner]}}}")
+    return lines
+
+
+CLOCK_NET_TCL = r"""
+# Report every terminal on the sine net, with what Liberty says of each pin and cell.
+read_db {%(odb)s}
+set block [ord::get_db_block]
+set net [$block findNet {%(net)s}]
+if { $net == "NULL" } {
+  puts "CLOCKNET missing"
+} else {
+  puts "CLOCKNET dont_touch [$net isDoNotTouch]"
+  foreach bt [$net getBTerms] {
+    puts "BTERM [$bt getName] [$bt getIoType]"
+  }
+  foreach it [$net getITerms] {
+    set inst [$it getInst]
+    set master [[$inst getMaster] getName]
+    set mterm [[$it getMTerm] getName]
+    set pin [get_pins -quiet "[$inst getName]/$mterm"]
+    set libcell [lindex [get_lib_cells -quiet -of_objects [get_cells -quiet [$inst getName]]] 0]
+    set regclk [expr { $pin == "" ? 0 : [get_property $pin is_register_clock] }]
+    set isbuf [expr { $libcell == "" ? 0 : [get_property $libcell is_buffer] }]
+    set isinv [expr { $libcell == "" ? 0 : [get_property $libcell is_inverter] }]
+    puts "ITERM [$inst getName] $master $mterm [$it getIoType] regclk=$regclk buffer=$isbuf inverter=$isinv"
+  }
+}
+"""
+
+
+@dataclass
+class ClockNetReport:
+    problems: list
+    terms: list
+    log: Path
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+
+def check_clock_net(odb: Path, flop: Flop, run_dir: Path = None, name: str = "clock_net") -> ClockNetReport:
+    """On the final .odb: the clock net exists and is dont_touch, its only port is the clock port,
+    and every instance terminal on it is a register clock pin (Liberty is_register_clock, or our
+    flop's clock pin) - one per stage, no buffer, no inverter, nothing else."""
+    run_dir = Path(run_dir or CHECK_DIR / "clock_net")
+    odb = Path(odb)
+    if not odb.exists():
+        raise BlockError(f"{odb}: no routed database to check")
+    clock = block_spec()["clock_port"]
+    stages = int(block_spec()["stages"])
+    script = "\n".join(_liberty_reads(flop)) + CLOCK_NET_TCL % {"odb": odb, "net": clock}
+    out = run_openroad(script, run_dir, name)
+    log = run_dir / f"{name}.log"
+    problems, terms = [], []
+    if re.search(r"^CLOCKNET missing", out, re.M):
+        return ClockNetReport([f"{odb}: no net {clock}"], [], log)
+    m = re.search(r"^CLOCKNET dont_touch (\d)", out, re.M)
+    if not m:
+        raise BlockError(f"{log}: clock-net report unreadable")
+    if m.group(1) != "1":
+        problems.append(f"net {clock} is not dont_touch")
+    bterms = re.findall(r"^BTERM (\S+) (\S+)", out, re.M)
+    if [b[0] for b in bterms] != [clock]:
+        problems.append(f"net {clock} ports {[b[0] for b in bterms]}, expected only {clock}")
+    clocked = 0
+    for inst, master, mterm, io, reg, buf, inv in re.findall(
+            r"^ITERM (\S+) (\S+) (\S+) (\S+) regclk=(\d) buffer=(\d) inverter=(\d)", out, re.M):
+        terms.append((inst, master, mterm))
+        is_flop_clock = (reg == "1" or (master, mterm) == (flop.name, flop.clock)) and io == "INPUT"
+        if buf == "1" or inv == "1" or not is_flop_clock:
+            kind = "buffer" if buf == "1" else "inverter" if inv == "1" else "not a register clock pin"
+            problems.append(f"{inst} ({master}/{mterm}) on net {clock}: {kind}")
+        else:
+            clocked += 1
+    if clocked != stages:
+        problems.append(f"net {clock} reaches {clocked} register clock pins, expected {stages}")
+    return ClockNetReport(problems, terms, log)
+
+
+DAMAGE_TCL = r"""
+# Damage for the clock-net check, on a copy of the routed database.
+read_db {%(odb)s}
+set block [ord::get_db_block]
+set net [$block findNet {%(net)s}]
+set keep [$net isDoNotTouch]
+$net setDoNotTouch 0
+if { {%(buffer)s} != {} } {
+  # a kit buffer in front of one flop's clock pin
+  set it [$block findITerm {%(victim)s}]
+  set buf [odb::dbInst_create $block [[ord::get_db] findMaster {%(buffer)s}] damage_clkbuf]
+  set mid [odb::dbNet_create $block damage_clk_buffered]
+  $it disconnect
+  $it connect $mid
+  [$buf findITerm X] connect $mid
+  [$buf findITerm A] connect $net
+}
+$net setDoNotTouch [expr { %(clear)s ? 0 : $keep }]
+write_db {%(out)s}
+"""
+
+
+def damage_clock_net(odb: Path, out: Path, flop: Flop, buffer: str = "sg13g2_buf_1", stage: int = 2,
+                     clear_dont_touch: bool = False) -> Path:
+    """A copy of the routed database with a kit buffer inserted on the clock net in front of one
+    flop (buffer=None: none), and/or the net's dont_touch flag cleared."""
+    run_dir = Path(out).parent
+    script = DAMAGE_TCL % {"odb": odb, "net": block_spec()["clock_port"], "victim": f"stage{stage}/{flop.clock}",
+                           "buffer": buffer or "", "out": out, "clear": int(clear_dont_touch)}
+    run_openroad(script, run_dir, Path(out).stem)
+    return Path(out)
+
+
+def write_lvs_netlist(odb: Path, flop: Flop, run_dir: Path = None) -> Path:
+    """openroad write_cdl of the routed block (fillers included), then the cell CDLs appended:
+    the kit's and, with our flop, ours."""
+    run_dir = Path(run_dir or CHECK_DIR / "lvs")
+    kit = Kit()
+    masters = [kit.stdcell_cdl] + ([flop.cdl] if not flop.kit else [])
+    block_cdl = run_dir / "block.cdl"
+    script = (f"read_db {{{odb}}}\n"
+              f"write_cdl -include_fillers -masters {{{' '.join(map(str, masters))}}} {{{block_cdl}}}\n")
+    run_openroad(script, run_dir, "write_cdl")
+    if not block_cdl.exists():
+        raise BlockError(f"{run_dir / 'write_cdl.log'}: write_cdl wrote no {block_cdl}")
+    text = block_cdl.read_text()
+    for m in masters:
+        text += f"\n* ---- {m}\n" + Path(m).read_text()
+    full = run_dir / "block_all.cdl"
+    _write(full, text)
+    return full
+
+
+@dataclass
+class SignoffResult:
+    ok: bool
+    summary: str
+    report: Path
+    counts: dict = field(default_factory=dict)
+
+
+def drc_counts(lyrdb: Path) -> dict:
+    """{rule category: item count} from a KLayout report database."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    try:
+        db.load(str(lyrdb))
+    except Exception as e:  # klayout raises RuntimeError with its own text
+        raise BlockError(f"{lyrdb}: cannot read ({e})") from e
+    names = {}
+
+    def walk(cats):
+        for c in cats:
+            names[c.rdb_id()] = c.path()
+            walk(c.each_sub_category())
+    walk(db.each_category())
+    counts = {}
+    for item in db.each_item():
+        n = names.get(item.category_id(), str(item.category_id())).strip("'")
+        counts[n] = counts.get(n, 0) + 1
+    return counts
+
+
+def drc_rules_checked(lyrdb: Path) -> int:
+    """How many rule categories the report lists (0: no deck ran)."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(lyrdb))
+    return sum(1 for _ in db.each_category())
+
+
+def run_drc(gds: Path, run_dir: Path = None, topcell: str = None, tables: list = ()) -> SignoffResult:
+    """The kit's run_drc.py without density (a block this small fails every global density rule),
+    main and extra decks, in 2 parts of 1 thread each.  tables limits the run to some rule tables
+    (tests of the gate itself; sign-off runs them all)."""
+    run_dir = Path(run_dir or CHECK_DIR / "drc")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    kit = Kit()
+    top = topcell or block_spec()["name"]
+    cmd = [python_exe(), str(kit.run_drc), f"--path={gds}", f"--topcell={top}", "--no_density",
+           f"--mp={FLOW_CORES}", "--density_thr=1", f"--run_dir={run_dir}"] + [f"--table={t}" for t in tables]
+    r = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True)
+    (run_dir / "run_drc.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise BlockError(f"{run_dir / 'run_drc.log'}: run_drc.py (exit {r.returncode}) wrote no .lyrdb")
+    counts = {}
+    for db in dbs if not dbs[0].name.endswith("_full.lyrdb") else dbs[:1]:
+        for k, v in drc_counts(db).items():
+            counts[k] = counts.get(k, 0) + v
+    if not drc_rules_checked(dbs[0]):
+        raise BlockError(f"{dbs[0]}: no rule categories - the decks did not run on {top}")
+    total = sum(counts.values())
+    summary = f"DRC {Path(gds).name}: {total} errors" + (": " + ", ".join(f"{k} {v}" for k, v in sorted(counts.items())) if total else "")
+    return SignoffResult(total == 0, summary, dbs[0], counts)
+
+
+def lvs_result(lvsdb: Path, top: str) -> SignoffResult:
+    """Pass only if the top circuit pair and every subcircuit pair reached from it match, pins
+    included.  The kit's run_lvs.py exits 0 on a mismatch, so this is the only verdict."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except Exception as e:
+        raise BlockError(f"{lvsdb}: cannot read ({e})") from e
+    xref = lvs.xref()
+    if xref is None:
+        raise BlockError(f"{lvsdb}: no cross-reference (the comparison did not run)")
+    layout_cells = {c.name for c in lvs.netlist().each_circuit()} if lvs.netlist() else set()
+    bad, top_seen = [], False
+    for pair in xref.each_circuit_pair():
+        a, b, status = pair.first(), pair.second(), pair.status()
+        name = (a or b).name
+        if a is None and name not in layout_cells:
+            continue        # a schematic-only cell of the kit CDL that the block does not use
+        if name.upper() == top.upper() and a is not None and b is not None:
+            top_seen = True
+            for pin in xref.each_pin_pair(pair):
+                pa, pb = pin.first(), pin.second()
+                if pa is None or pb is None or pa.name().upper() != pb.name().upper():
+                    bad.append(f"{name}: pin {pa and pa.name()} (layout) vs {pb and pb.name()} (schematic)")
+        if status != kdb.NetlistCrossReference.Match:
+            bad.append(f"{name}: {status}")
+    if not top_seen:
+        bad.append(f"top {top}: not paired between layout and schematic")
+    summary = "LVS match" if not bad else "LVS mismatch: " + "; ".join(bad[:10])
+    return SignoffResult(not bad, summary, lvsdb, {"mismatched_circuits": len(bad)})
+
+
+def run_lvs(gds: Path, cdl: Path, run_dir: Path = None, topcell: str = None) -> SignoffResult:
+    """The kit's run_lvs.py in deep mode, never with --ignore_top_ports_mismatch."""
+    run_dir = Path(run_dir or CHECK_DIR / "lvs" / "run")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    kit = Kit()
+    top = topcell or block_spec()["name"]
+    cmd = [python_exe(), str(kit.run_lvs), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
+           "--run_mode=deep", f"--run_dir={run_dir}"]
+    r = subprocess.run(cmd, cwd=run_dir, env=kit.env(), capture_output=True, text=True)
+    (run_dir / "run_lvs.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise BlockError(f"{run_dir / 'run_lvs.log'}: run_lvs.py (exit {r.returncode}) wrote no .lvsdb")
+    return lvs_result(dbs[0], top)
+
+
+def routed_timing(flop: Flop, res: Path = None, run_dir: Path = None) -> sta.Timing:
+    """Setup and hold of the routed block at the sign-off corners: 6_final.v, the spec SDC, 6_final.spef."""
+    res = Path(res or results_dir())
+    run_dir = Path(run_dir or CHECK_DIR / "sta")
+    sdc = run_dir / "constraint.sdc"
+    _write(sdc, sdc_text())
+    return sta.check_timing(res / "6_final.v", block_spec()["name"], sdc, sta_libs(flop), run_dir,
+                            spef=res / "6_final.spef", name="routed")
+
+
+# --------------------------------------------------------------------------------------------
+# everything, in order
+# --------------------------------------------------------------------------------------------
+@dataclass
+class Routed:
+    flop: Flop
+    delays: list
+    results: Path
+    times: dict
+
+
+def place_and_route(block_dir: Path = BLOCK_DIR, flop: Flop = None) -> Routed:
+    """Hold plan, then a clean ORFS run; returns what the checks need."""
+    flop = flop or block_flop()
+    t0 = time.monotonic()
+    delays = plan_delays(flop, block_dir / "checks" / "hold_plan")
+    t1 = time.monotonic()
+    res = run_orfs(flop, delays, block_dir)
+    t2 = time.monotonic()
+    return Routed(flop, delays, res, {"hold_plan_s": round(t1 - t0, 1), "orfs_s": round(t2 - t1, 1)})
+
+
+def routed_once(session: str, block_dir: Path = BLOCK_DIR) -> Routed:
+    """place_and_route at most once per test session, whichever worker or module asks first; the
+    others wait on a lock and reuse build/block.  session names the test session (the xdist run id,
+    else the process id)."""
+    import fcntl
+    block_dir.mkdir(parents=True, exist_ok=True)
+    stamp = block_dir / "routed.json"
+    with open(block_dir / "routed.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        flop = block_flop()
+        if stamp.exists():
+            s = json.loads(stamp.read_text())
+            if s.get("session") == session and s.get("flop") == flop.name:
+                return Routed(flop, s["delays"], Path(s["results"]), s["times"])
+        stamp.unlink(missing_ok=True)
+        r = place_and_route(block_dir, flop)
+        _write(stamp, json.dumps({"session": session, "flop": flop.name, "delays": r.delays,
+                                  "results": str(r.results), "times": r.times}) + "\n")
+        return r
+
+
+def build(block_dir: Path = BLOCK_DIR, flop: Flop = None) -> dict:
+    """Plan hold delays, run ORFS, then the clock-net check, DRC, LVS and routed STA.
+    Writes block_dir/summary.json and returns it; check failures are reported, not raised
+    (tool failures raise BlockError)."""
+    t0 = time.monotonic()
+    routed = place_and_route(block_dir, flop)
+    flop, delays, res, times = routed.flop, routed.delays, routed.results, dict(routed.times)
+    checks = block_dir / "checks"
+    t = time.monotonic()
+    clock = check_clock_net(res / "6_final.odb", flop, checks / "clock_net")
+    times["clock_net_s"] = time.monotonic() - t
+    t = time.monotonic()
+    drc = run_drc(res / "6_final.gds", checks / "drc")
+    times["drc_s"] = time.monotonic() - t
+    t = time.monotonic()
+    cdl = write_lvs_netlist(res / "6_final.odb", flop, checks / "lvs")
+    lvs = run_lvs(res / "6_final.gds", cdl, checks / "lvs" / "run")
+    times["lvs_s"] = time.monotonic() - t
+    t = time.monotonic()
+    timing = routed_timing(flop, res, checks / "sta")
+    times["sta_s"] = time.monotonic() - t
+    times["total_s"] = time.monotonic() - t0
+    summary = {
+        "flop": flop.name, "standin": flop.kit, "delays": delays, "results": str(res),
+        "clock_net": {"ok": clock.ok, "problems": clock.problems, "log": str(clock.log)},
+        "drc": {"ok": drc.ok, "summary": drc.summary, "report": str(drc.report)},
+        "lvs": {"ok": lvs.ok, "summary": lvs.summary, "report": str(lvs.report)},
+        "sta": {"ok": not timing.failures(), "failures": timing.failures(), "log": str(timing.log),
+                "worst": {f"{c} {k}": timing.worst(c, k) for (c, k) in timing.slacks}},
+        "times": {k: round(v, 1) for k, v in times.items()}, "cores": FLOW_CORES,
+    }
+    _write(block_dir / "summary.json", json.dumps(summary, indent=2) + "\n")
+    return summary
+
+
+def main(argv=None) -> int:
+    try:
+        s = build()
+    except (BlockError, sta.StaError) as e:
+        print(e, file=sys.stderr)
+        return 1
+    print(json.dumps(s, indent=2))
+    return 0 if all(s[k]["ok"] for k in ("clock_net", "drc", "lvs", "sta")) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

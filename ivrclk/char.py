@@ -1,0 +1,953 @@
+"""Characterize a sine-clocked flop with our own ngspice benches (lctime is not served here; see
+shared/notes/characterization.md).  Every figure of the Liberty comes from a bench in this file.
+
+The clock is the resonant sine SIN(vdd/2 vdd/2 f 0 0 -90): it starts at its trough at t=0 and its
+rising 50% crossings ("edges") fall at T/4 + k*T.  Edge 0 sets the flop's state from whatever the
+operating point gave; the edge under test is edge 1 (edge 2 where a gated cycle must come first).
+Data and enable ramps are linear with a 10-90% time equal to the sine's 10-90% edge (the Liberty's
+one-point transition index).  The constants below are the bench conventions; liberty.py prints them
+in every Liberty header.
+
+Netlists are instantiated by port name, so the extracted netlist (whose port order is the
+extractor's own) and the schematic are interchangeable.  Transients run in a process pool, one run
+folder per worker, ngspice one thread per run; a bisection is a thread that waits for its runs.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import math
+import multiprocessing
+import os
+import re
+import resource
+import sys
+import threading
+from collections import defaultdict
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from . import BUILD, ROOT
+from . import cdl, spice
+from .spec import corner as spec_corner
+from .spec import sine_edge_10_90, sine_frequency, sine_period, spec
+
+
+class CharError(RuntimeError):
+    """A bench gave an answer that cannot be used (wrong state, non-monotonic check, bad bracket)."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench conventions (printed in the Liberty header)
+# ---------------------------------------------------------------------------------------------
+LOADS_PF = (0.001, 0.005, 0.010, 0.020, 0.040)   # Q load axis of the delay and power tables
+CONSTRAINT_LOAD_PF = 0.005                        # Q load of setup/hold and energy-per-cycle benches
+PUSHOUT = 0.10            # setup/hold pass: clk->Q at most 10% above its reference
+LEVEL_TOLERANCE = 0.10    # Q "settled" / "held" = within 10% of VDD of the expected level
+PROBES = 4                # interior pass/fail probes of every bisection bracket (monotonic check)
+BISECTION_STEPS = 10      # halvings after the probes: bracket/5/1024, about 0.5 ps
+SETUP_BRACKET_LOW = -1.0e-9   # data 1 ns after the edge: must fail
+HOLD_BRACKET_HIGH = 2.0e-9    # hold: from -lead (the pin never leaves its old level) to 2 ns
+TRAN_STEP = 10e-12        # .tran maximum step: clk->Q within 0.2 ps, setup/hold within 0.5 ps of 2 ps
+TABLE_STEP = 5e-12        # clk->Q tables: a 37 ps Q edge needs it (10 ps overstated it by 2.7 ps)
+ENERGY_PATTERN_CYCLES = 4  # whole cycles integrated for energy per cycle
+STATE_RAILS = ("VDD", "VSS")
+
+
+def reference_lead() -> float:
+    """Reference arrival of data before the edge: the sine's trough, a quarter period early.
+    Half a period early is the falling 50% crossing, where this flop's clk->Q lies between its two
+    plateaus (data arriving while CLK is still high pre-discharges the stack and gives a faster
+    clk->Q); the trough lies on the slower plateau, so the tables are the conservative ones."""
+    return sine_period() / 4
+
+
+def enable_fall_lead() -> float:
+    """Reference arrival of EN falling (the flop is enabled again): 0.6 T early, while CLK is still
+    high.  CKB = NOR(CLK, EN) can only charge, through its weak pull-up, while both are low; an EN
+    that falls at the trough leaves too little of the low phase and the reference itself fails."""
+    return 0.6 * sine_period()
+
+
+def hold_bracket() -> tuple:
+    """A hold lag of -lead makes the pin's pulse zero wide (it never moves): the failing end."""
+    return (-reference_lead(), HOLD_BRACKET_HIGH)
+
+
+def edge(k: int) -> float:
+    """Time of the k-th rising 50% crossing of the sine."""
+    return sine_period() / 4 + k * sine_period()
+
+
+def input_t1090() -> float:
+    """10-90% time of every data/enable ramp = the sine's 10-90% edge (the one-point index)."""
+    return sine_edge_10_90()
+
+
+# ---------------------------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------------------------
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.I)
+_ENDS = re.compile(r"^\s*\.ends\b", re.I)
+
+
+@dataclass(frozen=True)
+class Netlist:
+    """One .SUBCKT in ngspice form, with the facts the benches need."""
+    cell: str
+    path: Path          # the file it came from
+    kind: str           # extracted | schematic | kit-schematic | kit-extracted | damaged ...
+    text: str           # .SUBCKT ... .ENDS, ngspice syntax
+    ports: tuple
+    probes: tuple = ()  # internal nets exposed as extra ports (for nodesets and DC probes)
+
+    @property
+    def sha(self) -> str:
+        return hashlib.sha256(self.text.encode()).hexdigest()[:16]
+
+    def elements(self):
+        """Element lines (continuations joined) of the body."""
+        out = []
+        for line in _join_continuations(self.text.splitlines()):
+            s = line.strip()
+            if not s or s.startswith("*") or s.startswith("."):
+                continue
+            out.append(s)
+        return out
+
+    def nodes(self) -> set:
+        nodes = set()
+        for e in self.elements():
+            nodes.update(_element_nodes(e))
+        return nodes
+
+    def mos(self):
+        """(name, d, g, s, b, model) of every MOS device."""
+        out = []
+        for e in self.elements():
+            parts = e.split()
+            if parts[0][0] in "XxMm" and len(parts) >= 6 and re.search(r"nmos|pmos", parts[5], re.I):
+                out.append(tuple(parts[:6]))
+        return out
+
+    def exposing(self, nets) -> "Netlist":
+        """The same netlist with internal nets appended to the port list, so a bench can reach them."""
+        have = self.nodes()
+        missing = [n for n in nets if n not in have]
+        if missing:
+            raise cdl.NetlistError(f"{self.path}: no net {', '.join(missing)} in .SUBCKT {self.cell}")
+        lines = self.text.splitlines()
+        for i, line in enumerate(lines):
+            if _SUBCKT.match(line):
+                # ports may continue on '+' lines; append ours to the last header line
+                j = i
+                while j + 1 < len(lines) and lines[j + 1].startswith("+"):
+                    j += 1
+                lines[j] = lines[j] + " " + " ".join(nets)
+                break
+        return replace(self, text="\n".join(lines) + "\n", ports=self.ports + tuple(nets),
+                       probes=self.probes + tuple(nets))
+
+    def driver_gate(self, node: str) -> str:
+        """The common gate net of the devices whose drain or source is `node` (the input of the
+        inverter that drives it).  Found by connectivity, so it also works on an extracted netlist
+        whose internal nets carry no names."""
+        base = _base(node)
+        gates = {m[2] for m in self.mos() if _base(m[1]) == base or _base(m[3]) == base}
+        bases = {_base(g) for g in gates}
+        if len(bases) != 1:
+            raise cdl.NetlistError(f"{self.path}: {base} is not driven by one inverter "
+                                   f"(gate nets {sorted(bases)})")
+        return sorted(gates)[0]
+
+    def state_nodes(self, output: str = "Q") -> tuple:
+        """(QB, QI): the storage net driving the output stage and the one driving it."""
+        qb = self.driver_gate(output)
+        return qb, self.driver_gate(qb)
+
+
+def _join_continuations(lines):
+    out = []
+    for raw in lines:
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:]
+        else:
+            out.append(raw)
+    return out
+
+
+def _element_nodes(line: str):
+    parts = line.split()
+    kind = parts[0][0].upper()
+    if kind in "RCL":
+        return parts[1:3]
+    if kind == "M":
+        return parts[1:5]
+    if kind == "X":
+        args = [p for p in parts[1:] if "=" not in p]
+        return args[:-1]   # the last plain token is the subcircuit/model name
+    return []
+
+
+def _base(node: str) -> str:
+    """Net of an extracted sub-node: 'VSS.P0.nSD' -> 'VSS', '\\$12.$1.Metal1' -> '\\$12'."""
+    return node.split(".")[0]
+
+
+def read_spice_subckt(path: Path, cell: str, kind: str) -> Netlist:
+    """The .SUBCKT `cell` of a SPICE file (extracted by ivrclk.pex, or the kit's spice/ netlist)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise cdl.NetlistError(f"{path}: cannot read ({e.strerror})") from e
+    block, inside = [], False
+    for raw in text.splitlines():
+        m = _SUBCKT.match(raw)
+        if m and m.group(1).lower() == cell.lower():
+            inside = True
+        if inside:
+            block.append(raw)
+            if _ENDS.match(raw):
+                break
+    if not block:
+        raise cdl.NetlistError(f"{path}: no .SUBCKT {cell}")
+    if not _ENDS.match(block[-1]):
+        raise cdl.NetlistError(f"{path}: .SUBCKT {cell} has no .ENDS")
+    header = _join_continuations(block)[0]
+    ports = tuple(_SUBCKT.match(header).group(2).split())
+    net = Netlist(cell, path, kind, "\n".join(block) + "\n", ports)
+    floating = floating_rail_nodes(net)
+    if floating:
+        raise cdl.NetlistError(f"{path}: device terminals not on their rail's resistor network: "
+                               f"{', '.join(sorted(floating))} (ivrclk.pex ties them; is this a raw kpex netlist?)")
+    return net
+
+
+def floating_rail_nodes(net: Netlist) -> set:
+    """Sub-nodes of a rail (VSS.P0.nSD ...) that touch devices but no resistor: klayout-pex leaves
+    them so when source diffusion reaches the rail only through Activ butted onto the tie."""
+    on_r, on_dev = set(), set()
+    for e in net.elements():
+        if e[0] in "Rr":
+            on_r.update(_element_nodes(e))
+        elif e[0] in "XxMm":
+            on_dev.update(_element_nodes(e))
+    return {n for n in on_dev - on_r if "." in n and _base(n) in STATE_RAILS and _base(n) in net.ports}
+
+
+def load_netlist(path, cell: str, kind: str = None) -> Netlist:
+    """A CDL (hand-written, M lines) or a SPICE netlist (extracted, kit), as ngspice text."""
+    path = Path(path)
+    if path.suffix.lower() == ".cdl":
+        sub = cdl.load_cell(path, cell)
+        return Netlist(cell, path, kind or "schematic", cdl.to_ngspice(sub), tuple(sub.ports))
+    return read_spice_subckt(path, cell, kind or "extracted")
+
+
+def netlist_for(cell, source: str = "auto") -> Netlist:
+    """The netlist to characterize: 'extracted' (cell.pex_netlist, extracted by ivrclk.pex from the
+    cell's GDS, refreshed when older than the GDS or CDL), 'schematic' (the hand CDL, for development
+    only), or 'auto' = extracted as soon as the cell has a GDS or an extracted netlist, else schematic."""
+    from . import pex
+    if source not in ("auto", "extracted", "schematic"):
+        raise ValueError(f"source must be auto, extracted or schematic, not {source!r}")
+    if source == "extracted" or (source == "auto" and (cell.gds.exists() or cell.pex_netlist.exists())):
+        if cell.gds.exists():
+            pex.ensure_extracted(cell)
+        if not cell.pex_netlist.exists():
+            raise CharError(f"{cell.pex_netlist}: no extracted netlist and no GDS {cell.gds} to extract")
+        return load_netlist(cell.pex_netlist, cell.name, "extracted")
+    return load_netlist(cell.cdl_path, cell.name, "schematic")
+
+
+def relpath(p: Path) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+# ---------------------------------------------------------------------------------------------
+# Waveforms and decks
+# ---------------------------------------------------------------------------------------------
+def _ps(t: float) -> str:
+    return f"{t * 1e12:.3f}p"
+
+
+def sine_source(vdd: float, freq: float = None) -> str:
+    f = freq or sine_frequency()
+    return f"SIN({vdd / 2:.6g} {vdd / 2:.6g} {f:.6g} 0 0 -90)"
+
+
+def ramp_pwl(level0: int, transitions, vdd: float, t1090: float = None) -> str:
+    """PWL of a logic signal starting at level0 (0/1); transitions = [(t50, level)].  Each change is
+    a linear full-swing ramp with the given 10-90% time centred on t50.  Overlapping ramps add (a
+    runt pulse stays a runt), so a pulse narrower than a ramp is still drawn as the circuit sees it."""
+    full = (t1090 or input_t1090()) / 0.8
+    ramps, level = [], level0
+    for t50, new in sorted(transitions, key=lambda tr: tr[0]):   # stable: equal times keep their order
+        if new == level:
+            continue
+        ramps.append((t50 - full / 2, t50 + full / 2, (new - level) * vdd))
+        level = new
+    if not ramps:
+        return f"{level0 * vdd:.6g}"
+    if ramps[0][0] < 0:
+        raise CharError(f"ramp starts before t=0 (t50={ramps[0][0] + full / 2:.3e} s)")
+    pts = sorted({0.0} | {a for a, _, _ in ramps} | {b for _, b, _ in ramps})
+
+    def value(t):
+        return level0 * vdd + sum(dv * min(1.0, max(0.0, (t - a) / (b - a))) for a, b, dv in ramps)
+    return "PWL(" + " ".join(f"{_ps(t)} {value(t):.6g}" for t in pts) + ")"
+
+
+def pulse_clock(vdd: float, t1090: float, freq: float = None) -> str:
+    """A square clock for the kit's flop: rises at T/4 (50%) like the sine's edges, 50% duty."""
+    f = freq or sine_frequency()
+    T = 1 / f
+    tr = t1090 / 0.8
+    return (f"PULSE(0 {vdd:.6g} {_ps(T / 4 - tr / 2)} {_ps(tr)} {_ps(tr)} "
+            f"{_ps(T / 2 - tr)} {_ps(T)})")
+
+
+@dataclass
+class Deck:
+    name: str
+    corner: str
+    netlist_file: Path
+    netlist: Netlist
+    sources: dict                      # pin -> SPICE source value (V or B expression)
+    analysis: str
+    meas: list = field(default_factory=list)
+    load_pf: float = 0.0
+    output: str = "Q"
+    extra: list = field(default_factory=list)
+    rails: dict = field(default_factory=lambda: {"VDD": "vdd", "VSS": "0"})
+
+    def text(self) -> str:
+        c = spec_corner(self.corner)
+        out = [f"* {self.name} ({self.netlist.kind} {self.netlist.cell} {self.netlist.sha})",
+               spice.corner_header(self.corner).rstrip(),
+               f".include {self.netlist_file}",
+               f"VDD vdd 0 {c['vdd']:.6g}"]
+        for pin, src in self.sources.items():
+            if src.startswith("B:"):
+                out.append(f"B{pin} {pin.lower()} 0 V = {src[2:]}")
+            else:
+                out.append(f"V{pin} {pin.lower()} 0 {src}")
+        nets = []
+        for p in self.netlist.ports:
+            if p in self.rails:
+                nets.append(self.rails[p])
+            elif p in self.netlist.probes:
+                nets.append(f"probe_{_safe(p)}")
+            else:
+                nets.append(p.lower())
+        missing = [p for p in list(self.sources) + [self.output] if p not in self.netlist.ports]
+        if missing:
+            raise cdl.NetlistError(f"{self.netlist.path}: .SUBCKT {self.netlist.cell} has no port "
+                                   f"{', '.join(missing)} (ports {' '.join(self.netlist.ports)})")
+        out.append(f"X1 {' '.join(nets)} {self.netlist.cell}")
+        if self.load_pf:
+            out.append(f"CL {self.output.lower()} 0 {self.load_pf * 1e3:.6g}f")
+        out += self.extra
+        out.append(self.analysis)
+        out += self.meas
+        out.append(".end")
+        return "\n".join(out) + "\n"
+
+
+def _safe(net: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", net).lower()
+
+
+def probe_node(net: str) -> str:
+    return f"probe_{_safe(net)}"
+
+
+# ---------------------------------------------------------------------------------------------
+# Runner: a process pool of ngspice runs, one run folder per worker
+# ---------------------------------------------------------------------------------------------
+def _worker_run(run_root: str, name: str, deck: str):
+    run_dir = Path(run_root) / f"worker{os.getpid()}"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    res = spice.run(deck, run_dir, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return res, cpu
+
+
+def default_workers() -> int:
+    """2 while developing (the machine is shared); CI sets IVRCLK_WORKERS=$(nproc)."""
+    return int(os.environ.get("IVRCLK_WORKERS", "2"))
+
+
+class Runner:
+    """Submit decks from any thread; identical decks run once.  Counts runs and CPU per tag."""
+
+    def __init__(self, run_root: Path, workers: int = None):
+        self.run_root = Path(run_root)
+        self.run_root.mkdir(parents=True, exist_ok=True)
+        self.workers = workers or default_workers()
+        # fork every worker now, while this process has no other threads yet; the pool never forks
+        # again once it holds `workers` processes
+        self.pool = ProcessPoolExecutor(self.workers, mp_context=multiprocessing.get_context("fork"))
+        for f in [self.pool.submit(os.getpid) for _ in range(self.workers)]:
+            f.result()
+        self.lock = threading.Lock()
+        self.memo = {}
+        self.cpu = defaultdict(float)
+        self.runs = defaultdict(int)
+        self.netlist_files = {}
+
+    def netlist_file(self, net: Netlist) -> Path:
+        with self.lock:
+            key = net.sha
+            if key not in self.netlist_files:
+                p = self.run_root / f"{_safe(net.cell)}_{net.kind}_{key}.sp"
+                p.write_text(net.text)
+                self.netlist_files[key] = p
+            return self.netlist_files[key]
+
+    def run(self, deck: Deck, tag: str = None) -> dict:
+        text = deck.text()
+        key = hashlib.sha256(text.encode()).hexdigest()
+        with self.lock:
+            fut = self.memo.get(key)
+            if fut is None:
+                fut = self.pool.submit(_worker_run, str(self.run_root), deck.name, text)
+                self.memo[key] = fut
+                fut.tag = tag or deck.corner
+                fresh = True
+            else:
+                fresh = False
+        res, cpu = fut.result()
+        if fresh:
+            with self.lock:
+                self.cpu[fut.tag] += cpu
+                self.runs[fut.tag] += 1
+        return res
+
+    def close(self):
+        self.pool.shutdown()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+def parallel(calls, threads: int = 64):
+    """Run zero-argument callables in threads (they mostly wait for ngspice); results in order."""
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(min(threads, len(calls))) as ex:
+        futs = [ex.submit(c) for c in calls]
+        return [f.result() for f in futs]
+
+
+# ---------------------------------------------------------------------------------------------
+# The flop's benches
+# ---------------------------------------------------------------------------------------------
+@dataclass
+class FlopBench:
+    """Benches of one flop netlist at one corner."""
+    netlist: Netlist
+    corner: str
+    runner: Runner
+    clock: str = "CLK"
+    data: str = "D"
+    enable: str = "EN"
+    output: str = "Q"
+    tag: str = None
+    clock_wave: str = None      # SPICE source of the clock; default the spec's sine
+    fixed: dict = field(default_factory=dict)   # other input pins held at a level (RESET_B: 1)
+
+    def __post_init__(self):
+        self.vdd = float(spec_corner(self.corner)["vdd"])
+        self.T = sine_period()
+        self.file = self.runner.netlist_file(self.netlist)
+        self.tag = self.tag or self.corner
+        self.clock_wave = self.clock_wave or sine_source(self.vdd)
+
+    def _inputs(self, **levels):
+        """Sources of every input: the clock, the given pins, the fixed pins."""
+        src = {self.clock: self.clock_wave}
+        for pin, wave in levels.items():
+            if pin in self.netlist.ports:
+                src[pin] = wave
+        for pin, level in self.fixed.items():
+            src[pin] = f"{level * self.vdd:.6g}"
+        return src
+
+    # -- building blocks -------------------------------------------------------------------
+    def _deck(self, name, sources, analysis, meas, load_pf=0.0, extra=(), netlist=None, file=None):
+        return Deck(f"{self.corner}_{name}", self.corner, file or self.file, netlist or self.netlist,
+                    sources, analysis, list(meas), load_pf, self.output, list(extra))
+
+    def _run(self, deck):
+        return self.runner.run(deck, self.tag)
+
+    def _tran(self, tstop, step=None):
+        return f".tran {_ps(step or TRAN_STEP)} {_ps(tstop)}"
+
+    # -- capture: one clock edge under test ------------------------------------------------
+    def capture(self, name, q_old, d_events=(), en_events=(), test_edge=1, expect="rise",
+                load_pf=CONSTRAINT_LOAD_PF, energy=False, en0=0, step=None):
+        """Run one capture bench; returns the raw measurements (s, V, C) with keys
+        qpre, clkq, qtr, qend, qmax, qmin, [qdd].  D starts at q_old so edge 0 sets the state."""
+        T, v = self.T, self.vdd
+        e = edge(test_edge)
+        t0, tend = e - T / 4, e + 0.75 * T
+        d = ramp_pwl(q_old, list(d_events), v)
+        en = ramp_pwl(en0, list(en_events), v)
+        meas = [f".meas tran m_qpre find v(q) at={_ps(t0)}",
+                f".meas tran m_qend find v(q) at={_ps(tend - 1e-12)}",
+                f".meas tran m_qmax max v(q) from={_ps(t0)} to={_ps(tend - 1e-12)}",
+                f".meas tran m_qmin min v(q) from={_ps(t0)} to={_ps(tend - 1e-12)}"]
+        if expect in ("rise", "fall"):
+            lo, hi = (0.1 * v, 0.9 * v) if expect == "rise" else (0.9 * v, 0.1 * v)
+            meas += [f".meas tran m_clkq trig v(clk) val={v / 2:.6g} td={_ps(t0)} rise=1 "
+                     f"targ v(q) val={v / 2:.6g} td={_ps(t0)} {expect}=1",
+                     f".meas tran m_qtr trig v(q) val={lo:.6g} td={_ps(t0)} {expect}=1 "
+                     f"targ v(q) val={hi:.6g} td={_ps(t0)} {expect}=1"]
+        if energy:
+            w0, w1 = edge(test_edge - 1) + T / 2, e + T / 2
+            meas.append(f".meas tran m_qdd integ i(vdd) from={_ps(w0)} to={_ps(w1)}")
+        sources = self._inputs(**{self.data: d, self.enable: en})
+        deck = self._deck(name, sources, self._tran(tend, step), meas, load_pf)
+        r = self._run(deck)
+        out = {k[2:]: val for k, val in r.items() if k.startswith("m_")}
+        if abs(out.get("qpre", -1) - q_old * v) > LEVEL_TOLERANCE * v:
+            raise CharError(f"{deck.name}: Q is {out.get('qpre')} V before the edge under test, "
+                            f"not {q_old * v:g} V: the state was not set (run folder {self.runner.run_root})")
+        if "qdd" in out:
+            out["energy"] = -out["qdd"] * v
+        return out
+
+    def judge(self, r, q_old, expect, ref_clkq):
+        """Pass/fail of one constraint point (the criterion printed in the Liberty header)."""
+        v = self.vdd
+        if expect == "hold":
+            return max(r["qmax"] - q_old * v, q_old * v - r["qmin"]) < LEVEL_TOLERANCE * v
+        new = 1 - q_old
+        settled = abs(r["qend"] - new * v) < LEVEL_TOLERANCE * v
+        return settled and r.get("clkq") is not None and r["clkq"] <= (1 + PUSHOUT) * ref_clkq
+
+    # -- constraint arcs -------------------------------------------------------------------
+    def arc_scenario(self, pin, check, pin_edge, q_dir, x):
+        """Events of one constraint point: x is the lead (setup: pin 50% x before the edge) or the
+        lag (hold: pin 50% x after the edge).  Returns (q_old, d_events, en_events, test_edge, expect)."""
+        R = reference_lead()
+        q_old = 0 if q_dir == "rise" else 1
+        new = 1 - q_old
+        e1, e2 = edge(1), edge(2)
+        if pin == self.data:
+            if check == "setup":
+                return q_old, [(e1 - x, new)], [], 1, q_dir
+            # hold: D goes to the captured value at the reference lead and reverts x after the edge
+            return q_old, [(e1 - R, new), (e1 + x, q_old)], [], 1, q_dir
+        if check == "setup" and pin_edge == "rise":      # EN rising must precede the edge to block
+            return q_old, [(e1 - R, new)], [(e1 - x, 1)], 1, "hold"
+        if check == "setup":                             # EN falling must precede it to capture
+            return q_old, [(e2 - R, new)], [(e1 - R, 1), (e2 - x, 0)], 2, q_dir
+        if pin_edge == "rise":                           # EN may rise only after the capture
+            return q_old, [(e1 - R, new)], [(e1 + x, 1)], 1, q_dir
+        return q_old, [(e1 - R, new)], [(e1 - R, 1), (e1 + x, 0)], 1, "hold"
+
+    def arc_point(self, arc, x):
+        pin, check, pin_edge, q_dir = arc
+        q_old, d_ev, en_ev, te, expect = self.arc_scenario(pin, check, pin_edge, q_dir, x)
+        name = f"{pin}_{check}_{pin_edge}_q{q_dir}_{x * 1e12:+.3f}ps".replace("+", "p").replace("-", "m")
+        r = self.capture(name, q_old, d_ev, en_ev, te, expect if expect != "hold" else "hold")
+        return r, q_old, expect
+
+    def setup_lead(self, arc):
+        """The arc's reference lead: the upper end of its setup bracket."""
+        pin, check, pin_edge, _ = arc
+        if pin == self.enable and check == "setup" and pin_edge == "fall":
+            return enable_fall_lead()
+        return reference_lead()
+
+    def arc_reference(self, arc):
+        """clk->Q of the arc's reference: every event at the reference lead, nothing late."""
+        pin, check, pin_edge, q_dir = arc
+        if pin == self.enable and check == "setup" and pin_edge == "fall":
+            r, _, _ = self.arc_point(arc, enable_fall_lead())
+        else:
+            r, _, _ = self.arc_point((self.data, "setup", q_dir, q_dir), reference_lead())
+        if r.get("clkq") is None:
+            raise CharError(f"{self.corner} {arc}: the reference capture gave no clk->Q")
+        return r["clkq"]
+
+    def constraint(self, arc):
+        """Bisection on one arc.  Returns a dict with the value (s), reference, probes, bracket."""
+        pin, check, pin_edge, q_dir = arc
+        ref = self.arc_reference(arc)
+        lo, hi = (SETUP_BRACKET_LOW, self.setup_lead(arc)) if check == "setup" else hold_bracket()
+
+        def passes(x):
+            r, q_old, expect = self.arc_point(arc, x)
+            return self.judge(r, q_old, expect, ref)
+
+        xs = [lo + (hi - lo) * k / (PROBES + 1) for k in range(PROBES + 2)]
+        verdicts = parallel([lambda x=x: passes(x) for x in xs])
+        probe = [{"x": x, "pass": p} for x, p in zip(xs, verdicts)]
+        if verdicts[0] or not verdicts[-1]:
+            raise CharError(f"{self.corner} {arc}: bracket [{lo:.3e}, {hi:.3e}] s does not enclose the "
+                            f"pass/fail boundary (probes {probe})")
+        first_pass = verdicts.index(True)
+        if not all(verdicts[first_pass:]) or any(verdicts[:first_pass]):
+            raise CharError(f"{self.corner} {arc}: pass/fail is not monotonic over the bracket: {probe}")
+        a, b = xs[first_pass - 1], xs[first_pass]      # a fails, b passes
+        for _ in range(BISECTION_STEPS):
+            m = (a + b) / 2
+            if passes(m):
+                b = m
+            else:
+                a = m
+        return {"value": b, "fail": a, "reference_clkq": ref, "probes": probe}
+
+    def arcs(self):
+        out = []
+        for pe in ("rise", "fall"):
+            out.append((self.data, "setup", pe, pe))
+        out.append((self.data, "hold", "rise", "fall"))
+        out.append((self.data, "hold", "fall", "rise"))
+        if self.enable in self.netlist.ports:
+            for check in ("setup", "hold"):
+                for pe in ("rise", "fall"):
+                    for qd in ("rise", "fall"):
+                        out.append((self.enable, check, pe, qd))
+        return out
+
+    # -- clk->Q tables ---------------------------------------------------------------------
+    def clk_to_q(self, load_pf, q_dir):
+        q_old = 0 if q_dir == "rise" else 1
+        r = self.capture(f"clkq_{q_dir}_{load_pf * 1e3:g}fF", q_old,
+                         [(edge(1) - reference_lead(), 1 - q_old)], [], 1, q_dir, load_pf, energy=True,
+                         step=TABLE_STEP)
+        if r.get("clkq") is None or r.get("qtr") is None or abs(r["qend"] - (1 - q_old) * self.vdd) > LEVEL_TOLERANCE * self.vdd:
+            raise CharError(f"{self.corner} clk->Q {q_dir} at {load_pf} pF: Q did not switch ({r})")
+        return r
+
+    # -- no data change: clock-pin energy and capacitance ----------------------------------
+    def steady(self, en: int, q: int, load_pf=CONSTRAINT_LOAD_PF):
+        """Three edges, D = Q = q; EN rises between edge 0 and edge 1 when en=1.  Energies over the
+        cycle from the peak after edge 1 to the peak after edge 2, split at the trough before edge 2."""
+        T, v = self.T, self.vdd
+        p1, tr2, p2 = edge(1) + T / 4, edge(2) - T / 4, edge(2) + T / 4
+        en_src = ramp_pwl(0, [(edge(0) + T / 2, 1)] if en else [], v)
+        meas = [f".meas tran m_qdd_fall integ i(vdd) from={_ps(p1)} to={_ps(tr2)}",
+                f".meas tran m_qdd_rise integ i(vdd) from={_ps(tr2)} to={_ps(p2)}",
+                f".meas tran m_qclk_fall integ i(vclk) from={_ps(p1)} to={_ps(tr2)}",
+                f".meas tran m_qclk_rise integ i(vclk) from={_ps(tr2)} to={_ps(p2)}",
+                f".meas tran m_eclk integ v(pclk) from={_ps(p1)} to={_ps(p2)}",
+                f".meas tran m_qmax max v(q) from={_ps(p1)} to={_ps(p2)}",
+                f".meas tran m_qmin min v(q) from={_ps(p1)} to={_ps(p2)}"]
+        sources = self._inputs(**{self.data: ramp_pwl(q, [], v), self.enable: en_src})
+        extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)"]
+        deck = self._deck(f"steady_en{en}_q{q}", sources, self._tran(p2 + 10e-12), meas, load_pf, extra)
+        r = {k[2:]: x for k, x in self._run(deck).items() if k.startswith("m_")}
+        if max(r["qmax"] - q * v, q * v - r["qmin"]) > LEVEL_TOLERANCE * v:
+            raise CharError(f"{deck.name}: Q moved in a cycle without data change ({r})")
+        return {"e_rise": -r["qdd_rise"] * v, "e_fall": -r["qdd_fall"] * v,
+                "c_clk_rise": r["qclk_rise"] / -v, "c_clk_fall": r["qclk_fall"] / v,
+                "e_clk_source": r["eclk"]}
+
+    # -- input pin capacitance -------------------------------------------------------------
+    def pin_cap(self, pin):
+        """Charge into the pin during its own ramp only (not the whole window, which adds Miller
+        charge of the later internal switching), CLK held at its trough."""
+        v, tr = self.vdd, input_t1090() / 0.8
+        t_up, t_dn = 1e-9 + tr / 2, 1e-9 + 2 * tr + tr / 2
+        src = ramp_pwl(0, [(t_up, 1), (t_dn, 0)], v)
+        sources = {self.clock: "0", self.data: "0"}
+        if self.enable in self.netlist.ports:
+            sources[self.enable] = "0"
+        sources[pin] = src
+        meas = [f".meas tran m_qrise integ i(v{pin.lower()}) from={_ps(t_up - tr / 2)} to={_ps(t_up + tr / 2)}",
+                f".meas tran m_qfall integ i(v{pin.lower()}) from={_ps(t_dn - tr / 2)} to={_ps(t_dn + tr / 2)}"]
+        deck = self._deck(f"pincap_{pin}", sources, self._tran(t_dn + tr), meas, CONSTRAINT_LOAD_PF)
+        r = self._run(deck)
+        return {"rise": -r["m_qrise"] / v, "fall": r["m_qfall"] / v}
+
+    # -- leakage from the operating point --------------------------------------------------
+    def leakage(self, clk: int, en: int, d: int, q: int):
+        """Static VDD current x VDD with the storage node set by a nodeset (an operating point, not
+        the tail of a transient)."""
+        v = self.vdd
+        qb, qi = self.netlist.state_nodes(self.output)
+        net = self.netlist.exposing([qb, qi])
+        sources = {self.clock: f"{clk * v:g}", self.data: f"{d * v:g}"}
+        if self.enable in net.ports:
+            sources[self.enable] = f"{en * v:g}"
+        extra = [f".nodeset v({probe_node(qb)})={(1 - q) * v:g} v({probe_node(qi)})={q * v:g} "
+                 f"v({self.output.lower()})={q * v:g}", "Vsweep sweep 0 0", "Rsweep sweep 0 1k"]
+        meas = [".meas dc m_q find v(q) at=0", ".meas dc m_ivdd find i(vdd) at=0"]
+        deck = self._deck(f"leak_c{clk}e{en}d{d}q{q}", sources, ".dc Vsweep 0 0.1 0.1", meas, 0.0, extra,
+                          netlist=net, file=self.runner.netlist_file(net))
+        r = self._run(deck)
+        if abs(r["m_q"] - q * v) > LEVEL_TOLERANCE * v:
+            raise CharError(f"{deck.name}: the nodeset did not hold Q at {q * v:g} V (got {r['m_q']})")
+        return -r["m_ivdd"] * v
+
+    # -- energy per cycle patterns ---------------------------------------------------------
+    def energy_pattern(self, en: int, toggle: bool = True, load_pf=CONSTRAINT_LOAD_PF, q0: int = 0):
+        """D toggles every cycle at the reference lead (or holds q0); EN held at en from between edge 0
+        and edge 1.  Supply and clock-source energy averaged over ENERGY_PATTERN_CYCLES whole cycles."""
+        T, v, n = self.T, self.vdd, ENERGY_PATTERN_CYCLES
+        last = 1 + n
+        d_ev = [(edge(k) - reference_lead(), (q0 + k) % 2) for k in range(1, last + 1)] if toggle else []
+        en_ev = [(edge(0) + T / 2, 1)] if en else []
+        w0, w1 = edge(1) + T / 2, edge(last) + T / 2
+        meas = [f".meas tran m_qdd integ i(vdd) from={_ps(w0)} to={_ps(w1)}",
+                f".meas tran m_eclk integ v(pclk) from={_ps(w0)} to={_ps(w1)}",
+                f".meas tran m_qclk_rise integ i(vclk) from={_ps(edge(last) - T / 4)} to={_ps(edge(last) + T / 4)}",
+                f".meas tran m_qend find v(q) at={_ps(w1)}"]
+        sources = self._inputs(**{self.data: ramp_pwl(q0, d_ev, v), self.enable: ramp_pwl(0, en_ev, v)})
+        extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)"]
+        name = f"pattern_en{en}_{'toggle' if toggle else f'hold{q0}'}"
+        r = self._run(self._deck(name, sources, self._tran(w1 + 10e-12), meas, load_pf, extra))
+        expect_q = ((q0 + last) % 2 if toggle else q0) if not en else q0
+        if abs(r["m_qend"] - expect_q * v) > LEVEL_TOLERANCE * v:
+            raise CharError(f"{self.corner} {name}: Q ends at {r['m_qend']} V, not {expect_q * v:g} V")
+        return {"supply": -r["m_qdd"] * v / n, "clock_source": r["m_eclk"] / n,
+                "clock_pin_charge_swing": -r["m_qclk_rise"] * v}
+
+    # -- the clock NOR's trip point (damage gate a) -----------------------------------------
+    def nor_trip(self, net_name: str = "CKB"):
+        """DC sweep of CLK with EN=0: the CLK voltage at which CKB = CLK (the gate's switching point)."""
+        v = self.vdd
+        net = self.netlist.exposing([net_name])
+        node = probe_node(net_name)
+        sources = {self.clock: "0", self.data: "0"}
+        if self.enable in net.ports:
+            sources[self.enable] = "0"
+        meas = [f".meas dc m_trip when v({node})=v(clk)"]
+        deck = self._deck("nor_trip", sources, f".dc VCLK 0 {v:g} 0.5m", meas, 0.0,
+                          netlist=net, file=self.runner.netlist_file(net))
+        r = self._run(deck)
+        if "m_trip" not in r:
+            raise CharError(f"{deck.name}: {net_name} never crosses CLK in the sweep")
+        return r["m_trip"]
+
+
+# ---------------------------------------------------------------------------------------------
+# The whole characterization of one corner
+# ---------------------------------------------------------------------------------------------
+LEAKAGE_STATES = [(c, e, d, q) for c in (0, 1) for e in (0, 1) for d in (0, 1) for q in (0, 1)]
+
+
+def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = None) -> dict:
+    """Every figure of one corner, in SI units (s, F, J, W).  patterns: energy-per-cycle benches
+    (default: at the typical corner only)."""
+    fb = FlopBench(net, corner, runner)
+    patterns = (corner == "tt") if patterns is None else patterns
+    jobs = {}
+    for load in LOADS_PF:
+        for qd in ("rise", "fall"):
+            jobs[("clkq", load, qd)] = lambda load=load, qd=qd: fb.clk_to_q(load, qd)
+    for en in (0, 1):
+        for q in (0, 1):
+            jobs[("steady", en, q)] = lambda en=en, q=q: fb.steady(en, q)
+    for pin in (fb.data, fb.enable):
+        if pin in net.ports:
+            jobs[("pincap", pin)] = lambda pin=pin: fb.pin_cap(pin)
+    for st in LEAKAGE_STATES:
+        jobs[("leak",) + st] = lambda st=st: fb.leakage(*st)
+    for arc in fb.arcs():
+        jobs[("arc",) + arc] = lambda arc=arc: fb.constraint(arc)
+    if patterns:
+        jobs[("pattern", "active")] = lambda: fb.energy_pattern(0, True)
+        jobs[("pattern", "gated")] = lambda: fb.energy_pattern(1, True)
+        jobs[("pattern", "active_d1_held")] = lambda: fb.energy_pattern(0, False, q0=1)
+        jobs[("pattern", "active_d0_held")] = lambda: fb.energy_pattern(0, False, q0=0)
+    keys = list(jobs)
+    # constraints first: they are the long sequential chains
+    keys.sort(key=lambda k: 0 if k[0] == "arc" else 1)
+    results = dict(zip(keys, parallel([jobs[k] for k in keys])))
+    return assemble(fb, results)
+
+
+def assemble(fb: FlopBench, res: dict) -> dict:
+    v = fb.vdd
+    steady = {(en, q): res[("steady", en, q)] for en in (0, 1) for q in (0, 1)}
+    nochange_active = sum(steady[(0, q)]["e_rise"] + steady[(0, q)]["e_fall"] for q in (0, 1)) / 2
+    tables = {"loads_pf": list(LOADS_PF), "cell_rise": [], "cell_fall": [], "rise_transition": [],
+              "fall_transition": [], "rise_power": [], "fall_power": []}
+    for load in LOADS_PF:
+        r, f = res[("clkq", load, "rise")], res[("clkq", load, "fall")]
+        c = load * 1e-12
+        tables["cell_rise"].append(r["clkq"])
+        tables["cell_fall"].append(f["clkq"])
+        tables["rise_transition"].append(r["qtr"])
+        tables["fall_transition"].append(f["qtr"])
+        # power convention: supply energy of the cycle with the output change, minus the energy of
+        # a cycle without data change (the CLK pin carries it), minus C_L V^2/2 (the tool's switching)
+        tables["rise_power"].append(r["energy"] - nochange_active - c * v * v / 2)
+        tables["fall_power"].append(f["energy"] - nochange_active - c * v * v / 2)
+    # CLK pin: half of a whole no-change cycle each as rise and fall energy (a split at the sine's
+    # peak would book its reactive coupling into VDD, +-3.7 fJ when gated, as internal energy)
+    clk_power = {}
+    for (en, q), s in steady.items():
+        cycle = s["e_rise"] + s["e_fall"]
+        clk_power[f"en{en}_q{q}"] = {"rise": cycle / 2, "fall": cycle / 2, "cycle": cycle}
+    c_clk_rise = sum(steady[(0, q)]["c_clk_rise"] for q in (0, 1)) / 2
+    c_clk_fall = sum(steady[(0, q)]["c_clk_fall"] for q in (0, 1)) / 2
+    caps = {fb.clock: {"rise": c_clk_rise, "fall": c_clk_fall}}
+    for pin in (fb.data, fb.enable):
+        if ("pincap", pin) in res:
+            caps[pin] = res[("pincap", pin)]
+    leakage = {f"c{c}e{e}d{d}q{q}": res[("leak", c, e, d, q)] for c, e, d, q in LEAKAGE_STATES}
+    constraints = {}
+    for key, val in res.items():
+        if key[0] == "arc":
+            _, pin, check, pin_edge, q_dir = key
+            constraints[f"{pin}_{check}_{pin_edge}_q{q_dir}"] = val
+    out = {"corner": fb.corner, "vdd": v, "temp_c": spec_corner(fb.corner)["temp_c"],
+           "model": spec_corner(fb.corner)["model"], "period": fb.T, "clock_t1090": input_t1090(),
+           "reference_lead": reference_lead(), "tables": tables, "clk_power": clk_power,
+           "caps": caps, "leakage": leakage, "constraints": constraints,
+           "clock_source_energy": sum(steady[(0, q)]["e_clk_source"] for q in (0, 1)) / 2,
+           "nochange_active": nochange_active}
+    pats = {k[1]: val for k, val in res.items() if k[0] == "pattern"}
+    if pats:
+        out["patterns"] = pats
+        out["patterns_load_pf"] = CONSTRAINT_LOAD_PF
+    return out
+
+
+def constraint_value(fig: dict, pin: str, check: str, pin_edge: str) -> float:
+    """The Liberty figure of one constraint: the worst (largest) over the output directions."""
+    vals = [c["value"] for k, c in fig["constraints"].items()
+            if k.startswith(f"{pin}_{check}_{pin_edge}_q")]
+    if not vals:
+        raise KeyError(f"no {pin} {check} {pin_edge} constraint")
+    return max(vals)
+
+
+def bench_conventions() -> dict:
+    """The bench facts the Liberty header states."""
+    return {"loads_pf": list(LOADS_PF), "constraint_load_pf": CONSTRAINT_LOAD_PF, "pushout": PUSHOUT,
+            "level_tolerance": LEVEL_TOLERANCE, "probes": PROBES, "bisection_steps": BISECTION_STEPS,
+            "setup_bracket": [SETUP_BRACKET_LOW, reference_lead()], "hold_bracket": list(hold_bracket()),
+            "tran_step": TRAN_STEP, "table_step": TABLE_STEP, "reference_lead": reference_lead(),
+            "enable_fall_lead": enable_fall_lead(), "t1090": input_t1090(),
+            "frequency": sine_frequency()}
+
+
+# ---------------------------------------------------------------------------------------------
+# Figure-watching gates for damaged netlists
+# ---------------------------------------------------------------------------------------------
+def nor_trip_point(netlist_path, cell: str = "ivrclk_sccerg_1", corner: str = "tt", net: str = "CKB",
+                   runner: Runner = None) -> dict:
+    """Gate (a): the clock NOR's trip point on a given netlist.  ok = trip below VDD/2."""
+    nl = load_netlist(netlist_path, cell)
+    own = runner is None
+    runner = runner or Runner(BUILD / "run" / "char" / "gates")
+    try:
+        trip = FlopBench(nl, corner, runner).nor_trip(net)
+    finally:
+        if own:
+            runner.close()
+    vdd = float(spec_corner(corner)["vdd"])
+    return {"trip": trip, "vdd": vdd, "ok": nor_trip_ok(trip, vdd)}
+
+
+def nor_trip_ok(trip: float, vdd: float) -> bool:
+    """The pull-down must be the stronger side: the trip point lies below VDD/2."""
+    return trip < vdd / 2
+
+
+WATCHED_ARCS = (("D", "setup", "rise", "rise"), ("D", "hold", "fall", "rise"))
+
+
+def watch_figures(netlist_path, cell: str = "ivrclk_sccerg_1", corner: str = "tt",
+                  constraints: bool = False, runner: Runner = None) -> dict:
+    """Gate (b): figures that move when the conditional capture is broken.  Energy per cycle with D
+    held at 1 and at 0 (EN low, 5 fF), and optionally D setup/hold.  SI units."""
+    nl = load_netlist(netlist_path, cell)
+    own = runner is None
+    runner = runner or Runner(BUILD / "run" / "char" / "gates")
+    try:
+        fb = FlopBench(nl, corner, runner)
+        calls = {"energy_d1_held": lambda: fb.energy_pattern(0, False, q0=1)["supply"],
+                 "energy_d0_held": lambda: fb.energy_pattern(0, False, q0=0)["supply"]}
+        if constraints:
+            for arc in WATCHED_ARCS:
+                calls["_".join(arc)] = lambda arc=arc: fb.constraint(arc)["value"]
+        vals = parallel(calls.values())
+    finally:
+        if own:
+            runner.close()
+    return dict(zip(calls, vals))
+
+
+def figures_moved(figs: dict, reference: dict, rel: float = 0.01, abs_time: float = 0.5e-12,
+                  abs_energy: float = 1e-17) -> list:
+    """Names of watched figures that moved beyond the 1% gate (or 0.5 ps / 0.01 fJ if larger)."""
+    moved = []
+    for k, ref in reference.items():
+        if k not in figs:
+            moved.append(k)
+            continue
+        floor = abs_energy if k.startswith("energy") else abs_time
+        if abs(figs[k] - ref) > max(rel * abs(ref), floor):
+            moved.append(k)
+    return moved
+
+
+# ---------------------------------------------------------------------------------------------
+# CLI: characterize into build/char/<cell>/<corner>.json
+# ---------------------------------------------------------------------------------------------
+def char_json_path(cell_name: str, corner: str) -> Path:
+    return BUILD / "char" / cell_name / f"{corner}.json"
+
+
+def run_corners(cell, corners, source="auto", workers=None, netlist: Netlist = None) -> dict:
+    """Characterize one cell at several corners in one pool; returns {corner: figures} (+ cpu)."""
+    net = netlist or netlist_for(cell, source)
+    run_root = BUILD / "run" / "char" / cell.name
+    out = {}
+    with Runner(run_root, workers) as runner:
+        figs = parallel([lambda c=c: characterize(net, c, runner) for c in corners])
+        for c, f in zip(corners, figs):
+            f["cpu_s"] = runner.cpu[c]
+            f["runs"] = runner.runs[c]
+            f["netlist"] = {"path": relpath(net.path), "kind": net.kind, "sha": net.sha}
+            f["conventions"] = bench_conventions()
+            out[c] = f
+    return out
+
+
+def main(argv=None) -> int:
+    from .cells import cell as get_cell
+    ap = argparse.ArgumentParser(prog="python -m ivrclk.char", description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--corner", action="append", help="tt, ss, ff (default: all in spec.yaml)")
+    ap.add_argument("--source", default="auto", choices=("auto", "extracted", "schematic"))
+    ap.add_argument("--workers", type=int, default=None)
+    a = ap.parse_args(argv)
+    c = get_cell(a.cell)
+    corners = a.corner or list(spec()["corners"])
+    try:
+        figs = run_corners(c, corners, a.source, a.workers)
+    except (CharError, cdl.NetlistError, spice.SpiceError) as e:
+        print(f"char: {e}", file=sys.stderr)
+        return 1
+    for corner, f in figs.items():
+        p = char_json_path(c.name, corner)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(json.dumps(f, indent=1, sort_keys=True))
+        print(f"{c.name} {corner}: {f['runs']} runs, {f['cpu_s']:.0f} s CPU -> {relpath(p)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

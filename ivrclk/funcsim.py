@@ -1,0 +1,345 @@
+"""Functional check of a flop: one pseudo-random stimulus runs in ngspice on the EXTRACTED netlist
+(sine clock, at each sign-off corner) and in Icarus Verilog on the committed model views/verilog/<c>.v
+(ideal clock with the same rising-edge times).  Q sampled from SPICE once a cycle must equal the
+Verilog model's Q in every cycle; the Verilog model is the reference.
+
+Cycle k: rising 50% crossing of SIN(v/2 v/2 f 0 0 -90) at (k+1/4)T, falling at (k+3/4)T.  D and EN
+for edge k change at the falling crossing before it, (k-1/4)T, half a period from any capture.
+Q of cycle k is sampled at (k+0.7)T, after every clk->Q and before the next D/EN change.
+An optional D glitch in cycle k is a short pulse centred at (k+0.55)T (CLK high, past its peak).
+
+  python -m ivrclk.funcsim ivrclk_sccerg_1 [--schematic]   (--schematic: development only)
+"""
+import random
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BUILD, cdl, pex, spec, spice
+
+RUN_DIR = BUILD / "run" / "funcsim"
+
+# D and EN ramps (0-100%): a kit cell driving a light load; the glitch is narrower than a flop could
+# ever capture by design but wide enough to reach full swing.
+DATA_RAMP_NS = 0.10
+GLITCH_WIDTH_NS = 0.15          # between its 50% points
+GLITCH_PHASE = 0.55             # in periods after the cycle's start (rising edge at 0.25)
+SAMPLE_PHASE = 0.70
+CHANGE_PHASE = 0.75             # D/EN change at the falling crossing
+Q_LOAD_F = 6e-15                # about two kit inverter inputs (notes: inv_1 pin 2.6-3.3 fF)
+MIN_CYCLES = 64
+
+
+class FuncSimError(RuntimeError):
+    pass
+
+
+def rising_edge_ns(k: int, period_ns: float) -> float:
+    return (k + 0.25) * period_ns
+
+
+@dataclass
+class Stimulus:
+    period_ns: float
+    d: list                     # D level at edge k
+    en: list                    # EN level at edge k
+    glitches: list = field(default_factory=list)   # cycles k with a D glitch after edge k
+    seed: int = 0
+
+    @property
+    def n_cycles(self) -> int:
+        return len(self.d)
+
+    def change_ns(self, k: int) -> float:
+        """When the D/EN values for edge k are applied (k >= 1)."""
+        return (k - 1 + CHANGE_PHASE) * self.period_ns
+
+    def sample_ns(self, k: int) -> float:
+        return (k + SAMPLE_PHASE) * self.period_ns
+
+    def glitch_ns(self, k: int) -> float:
+        return (k + GLITCH_PHASE) * self.period_ns
+
+    def events(self):
+        """[(t_ns at the 50% point, pin, level)] sorted; a glitch is two events."""
+        ev = []
+        for k in range(1, self.n_cycles):
+            for pin, levels in (("D", self.d), ("EN", self.en)):
+                if levels[k] != levels[k - 1]:
+                    ev.append((self.change_ns(k), pin, levels[k]))
+        for k in self.glitches:
+            ev.append((self.glitch_ns(k) - GLITCH_WIDTH_NS / 2, "D", 1 - self.d[k]))
+            ev.append((self.glitch_ns(k) + GLITCH_WIDTH_NS / 2, "D", self.d[k]))
+        return sorted(ev)
+
+    def end_ns(self) -> float:
+        return self.sample_ns(self.n_cycles - 1) + 0.1 * self.period_ns
+
+
+def make_stimulus(n_cycles: int = MIN_CYCLES, seed: int = None, period_ns: float = None,
+                  min_cycles: int = MIN_CYCLES) -> Stimulus:
+    """Pseudo-random D and EN from a fixed seed, arranged so that the run holds: D toggling while
+    gated, D glitches (gated and not), and first edges after EN falls whose D differs from the value
+    held (so Q must change there).  Raises if the result misses any of these."""
+    # min_cycles below MIN_CYCLES only for damaged copies, which fail within a few cycles
+    if n_cycles < min_cycles:
+        raise ValueError(f"stimulus needs at least {min_cycles} cycles, got {n_cycles}")
+    seed = spec.spec()["block"]["seed"] if seed is None else seed
+    period_ns = period_ns or spec.sine_period() * 1e9
+    rng = random.Random(seed)
+    d, en = [], []
+    captured = None     # D at the last edge with EN low: what a gated stretch must hold
+    gated_left = 0
+    open_left = 3       # start with EN low so Q is known from the first edge
+    while len(d) < n_cycles:
+        if open_left == 0 and gated_left == 0:
+            gated_left = rng.randint(2, 6)
+        if gated_left:
+            en.append(1)
+            # toggle D often while gated
+            d.append(1 - d[-1] if rng.random() < 0.7 else d[-1])
+            gated_left -= 1
+            if gated_left == 0:
+                open_left = rng.randint(2, 7)
+            continue
+        en.append(0)
+        if en[-2:-1] == [1] and captured is not None:
+            d.append(1 - captured)      # first edge after EN falls must change Q
+        else:
+            d.append(rng.randint(0, 1))
+        captured = d[-1]
+        open_left -= 1
+    glitches = [k for k in range(n_cycles - 1) if rng.random() < 0.25]
+    stim = Stimulus(period_ns, d, en, glitches, seed)
+    _check_coverage(stim)
+    return stim
+
+
+def _check_coverage(s: Stimulus):
+    gated = [k for k in range(s.n_cycles) if s.en[k]]
+    toggles_gated = [k for k in gated if k > 0 and s.d[k] != s.d[k - 1]]
+    reopen = [k for k in range(1, s.n_cycles) if s.en[k - 1] and not s.en[k]]
+    missing = []
+    if not toggles_gated:
+        missing.append("D toggling while gated")
+    if not any(s.en[k] for k in s.glitches) or not any(not s.en[k] for k in s.glitches):
+        missing.append("a D glitch both gated and not gated")
+    if not reopen:
+        missing.append("an edge right after EN falls")
+    if s.en[0]:
+        missing.append("EN low at the first edge")
+    if missing:
+        raise FuncSimError(f"stimulus (seed {s.seed}, {s.n_cycles} cycles) lacks: {', '.join(missing)}")
+
+
+# --- SPICE ---------------------------------------------------------------------------------
+
+def _pwl(stim: Stimulus, pin: str, vdd: float) -> str:
+    level0 = (stim.d if pin == "D" else stim.en)[0]
+    pts = [(0.0, level0 * vdd)]
+    half = DATA_RAMP_NS / 2
+    for t, p, level in stim.events():
+        if p != pin:
+            continue
+        pts.append((t - half, (1 - level) * vdd))
+        pts.append((t + half, level * vdd))
+    body = " ".join(f"{t:.4f}n {v:.4g}" for t, v in pts)
+    return f"V{pin} {pin} 0 PWL({body})"
+
+
+def dut_netlist(cell, netlist: Path = None, allow_schematic: bool = False, run_dir: Path = None):
+    """(path, kind) of the netlist to simulate: the extracted one, or (development only) the hand
+    CDL in ngspice form.  Without either, a clear error naming what is missing."""
+    if netlist is not None:
+        if not Path(netlist).exists():
+            raise FuncSimError(f"{netlist}: netlist not found")
+        return Path(netlist).resolve(), "given"
+    if cell.pex_netlist.exists():
+        return cell.pex_netlist.resolve(), "extracted"
+    if not allow_schematic:
+        raise FuncSimError(f"{cell.pex_netlist}: no extracted netlist for {cell.name}; "
+                           f"extract it with .venv/bin/python -m ivrclk.pex {cell.name} (needs {cell.gds})")
+    run_dir = Path(run_dir or RUN_DIR).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path = run_dir / f"{cell.name}.schematic.spice"
+    path.write_text(cdl.to_ngspice(cell.subckt()))
+    return path, "schematic"
+
+
+def dut_instance(cell, netlist: Path) -> str:
+    """X line wired by port name: every pin of the cell to the bench net of the same name."""
+    return pex.instance_line("XDUT", netlist, {p: p for p in cell.pins})
+
+
+def spice_deck(cell, netlist: Path, corner: str, stim: Stimulus) -> str:
+    netlist = Path(netlist).resolve()
+    c = spec.corner(corner)
+    vdd = float(c["vdd"])
+    f = spec.sine_frequency()
+    clock = next(p["name"] for p in cell.manifest["pins"] if p["use"] == "clock")
+    lines = [
+        f"* funcsim {cell.name} at {corner}: {netlist}",
+        spice.corner_header(corner).rstrip(),
+        f".include {netlist}",
+        dut_instance(cell, netlist),
+        f"VVDD VDD 0 {vdd}",
+        "VVSS VSS 0 0",
+        # the resonant clock swings rail to rail of the corner's supply, starting at its minimum
+        f"VCLK {clock} 0 SIN({vdd / 2} {vdd / 2} {f:.6g} 0 0 -90)",
+        _pwl(stim, "D", vdd),
+        _pwl(stim, "EN", vdd),
+        f"CQ Q 0 {Q_LOAD_F:.3g}",
+        f".tran 10p {stim.end_ns():.3f}n",
+        ".options klu",   # same answers as SPARSE here, about 15% faster on extracted netlists
+    ]
+    for k in range(stim.n_cycles):
+        lines.append(f".meas tran q{k} FIND v(Q) AT={stim.sample_ns(k):.4f}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def level(v: float, vdd: float) -> str:
+    """'0'/'1' when Q is within 10% of a rail, else 'x' (a half-level Q is a failure, not a bit)."""
+    if v is None:
+        return "x"
+    if v < 0.1 * vdd:
+        return "0"
+    if v > 0.9 * vdd:
+        return "1"
+    return "x"
+
+
+def run_spice(cell, netlist: Path, corner: str, stim: Stimulus, run_dir: Path) -> list:
+    res = spice.run(spice_deck(cell, netlist, corner, stim), Path(run_dir), f"funcsim_{corner}")
+    vdd = float(spec.corner(corner)["vdd"])
+    return [level(res.get(f"q{k}"), vdd) for k in range(stim.n_cycles)]
+
+
+# --- Verilog -------------------------------------------------------------------------------
+
+def verilog_testbench(cell, stim: Stimulus) -> str:
+    """Same D/EN events (50% times) and an ideal clock rising at the sine's rising crossings."""
+    clock = next(p["name"] for p in cell.manifest["pins"] if p["use"] == "clock")
+    signals = [p for p in cell.signal_pins]
+    inputs = [p["name"] for p in cell.manifest["pins"] if p["direction"] == "input"]
+    ev = []
+    for k in range(stim.n_cycles):
+        ev.append((rising_edge_ns(k, stim.period_ns), f"{clock} = 1'b1;"))
+        ev.append(((k + 0.75) * stim.period_ns, f"{clock} = 1'b0;"))
+        ev.append((stim.sample_ns(k), f'$display("Q %0d %b", {k}, Q);'))
+    for t, pin, lvl in stim.events():
+        ev.append((t, f"{pin} = 1'b{lvl};"))
+    ev.sort(key=lambda e: e[0])
+    body, now_ps = [], 0
+    for t, stmt in ev:
+        t_ps = round(t * 1000)
+        if t_ps > now_ps:
+            body.append(f"    #{(t_ps - now_ps) / 1000:.3f} {stmt}")
+            now_ps = t_ps
+        else:
+            body.append(f"    {stmt}")
+    init = {clock: 0, "D": stim.d[0], "EN": stim.en[0]}
+    regs = ", ".join(f"{p} = 1'b{init[p]}" for p in inputs)
+    ports = ", ".join(f".{p}({p})" for p in signals)
+    return "\n".join([
+        "`timescale 1ns/1ps",
+        "module tb;",
+        f"  reg {regs};",
+        "  wire Q;",
+        f"  {cell.name} dut ({ports});",
+        "  initial begin",
+        *body,
+        "    #1 $finish;",
+        "  end",
+        "endmodule",
+    ]) + "\n"
+
+
+def run_verilog(cell, model: Path, stim: Stimulus, run_dir: Path) -> list:
+    model = Path(model)
+    if not model.exists():
+        raise FuncSimError(f"{model}: no Verilog model for {cell.name}; write it with "
+                           f".venv/bin/python -m ivrclk.verilog {cell.name}")
+    model = model.resolve()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tb = run_dir / "tb.v"
+    tb.write_text(verilog_testbench(cell, stim))
+    vvp = run_dir / "tb.vvp"
+    # -gspecify: the model's path delays apply, as a gate-level simulation would use them
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(tb), str(model)],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise FuncSimError(f"{model}: iverilog failed:\n{r.stderr.strip()[-800:]}")
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=run_dir)
+    (run_dir / "vvp.out").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise FuncSimError(f"{model}: vvp failed:\n{r.stderr.strip()[-800:]}")
+    q = {int(k): v.lower() for k, v in re.findall(r"^Q (\d+) (\S+)$", r.stdout, re.M)}
+    if sorted(q) != list(range(stim.n_cycles)):
+        raise FuncSimError(f"{tb}: Verilog run printed {len(q)} of {stim.n_cycles} samples")
+    return [q[k] if q[k] in "01" else "x" for k in range(stim.n_cycles)]
+
+
+# --- comparison ----------------------------------------------------------------------------
+
+def mismatches(spice_q: list, verilog_q: list, stim: Stimulus) -> list:
+    """Cycles where SPICE's Q differs from the model's, or either is unknown."""
+    if len(spice_q) != len(verilog_q):
+        raise FuncSimError(f"{len(spice_q)} SPICE samples against {len(verilog_q)} Verilog samples")
+    out = []
+    for k, (s, v) in enumerate(zip(spice_q, verilog_q)):
+        if s != v or s == "x":
+            out.append(f"cycle {k} (edge at {rising_edge_ns(k, stim.period_ns):.2f} ns, D={stim.d[k]} "
+                       f"EN={stim.en[k]}{' glitch' if k in stim.glitches else ''}): SPICE Q={s}, Verilog Q={v}")
+    return out
+
+
+@dataclass
+class Result:
+    corner: str
+    netlist: Path
+    kind: str
+    spice_q: list
+    verilog_q: list
+    mismatches: list
+
+
+def check(cell, corners=None, netlist: Path = None, model: Path = None, allow_schematic: bool = False,
+          stim: Stimulus = None, run_dir: Path = None, workers: int = 2) -> list:
+    """Run the stimulus at each corner (corners in parallel, at most `workers` ngspice processes)
+    and compare against the Verilog model.  Returns [Result] per corner."""
+    run_dir = Path(run_dir or RUN_DIR / cell.name)
+    path, kind = dut_netlist(cell, netlist, allow_schematic, run_dir)
+    stim = stim or make_stimulus()
+    corners = corners or [c["name"] for c in spec.signoff_corners()]
+    verilog_q = run_verilog(cell, model or cell.verilog, stim, run_dir / "verilog")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        spice_q = dict(zip(corners, pool.map(lambda c: run_spice(cell, path, c, stim, run_dir / c), corners)))
+    return [Result(c, path, kind, spice_q[c], verilog_q, mismatches(spice_q[c], verilog_q, stim)) for c in corners]
+
+
+def main(argv=None) -> int:
+    from .cells import cell as registry_cell
+    argv = list(sys.argv[1:] if argv is None else argv)
+    allow = "--schematic" in argv
+    names = [a for a in argv if not a.startswith("--")]
+    bad = 0
+    for name in names:
+        try:
+            for r in check(registry_cell(name), allow_schematic=allow):
+                print(f"{name} {r.corner} ({r.kind} {r.netlist}): {len(r.mismatches)} mismatching cycles")
+                for m in r.mismatches:
+                    print("  " + m)
+                bad += bool(r.mismatches)
+        except (FuncSimError, spice.SpiceError, pex.NetlistError) as e:
+            print(f"error: {e}", file=sys.stderr)
+            bad += 1
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,283 @@
+"""klayout.db drawing over the kit's rule table, for cells that lclayout cannot place.
+
+A cell script (cells/<name>/layout.py) defines `draw(c)` and calls the primitives of `CellDraw`:
+diffusion strips with their gates and contacts, Metal1 and poly wires, poly contacts, pins.
+Everything the kit's cells share (rails, tie rows, NWell, pSD, boundary) is drawn here once,
+as sg13g2_stdcell draws it, so our cells abut the kit's.
+
+Units: integer nanometres (database unit 1 nm).  Rule values come from ivrclk.rules by name.
+"""
+import importlib.util
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from .layers import layer
+from .rules import R
+from .spec import spec
+
+
+def nm(um: float) -> int:
+    return int(round(um * 1000))
+
+
+# Row template of sg13g2_stdcell (measured on the kit's 84 cells, shared/notes/lclayout.md).
+ROW_H = nm(spec()["row"]["height_um"])        # 3780
+SITE_W = nm(spec()["row"]["site_um"])         # 480
+RAIL_HALF = 220                                # Metal1 rails 0.44 um wide centred on the cell edges
+TIE_HALF = 150                                 # tie-row Activ 0.30 um high centred on each rail
+TIE_PITCH = SITE_W                             # tie contacts at x = 160 + k*480
+TIE_X0 = 160
+NWELL_Y = 1750                                 # NWell from y = 1.75 um to 4.17 um
+NWELL_TOP = ROW_H + 390
+NWELL_OVER = 240                               # NWell extends 0.24 um past the cell sides
+PSD_Y0, PSD_Y1 = 1760, 3600                    # PMOS pSD box
+PSD_OVER = 70
+
+# Derived from the rule table
+CNT = nm(R.Cnt_a)
+CNT_ACT = nm(R.Cnt_c)          # Activ enclosure of Cont
+CNT_GATE = nm(R.Cnt_f)         # Cont on Activ to GatPoly
+CNT_POLY = nm(R.Cnt_d)         # GatPoly enclosure of Cont
+CNT_POLY_ACT = nm(R.Cnt_e)     # Cont on GatPoly to Activ
+M1W = nm(R.M1_a)
+M1_END = nm(R.M1_c1)           # Metal1 end-cap enclosure of Cont
+GAT_END = nm(R.Gat_c)          # GatPoly end cap over Activ
+SD_CONTACTED = CNT_GATE + CNT + CNT_GATE   # gate-to-gate distance with a contact between
+SD_SHARED = nm(R.Gat_b)                    # gate-to-gate distance without a contact
+SD_END = CNT_ACT + CNT + CNT_GATE          # Activ edge to gate with an end contact
+PSD_TIE_TOP = TIE_HALF + 30                      # pSD over the substrate tie row reaches y = 0.18 um
+# lowest NMOS Activ edge: the gate end cap clears the tie row, and the gate keeps pSD_j from its pSD
+N_ACT_MIN = max(TIE_HALF + nm(R.Gat_d) + GAT_END, PSD_TIE_TOP + nm(R.pSD_j))
+N_ACT_MAX = NWELL_Y - nm(R.NW_d)                 # highest NMOS Activ edge
+P_ACT_MIN = PSD_Y0 + nm(R.pSD_i)                 # lowest PMOS Activ edge (pSD encloses the gate)
+P_ACT_MAX = PSD_Y1 - nm(R.pSD_i)
+
+
+class Strip:
+    """One diffusion strip, left to right.  `items` alternate S/D regions and gates:
+      ('c', net[, y])  S/D with one contact at height y (default: middle of the narrower neighbour),
+      ('s', net[, w])  S/D shared by two gates without a contact (w: its length, default Gat_b),
+      ('g', net[, L[, W]])  a gate of length L and channel width W (default: the strip's w).
+    An S/D region next to a narrower gate is widened only beyond Gat_d from that gate's end cap,
+    so the contact then sits Gat_d + Cnt_c from the gate instead of Cnt_f (a dog-bone)."""
+
+    def __init__(self, cd, x0, y0, w, items, nmos, top_aligned=False):
+        """y0: the bottom edge (or, top_aligned, the top edge) every gate shares."""
+        self.cd, self.x0, self.y0, self.w, self.nmos = cd, x0, y0, w, nmos
+        self.gates, self.contacts = [], []
+        n = len(items)
+        gw = [(it[3] if len(it) > 3 else w) if it[0] == "g" else None for it in items]
+
+        def near(i, step):      # channel width of the nearest gate to the left (-1) or right (+1)
+            j = i + step
+            while 0 <= j < n and gw[j] is None:
+                j += step
+            return gw[j] if 0 <= j < n else None
+
+        gat_d = nm(R.Gat_d)
+
+        def ys(h):          # y range of an element of height h
+            return (y0 - h, y0) if top_aligned else (y0, y0 + h)
+
+        x = x0
+        for i, it in enumerate(items):
+            first, last = i == 0, i == n - 1
+            if it[0] == "g":
+                L = it[2] if len(it) > 2 and it[2] else nm(R.Gat_a)
+                self.gates.append((it[1], x, x + L, gw[i]))
+                ya, yb = ys(gw[i])
+                cd.rect("Activ", x, ya, x + L, yb)
+                cd.rect("GatPoly", x, ya - GAT_END, x + L, yb + GAT_END)
+                x += L
+                continue
+            if first or last:
+                if it[0] != "c":
+                    raise ValueError(f"{cd.name}: a strip must end in a contacted S/D")
+            wl, wr = near(i, -1), near(i, +1)
+            narrow = min(v for v in (wl, wr) if v is not None)
+            if it[0] == "s":
+                span = it[2] if len(it) > 2 else SD_SHARED
+                # a shared region as tall as the wider gate it touches; narrowed Gat_d before a narrower gate
+                adj_l = wl if (i > 0 and gw[i - 1] is not None) else None
+                adj_r = wr if (i < n - 1 and gw[i + 1] is not None) else None
+                tall = max(v for v in (adj_l, adj_r, narrow) if v is not None)
+                cd.rect("Activ", x, *ys(narrow)[:1], x + span, ys(narrow)[1])
+                dl = gat_d if (adj_l is not None and adj_l < tall) else 0
+                dr = gat_d if (adj_r is not None and adj_r < tall) else 0
+                cd.rect("Activ", x + dl, ys(tall)[0], x + span - dr, ys(tall)[1])
+                x += span
+                continue
+            na, nb = ys(narrow)
+            need = CNT + 2 * CNT_ACT
+            default = (na + nb) // 2 if narrow >= need else (na + need // 2 if not top_aligned else nb - need // 2)
+            cy = it[2] if len(it) > 2 and it[2] is not None else default
+            c0, c1 = cy - CNT // 2 - CNT_ACT, cy + CNT // 2 + CNT_ACT      # Activ needed round the contact
+            if (c0 < y0) if not top_aligned else (c1 > y0):
+                raise ValueError(f"{cd.name}: contact at y={cy} outside its strip (edge {y0})")
+            tall = max(v for v in (wl, wr, (c1 - y0) if not top_aligned else (y0 - c0)) if v is not None)
+            # Activ taller than a neighbouring gate keeps Gat_d from that gate's end cap
+            dl = gat_d if (wl is not None and wl < tall) else 0
+            dr = gat_d if (wr is not None and wr < tall) else 0
+            gl = CNT_ACT if first else max(CNT_GATE, dl + CNT_ACT)
+            gr = CNT_ACT if last else max(CNT_GATE, dr + CNT_ACT)
+            cx0 = x + gl
+            x1 = cx0 + CNT + gr
+            cd.rect("Activ", x, na, x1, nb)
+            ta, tb = ys(tall)
+            cd.rect("Activ", x + dl, ta, x1 - dr, tb)
+            self.contacts.append((it[1], cx0 + CNT // 2, cy))
+            cd.cont(cx0 + CNT // 2, cy)
+            cd.rect("Metal1", cx0 + CNT // 2 - M1W // 2, cy - CNT // 2 - M1_END, cx0 + CNT // 2 + M1W // 2, cy + CNT // 2 + M1_END)
+            x = x1
+        self.x1 = x
+
+    def g(self, k):
+        """x centre of gate k."""
+        return (self.gates[k][1] + self.gates[k][2]) // 2
+
+    def gx(self, k):
+        """(x0, x1, W) of gate k."""
+        return self.gates[k][1:]
+
+    def c(self, k):
+        """(x, y) centre of contact k."""
+        return self.contacts[k][1:]
+
+
+class CellDraw:
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.width = None
+        self.right = 0          # the cell script sets the right edge of its devices
+        self.pins = {}
+
+    def li(self, name, purpose="drawing"):
+        l, d = layer(name, purpose)
+        return self.layout.layer(l, d)
+
+    def rect(self, lname, x0, y0, x1, y1, purpose="drawing"):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.shapes(self.li(lname, purpose)).insert(db.Box(x0, y0, x1, y1))
+
+    def cont(self, cx, cy):
+        h = CNT // 2
+        self.rect("Cont", cx - h, cy - h, cx + h, cy + h)
+
+    # --- devices ----------------------------------------------------------------------------
+    def nstrip(self, x0, y0, w, items, top_aligned=False):
+        return Strip(self, x0, y0, w, items, True, top_aligned)
+
+    def pstrip(self, x0, y0, w, items, top_aligned=False):
+        return Strip(self, x0, y0, w, items, False, top_aligned)
+
+    # --- wiring -----------------------------------------------------------------------------
+    def wire(self, lname, pts, width=None):
+        """Manhattan path through pts, square ends extended by half the width."""
+        w = width or (M1W if lname == "Metal1" else nm(R.Gat_a))
+        h = w // 2
+        for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError(f"{self.name}: wire segment {(xa, ya)}->{(xb, yb)} is not Manhattan")
+            self.rect(lname, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+    def m1(self, *pts, width=None):
+        self.wire("Metal1", list(pts), width)
+
+    def poly(self, *pts, width=None):
+        self.wire("GatPoly", list(pts), width)
+
+    def polycon(self, cx, cy, m1_horizontal=True):
+        """A poly contact: Cont, GatPoly pad (Cnt_d around it) and a Metal1 pad with end caps."""
+        self.cont(cx, cy)
+        h = CNT // 2 + CNT_POLY
+        self.rect("GatPoly", cx - h, cy - h, cx + h, cy + h)
+        e = CNT // 2 + M1_END
+        if m1_horizontal:
+            self.rect("Metal1", cx - e, cy - CNT // 2, cx + e, cy + CNT // 2)
+        else:
+            self.rect("Metal1", cx - CNT // 2, cy - e, cx + CNT // 2, cy + e)
+
+    def pin(self, name, x0, y0, x1, y1):
+        """A Metal1 pin shape on 8/2 inside the drawn Metal1, and its text on 8/25."""
+        self.rect("Metal1", x0, y0, x1, y1)
+        self.rect("Metal1", x0, y0, x1, y1, purpose="pin")
+        t = db.Text(name, db.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        self.cell.shapes(self.li("Metal1", "text")).insert(t)
+        self.pins[name] = (x0, y0, x1, y1)
+
+    # --- the kit's row frame ----------------------------------------------------------------
+    def frame(self):
+        W = self.width
+        self.rect("prBoundary", 0, 0, W, ROW_H, purpose="boundary")
+        self.pin("VSS", 0, -RAIL_HALF, W, RAIL_HALF)
+        self.pin("VDD", 0, ROW_H - RAIL_HALF, W, ROW_H + RAIL_HALF)
+        # tie rows: ptap in pSD on VSS, ntap (N+) in NWell on VDD
+        self.rect("Activ", 0, -TIE_HALF, W, TIE_HALF)
+        self.rect("Activ", 0, ROW_H - TIE_HALF, W, ROW_H + TIE_HALF)
+        for x in range(TIE_X0, W, TIE_PITCH):
+            self.cont(x + CNT // 2, 0)
+            self.cont(x + CNT // 2, ROW_H)
+        self.rect("pSD", -PSD_OVER, -PSD_TIE_TOP, W + PSD_OVER, PSD_TIE_TOP)
+        self.rect("pSD", -PSD_OVER, PSD_Y0, W + PSD_OVER, PSD_Y1)
+        self.rect("NWell", -NWELL_OVER, NWELL_Y, W + NWELL_OVER, NWELL_TOP)
+
+    def finish(self):
+        """Merge each layer so the GDS holds clean polygons."""
+        for li in self.layout.layer_indexes():
+            info = self.layout.get_info(li)
+            if info.datatype == 25:
+                continue
+            shapes = self.cell.shapes(li)
+            region = db.Region(shapes)
+            region.merge()
+            shapes.clear()
+            shapes.insert(region)
+
+    def write(self, path: Path):
+        """Write to a temporary file first: a failed build leaves no half-written GDS."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(suffix=".gds", dir=path.parent)
+        os.close(fd)
+        self.layout.write(tmp)
+        os.replace(tmp, path)
+
+
+def build(cell_name: str) -> Path:
+    from .cells import cell
+    c = cell(cell_name)
+    spec_ = importlib.util.spec_from_file_location(f"layout_{cell_name}", c.layout_script)
+    mod = importlib.util.module_from_spec(spec_)
+    try:
+        spec_.loader.exec_module(mod)
+    except Exception as e:
+        raise RuntimeError(f"{c.layout_script}: {e}") from e
+    cd = CellDraw(cell_name)
+    mod.draw(cd)
+    # the narrowest whole number of sites that keeps Act_b/2 between our Activ and a neighbour's
+    edge = nm(R.Act_b) // 2 + 5
+    cd.width = -(-(cd.right + edge) // SITE_W) * SITE_W
+    cd.frame()
+    cd.finish()
+    cd.write(c.gds)
+    return c.gds
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    from .cells import registry
+    names = argv or list(registry())
+    for n in names:
+        print(build(n))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,611 @@
+"""Liberty views of our flops from the figures of ivrclk.char, and a reader for tests.
+
+  python -m ivrclk.liberty                 characterize every flop at tt/ss/ff into build/lib/
+  python -m ivrclk.liberty --update        the same, then rewrite the committed views/lib/*.lib,
+                                           views/doc/<cell>.figures.json, the kit reference and
+                                           the datasheets (the golden policy: only this rewrites them)
+
+Units follow the kit's Liberty: 1ns, 1pF, 1V, 1uA, leakage 1pW, internal energy in pJ.
+Every file is written to a temp file and moved, so a failed build overwrites no committed view.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from . import BUILD, ROOT, VIEWS
+from . import char
+from .spec import corner as spec_corner
+from .spec import spec, sine_frequency, sine_edge_10_90
+
+NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+BUILD_LIB = BUILD / "lib"
+BUILD_DOC = BUILD / "doc"
+
+
+def library_name(corner: str) -> str:
+    return f"ivrclk_{spec_corner(corner)['liberty_name']}"
+
+
+def build_liberty(cell_name: str, corner: str) -> Path:
+    return BUILD_LIB / f"{cell_name}__{corner}.lib"
+
+
+def figures_json(cell_name: str, root: Path = None) -> Path:
+    return (root or VIEWS / "doc") / f"{cell_name}.figures.json"
+
+
+def write_atomic(path: Path, text: str):
+    """Temp file in the target folder, then rename: a failed build leaves the old file alone."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+
+
+# ---------------------------------------------------------------------------------------------
+# Area: LEF SIZE, else the GDS prBoundary
+# ---------------------------------------------------------------------------------------------
+class AreaError(RuntimeError):
+    pass
+
+
+def cell_area(cell) -> tuple:
+    """(area in um^2, where it came from).  The LEF's SIZE when the LEF exists, else the prBoundary
+    of the built GDS."""
+    if cell.lef.exists():
+        text = cell.lef.read_text()
+        m = re.search(rf"MACRO\s+{re.escape(cell.name)}\b(.*?)END\s+{re.escape(cell.name)}", text, re.S)
+        size = m and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
+        if not size:
+            raise AreaError(f"{cell.lef}: no SIZE in MACRO {cell.name}")
+        w, h = float(size.group(1)), float(size.group(2))
+        return round(w * h, 6), f"{char.relpath(cell.lef)} SIZE {w:g} BY {h:g}"
+    if cell.gds.exists():
+        import klayout.db as db
+        from .layers import layer
+        ly = db.Layout()
+        ly.read(str(cell.gds))
+        top = ly.cell(cell.name)
+        if top is None:
+            raise AreaError(f"{cell.gds}: no cell {cell.name}")
+        li = ly.find_layer(*layer("prBoundary", "boundary"))
+        box = db.Region(top.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
+        if box.empty():
+            raise AreaError(f"{cell.gds}: no prBoundary shape in {cell.name}")
+        w, h = box.width() * ly.dbu, box.height() * ly.dbu
+        return round(w * h, 6), f"{char.relpath(cell.gds)} prBoundary {w:g} x {h:g}"
+    raise AreaError(f"{cell.name}: no LEF ({char.relpath(cell.lef)}) and no GDS ({char.relpath(cell.gds)}): "
+                    "the area is unknown; build the layout first")
+
+
+# ---------------------------------------------------------------------------------------------
+# Writer
+# ---------------------------------------------------------------------------------------------
+def _n(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(xs, scale=1.0) -> str:
+    return ", ".join(_n(x * scale) for x in xs)
+
+
+def _when(en: int, d: int, q: int, clk: int = None) -> str:
+    parts = []
+    if clk is not None:
+        parts.append("CLK" if clk else "!CLK")
+    parts += ["EN" if en else "!EN", "D" if d else "!D", "Q" if q else "!Q"]
+    return "&".join(parts)
+
+
+def header_comment(cell, fig: dict, area_src: str) -> str:
+    conv = fig["conventions"]
+    nl = fig["netlist"]
+    c = spec_corner(fig["corner"])
+    T = 1 / conv["frequency"]
+    lines = [
+        f"{cell.name} at {fig['corner']} ({library_name(fig['corner'])}): written by ivrclk.liberty from our",
+        "own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.",
+        f"Netlist: {nl['path']} ({nl['kind']}, sha256 {nl['sha']}).  Area: {area_src}.",
+        f"Corner: {c['model']}, VDD {c['vdd']} V, {c['temp_c']} C.",
+        f"Clock: resonant sine SIN(vdd/2 vdd/2 {conv['frequency']:.6g} 0 0 -90); edge = its rising 50% crossing.",
+        f"Transition index: the sine's 10-90% edge, {conv['t1090'] * NS:.6g} ns (asin(0.8)/(pi f)); slew thresholds",
+        "10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.",
+        f"Reference arrival: D, and EN rising, {conv['reference_lead'] * NS:.6g} ns (T/4, the sine's trough) before",
+        f"the edge; EN falling {conv['enable_fall_lead'] * NS:.6g} ns (0.6 T) before, since CKB = NOR(CLK, EN) charges",
+        "only while both are low.  Not half a period before: that is the falling crossing, where clk->Q",
+        "sits between its two plateaus (data arriving while CLK is high gives a faster clk->Q); the",
+        "tables use the slower plateau.  One edge sets the state first; the next edge is measured.",
+        f"Setup/hold: bisection over [{conv['setup_bracket'][0] * NS:g}, lead] ns (setup) and "
+        f"[{conv['hold_bracket'][0] * NS:g}, {conv['hold_bracket'][1] * NS:g}] ns (hold):",
+        f"{conv['probes']} interior probes, required monotonic (fail...fail pass...pass), then "
+        f"{conv['bisection_steps']} halvings (~0.5 ps);",
+        "the value is the passing end.  Pass, when the edge must capture: Q ends within "
+        f"{conv['level_tolerance']:.0%} of VDD of",
+        f"the new value 3T/4 after the edge AND clk->Q <= {1 + conv['pushout']:.2f} x the reference clk->Q; "
+        "when EN must block",
+        f"the capture: Q stays within {conv['level_tolerance']:.0%} of VDD of its old value.  Q load "
+        f"{conv['constraint_load_pf'] * 1e3:g} fF.  Each figure is the",
+        "worse of the two output directions.",
+        "Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)",
+        "over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power",
+        "(when EN/D/Q): supply energy of one whole cycle without data change, half as rise_power and",
+        "half as fall_power.  Q internal_power (related CLK): supply energy of the cycle in which Q",
+        "switches, minus the mean no-change cycle energy (EN low), minus C_L*VDD^2/2.  So CLK pin",
+        "energy + Q arc energy + the tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.",
+        "Leakage: VDD*I(VDD) at the DC operating point (storage node set by .nodeset), per state;",
+        "cell_leakage_power is the mean of the 16 states.",
+        "Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's",
+        "rising and falling halves, EN low).",
+        f".tran maximum step {conv['table_step'] * 1e12:g} ps (clk->Q tables), "
+        f"{conv['tran_step'] * 1e12:g} ps (other benches).",
+    ]
+    return "/*\n" + "\n".join(" * " + l for l in lines) + "\n */\n"
+
+
+def render(cell, fig: dict, area: float, area_src: str) -> str:
+    """Liberty text of one cell at one corner from its char figures (SI units)."""
+    corner = fig["corner"]
+    c = spec_corner(corner)
+    vdd = c["vdd"]
+    idx = _n(fig["clock_t1090"] * NS)
+    tb = fig["tables"]
+    loads = _row(tb["loads_pf"])
+    lib = library_name(corner)
+    oc = c["liberty_name"]
+    out = [header_comment(cell, fig, area_src)]
+    w = out.append
+    w(f"library ({lib}) {{\n")
+    w('  delay_model : table_lookup;\n')
+    w('  capacitive_load_unit (1,pf);\n')
+    w('  current_unit : "1uA";\n')
+    w('  leakage_power_unit : "1pW";\n')
+    w('  pulling_resistance_unit : "1kohm";\n')
+    w('  time_unit : "1ns";\n')
+    w('  voltage_unit : "1V";\n')
+    for kind in ("input", "output"):
+        for edge_ in ("rise", "fall"):
+            w(f"  {kind}_threshold_pct_{edge_} : 50;\n")
+    for edge_ in ("rise", "fall"):
+        w(f"  slew_lower_threshold_pct_{edge_} : 10;\n")
+        w(f"  slew_upper_threshold_pct_{edge_} : 90;\n")
+    w("  slew_derate_from_library : 1;\n")
+    w("  nom_process : 1;\n")
+    w(f"  nom_temperature : {_n(c['temp_c'])};\n")
+    w(f"  nom_voltage : {_n(vdd)};\n")
+    w(f"  operating_conditions ({oc}) {{\n    process : 1;\n    temperature : {_n(c['temp_c'])};\n"
+      f"    voltage : {_n(vdd)};\n  }}\n")
+    w(f"  default_operating_conditions : {oc};\n")
+    w(f"  voltage_map (VDD, {_n(vdd)});\n")
+    w("  voltage_map (VSS, 0);\n")
+    w(f"  lu_table_template (ivrclk_delay_sine_x_load) {{\n    variable_1 : input_net_transition;\n"
+      f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{idx}\");\n    index_2 (\"{loads}\");\n  }}\n")
+    w(f"  lu_table_template (ivrclk_constraint_sine) {{\n    variable_1 : related_pin_transition;\n"
+      f"    variable_2 : constrained_pin_transition;\n    index_1 (\"{idx}\");\n    index_2 (\"{idx}\");\n  }}\n")
+    w(f"  power_lut_template (ivrclk_power_sine_x_load) {{\n    variable_1 : input_transition_time;\n"
+      f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{idx}\");\n    index_2 (\"{loads}\");\n  }}\n")
+    w(f"  power_lut_template (ivrclk_power_sine) {{\n    variable_1 : input_transition_time;\n"
+      f"    index_1 (\"{idx}\");\n  }}\n")
+    w(f"  cell ({cell.name}) {{\n")
+    w(f"    area : {_n(area)};\n")
+    leak = fig["leakage"]
+    w(f"    cell_leakage_power : {_n(sum(leak.values()) / len(leak) * PW)};\n")
+    for key in sorted(leak):
+        clk, en, d, q = (int(key[i]) for i in (1, 3, 5, 7))
+        w(f"    leakage_power () {{\n      value : {_n(leak[key] * PW)};\n      when : \"{_when(en, d, q, clk)}\";\n"
+          f"      related_pg_pin : VDD;\n    }}\n")
+    w("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n")
+    w("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n")
+    w(f"    ff (IQ,IQN) {{\n      next_state : \"{cell.manifest['next_state']}\";\n      clocked_on : \"CLK\";\n    }}\n")
+    caps = fig["caps"]
+
+    def cap_attrs(pin):
+        r, f = caps[pin]["rise"] * PF, caps[pin]["fall"] * PF
+        return (f"      capacitance : {_n((r + f) / 2)};\n      rise_capacitance : {_n(r)};\n"
+                f"      fall_capacitance : {_n(f)};\n")
+
+    blocks = {}
+    # CLK
+    blk = ["    pin (CLK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VDD;\n"
+           "      related_ground_pin : VSS;\n", cap_attrs("CLK")]
+    for en in (0, 1):
+        for q in (0, 1):
+            e = fig["clk_power"][f"en{en}_q{q}"]
+            blk.append(f"      internal_power () {{\n        when : \"{_when(en, q, q)}\";\n"
+                       f"        rise_power (ivrclk_power_sine) {{\n          values (\"{_n(e['rise'] * PJ)}\");\n        }}\n"
+                       f"        fall_power (ivrclk_power_sine) {{\n          values (\"{_n(e['fall'] * PJ)}\");\n        }}\n"
+                       f"      }}\n")
+    blk.append("    }\n")
+    blocks["CLK"] = blk
+    # D and EN
+    for pin in ("D", "EN"):
+        blk = [f"    pin ({pin}) {{\n      direction : input;\n"]
+        if pin == "D":
+            blk.append("      nextstate_type : data;\n")
+        blk.append("      related_power_pin : VDD;\n      related_ground_pin : VSS;\n")
+        blk.append(cap_attrs(pin))
+        for check in ("setup", "hold"):
+            r = char.constraint_value(fig, pin, check, "rise") * NS
+            f = char.constraint_value(fig, pin, check, "fall") * NS
+            blk.append(f"      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {check}_rising;\n"
+                       f"        rise_constraint (ivrclk_constraint_sine) {{\n          values (\"{_n(r)}\");\n        }}\n"
+                       f"        fall_constraint (ivrclk_constraint_sine) {{\n          values (\"{_n(f)}\");\n        }}\n"
+                       f"      }}\n")
+        blk.append("    }\n")
+        blocks[pin] = blk
+    # Q
+    blk = [f"    pin (Q) {{\n      direction : output;\n      function : \"IQ\";\n      related_power_pin : VDD;\n"
+           f"      related_ground_pin : VSS;\n      max_capacitance : {_n(max(tb['loads_pf']))};\n",
+           "      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;\n"
+           "        timing_sense : non_unate;\n"]
+    for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        blk.append(f"        {t} (ivrclk_delay_sine_x_load) {{\n          values (\"{_row(tb[t], NS)}\");\n        }}\n")
+    blk.append("      }\n")
+    blk.append("      internal_power () {\n        related_pin : \"CLK\";\n")
+    for t in ("rise_power", "fall_power"):
+        blk.append(f"        {t} (ivrclk_power_sine_x_load) {{\n          values (\"{_row(tb[t], PJ)}\");\n        }}\n")
+    blk.append("      }\n    }\n")
+    blocks["Q"] = blk
+    if sorted(blocks) != sorted(cell.signal_pins):
+        raise LibertyError(f"{cell.dir / 'manifest.yaml'}: signal pins {cell.signal_pins} are not "
+                           "the flop's CLK, EN, D, Q")
+    for pin in cell.signal_pins:      # the manifest's order, as every other view
+        out.extend(blocks[pin])
+    w("  }\n}\n")
+    return "".join(out)
+
+
+# ---------------------------------------------------------------------------------------------
+# Reader: a small Liberty parser that keeps the text span of every number
+# ---------------------------------------------------------------------------------------------
+class LibertyError(RuntimeError):
+    pass
+
+
+_TOKEN = re.compile(r'/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class Group:
+    def __init__(self, type_, args):
+        self.type = type_
+        self.args = args          # list of (text, start, end)
+        self.attrs = {}           # name -> (text, start, end)
+        self.complex = []         # (name, [(text, start, end)])
+        self.groups = []
+
+    def name(self):
+        return self.args[0][0].strip('"') if self.args else ""
+
+    def find(self, type_, name=None):
+        return [g for g in self.groups if g.type == type_ and (name is None or g.name() == name)]
+
+    def attr(self, name, default=None):
+        v = self.attrs.get(name)
+        return v[0].strip('"') if v else default
+
+    def values(self):
+        """Numbers of the values(...) complex attribute with their spans in the text."""
+        for name, args in self.complex:
+            if name == "values":
+                out = []
+                for text, start, _ in args:
+                    inner = text.strip('"')
+                    off = start + (1 if text.startswith('"') else 0)
+                    for m in _NUMBER.finditer(inner):
+                        out.append((float(m.group()), off + m.start(), off + m.end()))
+                return out
+        return []
+
+
+def parse(text: str, path="<text>") -> Group:
+    toks = [(m.group(), m.start(), m.end()) for m in _TOKEN.finditer(text)
+            if not m.group().startswith(("/*", "//", "\\"))]
+    pos = 0
+
+    def err(msg):
+        at = toks[pos][1] if pos < len(toks) else len(text)
+        line = text.count("\n", 0, at) + 1
+        raise LibertyError(f"{path}:{line}: {msg}")
+
+    def body(group):
+        nonlocal pos
+        while pos < len(toks) and toks[pos][0] != "}":
+            name = toks[pos][0]
+            pos += 1
+            if pos >= len(toks):
+                err(f"unexpected end after {name!r}")
+            t = toks[pos][0]
+            if t == ":":
+                pos += 1
+                val = toks[pos]
+                pos += 1
+                if pos < len(toks) and toks[pos][0] == ";":
+                    pos += 1
+                group.attrs[name] = val
+            elif t == "(":
+                pos += 1
+                args = []
+                while pos < len(toks) and toks[pos][0] != ")":
+                    if toks[pos][0] != ",":
+                        args.append(toks[pos])
+                    pos += 1
+                if pos >= len(toks):
+                    err(f"unclosed ( after {name!r}")
+                pos += 1
+                if pos < len(toks) and toks[pos][0] == "{":
+                    pos += 1
+                    g = Group(name, args)
+                    body(g)
+                    if pos >= len(toks) or toks[pos][0] != "}":
+                        err(f"unclosed group {name}")
+                    pos += 1
+                    group.groups.append(g)
+                else:
+                    if pos < len(toks) and toks[pos][0] == ";":
+                        pos += 1
+                    group.complex.append((name, args))
+            else:
+                err(f"expected ':' or '(' after {name!r}, got {t!r}")
+
+    root = Group("<root>", [])
+    body(root)
+    if pos != len(toks):
+        err("unbalanced '}'")
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise LibertyError(f"{path}: expected one library group, found {len(libs)}")
+    return libs[0]
+
+
+def read(path) -> dict:
+    """{'library', 'cells': {cell: {'area', 'leakage', 'pins': {pin: {'capacitance', 'timing': {...},
+    'internal_power': {...}}}}}}: the tables as lists of floats, keyed by what they are."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise LibertyError(f"{path}: cannot read ({e.strerror})") from e
+    lib = parse(text, path)
+    out = {"library": lib.name(), "attrs": {k: v[0] for k, v in lib.attrs.items()}, "cells": {}}
+    for cg in lib.find("cell"):
+        cell = {"area": float(cg.attr("area")), "cell_leakage_power": float(cg.attr("cell_leakage_power", "nan")),
+                "leakage": {g.attr("when"): float(g.attr("value")) for g in cg.find("leakage_power")},
+                "pins": {}}
+        for ff in cg.find("ff"):
+            cell["ff"] = {"next_state": ff.attr("next_state"), "clocked_on": ff.attr("clocked_on")}
+        for pg in cg.find("pin"):
+            pin = {k: v[0].strip('"') for k, v in pg.attrs.items()}
+            pin["timing"], pin["internal_power"] = {}, {}
+            for tg in pg.find("timing"):
+                key = (tg.attr("related_pin"), tg.attr("timing_type"))
+                pin["timing"][key] = {t.type: [v for v, _, _ in t.values()] for t in tg.groups}
+            for pw in pg.find("internal_power"):
+                key = pw.attr("related_pin") or pw.attr("when")
+                pin["internal_power"][key] = {t.type: [v for v, _, _ in t.values()] for t in pw.groups}
+            cell["pins"][pg.name()] = pin
+        out["cells"][cg.name()] = cell
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Figures and the golden comparison
+# ---------------------------------------------------------------------------------------------
+KIND_OF = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time", "fall_transition": "time",
+           "rise_constraint": "time", "fall_constraint": "time",
+           "capacitance": "cap", "rise_capacitance": "cap", "fall_capacitance": "cap", "max_capacitance": "cap",
+           "rise_power": "energy", "fall_power": "energy",
+           "value": "leakage", "cell_leakage_power": "leakage", "area": "area"}
+# 1% of the figure, or this floor when it is larger (Liberty units: ns, pF, pJ, pW, um^2)
+REL_TOL = 0.01
+ABS_FLOOR = {"time": 0.5e-3, "cap": 1e-5, "energy": 1e-5, "leakage": 0.1, "area": 1e-6}
+
+
+def _where(g: Group) -> str:
+    if g.type in ("timing",):
+        return f"timing({g.attr('related_pin')},{g.attr('timing_type')})"
+    if g.type == "internal_power":
+        return f"internal_power({g.attr('related_pin') or g.attr('when')})"
+    if g.type == "leakage_power":
+        return f"leakage_power({g.attr('when')})"
+    return f"{g.type}({g.name()})" if g.args else g.type
+
+
+def figures(text: str, path="<text>") -> dict:
+    """{path/name[i]: (value, kind, start, end)} for every checked number of a Liberty text."""
+    lib = parse(text, path)
+    out = {}
+
+    def walk(g, prefix):
+        here = f"{prefix}/{_where(g)}"
+        for name, (val, s, e) in g.attrs.items():
+            if name in KIND_OF and _NUMBER.fullmatch(val):
+                out[f"{here}/{name}"] = (float(val), KIND_OF[name], s, e)
+        if g.type in KIND_OF:
+            for i, (v, s, e) in enumerate(g.values()):
+                out[f"{here}[{i}]"] = (v, KIND_OF[g.type], s, e)
+        for sub in g.groups:
+            walk(sub, here)
+    walk(lib, "")
+    return out
+
+
+def within(golden: float, new: float, kind: str) -> bool:
+    return abs(new - golden) <= max(REL_TOL * abs(golden), ABS_FLOOR[kind])
+
+
+def compare(golden_text: str, new_text: str, golden_path="golden", new_path="new") -> list:
+    """Differences beyond the gate (1% or the kind's floor, whichever is larger), one line each;
+    a figure missing on either side is a difference too."""
+    g, n = figures(golden_text, golden_path), figures(new_text, new_path)
+    out = []
+    for k in sorted(set(g) | set(n)):
+        if k not in n:
+            out.append(f"{k}: in {golden_path} only")
+        elif k not in g:
+            out.append(f"{k}: in {new_path} only")
+        elif not within(g[k][0], n[k][0], g[k][1]):
+            out.append(f"{k}: {g[k][0]:.6g} in {golden_path}, {n[k][0]:.6g} in {new_path}")
+    return out
+
+
+def perturb(text: str, key: str, factor: float = None, offset: float = None) -> str:
+    """The same Liberty with one figure scaled or shifted (for the gate's own tests)."""
+    figs = figures(text)
+    if key not in figs:
+        raise KeyError(key)
+    v, _, s, e = figs[key]
+    new = v * factor if factor is not None else v + offset
+    return text[:s] + f"{new:.9g}" + text[e:]
+
+
+# ---------------------------------------------------------------------------------------------
+# OpenSTA reads it
+# ---------------------------------------------------------------------------------------------
+def sta_read(paths, run_dir: Path = None) -> str:
+    """Read Liberty files with OpenSTA (sta -no_init -exit); returns its output.  Raises
+    LibertyError naming the file when OpenSTA reports an error or a warning."""
+    run_dir = Path(run_dir or BUILD / "run" / "liberty" / "sta")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tcl = run_dir / "read.tcl"
+    tcl.write_text("".join(f"read_liberty {Path(p).resolve()}\n" for p in paths) +
+                   "foreach lib [get_libs *] { puts \"library [get_name $lib]\" }\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir,
+                       capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    bad = [l for l in out.splitlines() if re.search(r"\b(error|warning)\b", l, re.I)]
+    if r.returncode != 0 or bad:
+        raise LibertyError(f"{', '.join(map(str, paths))}: OpenSTA (exit {r.returncode}): " + "\n".join(bad or out.splitlines()[-5:]))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Build and golden update
+# ---------------------------------------------------------------------------------------------
+def input_hash(net: char.Netlist) -> str:
+    """What a characterization depends on: the netlist, the benches, spec.yaml (not the writer)."""
+    h = hashlib.sha256(net.text.encode())
+    for p in (Path(char.__file__), ROOT / "spec.yaml"):
+        h.update(p.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def characterize_cell(cell, corners=None, source="auto", workers=None, reuse=True) -> dict:
+    """Figures of every corner, from build/char/ when they are fresh (same input hash)."""
+    corners = corners or list(spec()["corners"])
+    net = char.netlist_for(cell, source)
+    key = input_hash(net)
+    figs, todo = {}, []
+    for c in corners:
+        p = char.char_json_path(cell.name, c)
+        if reuse and p.exists():
+            try:
+                f = json.loads(p.read_text())
+            except ValueError:
+                f = {}
+            if f.get("inputs") == key:
+                figs[c] = f
+                continue
+        todo.append(c)
+    if todo:
+        new = char.run_corners(cell, todo, source, workers, netlist=net)
+        for c, f in new.items():
+            f["inputs"] = key
+            write_atomic(char.char_json_path(cell.name, c), json.dumps(f, indent=1, sort_keys=True))
+            figs[c] = f
+    return figs
+
+
+def measured_figures(cell, figs: dict) -> dict:
+    """The figures the datasheet adds to the Liberty (committed as views/doc/<cell>.figures.json)."""
+    out = {"cell": cell.name, "netlist": figs["tt"]["netlist"], "frequency_hz": sine_frequency(),
+           "corners": {}}
+    for c, f in figs.items():
+        out["corners"][c] = {"vdd": f["vdd"], "cpu_s": round(f["cpu_s"], 1), "runs": f["runs"],
+                             "clock_source_energy_j": f["clock_source_energy"]}
+        if "patterns" in f:
+            out["corners"][c]["patterns"] = f["patterns"]
+            out["corners"][c]["patterns_load_pf"] = f["patterns_load_pf"]
+    return out
+
+
+def build(cells=None, corners=None, source="auto", workers=None, update=False, reuse=True) -> list:
+    """Characterize, write build/lib/ and build/doc/, check them with OpenSTA; with update, measure
+    the kit reference too and only then copy everything over the committed views and re-render the
+    datasheets (nothing committed is touched unless every step before succeeded)."""
+    from .cells import flops
+    written = []
+    cells = cells or flops()
+    corners = corners or list(spec()["corners"])
+    staged = []      # (build file, committed file)
+    for cell in cells:
+        area, area_src = cell_area(cell)
+        figs = characterize_cell(cell, corners, source, workers, reuse)
+        for c in corners:
+            out = build_liberty(cell.name, c)
+            write_atomic(out, render(cell, figs[c], area, area_src))
+            written.append(out)
+            staged.append((out, cell.liberty(c)))
+        sta_read([build_liberty(cell.name, c) for c in corners])
+        meas = figures_json(cell.name, BUILD_DOC)
+        write_atomic(meas, json.dumps(measured_figures(cell, figs), indent=1, sort_keys=True))
+        staged.append((meas, figures_json(cell.name)))
+        for c in corners:
+            print(f"{cell.name} {c}: {figs[c]['runs']} runs, {figs[c]['cpu_s']:.0f} s CPU "
+                  f"({figs[c]['netlist']['kind']} netlist)")
+        kinds = {figs[c]["netlist"]["kind"] for c in corners}
+        if update and kinds != {"extracted"} and (cell.gds.exists() or cell.pex_netlist.exists()):
+            raise LibertyError(f"{cell.name}: has a layout, so the committed Liberty must come from the "
+                               f"extracted netlist, not {sorted(kinds)}; nothing committed was rewritten")
+    if update:
+        from . import compare_kit, datasheet
+        kit = compare_kit.build(update=False, workers=workers)[0]
+        staged.append((kit, compare_kit.kit_json()))
+        for src, dst in staged:
+            write_atomic(dst, Path(src).read_text())
+            written.append(dst)
+        for cell in cells:
+            written.append(datasheet.write(cell, update=True))
+    return written
+
+
+def main(argv=None) -> int:
+    from .cells import cell as get_cell
+    ap = argparse.ArgumentParser(prog="python -m ivrclk.liberty", description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", action="append", help="default: every flop in the registry")
+    ap.add_argument("--corner", action="append", help="default: every corner of spec.yaml")
+    ap.add_argument("--source", default="auto", choices=("auto", "extracted", "schematic"))
+    ap.add_argument("--workers", type=int, default=None, help="default $IVRCLK_WORKERS or 2")
+    ap.add_argument("--update", action="store_true", help="rewrite the committed views (golden policy)")
+    ap.add_argument("--fresh", action="store_true", help="characterize even when build/char is fresh")
+    a = ap.parse_args(argv)
+    if a.update and a.source == "schematic":
+        print("liberty: --update takes the extracted netlist when the cell has one; "
+              "--source schematic is for development only", file=sys.stderr)
+    cells = [get_cell(n) for n in a.cell] if a.cell else None
+    try:
+        written = build(cells, a.corner, a.source, a.workers, a.update, reuse=not a.fresh)
+    except (char.CharError, char.cdl.NetlistError, char.spice.SpiceError, AreaError, LibertyError) as e:
+        print(f"liberty: {e}", file=sys.stderr)
+        return 1
+    for p in written:
+        print(f"wrote {char.relpath(p)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
