@@ -28,5 +28,12 @@ $(BUILD)/%/%.gds: cells/%/layout.py cells/%/manifest.yaml ivrclk/layout.py ivrcl
 	$(PY) -m ivrclk.layout $*
 gds: $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
 
+# Liberty from our own ngspice benches (extracted netlist once the cell has a layout) into build/lib/;
+# `make goldens` is the one target that rewrites the committed views/lib/*.lib, views/doc/*.
+liberty: .venv/ok
+	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.liberty
+goldens: .venv/ok .venv-pex/ok
+	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.liberty --update
+
 clean:
 	rm -rf build

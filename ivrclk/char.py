@@ -17,7 +17,6 @@ from __future__ import annotations
 import argparse
 import hashlib
 import json
-import math
 import multiprocessing
 import os
 import re
@@ -161,6 +160,20 @@ class Netlist:
             raise cdl.NetlistError(f"{self.path}: {base} is not driven by one inverter "
                                    f"(gate nets {sorted(bases)})")
         return sorted(gates)[0]
+
+    def nor_output(self, a: str, b: str) -> str:
+        """The net pulled down by two NMOS in parallel gated by nets a and b (a NOR's output): how
+        CKB = NOR(CLK, EN) is found in an extracted netlist whose internal nets have no names."""
+        down = {}
+        for _, d, g, s_, _, model in self.mos():
+            if "nmos" in model.lower() and _base(g) in (a, b):
+                for x, y in ((d, s_), (s_, d)):
+                    if _base(y) in STATE_RAILS:
+                        down.setdefault(_base(x), set()).add(_base(g))
+        hits = sorted(n for n, gates in down.items() if gates == {a, b})
+        if len(hits) != 1:
+            raise cdl.NetlistError(f"{self.path}: no single NOR({a}, {b}) output (found {hits})")
+        return hits[0]
 
     def state_nodes(self, output: str = "Q") -> tuple:
         """(QB, QI): the storage net driving the output stage and the one driving it."""
@@ -498,13 +511,14 @@ class FlopBench:
 
     # -- capture: one clock edge under test ------------------------------------------------
     def capture(self, name, q_old, d_events=(), en_events=(), test_edge=1, expect="rise",
-                load_pf=CONSTRAINT_LOAD_PF, energy=False, en0=0, step=None):
+                load_pf=CONSTRAINT_LOAD_PF, energy=False, en0=0, step=None, d0=None):
         """Run one capture bench; returns the raw measurements (s, V, C) with keys
-        qpre, clkq, qtr, qend, qmax, qmin, [qdd].  D starts at q_old so edge 0 sets the state."""
+        qpre, clkq, qtr, qend, qmax, qmin, [qdd].  q_old is Q before the edge under test; D starts
+        at d0 (default q_old) so edge 0 sets the state."""
         T, v = self.T, self.vdd
         e = edge(test_edge)
         t0, tend = e - T / 4, e + 0.75 * T
-        d = ramp_pwl(q_old, list(d_events), v)
+        d = ramp_pwl(q_old if d0 is None else d0, list(d_events), v)
         en = ramp_pwl(en0, list(en_events), v)
         meas = [f".meas tran m_qpre find v(q) at={_ps(t0)}",
                 f".meas tran m_qend find v(q) at={_ps(tend - 1e-12)}",
@@ -582,7 +596,9 @@ class FlopBench:
         else:
             r, _, _ = self.arc_point((self.data, "setup", q_dir, q_dir), reference_lead())
         if r.get("clkq") is None:
-            raise CharError(f"{self.corner} {arc}: the reference capture gave no clk->Q")
+            raise CharError(f"{self.netlist.path} at {self.corner}: the reference capture failed for {arc} "
+                            f"(Q {r.get('qpre', float('nan')):.3g} V -> {r.get('qend', float('nan')):.3g} V with every "
+                            f"event at its reference lead): the flop does not capture at this corner")
         return r["clkq"]
 
     def constraint(self, arc):
@@ -630,11 +646,27 @@ class FlopBench:
     def clk_to_q(self, load_pf, q_dir):
         q_old = 0 if q_dir == "rise" else 1
         r = self.capture(f"clkq_{q_dir}_{load_pf * 1e3:g}fF", q_old,
-                         [(edge(1) - reference_lead(), 1 - q_old)], [], 1, q_dir, load_pf, energy=True,
-                         step=TABLE_STEP)
+                         [(edge(1) - reference_lead(), 1 - q_old)], [], 1, q_dir, load_pf, step=TABLE_STEP)
         if r.get("clkq") is None or r.get("qtr") is None or abs(r["qend"] - (1 - q_old) * self.vdd) > LEVEL_TOLERANCE * self.vdd:
-            raise CharError(f"{self.corner} clk->Q {q_dir} at {load_pf} pF: Q did not switch ({r})")
+            raise CharError(f"{self.netlist.path} at {self.corner}: clk->Q {q_dir} at {load_pf} pF: Q did not "
+                            f"switch (Q {r.get('qpre', float('nan')):.3g} V -> {r.get('qend', float('nan')):.3g} V): "
+                            "the flop does not capture at this corner")
         return r
+
+    def q_energy(self, load_pf, q_dir):
+        """Supply energy of the cycle in which Q switches during steady toggling: the edge before
+        switched Q the other way (edges 1 and 2; D at the reference lead both times).  This history,
+        not a quiet cycle before, is what makes STA's sum reproduce the toggling energy per cycle
+        (a quiet cycle before leaves the stack nodes charged and costs ~3% less)."""
+        q_old = 0 if q_dir == "rise" else 1
+        R = reference_lead()
+        r = self.capture(f"qenergy_{q_dir}_{load_pf * 1e3:g}fF", q_old,
+                         [(edge(1) - R, q_old), (edge(2) - R, 1 - q_old)], [], 2, q_dir, load_pf,
+                         energy=True, step=TABLE_STEP, d0=1 - q_old)
+        if abs(r["qend"] - (1 - q_old) * self.vdd) > LEVEL_TOLERANCE * self.vdd:
+            raise CharError(f"{self.netlist.path} at {self.corner}: Q did not toggle in the energy bench "
+                            f"({q_dir}, {load_pf} pF)")
+        return r["energy"]
 
     # -- no data change: clock-pin energy and capacitance ----------------------------------
     def steady(self, en: int, q: int, load_pf=CONSTRAINT_LOAD_PF):
@@ -679,22 +711,30 @@ class FlopBench:
 
     # -- leakage from the operating point --------------------------------------------------
     def leakage(self, clk: int, en: int, d: int, q: int):
-        """Static VDD current x VDD with the storage node set by a nodeset (an operating point, not
-        the tail of a transient)."""
+        """Static VDD current x VDD at a DC operating point (not the tail of a transient).  The two
+        storage nets are first forced to the state through 1 ohm switches, which a DC sweep then opens
+        (1e15 ohm): continuation keeps the latch in that state, and the figure is read with the
+        switches open.  (A .nodeset alone let Newton settle in the other state at ss.)"""
         v = self.vdd
         qb, qi = self.netlist.state_nodes(self.output)
         net = self.netlist.exposing([qb, qi])
         sources = {self.clock: f"{clk * v:g}", self.data: f"{d * v:g}"}
         if self.enable in net.ports:
             sources[self.enable] = f"{en * v:g}"
-        extra = [f".nodeset v({probe_node(qb)})={(1 - q) * v:g} v({probe_node(qi)})={q * v:g} "
-                 f"v({self.output.lower()})={q * v:g}", "Vsweep sweep 0 0", "Rsweep sweep 0 1k"]
-        meas = [".meas dc m_q find v(q) at=0", ".meas dc m_ivdd find i(vdd) at=0"]
-        deck = self._deck(f"leak_c{clk}e{en}d{d}q{q}", sources, ".dc Vsweep 0 0.1 0.1", meas, 0.0, extra,
+        for pin, level in self.fixed.items():
+            sources[pin] = f"{level * v:g}"
+        extra = [f"Vforce_qb force_qb 0 {(1 - q) * v:g}", f"Vforce_qi force_qi 0 {q * v:g}",
+                 f"Sforce_qb {probe_node(qb)} force_qb force 0 state_force",
+                 f"Sforce_qi {probe_node(qi)} force_qi force 0 state_force",
+                 ".model state_force sw vt=0.5 vh=0 ron=1 roff=1e15",
+                 "Vforce force 0 1"]
+        meas = [".meas dc m_q find v(q) at=0", ".meas dc m_ivdd find i(vdd) at=0",
+                ".meas dc m_iforce find i(vforce_qb) at=0"]
+        deck = self._deck(f"leak_c{clk}e{en}d{d}q{q}", sources, ".dc Vforce 1 -0.1 -0.55", meas, 0.0, extra,
                           netlist=net, file=self.runner.netlist_file(net))
         r = self._run(deck)
         if abs(r["m_q"] - q * v) > LEVEL_TOLERANCE * v:
-            raise CharError(f"{deck.name}: the nodeset did not hold Q at {q * v:g} V (got {r['m_q']})")
+            raise CharError(f"{deck.name}: Q did not stay at {q * v:g} V once released (got {r['m_q']})")
         return -r["m_ivdd"] * v
 
     # -- energy per cycle patterns ---------------------------------------------------------
@@ -722,8 +762,11 @@ class FlopBench:
 
     # -- the clock NOR's trip point (damage gate a) -----------------------------------------
     def nor_trip(self, net_name: str = "CKB"):
-        """DC sweep of CLK with EN=0: the CLK voltage at which CKB = CLK (the gate's switching point)."""
+        """DC sweep of CLK with EN=0: the CLK voltage at which CKB = CLK (the gate's switching point).
+        When the netlist has no net of that name (an extracted one), CKB is found by connectivity."""
         v = self.vdd
+        if net_name not in self.netlist.nodes() and net_name == "CKB":
+            net_name = self.netlist.nor_output(self.clock, self.enable)
         net = self.netlist.exposing([net_name])
         node = probe_node(net_name)
         sources = {self.clock: "0", self.data: "0"}
@@ -753,6 +796,7 @@ def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = Non
     for load in LOADS_PF:
         for qd in ("rise", "fall"):
             jobs[("clkq", load, qd)] = lambda load=load, qd=qd: fb.clk_to_q(load, qd)
+            jobs[("qenergy", load, qd)] = lambda load=load, qd=qd: fb.q_energy(load, qd)
     for en in (0, 1):
         for q in (0, 1):
             jobs[("steady", en, q)] = lambda en=en, q=q: fb.steady(en, q)
@@ -780,7 +824,8 @@ def assemble(fb: FlopBench, res: dict) -> dict:
     steady = {(en, q): res[("steady", en, q)] for en in (0, 1) for q in (0, 1)}
     nochange_active = sum(steady[(0, q)]["e_rise"] + steady[(0, q)]["e_fall"] for q in (0, 1)) / 2
     tables = {"loads_pf": list(LOADS_PF), "cell_rise": [], "cell_fall": [], "rise_transition": [],
-              "fall_transition": [], "rise_power": [], "fall_power": []}
+              "fall_transition": [], "rise_power": [], "fall_power": [],
+              "rise_cycle_energy": [], "fall_cycle_energy": []}
     for load in LOADS_PF:
         r, f = res[("clkq", load, "rise")], res[("clkq", load, "fall")]
         c = load * 1e-12
@@ -788,10 +833,13 @@ def assemble(fb: FlopBench, res: dict) -> dict:
         tables["cell_fall"].append(f["clkq"])
         tables["rise_transition"].append(r["qtr"])
         tables["fall_transition"].append(f["qtr"])
+        er, ef = res[("qenergy", load, "rise")], res[("qenergy", load, "fall")]
+        tables["rise_cycle_energy"].append(er)
+        tables["fall_cycle_energy"].append(ef)
         # power convention: supply energy of the cycle with the output change, minus the energy of
         # a cycle without data change (the CLK pin carries it), minus C_L V^2/2 (the tool's switching)
-        tables["rise_power"].append(r["energy"] - nochange_active - c * v * v / 2)
-        tables["fall_power"].append(f["energy"] - nochange_active - c * v * v / 2)
+        tables["rise_power"].append(er - nochange_active - c * v * v / 2)
+        tables["fall_power"].append(ef - nochange_active - c * v * v / 2)
     # CLK pin: half of a whole no-change cycle each as rise and fall energy (a split at the sine's
     # peak would book its reactive coupling into VDD, +-3.7 fJ when gated, as internal energy)
     clk_power = {}
@@ -910,19 +958,30 @@ def char_json_path(cell_name: str, corner: str) -> Path:
     return BUILD / "char" / cell_name / f"{corner}.json"
 
 
-def run_corners(cell, corners, source="auto", workers=None, netlist: Netlist = None) -> dict:
-    """Characterize one cell at several corners in one pool; returns {corner: figures} (+ cpu)."""
+def run_corners(cell, corners, source="auto", workers=None, netlist: Netlist = None, done=None) -> dict:
+    """Characterize one cell at several corners in one pool; returns {corner: figures}.  done(corner,
+    figures) is called as each corner completes, so a failing corner does not lose the others; the
+    failures are raised together at the end."""
     net = netlist or netlist_for(cell, source)
     run_root = BUILD / "run" / "char" / cell.name
-    out = {}
+    out, errors = {}, []
     with Runner(run_root, workers) as runner:
-        figs = parallel([lambda c=c: characterize(net, c, runner) for c in corners])
-        for c, f in zip(corners, figs):
+        def one(c):
+            try:
+                f = characterize(net, c, runner)
+            except (CharError, spice.SpiceError, cdl.NetlistError) as e:
+                errors.append(f"{c}: {e}")
+                return
             f["cpu_s"] = runner.cpu[c]
             f["runs"] = runner.runs[c]
             f["netlist"] = {"path": relpath(net.path), "kind": net.kind, "sha": net.sha}
             f["conventions"] = bench_conventions()
             out[c] = f
+            if done:
+                done(c, f)
+        parallel([lambda c=c: one(c) for c in corners])
+    if errors:
+        raise CharError(f"{cell.name} ({net.kind} netlist {relpath(net.path)}):\n" + "\n".join(sorted(errors)))
     return out
 
 
@@ -936,16 +995,16 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     c = get_cell(a.cell)
     corners = a.corner or list(spec()["corners"])
-    try:
-        figs = run_corners(c, corners, a.source, a.workers)
-    except (CharError, cdl.NetlistError, spice.SpiceError) as e:
-        print(f"char: {e}", file=sys.stderr)
-        return 1
-    for corner, f in figs.items():
+    def done(corner, f):
         p = char_json_path(c.name, corner)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(json.dumps(f, indent=1, sort_keys=True))
-        print(f"{c.name} {corner}: {f['runs']} runs, {f['cpu_s']:.0f} s CPU -> {relpath(p)}")
+        print(f"{c.name} {corner}: {f['runs']} runs, {f['cpu_s']:.0f} s CPU -> {relpath(p)}", flush=True)
+    try:
+        run_corners(c, corners, a.source, a.workers, done=done)
+    except (CharError, cdl.NetlistError, spice.SpiceError) as e:
+        print(f"char: {e}", file=sys.stderr)
+        return 1
     return 0
 
 

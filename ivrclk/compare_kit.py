@@ -141,13 +141,12 @@ def measure(workers=None) -> dict:
         out["cells"][cell] = {"area_um2": kit_area(cell),
                               "netlists": {k: {"path": relpath(n.path), "sha": n.sha} for k, n in nets[cell].items()},
                               "schematic": res[(cell, "schematic")], "extracted": res[(cell, "extracted")]}
-    lib = out["cells"][FLOP]["kit_liberty"] = {
+    out["cells"][FLOP]["kit_liberty"] = {
         "clk_q_rise": kit_liberty_value(FLOP, "Q", "CLK", "cell_rise", slew, CONSTRAINT_LOAD_PF) * 1e-9,
         "clk_q_fall": kit_liberty_value(FLOP, "Q", "CLK", "cell_fall", slew, CONSTRAINT_LOAD_PF) * 1e-9}
     out["cells"][DELAY]["kit_liberty"] = {
         "delay_rise": kit_liberty_value(DELAY, "X", "A", "cell_rise", slew, CONSTRAINT_LOAD_PF) * 1e-9,
         "delay_fall": kit_liberty_value(DELAY, "X", "A", "cell_fall", slew, CONSTRAINT_LOAD_PF) * 1e-9}
-    del lib
     return out
 
 

@@ -40,7 +40,7 @@ def _fj(x_j):
 
 
 def _uw(x_j, f):
-    return f"{x_j * f * 1e6:.2f}"
+    return f"{x_j * f * 1e6:.3g}"
 
 
 def _load_index(loads, load_pf):

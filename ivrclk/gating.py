@@ -52,8 +52,9 @@ class GatingResult:
                f"while EN is high" for n, c in sorted(self.crossing_nodes.items())]
         vdd = float(spec.corner(self.corner)["vdd"])
         if self.q_level and any(abs(v - self.q_stored * vdd) > 0.1 * vdd for v in self.q_level):
-            out.append(f"{self.netlist} at {self.corner}: Q is {self.q_level} V, not {self.q_stored * vdd} V "
-                       "(the stored value did not hold)")
+            out.append(f"{self.netlist} at {self.corner}: Q is {self.q_level[0]:.3f} V / {self.q_level[1]:.3f} V "
+                       f"at the window's start / end, not {self.q_stored * vdd} V (Q={self.q_stored} was not "
+                       "stored, or did not hold)")
         return out
 
 

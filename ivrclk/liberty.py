@@ -23,7 +23,7 @@ from pathlib import Path
 from . import BUILD, ROOT, VIEWS
 from . import char
 from .spec import corner as spec_corner
-from .spec import spec, sine_frequency, sine_edge_10_90
+from .spec import spec, sine_frequency
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 BUILD_LIB = BUILD / "lib"
@@ -145,8 +145,10 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         "over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power",
         "(when EN/D/Q): supply energy of one whole cycle without data change, half as rise_power and",
         "half as fall_power.  Q internal_power (related CLK): supply energy of the cycle in which Q",
-        "switches, minus the mean no-change cycle energy (EN low), minus C_L*VDD^2/2.  So CLK pin",
-        "energy + Q arc energy + the tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.",
+        "switches during steady toggling (the edge before switched it the other way), minus the mean",
+        "no-change cycle energy (EN low), minus C_L*VDD^2/2.  So CLK pin energy + Q arc energy + the",
+        "tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.  (The clk->Q tables come",
+        "from a capture after a no-change cycle instead: it is ~3% slower, the conservative history.)",
         "Leakage: VDD*I(VDD) at the DC operating point (storage node set by .nodeset), per state;",
         "cell_leakage_power is the mean of the 16 states.",
         "Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's",
@@ -413,6 +415,7 @@ KIND_OF = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time", 
 # 1% of the figure, or this floor when it is larger (Liberty units: ns, pF, pJ, pW, um^2)
 REL_TOL = 0.01
 ABS_FLOOR = {"time": 0.5e-3, "cap": 1e-5, "energy": 1e-5, "leakage": 0.1, "area": 1e-6}
+EXACT = {"index"}     # table axes and voltages: equal (to print precision), not within 1%
 
 
 def _where(g: Group) -> str:
@@ -438,6 +441,13 @@ def figures(text: str, path="<text>") -> dict:
         if g.type in KIND_OF:
             for i, (v, s, e) in enumerate(g.values()):
                 out[f"{here}[{i}]"] = (v, KIND_OF[g.type], s, e)
+        for name, args in g.complex:      # table axes and the supply voltage must match exactly
+            if name in ("index_1", "index_2", "voltage_map"):
+                nums = [(float(m.group()), s0 + m.start(), s0 + m.end()) for t, s0, _ in args
+                        for m in _NUMBER.finditer(t) if not t[:1].isalpha()]
+                for i, (v, s, e) in enumerate(nums):
+                    out[f"{here}/{name}({args[0][0]})[{i}]" if name == "voltage_map" else f"{here}/{name}[{i}]"] = \
+                        (v, "index", s, e)
         for sub in g.groups:
             walk(sub, here)
     walk(lib, "")
@@ -445,6 +455,8 @@ def figures(text: str, path="<text>") -> dict:
 
 
 def within(golden: float, new: float, kind: str) -> bool:
+    if kind in EXACT:
+        return abs(new - golden) <= 1e-9 * abs(golden) + 1e-15
     return abs(new - golden) <= max(REL_TOL * abs(golden), ABS_FLOOR[kind])
 
 
@@ -522,11 +534,11 @@ def characterize_cell(cell, corners=None, source="auto", workers=None, reuse=Tru
                 continue
         todo.append(c)
     if todo:
-        new = char.run_corners(cell, todo, source, workers, netlist=net)
-        for c, f in new.items():
+        def done(c, f):      # cache each corner as it completes: a failing corner loses no other
             f["inputs"] = key
             write_atomic(char.char_json_path(cell.name, c), json.dumps(f, indent=1, sort_keys=True))
             figs[c] = f
+        char.run_corners(cell, todo, source, workers, netlist=net, done=done)
     return figs
 
 
@@ -535,8 +547,13 @@ def measured_figures(cell, figs: dict) -> dict:
     out = {"cell": cell.name, "netlist": figs["tt"]["netlist"], "frequency_hz": sine_frequency(),
            "corners": {}}
     for c, f in figs.items():
+        t = f["tables"]
         out["corners"][c] = {"vdd": f["vdd"], "cpu_s": round(f["cpu_s"], 1), "runs": f["runs"],
-                             "clock_source_energy_j": f["clock_source_energy"]}
+                             "clock_source_energy_j": f["clock_source_energy"],
+                             # the raw energies behind the Liberty's power tables (convention test)
+                             "nochange_active_j": f["nochange_active"], "loads_pf": t["loads_pf"],
+                             "rise_cycle_energy_j": t["rise_cycle_energy"],
+                             "fall_cycle_energy_j": t["fall_cycle_energy"]}
         if "patterns" in f:
             out["corners"][c]["patterns"] = f["patterns"]
             out["corners"][c]["patterns_load_pf"] = f["patterns_load_pf"]
@@ -551,6 +568,9 @@ def build(cells=None, corners=None, source="auto", workers=None, update=False, r
     written = []
     cells = cells or flops()
     corners = corners or list(spec()["corners"])
+    if update and sorted(corners) != sorted(spec()["corners"]):
+        raise LibertyError(f"--update rewrites every corner of spec.yaml {list(spec()['corners'])}, "
+                           f"not only {corners}: a partial update would leave views from another netlist")
     staged = []      # (build file, committed file)
     for cell in cells:
         area, area_src = cell_area(cell)
@@ -575,11 +595,14 @@ def build(cells=None, corners=None, source="auto", workers=None, update=False, r
         from . import compare_kit, datasheet
         kit = compare_kit.build(update=False, workers=workers)[0]
         staged.append((kit, compare_kit.kit_json()))
+        for cell in cells:     # the datasheet from the staged files: the same text the committed ones give
+            md = BUILD_DOC / f"{cell.name}.md"
+            write_atomic(md, datasheet.render(cell, {c: build_liberty(cell.name, c) for c in corners},
+                                              figures_json(cell.name, BUILD_DOC), kit))
+            staged.append((md, cell.datasheet))
         for src, dst in staged:
             write_atomic(dst, Path(src).read_text())
             written.append(dst)
-        for cell in cells:
-            written.append(datasheet.write(cell, update=True))
     return written
 
 
@@ -599,7 +622,8 @@ def main(argv=None) -> int:
     cells = [get_cell(n) for n in a.cell] if a.cell else None
     try:
         written = build(cells, a.corner, a.source, a.workers, a.update, reuse=not a.fresh)
-    except (char.CharError, char.cdl.NetlistError, char.spice.SpiceError, AreaError, LibertyError) as e:
+    except (char.CharError, char.cdl.NetlistError, char.spice.SpiceError, AreaError, LibertyError,
+            RuntimeError) as e:
         print(f"liberty: {e}", file=sys.stderr)
         return 1
     for p in written:

@@ -8,8 +8,8 @@
 * falling sine to open a second one.  Long gates slow it to set the window width.
 MNCK  CKB CLK VSS VSS sg13_lv_nmos W=0.15u L=1.0u
 MNCKE CKB EN  VSS VSS sg13_lv_nmos W=0.3u  L=0.13u
-MPCK  ckp CLK VDD VDD sg13_lv_pmos W=0.3u  L=1.0u
-MPCKE CKB EN  ckp VDD sg13_lv_pmos W=0.3u  L=1.0u
+MPCK  ckp CLK VDD VDD sg13_lv_pmos W=0.3u  L=0.6u
+MPCKE CKB EN  ckp VDD sg13_lv_pmos W=0.3u  L=0.6u
 * DB = NOR(D, EN) and DG = NOT(DB) = D|EN: gated data.  While EN is high DB=0 and DG=1 hold still,
 * whatever D does, so no stack node moves.
 MND   DB  D   VSS VSS sg13_lv_nmos W=0.42u L=0.13u

@@ -25,6 +25,7 @@ LOW = NY + CNT_ACT + CNT // 2      # lowest contact in an NMOS strip (VSS, short
 XLV = 2600                          # R: X pull-up drains to the MPSET gate column
 QBLV = 2180                         # R: QB from M to the MPXR gate and the feedback gate column
 QBB = 1950                          # R: QB inverter drains to the output gate columns
+PINLOW = 1000                       # L: CLK pin landing below the channel levels
 
 
 def draw(c):
@@ -38,7 +39,7 @@ def draw(c):
     x = max(nd.x1, pd.x1) + GAP + 200
     # ---- L2: clock NOR, pull-down stronger than pull-up -------------------------------------
     nc = c.nstrip(x, NY, 300, [("c", "VSS"), ("g", "CLK", 1000, 150), ("c", "CKB"), ("g", "EN"), ("c", "VSS")])
-    pcs = c.pstrip(x, PY, 300, [("c", "VDD"), ("g", "CLK", 1000), ("s", "ckp", 310), ("g", "EN", 1000),
+    pcs = c.pstrip(x, PY, 300, [("c", "VDD"), ("g", "CLK", 600), ("s", "ckp", 500), ("g", "EN", 600),
                                 ("c", "CKB")], top_aligned=True)
     xj = max(nc.x1, pcs.x1) + 300
     # ---- M: reset stack, set stack -----------------------------------------------------------
@@ -73,12 +74,12 @@ def draw(c):
     m1((pd.c(2)[0], LV[4]), (xj + PITCH, LV[4]), (xj + PITCH, TR[4]))
     # D: pin on the D column at LV[2]
     pc(xd, LV[2])
-    c.pin("D", xd - 300, LV[2] - 80, xd + 300, LV[2] + 80)
+    c.pin("D", xd - 200, LV[1] - 80, xd + 190, LV[2] + 80)        # room for a Via1 landing
     # EN: both EN columns on LV[1]; leaves east on LV[1]
     xen2 = nc.g(1)
     pc(xen1, LV[1]); pc(xen2, LV[1])
     m1((xen1, LV[1]), (xj + 4 * PITCH, LV[1]), (xj + 4 * PITCH, TR[1]))
-    c.pin("EN", xen1 + 200, LV[1] - 80, xen1 + 800, LV[1] + 80)
+    c.pin("EN", xen1 + 300, LV[1] - 80, xen1 + 850, LV[2] + 80)
     # gate columns through the channel (N gate top to P gate bottom)
     for n_st, p_st, k in ((nd, pd, 0), (nd, pd, 1), (nd, pd, 2)):
         x0, x1, _ = n_st.gx(k)
@@ -90,9 +91,11 @@ def draw(c):
     xclk = (max(cx0, px0) + min(cx1, px1)) // 2
     pc(xclk, LV[2])
     m1((xclk, LV[2]), (xj + 3 * PITCH, LV[2]), (xj + 3 * PITCH, TR[2]))
-    c.pin("CLK", xclk - 300, LV[2] - 80, xclk + 300, LV[2] + 80)
+    pc(xclk, PINLOW)
+    c.pin("CLK", xclk - 250, PINLOW - 130, xclk + 250, PINLOW + 200)
     # EN column of the clock NOR: N gate up into the P gate
     ex0, ex1, _ = nc.gx(1)
+    assert pcs.gx(1)[0] <= ex0 and ex1 <= pcs.gx(1)[1], "clock NOR: N EN gate must sit under the P EN gate"
     poly(((ex0 + ex1) // 2, nc.y0), ((ex0 + ex1) // 2, pcs.y0 - pcs.w - 100))   # into the P gate's end cap
     # CKB: NMOS drain on LV[0] -> TR[0]; PMOS drain east at its own height -> TR[5]
     m1(nc.c(1), (nc.c(1)[0], LV[0]), (xj + 5 * PITCH, LV[0]), (xj + 5 * PITCH, TR[0]))
@@ -191,5 +194,5 @@ def draw(c):
     poly((xbd, QBB), (xfb, QBB))
     # Q: output column
     m1(nm_.c(2), pm.c(3))
-    c.pin("Q", xq - 80, 1000, xq + 80, 2500)
+    c.pin("Q", xq - 150, 2250, xq + 150, 2900)
     c.strips = dict(nd=nd, pd=pd, nc=nc, pcs=pcs, rs=rs, ss=ss, pxg=pxg, pm=pm, nm=nm_, pq=pq, nq=nq)

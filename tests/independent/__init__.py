@@ -1,0 +1,34 @@
+"""Independent check of the committed Liberty and datasheet (tests/test_independent.py).
+
+Written apart from ivrclk/char.py, ivrclk/liberty.py and ivrclk/datasheet.py on purpose (never import them
+here): our own SPICE benches, stimulus, measurement and Liberty reading, so that one mistake is not made
+twice.  Plumbing only from ivrclk.kit/spec/cells/cdl/spice (and ivrclk.layers for the area); Liberty
+parsing by liberty_parser (eda-liberty-parser).
+
+  netlist.py      the device under test: the extracted netlist when cell.pex_netlist exists (connected by
+                  port name), else the schematic CDL (development only)
+  bench.py        many copies of the flop in one deck, each on its own supply/clock/data/enable sources;
+                  SIN(vdd/2 vdd/2 f 0 0 -90) clock from spec.yaml; numpy measurements on wrdata output
+  leakage.py      leakage from .op for 16 static states; its first pass also gives the node voltages that
+                  steer every bench's starting point (Q = NOT initial D, so edge 0 flips Q: one stated history)
+  timing.py       clk->Q and Q transitions (max over two histories), energy per cycle, pin capacitance,
+                  arc-type evidence
+  constraints.py  setup/hold of D and EN, rise and fall, by our own search (two start states per arc, worst
+                  taken; on-time criterion: clk->Q within 10% of our max clk->Q; capture-only kept alongside)
+  measure.py      all of it per (cell, corner), cached in build/run/independent/<cell>/<corner>/measured.json
+  libread.py      Liberty -> numbers in SI units, table lookup, 'when' evaluation
+  compare.py      the checks and their tolerances (justified there)
+  damage.py       damaged Liberty copies and just-inside / just-past perturbations, written under build/
+  synth.py        a Liberty and a datasheet written from our own figures: test inputs for the comparison
+  datasheet.py    the committed datasheet's figures against ours
+
+Facts this flop showed on the way (schematic):
+  * clk->Q depends on history: stack nodes charged through leakage drift over hundreds of cycles; a stopped
+    clock (a DC operating point) gives a Q fall 40% slower at ss than a Q that flipped one cycle earlier,
+    and at ss a data rise arriving 1.25 ns before the edge is then not even captured.  The benches start
+    every copy from a flip at edge 0 and take the max over one and three cycles of hold.
+  * data arriving while the clock is high (before the previous falling crossing) gives 7% (tt) to 40% (ss)
+    faster clk->Q than data arriving after it: the delay bench moves data at the clock minimum.
+  * pass/fail is not monotonic in arrival time near the edge (a glitch window ~70 ps wide for D falling just
+    after the edge at tt); every figure is taken from the contiguous safe side.
+"""

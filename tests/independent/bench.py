@@ -1,0 +1,178 @@
+"""Our own transient bench: many copies of the device under test in one deck, each with its own supply,
+clock, data and enable sources, so one ngspice run answers many questions and every copy's energy and
+pin charge can be read separately.  Waveforms come back through wrdata and are measured in numpy here
+(not by the characterizer's .meas code)."""
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ivrclk import spec, spice
+
+
+def period() -> float:
+    return spec.sine_period()
+
+
+def rising_50(k: int) -> float:
+    """Time of the k-th rising 50% crossing of SIN(v/2 v/2 f 0 0 -90) (it starts at its minimum)."""
+    return period() / 4 + k * period()
+
+
+def falling_50(k: int) -> float:
+    return 3 * period() / 4 + k * period()
+
+
+def input_ramp() -> float:
+    """0-100% duration of a data/enable ramp whose 10-90% time equals the sine's 10-90% edge
+    (the one clock-transition index the Liberty declares)."""
+    return spec.sine_edge_10_90() / 0.8
+
+
+@dataclass
+class Instance:
+    """One copy of the flop.  d and en: initial level (0/1) then [(t50, level)] changes, each a linear
+    ramp centred on t50 with input_ramp() 0-100 duration."""
+    name: str
+    d0: int
+    en0: int
+    d_edges: list = field(default_factory=list)
+    en_edges: list = field(default_factory=list)
+    load: float = 5e-15
+
+
+def pwl(level0: int, edges, vdd: float, ramp: float) -> str:
+    pts = [(0.0, level0 * vdd)]
+    level = level0
+    for t50, new in sorted(edges):
+        if new == level:
+            continue
+        a, b = t50 - ramp / 2, t50 + ramp / 2
+        if a <= pts[-1][0]:
+            raise ValueError(f"input edges too close or before t=0 at {t50:.3e}")
+        pts += [(a, level * vdd), (b, new * vdd)]
+        level = new
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
+
+
+def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probes: str = "q",
+         start: dict = None) -> tuple:
+    """SPICE deck and the list of written vector names.  probes: 'q' (Q only) or 'all' (Q, and the
+    currents of every source: supply, ground, clock, data, enable).
+    start: {(CLK, EN, D, Q): {node inside a copy: volts}} from leakage.settle.  Each copy's operating point
+    at t=0 is steered (.nodeset, released after the first iterations) to Q = NOT its initial D, so edge 0
+    always flips Q and every copy has the same, stated history: Q changed one cycle before edge 1.
+    Why: a DC solve picks the latch state at random, and this flop's clk->Q depends on history through
+    stack nodes charged by leakage (time constant of hundreds of cycles; 541 to 752 ps for Q fall at ss
+    between 'flipped one cycle ago' and 'held with the clock stopped').  A stopped clock is not a state a
+    resonant clock visits; the benches take the max over one and three cycles of hold (timing.run_delay)."""
+    vdd = spec.corner(corner)["vdd"]
+    f = spec.sine_frequency()
+    ramp = input_ramp()
+    lines = [f"* independent bench, corner {corner}", spice.corner_header(corner), dut_text]
+    vectors = []
+    for n, inst in enumerate(instances):
+        k = f"_{n}"
+        lines += [
+            f"Vvdd{k} vdd{k} 0 {vdd}",
+            f"Vvss{k} vss{k} 0 0",
+            f"Vclk{k} clk{k} 0 SIN({vdd / 2} {vdd / 2} {f} 0 0 -90)",
+            f"Vd{k} d{k} 0 {pwl(inst.d0, inst.d_edges, vdd, ramp)}",
+            f"Ven{k} en{k} 0 {pwl(inst.en0, inst.en_edges, vdd, ramp)}",
+            f"X{k} clk{k} en{k} d{k} q{k} vdd{k} vss{k} dut",
+            f"Cl{k} q{k} 0 {inst.load:.6e}",
+        ]
+        if start is not None:
+            lines += nodeset_lines(n, start[(0, inst.en0, inst.d0, 1 - inst.d0)], vdd)
+        vectors.append(f"v(q{k})")
+        if probes == "all":
+            vectors += [f"i(Vvdd{k})", f"i(Vvss{k})", f"i(Vclk{k})", f"i(Vd{k})", f"i(Ven{k})"]
+    if probes == "all":
+        vectors.append("v(clk_0)")
+    lines += [
+        f".tran {tmax:.3e} {tstop:.6e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata waves.txt " + " ".join(vectors),
+        ".endcontrol",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_dir: Path, name: str,
+        probes: str = "q", start: dict = None) -> dict:
+    """Run one deck; return {'time': t, name: {'q': v(Q), ...currents}} per instance name."""
+    text, vectors = deck(dut_text, corner, instances, tstop, tmax, probes, start)
+    run_dir = Path(run_dir) / name
+    spice.run(text, run_dir, name)
+    wave = run_dir / "waves.txt"
+    try:
+        data = np.loadtxt(wave, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise spice.SpiceError(f"{run_dir / (name + '.sp')}: no readable waveforms in {wave} ({e})") from e
+    if data.shape[1] != len(vectors) + 1:
+        raise spice.SpiceError(f"{wave}: {data.shape[1]} columns, expected {len(vectors) + 1}")
+    col = {v: data[:, i + 1] for i, v in enumerate(vectors)}
+    out = {"time": data[:, 0]}
+    vdd = spec.corner(corner)["vdd"]
+    for n, inst in enumerate(instances):
+        k = f"_{n}"
+        w = {"q": col[f"v(q{k})"], "load": inst.load}
+        if start is not None and int(w["q"][0] > vdd / 2) != 1 - inst.d0:
+            raise spice.SpiceError(f"{run_dir / (name + '.sp')}: copy {inst.name} did not start at Q={1 - inst.d0}")
+        if probes == "all":
+            # ngspice: the current of a source flows into its + node; a delivering source reads negative
+            w.update(i_vdd=-col[f"i(Vvdd{k})"], i_vss=col[f"i(Vvss{k})"], i_clk=-col[f"i(Vclk{k})"],
+                     i_d=-col[f"i(Vd{k})"], i_en=-col[f"i(Ven{k})"])
+        out[inst.name] = w
+    if probes == "all":
+        out["clk"] = col["v(clk_0)"]
+    return out
+
+
+def nodeset_lines(copy: int, inside: dict, vdd: float) -> list:
+    """.nodeset lines steering copy number `copy` (X_<copy>, output q_<copy>) to a settled state.
+    Only nodes at a rail (logic nodes) are steered: guesses for floating stack nodes sent the solver into
+    the other latch state in one of 16 states (CLK high, D and Q low)."""
+    lines = []
+    for name, v in sorted(inside.items()):
+        if min(abs(v), abs(v - vdd)) > 0.05 * vdd:
+            continue
+        node = f"q_{copy}" if name == "q" else f"x_{copy}.{name}"
+        lines.append(f".nodeset v({node})={v:.6g}")
+    return lines
+
+
+# ---- waveform measurement ----
+
+def crossings(t, y, level: float, direction: str):
+    """Times where y crosses level ('rise' or 'fall'), linearly interpolated."""
+    y = np.asarray(y) - level
+    if direction == "rise":
+        idx = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    return [t[i] + (t[i + 1] - t[i]) * (-y[i]) / (y[i + 1] - y[i]) for i in idx]
+
+
+def first_crossing(t, y, level, direction, after, before=math.inf):
+    for c in crossings(t, y, level, direction):
+        if after <= c < before:
+            return c
+    return None
+
+
+def value_at(t, y, when: float) -> float:
+    return float(np.interp(when, t, y))
+
+
+def integral(t, y, t0: float, t1: float) -> float:
+    """Trapezoid integral of y over [t0, t1], with the end points interpolated."""
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.trapezoid(yy, tt))

@@ -1,0 +1,287 @@
+"""Setup and hold of D and EN by our own search.
+
+Each constraint arc (pin, direction) is swept in two variants that differ in the state the flop starts from,
+so that in one variant the 'new' outcome (the pin's new value acts at the edge) moves Q and in the other
+the 'old' outcome does.  Along the arrival time x of the pin's change (relative to the rising 50% crossing
+of the clock, negative = before) each copy ends in one of: new, old, bad (glitch, unresolved).
+
+Criterion (the same for every arc): an outcome is correct when Q ends at the right rail with at most one
+move, and a move is on time when its clk->Q is within 10% of our own max clk->Q for that Q direction at
+the same load (the figure the Liberty's cell_rise/cell_fall must carry).  So
+  setup = -(latest arrival that still gives a correct, on-time 'new' outcome), worst of both variants;
+  hold  =   earliest change after the edge that still gives a correct, on-time 'old' outcome, worst of both.
+Both criteria are computed; the reported figure is the larger (a capture-only setup is the smaller one).
+
+Search: a coarse grid over the whole range, then k-ary refinement of each bracket that can still decide the
+worst case, a fixed number of stages (counts, not seconds).  On-time boundaries are interpolated on clk->Q
+between the last two sweep points; capture boundaries are bracket midpoints.  Pass/fail is not always
+monotonic in arrival time (data falling just after the edge can glitch Q inside a window of ~70 ps at tt):
+each boundary is the edge of the contiguous passing region on its safe side, so no simulated point on the
+safe side of a reported figure fails; where a predicate changed more than once it is recorded."""
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from ivrclk import spec
+
+from . import bench
+
+PUSH_OUT = 0.10            # on time: clk->Q within 10% of the max clk->Q
+GRID = 7                   # stage-1 points per variant
+REFINE = (5, 5)            # points per bracket in the later stages
+RESOLUTION = 4e-12         # stop refining a bracket narrower than this
+TMAX = (40e-12, 40e-12, 20e-12)  # ngspice max step per stage: coarse stages only bracket (clk->Q within
+                                 # ~3 ps), the last stage decides (within ~1 ps of a 1 ps step)
+
+
+@dataclass(frozen=True)
+class Variant:
+    pin: str          # D or EN
+    direction: str    # direction of the pin's change: rise or fall
+    start: int        # D: Q's starting value; EN: the data value to be captured
+    test_edge: int
+    x_range: tuple    # arrival range swept (s, relative to the test edge)
+
+    @property
+    def key(self):
+        return f"{self.pin}_{self.direction}_{self.start}"
+
+    @property
+    def new_moves_q(self) -> bool:
+        """Does the 'new' outcome move Q?"""
+        if self.pin == "D":
+            d_old = 0 if self.direction == "rise" else 1
+            return self.start == d_old
+        return self.direction == "fall"  # EN falling enables capture of data != Q
+
+    def instance(self, name, x, load):
+        T = bench.period()
+        peak0 = bench.rising_50(0) + T / 4
+        e = bench.rising_50(self.test_edge)
+        if self.pin == "D":
+            d_old = 0 if self.direction == "rise" else 1
+            d_new = 1 - d_old
+            if self.start == d_old:      # long-held d_old, Q = d_old
+                return bench.Instance(name, d_old, 0, [(e + x, d_new)], [], load)
+            # Q = d_new captured at edge 0, data back to d_old at the following peak
+            return bench.Instance(name, d_new, 0, [(peak0, d_old), (e + x, d_new)], [], load)
+        dv = self.start                  # data to be captured; Q starts at its complement
+        if self.direction == "rise":     # disable: EN low at the start, rises at e + x
+            return bench.Instance(name, 1 - dv, 0, [(peak0, dv)], [(e + x, 1)], load)
+        # enable: EN rises at the peak after edge 0, edge 1 is a gated cycle, EN falls at e + x (edge 2)
+        return bench.Instance(name, 1 - dv, 0, [(peak0, dv)], [(peak0, 1), (e + x, 0)], load)
+
+    def q0(self) -> int:
+        if self.pin == "D":
+            return self.start
+        return 1 - self.start
+
+
+def variants():
+    ramp = bench.input_ramp()
+    T = bench.period()
+    # earliest arrival: the pin's ramp must start after the previous change at the peak after edge 0
+    early_e1 = -(bench.rising_50(1) - (bench.rising_50(0) + T / 4) - ramp) + 0.05e-9
+    # EN falling (edge 2): its ramp must start after edge 1's capture window, a fifth of a period on
+    early_e2 = -(T - T / 5 - ramp / 2)
+    out = []
+    for pin in ("D", "EN"):
+        for direction in ("rise", "fall"):
+            for start in (0, 1):
+                if pin == "EN" and direction == "fall":
+                    out.append(Variant(pin, direction, start, 2, (early_e2, 0.5e-9)))
+                else:
+                    out.append(Variant(pin, direction, start, 1, (early_e1, 1.0e-9)))
+    return out
+
+
+def classify(t, q, vdd, v: Variant, x):
+    """('new'|'old'|'bad', clk->Q or None) for one copy."""
+    e = bench.rising_50(v.test_edge)
+    q0 = v.q0()
+    t_from = e - bench.period() / 4
+    moves = [c for c in bench.crossings(t, q, vdd / 2, "rise") + bench.crossings(t, q, vdd / 2, "fall") if c > t_from]
+    q_end = q[-1] / vdd
+    at_rail = q_end < 0.1 or q_end > 0.9
+    end_level = int(q_end > 0.5)
+    if not at_rail:
+        return "bad", None
+    if not moves and end_level == q0:
+        kind, clkq = "stay", None
+    elif len(moves) == 1 and end_level != q0:
+        kind, clkq = "move", moves[0] - e
+    else:
+        return "bad", None
+    if (kind == "move") == v.new_moves_q:
+        return "new", clkq
+    return "old", clkq
+
+
+def _run_deck(args):
+    dut_text, corner, v, xs, load, run_dir, tag, start, tmax = args
+    insts = [v.instance(f"x{i}", x, load) for i, x in enumerate(xs)]
+    tstop = bench.rising_50(v.test_edge) + 2.0e-9
+    w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, f"sweep_{corner}_{v.key}_{tag}", start=start)
+    vdd = spec.corner(corner)["vdd"]
+    return [(x,) + classify(w["time"], w[f"x{i}"]["q"], vdd, v, x) for i, x in enumerate(xs)]
+
+
+class Sweep:
+    """All points of one variant and the brackets of its boundaries."""
+
+    def __init__(self, v: Variant, ref_clkq: float):
+        self.v = v
+        self.ref = ref_clkq          # max clk->Q of the Q move this variant's moving outcome makes
+        self.points = []             # (x, outcome, clkq)
+
+    def on_time(self, outcome, clkq, side):
+        return outcome == side and (clkq is None or clkq <= (1 + PUSH_OUT) * self.ref)
+
+    def predicates(self):
+        """name -> (predicate on a point, True on the 'left' (early) or 'right' side)."""
+        moving = "new" if self.v.new_moves_q else "old"
+        preds = {
+            "new": (lambda p: p[1] == "new", "left"),
+            "old": (lambda p: p[1] == "old", "right"),
+        }
+        side = "left" if moving == "new" else "right"
+        preds["on_time"] = (lambda p, m=moving: self.on_time(p[1], p[2], m), side)
+        return preds
+
+    def targets(self):
+        """The two boundaries this variant contributes: setup side and hold side."""
+        if self.v.new_moves_q:
+            return {"setup": "on_time", "hold": "old"}
+        return {"setup": "new", "hold": "on_time"}
+
+    def bracket(self, pred_name):
+        """(a, b, monotonic): a = last point on the predicate's true side, b = first beyond it (x order)."""
+        pred, side = self.predicates()[pred_name]
+        pts = sorted(self.points)
+        truth = [pred(p) for p in pts]
+        xs = [p[0] for p in pts]
+        if side == "right":   # mirror: true on the right
+            truth = truth[::-1]
+            xs = xs[::-1]
+        # truth should read True...True False...False
+        n_true = 0
+        while n_true < len(truth) and truth[n_true]:
+            n_true += 1
+        monotonic = not any(truth[n_true:])
+        a = xs[n_true - 1] if n_true > 0 else None
+        b = xs[n_true] if n_true < len(xs) else None
+        return a, b, monotonic
+
+    def boundary(self, pred_name):
+        """Best estimate of the boundary and its uncertainty (half the bracket after interpolation)."""
+        a, b, mono = self.bracket(pred_name)
+        if a is None or b is None:
+            return {"x": None, "bracket": (a, b), "monotonic": mono, "bracketed": False}
+        x = 0.5 * (a + b)
+        how = "midpoint"
+        if pred_name == "on_time":
+            pa = next(p for p in self.points if p[0] == a)
+            pb = next(p for p in self.points if p[0] == b)
+            lim = (1 + PUSH_OUT) * self.ref
+            if pa[2] is not None and pb[2] is not None and pb[2] != pa[2]:
+                x = a + (lim - pa[2]) * (b - a) / (pb[2] - pa[2])
+                x = min(max(x, min(a, b)), max(a, b))
+                how = "clk->Q interpolated"
+        return {"x": x, "bracket": (a, b), "monotonic": mono, "bracketed": True, "how": how}
+
+    def constraint(self, kind):
+        """Candidate setup (= -x) or hold (= x) of this variant."""
+        bd = self.boundary(self.targets()[kind])
+        if bd["x"] is None:
+            return dict(bd, value=None)
+        lo, hi = sorted(bd["bracket"])
+        if kind == "setup":
+            return dict(bd, value=-bd["x"], interval=(-hi, -lo))
+        return dict(bd, value=bd["x"], interval=(lo, hi))
+
+    def capture_only(self, kind):
+        """The same constraint by the capture criterion alone (no on-time condition)."""
+        bd = self.boundary("new" if kind == "setup" else "old")
+        if bd["x"] is None:
+            return None
+        return -bd["x"] if kind == "setup" else bd["x"]
+
+
+def _points_in(a, b, n):
+    return list(np.linspace(a, b, n + 2)[1:-1])
+
+
+def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None, workers=2) -> dict:
+    """ref_clkq: {'rise': s, 'fall': s} our max clk->Q at this load."""
+    sweeps = {}
+    for v in variants():
+        if v.pin == "D":
+            q_move = "rise" if v.start == 0 else "fall"
+        else:
+            q_move = "rise" if v.start == 1 else "fall"
+        sweeps[v.key] = Sweep(v, ref_clkq[q_move])
+
+    def simulate(plan, stage):
+        tag, tmax = f"s{stage}", TMAX[min(stage, len(TMAX)) - 1]
+        jobs = [(dut_text, corner, sweeps[k].v, xs, load, run_dir, tag, start, tmax) for k, xs in plan.items() if xs]
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            for job, pts in zip(jobs, pool.map(_run_deck, jobs)):
+                sweeps[job[2].key].points += pts
+
+    simulate({k: list(np.linspace(*s.v.x_range, GRID)) for k, s in sweeps.items()}, 1)
+    for stage, n in enumerate(REFINE, 2):
+        plan = {}
+        worst = _worst_intervals(sweeps)
+        for k, s in sweeps.items():
+            xs = set()
+            for kind, pred in s.targets().items():
+                a, b, _ = s.bracket(pred)
+                if a is None or b is None or abs(b - a) <= RESOLUTION:
+                    continue
+                c = s.constraint(kind)
+                # branch and bound: skip a candidate that cannot be the worst of its arc
+                if c.get("interval") and c["interval"][1] < worst[(s.v.pin, s.v.direction, kind)]:
+                    continue
+                xs.update(_points_in(min(a, b), max(a, b), n))
+            plan[k] = sorted(xs)
+        simulate(plan, stage)
+
+    result = {"load": load, "ref_clkq": ref_clkq, "push_out": PUSH_OUT, "variants": {}, "arcs": {}}
+    for k, s in sweeps.items():
+        result["variants"][k] = {
+            "pin": s.v.pin, "direction": s.v.direction, "start": s.v.start,
+            "new_moves_q": s.v.new_moves_q, "ref": s.ref,
+            "points": sorted(s.points),
+            "monotonic": {p: s.bracket(p)[2] for p in s.predicates()},
+            "setup": s.constraint("setup"), "hold": s.constraint("hold"),
+            "setup_capture_only": s.capture_only("setup"), "hold_capture_only": s.capture_only("hold"),
+        }
+    for pin in ("D", "EN"):
+        for direction in ("rise", "fall"):
+            for kind in ("setup", "hold"):
+                cands = [result["variants"][k] for k, s in sweeps.items()
+                         if s.v.pin == pin and s.v.direction == direction]
+                vals = [c[kind]["value"] for c in cands]
+                caps = [c[f"{kind}_capture_only"] for c in cands]
+                ok = all(v is not None for v in vals)
+                result["arcs"][f"{pin}_{direction}_{kind}"] = {
+                    "value": max(vals) if ok else None,
+                    "by_variant": vals,
+                    "capture_only": max(caps) if all(c is not None for c in caps) else None,
+                    "all_bracketed": ok,
+                    "monotonic": all(all(c["monotonic"].values()) for c in cands),
+                }
+    return result
+
+
+def _worst_intervals(sweeps):
+    """Per (pin, direction, kind): the largest lower end among the candidates' intervals."""
+    worst = {}
+    for s in sweeps.values():
+        for kind in ("setup", "hold"):
+            c = s.constraint(kind)
+            key = (s.v.pin, s.v.direction, kind)
+            lo = c["interval"][0] if c.get("interval") else -np.inf
+            worst[key] = max(worst.get(key, -np.inf), lo)
+    return worst

@@ -1,0 +1,120 @@
+"""All our own measurements of one flop at one corner, cached under build/run/independent/.
+
+The cache key is a hash of everything the figures depend on: the netlist text, these bench sources, the
+spec, the corner's model header and the loads.  Any change re-runs every bench.
+
+    python -m independent.measure <cell> <corner>   (from tests/), or via tests/test_independent.py
+"""
+import hashlib
+import json
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from ivrclk import BUILD, cells, spec, spice
+
+from . import constraints, leakage, netlist, timing
+
+RUN_ROOT = BUILD / "run" / "independent"
+DEFAULT_LOADS = (5e-15, 20e-15)
+HERE = Path(__file__).resolve().parent
+# the sources the figures depend on (the comparison code is not among them: changing it re-runs nothing)
+MEASURING_SOURCES = ("bench.py", "timing.py", "constraints.py", "leakage.py", "netlist.py", "measure.py")
+
+
+def loads_from_liberty(cell, corner):
+    """Two loads that are points of the committed Liberty's Q table (second and last), else the default."""
+    path = cell.liberty(corner)
+    if not path.exists():
+        return list(DEFAULT_LOADS), None
+    from .libread import read  # noqa: local import, the reader is only needed when a Liberty exists
+    lib = read(path)
+    for g in lib.timings("Q"):
+        t = lib.timing_tables(g, ["cell_rise"]).get("cell_rise")
+        if t is not None and "total_output_net_capacitance" in t.variables:
+            idx = t.indices[t.variables.index("total_output_net_capacitance")]
+            if len(idx) >= 2:
+                return [idx[1] if len(idx) > 2 else idx[0], idx[-1]], str(path)
+            return [idx[0], idx[0] * 4], str(path)
+    return list(DEFAULT_LOADS), None
+
+
+def cache_key(dut: dict, corner: str, loads) -> str:
+    h = hashlib.sha256()
+    h.update(dut["text"].encode())
+    for src in sorted(HERE / f for f in MEASURING_SOURCES):
+        h.update(src.read_bytes())
+    h.update(spec.SPEC_FILE.read_bytes())
+    h.update(spice.corner_header(corner).encode())
+    h.update(repr([float(x) for x in loads]).encode())
+    return h.hexdigest()[:20]
+
+
+def measure(cell, corner: str, workers: int = 2, use_cache: bool = True) -> dict:
+    dut = netlist.dut_source(cell)
+    loads, loads_from = loads_from_liberty(cell, corner)
+    key = cache_key(dut, corner, loads)
+    run_dir = RUN_ROOT / cell.name / corner
+    cache = run_dir / "measured.json"
+    if use_cache and cache.exists():
+        try:
+            data = json.loads(cache.read_text())
+            if data.get("key") == key:
+                return data
+        except ValueError:
+            pass
+    run_dir.mkdir(parents=True, exist_ok=True)
+    out = {"key": key, "cell": cell.name, "corner": corner, "source": {k: dut[k] for k in ("kind", "path")},
+           "loads": loads, "loads_from": loads_from, "vdd": spec.corner(corner)["vdd"],
+           "sine_edge_10_90": spec.sine_edge_10_90(), "period": spec.sine_period()}
+    cost = {}
+
+    def step(name, fn, *args):
+        c0, w0 = os.times(), time.time()
+        result = fn(*args)
+        c1 = os.times()
+        cost[name] = {"wall_s": round(time.time() - w0, 2),
+                      "cpu_s": round(c1.children_user + c1.children_system + c1.user + c1.system
+                                     - c0.children_user - c0.children_system - c0.user - c0.system, 2)}
+        return result
+
+    # the settled states steer every deck's starting point (see bench.deck) and give the leakage
+    settled = step("settle", leakage.settle, dut["text"], corner, run_dir)
+    out["leakage"] = step("leakage", leakage.run_leakage, dut["text"], corner, run_dir, settled)
+    out["delay"] = step("delay", timing.run_delay, dut["text"], corner, loads, run_dir, settled)
+    first = out["delay"]["rows"][0]
+    ref = {"rise": first["cell_rise"], "fall": first["cell_fall"]}
+    out["constraints"] = step("constraints", constraints.run_constraints, dut["text"], corner, loads[0], ref,
+                              run_dir, settled, workers)
+    out["energy"] = step("energy", timing.run_energy, dut["text"], corner, loads, run_dir, settled)
+    cost["total"] = {k: round(sum(c[k] for c in cost.values()), 2) for k in ("wall_s", "cpu_s")}
+    out["cost"] = cost
+    text = json.dumps(out, indent=1, default=_plain)
+    fd, tmp = tempfile.mkstemp(dir=run_dir, suffix=".json")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, cache)
+    return json.loads(text)
+
+
+def _plain(x):
+    try:
+        return float(x)
+    except (TypeError, ValueError):
+        return str(x)
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if len(argv) != 2:
+        print("usage: python -m independent.measure <cell> <corner>", file=sys.stderr)
+        return 2
+    data = measure(cells.cell(argv[0]), argv[1], use_cache=False)
+    print(json.dumps({k: data[k] for k in ("cell", "corner", "source", "loads", "cost")}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

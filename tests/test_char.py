@@ -1,0 +1,222 @@
+"""The characterizer's benches and the two figure-watching gates the damage cases need:
+(a) the clock NOR's trip point must lie below VDD/2 (pull-down strong), and (b) the figures of a
+netlist whose conditional-capture device has its gate tied to VDD move beyond the 1% gate.
+
+Both damaged netlists are made here from the cell's own CDL (so they follow it) into
+build/run/char/gates/cases/.  Runtime: a few DC sweeps and about ten 30 ns transients (~20 s CPU).
+"""
+
+from pathlib import Path
+
+import pytest
+
+from ivrclk import BUILD, cdl, char
+from ivrclk.cells import flops
+from ivrclk.spec import corner as spec_corner, sine_edge_10_90
+
+FLOPS = flops()
+ids = [c.name for c in FLOPS]
+CASES = BUILD / "run" / "char" / "gates" / "cases"
+TESTS_CASES = Path(__file__).parent / "cases"
+
+
+def rewrite_device(cdl_text: str, device: str, fn) -> str:
+    """The CDL with one device line passed through fn(parts) -> parts."""
+    out, hit = [], False
+    for line in cdl_text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == device:
+            parts, hit = fn(parts), True
+            line = " ".join(parts)
+        out.append(line)
+    assert hit, f"no device {device}"
+    return "\n".join(out) + "\n"
+
+
+def damaged(cell, kind: str):
+    """Damaged copies of the cell's CDL (written under build/)."""
+    text = cell.cdl_path.read_text()
+    if kind == "capture_gate_to_vdd":
+        cc = cell.manifest["conditional_capture"]
+
+        def tie(parts):
+            assert parts[2] == cc["gate"]
+            return parts[:2] + ["VDD"] + parts[3:]
+        text = rewrite_device(text, cc["device"], tie)
+    elif kind == "nor_pullup_strong":
+        nor = cell.manifest["clock_nor"]
+        sub = cdl.parse(cell.cdl_path, text)[cell.name]
+        # the NOR's pull-up (the PMOS gated by the clock and the PMOS that drives the NOR output)
+        # drawn at minimum length and twice the width: the sizing of an ordinary, pull-up-strong NOR
+        pull_up = [d for d in sub.devices if "pmos" in d.model and (d.g == nor["input"] or d.d == nor["output"])]
+        assert len(pull_up) == 2, [d.name for d in pull_up]
+        for d in pull_up:
+            text = rewrite_device(text, d.name, lambda p, d=d: [
+                "L=0.13u" if x.upper().startswith("L=") else f"W={2 * d.w:g}u" if x.upper().startswith("W=") else x
+                for x in p])
+    else:
+        raise ValueError(kind)
+    path = CASES / f"{cell.name}_{kind}.cdl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# --- gate (a): the clock NOR's trip point ----------------------------------------------------------
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_nor_trip_point_is_below_half_vdd(cell):
+    r = char.nor_trip_point(cell.cdl_path, cell.name, "tt", cell.manifest["clock_nor"]["output"])
+    assert r["ok"], r
+    assert 0.3 < r["trip"] < 0.6     # the lead measured 0.49 V at tt on the schematic
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_nor_trip_gate_catches_a_strong_pull_up(cell):
+    r = char.nor_trip_point(damaged(cell, "nor_pullup_strong"), cell.name, "tt",
+                            cell.manifest["clock_nor"]["output"])
+    assert not r["ok"], r
+
+
+@pytest.mark.parametrize("delta,ok", [(-0.001, True), (+0.001, False), (0.0, False)])
+def test_nor_trip_gate_limit(delta, ok):
+    vdd = spec_corner("tt")["vdd"]
+    assert char.nor_trip_ok(vdd / 2 + delta, vdd) == ok
+
+
+def test_nor_trip_names_a_missing_net(tmp_path):
+    c = FLOPS[0]
+    with pytest.raises(cdl.NetlistError, match=r"no net NOSUCH"):
+        char.nor_trip_point(c.cdl_path, c.name, "tt", "NOSUCH")
+
+
+# --- gate (b): figures that watch the conditional capture --------------------------------------------
+@pytest.fixture(scope="module")
+def watched():
+    out = {}
+    for c in FLOPS:
+        with char.Runner(BUILD / "run" / "char" / "gates") as r:
+            out[(c.name, "clean")] = char.watch_figures(c.cdl_path, c.name, runner=r)
+            out[(c.name, "damaged")] = char.watch_figures(damaged(c, "capture_gate_to_vdd"), c.name, runner=r)
+    return out
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_capture_gate_tied_to_vdd_is_caught_by_figures(cell, watched):
+    clean, bad = watched[(cell.name, "clean")], watched[(cell.name, "damaged")]
+    moved = char.figures_moved(bad, clean)
+    assert "energy_d1_held" in moved, (clean, bad)
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_watched_figures_do_not_move_on_the_clean_netlist(cell, watched):
+    again = char.watch_figures(cell.cdl_path, cell.name)
+    assert char.figures_moved(again, watched[(cell.name, "clean")]) == []
+
+
+@pytest.mark.parametrize("factor,moved", [(1.009, False), (0.991, False), (1.011, True), (0.989, True)])
+def test_figure_gate_relative_limit(factor, moved):
+    ref = {"energy_d1_held": 8.5e-15, "D_setup_rise_rise": 288e-12}
+    for k in ref:
+        figs = dict(ref, **{k: ref[k] * factor})
+        assert (char.figures_moved(figs, ref) == [k]) == moved
+
+
+@pytest.mark.parametrize("offset,moved", [(0.45e-12, False), (-0.45e-12, False), (0.55e-12, True), (-0.55e-12, True)])
+def test_figure_gate_time_floor(offset, moved):
+    ref = {"D_hold_fall_rise": 20e-12}     # 1% = 0.2 ps: the 0.5 ps floor decides
+    assert (char.figures_moved({"D_hold_fall_rise": 20e-12 + offset}, ref) != []) == moved
+
+
+# --- benches -----------------------------------------------------------------------------------------
+def test_ramp_has_the_index_as_its_10_90_time():
+    pwl = char.ramp_pwl(0, [(5e-9, 1)], 1.2)
+    pts = [float(x.rstrip("p")) * 1e-12 if x.endswith("p") else float(x)
+           for x in pwl[4:-1].split()]
+    (t0, v0), (t1, v1), (t2, v2) = list(zip(pts[::2], pts[1::2]))
+    assert v0 == v1 == 0 and v2 == 1.2
+    assert abs((t2 - t1) * 0.8 - sine_edge_10_90()) < 1e-15
+
+
+def test_overlapping_ramps_make_a_runt_not_a_spike():
+    pwl = char.ramp_pwl(0, [(5e-9, 1), (5.3e-9, 0)], 1.2)
+    vals = [float(v) for v in pwl[4:-1].split()[1::2]]
+    assert 0 < max(vals) < 1.2 * 0.3 and min(vals) >= -1e-12 and vals[-1] == pytest.approx(0, abs=1e-12)
+
+
+def test_sine_starts_at_its_trough_and_rises_through_half_at_t_over_4():
+    assert char.sine_source(1.2) == "SIN(0.6 0.6 2e+08 0 0 -90)"
+    assert char.edge(0) == pytest.approx(1.25e-9) and char.edge(1) == pytest.approx(6.25e-9)
+
+
+def test_broken_netlist_names_file_and_line():
+    with pytest.raises(cdl.NetlistError, match=r"char_broken.cdl:4"):
+        char.load_netlist(TESTS_CASES / "char_broken.cdl", "ivrclk_sccerg_1")
+
+
+def test_floating_rail_node_is_refused():
+    with pytest.raises(cdl.NetlistError, match=r"char_floating_rail.spice.*VSS.P0.nSD"):
+        char.load_netlist(TESTS_CASES / "char_floating_rail.spice", "inv_x")
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_instantiation_is_by_port_name(cell, tmp_path):
+    """An extracted-style netlist lists its ports in its own order: the bench wires them by name,
+    so a reordered copy gives the same figure."""
+    net = char.load_netlist(cell.cdl_path, cell.name)
+    shuffled = list(reversed(net.ports))
+    text = net.text.replace(f".SUBCKT {cell.name} {' '.join(net.ports)}", f".SUBCKT {cell.name} {' '.join(shuffled)}")
+    p = BUILD / "run" / "char" / "gates" / "cases" / f"{cell.name}_reordered.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    a = char.nor_trip_point(cell.cdl_path, cell.name)["trip"]
+    b = char.nor_trip_point(p, cell.name)["trip"]
+    assert a == b
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_state_nodes_found_by_connectivity(cell):
+    assert char.load_netlist(cell.cdl_path, cell.name).state_nodes() == ("QB", "QI")
+
+
+def test_missing_port_is_named():
+    c = FLOPS[0]
+    net = char.load_netlist(c.cdl_path, c.name)
+    deck = char.Deck("x", "tt", "x.sp", net, {"NOPE": "0"}, ".op")
+    with pytest.raises(cdl.NetlistError, match="no port NOPE"):
+        deck.text()
+
+
+# --- the bisection's own logic (no simulator) ---------------------------------------------------------
+class FakeBench(char.FlopBench):
+    """constraint() on a synthetic pass/fail function of the lead x."""
+
+    def __init__(self, passes):
+        self.passes, self.corner, self.enable, self.data = passes, "tt", "EN", "D"
+
+    def arc_reference(self, arc):
+        return 1.0
+
+    def arc_point(self, arc, x):
+        return {"ok": self.passes(x)}, 0, "rise"
+
+    def judge(self, r, q_old, expect, ref):
+        return r["ok"]
+
+
+def test_bisection_finds_the_boundary_within_a_picosecond():
+    fb = FakeBench(lambda x: x >= 123.4e-12)
+    r = fb.constraint(("D", "setup", "rise", "rise"))
+    assert 123.4e-12 <= r["value"] < 123.4e-12 + 1e-12
+    assert r["fail"] < 123.4e-12
+
+
+def test_bisection_refuses_a_non_monotonic_check():
+    fb = FakeBench(lambda x: x >= 100e-12 or -0.7e-9 < x < -0.5e-9)
+    with pytest.raises(char.CharError, match="not monotonic"):
+        fb.constraint(("D", "setup", "rise", "rise"))
+
+
+def test_bisection_refuses_a_bracket_without_the_boundary():
+    fb = FakeBench(lambda x: True)
+    with pytest.raises(char.CharError, match="does not enclose"):
+        fb.constraint(("D", "hold", "rise", "fall"))

@@ -1,0 +1,110 @@
+"""Functional sign-off: the EXTRACTED netlist in ngspice (sine clock, tt and ss) against the
+committed Verilog model in Icarus, one pseudo-random 64-cycle stimulus, Q equal in every cycle.
+About 2 x 25 s of ngspice per flop (the two corners run side by side)."""
+import pytest
+
+from ivrclk import funcsim, pex, spec
+from ivrclk.cells import Cell, flops
+
+
+def _ready(c):
+    """The extracted netlist (extracting it if the GDS is newer) and the committed model, or a
+    failure that says which is missing and how to make it."""
+    try:
+        pex.ensure_extracted(c)
+    except pex.ExtractionError as e:
+        pytest.fail(f"functional check of {c.name} needs its extracted netlist: {e}")
+    if not c.verilog.exists():
+        pytest.fail(f"{c.verilog}: no Verilog model of {c.name} to compare against "
+                    f"(.venv/bin/python -m ivrclk.verilog {c.name})")
+
+
+@pytest.fixture(scope="module")
+def results():
+    out = {}
+
+    def get(c):
+        if c.name not in out:
+            _ready(c)
+            out[c.name] = {r.corner: r for r in funcsim.check(c)}
+        return out[c.name]
+    return get
+
+
+SIGNOFF = [c["name"] for c in spec.signoff_corners()]
+
+
+@pytest.mark.parametrize("corner", SIGNOFF)
+@pytest.mark.parametrize("name", [c.name for c in flops()])
+def test_extracted_flop_matches_its_verilog_model(name, corner, results):
+    c = next(f for f in flops() if f.name == name)
+    r = results(c)[corner]
+    assert r.kind == "extracted" and r.netlist == c.pex_netlist.resolve()
+    assert r.mismatches == [], "\n".join(r.mismatches)
+
+
+# --- the stimulus --------------------------------------------------------------------------
+
+def test_stimulus_is_fixed_by_its_seed_and_covers_the_cases():
+    a, b = funcsim.make_stimulus(), funcsim.make_stimulus()
+    assert (a.d, a.en, a.glitches) == (b.d, b.en, b.glitches)
+    assert a.n_cycles >= 64
+    gated = [k for k in range(a.n_cycles) if a.en[k]]
+    assert any(a.d[k] != a.d[k - 1] for k in gated), "D toggles while gated"
+    assert any(a.en[k] for k in a.glitches) and any(not a.en[k] for k in a.glitches)
+    reopen = [k for k in range(1, a.n_cycles) if a.en[k - 1] and not a.en[k]]
+    assert len(reopen) >= 3
+    # the first edge after EN falls takes a D that differs from the value held over the gated stretch
+    for k in reopen:
+        held = next(a.d[j] for j in range(k - 1, -1, -1) if not a.en[j])
+        assert a.d[k] != held
+
+
+def test_stimulus_changes_stay_away_from_the_rising_edges():
+    s = funcsim.make_stimulus()
+    period = s.period_ns
+    for t, pin, level in s.events():
+        phase = (t / period) % 1.0
+        distance = min(abs(phase - 0.25), 1 - abs(phase - 0.25))
+        assert distance >= 0.25, f"{pin} changes at {t:.3f} ns, {distance * period:.2f} ns from a rising edge"
+    with pytest.raises(ValueError):
+        funcsim.make_stimulus(63)
+
+
+def test_verilog_testbench_uses_the_sine_rising_crossings():
+    s = funcsim.make_stimulus()
+    c = flops()[0]
+    tb = funcsim.verilog_testbench(c, s)
+    assert "`timescale 1ns/1ps" in tb
+    assert tb.count("CLK = 1'b1;") == s.n_cycles
+    # the first rising crossing of SIN(v/2 v/2 f 0 0 -90) is a quarter period in
+    assert f"#{s.period_ns / 4:.3f} CLK = 1'b1;" in tb
+
+
+# --- the comparison rule (just inside / just past) -----------------------------------------
+
+def test_level_thresholds():
+    vdd = 1.2
+    assert funcsim.level(0.09 * vdd, vdd) == "0" and funcsim.level(0.11 * vdd, vdd) == "x"
+    assert funcsim.level(0.91 * vdd, vdd) == "1" and funcsim.level(0.89 * vdd, vdd) == "x"
+    assert funcsim.level(None, vdd) == "x"
+
+
+def test_one_differing_cycle_fails():
+    s = funcsim.make_stimulus()
+    ref = ["0", "1"] * (s.n_cycles // 2)
+    assert funcsim.mismatches(list(ref), ref, s) == []
+    one_off = list(ref)
+    one_off[17] = "1" if ref[17] == "0" else "0"
+    got = funcsim.mismatches(one_off, ref, s)
+    assert len(got) == 1 and got[0].startswith("cycle 17 ")
+    half = list(ref)
+    half[3] = "x"
+    assert len(funcsim.mismatches(half, ref, s)) == 1
+
+
+def test_missing_extracted_netlist_is_a_clear_failure():
+    c = flops()[0]
+    ghost = Cell("ivrclk_no_such_cell", c.dir, dict(c.manifest, name="ivrclk_no_such_cell"))
+    with pytest.raises(funcsim.FuncSimError, match=rf"{ghost.pex_netlist}: no extracted netlist"):
+        funcsim.dut_netlist(ghost)

@@ -1,0 +1,260 @@
+"""Independent check of every Liberty entry type and every datasheet figure, for each flop in the registry at
+the sign-off corners (tt, ss), by our own SPICE benches (tests/independent/), written apart from
+ivrclk/char.py and ivrclk/liberty.py on purpose.
+
+Run:   .venv/bin/python -m pytest tests/test_independent.py -v
+The benches run once per (cell, corner) and are cached in build/run/independent/<cell>/<corner>/measured.json
+under a hash of netlist, bench code, spec and models.  Cost from clean: about 2.5-3 min CPU for one flop at
+tt and ss on the schematic (2 worker processes; ngspice one thread each).
+
+What each test proves:
+  bench_*          our own figures are sane (functional, monotonic searches, energy bookkeeping);
+  synthetic_*      the comparison itself: a Liberty written from our own figures passes every check, and
+                   each damage (delay halved, rise/fall swapped, timing_sense flipped, setup/hold swapped,
+                   setup by the capture-only criterion, delay falling with load) fails the check meant for it; each numeric gate passes just inside its limit and fails just past
+                   it, on both sides;
+  committed_*      the committed views/lib/<cell>__<corner>.lib against our figures, and the same damages
+                   applied to it; the datasheet's figures against our figures.
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from ivrclk import BUILD, cells, spec
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from independent import compare, damage, datasheet, libread, measure, synth  # noqa: E402
+
+FLOPS = [c.name for c in cells.flops()]
+CORNERS = [c["name"] for c in spec.signoff_corners()]
+OUT = BUILD / "run" / "independent" / "libs"
+
+
+@pytest.fixture(scope="session")
+def measured():
+    got = {}
+
+    def get(cell, corner):
+        if (cell, corner) not in got:
+            got[(cell, corner)] = measure.measure(cells.cell(cell), corner)
+        return got[(cell, corner)]
+    return get
+
+
+def _synthetic(cell, corner, meas) -> Path:
+    p = OUT / f"{cell}__{corner}__synthetic.lib"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(synth.liberty_text(cell, meas))
+    return p
+
+
+def _report(findings):
+    return "\n".join(str(f) for f in compare.failures(findings))
+
+
+# ---- our own bench ----
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_bench_source(cell, corner, measured):
+    m = measured(cell, corner)
+    c = cells.cell(cell)
+    if c.pex_netlist.exists():
+        assert m["source"]["kind"] == "extracted", m["source"]
+    else:
+        assert m["source"]["kind"] == "schematic"
+        pytest.skip(f"{c.pex_netlist} not built: figures come from the schematic (development only)")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_bench_self_consistent(cell, corner, measured):
+    m = measured(cell, corner)
+    # every constraint boundary bracketed by the search.  (Pass/fail need not be monotonic in arrival time:
+    # data falling just after the edge can glitch Q in a window; each figure is taken from the contiguous
+    # passing side, so no simulated point on its safe side fails.)
+    for name, arc in m["constraints"]["arcs"].items():
+        assert arc["all_bracketed"], f"{name}: search did not bracket a boundary: {arc}"
+    # every leakage state held its Q
+    assert all(s["state_held"] for s in m["leakage"]["states"])
+    # energy bookkeeping: a Q rise draws C_L V^2 more from the supply at the larger load
+    e = m["energy"]
+    la, lb = (e["cycles"][n]["load"] for n in ("A", "B"))
+    for k in e["roles"]["rise"]:
+        d = e["cycles"]["B"]["cycle"][str(k)]["vdd"] - e["cycles"]["A"]["cycle"][str(k)]["vdd"]
+        want = (lb - la) * m["vdd"] ** 2
+        assert abs(d - want) <= 0.05 * want, f"rise cycle {k}: supply energy grows by {d:.3g} J, C V^2 = {want:.3g} J"
+    # delay grows with load
+    rows = m["delay"]["rows"]
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert rows[1][k] > rows[0][k], k
+
+
+# ---- the comparison on a Liberty made of our own figures ----
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_synthetic_liberty_passes(cell, corner, measured):
+    m = measured(cell, corner)
+    findings = compare.check_all(libread.read(_synthetic(cell, corner, m)), m)
+    assert not compare.failures(findings), _report(findings)
+
+
+@pytest.mark.parametrize("kind", sorted(damage.DAMAGES))
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_synthetic_damage_caught(cell, corner, kind, measured):
+    m = measured(cell, corner)
+    build, key = damage.DAMAGES[kind]
+    dst = build(_synthetic(cell, corner, m), OUT / f"{cell}__{corner}__synthetic__{kind}.lib", m)
+    fails = compare.failures(compare.check_all(libread.read(dst), m))
+    assert any(key in f.entry for f in fails), f"{kind} not caught by a '{key}' check; failures: {fails}"
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("gate", sorted(damage.GATES))
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_synthetic_gate_edges(cell, corner, gate, side, measured):
+    m = measured(cell, corner)
+    src = _synthetic(cell, corner, m)
+    for fraction, should_pass in ((damage.INSIDE, True), (damage.PAST, False)):
+        tag = f"{gate}_{'in' if should_pass else 'out'}_{'hi' if side > 0 else 'lo'}"
+        dst, entry = damage.GATES[gate](src, OUT / f"{cell}__{corner}__synthetic__{tag}.lib", m, fraction, side)
+        hits = [f for f in compare.check_all(libread.read(dst), m) if f.entry.startswith(entry)]
+        assert hits, f"no finding named {entry!r}"
+        assert hits[0].ok == should_pass, f"{tag}: {hits[0]}"
+
+
+# ---- the committed Liberty ----
+
+def _committed(cell, corner) -> Path:
+    p = cells.cell(cell).liberty(corner)
+    assert p.exists(), f"{p}: committed Liberty missing"
+    return p
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_committed_liberty_matches_our_benches(cell, corner, measured):
+    lib = libread.read(_committed(cell, corner))
+    m = measured(cell, corner)
+    findings = compare.check_all(lib, m)
+    assert not compare.failures(findings), _report(findings)
+
+
+@pytest.mark.parametrize("kind", sorted(damage.DAMAGES))
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_committed_damage_caught(cell, corner, kind, measured):
+    src = _committed(cell, corner)
+    m = measured(cell, corner)
+    build, key = damage.DAMAGES[kind]
+    dst = build(src, OUT / f"{cell}__{corner}__committed__{kind}.lib", m)
+    before = {f.entry for f in compare.failures(compare.check_all(libread.read(src), m))}
+    fails = [f for f in compare.failures(compare.check_all(libread.read(dst), m)) if f.entry not in before]
+    assert any(key in f.entry for f in fails), f"{kind} not caught by a '{key}' check; new failures: {fails}"
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_committed_ff_liberty_types(cell, measured):
+    """ff is not simulated here (CPU budget): its arc types and thresholds are checked against behaviour
+    measured at tt (types do not change with corner)."""
+    p = cells.cell(cell).liberty("ff")
+    assert p.exists(), f"{p}: committed Liberty missing"
+    lib = libread.read(p)
+    findings = compare.check_thresholds(lib) + compare.check_arc_types(lib, measured(cell, "tt"))
+    assert not compare.failures(findings), _report(findings)
+
+
+# ---- the datasheet ----
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_committed_datasheet_matches_our_benches(cell, measured):
+    c = cells.cell(cell)
+    assert c.datasheet.exists(), f"{c.datasheet}: committed datasheet missing"
+    figures = datasheet.read(c.datasheet)
+    meas = {corner: measured(cell, corner) for corner in CORNERS}
+    findings = datasheet.check(figures, meas, c)
+    assert not compare.failures(findings), _report(findings)
+
+
+def test_gate_arithmetic():
+    """The tolerance helpers at their edges, on plain numbers."""
+    m = 400e-12
+    a = compare.allowed(m, compare.DELAY_REL, compare.DELAY_ABS)
+    assert math.isclose(a, 40e-12)
+    assert compare.within(m + 0.99 * a, m, compare.DELAY_REL, compare.DELAY_ABS)
+    assert not compare.within(m + 1.01 * a, m, compare.DELAY_REL, compare.DELAY_ABS)
+    assert not compare.within(m - 1.01 * a, m, compare.DELAY_REL, compare.DELAY_ABS)
+    small = 10e-12   # the absolute floor governs small figures
+    assert compare.within(small + 24.9e-12, small, compare.CONSTRAINT_REL, compare.CONSTRAINT_ABS)
+    assert not compare.within(small - 25.1e-12, small, compare.CONSTRAINT_REL, compare.CONSTRAINT_ABS)
+    assert compare.pairs_fit(390e-12, 330e-12, 390e-12, 330e-12, 0.1, 5e-12)[0]
+    assert not compare.pairs_fit(330e-12, 390e-12, 390e-12, 330e-12, 0.1, 5e-12)[0]
+    assert libread.when_true("!EN & D", {"EN": 0, "D": 1})
+    assert not libread.when_true("(EN | !D)", {"EN": 0, "D": 1})
+    assert libread.when_true("IQ'", libread.state_names({"Q": 0}))
+    assert re.match(r"ok|FAIL", str(compare.Finding("x", True)))
+
+
+# ---- the datasheet check on a datasheet made of our own figures ----
+
+def _synthetic_sheet(cell, meas, override=None, tag="synthetic"):
+    c = cells.cell(cell)
+    area = datasheet.gds_area(c) * 1e12 if c.gds.exists() else 1.0
+    p = OUT / f"{cell}__{tag}.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(synth.datasheet_text(cell, meas, area, override))
+    return p
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_synthetic_datasheet_passes(cell, measured):
+    meas = {corner: measured(cell, corner) for corner in CORNERS}
+    c = cells.cell(cell)
+    if not c.gds.exists():
+        pytest.skip(f"{c.gds}: no GDS, the area cannot be measured")
+    findings = datasheet.check(datasheet.read(_synthetic_sheet(cell, meas)), meas, c)
+    assert not compare.failures(findings), _report(findings)
+
+
+SHEET_GATES = {  # row label builder, our value (in the row's unit), tolerance (rel, abs) in that unit
+    "clk->Q": (lambda m: f"clk->Q, Q rising (ps), {m['tt']['delay']['rows'][0]['load'] * 1e15:g} fF",
+               lambda m: m["tt"]["delay"]["rows"][0]["cell_rise"] * 1e12, (compare.DELAY_REL, compare.DELAY_ABS * 1e12),
+               "datasheet clk->Q Q rising tt"),
+    "setup": (lambda m: "setup D rising (ps)", lambda m: m["tt"]["constraints"]["arcs"]["D_rise_setup"]["value"] * 1e12,
+              (compare.CONSTRAINT_REL, compare.CONSTRAINT_ABS * 1e12), "datasheet setup D rising tt"),
+    "leakage": (lambda m: "leakage, mean of states (nW)",
+                lambda m: sum(s["power"] for s in m["tt"]["leakage"]["states"]) / 16 * 1e9, (compare.LEAK_REL, 0.0),
+                "datasheet leakage mean tt"),
+}
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("gate", sorted(SHEET_GATES) + ["energy"])
+@pytest.mark.parametrize("cell", FLOPS)
+def test_synthetic_datasheet_gate_edges(cell, gate, side, measured):
+    meas = {corner: measured(cell, corner) for corner in CORNERS}
+    c = cells.cell(cell)
+    if not c.gds.exists():
+        pytest.skip(f"{c.gds}: no GDS, the area cannot be measured")
+    for fraction, should_pass in ((damage.INSIDE, True), (damage.PAST, False)):
+        if gate == "energy":
+            mode = "active: D toggles every cycle, EN low"
+            ours = meas["tt"]["energy"]["active"]["vdd_per_cycle"]
+            value = ours + side * fraction * compare.allowed(ours, compare.ENERGY_REL, compare.ENERGY_ABS)
+            override, entry = {"energy": {mode: value}}, "datasheet energy active supply (fJ/cycle)"
+        else:
+            label_of, ours_of, (rel, abs_), entry = SHEET_GATES[gate]
+            ours = ours_of(meas)
+            value = ours + side * fraction * max(rel * abs(ours), abs_)
+            override = {label_of(meas): {"tt": value}}
+        tag = f"synthetic_{gate}_{'in' if should_pass else 'out'}_{'hi' if side > 0 else 'lo'}"
+        sheet = datasheet.read(_synthetic_sheet(cell, meas, override, tag))
+        hits = [f for f in datasheet.check(sheet, meas, c) if f.entry == entry]
+        assert hits, f"no finding named {entry!r}"
+        assert hits[0].ok == should_pass, f"{tag}: {hits[0]}"

@@ -1,0 +1,248 @@
+"""The Liberty views: regenerated in CI into build/ from our own benches and compared with the
+committed views/lib/ files (every figure within 1% or its floor, 0.5 ps for times), read by
+OpenSTA, and the gate itself checked just inside and just past its limits.
+
+Regeneration takes the extracted netlist when the cell has a GDS (else the schematic) and runs
+IVRCLK_WORKERS ngspice processes (2 by default; CI sets $(nproc)); it is cached in build/char/ by
+an input hash (netlist, char.py, liberty.py, spec.yaml).  Measured: about 230 transients and
+2 CPU-minutes per corner on the schematic.
+"""
+import json
+import math
+
+import pytest
+
+from ivrclk import char, liberty
+from ivrclk.cells import flops
+from ivrclk.spec import corner as spec_corner, sine_edge_10_90, spec
+
+CORNERS = list(spec()["corners"])
+FLOPS = flops()
+ids = [c.name for c in FLOPS]
+
+
+@pytest.fixture(scope="session")
+def regenerated():
+    """Build every flop's Liberty into build/lib/ (once per session)."""
+    done = {}
+
+    def get(cell):
+        if cell.name not in done:
+            liberty.build([cell], CORNERS, update=False)
+            done[cell.name] = {c: liberty.build_liberty(cell.name, c) for c in CORNERS}
+        return done[cell.name]
+    return get
+
+
+def golden_text(cell, corner):
+    p = cell.liberty(corner)
+    if not p.exists():
+        pytest.fail(f"{p}: no committed Liberty (golden); run `python -m ivrclk.liberty --update`")
+    return p.read_text()
+
+
+# --- the golden comparison -----------------------------------------------------------------
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_golden_exists(cell, corner):
+    golden_text(cell, corner)
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_regenerated_equals_golden(cell, corner, regenerated):
+    new = regenerated(cell)[corner]
+    diffs = liberty.compare(golden_text(cell, corner), new.read_text(), str(cell.liberty(corner)), str(new))
+    assert not diffs, "regenerated Liberty differs from the committed one:\n" + "\n".join(diffs[:20])
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_regenerated_measurements_equal_golden(cell, regenerated):
+    regenerated(cell)
+    gold_p, new_p = liberty.figures_json(cell.name), liberty.figures_json(cell.name, liberty.BUILD_DOC)
+    if not gold_p.exists():
+        pytest.fail(f"{gold_p}: no committed measurement figures; run `python -m ivrclk.liberty --update`")
+    gold, new = json.loads(gold_p.read_text()), json.loads(new_p.read_text())
+    assert gold["netlist"]["sha"] == new["netlist"]["sha"], "committed figures come from another netlist"
+    for c, g in gold["corners"].items():
+        for mode, fig in g.get("patterns", {}).items():
+            for k, v in fig.items():
+                assert liberty.within(v * 1e12, new["corners"][c]["patterns"][mode][k] * 1e12, "energy"), (c, mode, k)
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_committed_liberty_comes_from_extracted_netlist_once_it_exists(cell):
+    if not (cell.gds.exists() or cell.pex_netlist.exists()):
+        pytest.skip(f"{cell.name} has no layout yet: the schematic is the only netlist")
+    for c in CORNERS:
+        head = golden_text(cell, c).split("*/", 1)[0]
+        assert "(extracted, sha256" in head, f"{cell.liberty(c)} was not characterized from the extracted netlist"
+
+
+# --- the gate itself: 1% or the floor, on each side -------------------------------------------
+def _some_key(text, table):
+    return [k for k in liberty.figures(text) if f"/{table}(" in k][1]
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("factor,ok", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
+def test_gate_relative_limit(cell, factor, ok):
+    text = golden_text(cell, "tt")
+    key = _some_key(text, "cell_rise")     # about 0.39 ns: 1% = 3.9 ps, above the 0.5 ps floor
+    assert liberty.figures(text)[key][0] * 0.01 > liberty.ABS_FLOOR["time"]
+    diffs = liberty.compare(text, liberty.perturb(text, key, factor=factor))
+    assert (not diffs) == ok, diffs
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_gate_catches_a_halved_delay(cell):
+    text = golden_text(cell, "tt")
+    key = _some_key(text, "cell_fall")
+    diffs = liberty.compare(text, liberty.perturb(text, key, factor=0.5))
+    assert len(diffs) == 1 and key in diffs[0]
+
+
+@pytest.mark.parametrize("kind", sorted(liberty.ABS_FLOOR))
+@pytest.mark.parametrize("side", [+1, -1])
+def test_gate_absolute_floor(kind, side):
+    floor = liberty.ABS_FLOOR[kind]
+    small = floor * 10          # 1% of it is a tenth of the floor: the floor decides
+    assert liberty.within(small, small + side * 0.9 * floor, kind)
+    assert not liberty.within(small, small + side * 1.1 * floor, kind)
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_gate_wants_the_same_table_axes(cell):
+    text = golden_text(cell, "tt")
+    key = [k for k in liberty.figures(text) if "/index_2[" in k][0]
+    assert liberty.compare(text, liberty.perturb(text, key, factor=1.0 + 1e-6))
+
+
+def test_gate_counts_missing_figures():
+    text = golden_text(FLOPS[0], "tt")
+    cut = text.replace("cell_leakage_power", "cell_leakage_note")
+    assert any("only" in d for d in liberty.compare(text, cut))
+
+
+# --- what the files say ------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_content(cell, corner):
+    lib = liberty.read(cell.liberty(corner))
+    assert lib["library"] == liberty.library_name(corner)
+    for edge in ("rise", "fall"):
+        assert lib["attrs"][f"slew_lower_threshold_pct_{edge}"] == "10"
+        assert lib["attrs"][f"slew_upper_threshold_pct_{edge}"] == "90"
+        assert lib["attrs"][f"input_threshold_pct_{edge}"] == "50"
+    c = lib["cells"][cell.name]
+    assert c["ff"] == {"next_state": cell.manifest["next_state"], "clocked_on": "CLK"}
+    assert c["pins"]["CLK"]["clock"] == "true"
+    assert c["pins"]["Q"]["function"] == "IQ"
+    q = c["pins"]["Q"]["timing"][("CLK", "rising_edge")]
+    assert len(q["cell_rise"]) == len(char.LOADS_PF)
+    assert all(a < b for a, b in zip(q["cell_rise"], q["cell_rise"][1:])), "clk->Q must grow with load"
+    assert all(a < b for a, b in zip(q["rise_transition"], q["rise_transition"][1:]))
+    for pin in ("D", "EN"):
+        for check in ("setup_rising", "hold_rising"):
+            assert set(c["pins"][pin]["timing"][("CLK", check)]) == {"rise_constraint", "fall_constraint"}
+    assert len(c["leakage"]) == 16
+    assert math.isclose(c["cell_leakage_power"], sum(c["leakage"].values()) / 16, rel_tol=1e-5)
+    text = cell.liberty(corner).read_text()
+    assert f'index_1 ("{sine_edge_10_90() * 1e9:.6g}")' in text   # the sine's 10-90% edge, one point
+    assert f"voltage_map (VDD, {spec_corner(corner)['vdd']:.6g});" in text
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_opensta_reads_every_corner(cell):
+    out = liberty.sta_read([cell.liberty(c) for c in CORNERS])
+    for c in CORNERS:
+        assert f"library {liberty.library_name(c)}" in out
+
+
+def test_opensta_reports_a_broken_file(tmp_path):
+    text = golden_text(FLOPS[0], "tt").replace("timing_type : rising_edge;", "timing_type : rising_edgy;")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="bad.lib"):
+        liberty.sta_read([bad])
+
+
+# --- the power convention ------------------------------------------------------------------------
+def predicted_active_energy(lib_cell, load_pf, vdd):
+    """Per cycle with D toggling every cycle (EN low), as STA adds it from the Liberty: CLK pin energy
+    (mean of the two no-change states with EN low) + the mean Q arc energy + C_L*VDD^2/2."""
+    clk = lib_cell["pins"]["CLK"]["internal_power"]
+    nochange = sum(clk[w]["rise_power"][0] + clk[w]["fall_power"][0] for w in ("!EN&!D&!Q", "!EN&D&Q")) / 2
+    q = lib_cell["pins"]["Q"]["internal_power"]["CLK"]
+    i = list(char.LOADS_PF).index(load_pf)
+    return (nochange + (q["rise_power"][i] + q["fall_power"][i]) / 2 + load_pf * vdd * vdd / 2) * 1e-12
+
+
+POWER_CONVENTION_TOL = 0.01   # the same 1% as every other figure
+
+
+def convention_holds(predicted, measured):
+    return abs(predicted - measured) <= POWER_CONVENTION_TOL * measured
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_power_convention_predicts_active_energy(cell):
+    lib = liberty.read(cell.liberty("tt"))["cells"][cell.name]
+    figs = json.loads(liberty.figures_json(cell.name).read_text())["corners"]["tt"]
+    measured = figs["patterns"]["active"]["supply"]
+    predicted = predicted_active_energy(lib, figs["patterns_load_pf"], figs["vdd"])
+    assert convention_holds(predicted, measured), (predicted, measured)
+
+
+@pytest.mark.parametrize("rel,ok", [(0.009, True), (-0.009, True), (0.011, False), (-0.011, False)])
+def test_power_convention_gate_limits(rel, ok):
+    assert convention_holds(1.0 + rel, 1.0) == ok
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_power_tables_follow_the_stated_convention(cell, corner):
+    """Q arc energy + no-change cycle energy + C_L*VDD^2/2 = the measured cycle energy, every load."""
+    lib = liberty.read(cell.liberty(corner))["cells"][cell.name]
+    f = json.loads(liberty.figures_json(cell.name).read_text())["corners"][corner]
+    q = lib["pins"]["Q"]["internal_power"]["CLK"]
+    for edge in ("rise", "fall"):
+        for i, load in enumerate(f["loads_pf"]):
+            total = q[f"{edge}_power"][i] * 1e-12 + f["nochange_active_j"] + load * 1e-12 * f["vdd"] ** 2 / 2
+            assert total == pytest.approx(f[f"{edge}_cycle_energy_j"][i], rel=1e-5, abs=1e-20), (edge, load)
+
+
+def test_clk_internal_power_is_half_a_cycle_each(tmp_path):
+    lib = liberty.read(FLOPS[0].liberty("tt"))["cells"][FLOPS[0].name]
+    for when, pw in lib["pins"]["CLK"]["internal_power"].items():
+        assert pw["rise_power"] == pw["fall_power"], when
+    gated = lib["pins"]["CLK"]["internal_power"]["EN&D&Q"]["rise_power"][0]
+    active = lib["pins"]["CLK"]["internal_power"]["!EN&D&Q"]["rise_power"][0]
+    assert gated < 0.05 * active, "gating must stop the clock energy"
+
+
+# --- bad input and failed builds --------------------------------------------------------------------
+def test_write_atomic_keeps_the_old_file_on_failure(tmp_path):
+    p = tmp_path / "view.lib"
+    p.write_text("committed")
+    with pytest.raises(TypeError):
+        liberty.write_atomic(p, object())      # fails while writing
+    assert p.read_text() == "committed"
+    assert [x.name for x in tmp_path.iterdir()] == ["view.lib"], "no temp file left behind"
+
+
+def test_reader_names_file_and_line(tmp_path):
+    bad = tmp_path / "broken.lib"
+    bad.write_text("library (x) {\n  cell (y) {\n    area 3;\n  }\n}\n")
+    with pytest.raises(liberty.LibertyError, match=r"broken.lib:3"):
+        liberty.read(bad)
+    with pytest.raises(liberty.LibertyError, match="missing.lib"):
+        liberty.read(tmp_path / "missing.lib")
+
+
+def test_missing_area_is_an_error(tmp_path):
+    from dataclasses import replace
+    c = FLOPS[0]
+    ghost = replace(c, name="no_such_cell")
+    with pytest.raises(liberty.AreaError, match="no_such_cell"):
+        liberty.cell_area(ghost)

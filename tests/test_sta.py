@@ -1,0 +1,110 @@
+"""OpenSTA: our Liberty files read cleanly; the routed block meets setup and hold at every sign-off
+corner; the slack gate and the hold planning catch what they must."""
+import os
+
+import pytest
+
+from ivrclk import block, sta
+from ivrclk.cells import registry
+from ivrclk.kit import Kit
+from ivrclk.spec import corners, signoff_corners
+
+RUN = block.BUILD / "run" / "block" / "sta"
+CASES = block.ROOT / "tests" / "cases"
+
+
+def session_key() -> str:
+    return os.environ.get("PYTEST_XDIST_TESTRUNUID") or str(os.getpid())
+
+
+# ---- Liberty read check -----------------------------------------------------------------------
+@pytest.mark.parametrize("corner", [c["name"] for c in corners()])
+@pytest.mark.parametrize("cell", list(registry()))
+def test_our_liberty_reads_without_warnings(cell, corner):
+    lib = registry()[cell].liberty(corner)
+    if not lib.exists():
+        pytest.skip(f"{lib} not written yet (characterization pending)")
+    assert sta.liberty_messages(lib, RUN / "liberty", f"{cell}__{corner}") == []
+
+
+def test_liberty_check_passes_the_kit_liberty():
+    assert sta.liberty_messages(Kit().stdcell_lib["tt"], RUN / "liberty", "kit_tt") == []
+
+
+def test_liberty_check_catches_unsupported_constructs():
+    msgs = sta.liberty_messages(CASES / "liberty_unsupported.lib", RUN / "liberty", "damaged")
+    assert any("unknown port ENB" in m for m in msgs)
+    assert any("missing rise_transition" in m for m in msgs)
+
+
+def test_liberty_check_names_a_missing_file():
+    with pytest.raises(sta.StaError, match="no_such.lib"):
+        sta.liberty_messages(CASES / "no_such.lib", RUN / "liberty")
+
+
+# ---- slack gate -------------------------------------------------------------------------------
+@pytest.mark.parametrize("slack, fails", [(0.0, False), (1e-4, False), (-1e-4, True)])
+def test_slack_gate_at_zero(slack, fails):
+    t = sta.Timing({("tt", "max"): {"stage2/D": 1.0}, ("tt", "min"): {"stage2/D": slack}})
+    assert bool(t.failures()) == fails
+
+
+# ---- timing of the unrouted chain (cheap, no flow needed) -------------------------------------
+def _chain(run_dir, flop, extra_sdc=""):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net, sdc = run_dir / "netlist.v", run_dir / "constraint.sdc"
+    net.write_text(block.netlist_text(flop))
+    sdc.write_text(block.sdc_text() + extra_sdc)
+    return net, sdc
+
+
+def test_setup_failure_is_reported():
+    """The chain with the clock period cut to 1/50: setup must fail at every corner."""
+    flop = block.block_flop()
+    period = block.clock_period_ns() / 50
+    net, sdc = _chain(RUN / "setup_damage", flop,
+                      f"create_clock -name sine -period {period} [get_ports {block.port_names()['clock']}]\n")
+    t = sta.check_timing(net, block.block_spec()["name"], sdc, block.sta_libs(flop), RUN / "setup_damage")
+    for c in signoff_corners():
+        assert t.worst(c["name"], "max") < 0
+
+
+def test_hold_planning_adds_delay_gates_where_hold_fails():
+    """With a hold uncertainty just past the chain's own hold slack, planning must put delay
+    gates in front of the flops fed by a flop; past the limit it must give up."""
+    flop = block.block_flop()
+    net, sdc = _chain(RUN / "hold_probe", flop)
+    t = sta.check_timing(net, block.block_spec()["name"], sdc, block.sta_libs(flop), RUN / "hold_probe")
+    inner = [s for (c, k), by in t.slacks.items() if k == "min"
+             for e, s in by.items() if e.startswith("stage") and e.endswith("/" + flop.data) and e != f"stage1/{flop.data}"]
+    margin = min(inner)
+    assert margin > 0, "unrouted chain should meet hold without delay gates"
+    delays = block.plan_delays(flop, RUN / "hold_plan_tight",
+                               extra_sdc=f"set_clock_uncertainty -hold {margin + 0.01} [get_clocks sine]\n")
+    assert all(d >= 1 for d in delays[1:]), delays
+    delays_ok = block.plan_delays(flop, RUN / "hold_plan_loose",
+                                  extra_sdc=f"set_clock_uncertainty -hold {margin - 0.01} [get_clocks sine]\n")
+    assert delays_ok[1:] == [0] * (len(delays_ok) - 1)
+    with pytest.raises(block.BlockError, match="still fails"):
+        block.plan_delays(flop, RUN / "hold_plan_impossible",
+                          extra_sdc=f"set_clock_uncertainty -hold {block.clock_period_ns()} [get_clocks sine]\n")
+
+
+# ---- the routed block -------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def routed():
+    return block.routed_once(session_key())
+
+
+def test_routed_block_meets_setup_and_hold(routed):
+    t = block.routed_timing(routed.flop, routed.results, RUN / "routed")
+    stages = int(block.block_spec()["stages"])
+    ends = {f"stage{i}/{p}" for i in range(1, stages + 1) for p in (routed.flop.data, routed.flop.enable)}
+    ends.add(block.port_names()["q"])
+    for c in signoff_corners():
+        for kind in sta.KINDS:
+            timed = set(t.slacks[(c["name"], kind)])
+            assert ends <= timed, f"{c['name']} {kind}: untimed endpoints {sorted(ends - timed)}"
+            print(f"{c['name']} {'setup' if kind == 'max' else 'hold'} worst slack "
+                  f"{t.worst(c['name'], kind):.4f} ns")
+    assert t.failures() == []
