@@ -1,15 +1,19 @@
-# ivrclk: `make` builds every view from source; `make test` runs every sign-off gate.
-SHELL      := /bin/bash
-PY         := $(CURDIR)/.venv/bin/python
-PEXPY      := $(CURDIR)/.venv-pex/bin/python
-JOBS       ?= $(shell nproc)
-CELLS      := $(notdir $(patsubst %/manifest.yaml,%,$(wildcard cells/*/manifest.yaml)))
-BUILD      := build/cells
+# ivrclk: `make` builds every view from source into build/; `make test` runs every sign-off gate;
+# `make goldens` is the one target that rewrites the committed views (views/).
+SHELL   := /bin/bash
+PY      := $(CURDIR)/.venv/bin/python
+JOBS    ?= $(shell nproc)
+CELLS   := $(notdir $(patsubst %/manifest.yaml,%,$(wildcard cells/*/manifest.yaml)))
+B       := build/cells
+GDS     := $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+PEX     := $(foreach c,$(CELLS),$(B)/$(c)/pex/$(c).pex.spice)
+LAYOUT_SRC := ivrclk/layout.py ivrclk/rules.py ivrclk/layers.py spec.yaml
+export TMPDIR := /tmp
 
-.PHONY: all setup views gds pex liberty goldens test block clean
-all: views
+.PHONY: all setup gds pex lef liberty verilog datasheet block goldens test clean
+all: setup gds pex lef liberty datasheet
 
-# --- environments ------------------------------------------------------------------------
+# --- environments: the project's venv (3.11) and klayout-pex's (3.12) ---------------------
 .venv/ok: pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q --upgrade pip
@@ -22,18 +26,42 @@ all: views
 	touch $@
 setup: .venv/ok .venv-pex/ok
 
-# --- per-cell views ----------------------------------------------------------------------
+# --- per-cell views ---------------------------------------------------------------------
 # GDS from the cell's klayout.db script over the kit's rule table
-$(BUILD)/%/%.gds: cells/%/layout.py cells/%/manifest.yaml ivrclk/layout.py ivrclk/rules.py ivrclk/layers.py .venv/ok
-	$(PY) -m ivrclk.layout $*
-gds: $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
+define cell_rules
+$(B)/$(1)/$(1).gds: cells/$(1)/layout.py cells/$(1)/manifest.yaml $(LAYOUT_SRC) .venv/ok
+	$(PY) -m ivrclk.layout $(1)
+# klayout-pex 2.5D RC against the hand CDL
+$(B)/$(1)/pex/$(1).pex.spice: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl ivrclk/pex.py .venv-pex/ok
+	$(PY) -m ivrclk.pex $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+gds: $(GDS)
+pex: $(PEX)
 
-# Liberty from our own ngspice benches (extracted netlist once the cell has a layout) into build/lib/;
-# `make goldens` is the one target that rewrites the committed views/lib/*.lib, views/doc/*.
-liberty: .venv/ok
+# LEF regenerated into build/ and compared with the committed one
+lef: $(GDS)
+	$(PY) -m ivrclk.lef
+# Liberty from our own ngspice benches on the extracted netlist, into build/
+liberty: $(PEX)
 	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.liberty
-goldens: .venv/ok .venv-pex/ok
+datasheet: liberty
+	$(PY) -m ivrclk.datasheet
+# the routed block (ORFS), its DRC, LVS and STA
+block: $(GDS)
+	$(PY) -m ivrclk.block
+
+# --- the committed views -------------------------------------------------------------------
+goldens: $(PEX)
+	$(PY) -m ivrclk.lef --update
 	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.liberty --update
+	$(PY) -m ivrclk.verilog
+	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.compare_kit --update
+	$(PY) -m ivrclk.datasheet --update
+
+# --- sign-off ----------------------------------------------------------------------------------
+test: setup gds pex
+	IVRCLK_WORKERS=$(JOBS) $(PY) -m pytest -n $(JOBS) --dist loadfile -q -p no:cacheprovider
 
 clean:
 	rm -rf build

@@ -84,7 +84,8 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
             f"Cl{k} q{k} 0 {inst.load:.6e}",
         ]
         if start is not None:
-            lines += nodeset_lines(n, start[(0, inst.en0, inst.d0, 1 - inst.d0)], vdd)
+            keep = keep if n else state_nodes(start, vdd)
+            lines += nodeset_lines(n, start[(0, inst.en0, inst.d0, 1 - inst.d0)], vdd, keep)
         vectors.append(f"v(q{k})")
         if probes == "all":
             vectors += [f"i(Vvdd{k})", f"i(Vvss{k})", f"i(Vclk{k})", f"i(Vd{k})", f"i(Ven{k})"]
@@ -134,12 +135,31 @@ def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_di
     return out
 
 
-def nodeset_lines(copy: int, inside: dict, vdd: float) -> list:
-    """.nodeset lines steering copy number `copy` (X_<copy>, output q_<copy>) to a settled state.
-    Only nodes at a rail (logic nodes) are steered: guesses for floating stack nodes sent the solver into
-    the other latch state in one of 16 states (CLK high, D and Q low)."""
+def state_nodes(settled: dict, vdd: float) -> set:
+    """Nodes inside a copy that carry the latch's state: top-level nets (no sub-node suffix) whose settled
+    voltage differs by more than half the supply between Q=0 and Q=1 under the same inputs, and the
+    output.  Steering only these (not every extracted sub-node) keeps ngspice's .nodeset handling cheap
+    (2600 nodesets on 16 extracted copies cost 30-50 s of .op) and lets floating stack nodes find their
+    own DC value."""
+    keep = {"q"}
+    for (clk, en, d, q), inside in settled.items():
+        if q != 0 or (clk, en, d, 1) not in settled:
+            continue
+        other = settled[(clk, en, d, 1)]
+        for name, v in inside.items():
+            top = name.split(".", 1)[1] if name.lower().startswith("xcell.") else name
+            if "." not in top and name in other and abs(v - other[name]) > 0.5 * vdd:
+                keep.add(name)
+    return keep
+
+
+def nodeset_lines(copy: int, inside: dict, vdd: float, keep: set = None) -> list:
+    """.nodeset lines steering copy number `copy` (X_<copy>, output q_<copy>) to a settled state: the
+    state-carrying nodes (state_nodes) only, and only where they sit at a rail."""
     lines = []
     for name, v in sorted(inside.items()):
+        if keep is not None and name not in keep:
+            continue
         if min(abs(v), abs(v - vdd)) > 0.05 * vdd:
             continue
         node = f"q_{copy}" if name == "q" else f"x_{copy}.{name}"

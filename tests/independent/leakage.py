@@ -109,8 +109,9 @@ def run_leakage(dut_text, corner, run_dir, settled: dict = None) -> dict:
     settled = settled or settle(dut_text, corner, run_dir)
     run_dir = Path(run_dir) / f"leakage_{corner}"
     nodeset = {}
+    keep = bench.state_nodes(settled, vdd)
     for n, s in enumerate(states()):
-        for line in bench.nodeset_lines(n, settled[(s["CLK"], s["EN"], s["D"], s["Q"])], vdd):
+        for line in bench.nodeset_lines(n, settled[(s["CLK"], s["EN"], s["D"], s["Q"])], vdd, keep):
             name, v = re.fullmatch(r"\.nodeset v\((.+)\)=(.+)", line).groups()
             nodeset[name] = float(v)
     res = spice.run(_deck(dut_text, corner, settle=False, nodeset=nodeset), run_dir, "op")
