@@ -47,6 +47,10 @@ PUSHOUT = 0.10            # setup/hold pass: clk->Q at most 10% above its refere
 LEVEL_TOLERANCE = 0.10    # Q "settled" / "held" = within 10% of VDD of the expected level
 PROBES = 4                # interior pass/fail probes of every bisection bracket (monotonic check)
 BISECTION_STEPS = 10      # halvings after the probes: bracket/5/1024, about 0.5 ps
+# points checked above every result, all of which must pass: a glitch window just past the boundary
+# (pass/fail not monotonic there) moves the result above it, to the contiguous safe side
+SAFE_SIDE_OFFSETS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
+SAFE_SIDE_ROUNDS = 3
 SETUP_BRACKET_LOW = -1.0e-9   # data 1 ns after the edge: must fail
 HOLD_BRACKET_HIGH = 2.0e-9    # hold: from -lead (the pin never leaves its old level) to 2 ns
 TRAN_STEP = 10e-12        # .tran maximum step: clk->Q within 0.2 ps, setup/hold within 0.5 ps of 2 ps
@@ -621,13 +625,32 @@ class FlopBench:
         if not all(verdicts[first_pass:]) or any(verdicts[:first_pass]):
             raise CharError(f"{self.corner} {arc}: pass/fail is not monotonic over the bracket: {probe}")
         a, b = xs[first_pass - 1], xs[first_pass]      # a fails, b passes
-        for _ in range(BISECTION_STEPS):
-            m = (a + b) / 2
-            if passes(m):
-                b = m
-            else:
-                a = m
-        return {"value": b, "fail": a, "reference_clkq": ref, "probes": probe}
+
+        def bisect(a, b):
+            for _ in range(BISECTION_STEPS):
+                m = (a + b) / 2
+                if passes(m):
+                    b = m
+                else:
+                    a = m
+            return a, b
+        a, b = bisect(a, b)
+        checked = []
+        for _ in range(SAFE_SIDE_ROUNDS):
+            ups = [b + d for d in SAFE_SIDE_OFFSETS if b + d < hi] + [hi]
+            oks = parallel([lambda x=x: passes(x) for x in ups])
+            checked += [{"x": x, "pass": ok} for x, ok in zip(ups, oks)]
+            fails = [x for x, ok in zip(ups, oks) if not ok]
+            if not fails:
+                break
+            # a failure above the boundary: the safe side starts above the highest failing point
+            a = max(fails)
+            b = min(x for x, ok in zip(ups, oks) if ok and x > a)
+            a, b = bisect(a, b)
+        else:
+            raise CharError(f"{self.corner} {arc}: no contiguous passing side above {b:.4e} s after "
+                            f"{SAFE_SIDE_ROUNDS} rounds: {checked}")
+        return {"value": b, "fail": a, "reference_clkq": ref, "probes": probe, "safe_side": checked}
 
     def arcs(self):
         out = []
@@ -884,6 +907,7 @@ def bench_conventions() -> dict:
     """The bench facts the Liberty header states."""
     return {"loads_pf": list(LOADS_PF), "constraint_load_pf": CONSTRAINT_LOAD_PF, "pushout": PUSHOUT,
             "level_tolerance": LEVEL_TOLERANCE, "probes": PROBES, "bisection_steps": BISECTION_STEPS,
+            "safe_side_offsets": list(SAFE_SIDE_OFFSETS),
             "setup_bracket": [SETUP_BRACKET_LOW, reference_lead()], "hold_bracket": list(hold_bracket()),
             "tran_step": TRAN_STEP, "table_step": TABLE_STEP, "reference_lead": reference_lead(),
             "enable_fall_lead": enable_fall_lead(), "t1090": input_t1090(),

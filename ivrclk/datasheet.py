@@ -40,7 +40,8 @@ def _fj(x_j):
 
 
 def _uw(x_j, f):
-    return f"{x_j * f * 1e6:.3g}"
+    p = x_j * f * 1e6
+    return f"{p:.2f}" if abs(p) >= 0.01 else f"{p:.2g}"
 
 
 def _load_index(loads, load_pf):

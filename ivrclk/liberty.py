@@ -134,7 +134,9 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         f"[{conv['hold_bracket'][0] * NS:g}, {conv['hold_bracket'][1] * NS:g}] ns (hold):",
         f"{conv['probes']} interior probes, required monotonic (fail...fail pass...pass), then "
         f"{conv['bisection_steps']} halvings (~0.5 ps);",
-        "the value is the passing end.  Pass, when the edge must capture: Q ends within "
+        "the value is the passing end, and every point 2, 5, 10 ... 320 ps above it must pass too (else",
+        "it moves above the failing point: the contiguous safe side).  Pass, when the edge must capture:",
+        "Q ends within "
         f"{conv['level_tolerance']:.0%} of VDD of",
         f"the new value 3T/4 after the edge AND clk->Q <= {1 + conv['pushout']:.2f} x the reference clk->Q; "
         "when EN must block",

@@ -210,6 +210,14 @@ def test_bisection_finds_the_boundary_within_a_picosecond():
     assert r["fail"] < 123.4e-12
 
 
+def test_bisection_moves_above_a_glitch_window_past_the_boundary():
+    # a 2 ps failing window just above the boundary, which the halvings step over
+    fb = FakeBench(lambda x: x >= 100e-12 and not 101.5e-12 < x < 103.5e-12)
+    r = fb.constraint(("D", "hold", "fall", "rise"))
+    assert 103.5e-12 <= r["value"] < 104.5e-12
+    assert any(not c["pass"] for c in r["safe_side"])
+
+
 def test_bisection_refuses_a_non_monotonic_check():
     fb = FakeBench(lambda x: x >= 100e-12 or -0.7e-9 < x < -0.5e-9)
     with pytest.raises(char.CharError, match="not monotonic"):

@@ -26,7 +26,7 @@ Facts this flop showed on the way (schematic):
   * clk->Q depends on history: stack nodes charged through leakage drift over hundreds of cycles; a stopped
     clock (a DC operating point) gives a Q fall 40% slower at ss than a Q that flipped one cycle earlier,
     and at ss a data rise arriving 1.25 ns before the edge is then not even captured.  The benches start
-    every copy from a flip at edge 0 and take the max over one and three cycles of hold.
+    every copy from a flip at edge 0 and take the max over one and two cycles of hold.
   * data arriving while the clock is high (before the previous falling crossing) gives 7% (tt) to 40% (ss)
     faster clk->Q than data arriving after it: the delay bench moves data at the clock minimum.
   * pass/fail is not monotonic in arrival time near the edge (a glitch window ~70 ps wide for D falling just

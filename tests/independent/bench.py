@@ -62,16 +62,18 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
     currents of every source: supply, ground, clock, data, enable).
     start: {(CLK, EN, D, Q): {node inside a copy: volts}} from leakage.settle.  Each copy's operating point
     at t=0 is steered (.nodeset, released after the first iterations) to Q = NOT its initial D, so edge 0
-    always flips Q and every copy has the same, stated history: Q changed one cycle before edge 1.
+    always flips Q (or, with EN high from the start, the flop starts gated) and every copy has the same,
+    stated history: Q changed one cycle before edge 1.
     Why: a DC solve picks the latch state at random, and this flop's clk->Q depends on history through
     stack nodes charged by leakage (time constant of hundreds of cycles; 541 to 752 ps for Q fall at ss
     between 'flipped one cycle ago' and 'held with the clock stopped').  A stopped clock is not a state a
-    resonant clock visits; the benches take the max over one and three cycles of hold (timing.run_delay)."""
+    resonant clock visits; the benches take the max over one and two cycles of hold (timing.run_delay)."""
     vdd = spec.corner(corner)["vdd"]
     f = spec.sine_frequency()
     ramp = input_ramp()
     lines = [f"* independent bench, corner {corner}", spice.corner_header(corner), dut_text]
     vectors = []
+    keep = state_nodes(start, vdd) if start is not None else None
     for n, inst in enumerate(instances):
         k = f"_{n}"
         lines += [
@@ -84,7 +86,6 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
             f"Cl{k} q{k} 0 {inst.load:.6e}",
         ]
         if start is not None:
-            keep = keep if n else state_nodes(start, vdd)
             lines += nodeset_lines(n, start[(0, inst.en0, inst.d0, 1 - inst.d0)], vdd, keep)
         vectors.append(f"v(q{k})")
         if probes == "all":
@@ -136,19 +137,16 @@ def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_di
 
 
 def state_nodes(settled: dict, vdd: float) -> set:
-    """Nodes inside a copy that carry the latch's state: top-level nets (no sub-node suffix) whose settled
-    voltage differs by more than half the supply between Q=0 and Q=1 under the same inputs, and the
-    output.  Steering only these (not every extracted sub-node) keeps ngspice's .nodeset handling cheap
-    (2600 nodesets on 16 extracted copies cost 30-50 s of .op) and lets floating stack nodes find their
-    own DC value."""
+    """Nodes inside a copy to steer: the output and every top-level net (not kpex's per-terminal
+    sub-nodes such as 'A.P0.GatPoly', which follow their net through small resistors).  Steering every
+    extracted sub-node made ngspice's .nodeset handling slow (2600 nodesets on 16 extracted copies:
+    30-50 s of .op); steering only the nets whose voltage differs between Q=0 and Q=1 let the solver fall
+    into the other latch state in some decks at ss."""
     keep = {"q"}
-    for (clk, en, d, q), inside in settled.items():
-        if q != 0 or (clk, en, d, 1) not in settled:
-            continue
-        other = settled[(clk, en, d, 1)]
-        for name, v in inside.items():
+    for inside in settled.values():
+        for name in inside:
             top = name.split(".", 1)[1] if name.lower().startswith("xcell.") else name
-            if "." not in top and name in other and abs(v - other[name]) > 0.5 * vdd:
+            if "." not in top:
                 keep.add(name)
     return keep
 

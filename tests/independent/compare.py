@@ -4,7 +4,7 @@ Every check returns Findings; a test fails on any finding that is not ok.  Toler
 
 DELAY_REL / DELAY_ABS (clk->Q and Q transition): 10% or 5 ps, whichever is larger.  Both benches run the
   same netlist and models, so time step (<1%) and threshold interpolation (<1 ps) are small; the allowance is
-  for the history this flop's clk->Q depends on (we take the max of 'Q held one cycle' and 'three cycles';
+  for the history this flop's clk->Q depends on (we take the max of 'Q held one cycle' and 'two cycles';
   measured spread 0-9%) and for where the data arrives.  It catches a factor of 2; rise and fall swapped is
   decided by which labelling fits better (pairs_fit), not by the tolerance alone.
 CONSTRAINT_ABS / CONSTRAINT_REL (setup, hold): 25 ps or 20%, whichever is larger.  Our search resolves to

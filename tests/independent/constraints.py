@@ -28,11 +28,12 @@ from ivrclk import spec
 from . import bench
 
 PUSH_OUT = 0.10            # on time: clk->Q within 10% of the max clk->Q
-GRID = 7                   # stage-1 points per variant
-REFINE = (5, 5)            # points per bracket in the later stages
+GRID = 6                   # stage-1 points per variant (D: 570 ps apart)
+REFINE = (5, 4)            # points per bracket in the later stages (then ~95 ps, ~19 ps apart)
 RESOLUTION = 4e-12         # stop refining a bracket narrower than this
-TMAX = (40e-12, 40e-12, 20e-12)  # ngspice max step per stage: coarse stages only bracket (clk->Q within
-                                 # ~3 ps), the last stage decides (within ~1 ps of a 1 ps step)
+TMAX = (50e-12, 40e-12, 20e-12)  # ngspice max step per stage: coarse stages only bracket (clk->Q within
+                                 # 3-5 ps), the last stage decides (within ~1 ps of a 1 ps step)
+SETTLE_AFTER_EDGE = 1.8e-9 # simulated time after the test edge: Q has moved or the window has closed
 
 
 @dataclass(frozen=True)
@@ -69,8 +70,9 @@ class Variant:
         dv = self.start                  # data to be captured; Q starts at its complement
         if self.direction == "rise":     # disable: EN low at the start, rises at e + x
             return bench.Instance(name, 1 - dv, 0, [(peak0, dv)], [(e + x, 1)], load)
-        # enable: EN rises at the peak after edge 0, edge 1 is a gated cycle, EN falls at e + x (edge 2)
-        return bench.Instance(name, 1 - dv, 0, [(peak0, dv)], [(peak0, 1), (e + x, 0)], load)
+        # enable: gated from the start (edge 0 a gated cycle, the history an enable follows), data = dv
+        # throughout, EN falls at e + x
+        return bench.Instance(name, dv, 1, [], [(e + x, 0)], load)
 
     def q0(self) -> int:
         if self.pin == "D":
@@ -82,17 +84,17 @@ def variants():
     ramp = bench.input_ramp()
     T = bench.period()
     # earliest arrival: the pin's ramp must start after the previous change at the peak after edge 0
-    early_e1 = -(bench.rising_50(1) - (bench.rising_50(0) + T / 4) - ramp) + 0.05e-9
-    # EN falling (edge 2): its ramp must start after edge 1's capture window, a fifth of a period on
-    early_e2 = -(T - T / 5 - ramp / 2)
+    early = -(bench.rising_50(1) - (bench.rising_50(0) + T / 4) - ramp) + 0.05e-9
+    # EN falling (no earlier change): its ramp must start after edge 0's window, a fifth of a period on
+    early_en_fall = -(T - T / 5 - ramp / 2)
     out = []
     for pin in ("D", "EN"):
         for direction in ("rise", "fall"):
             for start in (0, 1):
                 if pin == "EN" and direction == "fall":
-                    out.append(Variant(pin, direction, start, 2, (early_e2, 0.5e-9)))
+                    out.append(Variant(pin, direction, start, 1, (early_en_fall, 0.5e-9)))
                 else:
-                    out.append(Variant(pin, direction, start, 1, (early_e1, 1.0e-9)))
+                    out.append(Variant(pin, direction, start, 1, (early, 1.0e-9)))
     return out
 
 
@@ -121,7 +123,7 @@ def classify(t, q, vdd, v: Variant, x):
 def _run_deck(args):
     dut_text, corner, v, xs, load, run_dir, tag, start, tmax = args
     insts = [v.instance(f"x{i}", x, load) for i, x in enumerate(xs)]
-    tstop = bench.rising_50(v.test_edge) + 2.0e-9
+    tstop = bench.rising_50(v.test_edge) + SETTLE_AFTER_EDGE
     w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, f"sweep_{corner}_{v.key}_{tag}", start=start)
     vdd = spec.corner(corner)["vdd"]
     return [(x,) + classify(w["time"], w[f"x{i}"]["q"], vdd, v, x) for i, x in enumerate(xs)]

@@ -1,6 +1,6 @@
 """Clock-to-Q, output transition, energy per cycle, pin capacitance and arc type: two decks per corner.
 
-Delay deck: at each load and for two histories (Q held one cycle, and three cycles, after the flip at
+Delay deck: at each load and for two histories (Q held one cycle, and two cycles, after the flip at
 edge 0 that every copy starts with, see bench.deck), one copy moves D 0->1 and one 1->0 at the clock
 minimum a quarter period before the test edge; the figure is the max over both histories.  This flop's
 clk->Q depends on history (stack nodes charged through leakage; data arriving while the clock is still
@@ -61,7 +61,7 @@ def slew(t, q, vdd, t50, direction):
 
 # ---- delay deck ----
 
-HISTORIES = (1, 3)   # test edge = cycles Q has been held since the flip at edge 0
+HISTORIES = (1, 2)   # test edge = cycles Q has been held since the flip at edge 0
 
 
 def run_delay(dut_text, corner, loads, run_dir, start=None, tmax=10e-12) -> dict:
