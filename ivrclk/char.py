@@ -570,13 +570,17 @@ class FlopBench:
                 return q_old, [(e1 - x, new)], [], 1, q_dir
             # hold: D goes to the captured value at the reference lead and reverts x after the edge
             return q_old, [(e1 - R, new), (e1 + x, q_old)], [], 1, q_dir
+        # where EN must block a capture, the data arrives early (while CLK is still high): the fast
+        # capture, so the conservative case for blocking
+        early = enable_fall_lead()
         if check == "setup" and pin_edge == "rise":      # EN rising must precede the edge to block
-            return q_old, [(e1 - R, new)], [(e1 - x, 1)], 1, "hold"
+            return q_old, [(e1 - early, new)], [(e1 - x, 1)], 1, "hold"
         if check == "setup":                             # EN falling must precede it to capture
             return q_old, [(e2 - R, new)], [(e1 - R, 1), (e2 - x, 0)], 2, q_dir
         if pin_edge == "rise":                           # EN may rise only after the capture
             return q_old, [(e1 - R, new)], [(e1 + x, 1)], 1, q_dir
-        return q_old, [(e1 - R, new)], [(e1 - R, 1), (e1 + x, 0)], 1, "hold"
+        # EN falling may come only after the edge it blocks; EN has been high for a gated cycle
+        return q_old, [(e2 - early, new)], [(e1 - R, 1), (e2 + x, 0)], 2, "hold"
 
     def arc_point(self, arc, x):
         pin, check, pin_edge, q_dir = arc
@@ -610,6 +614,8 @@ class FlopBench:
         pin, check, pin_edge, q_dir = arc
         ref = self.arc_reference(arc)
         lo, hi = (SETUP_BRACKET_LOW, self.setup_lead(arc)) if check == "setup" else hold_bracket()
+        if pin == self.enable and check == "hold" and pin_edge == "fall":
+            lo = -enable_fall_lead()     # EN falling at its own reference lead: the capture happens
 
         def passes(x):
             r, q_old, expect = self.arc_point(arc, x)
@@ -690,6 +696,30 @@ class FlopBench:
             raise CharError(f"{self.netlist.path} at {self.corner}: Q did not toggle in the energy bench "
                             f"({q_dir}, {load_pf} pF)")
         return r["energy"]
+
+    def pulse_energy(self, pin: str, en: int, q: int):
+        """Supply energy of one input pulse that changes nothing (no capture): the pin (D or EN) goes
+        to its other level at the peak after edge 1 and back at the trough before edge 2 (D = Q = q;
+        EN held at en for a D pulse, from between edges 0 and 1).  Excess over two no-change cycles,
+        integrated over the two cycles from just after edge 1 (the after-effect is in the second)."""
+        T, v = self.T, self.vdd
+        e1, e2, e3 = edge(1), edge(2), edge(3)
+        w0, w1 = e1 + T / 8, e3 + T / 8
+        en_ev = [(edge(0) + T / 2, 1)] if en else []
+        d_ev = []
+        if pin == self.data:
+            d_ev = [(e1 + T / 4, 1 - q), (e2 - T / 4, q)]
+        else:
+            en_ev = [(e1 + T / 4, 1 - en), (e2 - T / 4, en)]
+        meas = [f".meas tran m_qdd integ i(vdd) from={_ps(w0)} to={_ps(w1)}",
+                f".meas tran m_qmax max v(q) from={_ps(e1 - T / 4)} to={_ps(w1)}",
+                f".meas tran m_qmin min v(q) from={_ps(e1 - T / 4)} to={_ps(w1)}"]
+        sources = self._inputs(**{self.data: ramp_pwl(q, d_ev, v), self.enable: ramp_pwl(0, en_ev, v)})
+        deck = self._deck(f"pulse_{pin}_en{en}_q{q}", sources, self._tran(w1 + 10e-12), meas, CONSTRAINT_LOAD_PF)
+        r = self._run(deck)
+        if max(r["m_qmax"] - q * v, q * v - r["m_qmin"]) > LEVEL_TOLERANCE * v:
+            raise CharError(f"{deck.name}: Q moved during a pulse that must change nothing")
+        return -r["m_qdd"] * v
 
     # -- no data change: clock-pin energy and capacitance ----------------------------------
     def steady(self, en: int, q: int, load_pf=CONSTRAINT_LOAD_PF):
@@ -826,6 +856,11 @@ def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = Non
     for pin in (fb.data, fb.enable):
         if pin in net.ports:
             jobs[("pincap", pin)] = lambda pin=pin: fb.pin_cap(pin)
+    for q in (0, 1):
+        for en in (0, 1):
+            jobs[("pulse", fb.data, en, q)] = lambda en=en, q=q: fb.pulse_energy(fb.data, en, q)
+        if fb.enable in net.ports:
+            jobs[("pulse", fb.enable, 0, q)] = lambda q=q: fb.pulse_energy(fb.enable, 0, q)
     for st in LEAKAGE_STATES:
         jobs[("leak",) + st] = lambda st=st: fb.leakage(*st)
     for arc in fb.arcs():
@@ -846,6 +881,15 @@ def assemble(fb: FlopBench, res: dict) -> dict:
     v = fb.vdd
     steady = {(en, q): res[("steady", en, q)] for en in (0, 1) for q in (0, 1)}
     nochange_active = sum(steady[(0, q)]["e_rise"] + steady[(0, q)]["e_fall"] for q in (0, 1)) / 2
+    # input pins: half the excess of a pulse cycle pair over two no-change cycles per transition
+    pin_power = {}
+    for key, e in res.items():
+        if key[0] == "pulse":
+            _, pin, en, q = key
+            st = steady[(en, q)]
+            excess = e - 2 * (st["e_rise"] + st["e_fall"])
+            pin_power.setdefault(pin, {})[f"en{en}_q{q}"] = {"rise": excess / 2, "fall": excess / 2,
+                                                              "pulse_excess": excess}
     tables = {"loads_pf": list(LOADS_PF), "cell_rise": [], "cell_fall": [], "rise_transition": [],
               "fall_transition": [], "rise_power": [], "fall_power": [],
               "rise_cycle_energy": [], "fall_cycle_energy": []}
@@ -860,9 +904,12 @@ def assemble(fb: FlopBench, res: dict) -> dict:
         tables["rise_cycle_energy"].append(er)
         tables["fall_cycle_energy"].append(ef)
         # power convention: supply energy of the cycle with the output change, minus the energy of
-        # a cycle without data change (the CLK pin carries it), minus C_L V^2/2 (the tool's switching)
-        tables["rise_power"].append(er - nochange_active - c * v * v / 2)
-        tables["fall_power"].append(ef - nochange_active - c * v * v / 2)
+        # a cycle without data change (the CLK pin carries it), minus the D transition of that cycle
+        # (the D pin carries it, when !EN and Q at its old level), minus C_L V^2/2 (the tool's switching)
+        d_rise = pin_power[fb.data]["en0_q0"]["rise"]
+        d_fall = pin_power[fb.data]["en0_q1"]["fall"]
+        tables["rise_power"].append(er - nochange_active - d_rise - c * v * v / 2)
+        tables["fall_power"].append(ef - nochange_active - d_fall - c * v * v / 2)
     # CLK pin: half of a whole no-change cycle each as rise and fall energy (a split at the sine's
     # peak would book its reactive coupling into VDD, +-3.7 fJ when gated, as internal energy)
     clk_power = {}
@@ -884,7 +931,7 @@ def assemble(fb: FlopBench, res: dict) -> dict:
     out = {"corner": fb.corner, "vdd": v, "temp_c": spec_corner(fb.corner)["temp_c"],
            "model": spec_corner(fb.corner)["model"], "period": fb.T, "clock_t1090": input_t1090(),
            "reference_lead": reference_lead(), "tables": tables, "clk_power": clk_power,
-           "caps": caps, "leakage": leakage, "constraints": constraints,
+           "caps": caps, "leakage": leakage, "constraints": constraints, "pin_power": pin_power,
            "clock_source_energy": sum(steady[(0, q)]["e_clk_source"] for q in (0, 1)) / 2,
            "nochange_active": nochange_active}
     pats = {k[1]: val for k, val in res.items() if k[0] == "pattern"}

@@ -146,11 +146,15 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         "Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)",
         "over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power",
         "(when EN/D/Q): supply energy of one whole cycle without data change, half as rise_power and",
-        "half as fall_power.  Q internal_power (related CLK): supply energy of the cycle in which Q",
-        "switches during steady toggling (the edge before switched it the other way), minus the mean",
-        "no-change cycle energy (EN low), minus C_L*VDD^2/2.  So CLK pin energy + Q arc energy + the",
-        "tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.  (The clk->Q tables come",
-        "from a capture after a no-change cycle instead: it is ~3% slower, the conservative history.)",
+        "half as fall_power.  D and EN internal_power (when EN/Q, D/Q): half the excess supply energy of",
+        "a pulse that changes nothing (to the other level at the peak after an edge, back at the next",
+        "trough) over two no-change cycles, as rise_power and as fall_power.  Q internal_power (related",
+        "CLK): supply energy of the cycle in which Q switches during steady toggling (the edge before",
+        "switched it the other way), minus the mean no-change cycle energy (EN low), minus the D",
+        "transition of that cycle (D internal_power when !EN and Q at its old level), minus",
+        "C_L*VDD^2/2.  So CLK pin + D pin + Q arc energy + the tool's switching energy C_L*VDD^2/2 =",
+        "that cycle's supply energy.  (The clk->Q tables come from a capture after a no-change cycle",
+        "instead: ~3% slower, the conservative history.)",
         "Leakage: VDD*I(VDD) at the DC operating point (storage node set by .nodeset), per state;",
         "cell_leakage_power is the mean of the 16 states.",
         "Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's",
@@ -242,6 +246,14 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
             blk.append("      nextstate_type : data;\n")
         blk.append("      related_power_pin : VDD;\n      related_ground_pin : VSS;\n")
         blk.append(cap_attrs(pin))
+        for state, e in sorted(fig["pin_power"].get(pin, {}).items()):
+            en, q = int(state[2]), int(state[5])
+            when = (f"{'EN' if en else '!EN'}&{'Q' if q else '!Q'}" if pin == "D"
+                    else f"{'D' if q else '!D'}&{'Q' if q else '!Q'}")
+            blk.append(f"      internal_power () {{\n        when : \"{when}\";\n"
+                       f"        rise_power (ivrclk_power_sine) {{\n          values (\"{_n(e['rise'] * PJ)}\");\n        }}\n"
+                       f"        fall_power (ivrclk_power_sine) {{\n          values (\"{_n(e['fall'] * PJ)}\");\n        }}\n"
+                       f"      }}\n")
         for check in ("setup", "hold"):
             r = char.constraint_value(fig, pin, check, "rise") * NS
             f = char.constraint_value(fig, pin, check, "fall") * NS
@@ -555,7 +567,9 @@ def measured_figures(cell, figs: dict) -> dict:
                              # the raw energies behind the Liberty's power tables (convention test)
                              "nochange_active_j": f["nochange_active"], "loads_pf": t["loads_pf"],
                              "rise_cycle_energy_j": t["rise_cycle_energy"],
-                             "fall_cycle_energy_j": t["fall_cycle_energy"]}
+                             "fall_cycle_energy_j": t["fall_cycle_energy"],
+                             "pin_pulse_excess_j": {pin: {k: e["pulse_excess"] for k, e in states.items()}
+                                                    for pin, states in f["pin_power"].items()}}
         if "patterns" in f:
             out["corners"][c]["patterns"] = f["patterns"]
             out["corners"][c]["patterns_load_pf"] = f["patterns_load_pf"]

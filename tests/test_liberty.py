@@ -170,12 +170,15 @@ def test_opensta_reports_a_broken_file(tmp_path):
 # --- the power convention ------------------------------------------------------------------------
 def predicted_active_energy(lib_cell, load_pf, vdd):
     """Per cycle with D toggling every cycle (EN low), as STA adds it from the Liberty: CLK pin energy
-    (mean of the two no-change states with EN low) + the mean Q arc energy + C_L*VDD^2/2."""
+    (mean of the two no-change states with EN low) + the D transition (rise with Q low, fall with Q
+    high) + the mean Q arc energy + C_L*VDD^2/2."""
     clk = lib_cell["pins"]["CLK"]["internal_power"]
     nochange = sum(clk[w]["rise_power"][0] + clk[w]["fall_power"][0] for w in ("!EN&!D&!Q", "!EN&D&Q")) / 2
+    d = lib_cell["pins"]["D"]["internal_power"]
+    d_pair = d["!EN&!Q"]["rise_power"][0] + d["!EN&Q"]["fall_power"][0]
     q = lib_cell["pins"]["Q"]["internal_power"]["CLK"]
     i = list(char.LOADS_PF).index(load_pf)
-    return (nochange + (q["rise_power"][i] + q["fall_power"][i]) / 2 + load_pf * vdd * vdd / 2) * 1e-12
+    return (nochange + (d_pair + q["rise_power"][i] + q["fall_power"][i]) / 2 + load_pf * vdd * vdd / 2) * 1e-12
 
 
 POWER_CONVENTION_TOL = 0.01   # the same 1% as every other figure
@@ -206,10 +209,19 @@ def test_power_tables_follow_the_stated_convention(cell, corner):
     lib = liberty.read(cell.liberty(corner))["cells"][cell.name]
     f = json.loads(liberty.figures_json(cell.name).read_text())["corners"][corner]
     q = lib["pins"]["Q"]["internal_power"]["CLK"]
+    d = lib["pins"]["D"]["internal_power"]
+    for pin, states in f["pin_pulse_excess_j"].items():     # input pins: half a pulse's excess each way
+        for state, excess in states.items():
+            en, qq = int(state[2]), int(state[5])
+            when = f"{'EN' if en else '!EN'}&{'Q' if qq else '!Q'}" if pin == "D" else ("D&Q" if qq else "!D&!Q")
+            pw = lib["pins"][pin]["internal_power"][when]
+            assert (pw["rise_power"][0] + pw["fall_power"][0]) * 1e-12 == pytest.approx(excess, rel=1e-5, abs=2e-19)
+    d_of = {"rise": d["!EN&!Q"]["rise_power"][0], "fall": d["!EN&Q"]["fall_power"][0]}
     for edge in ("rise", "fall"):
         for i, load in enumerate(f["loads_pf"]):
-            total = q[f"{edge}_power"][i] * 1e-12 + f["nochange_active_j"] + load * 1e-12 * f["vdd"] ** 2 / 2
-            assert total == pytest.approx(f[f"{edge}_cycle_energy_j"][i], rel=1e-5, abs=1e-20), (edge, load)
+            total = ((q[f"{edge}_power"][i] + d_of[edge]) * 1e-12 + f["nochange_active_j"]
+                     + load * 1e-12 * f["vdd"] ** 2 / 2)
+            assert total == pytest.approx(f[f"{edge}_cycle_energy_j"][i], rel=1e-5, abs=2e-19), (edge, load)
 
 
 def test_clk_internal_power_is_half_a_cycle_each(tmp_path):

@@ -5,9 +5,11 @@ so that in one variant the 'new' outcome (the pin's new value acts at the edge) 
 the 'old' outcome does.  Along the arrival time x of the pin's change (relative to the rising 50% crossing
 of the clock, negative = before) each copy ends in one of: new, old, bad (glitch, unresolved).
 
-Criterion (the same for every arc): an outcome is correct when Q ends at the right rail with at most one
-move, and a move is on time when its clk->Q is within 10% of our own max clk->Q for that Q direction at
-the same load (the figure the Liberty's cell_rise/cell_fall must carry).  So
+Criterion (the same for every arc): an outcome is correct when Q ends within 10% of VDD of the right rail
+with at most one move, and, where Q must stay, never leaves its rail by more than 10% of VDD (a glitch is
+a failure); a move is on time when its clk->Q is within 10% of our own max clk->Q for that Q direction at
+the same load (the figure the Liberty's cell_rise/cell_fall must carry).  The data whose capture must not
+be disturbed arrives as late as the stimulus allows (this flop's slow case).  So
   setup = -(latest arrival that still gives a correct, on-time 'new' outcome), worst of both variants;
   hold  =   earliest change after the edge that still gives a correct, on-time 'old' outcome, worst of both.
 Both criteria are computed; the reported figure is the larger (a capture-only setup is the smaller one).
@@ -65,11 +67,17 @@ class Variant:
             d_new = 1 - d_old
             if self.start == d_old:      # long-held d_old, Q = d_old
                 return bench.Instance(name, d_old, 0, [(e + x, d_new)], [], load)
-            # Q = d_new captured at edge 0, data back to d_old at the following peak
-            return bench.Instance(name, d_new, 0, [(peak0, d_old), (e + x, d_new)], [], load)
+            # Q = d_new captured at edge 0; d_old arrives as late as the ramps allow before d_new leaves
+            # again (a minimum-width pulse): late data is this flop's slow case, so the edge's capture of
+            # d_old is as easy to disturb as it gets.  Never before the peak after edge 0.
+            ramp = bench.input_ramp()
+            t_old = max(peak0, e + x - 1.05 * ramp)
+            return bench.Instance(name, d_new, 0, [(t_old, d_old), (e + x, d_new)], [], load)
         dv = self.start                  # data to be captured; Q starts at its complement
-        if self.direction == "rise":     # disable: EN low at the start, rises at e + x
-            return bench.Instance(name, 1 - dv, 0, [(peak0, dv)], [(e + x, 1)], load)
+        if self.direction == "rise":     # disable: EN low at the start, rises at e + x; the data arrives
+            # at the clock minimum before the edge (the slow plateau), so the capture EN must not disturb
+            # is the slow one
+            return bench.Instance(name, 1 - dv, 0, [(e - T / 4, dv)], [(e + x, 1)], load)
         # enable: gated from the start (edge 0 a gated cycle, the history an enable follows), data = dv
         # throughout, EN falls at e + x
         return bench.Instance(name, dv, 1, [], [(e + x, 0)], load)
@@ -109,7 +117,10 @@ def classify(t, q, vdd, v: Variant, x):
     end_level = int(q_end > 0.5)
     if not at_rail:
         return "bad", None
-    if not moves and end_level == q0:
+    # staying means Q never leaves its rail by more than 10% of VDD (a glitch is no correct 'stay')
+    after = np.asarray(q)[np.asarray(t) > t_from] / vdd
+    stayed = bool(np.all(after < 0.1)) if q0 == 0 else bool(np.all(after > 0.9))
+    if not moves and stayed:
         kind, clkq = "stay", None
     elif len(moves) == 1 and end_level != q0:
         kind, clkq = "move", moves[0] - e

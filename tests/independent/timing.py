@@ -71,7 +71,9 @@ def run_delay(dut_text, corner, loads, run_dir, start=None, tmax=10e-12) -> dict
         for h in HISTORIES:
             insts.append(bench.Instance(f"R{n}_{h}", 0, 0, [(minimum(h), 1)], [], load))
             insts.append(bench.Instance(f"F{n}_{h}", 1, 0, [(minimum(h), 0)], [], load))
-    w = bench.run(dut_text, corner, insts, peak(max(HISTORIES)), tmax, run_dir, f"delay_{corner}", start=start)
+    # until the falling crossing after the last test edge: at ss a 40 fF load's edge ends > T/4 after it
+    tstop = bench.falling_50(max(HISTORIES))
+    w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, f"delay_{corner}", start=start)
     t = w["time"]
     rows = []
     for n, load in enumerate(loads):
@@ -81,7 +83,7 @@ def run_delay(dut_text, corner, loads, run_dir, start=None, tmax=10e-12) -> dict
             hist = {}
             for name, direction in ((f"R{n}_{h}", "rise"), (f"F{n}_{h}", "fall")):
                 ev = [(x, d) for x, d in q_events(t, w[name]["q"], vdd) if x > bench.rising_50(0) + bench.period() / 2]
-                if len(ev) != 1 or ev[0][1] != direction or not e <= ev[0][0] < peak(h):
+                if len(ev) != 1 or ev[0][1] != direction or not e <= ev[0][0] < bench.falling_50(h):
                     raise RuntimeError(f"{run_dir}/delay_{corner}: copy {name} expected one Q {direction} after "
                                        f"edge {h}, saw {ev}")
                 hist[f"cell_{direction}"] = ev[0][0] - e
@@ -108,10 +110,9 @@ def energy_instances(loads):
     def pulse(k, level_now):   # a pulse inside cycle k: away from level_now and back, one ramp apart
         t_up = peak(k - 1) + r / 2
         return [(t_up, 1 - level_now), (t_up + 1.05 * r, level_now)]
-    p_d = pulse(2, 0) + [(minimum(5), 1)] + pulse(7, 1)
-    p_en = pulse(3, 0) + pulse(8, 0)
-    p = bench.Instance("P", 0, 0, p_d, p_en, loads[0])
-    return [a, b, c, p], d_values
+    pulses = {"D": pulse(2, 0) + pulse(7, 1), "EN": pulse(3, 0) + pulse(8, 0)}
+    p = bench.Instance("P", 0, 0, sorted(pulses["D"] + [(minimum(5), 1)]), pulses["EN"], loads[0])
+    return [a, b, c, p], d_values, pulses
 
 
 def window_energy(t, w, clk, vdd, t0, t1):
@@ -131,7 +132,7 @@ def ramp_charge(t, i, t50):
 def run_energy(dut_text, corner, loads, run_dir, start=None, tmax=20e-12) -> dict:
     """tmax 20 ps: cycle energies and pin charges within 0.1% of a 10 ps run, at half the cost."""
     vdd = spec.corner(corner)["vdd"]
-    insts, d_values = energy_instances(loads)
+    insts, d_values, p_edges = energy_instances(loads)
     tstop = bench.falling_50(LAST_EDGE) + bench.input_ramp() / 2 + 0.1e-9
     w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, f"energy_{corner}", probes="all", start=start)
     t, clk = w["time"], w["clk"]
@@ -195,8 +196,13 @@ def run_energy(dut_text, corner, loads, run_dir, start=None, tmax=20e-12) -> dic
             caps["D"].append({"dir": "rise" if d_values[k] else "fall", "en": int(k > len(PATTERN_AB)),
                               "C": abs(ramp_charge(t, w["A"]["i_d"], minimum(k))) / vdd})
     for t50, level in ((bench.falling_50(6), 1), (bench.falling_50(LAST_EDGE), 0)):
-        caps["EN"].append({"dir": "rise" if level else "fall",
+        caps["EN"].append({"dir": "rise" if level else "fall", "where": "A, clock falling",
                            "C": abs(ramp_charge(t, w["A"]["i_en"], t50)) / vdd})
+    # and the pulses of copy P: rise with the clock high after its peak, fall with the clock near its low
+    for pin, src in (("D", "i_d"), ("EN", "i_en")):
+        for t50, level in p_edges[pin]:
+            caps[pin].append({"dir": "rise" if level else "fall", "where": "P pulse",
+                              "C": abs(ramp_charge(t, w["P"][src], t50)) / vdd})
     # clock: the falling and the rising half of the idle cycles (no data edge inside either half)
     for k in ROLES["idle_q0"] + ROLES["idle_q1"]:
         caps["CLK"].append({"dir": "rise", "q": int(k in ROLES["idle_q1"]),
