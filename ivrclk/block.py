@@ -104,9 +104,11 @@ def block_flop() -> Flop:
         return f
     for c in cells_mod.flops():
         f = cell_flop(c)
-        if not f.missing_views():
-            return f
-    return kit_flop()
+        if f.missing_views():
+            raise BlockError(f"{c.name}: missing views " + ", ".join(map(str, f.missing_views())) +
+                             " (make goldens); IVRCLK_BLOCK_FLOP=" + STANDIN_FLOP + " runs the kit stand-in")
+        return f
+    raise BlockError("no flop in the cell registry")
 
 
 # --------------------------------------------------------------------------------------------

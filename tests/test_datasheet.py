@@ -65,9 +65,9 @@ def test_published_figures_are_references_not_marks(cell):
 
 def test_published_figures_match_the_reference_file():
     from pathlib import Path
-    src = Path("/work/shared/refs/000_b8f235d88e0532a0.txt")
-    if not src.exists():
-        pytest.skip("the reference file is not on this machine")
+    from ivrclk import ROOT
+    src = ROOT.parent / "shared" / "refs" / "000_b8f235d88e0532a0.txt"
+    assert src.exists(), f"{src}: the reference paper is missing (shared/ lies beside the repository)"
     text = src.read_text()
     assert re.search(r"SCCER 45\.5 11\.1 56\.6\s+45\.1\s+\(-0\.8%\)\s+11\.1\s+\(0%\)\s+56\.2", text)
     assert re.search(r"SCCER 45\.5 11\.1 56\.6\s+5\.7\s+\(99\.9\)\s+3\.0\s+\(99\.9\)\s+8\.7", text)

@@ -22,8 +22,7 @@ def session_key() -> str:
 @pytest.mark.parametrize("cell", list(registry()))
 def test_our_liberty_reads_without_warnings(cell, corner):
     lib = registry()[cell].liberty(corner)
-    if not lib.exists():
-        pytest.skip(f"{lib} not written yet (characterization pending)")
+    assert lib.exists(), f"{lib}: missing (make goldens)"
     assert sta.liberty_messages(lib, RUN / "liberty", f"{cell}__{corner}") == []
 
 
