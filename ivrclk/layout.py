@@ -8,13 +8,12 @@ as sg13g2_stdcell draws it, so our cells abut the kit's.
 Units: integer nanometres (database unit 1 nm).  Rule values come from ivrclk.rules by name.
 """
 import importlib.util
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
+from .files import replacing
 from .layers import layer
 from .rules import R
 from .spec import spec
@@ -243,12 +242,8 @@ class CellDraw:
 
     def write(self, path: Path):
         """Write to a temporary file first: a failed build leaves no half-written GDS."""
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        fd, tmp = tempfile.mkstemp(suffix=".gds", dir=path.parent)
-        os.close(fd)
-        self.layout.write(tmp)
-        os.replace(tmp, path)
+        with replacing(path, suffix=".gds") as tmp:
+            self.layout.write(str(tmp))
 
 
 def build(cell_name: str) -> Path:

@@ -11,16 +11,14 @@ fresh one.
     python -m ivrclk.lef --update   # rewrite the committed views/lef/<cell>.lef
 """
 import difflib
-import os
-import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from . import BUILD
+from .files import write_text
 from .layers import layer
 from .spec import spec
 
@@ -181,26 +179,11 @@ def lef_text(cell, gds=None) -> str:
     return "\n".join(out)
 
 
-def write_atomic(path: Path, text: str):
-    """Temp file in the same folder, then rename: a failed build never leaves a half file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(fd, "w") as fh:
-            fh.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
-
-
 def write(cell, out: Path = None, gds=None) -> Path:
     """Generate first (any error raises before a byte is written), then move into place."""
     text = lef_text(cell, gds)
     out = Path(out or cell.lef)
-    write_atomic(out, text)
+    write_text(out, text)
     return out
 
 

@@ -14,18 +14,17 @@ node; the header lists every one.  Anything else that floats is an error (`check
   python -m ivrclk.pex ivrclk_sccerg_1         extract one registry cell (needs its GDS)
   python -m ivrclk.pex --kit sg13g2_dfrbp_1    extract a kit cell into build/run/pex/ (development)
 """
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD
 from .cdl import NetlistError
+from .files import write_text
 from .kit import Kit
 
 KPEX = Path(__file__).resolve().parent.parent / ".venv-pex" / "bin" / "kpex"
@@ -343,12 +342,7 @@ def extract(gds: Path, cell: str, schematic: Path, port_order: list, out_netlist
     problems = check_floating(net)
     if problems:
         raise ExtractionError(f"{gds}: extracted netlist of {cell} has floating terminals:\n" + "\n".join(problems))
-    out_netlist.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out_netlist.parent, suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        f.write(net.text())
-    os.replace(tmp, out_netlist)
-    return out_netlist
+    return write_text(out_netlist, net.text())
 
 
 def extract_cell(c) -> Path:

@@ -10,14 +10,14 @@ edge with one is written as $setuphold (which allows negative limits) with the s
 
   python -m ivrclk.verilog [cell ...]        (default: every flop in the registry)
 """
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty_parser import LP
+
+from .files import write_text
 
 CORNER = "tt"
 
@@ -249,12 +249,7 @@ def write_model(cell, lib_path: Path = None, out: Path = None) -> Path:
     lib_path = Path(lib_path or cell.liberty(CORNER))
     out = Path(out or cell.verilog)
     text = model_text(cell, read_timing(lib_path, cell.name))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out.parent, suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, out)
-    return out
+    return write_text(out, text)
 
 
 # --- reading a model back (tests) ----------------------------------------------------------
