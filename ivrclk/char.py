@@ -2,8 +2,10 @@
 shared/notes/characterization.md).  Every figure of the Liberty comes from a bench in this file.
 
 The clock is the resonant sine SIN(vdd/2 vdd/2 f 0 0 -90): it starts at its trough at t=0 and its
-rising 50% crossings ("edges") fall at T/4 + k*T.  Edge 0 sets the flop's state from whatever the
-operating point gave; the edge under test is edge 1 (edge 2 where a gated cycle must come first).
+rising 50% crossings ("edges") fall at T/4 + k*T.  Every transient starts from a DC operating point
+whose storage nets are held (.ic) at the stated Q, the clock at its trough: Q "held since the DC
+point", the slowest history this flop has (a running clock approaches it from below).  Edge 0
+changes nothing; the edge under test is edge 1.
 Data and enable ramps are linear with a 10-90% time equal to the sine's 10-90% edge (the Liberty's
 one-point transition index).  The constants below are the bench conventions; liberty.py prints them
 in every Liberty header.
@@ -57,6 +59,7 @@ TRAN_STEP = 10e-12        # .tran maximum step: clk->Q within 0.2 ps, setup/hold
 TABLE_STEP = 5e-12        # clk->Q tables: a 37 ps Q edge needs it (10 ps overstated it by 2.7 ps)
 ENERGY_PATTERN_CYCLES = 4  # whole cycles integrated for energy per cycle
 STATE_RAILS = ("VDD", "VSS")
+PULSE_GAP = 1.05          # a data pulse's two ramps: centres this many full ramps apart at least
 
 
 def reference_lead() -> float:
@@ -67,16 +70,38 @@ def reference_lead() -> float:
     return sine_period() / 4
 
 
+def early_lead() -> float:
+    """Early data (EN rising must block its capture): at the clock peak after the previous edge,
+    3T/4 before the edge under test, the earliest arrival clear of the previous edge.  The stack then
+    discharges during the whole high phase: the fastest capture, the hardest one to block."""
+    return 0.75 * sine_period()
+
+
 def enable_fall_lead() -> float:
-    """Reference arrival of EN falling (the flop is enabled again): 0.6 T early, while CLK is still
-    high.  CKB = NOR(CLK, EN) can only charge, through its weak pull-up, while both are low; an EN
-    that falls at the trough leaves too little of the low phase and the reference itself fails."""
+    """Upper end of EN falling's setup bracket (the flop is enabled again): 0.6 T early, while CLK
+    is still high.  CKB = NOR(CLK, EN) can only charge, through its weak pull-up, while both are low;
+    an EN that falls at the trough leaves too little of the low phase and the capture fails."""
     return 0.6 * sine_period()
 
 
 def hold_bracket() -> tuple:
-    """A hold lag of -lead makes the pin's pulse zero wide (it never moves): the failing end."""
+    """A hold lag of -lead puts the pin's change a reference lead before the edge: the failing end."""
     return (-reference_lead(), HOLD_BRACKET_HIGH)
+
+
+def full_ramp() -> float:
+    """0-100% duration of a data/enable ramp (its 10-90% time is the index)."""
+    return input_t1090() / 0.8
+
+
+def pulse_start(t_back: float, test_edge: int = 1) -> float:
+    """Arrival (50%) of a data value that leaves again at t_back: as late as a full-swing pulse
+    allows (its ramp ends 5% of a ramp before the ramp back starts: a pulse that never reaches the
+    rail is no data value), at most at the reference arrival, never before the clock peak after the
+    previous edge."""
+    e = edge(test_edge)
+    return max(edge(test_edge - 1) + sine_period() / 4,
+               min(e - reference_lead(), t_back - PULSE_GAP * full_ramp()))
 
 
 def edge(k: int) -> float:
@@ -473,7 +498,9 @@ def parallel(calls, threads: int = 64):
 # ---------------------------------------------------------------------------------------------
 @dataclass
 class FlopBench:
-    """Benches of one flop netlist at one corner."""
+    """Benches of one flop netlist at one corner.  steer: start every transient from a DC operating
+    point whose storage nets are held at the stated Q (.ic on QB and QI, found by connectivity), so
+    the history is the one the Liberty header states, not the solver's pick."""
     netlist: Netlist
     corner: str
     runner: Runner
@@ -484,6 +511,7 @@ class FlopBench:
     tag: str = None
     clock_wave: str = None      # SPICE source of the clock; default the spec's sine
     fixed: dict = field(default_factory=dict)   # other input pins held at a level (RESET_B: 1)
+    steer: bool = False
 
     def __post_init__(self):
         self.vdd = float(spec_corner(self.corner)["vdd"])
@@ -491,6 +519,7 @@ class FlopBench:
         self.file = self.runner.netlist_file(self.netlist)
         self.tag = self.tag or self.corner
         self.clock_wave = self.clock_wave or sine_source(self.vdd)
+        self._state = None
 
     def _inputs(self, **levels):
         """Sources of every input: the clock, the given pins, the fixed pins."""
@@ -503,9 +532,23 @@ class FlopBench:
         return src
 
     # -- building blocks -------------------------------------------------------------------
-    def _deck(self, name, sources, analysis, meas, load_pf=0.0, extra=(), netlist=None, file=None):
+    def state_netlist(self):
+        """(netlist with QB and QI exposed, its file, (QB, QI))."""
+        if self._state is None:
+            nets = self.netlist.state_nodes(self.output)
+            net = self.netlist.exposing(list(nets))
+            self._state = (net, self.runner.netlist_file(net), nets)
+        return self._state
+
+    def _deck(self, name, sources, analysis, meas, load_pf=0.0, extra=(), netlist=None, file=None, q_dc=None):
+        """q_dc: the Q of the DC operating point the transient starts from (with steer)."""
+        extra = list(extra)
+        if self.steer and q_dc is not None and netlist is None:
+            netlist, file, (qb, qi) = self.state_netlist()
+            extra.append(f".ic v({probe_node(qb)})={(1 - q_dc) * self.vdd:.6g} "
+                         f"v({probe_node(qi)})={q_dc * self.vdd:.6g}")
         return Deck(f"{self.corner}_{name}", self.corner, file or self.file, netlist or self.netlist,
-                    sources, analysis, list(meas), load_pf, self.output, list(extra))
+                    sources, analysis, list(meas), load_pf, self.output, extra)
 
     def _run(self, deck):
         return self.runner.run(deck, self.tag)
@@ -515,10 +558,12 @@ class FlopBench:
 
     # -- capture: one clock edge under test ------------------------------------------------
     def capture(self, name, q_old, d_events=(), en_events=(), test_edge=1, expect="rise",
-                load_pf=CONSTRAINT_LOAD_PF, energy=False, en0=0, step=None, d0=None):
+                load_pf=CONSTRAINT_LOAD_PF, energy=False, en0=0, step=None, d0=None, q_dc=None):
         """Run one capture bench; returns the raw measurements (s, V, C) with keys
-        qpre, clkq, qtr, qend, qmax, qmin, [qdd].  q_old is Q before the edge under test; D starts
-        at d0 (default q_old) so edge 0 sets the state."""
+        qpre, clkq, qtr, qend, qmax, qmin, [qx2], [energy].  q_old is Q before the edge under test;
+        D starts at d0 (default q_old), EN at en0, Q at q_dc (default q_old) in the DC operating point
+        at t=0 (the clock at its trough).  qx2 (present only if Q crossed VDD/2 twice) and the levels
+        are taken from a quarter period before the edge to three quarters after it."""
         T, v = self.T, self.vdd
         e = edge(test_edge)
         t0, tend = e - T / 4, e + 0.75 * T
@@ -527,7 +572,8 @@ class FlopBench:
         meas = [f".meas tran m_qpre find v(q) at={_ps(t0)}",
                 f".meas tran m_qend find v(q) at={_ps(tend - 1e-12)}",
                 f".meas tran m_qmax max v(q) from={_ps(t0)} to={_ps(tend - 1e-12)}",
-                f".meas tran m_qmin min v(q) from={_ps(t0)} to={_ps(tend - 1e-12)}"]
+                f".meas tran m_qmin min v(q) from={_ps(t0)} to={_ps(tend - 1e-12)}",
+                f".meas tran m_qx2 when v(q)={v / 2:.6g} td={_ps(t0)} cross=2"]
         if expect in ("rise", "fall"):
             lo, hi = (0.1 * v, 0.9 * v) if expect == "rise" else (0.9 * v, 0.1 * v)
             meas += [f".meas tran m_clkq trig v(clk) val={v / 2:.6g} td={_ps(t0)} rise=1 "
@@ -538,7 +584,8 @@ class FlopBench:
             w0, w1 = edge(test_edge - 1) + T / 2, e + T / 2
             meas.append(f".meas tran m_qdd integ i(vdd) from={_ps(w0)} to={_ps(w1)}")
         sources = self._inputs(**{self.data: d, self.enable: en})
-        deck = self._deck(name, sources, self._tran(tend, step), meas, load_pf)
+        deck = self._deck(name, sources, self._tran(tend, step), meas, load_pf,
+                          q_dc=q_old if q_dc is None else q_dc)
         r = self._run(deck)
         out = {k[2:]: val for k, val in r.items() if k.startswith("m_")}
         if abs(out.get("qpre", -1) - q_old * v) > LEVEL_TOLERANCE * v:
@@ -549,64 +596,79 @@ class FlopBench:
         return out
 
     def judge(self, r, q_old, expect, ref_clkq):
-        """Pass/fail of one constraint point (the criterion printed in the Liberty header)."""
+        """Pass/fail of one constraint point (the criterion printed in the Liberty header): where Q
+        must stay, it never leaves its rail by 10% of VDD; where it must capture, it crosses VDD/2
+        once, ends within 10% of VDD of the new level, and clk->Q <= (1 + PUSHOUT) x the reference."""
         v = self.vdd
         if expect == "hold":
             return max(r["qmax"] - q_old * v, q_old * v - r["qmin"]) < LEVEL_TOLERANCE * v
         new = 1 - q_old
         settled = abs(r["qend"] - new * v) < LEVEL_TOLERANCE * v
-        return settled and r.get("clkq") is not None and r["clkq"] <= (1 + PUSHOUT) * ref_clkq
+        return (settled and "qx2" not in r and r.get("clkq") is not None
+                and r["clkq"] <= (1 + PUSHOUT) * ref_clkq)
 
     # -- constraint arcs -------------------------------------------------------------------
-    def arc_scenario(self, pin, check, pin_edge, q_dir, x):
-        """Events of one constraint point: x is the lead (setup: pin 50% x before the edge) or the
-        lag (hold: pin 50% x after the edge).  Returns (q_old, d_events, en_events, test_edge, expect)."""
-        R = reference_lead()
-        q_old = 0 if q_dir == "rise" else 1
-        new = 1 - q_old
-        e1, e2 = edge(1), edge(2)
+    # An arc is (pin, check, pin edge, q): q 'rise'/'fall' when the edge under test must move Q that
+    # way, 'high'/'low' when Q must stay at that level.  Every arc starts from the DC history (Q held,
+    # the clock stopped at its trough); edge 0 changes nothing; edge 1 is under test.
+    def arc_scenario(self, pin, check, pin_edge, q, x):
+        """Stimulus of one constraint point: x is the lead (setup: pin 50% x before the edge) or the
+        lag (hold: x after it).  Returns dict(q_old, d0, d_events, en0, en_events, expect)."""
+        R, e1 = reference_lead(), edge(1)
+        new = 1 if pin_edge == "rise" else 0     # the level the pin goes to at e1 -/+ x
+        moves = q in ("rise", "fall")
         if pin == self.data:
-            if check == "setup":
-                return q_old, [(e1 - x, new)], [], 1, q_dir
-            # hold: D goes to the captured value at the reference lead and reverts x after the edge
-            return q_old, [(e1 - R, new), (e1 + x, q_old)], [], 1, q_dir
-        # where EN must block a capture, the data arrives early (while CLK is still high): the fast
-        # capture, so the conservative case for blocking
-        early = enable_fall_lead()
-        if check == "setup" and pin_edge == "rise":      # EN rising must precede the edge to block
-            return q_old, [(e1 - early, new)], [(e1 - x, 1)], 1, "hold"
-        if check == "setup":                             # EN falling must precede it to capture
-            return q_old, [(e2 - R, new)], [(e1 - R, 1), (e2 - x, 0)], 2, q_dir
-        if pin_edge == "rise":                           # EN may rise only after the capture
-            return q_old, [(e1 - R, new)], [(e1 + x, 1)], 1, q_dir
-        # EN falling may come only after the edge it blocks; EN has been high for a gated cycle
-        return q_old, [(e2 - early, new)], [(e1 - R, 1), (e2 + x, 0)], 2, "hold"
+            if check == "setup" and moves:       # Q holds the old level; D takes the new one
+                return dict(q_old=1 - new, d0=1 - new, d_events=[(e1 - x, new)], en0=0, en_events=[],
+                            expect=q)
+            if check == "setup":                 # Q holds the new level; D leaves it (a pulse) and
+                t_back = e1 - x                  # returns x before the edge: no capture of the pulse
+                return dict(q_old=new, d0=new, d_events=[(pulse_start(t_back), 1 - new), (t_back, new)],
+                            en0=0, en_events=[], expect="hold")
+            if moves:                            # hold: the edge captures the value that arrived
+                t_back = e1 + x                  # before it; D goes back x after the edge
+                return dict(q_old=new, d0=new, d_events=[(pulse_start(t_back), 1 - new), (t_back, new)],
+                            en0=0, en_events=[], expect=q)
+            return dict(q_old=1 - new, d0=1 - new, d_events=[(e1 + x, new)], en0=0, en_events=[],
+                        expect="hold")           # hold: D = Q held; D changes x after the edge
+        dv = 1 if q == "rise" else 0             # EN: the data value the capture would take
+        if pin_edge == "rise":                   # EN low from the DC point; D arrives, EN rises
+            t_data = e1 - (early_lead() if check == "setup" else R)
+            return dict(q_old=1 - dv, d0=1 - dv, d_events=[(t_data, dv)], en0=0,
+                        en_events=[(e1 + (x if check == "hold" else -x), 1)],
+                        expect="hold" if check == "setup" else q)
+        # EN falling: gated from the DC point (D = dv != Q all along: it moves nothing while gated)
+        return dict(q_old=1 - dv, d0=dv, d_events=[], en0=1,
+                    en_events=[(e1 + (x if check == "hold" else -x), 0)],
+                    expect=q if check == "setup" else "hold")
 
     def arc_point(self, arc, x):
-        pin, check, pin_edge, q_dir = arc
-        q_old, d_ev, en_ev, te, expect = self.arc_scenario(pin, check, pin_edge, q_dir, x)
-        name = f"{pin}_{check}_{pin_edge}_q{q_dir}_{x * 1e12:+.3f}ps".replace("+", "p").replace("-", "m")
-        r = self.capture(name, q_old, d_ev, en_ev, te, expect if expect != "hold" else "hold")
-        return r, q_old, expect
+        pin, check, pin_edge, q = arc
+        s = self.arc_scenario(pin, check, pin_edge, q, x)
+        name = f"{pin}_{check}_{pin_edge}_q{q}_{x * 1e12:+.3f}ps".replace("+", "p").replace("-", "m")
+        r = self.capture(name, s["q_old"], s["d_events"], s["en_events"], 1, s["expect"],
+                         en0=s["en0"], d0=s["d0"])
+        return r, s["q_old"], s["expect"]
 
     def setup_lead(self, arc):
-        """The arc's reference lead: the upper end of its setup bracket."""
+        """The arc's upper setup bracket end."""
         pin, check, pin_edge, _ = arc
         if pin == self.enable and check == "setup" and pin_edge == "fall":
             return enable_fall_lead()
         return reference_lead()
 
     def arc_reference(self, arc):
-        """clk->Q of the arc's reference: every event at the reference lead, nothing late."""
-        pin, check, pin_edge, q_dir = arc
-        if pin == self.enable and check == "setup" and pin_edge == "fall":
-            r, _, _ = self.arc_point(arc, enable_fall_lead())
-        else:
-            r, _, _ = self.arc_point((self.data, "setup", q_dir, q_dir), reference_lead())
+        """clk->Q of the reference capture of the arc's Q direction: D at its reference arrival, the
+        stated history, the constraint load (the clk->Q table's stimulus); None for an arc in which Q
+        must stay."""
+        pin, check, pin_edge, q = arc
+        if q not in ("rise", "fall"):
+            return None
+        r, _, _ = self.arc_point((self.data, "setup", q, q), reference_lead())
         if r.get("clkq") is None:
             raise CharError(f"{self.netlist.path} at {self.corner}: the reference capture failed for {arc} "
-                            f"(Q {r.get('qpre', float('nan')):.3g} V -> {r.get('qend', float('nan')):.3g} V with every "
-                            f"event at its reference lead): the flop does not capture at this corner")
+                            f"(Q {r.get('qpre', float('nan')):.3g} V -> {r.get('qend', float('nan')):.3g} V with D "
+                            f"at its reference arrival): the flop does not capture at this corner")
         return r["clkq"]
 
     def constraint(self, arc):
@@ -615,7 +677,7 @@ class FlopBench:
         ref = self.arc_reference(arc)
         lo, hi = (SETUP_BRACKET_LOW, self.setup_lead(arc)) if check == "setup" else hold_bracket()
         if pin == self.enable and check == "hold" and pin_edge == "fall":
-            lo = -enable_fall_lead()     # EN falling at its own reference lead: the capture happens
+            lo = -enable_fall_lead()     # EN falling 0.6 T before the edge: the capture happens
 
         def passes(x):
             r, q_old, expect = self.arc_point(arc, x)
@@ -659,11 +721,16 @@ class FlopBench:
         return {"value": b, "fail": a, "reference_clkq": ref, "probes": probe, "safe_side": checked}
 
     def arcs(self):
+        """Every arc: each D constraint from both start states (Q must move; Q must stay), each EN
+        constraint for both data values."""
         out = []
         for pe in ("rise", "fall"):
             out.append((self.data, "setup", pe, pe))
+            out.append((self.data, "setup", pe, "high" if pe == "rise" else "low"))
         out.append((self.data, "hold", "rise", "fall"))
+        out.append((self.data, "hold", "rise", "low"))
         out.append((self.data, "hold", "fall", "rise"))
+        out.append((self.data, "hold", "fall", "high"))
         if self.enable in self.netlist.ports:
             for check in ("setup", "hold"):
                 for pe in ("rise", "fall"):
@@ -683,10 +750,10 @@ class FlopBench:
         return r
 
     def q_energy(self, load_pf, q_dir):
-        """Supply energy of the cycle in which Q switches during steady toggling: the edge before
-        switched Q the other way (edges 1 and 2; D at the reference lead both times).  This history,
-        not a quiet cycle before, is what makes STA's sum reproduce the toggling energy per cycle
-        (a quiet cycle before leaves the stack nodes charged and costs ~3% less)."""
+        """Supply energy of the cycle in which Q switches during steady toggling: edges 0, 1 and 2
+        each switch Q (D at the reference lead every time), edge 2 is measured.  This history, not a
+        quiet cycle before, is what makes STA's sum reproduce the toggling energy per cycle (a quiet
+        cycle before leaves the stack nodes charged and costs ~3% less)."""
         q_old = 0 if q_dir == "rise" else 1
         R = reference_lead()
         r = self.capture(f"qenergy_{q_dir}_{load_pf * 1e3:g}fF", q_old,
@@ -697,25 +764,29 @@ class FlopBench:
                             f"({q_dir}, {load_pf} pF)")
         return r["energy"]
 
-    def pulse_energy(self, pin: str, en: int, q: int):
+    def pulse_energy(self, pin: str, en: int, q: int, d: int = None):
         """Supply energy of one input pulse that changes nothing (no capture): the pin (D or EN) goes
-        to its other level at the peak after edge 1 and back at the trough before edge 2 (D = Q = q;
-        EN held at en for a D pulse, from between edges 0 and 1).  Excess over two no-change cycles,
-        integrated over the two cycles from just after edge 1 (the after-effect is in the second)."""
+        to its other level at the peak after edge 1 and back at the trough before edge 2 (50%
+        crossings).  Q = q; D = d (default q; set before edge 1 while gated); EN = en (high from between
+        edges 0 and 1).  An EN pulse from low needs D = Q, one from high may have D != Q.  Integrated
+        over the two whole cycles between the trough before edge 1 and the trough before edge 3: the
+        pulse's ramps and its after-effect at edge 2 lie inside."""
         T, v = self.T, self.vdd
         e1, e2, e3 = edge(1), edge(2), edge(3)
-        w0, w1 = e1 + T / 8, e3 + T / 8
+        w0, w1 = e1 - T / 4, e3 - T / 4
+        d = q if d is None else d
         en_ev = [(edge(0) + T / 2, 1)] if en else []
-        d_ev = []
+        d_ev = [(e1 - reference_lead(), d)] if d != q else []
         if pin == self.data:
-            d_ev = [(e1 + T / 4, 1 - q), (e2 - T / 4, q)]
+            d_ev += [(e1 + T / 4, 1 - d), (e2 - T / 4, d)]
         else:
-            en_ev = [(e1 + T / 4, 1 - en), (e2 - T / 4, en)]
+            en_ev += [(e1 + T / 4, 1 - en), (e2 - T / 4, en)]
         meas = [f".meas tran m_qdd integ i(vdd) from={_ps(w0)} to={_ps(w1)}",
                 f".meas tran m_qmax max v(q) from={_ps(e1 - T / 4)} to={_ps(w1)}",
                 f".meas tran m_qmin min v(q) from={_ps(e1 - T / 4)} to={_ps(w1)}"]
         sources = self._inputs(**{self.data: ramp_pwl(q, d_ev, v), self.enable: ramp_pwl(0, en_ev, v)})
-        deck = self._deck(f"pulse_{pin}_en{en}_q{q}", sources, self._tran(w1 + 10e-12), meas, CONSTRAINT_LOAD_PF)
+        deck = self._deck(f"pulse_{pin}_en{en}_d{d}_q{q}", sources, self._tran(w1 + 10e-12), meas,
+                          CONSTRAINT_LOAD_PF, q_dc=q)
         r = self._run(deck)
         if max(r["m_qmax"] - q * v, q * v - r["m_qmin"]) > LEVEL_TOLERANCE * v:
             raise CharError(f"{deck.name}: Q moved during a pulse that must change nothing")
@@ -737,7 +808,8 @@ class FlopBench:
                 f".meas tran m_qmin min v(q) from={_ps(p1)} to={_ps(p2)}"]
         sources = self._inputs(**{self.data: ramp_pwl(q, [], v), self.enable: en_src})
         extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)"]
-        deck = self._deck(f"steady_en{en}_q{q}", sources, self._tran(p2 + 10e-12), meas, load_pf, extra)
+        deck = self._deck(f"steady_en{en}_q{q}", sources, self._tran(p2 + 10e-12), meas, load_pf, extra,
+                          q_dc=q)
         r = {k[2:]: x for k, x in self._run(deck).items() if k.startswith("m_")}
         if max(r["qmax"] - q * v, q * v - r["qmin"]) > LEVEL_TOLERANCE * v:
             raise CharError(f"{deck.name}: Q moved in a cycle without data change ({r})")
@@ -758,7 +830,7 @@ class FlopBench:
         sources[pin] = src
         meas = [f".meas tran m_qrise integ i(v{pin.lower()}) from={_ps(t_up - tr / 2)} to={_ps(t_up + tr / 2)}",
                 f".meas tran m_qfall integ i(v{pin.lower()}) from={_ps(t_dn - tr / 2)} to={_ps(t_dn + tr / 2)}"]
-        deck = self._deck(f"pincap_{pin}", sources, self._tran(t_dn + tr), meas, CONSTRAINT_LOAD_PF)
+        deck = self._deck(f"pincap_{pin}", sources, self._tran(t_dn + tr), meas, CONSTRAINT_LOAD_PF, q_dc=0)
         r = self._run(deck)
         return {"rise": -r["m_qrise"] / v, "fall": r["m_qfall"] / v}
 
@@ -806,7 +878,7 @@ class FlopBench:
         sources = self._inputs(**{self.data: ramp_pwl(q0, d_ev, v), self.enable: ramp_pwl(0, en_ev, v)})
         extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)"]
         name = f"pattern_en{en}_{'toggle' if toggle else f'hold{q0}'}"
-        r = self._run(self._deck(name, sources, self._tran(w1 + 10e-12), meas, load_pf, extra))
+        r = self._run(self._deck(name, sources, self._tran(w1 + 10e-12), meas, load_pf, extra, q_dc=q0))
         expect_q = ((q0 + last) % 2 if toggle else q0) if not en else q0
         if abs(r["m_qend"] - expect_q * v) > LEVEL_TOLERANCE * v:
             raise CharError(f"{self.corner} {name}: Q ends at {r['m_qend']} V, not {expect_q * v:g} V")
@@ -843,7 +915,7 @@ LEAKAGE_STATES = [(c, e, d, q) for c in (0, 1) for e in (0, 1) for d in (0, 1) f
 def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = None) -> dict:
     """Every figure of one corner, in SI units (s, F, J, W).  patterns: energy-per-cycle benches
     (default: at the typical corner only)."""
-    fb = FlopBench(net, corner, runner)
+    fb = FlopBench(net, corner, runner, steer=True)
     patterns = (corner == "tt") if patterns is None else patterns
     jobs = {}
     for load in LOADS_PF:
@@ -858,9 +930,11 @@ def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = Non
             jobs[("pincap", pin)] = lambda pin=pin: fb.pin_cap(pin)
     for q in (0, 1):
         for en in (0, 1):
-            jobs[("pulse", fb.data, en, q)] = lambda en=en, q=q: fb.pulse_energy(fb.data, en, q)
+            jobs[("pulse", fb.data, en, q, q)] = lambda en=en, q=q: fb.pulse_energy(fb.data, en, q)
         if fb.enable in net.ports:
-            jobs[("pulse", fb.enable, 0, q)] = lambda q=q: fb.pulse_energy(fb.enable, 0, q)
+            # EN from low with D = Q, and from high with D != Q: every D/Q state
+            jobs[("pulse", fb.enable, 0, q, q)] = lambda q=q: fb.pulse_energy(fb.enable, 0, q)
+            jobs[("pulse", fb.enable, 1, 1 - q, q)] = lambda q=q: fb.pulse_energy(fb.enable, 1, q, 1 - q)
     for st in LEAKAGE_STATES:
         jobs[("leak",) + st] = lambda st=st: fb.leakage(*st)
     for arc in fb.arcs():
@@ -881,15 +955,40 @@ def assemble(fb: FlopBench, res: dict) -> dict:
     v = fb.vdd
     steady = {(en, q): res[("steady", en, q)] for en in (0, 1) for q in (0, 1)}
     nochange_active = sum(steady[(0, q)]["e_rise"] + steady[(0, q)]["e_fall"] for q in (0, 1)) / 2
-    # input pins: half the excess of a pulse cycle pair over two no-change cycles per transition
+    # CLK pin: half of a whole no-change cycle each as rise and fall energy (a split at the sine's
+    # peak would book its reactive coupling into VDD, +-3.7 fJ when gated, as internal energy)
+    # keyed by 'when'; every EN/D/Q state is covered (STA books nothing in an uncovered one): a
+    # capture cycle (EN low, D != Q) carries the mean no-change energy, the Q arc the rest; gated
+    # cycles do not depend on D
+    clk_power = {}
+    for (en, q), s in steady.items():
+        cycle = s["e_rise"] + s["e_fall"]
+        for d in ((q,) if not en else (0, 1)):
+            when = f"{'EN' if en else '!EN'}&{'D' if d else '!D'}&{'Q' if q else '!Q'}"
+            clk_power[when] = {"rise": cycle / 2, "fall": cycle / 2, "cycle": cycle}
+    for q in (0, 1):
+        when = f"!EN&{'!D' if q else 'D'}&{'Q' if q else '!Q'}"
+        clk_power[when] = {"rise": nochange_active / 2, "fall": nochange_active / 2, "cycle": nochange_active}
+    # input pins: a pulse that changes nothing (the pin away at the peak after an edge, back at the
+    # trough before the next) costs its excess over two no-change cycles.  The clock's falling half
+    # lies inside the pulse, so STA books it under the pulse's state, not the no-change one: the
+    # pin's pair of transitions carries the excess less that change of the CLK entry, half each way.
+    # Keyed by the Liberty 'when' of the state the pulse starts from (the pin's own level left out).
+    def when3(en, d, q):
+        return f"{'EN' if en else '!EN'}&{'D' if d else '!D'}&{'Q' if q else '!Q'}"
     pin_power = {}
     for key, e in res.items():
         if key[0] == "pulse":
-            _, pin, en, q = key
-            st = steady[(en, q)]
+            _, pin, en, d, q = key
+            st = steady[(en, q)]         # gated with D != Q costs what gated with D = Q does
             excess = e - 2 * (st["e_rise"] + st["e_fall"])
-            pin_power.setdefault(pin, {})[f"en{en}_q{q}"] = {"rise": excess / 2, "fall": excess / 2,
-                                                              "pulse_excess": excess}
+            during = (en, 1 - d, q) if pin == fb.data else (1 - en, d, q)
+            clock_shift = clk_power[when3(*during)]["fall"] - clk_power[when3(en, d, q)]["fall"]
+            pair = excess - clock_shift
+            when = (f"{'EN' if en else '!EN'}&{'Q' if q else '!Q'}" if pin == fb.data
+                    else f"{'D' if d else '!D'}&{'Q' if q else '!Q'}")
+            pin_power.setdefault(pin, {})[when] = {"rise": pair / 2, "fall": pair / 2, "pulse_excess": excess,
+                                                   "clock_shift": clock_shift}
     tables = {"loads_pf": list(LOADS_PF), "cell_rise": [], "cell_fall": [], "rise_transition": [],
               "fall_transition": [], "rise_power": [], "fall_power": [],
               "rise_cycle_energy": [], "fall_cycle_energy": []}
@@ -906,16 +1005,10 @@ def assemble(fb: FlopBench, res: dict) -> dict:
         # power convention: supply energy of the cycle with the output change, minus the energy of
         # a cycle without data change (the CLK pin carries it), minus the D transition of that cycle
         # (the D pin carries it, when !EN and Q at its old level), minus C_L V^2/2 (the tool's switching)
-        d_rise = pin_power[fb.data]["en0_q0"]["rise"]
-        d_fall = pin_power[fb.data]["en0_q1"]["fall"]
+        d_rise = pin_power[fb.data]["!EN&!Q"]["rise"]
+        d_fall = pin_power[fb.data]["!EN&Q"]["fall"]
         tables["rise_power"].append(er - nochange_active - d_rise - c * v * v / 2)
         tables["fall_power"].append(ef - nochange_active - d_fall - c * v * v / 2)
-    # CLK pin: half of a whole no-change cycle each as rise and fall energy (a split at the sine's
-    # peak would book its reactive coupling into VDD, +-3.7 fJ when gated, as internal energy)
-    clk_power = {}
-    for (en, q), s in steady.items():
-        cycle = s["e_rise"] + s["e_fall"]
-        clk_power[f"en{en}_q{q}"] = {"rise": cycle / 2, "fall": cycle / 2, "cycle": cycle}
     c_clk_rise = sum(steady[(0, q)]["c_clk_rise"] for q in (0, 1)) / 2
     c_clk_fall = sum(steady[(0, q)]["c_clk_fall"] for q in (0, 1)) / 2
     caps = {fb.clock: {"rise": c_clk_rise, "fall": c_clk_fall}}
@@ -957,7 +1050,8 @@ def bench_conventions() -> dict:
             "safe_side_offsets": list(SAFE_SIDE_OFFSETS),
             "setup_bracket": [SETUP_BRACKET_LOW, reference_lead()], "hold_bracket": list(hold_bracket()),
             "tran_step": TRAN_STEP, "table_step": TABLE_STEP, "reference_lead": reference_lead(),
-            "enable_fall_lead": enable_fall_lead(), "t1090": input_t1090(),
+            "early_lead": early_lead(), "enable_fall_lead": enable_fall_lead(), "pulse_gap": PULSE_GAP,
+            "t1090": input_t1090(),
             "frequency": sine_frequency()}
 
 
@@ -995,7 +1089,7 @@ def watch_figures(netlist_path, cell: str = "ivrclk_sccerg_1", corner: str = "tt
     own = runner is None
     runner = runner or Runner(BUILD / "run" / "char" / "gates")
     try:
-        fb = FlopBench(nl, corner, runner)
+        fb = FlopBench(nl, corner, runner, steer=True)
         calls = {"energy_d1_held": lambda: fb.energy_pattern(0, False, q0=1)["supply"],
                  "energy_d0_held": lambda: fb.energy_pattern(0, False, q0=0)["supply"]}
         if constraints:

@@ -125,37 +125,63 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         f"Clock: resonant sine SIN(vdd/2 vdd/2 {conv['frequency']:.6g} 0 0 -90); edge = its rising 50% crossing.",
         f"Transition index: the sine's 10-90% edge, {conv['t1090'] * NS:.6g} ns (asin(0.8)/(pi f)); slew thresholds",
         "10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.",
-        f"Reference arrival: D, and EN rising, {conv['reference_lead'] * NS:.6g} ns (T/4, the sine's trough) before",
-        f"the edge; EN falling {conv['enable_fall_lead'] * NS:.6g} ns (0.6 T) before, since CKB = NOR(CLK, EN) charges",
-        "only while both are low.  Not half a period before: that is the falling crossing, where clk->Q",
-        "sits between its two plateaus (data arriving while CLK is high gives a faster clk->Q); the",
-        "tables use the slower plateau.  One edge sets the state first; the next edge is measured.",
-        f"Setup/hold: bisection over [{conv['setup_bracket'][0] * NS:g}, lead] ns (setup) and "
-        f"[{conv['hold_bracket'][0] * NS:g}, {conv['hold_bracket'][1] * NS:g}] ns (hold):",
-        f"{conv['probes']} interior probes, required monotonic (fail...fail pass...pass), then "
-        f"{conv['bisection_steps']} halvings (~0.5 ps);",
-        "the value is the passing end, and every point 2, 5, 10 ... 320 ps above it must pass too (else",
-        "it moves above the failing point: the contiguous safe side).  Pass, when the edge must capture:",
-        "Q ends within "
-        f"{conv['level_tolerance']:.0%} of VDD of",
-        f"the new value 3T/4 after the edge AND clk->Q <= {1 + conv['pushout']:.2f} x the reference clk->Q; "
-        "when EN must block",
-        f"the capture: Q stays within {conv['level_tolerance']:.0%} of VDD of its old value.  Q load "
-        f"{conv['constraint_load_pf'] * 1e3:g} fF.  Each figure is the",
-        "worse of the two output directions.",
+        "History (every bench): a DC operating point with Q held by the bench (its storage nets set, not",
+        "left to the solver), D = Q and EN low unless stated, the clock stopped at its trough; edge 0",
+        "changes nothing; edge 1 is measured.  The slowest history of this flop: with the clock running,",
+        "a Q held 1, 9 or 100 cycles gives a slower clk->Q each time and approaches it from below, so the",
+        "tables bound every running history.",
+        f"Reference arrival of D: {conv['reference_lead'] * NS:.6g} ns (T/4, the sine's trough) before the edge.  Not",
+        "half a period before: that is the falling crossing, where clk->Q sits between its two plateaus",
+        "(data arriving while CLK is high gives a faster clk->Q).  clk->Q tables: D at its reference",
+        "arrival, the history above.",
+        "Setup/hold pass, where the edge must capture: Q crosses VDD/2 once between T/4 before and 3T/4",
+        f"after the edge, ends within {conv['level_tolerance']:.0%} of VDD of the new level, and clk->Q <= "
+        f"{1 + conv['pushout']:.2f} x the reference",
+        "clk->Q = the same direction's clk->Q with D at its reference arrival and the history above at the",
+        f"constraint load (the cell_rise/cell_fall figure at {conv['constraint_load_pf'] * 1e3:g} fF), for D and EN arcs alike.  Where Q",
+        f"must stay: Q never leaves its rail by more than {conv['level_tolerance']:.0%} of VDD in that window (a glitch fails).",
+        f"Q load {conv['constraint_load_pf'] * 1e3:g} fF.  Each figure is the worst of the cases below:",
+        "D setup: (a) Q holds the old level, D changes x before the edge: the edge must capture; (b) Q",
+        "holds the new level, D leaves it in a pulse and returns x before the edge: no capture of the pulse.",
+        "D hold: (a) the value to capture arrives before the edge, D changes back x after it: the capture",
+        "must stay correct and on time; (b) D = Q held, D changes x after the edge: Q must stay.  A pulse's",
+        f"first change comes at the reference arrival, or earlier so that its ramp ends "
+        f"{conv['pulse_gap'] - 1:.0%} of a ramp before",
+        "the ramp back starts (a pulse that never reaches the rail is no data value), never before the",
+        "clock peak after edge 0.",
+        f"EN rising, for both data values: setup (EN must block the capture) with D arriving early, "
+        f"{conv['early_lead'] * NS:.6g} ns",
+        "(3T/4, the clock peak after edge 0: the fastest capture, the hardest to block); hold (EN must not",
+        "disturb the capture) with D at its reference arrival (the slowest capture).",
+        "EN falling, for both data values: gated from the DC point (EN high, D != Q all along: while gated",
+        "D moves no internal node); EN falls x before the edge (setup: the edge must capture) or x after",
+        "it (hold: the edge must not).",
+        f"Search: bisection over [{conv['setup_bracket'][0] * NS:g}, {conv['setup_bracket'][1] * NS:g}] ns "
+        f"(setup; EN falling [{conv['setup_bracket'][0] * NS:g}, {conv['enable_fall_lead'] * NS:g}] ns) and "
+        f"[{conv['hold_bracket'][0] * NS:g}, {conv['hold_bracket'][1] * NS:g}] ns (hold;",
+        f"EN falling [{-conv['enable_fall_lead'] * NS:g}, {conv['hold_bracket'][1] * NS:g}] ns): "
+        f"{conv['probes']} interior probes, required monotonic (fail...fail pass...pass),",
+        f"then {conv['bisection_steps']} halvings (~0.5 ps); the value is the passing end, and every point "
+        "2, 5, 10 ... 320 ps above it",
+        "must pass too (else it moves above the failing point: the contiguous safe side).",
         "Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)",
         "over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power",
-        "(when EN/D/Q): supply energy of one whole cycle without data change, half as rise_power and",
-        "half as fall_power.  D and EN internal_power (when EN/Q, D/Q): half the excess supply energy of",
-        "a pulse that changes nothing (to the other level at the peak after an edge, back at the next",
-        "trough) over two no-change cycles, as rise_power and as fall_power.  Q internal_power (related",
-        "CLK): supply energy of the cycle in which Q switches during steady toggling (the edge before",
-        "switched it the other way), minus the mean no-change cycle energy (EN low), minus the D",
-        "transition of that cycle (D internal_power when !EN and Q at its old level), minus",
-        "C_L*VDD^2/2.  So CLK pin + D pin + Q arc energy + the tool's switching energy C_L*VDD^2/2 =",
-        "that cycle's supply energy.  (The clk->Q tables come from a capture after a no-change cycle",
-        "instead: ~3% slower, the conservative history.)",
-        "Leakage: VDD*I(VDD) at the DC operating point (storage node set by .nodeset), per state;",
+        "(when EN/D/Q, every state): supply energy of one whole cycle without data change, half as",
+        "rise_power and half as fall_power; in a capture state (EN low, D != Q) the mean of the two",
+        "no-change states with EN low; gated states do not depend on D.  D and EN internal_power",
+        "(when EN/Q, D/Q, every state): a pulse that changes nothing, to the other level at the clock peak",
+        "after an edge and back at the trough before the next (50% crossings), costs its excess supply",
+        "energy over two no-change cycles (integrated trough to trough over the two cycles around it);",
+        "the clock's falling half lies inside the pulse, so STA books it under the pulse's state: the",
+        "pin's rise_power and fall_power are each half of that excess less the change of the CLK",
+        "fall_power entry.  Q internal_power (related CLK): supply energy of the cycle in which Q",
+        "switches during steady toggling (edges 0, 1 and 2 each switch Q, edge 2 is measured), minus the",
+        "mean no-change cycle energy (EN low), minus the D transition of that cycle (D internal_power",
+        "when !EN and Q at its old level), minus C_L*VDD^2/2.  So CLK pin + D pin + Q arc energy + the",
+        "tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.  (The clk->Q tables come from",
+        "the history above instead, the slower one.)",
+        "Leakage: VDD*I(VDD) at a DC operating point per state (the storage nets forced through switches",
+        "that a DC sweep then opens, so the latch keeps its state);",
         "cell_leakage_power is the mean of the 16 states.",
         "Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's",
         "rising and falling halves, EN low).",
@@ -230,10 +256,8 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
     # CLK
     blk = ["    pin (CLK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VDD;\n"
            "      related_ground_pin : VSS;\n", cap_attrs("CLK")]
-    for en in (0, 1):
-        for q in (0, 1):
-            e = fig["clk_power"][f"en{en}_q{q}"]
-            blk.append(f"      internal_power () {{\n        when : \"{_when(en, q, q)}\";\n"
+    for when, e in sorted(fig["clk_power"].items()):
+        blk.append(f"      internal_power () {{\n        when : \"{when}\";\n"
                        f"        rise_power (ivrclk_power_sine) {{\n          values (\"{_n(e['rise'] * PJ)}\");\n        }}\n"
                        f"        fall_power (ivrclk_power_sine) {{\n          values (\"{_n(e['fall'] * PJ)}\");\n        }}\n"
                        f"      }}\n")
@@ -246,10 +270,7 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
             blk.append("      nextstate_type : data;\n")
         blk.append("      related_power_pin : VDD;\n      related_ground_pin : VSS;\n")
         blk.append(cap_attrs(pin))
-        for state, e in sorted(fig["pin_power"].get(pin, {}).items()):
-            en, q = int(state[2]), int(state[5])
-            when = (f"{'EN' if en else '!EN'}&{'Q' if q else '!Q'}" if pin == "D"
-                    else f"{'D' if q else '!D'}&{'Q' if q else '!Q'}")
+        for when, e in sorted(fig["pin_power"].get(pin, {}).items()):
             blk.append(f"      internal_power () {{\n        when : \"{when}\";\n"
                        f"        rise_power (ivrclk_power_sine) {{\n          values (\"{_n(e['rise'] * PJ)}\");\n        }}\n"
                        f"        fall_power (ivrclk_power_sine) {{\n          values (\"{_n(e['fall'] * PJ)}\");\n        }}\n"
@@ -569,7 +590,10 @@ def measured_figures(cell, figs: dict) -> dict:
                              "rise_cycle_energy_j": t["rise_cycle_energy"],
                              "fall_cycle_energy_j": t["fall_cycle_energy"],
                              "pin_pulse_excess_j": {pin: {k: e["pulse_excess"] for k, e in states.items()}
-                                                    for pin, states in f["pin_power"].items()}}
+                                                    for pin, states in f["pin_power"].items()},
+                             # the change of the CLK fall entry STA books during each pulse
+                             "pin_pulse_clock_shift_j": {pin: {k: e["clock_shift"] for k, e in states.items()}
+                                                         for pin, states in f["pin_power"].items()}}
         if "patterns" in f:
             out["corners"][c]["patterns"] = f["patterns"]
             out["corners"][c]["patterns_load_pf"] = f["patterns_load_pf"]

@@ -3,7 +3,7 @@
 netlist whose conditional-capture device has its gate tied to VDD move beyond the 1% gate.
 
 Both damaged netlists are made here from the cell's own CDL (so they follow it) into
-build/run/char/gates/cases/.  Runtime: a few DC sweeps and about ten 30 ns transients (~20 s CPU).
+build/run/char/gates/cases/.  Runtime: a few DC sweeps and six 30 ns transients, about 10 s.
 """
 
 from pathlib import Path
@@ -83,7 +83,7 @@ def test_nor_trip_gate_limit(delta, ok):
     assert char.nor_trip_ok(vdd / 2 + delta, vdd) == ok
 
 
-def test_nor_trip_names_a_missing_net(tmp_path):
+def test_nor_trip_names_a_missing_net():
     c = FLOPS[0]
     with pytest.raises(cdl.NetlistError, match=r"no net NOSUCH"):
         char.nor_trip_point(c.cdl_path, c.name, "tt", "NOSUCH")
@@ -159,7 +159,7 @@ def test_floating_rail_node_is_refused():
 
 
 @pytest.mark.parametrize("cell", FLOPS, ids=ids)
-def test_instantiation_is_by_port_name(cell, tmp_path):
+def test_instantiation_is_by_port_name(cell):
     """An extracted-style netlist lists its ports in its own order: the bench wires them by name,
     so a reordered copy gives the same figure."""
     net = char.load_netlist(cell.cdl_path, cell.name)
@@ -228,3 +228,45 @@ def test_bisection_refuses_a_bracket_without_the_boundary():
     fb = FakeBench(lambda x: True)
     with pytest.raises(char.CharError, match="does not enclose"):
         fb.constraint(("D", "hold", "rise", "fall"))
+
+
+# --- the stated stimulus (Liberty header) without a simulator ----------------------------------------
+def test_a_data_pulse_reaches_its_rail_and_stays_after_the_previous_edge():
+    e1, ramp = char.edge(1), char.full_ramp()
+    near = e1 + 0.1e-9        # a hold lag near the figure: the value arrives as late as a full swing allows
+    assert char.pulse_start(near) == pytest.approx(near - char.PULSE_GAP * ramp)
+    pwl = char.ramp_pwl(0, [(char.pulse_start(near), 1), (near, 0)], 1.2)
+    assert max(float(v) for v in pwl[4:-1].split()[1::2]) == pytest.approx(1.2)   # not a runt
+    assert char.pulse_start(e1 + 1.5e-9) == pytest.approx(e1 - char.reference_lead())   # at most the reference
+    assert char.pulse_start(e1 - 2.5e-9) == pytest.approx(char.edge(0) + char.sine_period() / 4)   # the peak
+
+
+def test_constraint_scenarios_follow_the_stated_definitions():
+    fb = FakeBench(lambda x: True)
+    e1, x = char.edge(1), 0.2e-9
+    s = fb.arc_scenario("D", "setup", "rise", "rise", x)          # Q low held, D rises x before the edge
+    assert (s["q_old"], s["d0"], s["d_events"], s["expect"]) == (0, 0, [(e1 - x, 1)], "rise")
+    s = fb.arc_scenario("D", "setup", "rise", "high", x)          # Q high held, a low pulse back x before
+    assert (s["q_old"], s["expect"]) == (1, "hold") and s["d_events"][1] == (e1 - x, 1)
+    s = fb.arc_scenario("D", "hold", "rise", "fall", x)           # captures the low pulse, back x after
+    assert s["d_events"] == [(char.pulse_start(e1 + x), 0), (e1 + x, 1)] and s["expect"] == "fall"
+    s = fb.arc_scenario("D", "hold", "rise", "low", x)            # D = Q low held, rises x after: Q stays
+    assert (s["q_old"], s["d_events"], s["expect"]) == (0, [(e1 + x, 1)], "hold")
+    s = fb.arc_scenario("EN", "setup", "rise", "rise", x)         # early data, EN must block it
+    assert s["d_events"] == [(e1 - char.early_lead(), 1)] and s["expect"] == "hold"
+    s = fb.arc_scenario("EN", "hold", "rise", "fall", x)          # data at its reference, EN rises after
+    assert s["d_events"] == [(e1 - char.reference_lead(), 0)] and s["en_events"] == [(e1 + x, 1)]
+    s = fb.arc_scenario("EN", "setup", "fall", "rise", x)         # gated from the DC point, D != Q
+    assert (s["en0"], s["d0"], s["q_old"], s["d_events"], s["expect"]) == (1, 1, 0, [], "rise")
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_benches_start_from_the_stated_q(cell):
+    """The DC point holds the storage nets at the stated Q (found by connectivity), not the solver's pick."""
+    net = char.load_netlist(cell.cdl_path, cell.name)
+    with char.Runner(BUILD / "run" / "char" / "gates", 1) as r:
+        fb = char.FlopBench(net, "tt", r, steer=True)
+        text = fb._deck("steer", {}, ".op", [], q_dc=1).text()
+        assert ".ic v(probe_qb)=0 v(probe_qi)=1.2" in text
+        assert "probe_qb probe_qi" in text
+        assert ".ic" not in char.FlopBench(net, "tt", r)._deck("free", {}, ".op", [], q_dc=1).text()

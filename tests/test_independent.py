@@ -4,8 +4,9 @@ ivrclk/char.py and ivrclk/liberty.py on purpose.
 
 Run:   .venv/bin/python -m pytest tests/test_independent.py -v
 The benches run once per (cell, corner) and are cached in build/run/independent/<cell>/<corner>/measured.json
-under a hash of netlist, bench code, spec and models.  Cost from clean: about 2.5-3 min CPU for one flop at
-tt and ss on the schematic (2 worker processes; ngspice one thread each).
+under a hash of netlist, bench code, spec, models and loads.  Cost from clean, one flop at tt and ss on its
+extracted netlist: about 3.7 min CPU, 2.2 min wall (at most 2 worker processes, ngspice one thread each;
+measured on the shared machine); cached: 5 s.
 
 What each test proves:
   bench_*          our own figures are sane (functional, monotonic searches, energy bookkeeping);
@@ -62,11 +63,8 @@ def _report(findings):
 def test_bench_source(cell, corner, measured):
     m = measured(cell, corner)
     c = cells.cell(cell)
-    if c.pex_netlist.exists():
-        assert m["source"]["kind"] == "extracted", m["source"]
-    else:
-        assert m["source"]["kind"] == "schematic"
-        pytest.skip(f"{c.pex_netlist} not built: figures come from the schematic (development only)")
+    assert c.pex_netlist.exists(), f"{c.pex_netlist}: not built (make pex); the check runs on the extracted netlist"
+    assert m["source"]["kind"] == "extracted", m["source"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -80,13 +78,14 @@ def test_bench_self_consistent(cell, corner, measured):
         assert arc["all_bracketed"], f"{name}: search did not bracket a boundary: {arc}"
     # every leakage state held its Q
     assert all(s["state_held"] for s in m["leakage"]["states"])
-    # energy bookkeeping: a Q rise draws C_L V^2 more from the supply at the larger load
-    e = m["energy"]
-    la, lb = (e["cycles"][n]["load"] for n in ("A", "B"))
-    for k in e["roles"]["rise"]:
-        d = e["cycles"]["B"]["cycle"][str(k)]["vdd"] - e["cycles"]["A"]["cycle"][str(k)]["vdd"]
-        want = (lb - la) * m["vdd"] ** 2
-        assert abs(d - want) <= 0.05 * want, f"rise cycle {k}: supply energy grows by {d:.3g} J, C V^2 = {want:.3g} J"
+    # energy bookkeeping: a Q rise draws C_L V^2 more from the supply at the larger load, a fall no more
+    e = m["energy"]["events"]
+    la, lb = e["A"]["load"], e["B"]["load"]
+    want = (lb - la) * m["vdd"] ** 2
+    d = e["B"]["rise_excess"] - e["A"]["rise_excess"]
+    assert abs(d - want) <= 0.05 * want, f"Q rise: supply energy grows by {d:.3g} J with the load, C V^2 = {want:.3g} J"
+    d = e["B"]["fall_excess"] - e["A"]["fall_excess"]
+    assert abs(d) <= 0.05 * want, f"Q fall: supply energy grows by {d:.3g} J with the load (C V^2 = {want:.3g} J)"
     # delay grows with load
     rows = m["delay"]["rows"]
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -216,8 +215,7 @@ def _synthetic_sheet(cell, meas, override=None, tag="synthetic"):
 def test_synthetic_datasheet_passes(cell, measured):
     meas = {corner: measured(cell, corner) for corner in CORNERS}
     c = cells.cell(cell)
-    if not c.gds.exists():
-        pytest.skip(f"{c.gds}: no GDS, the area cannot be measured")
+    assert c.gds.exists(), f"{c.gds}: no GDS, the area cannot be measured (make gds)"
     findings = datasheet.check(datasheet.read(_synthetic_sheet(cell, meas)), meas, c)
     assert not compare.failures(findings), _report(findings)
 
@@ -228,6 +226,8 @@ SHEET_GATES = {  # row label builder, our value (in the row's unit), tolerance (
                "datasheet clk->Q Q rising tt"),
     "setup": (lambda m: "setup D rising (ps)", lambda m: m["tt"]["constraints"]["arcs"]["D_rise_setup"]["value"] * 1e12,
               (compare.CONSTRAINT_REL, compare.CONSTRAINT_ABS * 1e12), "datasheet setup D rising tt"),
+    "area": (lambda m: "area (um^2)", lambda m: datasheet.gds_area(cells.cell(m["tt"]["cell"])) * 1e12,
+             (datasheet.AREA_REL, 0.0), "datasheet area tt"),
     "leakage": (lambda m: "leakage, mean of states (nW)",
                 lambda m: sum(s["power"] for s in m["tt"]["leakage"]["states"]) / 16 * 1e9, (compare.LEAK_REL, 0.0),
                 "datasheet leakage mean tt"),
@@ -240,8 +240,7 @@ SHEET_GATES = {  # row label builder, our value (in the row's unit), tolerance (
 def test_synthetic_datasheet_gate_edges(cell, gate, side, measured):
     meas = {corner: measured(cell, corner) for corner in CORNERS}
     c = cells.cell(cell)
-    if not c.gds.exists():
-        pytest.skip(f"{c.gds}: no GDS, the area cannot be measured")
+    assert c.gds.exists(), f"{c.gds}: no GDS, the area cannot be measured (make gds)"
     for fraction, should_pass in ((damage.INSIDE, True), (damage.PAST, False)):
         if gate == "energy":
             mode = "active: D toggles every cycle, EN low"

@@ -4,8 +4,9 @@ OpenSTA, and the gate itself checked just inside and just past its limits.
 
 Regeneration takes the extracted netlist when the cell has a GDS (else the schematic) and runs
 IVRCLK_WORKERS ngspice processes (2 by default; CI sets $(nproc)); it is cached in build/char/ by
-an input hash (netlist, char.py, liberty.py, spec.yaml).  Measured: about 230 transients and
-2 CPU-minutes per corner on the schematic.
+an input hash (netlist, char.py, spec.yaml).  Measured on the extracted netlist: about 435 ngspice
+runs and 8.5 CPU-minutes per corner (25.4 CPU-minutes for tt, ss and ff: 4.3 min wall with 6
+workers, about 3.3 min with 8); the rest of this file takes seconds.
 """
 import json
 import math
@@ -72,8 +73,7 @@ def test_regenerated_measurements_equal_golden(cell, regenerated):
 
 @pytest.mark.parametrize("cell", FLOPS, ids=ids)
 def test_committed_liberty_comes_from_extracted_netlist_once_it_exists(cell):
-    if not (cell.gds.exists() or cell.pex_netlist.exists()):
-        pytest.skip(f"{cell.name} has no layout yet: the schematic is the only netlist")
+    assert cell.gds.exists() and cell.pex_netlist.exists(), f"{cell.name}: no layout or extraction (make pex)"
     for c in CORNERS:
         head = golden_text(cell, c).split("*/", 1)[0]
         assert "(extracted, sha256" in head, f"{cell.liberty(c)} was not characterized from the extracted netlist"
@@ -210,12 +210,25 @@ def test_power_tables_follow_the_stated_convention(cell, corner):
     f = json.loads(liberty.figures_json(cell.name).read_text())["corners"][corner]
     q = lib["pins"]["Q"]["internal_power"]["CLK"]
     d = lib["pins"]["D"]["internal_power"]
-    for pin, states in f["pin_pulse_excess_j"].items():     # input pins: half a pulse's excess each way
-        for state, excess in states.items():
-            en, qq = int(state[2]), int(state[5])
-            when = f"{'EN' if en else '!EN'}&{'Q' if qq else '!Q'}" if pin == "D" else ("D&Q" if qq else "!D&!Q")
+    # input pins: a pulse's excess less the change of the CLK fall entry STA books during it, half each way
+    clk = lib["pins"]["CLK"]["internal_power"]
+
+    def clk_fall(en, d, q):
+        return clk[f"{'' if en else '!'}EN&{'' if d else '!'}D&{'' if q else '!'}Q"]["fall_power"][0] * 1e-12
+    shifts = f["pin_pulse_clock_shift_j"]
+    for pin, states in f["pin_pulse_excess_j"].items():
+        for when, excess in states.items():
+            level = {n.lstrip("!"): int(not n.startswith("!")) for n in when.split("&")}
+            if pin == "D":    # D away from Q and back, EN as stated
+                start, during = (level["EN"], level["Q"], level["Q"]), (level["EN"], 1 - level["Q"], level["Q"])
+            else:             # EN from low when D = Q, from high when D != Q
+                en = int(level["D"] != level["Q"])
+                start, during = (en, level["D"], level["Q"]), (1 - en, level["D"], level["Q"])
+            assert shifts[pin][when] == pytest.approx(clk_fall(*during) - clk_fall(*start), rel=1e-5, abs=2e-19)
             pw = lib["pins"][pin]["internal_power"][when]
-            assert (pw["rise_power"][0] + pw["fall_power"][0]) * 1e-12 == pytest.approx(excess, rel=1e-5, abs=2e-19)
+            assert (pw["rise_power"][0] + pw["fall_power"][0]) * 1e-12 == pytest.approx(
+                excess - shifts[pin][when], rel=1e-5, abs=2e-19), (pin, when)
+            assert pw["rise_power"] == pw["fall_power"], (pin, when)
     d_of = {"rise": d["!EN&!Q"]["rise_power"][0], "fall": d["!EN&Q"]["fall_power"][0]}
     for edge in ("rise", "fall"):
         for i, load in enumerate(f["loads_pf"]):
@@ -224,7 +237,23 @@ def test_power_tables_follow_the_stated_convention(cell, corner):
             assert total == pytest.approx(f[f"{edge}_cycle_energy_j"][i], rel=1e-5, abs=2e-19), (edge, load)
 
 
-def test_clk_internal_power_is_half_a_cycle_each(tmp_path):
+def _states(names):
+    import itertools
+    return {"&".join(n if v else f"!{n}" for n, v in zip(names, bits))
+            for bits in itertools.product((0, 1), repeat=len(names))}
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_internal_power_covers_every_state(cell, corner):
+    """STA books no internal energy in a state no 'when' covers (the clock edge of every capture)."""
+    pins = liberty.read(cell.liberty(corner))["cells"][cell.name]["pins"]
+    assert set(pins["CLK"]["internal_power"]) == _states(("EN", "D", "Q"))
+    assert set(pins["D"]["internal_power"]) == _states(("EN", "Q"))
+    assert set(pins["EN"]["internal_power"]) == _states(("D", "Q"))
+
+
+def test_clk_internal_power_is_half_a_cycle_each():
     lib = liberty.read(FLOPS[0].liberty("tt"))["cells"][FLOPS[0].name]
     for when, pw in lib["pins"]["CLK"]["internal_power"].items():
         assert pw["rise_power"] == pw["fall_power"], when

@@ -10,11 +10,11 @@ parsing by liberty_parser (eda-liberty-parser).
   bench.py        many copies of the flop in one deck, each on its own supply/clock/data/enable sources;
                   SIN(vdd/2 vdd/2 f 0 0 -90) clock from spec.yaml; numpy measurements on wrdata output
   leakage.py      leakage from .op for 16 static states; its first pass also gives the node voltages that
-                  steer every bench's starting point (Q = NOT initial D, so edge 0 flips Q: one stated history)
-  timing.py       clk->Q and Q transitions (max over two histories), energy per cycle, pin capacitance,
-                  arc-type evidence
+                  steer every bench's starting point (Q = initial D, the clock at its minimum, so edge 0
+                  changes nothing: the history the Liberty header states, Q held since a DC point)
+  timing.py       clk->Q and Q transitions, energy per cycle, pin capacitance, arc-type evidence
   constraints.py  setup/hold of D and EN, rise and fall, by our own search (two start states per arc, worst
-                  taken; on-time criterion: clk->Q within 10% of our max clk->Q; capture-only kept alongside)
+                  taken; on-time criterion: clk->Q within 10% of our clk->Q; capture-only kept alongside)
   measure.py      all of it per (cell, corner), cached in build/run/independent/<cell>/<corner>/measured.json
   libread.py      Liberty -> numbers in SI units, table lookup, 'when' evaluation
   compare.py      the checks and their tolerances (justified there)
@@ -22,11 +22,12 @@ parsing by liberty_parser (eda-liberty-parser).
   synth.py        a Liberty and a datasheet written from our own figures: test inputs for the comparison
   datasheet.py    the committed datasheet's figures against ours
 
-Facts this flop showed on the way (schematic):
-  * clk->Q depends on history: stack nodes charged through leakage drift over hundreds of cycles; a stopped
-    clock (a DC operating point) gives a Q fall 40% slower at ss than a Q that flipped one cycle earlier,
-    and at ss a data rise arriving 1.25 ns before the edge is then not even captured.  The benches start
-    every copy from a flip at edge 0 and take the max over one and two cycles of hold.
+Facts this flop showed on the way:
+  * clk->Q depends on history: stack nodes charged through leakage drift over hundreds of cycles; on the
+    extracted netlist at ss a Q fall takes 708, 764 and 774 ps when Q was held 1, 9 and 100 cycles with the
+    clock running, 821 ps when held since a DC operating point (clock stopped at its minimum): the slowest
+    history, which the Liberty header states and every bench here starts from.  (On the schematic the
+    spread was up to 40%.)
   * data arriving while the clock is high (before the previous falling crossing) gives 7% (tt) to 40% (ss)
     faster clk->Q than data arriving after it: the delay bench moves data at the clock minimum.
   * pass/fail is not monotonic in arrival time near the edge (a glitch window ~70 ps wide for D falling just

@@ -33,13 +33,19 @@ def input_ramp() -> float:
 @dataclass
 class Instance:
     """One copy of the flop.  d and en: initial level (0/1) then [(t50, level)] changes, each a linear
-    ramp centred on t50 with input_ramp() 0-100 duration."""
+    ramp centred on t50 with input_ramp() 0-100 duration.  q0: Q of the operating point at t=0
+    (default: the initial D, so edge 0 changes nothing)."""
     name: str
     d0: int
     en0: int
     d_edges: list = field(default_factory=list)
     en_edges: list = field(default_factory=list)
     load: float = 5e-15
+    q0: int = None
+
+    @property
+    def q_start(self) -> int:
+        return self.d0 if self.q0 is None else self.q0
 
 
 def pwl(level0: int, edges, vdd: float, ramp: float) -> str:
@@ -61,13 +67,13 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
     """SPICE deck and the list of written vector names.  probes: 'q' (Q only) or 'all' (Q, and the
     currents of every source: supply, ground, clock, data, enable).
     start: {(CLK, EN, D, Q): {node inside a copy: volts}} from leakage.settle.  Each copy's operating point
-    at t=0 is steered (.nodeset, released after the first iterations) to Q = NOT its initial D, so edge 0
-    always flips Q (or, with EN high from the start, the flop starts gated) and every copy has the same,
-    stated history: Q changed one cycle before edge 1.
+    at t=0 (the clock at its minimum) is steered (.nodeset, released after the first iterations) to its
+    q_start, by default Q = its initial D, so edge 0 changes nothing: the history the Liberty header
+    states (Q held since a DC point with the clock stopped at its minimum).
     Why: a DC solve picks the latch state at random, and this flop's clk->Q depends on history through
-    stack nodes charged by leakage (time constant of hundreds of cycles; 541 to 752 ps for Q fall at ss
-    between 'flipped one cycle ago' and 'held with the clock stopped').  A stopped clock is not a state a
-    resonant clock visits; the benches take the max over one and two cycles of hold (timing.run_delay)."""
+    stack nodes charged by leakage (time constant of hundreds of cycles).  Held since the DC point is the
+    slowest history: with the clock running, a Q held for 1, 9 and 100 cycles gives a Q fall at ss of
+    708, 764 and 774 ps, held since the DC point 821 ps (extracted netlist)."""
     vdd = spec.corner(corner)["vdd"]
     f = spec.sine_frequency()
     ramp = input_ramp()
@@ -86,7 +92,7 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
             f"Cl{k} q{k} 0 {inst.load:.6e}",
         ]
         if start is not None:
-            lines += nodeset_lines(n, start[(0, inst.en0, inst.d0, 1 - inst.d0)], vdd, keep)
+            lines += nodeset_lines(n, start[(0, inst.en0, inst.d0, inst.q_start)], vdd, keep)
         vectors.append(f"v(q{k})")
         if probes == "all":
             vectors += [f"i(Vvdd{k})", f"i(Vvss{k})", f"i(Vclk{k})", f"i(Vd{k})", f"i(Ven{k})"]
@@ -123,9 +129,9 @@ def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_di
     vdd = spec.corner(corner)["vdd"]
     for n, inst in enumerate(instances):
         k = f"_{n}"
-        w = {"q": col[f"v(q{k})"], "load": inst.load}
-        if start is not None and int(w["q"][0] > vdd / 2) != 1 - inst.d0:
-            raise spice.SpiceError(f"{run_dir / (name + '.sp')}: copy {inst.name} did not start at Q={1 - inst.d0}")
+        w = {"q": col[f"v(q{k})"], "load": inst.load, "t": data[:, 0]}
+        if start is not None and int(w["q"][0] > vdd / 2) != inst.q_start:
+            raise spice.SpiceError(f"{run_dir / (name + '.sp')}: copy {inst.name} did not start at Q={inst.q_start}")
         if probes == "all":
             # ngspice: the current of a source flows into its + node; a delivering source reads negative
             w.update(i_vdd=-col[f"i(Vvdd{k})"], i_vss=col[f"i(Vvss{k})"], i_clk=-col[f"i(Vclk{k})"],
@@ -133,7 +139,24 @@ def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_di
         out[inst.name] = w
     if probes == "all":
         out["clk"] = col["v(clk_0)"]
+        for inst in instances:
+            out[inst.name]["clk"] = out["clk"]
     return out
+
+
+def _run_job(kw):
+    return run(**kw)
+
+
+def run_many(jobs, workers=2) -> dict:
+    """Several decks (each a dict of run()'s arguments) on up to `workers` processes; the copies of all
+    of them in one dict (each copy keeps its own deck's time axis in ['t'])."""
+    from concurrent.futures import ProcessPoolExecutor
+    merged = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for res in pool.map(_run_job, jobs):
+            merged.update({k: v for k, v in res.items() if k not in ("time", "clk")})
+    return merged
 
 
 def state_nodes(settled: dict, vdd: float) -> set:

@@ -3,12 +3,13 @@
 Every check returns Findings; a test fails on any finding that is not ok.  Tolerances, and why:
 
 DELAY_REL / DELAY_ABS (clk->Q and Q transition): 10% or 5 ps, whichever is larger.  Both benches run the
-  same netlist and models, so time step (<1%) and threshold interpolation (<1 ps) are small; the allowance is
-  for the history this flop's clk->Q depends on (we take the max of 'Q held one cycle' and 'two cycles';
-  measured spread 0-9%) and for where the data arrives.  It catches a factor of 2; rise and fall swapped is
-  decided by which labelling fits better (pairs_fit), not by the tolerance alone.
+  same netlist and models from the same stated history (Q held since a DC point), so time step (<1%) and
+  threshold interpolation (<1 ps) are small; the allowance is for the history this flop's clk->Q depends on
+  (a Q held a few cycles with the clock running is 3-14% faster than one held since the DC point) and for
+  where the data arrives.  It catches a factor of 2; rise and fall swapped is decided by which labelling fits
+  better (pairs_fit), not by the tolerance alone.
 CONSTRAINT_ABS / CONSTRAINT_REL (setup, hold): 25 ps or 20%, whichever is larger.  Our search resolves to
-  about 8 ps; the on-time criterion's reference (the max clk->Q) moves the boundary by 10-20 ps between
+  about 8 ps; the on-time criterion's reference (our clk->Q) moves the boundary by 10-20 ps between
   reasonable history choices.  A capture-only figure (the smaller criterion) differs from the on-time one by
   50-190 ps here and is named in the message when the Liberty matches it instead.
 CAP_RANGE: a pin capacitance must lie within [min/1.2, max*1.2] of our per-condition values (data edges
@@ -24,8 +25,9 @@ ENERGY_REL / ENERGY_ABS (internal power, by cycle): 15% or 1 fJ, on energies per
   conventions; each output edge is checked under the convention (stated or not) that fits both edges,
   and their sum, which all conventions share, is checked on its own.
 """
-import math
 from dataclasses import dataclass
+
+import numpy as np
 
 from . import libread
 
@@ -186,7 +188,6 @@ def check_delay(lib, meas) -> list:
 
 def _monotonic_in_load(name, tab):
     j = tab.variables.index("total_output_net_capacitance")
-    import numpy as np
     v = np.asarray(tab.values)
     if v.ndim == 1:
         seq = [v]
@@ -337,49 +338,57 @@ def _z(x):
 
 
 def scenario_energies(lib, meas, load_index=0):
-    """Liberty and measured energy of each scenario cycle of our energy bench (J)."""
+    """{scenario: (Liberty energy, our energy)} in J, for the scenarios of our energy bench (timing.py):
+    steady idle cycles; each capture as the excess of its cycle and the next over two steady idle cycles;
+    input pulses likewise; gated cycles per cycle.  The Liberty side adds up, for the events in each
+    scenario, the internal energy of the pin that switches under the 'when' state at that moment, plus
+    C_L V^2/2 per output transition (what STA adds)."""
     e = meas["energy"]
     vdd = meas["vdd"]
     name = "A" if load_index == 0 else "B"
-    load = e["cycles"][name]["load"]
-    cyc = {int(k): v for k, v in e["cycles"][name]["cycle"].items()}
-    pulses = e["pulses"]["energy_vdd"]
+    ev = e["events"][name]
+    load = ev["load"]
     half_cv2 = 0.5 * load * vdd ** 2
+    pulses = e["pulses"]["excess_vdd"]
 
     def st(en, d, q, clk=0):
         return {"EN": en, "D": d, "Q": q, "CLK": clk}
 
+    def ev_(pin, direction, state, **kw):
+        return _z(lib_event(lib, meas, pin, direction, state, **kw))
+
     def clk_cycle(en, d_fall, q_fall, d_rise, q_rise):
-        return _z(lib_event(lib, meas, "CLK", "fall", st(en, d_fall, q_fall, 1))) + \
-            _z(lib_event(lib, meas, "CLK", "rise", st(en, d_rise, q_rise, 0)))
+        return ev_("CLK", "fall", st(en, d_fall, q_fall, 1)) + ev_("CLK", "rise", st(en, d_rise, q_rise, 0))
 
     out = {"load": load, "half_cv2": half_cv2}
-    # idle cycles: clock only
-    out["idle_q0"] = (clk_cycle(0, 0, 0, 0, 0), cyc[3]["vdd"])
-    out["idle_q1"] = (clk_cycle(0, 1, 1, 1, 1), cyc[5]["vdd"])
-    # capture cycles as excess over the idle cycle of the state they leave
-    lib_rise = (_z(lib_event(lib, meas, "D", "rise", st(0, 0, 0)))
-                + clk_cycle(0, 0, 0, 1, 0) + _z(lib_event(lib, meas, "Q", "rise", st(0, 1, 0), load, "CLK")) + half_cv2)
-    lib_fall = (_z(lib_event(lib, meas, "D", "fall", st(0, 1, 1)))
-                + clk_cycle(0, 1, 1, 0, 1) + _z(lib_event(lib, meas, "Q", "fall", st(0, 0, 1), load, "CLK")) + half_cv2)
-    out["rise_excess"] = (lib_rise - out["idle_q0"][0], cyc[4]["vdd"] - cyc[3]["vdd"])
-    out["fall_excess"] = (lib_fall - out["idle_q1"][0], cyc[6]["vdd"] - cyc[5]["vdd"])
-    out["q_pair"] = (out["rise_excess"][0] + out["fall_excess"][0], out["rise_excess"][1] + out["fall_excess"][1])
+    lib_idle = {0: clk_cycle(0, 0, 0, 0, 0), 1: clk_cycle(0, 1, 1, 1, 1)}
     if load_index == 0:
-        # input pulses (copy P, first load), excess over idle at the same Q
+        out["idle_q0"] = (lib_idle[0], e["idle"]["q0"])
+        out["idle_q1"] = (lib_idle[1], e["idle"]["q1"])
+    # a capture: data edge at the minimum (CLK low), CLK rises with the new data and the old Q, Q moves
+    lib_rise = (ev_("D", "rise", st(0, 0, 0)) + ev_("CLK", "rise", st(0, 1, 0)) - ev_("CLK", "rise", st(0, 0, 0))
+                + ev_("Q", "rise", st(0, 1, 0), load=load, related="CLK") + half_cv2)
+    lib_fall = (ev_("D", "fall", st(0, 1, 1)) + ev_("CLK", "rise", st(0, 0, 1)) - ev_("CLK", "rise", st(0, 1, 1))
+                + ev_("Q", "fall", st(0, 0, 1), load=load, related="CLK") + half_cv2)
+    out["rise_excess"] = (lib_rise, ev["rise_excess"])
+    out["fall_excess"] = (lib_fall, ev["fall_excess"])
+    out["q_pair"] = (lib_rise + lib_fall, ev["rise_excess"] + ev["fall_excess"])
+    if load_index == 0:
         for q in (0, 1):
-            d_pulse = (_z(lib_event(lib, meas, "D", "rise" if q == 0 else "fall", st(0, q, q, 1)))
-                       + _z(lib_event(lib, meas, "D", "fall" if q == 0 else "rise", st(0, 1 - q, q, 0))))
-            out[f"d_pulse_q{q}"] = (d_pulse, pulses[f"d_pulse_q{q}"] - pulses[f"idle_q{q}"])
-            en_pulse = (_z(lib_event(lib, meas, "EN", "rise", st(0, q, q, 1)))
-                        + _z(lib_event(lib, meas, "EN", "fall", st(1, q, q, 0)))
-                        + _z(lib_event(lib, meas, "CLK", "fall", st(1, q, q, 1)))
-                        - _z(lib_event(lib, meas, "CLK", "fall", st(0, q, q, 1))))
-            out[f"en_pulse_q{q}"] = (en_pulse, pulses[f"en_pulse_q{q}"] - pulses[f"idle_q{q}"])
-        # gated cycles 8 (D 1->0) and 9 (D 0->1), Q = 0, EN high: mean per cycle
-        g8 = clk_cycle(1, 1, 0, 0, 0) + _z(lib_event(lib, meas, "D", "fall", st(1, 1, 0)))
-        g9 = clk_cycle(1, 0, 0, 1, 0) + _z(lib_event(lib, meas, "D", "rise", st(1, 0, 0)))
-        out["gated"] = ((g8 + g9) / 2, (cyc[8]["vdd"] + cyc[9]["vdd"]) / 2)
+            # data pulse: away from Q at a peak (CLK high), back at the minimum (CLK low); the clock's
+            # falling crossing in between sees D != Q, so STA books it in that state
+            d_pulse = (ev_("D", "rise" if q == 0 else "fall", st(0, q, q, 1))
+                       + ev_("D", "fall" if q == 0 else "rise", st(0, 1 - q, q, 0))
+                       + ev_("CLK", "fall", st(0, 1 - q, q, 1)) - ev_("CLK", "fall", st(0, q, q, 1)))
+            out[f"d_pulse_q{q}"] = (d_pulse, pulses[f"d_pulse_q{q}"])
+            # enable pulse (same place): high across the falling crossing, so that clock event is gated
+            en_pulse = (ev_("EN", "rise", st(0, q, q, 1)) + ev_("EN", "fall", st(1, q, q, 0))
+                        + ev_("CLK", "fall", st(1, q, q, 1)) - ev_("CLK", "fall", st(0, q, q, 1)))
+            out[f"en_pulse_q{q}"] = (en_pulse, pulses[f"en_pulse_q{q}"])
+        # gated cycles (Q = 0, EN high): one with D 1->0, one with D 0->1; mean per cycle
+        g_fall = clk_cycle(1, 1, 0, 0, 0) + ev_("D", "fall", st(1, 1, 0))
+        g_rise = clk_cycle(1, 0, 0, 1, 0) + ev_("D", "rise", st(1, 0, 0))
+        out["gated"] = ((g_fall + g_rise) / 2, e["gated"]["vdd_per_cycle"])
     return out
 
 
@@ -388,6 +397,16 @@ def check_internal_power(lib, meas) -> list:
     for pin in ("CLK", "Q", "D", "EN"):
         groups = _power_groups(lib, pin)
         out.append(Finding(f"{pin} internal_power groups", bool(groups), len(groups), ">= 1"))
+        if not groups:
+            continue
+        # every state the pin can switch in must have a group: a clock edge that captures sees D != Q
+        missing = []
+        for en, d, q in ((en, d, q) for en in (0, 1) for d in (0, 1) for q in (0, 1)):
+            state = libread.state_names({"EN": en, "D": d, "Q": q, "CLK": 0})
+            if not any(libread.when_true(when, state) for _, when, _ in groups):
+                missing.append(f"EN={en} D={d} Q={q}")
+        out.append(Finding(f"{pin} internal_power 'when' covers every state", not missing, missing, "none uncovered",
+                           "STA counts no internal energy in an uncovered state (e.g. the clock edge of every capture)"))
     for li in range(len(meas["energy"]["loads"])):
         sc = scenario_energies(lib, meas, li)
         tag = f"at {sc['load'] * 1e15:.3g} fF"
@@ -395,8 +414,6 @@ def check_internal_power(lib, meas) -> list:
             if name in ("load", "half_cv2", "rise_excess", "fall_excess"):
                 continue
             lv, mv = pair
-            if li > 0 and name not in ("q_pair",):
-                continue
             out.append(Finding(f"energy {name} {tag}", within(lv, mv, ENERGY_REL, ENERGY_ABS), lv, mv,
                                f"within {ENERGY_REL:.0%} or {ENERGY_ABS * 1e15:.0f} fJ"))
         # each output edge, under the convention that fits both: supply energy per edge ('A'), or the
@@ -432,6 +449,3 @@ def check_all(lib, meas) -> list:
 def failures(findings) -> list:
     return [f for f in findings if not f.ok]
 
-
-def isfinite(x):
-    return x is not None and math.isfinite(x)

@@ -2,14 +2,25 @@
 
 Each constraint arc (pin, direction) is swept in two variants that differ in the state the flop starts from,
 so that in one variant the 'new' outcome (the pin's new value acts at the edge) moves Q and in the other
-the 'old' outcome does.  Along the arrival time x of the pin's change (relative to the rising 50% crossing
-of the clock, negative = before) each copy ends in one of: new, old, bad (glitch, unresolved).
+the 'old' outcome does.  Every copy starts from the stated history (Q held since the DC point, edge 0
+changes nothing; EN falling: gated since the DC point), edge 1 is the test edge.  Along the arrival time x
+of the pin's change (relative to the rising 50% crossing of the clock, negative = before) each copy ends in
+one of: new, old, bad (glitch, unresolved), judged from a quarter period before the test edge to three
+quarters after it (the next clock minimum: a second capture at the falling crossing is seen too).
 
 Criterion (the same for every arc): an outcome is correct when Q ends within 10% of VDD of the right rail
 with at most one move, and, where Q must stay, never leaves its rail by more than 10% of VDD (a glitch is
-a failure); a move is on time when its clk->Q is within 10% of our own max clk->Q for that Q direction at
-the same load (the figure the Liberty's cell_rise/cell_fall must carry).  The data whose capture must not
-be disturbed arrives as late as the stimulus allows (this flop's slow case).  So
+a failure); a move is on time when its clk->Q is within 10% of our own clk->Q for that Q direction at the
+same load (the delay deck: the figure the Liberty's cell_rise/cell_fall must carry).  Where the data
+arrives:
+  D, Q starting at the pin's new value: the old value arrives as late as a full-swing pulse allows (its
+    ramp ends 5% of a ramp before the ramp back starts), at most at the clock minimum before the edge,
+    never before the peak after edge 0;
+  EN rising: setup (EN must block) with the data arriving early, at the peak after edge 0 (the fast
+    capture, the hardest to block); hold (EN must not disturb the capture) with the data at the minimum
+    before the edge (the slow capture, the easiest to disturb);
+  EN falling: the data is there from the start (while gated it moves no internal node).
+So
   setup = -(latest arrival that still gives a correct, on-time 'new' outcome), worst of both variants;
   hold  =   earliest change after the edge that still gives a correct, on-time 'old' outcome, worst of both.
 Both criteria are computed; the reported figure is the larger (a capture-only setup is the smaller one).
@@ -33,9 +44,9 @@ PUSH_OUT = 0.10            # on time: clk->Q within 10% of the max clk->Q
 GRID = 6                   # stage-1 points per variant (D: 570 ps apart)
 REFINE = (5, 4)            # points per bracket in the later stages (then ~95 ps, ~19 ps apart)
 RESOLUTION = 4e-12         # stop refining a bracket narrower than this
-TMAX = (50e-12, 40e-12, 20e-12)  # ngspice max step per stage: coarse stages only bracket (clk->Q within
-                                 # 3-5 ps), the last stage decides (within ~1 ps of a 1 ps step)
-SETTLE_AFTER_EDGE = 1.8e-9 # simulated time after the test edge: Q has moved or the window has closed
+TMAX = (60e-12, 50e-12, 25e-12)  # ngspice max step per stage: coarse stages only bracket (clk->Q within
+                                 # 3-6 ps), the last stage decides (within ~1 ps of a 1 ps step)
+SETTLE_AFTER_EDGE = 0.75   # simulated time after the test edge, in periods: to the next clock minimum
 
 
 @dataclass(frozen=True)
@@ -45,10 +56,12 @@ class Variant:
     start: int        # D: Q's starting value; EN: the data value to be captured
     test_edge: int
     x_range: tuple    # arrival range swept (s, relative to the test edge)
+    data: str = ""    # EN rising: when the data to be captured arrived ('early' or 'late')
+    kinds: tuple = ("setup", "hold")   # the constraints this variant decides
 
     @property
     def key(self):
-        return f"{self.pin}_{self.direction}_{self.start}"
+        return f"{self.pin}_{self.direction}_{self.start}" + (f"_{self.data}" if self.data else "")
 
     @property
     def new_moves_q(self) -> bool:
@@ -71,16 +84,18 @@ class Variant:
             # again (a minimum-width pulse): late data is this flop's slow case, so the edge's capture of
             # d_old is as easy to disturb as it gets.  Never before the peak after edge 0.
             ramp = bench.input_ramp()
-            t_old = max(peak0, e + x - 1.05 * ramp)
+            t_old = max(peak0, min(e - T / 4, e + x - 1.05 * ramp))
             return bench.Instance(name, d_new, 0, [(t_old, d_old), (e + x, d_new)], [], load)
         dv = self.start                  # data to be captured; Q starts at its complement
-        if self.direction == "rise":     # disable: EN low at the start, rises at e + x; the data arrives
-            # at the clock minimum before the edge (the slow plateau), so the capture EN must not disturb
-            # is the slow one
-            return bench.Instance(name, 1 - dv, 0, [(e - T / 4, dv)], [(e + x, 1)], load)
+        if self.direction == "rise":     # disable: EN low at the start, rises at e + x.  Data arriving
+            # late (the clock minimum before the edge, the slow plateau) makes the capture EN must not
+            # disturb the slow one (hold); data arriving early (the peak after edge 0) makes the capture
+            # EN must stop the fast one (setup).  Both are swept; the worst of each is kept.
+            t_data = e - T / 4 if self.data == "late" else peak0
+            return bench.Instance(name, 1 - dv, 0, [(t_data, dv)], [(e + x, 1)], load)
         # enable: gated from the start (edge 0 a gated cycle, the history an enable follows), data = dv
-        # throughout, EN falls at e + x
-        return bench.Instance(name, dv, 1, [], [(e + x, 0)], load)
+        # throughout, Q = NOT dv, EN falls at e + x
+        return bench.Instance(name, dv, 1, [], [(e + x, 0)], load, q0=1 - dv)
 
     def q0(self) -> int:
         if self.pin == "D":
@@ -101,6 +116,9 @@ def variants():
             for start in (0, 1):
                 if pin == "EN" and direction == "fall":
                     out.append(Variant(pin, direction, start, 1, (early_en_fall, 0.5e-9)))
+                elif pin == "EN":
+                    for data, kinds in (("early", ("setup",)), ("late", ("hold",))):
+                        out.append(Variant(pin, direction, start, 1, (early, 1.0e-9), data, kinds))
                 else:
                     out.append(Variant(pin, direction, start, 1, (early, 1.0e-9)))
     return out
@@ -134,7 +152,7 @@ def classify(t, q, vdd, v: Variant, x):
 def _run_deck(args):
     dut_text, corner, v, xs, load, run_dir, tag, start, tmax = args
     insts = [v.instance(f"x{i}", x, load) for i, x in enumerate(xs)]
-    tstop = bench.rising_50(v.test_edge) + SETTLE_AFTER_EDGE
+    tstop = bench.rising_50(v.test_edge) + SETTLE_AFTER_EDGE * bench.period()
     w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, f"sweep_{corner}_{v.key}_{tag}", start=start)
     vdd = spec.corner(corner)["vdd"]
     return [(x,) + classify(w["time"], w[f"x{i}"]["q"], vdd, v, x) for i, x in enumerate(xs)]
@@ -163,10 +181,12 @@ class Sweep:
         return preds
 
     def targets(self):
-        """The two boundaries this variant contributes: setup side and hold side."""
+        """The boundaries this variant contributes (of setup side and hold side)."""
         if self.v.new_moves_q:
-            return {"setup": "on_time", "hold": "old"}
-        return {"setup": "new", "hold": "on_time"}
+            both = {"setup": "on_time", "hold": "old"}
+        else:
+            both = {"setup": "new", "hold": "on_time"}
+        return {k: p for k, p in both.items() if k in self.v.kinds}
 
     def bracket(self, pred_name):
         """(a, b, monotonic): a = last point on the predicate's true side, b = first beyond it (x order)."""
@@ -267,14 +287,15 @@ def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None,
             "new_moves_q": s.v.new_moves_q, "ref": s.ref,
             "points": sorted(s.points),
             "monotonic": {p: s.bracket(p)[2] for p in s.predicates()},
-            "setup": s.constraint("setup"), "hold": s.constraint("hold"),
-            "setup_capture_only": s.capture_only("setup"), "hold_capture_only": s.capture_only("hold"),
+            "kinds": list(s.v.kinds),
+            **{k: (s.constraint(k) if k in s.v.kinds else None) for k in ("setup", "hold")},
+            **{f"{k}_capture_only": (s.capture_only(k) if k in s.v.kinds else None) for k in ("setup", "hold")},
         }
     for pin in ("D", "EN"):
         for direction in ("rise", "fall"):
             for kind in ("setup", "hold"):
                 cands = [result["variants"][k] for k, s in sweeps.items()
-                         if s.v.pin == pin and s.v.direction == direction]
+                         if s.v.pin == pin and s.v.direction == direction and kind in s.v.kinds]
                 vals = [c[kind]["value"] for c in cands]
                 caps = [c[f"{kind}_capture_only"] for c in cands]
                 ok = all(v is not None for v in vals)
@@ -292,7 +313,7 @@ def _worst_intervals(sweeps):
     """Per (pin, direction, kind): the largest lower end among the candidates' intervals."""
     worst = {}
     for s in sweeps.values():
-        for kind in ("setup", "hold"):
+        for kind in s.targets():
             c = s.constraint(kind)
             key = (s.v.pin, s.v.direction, kind)
             lo = c["interval"][0] if c.get("interval") else -np.inf

@@ -203,6 +203,36 @@ def _energy_gate():
     return build
 
 
+def _cell_leak_gate():
+    def build(src, dst, meas, fraction, side):
+        from .compare import LEAK_RANGE
+        e = Edit(src)
+        powers = [s["power"] for s in meas["leakage"]["states"]]
+        lo, hi = (1 - LEAK_RANGE) * min(powers), (1 + LEAK_RANGE) * max(powers)
+        mid = 0.5 * (lo + hi)
+        target = mid + side * fraction * (hi - lo) / 2
+        e.set_attr(e.lib.cell, "cell_leakage_power", f"{target / e.lib.units['leakage']:.8g}")
+        return e.save(dst), "cell_leakage_power"
+    return build
+
+
+def _sine_index_gate():
+    """Move the clock-transition index of the Q tables off the sine's 10-90% edge."""
+    def build(src, dst, meas, fraction, side):
+        from .compare import SINE_INDEX_REL
+        e = Edit(src)
+        g, t = e.q_tables()
+        target = meas["sine_edge_10_90"] * (1 + side * fraction * SINE_INDEX_REL)
+        for tab in t.values():
+            table_group = [x for x in g.groups if x.complex("values") is tab.node][0]
+            idx = table_group.complex("index_1")
+            if idx is None:
+                raise ValueError(f"{src}: table {tab.kind} has its index in the template; gate needs it inline")
+            idx.raw["N"] = f'"{target / e.lib.units["time"]:.9g}"'
+        return e.save(dst), "CLK transition index = sine 10-90 edge"
+    return build
+
+
 GATES = {
     "delay": _delay_gate("cell_rise"),
     "transition": _delay_gate("fall_transition"),
@@ -211,4 +241,6 @@ GATES = {
     "capacitance": _cap_gate("D"),
     "leakage": _leak_gate(),
     "energy": _energy_gate(),
+    "cell_leakage": _cell_leak_gate(),
+    "sine_index": _sine_index_gate(),
 }

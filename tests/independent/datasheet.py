@@ -171,17 +171,16 @@ def check(sheet: dict, meas: dict, cell) -> list:
         vdd = tt["vdd"]
         load = (sheet["energy_load_fF"] or 0) * 1e-15
         f = 1 / tt["period"]
-        cyc = {int(k): v for k, v in e["cycles"]["A"]["cycle"].items()}
         la = e["cycles"]["A"]["load"]
         # data toggling every cycle: Q moves once a cycle, half of them rising: C V^2 / 2 per cycle per farad
         active = e["active"]["vdd_per_cycle"] + 0.5 * (load - e["active"]["load"]) * vdd ** 2
-        held0 = cyc[3]["vdd"]
-        held1 = cyc[5]["vdd"]
+        held0 = e["held"]["q0"]["vdd_per_cycle"]
+        held1 = e["held"]["q1"]["vdd_per_cycle"]
         gated = e["gated"]["vdd_per_cycle"]
         ours = {"active": (active, e["active"]["clk_per_cycle"]),
                 "gated": (gated, e["gated"]["clk_per_cycle"]),
-                "d held at 0": (held0, cyc[3]["clk"]),
-                "d held at 1": (held1, cyc[5]["clk"])}
+                "d held at 0": (held0, e["held"]["q0"]["clk_per_cycle"]),
+                "d held at 1": (held1, e["held"]["q1"]["clk_per_cycle"])}
         if sheet["energy_load_fF"] is None:
             out.append(Finding("datasheet energy load", False, None, la, "", "no 'Q load .. fF' stated"))
         for key, (supply, source) in ours.items():

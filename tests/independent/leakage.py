@@ -48,7 +48,7 @@ def _deck(dut_text, corner, settle: bool, nodeset: dict = None):
         lines += [f"Vvdd{k} vdd{k} 0 {vdd}", f"X{k} clk{k} en{k} d{k} q{k} vdd{k} 0 dut"]
         lines += _sources(n, s, vdd, settle)
     if settle:
-        lines += [".tran 50p 10n", ".control", "set filetype=ascii", "run", "write settle.raw", ".endcontrol"]
+        lines += [".tran 100p 10n", ".control", "set filetype=ascii", "run", "write settle.raw", ".endcontrol"]
     else:
         for name, v in sorted(nodeset.items()):
             lines.append(f".nodeset v({name})={v:.6g}")

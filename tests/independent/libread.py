@@ -3,7 +3,6 @@
 read(path) -> Lib: units, thresholds, one cell's pins, timing arcs, internal power, leakage, as plain
 numbers in SI units (s, F, W, J).  Each node keeps a reference to the parser's dict so a damaged copy can
 be written by editing it (see damage.py)."""
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -287,6 +286,3 @@ def state_names(state: dict) -> dict:
     s.setdefault("Q_N", 1 - q)
     return s
 
-
-def finite(x) -> bool:
-    return x is not None and math.isfinite(x)

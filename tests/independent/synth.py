@@ -19,7 +19,7 @@ def liberty_text(cell: str, meas: dict) -> str:
     vdd = meas["vdd"]
     e = meas["energy"]
     cyc = {n: {int(k): v for k, v in e["cycles"][n]["cycle"].items()} for n in ("A", "B")}
-    pulses = e["pulses"]["energy_vdd"]
+    pulses = e["pulses"]["excess_vdd"]
 
     def delay_table(kind, key):
         return (f"        {kind} (delay_t) {{\n          index_1 (\"{_f(edge, T)}\");\n"
@@ -45,20 +45,21 @@ def liberty_text(cell: str, meas: dict) -> str:
                 f"        fall_power (power_1d) {{\n          index_1 (\"{_f(edge, T)}\");\n"
                 f"          values (\"{_f(fall, E)}\");\n        }}\n      }}\n")
 
-    # clock energy per half cycle when enabled (idle cycles) and gated
-    idle = [cyc["A"][3], cyc["A"][5]]
-    clk_rise = sum(c["rising_half"] for c in idle) / 2
-    clk_fall = sum(c["falling_half"] for c in idle) / 2
-    gated = (cyc["A"][8]["vdd"] + cyc["A"][9]["vdd"]) / 2
+    # clock energy per half cycle when enabled (steady idle cycles, split by half) and gated
+    idle_k = e["roles"]["idle_q0"] + e["roles"]["idle_q1"]
+    clk_rise = sum(cyc["A"][k]["rising_half"] for k in idle_k) / len(idle_k)
+    clk_fall = sum(cyc["A"][k]["falling_half"] for k in idle_k) / len(idle_k)
+    gated = e["gated"]["vdd_per_cycle"]
     # data pulses, half per edge; enable pulses less the clock's change while gated
-    d_each = sum(pulses[f"d_pulse_q{q}"] - pulses[f"idle_q{q}"] for q in (0, 1)) / 4
-    en_each = {q: (pulses[f"en_pulse_q{q}"] - pulses[f"idle_q{q}"] - (gated / 2 - clk_fall)) / 2 for q in (0, 1)}
-    # output edges (supply convention): capture cycle excess less the data edge and C_L V^2 / 2
+    d_each = sum(pulses[f"d_pulse_q{q}"] for q in (0, 1)) / 4
+    en_each = {q: (pulses[f"en_pulse_q{q}"] - (gated / 2 - clk_fall)) / 2 for q in (0, 1)}
+    # output edges (supply convention): capture excess less the data edge and C_L V^2 / 2
     q_rise, q_fall = [], []
     for n in ("A", "B"):
-        half = 0.5 * e["cycles"][n]["load"] * vdd ** 2
-        q_rise.append(cyc[n][4]["vdd"] - cyc[n][3]["vdd"] - d_each - half)
-        q_fall.append(cyc[n][6]["vdd"] - cyc[n][5]["vdd"] - d_each - half)
+        ev = e["events"][n]
+        half = 0.5 * ev["load"] * vdd ** 2
+        q_rise.append(ev["rise_excess"] - d_each - half)
+        q_fall.append(ev["fall_excess"] - d_each - half)
 
     caps = e["pin_cap"]
 
@@ -176,11 +177,11 @@ def datasheet_text(cell: str, meas: dict, area_um2: float, override: dict = None
     tt = meas["tt"]
     e = tt["energy"]
     f = 1 / tt["period"]
-    cyc = {int(k): v for k, v in e["cycles"]["A"]["cycle"].items()}
+    held = e["held"]
     modes = {"active: D toggles every cycle, EN low": (e["active"]["vdd_per_cycle"], e["active"]["clk_per_cycle"]),
              "gated: EN high, D toggles every cycle": (e["gated"]["vdd_per_cycle"], e["gated"]["clk_per_cycle"]),
-             "active, D held at 0": (cyc[3]["vdd"], cyc[3]["clk"]),
-             "active, D held at 1": (cyc[5]["vdd"], cyc[5]["clk"])}
+             "active, D held at 0": (held["q0"]["vdd_per_cycle"], held["q0"]["clk_per_cycle"]),
+             "active, D held at 1": (held["q1"]["vdd_per_cycle"], held["q1"]["clk_per_cycle"])}
     energy_over = override.get("energy", {})
     text.append(f"\nEnergy per cycle at {tt['vdd']:g} V (tt), Q load {e['active']['load'] * 1e15:g} fF:\n\n")
     text.append("| mode | supply energy (fJ/cycle) | supply power (uW) | sine source net (fJ/cycle) |\n|---|---|---|---|\n")
@@ -194,6 +195,6 @@ def datasheet_text(cell: str, meas: dict, area_um2: float, override: dict = None
     r0 = tt["delay"]["rows"][0]
     text.append(f"| clk->Q rise / fall (ps) | {r0['cell_rise'] * 1e12:.2f} / {r0['cell_fall'] * 1e12:.2f} | - |\n")
     text.append(f"| supply energy, data toggling every cycle (fJ/cycle) | {modes['active: D toggles every cycle, EN low'][0] * 1e15:.4f} | - |\n")
-    text.append(f"| supply energy, data held (fJ/cycle) | {(cyc[3]['vdd'] + cyc[5]['vdd']) / 2 * 1e15:.4f} | - |\n")
+    text.append(f"| supply energy, data held (fJ/cycle) | {(held['q0']['vdd_per_cycle'] + held['q1']['vdd_per_cycle']) / 2 * 1e15:.4f} | - |\n")
     text.append(f"| supply energy, gated (fJ/cycle) | {e['gated']['vdd_per_cycle'] * 1e15:.4f} | no enable |\n")
     return "".join(text)

@@ -6,26 +6,56 @@
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
  * 10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.
- * Reference arrival: D, and EN rising, 1.25 ns (T/4, the sine's trough) before
- * the edge; EN falling 3 ns (0.6 T) before, since CKB = NOR(CLK, EN) charges
- * only while both are low.  Not half a period before: that is the falling crossing, where clk->Q
- * sits between its two plateaus (data arriving while CLK is high gives a faster clk->Q); the
- * tables use the slower plateau.  One edge sets the state first; the next edge is measured.
- * Setup/hold: bisection over [-1, lead] ns (setup) and [-1.25, 2] ns (hold):
- * 4 interior probes, required monotonic (fail...fail pass...pass), then 10 halvings (~0.5 ps);
- * the value is the passing end.  Pass, when the edge must capture: Q ends within 10% of VDD of
- * the new value 3T/4 after the edge AND clk->Q <= 1.10 x the reference clk->Q; when EN must block
- * the capture: Q stays within 10% of VDD of its old value.  Q load 5 fF.  Each figure is the
- * worse of the two output directions.
+ * History (every bench): a DC operating point with Q held by the bench (its storage nets set, not
+ * left to the solver), D = Q and EN low unless stated, the clock stopped at its trough; edge 0
+ * changes nothing; edge 1 is measured.  The slowest history of this flop: with the clock running,
+ * a Q held 1, 9 or 100 cycles gives a slower clk->Q each time and approaches it from below, so the
+ * tables bound every running history.
+ * Reference arrival of D: 1.25 ns (T/4, the sine's trough) before the edge.  Not
+ * half a period before: that is the falling crossing, where clk->Q sits between its two plateaus
+ * (data arriving while CLK is high gives a faster clk->Q).  clk->Q tables: D at its reference
+ * arrival, the history above.
+ * Setup/hold pass, where the edge must capture: Q crosses VDD/2 once between T/4 before and 3T/4
+ * after the edge, ends within 10% of VDD of the new level, and clk->Q <= 1.10 x the reference
+ * clk->Q = the same direction's clk->Q with D at its reference arrival and the history above at the
+ * constraint load (the cell_rise/cell_fall figure at 5 fF), for D and EN arcs alike.  Where Q
+ * must stay: Q never leaves its rail by more than 10% of VDD in that window (a glitch fails).
+ * Q load 5 fF.  Each figure is the worst of the cases below:
+ * D setup: (a) Q holds the old level, D changes x before the edge: the edge must capture; (b) Q
+ * holds the new level, D leaves it in a pulse and returns x before the edge: no capture of the pulse.
+ * D hold: (a) the value to capture arrives before the edge, D changes back x after it: the capture
+ * must stay correct and on time; (b) D = Q held, D changes x after the edge: Q must stay.  A pulse's
+ * first change comes at the reference arrival, or earlier so that its ramp ends 5% of a ramp before
+ * the ramp back starts (a pulse that never reaches the rail is no data value), never before the
+ * clock peak after edge 0.
+ * EN rising, for both data values: setup (EN must block the capture) with D arriving early, 3.75 ns
+ * (3T/4, the clock peak after edge 0: the fastest capture, the hardest to block); hold (EN must not
+ * disturb the capture) with D at its reference arrival (the slowest capture).
+ * EN falling, for both data values: gated from the DC point (EN high, D != Q all along: while gated
+ * D moves no internal node); EN falls x before the edge (setup: the edge must capture) or x after
+ * it (hold: the edge must not).
+ * Search: bisection over [-1, 1.25] ns (setup; EN falling [-1, 3] ns) and [-1.25, 2] ns (hold;
+ * EN falling [-3, 2] ns): 4 interior probes, required monotonic (fail...fail pass...pass),
+ * then 10 halvings (~0.5 ps); the value is the passing end, and every point 2, 5, 10 ... 320 ps above it
+ * must pass too (else it moves above the failing point: the contiguous safe side).
  * Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)
  * over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power
- * (when EN/D/Q): supply energy of one whole cycle without data change, half as rise_power and
- * half as fall_power.  Q internal_power (related CLK): supply energy of the cycle in which Q
- * switches during steady toggling (the edge before switched it the other way), minus the mean
- * no-change cycle energy (EN low), minus C_L*VDD^2/2.  So CLK pin energy + Q arc energy + the
- * tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.  (The clk->Q tables come
- * from a capture after a no-change cycle instead: it is ~3% slower, the conservative history.)
- * Leakage: VDD*I(VDD) at the DC operating point (storage node set by .nodeset), per state;
+ * (when EN/D/Q, every state): supply energy of one whole cycle without data change, half as
+ * rise_power and half as fall_power; in a capture state (EN low, D != Q) the mean of the two
+ * no-change states with EN low; gated states do not depend on D.  D and EN internal_power
+ * (when EN/Q, D/Q, every state): a pulse that changes nothing, to the other level at the clock peak
+ * after an edge and back at the trough before the next (50% crossings), costs its excess supply
+ * energy over two no-change cycles (integrated trough to trough over the two cycles around it);
+ * the clock's falling half lies inside the pulse, so STA books it under the pulse's state: the
+ * pin's rise_power and fall_power are each half of that excess less the change of the CLK
+ * fall_power entry.  Q internal_power (related CLK): supply energy of the cycle in which Q
+ * switches during steady toggling (edges 0, 1 and 2 each switch Q, edge 2 is measured), minus the
+ * mean no-change cycle energy (EN low), minus the D transition of that cycle (D internal_power
+ * when !EN and Q at its old level), minus C_L*VDD^2/2.  So CLK pin + D pin + Q arc energy + the
+ * tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.  (The clk->Q tables come from
+ * the history above instead, the slower one.)
+ * Leakage: VDD*I(VDD) at a DC operating point per state (the storage nets forced through switches
+ * that a DC sweep then opens, so the latch keeps its state);
  * cell_leakage_power is the mean of the 16 states.
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
@@ -181,16 +211,34 @@ library (ivrclk_fast_1p32V_m40C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00991201;
-      rise_capacitance : 0.00991227;
-      fall_capacitance : 0.00991174;
+      capacitance : 0.00991218;
+      rise_capacitance : 0.00991242;
+      fall_capacitance : 0.00991193;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00801342");
+          values ("0.00800696");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00801342");
+          values ("0.00800696");
+        }
+      }
+      internal_power () {
+        when : "!EN&!D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00775159");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00775159");
+        }
+      }
+      internal_power () {
+        when : "!EN&D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00775159");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00775159");
         }
       }
       internal_power () {
@@ -212,6 +260,24 @@ library (ivrclk_fast_1p32V_m40C) {
         }
       }
       internal_power () {
+        when : "EN&!D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("1.1616e-06");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("1.1616e-06");
+        }
+      }
+      internal_power () {
+        when : "EN&D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("2.3496e-06");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("2.3496e-06");
+        }
+      }
+      internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
           values ("1.1616e-06");
@@ -225,17 +291,53 @@ library (ivrclk_fast_1p32V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0121264;
-      rise_capacitance : 0.0127048;
-      fall_capacitance : 0.0115479;
+      capacitance : 0.0117711;
+      rise_capacitance : 0.0122988;
+      fall_capacitance : 0.0112433;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.0224377");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.0224377");
+        }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.0257062");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.0257062");
+        }
+      }
+      internal_power () {
+        when : "D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00621241");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00621241");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00468902");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00468902");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.0837402");
+          values ("-0.0472656");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.32031");
+          values ("1.28906");
         }
       }
       timing () {
@@ -245,7 +347,7 @@ library (ivrclk_fast_1p32V_m40C) {
           values ("0.262646");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-0.521289");
+          values ("-1.17969");
         }
       }
     }
@@ -254,14 +356,50 @@ library (ivrclk_fast_1p32V_m40C) {
       nextstate_type : data;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0025859;
-      rise_capacitance : 0.00257895;
-      fall_capacitance : 0.00259284;
+      capacitance : 0.00258579;
+      rise_capacitance : 0.00257889;
+      fall_capacitance : 0.00259268;
+      internal_power () {
+        when : "!EN&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.0209241");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.0209241");
+        }
+      }
+      internal_power () {
+        when : "!EN&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.0177066");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.0177066");
+        }
+      }
+      internal_power () {
+        when : "EN&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("2.53216e-07");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("2.53216e-07");
+        }
+      }
+      internal_power () {
+        when : "EN&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00028239");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00028239");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.2854");
+          values ("0.287598");
         }
         fall_constraint (ivrclk_constraint_sine) {
           values ("0.273096");
@@ -271,10 +409,10 @@ library (ivrclk_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0626953");
+          values ("0.0614258");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.00620117");
+          values ("0.00429688");
         }
       }
     }
@@ -289,10 +427,10 @@ library (ivrclk_fast_1p32V_m40C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (ivrclk_delay_sine_x_load) {
-          values ("0.353525, 0.366811, 0.379536, 0.400906, 0.438969");
+          values ("0.356401, 0.369686, 0.382404, 0.403768, 0.441826");
         }
         rise_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0376685, 0.0527831, 0.0705082, 0.105635, 0.178029");
+          values ("0.0376225, 0.0528046, 0.0704437, 0.105755, 0.178018");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
           values ("0.287289, 0.300492, 0.312813, 0.332649, 0.366256");
@@ -304,10 +442,10 @@ library (ivrclk_fast_1p32V_m40C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.0604345, 0.0638602, 0.0682364, 0.0770239, 0.0945533");
+          values ("0.0395202, 0.042946, 0.0473222, 0.0561097, 0.0736382");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0441892, 0.0406246, 0.0362854, 0.0276505, 0.0103457");
+          values ("0.0264891, 0.0229244, 0.0185853, 0.00995043, -0.00735438");
         }
       }
     }

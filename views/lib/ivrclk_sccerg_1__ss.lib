@@ -6,26 +6,56 @@
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
  * 10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.
- * Reference arrival: D, and EN rising, 1.25 ns (T/4, the sine's trough) before
- * the edge; EN falling 3 ns (0.6 T) before, since CKB = NOR(CLK, EN) charges
- * only while both are low.  Not half a period before: that is the falling crossing, where clk->Q
- * sits between its two plateaus (data arriving while CLK is high gives a faster clk->Q); the
- * tables use the slower plateau.  One edge sets the state first; the next edge is measured.
- * Setup/hold: bisection over [-1, lead] ns (setup) and [-1.25, 2] ns (hold):
- * 4 interior probes, required monotonic (fail...fail pass...pass), then 10 halvings (~0.5 ps);
- * the value is the passing end.  Pass, when the edge must capture: Q ends within 10% of VDD of
- * the new value 3T/4 after the edge AND clk->Q <= 1.10 x the reference clk->Q; when EN must block
- * the capture: Q stays within 10% of VDD of its old value.  Q load 5 fF.  Each figure is the
- * worse of the two output directions.
+ * History (every bench): a DC operating point with Q held by the bench (its storage nets set, not
+ * left to the solver), D = Q and EN low unless stated, the clock stopped at its trough; edge 0
+ * changes nothing; edge 1 is measured.  The slowest history of this flop: with the clock running,
+ * a Q held 1, 9 or 100 cycles gives a slower clk->Q each time and approaches it from below, so the
+ * tables bound every running history.
+ * Reference arrival of D: 1.25 ns (T/4, the sine's trough) before the edge.  Not
+ * half a period before: that is the falling crossing, where clk->Q sits between its two plateaus
+ * (data arriving while CLK is high gives a faster clk->Q).  clk->Q tables: D at its reference
+ * arrival, the history above.
+ * Setup/hold pass, where the edge must capture: Q crosses VDD/2 once between T/4 before and 3T/4
+ * after the edge, ends within 10% of VDD of the new level, and clk->Q <= 1.10 x the reference
+ * clk->Q = the same direction's clk->Q with D at its reference arrival and the history above at the
+ * constraint load (the cell_rise/cell_fall figure at 5 fF), for D and EN arcs alike.  Where Q
+ * must stay: Q never leaves its rail by more than 10% of VDD in that window (a glitch fails).
+ * Q load 5 fF.  Each figure is the worst of the cases below:
+ * D setup: (a) Q holds the old level, D changes x before the edge: the edge must capture; (b) Q
+ * holds the new level, D leaves it in a pulse and returns x before the edge: no capture of the pulse.
+ * D hold: (a) the value to capture arrives before the edge, D changes back x after it: the capture
+ * must stay correct and on time; (b) D = Q held, D changes x after the edge: Q must stay.  A pulse's
+ * first change comes at the reference arrival, or earlier so that its ramp ends 5% of a ramp before
+ * the ramp back starts (a pulse that never reaches the rail is no data value), never before the
+ * clock peak after edge 0.
+ * EN rising, for both data values: setup (EN must block the capture) with D arriving early, 3.75 ns
+ * (3T/4, the clock peak after edge 0: the fastest capture, the hardest to block); hold (EN must not
+ * disturb the capture) with D at its reference arrival (the slowest capture).
+ * EN falling, for both data values: gated from the DC point (EN high, D != Q all along: while gated
+ * D moves no internal node); EN falls x before the edge (setup: the edge must capture) or x after
+ * it (hold: the edge must not).
+ * Search: bisection over [-1, 1.25] ns (setup; EN falling [-1, 3] ns) and [-1.25, 2] ns (hold;
+ * EN falling [-3, 2] ns): 4 interior probes, required monotonic (fail...fail pass...pass),
+ * then 10 halvings (~0.5 ps); the value is the passing end, and every point 2, 5, 10 ... 320 ps above it
+ * must pass too (else it moves above the failing point: the contiguous safe side).
  * Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)
  * over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power
- * (when EN/D/Q): supply energy of one whole cycle without data change, half as rise_power and
- * half as fall_power.  Q internal_power (related CLK): supply energy of the cycle in which Q
- * switches during steady toggling (the edge before switched it the other way), minus the mean
- * no-change cycle energy (EN low), minus C_L*VDD^2/2.  So CLK pin energy + Q arc energy + the
- * tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.  (The clk->Q tables come
- * from a capture after a no-change cycle instead: it is ~3% slower, the conservative history.)
- * Leakage: VDD*I(VDD) at the DC operating point (storage node set by .nodeset), per state;
+ * (when EN/D/Q, every state): supply energy of one whole cycle without data change, half as
+ * rise_power and half as fall_power; in a capture state (EN low, D != Q) the mean of the two
+ * no-change states with EN low; gated states do not depend on D.  D and EN internal_power
+ * (when EN/Q, D/Q, every state): a pulse that changes nothing, to the other level at the clock peak
+ * after an edge and back at the trough before the next (50% crossings), costs its excess supply
+ * energy over two no-change cycles (integrated trough to trough over the two cycles around it);
+ * the clock's falling half lies inside the pulse, so STA books it under the pulse's state: the
+ * pin's rise_power and fall_power are each half of that excess less the change of the CLK
+ * fall_power entry.  Q internal_power (related CLK): supply energy of the cycle in which Q
+ * switches during steady toggling (edges 0, 1 and 2 each switch Q, edge 2 is measured), minus the
+ * mean no-change cycle energy (EN low), minus the D transition of that cycle (D internal_power
+ * when !EN and Q at its old level), minus C_L*VDD^2/2.  So CLK pin + D pin + Q arc energy + the
+ * tool's switching energy C_L*VDD^2/2 = that cycle's supply energy.  (The clk->Q tables come from
+ * the history above instead, the slower one.)
+ * Leakage: VDD*I(VDD) at a DC operating point per state (the storage nets forced through switches
+ * that a DC sweep then opens, so the latch keeps its state);
  * cell_leakage_power is the mean of the 16 states.
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
@@ -181,16 +211,34 @@ library (ivrclk_slow_1p08V_125C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00860932;
-      rise_capacitance : 0.00860916;
-      fall_capacitance : 0.00860947;
+      capacitance : 0.00860912;
+      rise_capacitance : 0.00860906;
+      fall_capacitance : 0.00860919;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00410889");
+          values ("0.00411135");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00410889");
+          values ("0.00411135");
+        }
+      }
+      internal_power () {
+        when : "!EN&!D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00405265");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00405265");
+        }
+      }
+      internal_power () {
+        when : "!EN&D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00405265");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00405265");
         }
       }
       internal_power () {
@@ -212,6 +260,24 @@ library (ivrclk_slow_1p08V_125C) {
         }
       }
       internal_power () {
+        when : "EN&!D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("5.7672e-06");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("5.7672e-06");
+        }
+      }
+      internal_power () {
+        when : "EN&D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("5.9076e-06");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("5.9076e-06");
+        }
+      }
+      internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
           values ("5.7672e-06");
@@ -225,17 +291,53 @@ library (ivrclk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0107389;
-      rise_capacitance : 0.0117467;
-      fall_capacitance : 0.0097312;
+      capacitance : 0.0104729;
+      rise_capacitance : 0.0113328;
+      fall_capacitance : 0.00961296;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00923363");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00923363");
+        }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00678365");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00678365");
+        }
+      }
+      internal_power () {
+        when : "D&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("-0.00102186");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("-0.00102186");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00012049");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00012049");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.154932");
+          values ("-0.0151855");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("2.30781");
+          values ("2.13594");
         }
       }
       timing () {
@@ -245,7 +347,7 @@ library (ivrclk_slow_1p08V_125C) {
           values ("0.354053");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.05894");
+          values ("-1.99219");
         }
       }
     }
@@ -254,14 +356,50 @@ library (ivrclk_slow_1p08V_125C) {
       nextstate_type : data;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00235316;
-      rise_capacitance : 0.00234389;
-      fall_capacitance : 0.00236243;
+      capacitance : 0.00235238;
+      rise_capacitance : 0.00234381;
+      fall_capacitance : 0.00236094;
+      internal_power () {
+        when : "!EN&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.0106782");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.0106782");
+        }
+      }
+      internal_power () {
+        when : "!EN&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.00915565");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.00915565");
+        }
+      }
+      internal_power () {
+        when : "EN&!Q";
+        rise_power (ivrclk_power_sine) {
+          values ("1.86683e-06");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("1.86683e-06");
+        }
+      }
+      internal_power () {
+        when : "EN&Q";
+        rise_power (ivrclk_power_sine) {
+          values ("0.000177298");
+        }
+        fall_power (ivrclk_power_sine) {
+          values ("0.000177298");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.42207");
+          values ("0.425586");
         }
         fall_constraint (ivrclk_constraint_sine) {
           values ("0.361426");
@@ -271,10 +409,10 @@ library (ivrclk_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.293115");
+          values ("0.284863");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-0.050293");
+          values ("-0.0515625");
         }
       }
     }
@@ -289,25 +427,25 @@ library (ivrclk_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (ivrclk_delay_sine_x_load) {
-          values ("0.918675, 0.948405, 0.977286, 1.02716, 1.11802");
+          values ("0.926781, 0.956508, 0.985382, 1.03524, 1.1261");
         }
         rise_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0858076, 0.119248, 0.160258, 0.243341, 0.415695");
+          values ("0.0858302, 0.119187, 0.160159, 0.243348, 0.415665");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
-          values ("0.787335, 0.820836, 0.851824, 0.90127, 0.984528");
+          values ("0.787339, 0.82084, 0.851828, 0.901274, 0.984533");
         }
         fall_transition (ivrclk_delay_sine_x_load) {
-          values ("0.101559, 0.13116, 0.1635, 0.226135, 0.354631");
+          values ("0.10156, 0.131161, 0.163501, 0.226136, 0.354632");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.0327147, 0.0351009, 0.0380757, 0.0439921, 0.0557468");
+          values ("0.0219945, 0.0243809, 0.0273559, 0.0332726, 0.0450273");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0241983, 0.0219123, 0.0190567, 0.0133144, 0.00174621");
+          values ("0.0150402, 0.0127542, 0.00989856, 0.0041563, -0.0074119");
         }
       }
     }

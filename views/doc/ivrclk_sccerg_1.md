@@ -9,23 +9,23 @@ Netlist characterized: `build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spic
 | figure | tt | ss |
 |---|---|---|
 | area (um^2) | 78.0192 | 78.0192 |
-| clk->Q, Q rising (ps), 5 fF | 596.5 | 948.4 |
+| clk->Q, Q rising (ps), 5 fF | 600.8 | 956.5 |
 | clk->Q, Q falling (ps), 5 fF | 488.5 | 820.8 |
-| setup D rising (ps) | 298.6 | 422.1 |
+| setup D rising (ps) | 299.5 | 425.6 |
 | setup D falling (ps) | 277.5 | 361.4 |
-| hold D rising (ps) | 151.6 | 293.1 |
-| hold D falling (ps) | 38.6 | -50.3 |
-| setup EN rising (ps) | -69.2 | -154.9 |
-| setup EN falling (ps) | 1697.7 | 2307.8 |
+| hold D rising (ps) | 147.8 | 284.9 |
+| hold D falling (ps) | 33.5 | -51.6 |
+| setup EN rising (ps) | -5.1 | -15.2 |
+| setup EN falling (ps) | 1640.6 | 2135.9 |
 | hold EN rising (ps) | 281.7 | 354.1 |
-| hold EN falling (ps) | -681.9 | -1058.9 |
+| hold EN falling (ps) | -1507.8 | -1992.2 |
 | leakage, mean of states (nW) | 0.294 | 1.297 |
 
 Energy per cycle at 1.2 V (tt), Q load 5 fF, integrated over whole cycles (VDD supply; the sine source's net energy separately; power = energy x 200 MHz):
 
 | mode | supply energy (fJ/cycle) | supply power (uW) | sine source net (fJ/cycle) |
 |---|---|---|---|
-| active: D toggles every cycle, EN low | 52.96 | 10.59 | 0.77 |
+| active: D toggles every cycle, EN low | 52.97 | 10.59 | 0.78 |
 | gated: EN high, D toggles every cycle | 0.01 | 0.0011 | 0.08 |
 | active, D held at 0 | 11.69 | 2.34 | 0.58 |
 | active, D held at 1 | 11.01 | 2.20 | 0.58 |
@@ -39,12 +39,12 @@ Kit cells measured by `ivrclk.compare_kit` on their klayout-pex extraction (kit 
 | figure | ivrclk_sccerg_1 | sg13g2_dfrbp_1 | sg13g2_dlygate4sd3_1 |
 |---|---|---|---|
 | area (um^2) | 78.0192 | 52.6176 | 16.3296 |
-| clk->Q rise / fall (ps) | 596.5 / 488.5 | 251.5 / 236.7 (228.1 / 205.9); kit Liberty 238.3 / 219.3 | - |
+| clk->Q rise / fall (ps) | 600.8 / 488.5 | 251.5 / 236.7 (228.1 / 205.9); kit Liberty 238.3 / 219.3 | - |
 | A->X delay rise / fall (ps) | - | - | 426.6 / 446.9 (383.7 / 398.5); kit Liberty 399.6 / 416.0 |
-| supply energy, data toggling every cycle (fJ/cycle) | 52.96 | 62.95 (51.70) | 26.68 (23.84) |
+| supply energy, data toggling every cycle (fJ/cycle) | 52.97 | 62.95 (51.70) | 26.68 (23.84) |
 | supply energy, data held (fJ/cycle) | 11.35 | 24.17 (19.10) | - |
 | supply energy, gated (fJ/cycle) | 0.01 | no enable | - |
-| clock pin charge x VDD (fJ/cycle) | 11.97 (sine: 0.77 net) | 6.02 (a CMOS clock driver spends it) | - |
+| clock pin charge x VDD (fJ/cycle) | 11.97 (sine: 0.78 net) | 6.02 (a CMOS clock driver spends it) | - |
 
 ## Published reference (not a pass mark)
 
