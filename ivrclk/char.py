@@ -912,11 +912,17 @@ class FlopBench:
 LEAKAGE_STATES = [(c, e, d, q) for c in (0, 1) for e in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 
+def pattern_corners() -> list:
+    """Corners whose energy-per-cycle patterns the datasheet reports: the sign-off corners of
+    spec.yaml (ff has no datasheet column, so it does not pay for them)."""
+    return list(spec()["signoff_corners"])
+
+
 def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = None) -> dict:
     """Every figure of one corner, in SI units (s, F, J, W).  patterns: energy-per-cycle benches
-    (default: at the typical corner only)."""
+    (default: at the sign-off corners, pattern_corners())."""
     fb = FlopBench(net, corner, runner, steer=True)
-    patterns = (corner == "tt") if patterns is None else patterns
+    patterns = (corner in pattern_corners()) if patterns is None else patterns
     jobs = {}
     for load in LOADS_PF:
         for qd in ("rise", "fall"):

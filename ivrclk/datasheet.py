@@ -66,7 +66,16 @@ def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
     f_hz = figs["frequency_hz"]
     tt = figs["corners"]["tt"]
     pats = tt["patterns"]
+    # energy per cycle: one column group per sign-off corner, each from that corner's own patterns
+    energy_corners = list(spec()["signoff_corners"])
+    for c in energy_corners:
+        if "patterns" not in figs["corners"].get(c, {}):
+            raise DatasheetError(f"{figures_path}: no energy-per-cycle patterns at sign-off corner {c} "
+                                 "(python -m ivrclk.liberty --update)")
     load_pf = tt["patterns_load_pf"]
+    if any(figs["corners"][c]["patterns_load_pf"] != load_pf for c in energy_corners):
+        raise DatasheetError(f"{figures_path}: energy patterns at different Q loads "
+                             f"{ {c: figs['corners'][c]['patterns_load_pf'] for c in energy_corners} }")
     out = []
     w = out.append
     sig = [c for c in ("tt", "ss") if c in libs]
@@ -98,16 +107,26 @@ def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
     w("| leakage, mean of states (nW) | " +
       " | ".join(f"{libs[c]['cell_leakage_power'] * 1e-3:.3f}" for c in sig) + " |\n")
     w("\n")
-    w(f"Energy per cycle at {tt['vdd']:g} V (tt), Q load {load_pf * 1e3:g} fF, integrated over whole cycles "
+    def group(c):
+        return f"{c} ({figs['corners'][c]['vdd']:g} V)"
+    w(f"Energy per cycle at the sign-off corners ({', '.join(group(c) for c in energy_corners)}), "
+      f"Q load {load_pf * 1e3:g} fF, integrated over whole cycles "
       f"(VDD supply; the sine source's net energy separately; power = energy x {f_hz / 1e6:g} MHz):\n\n")
-    w("| mode | supply energy (fJ/cycle) | supply power (uW) | sine source net (fJ/cycle) |\n|---|---|---|---|\n")
+    columns = ("supply energy (fJ/cycle)", "supply power (uW)", "sine source net (fJ/cycle)")
+    w("| mode | " + " | ".join(f"{group(c)}: {col}" for c in energy_corners for col in columns) + " |\n"
+      "|---|" + "---|" * (len(columns) * len(energy_corners)) + "\n")
     for key, label in (("active", "active: D toggles every cycle, EN low"),
                        ("gated", "gated: EN high, D toggles every cycle"),
                        ("active_d0_held", "active, D held at 0"),
                        ("active_d1_held", "active, D held at 1")):
-        p = pats[key]
-        w(f"| {label} | {_fj(p['supply'])} | {_uw(p['supply'], f_hz)} | {_fj(p['clock_source'])} |\n")
-    w(f"\nThe sine returns most of the clock pin's charge: the pin swings {_fj(pats['active']['clock_pin_charge_swing'])} fJ "
+        cells_ = []
+        for c in energy_corners:
+            p = figs["corners"][c]["patterns"][key]
+            cells_ += [_fj(p["supply"]), _uw(p["supply"], f_hz), _fj(p["clock_source"])]
+        w(f"| {label} | " + " | ".join(cells_) + " |\n")
+    swings = ", ".join(f"{_fj(figs['corners'][c]['patterns']['active']['clock_pin_charge_swing'])} fJ at {c}"
+                       for c in energy_corners)
+    w(f"\nThe sine returns most of the clock pin's charge: the pin swings {swings} "
       f"(charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.\n\n")
     # --- kit comparison ---------------------------------------------------------------------
     fl, dl = kit["cells"]["sg13g2_dfrbp_1"], kit["cells"]["sg13g2_dlygate4sd3_1"]

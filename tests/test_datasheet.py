@@ -11,6 +11,7 @@ import pytest
 from ivrclk import compare_kit, datasheet, liberty
 from ivrclk.cells import flops
 from ivrclk.char import CONSTRAINT_LOAD_PF, LOADS_PF
+from ivrclk.spec import corner as spec_corner, spec
 
 FLOPS = flops()
 ids = [c.name for c in FLOPS]
@@ -49,9 +50,16 @@ def test_datasheet_figures_are_the_liberty_figures(cell):
         hold = lib["pins"]["D"]["timing"][("CLK", "hold_rising")]["fall_constraint"][0]
         assert row(text, "setup D rising (ps)")[n] == f"{setup * 1e3:.1f}"
         assert row(text, "hold D falling (ps)")[n] == f"{hold * 1e3:.1f}"
-    figs = json.loads(liberty.figures_json(cell.name).read_text())["corners"]["tt"]["patterns"]
-    assert row(text, "active: D toggles every cycle")[0] == f"{figs['active']['supply'] * 1e15:.2f}"
-    assert row(text, "gated: EN high")[0] == f"{figs['gated']['supply'] * 1e15:.2f}"
+    # energy per cycle: one column group (supply, power, sine source) per sign-off corner, its VDD stated
+    figs = json.loads(liberty.figures_json(cell.name).read_text())["corners"]
+    header = row(text, "mode")
+    for n, corner in enumerate(spec()["signoff_corners"]):
+        pats = figs[corner]["patterns"]
+        assert header[3 * n].startswith(f"{corner} ({spec_corner(corner)['vdd']:g} V): supply energy"), header
+        for label, key in (("active: D toggles every cycle", "active"), ("gated: EN high", "gated"),
+                           ("active, D held at 0", "active_d0_held"), ("active, D held at 1", "active_d1_held")):
+            assert row(text, label)[3 * n] == f"{pats[key]['supply'] * 1e15:.2f}", (corner, label)
+            assert row(text, label)[3 * n + 2] == f"{pats[key]['clock_source'] * 1e15:.2f}", (corner, label)
 
 
 @pytest.mark.parametrize("cell", FLOPS, ids=ids)
@@ -94,3 +102,16 @@ def test_missing_view_is_named(tmp_path):
     libs, figs, kit = datasheet.committed_sources(c)
     with pytest.raises(datasheet.DatasheetError, match="nothing.json"):
         datasheet.render(c, libs, tmp_path / "nothing.json", kit)
+
+
+def test_missing_signoff_energy_is_named(tmp_path):
+    """Figures without the energy patterns of a sign-off corner: an error naming the file and the corner."""
+    c = FLOPS[0]
+    libs, figs, kit = datasheet.committed_sources(c)
+    data = json.loads(figs.read_text())
+    corner = spec()["signoff_corners"][-1]
+    del data["corners"][corner]["patterns"]
+    broken = tmp_path / "no_patterns.figures.json"
+    broken.write_text(json.dumps(data))
+    with pytest.raises(datasheet.DatasheetError, match=rf"no_patterns.figures.json.*corner {corner}"):
+        datasheet.render(c, libs, broken, kit)

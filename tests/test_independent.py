@@ -235,25 +235,100 @@ SHEET_GATES = {  # row label builder, our value (in the row's unit), tolerance (
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
-@pytest.mark.parametrize("gate", sorted(SHEET_GATES) + ["energy"])
+@pytest.mark.parametrize("gate", sorted(SHEET_GATES))
 @pytest.mark.parametrize("cell", FLOPS)
 def test_synthetic_datasheet_gate_edges(cell, gate, side, measured):
     meas = {corner: measured(cell, corner) for corner in CORNERS}
     c = cells.cell(cell)
     assert c.gds.exists(), f"{c.gds}: no GDS, the area cannot be measured (make gds)"
     for fraction, should_pass in ((damage.INSIDE, True), (damage.PAST, False)):
-        if gate == "energy":
-            mode = "active: D toggles every cycle, EN low"
-            ours = meas["tt"]["energy"]["active"]["vdd_per_cycle"]
-            value = ours + side * fraction * compare.allowed(ours, compare.ENERGY_REL, compare.ENERGY_ABS)
-            override, entry = {"energy": {mode: value}}, "datasheet energy active supply (fJ/cycle)"
-        else:
-            label_of, ours_of, (rel, abs_), entry = SHEET_GATES[gate]
-            ours = ours_of(meas)
-            value = ours + side * fraction * max(rel * abs(ours), abs_)
-            override = {label_of(meas): {"tt": value}}
+        label_of, ours_of, (rel, abs_), entry = SHEET_GATES[gate]
+        ours = ours_of(meas)
+        value = ours + side * fraction * max(rel * abs(ours), abs_)
+        override = {label_of(meas): {"tt": value}}
         tag = f"synthetic_{gate}_{'in' if should_pass else 'out'}_{'hi' if side > 0 else 'lo'}"
         sheet = datasheet.read(_synthetic_sheet(cell, meas, override, tag))
         hits = [f for f in datasheet.check(sheet, meas, c) if f.entry == entry]
         assert hits, f"no finding named {entry!r}"
         assert hits[0].ok == should_pass, f"{tag}: {hits[0]}"
+
+
+ENERGY_MODES = {  # datasheet row label -> (finding key, our figure from measure.py's energy record)
+    "active: D toggles every cycle, EN low": ("active", lambda e: e["active"]),
+    "gated: EN high, D toggles every cycle": ("gated", lambda e: e["gated"]),
+    "active, D held at 0": ("d held at 0", lambda e: e["held"]["q0"]),
+    "active, D held at 1": ("d held at 1", lambda e: e["held"]["q1"]),
+}
+ENERGY_COLUMNS = {"supply": ("vdd_per_cycle", "supply (fJ/cycle)"), "power": ("vdd_per_cycle", "supply power (uW)"),
+                  "source": ("clk_per_cycle", "sine source net (fJ/cycle)")}
+
+
+# every energy figure of the datasheet at each sign-off corner: mode x column, and the clock pin swing (one a corner)
+ENERGY_CASES = ([(corner, mode, column) for corner in CORNERS for mode in sorted(ENERGY_MODES)
+                 for column in sorted(ENERGY_COLUMNS)] +
+                [(corner, None, "clock_pin_swing") for corner in CORNERS])
+
+
+def _energy_case_id(case):
+    corner, mode, column = case
+    return f"{corner}-{ENERGY_MODES[mode][0].replace(' ', '_') if mode else 'clk'}-{column}"
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("case", ENERGY_CASES, ids=[_energy_case_id(c) for c in ENERGY_CASES])
+@pytest.mark.parametrize("cell", FLOPS)
+def test_synthetic_datasheet_energy_gate_edges(cell, case, side, measured):
+    """Just inside the energy tolerance (15% or 1 fJ) passes, just past it fails, on both sides."""
+    corner, mode, column = case
+    meas = {c: measured(cell, c) for c in CORNERS}
+    c = cells.cell(cell)
+    assert c.gds.exists(), f"{c.gds}: no GDS, the area cannot be measured (make gds)"
+    e = meas[corner]["energy"]
+    if column == "clock_pin_swing":
+        clk_rise = [x["C"] for x in e["pin_cap"]["CLK"] if x["dir"] == "rise"]
+        ours = sum(clk_rise) / len(clk_rise) * meas[corner]["vdd"] ** 2
+        entry = f"datasheet clock pin charge x VDD (fJ/cycle) {corner}"
+    else:
+        key, figure = ENERGY_MODES[mode]
+        field, label = ENERGY_COLUMNS[column]
+        ours = figure(e)[field]
+        entry = f"datasheet energy {key} {label} {corner}"
+    for fraction, should_pass in ((damage.INSIDE, True), (damage.PAST, False)):
+        value = ours + side * fraction * compare.allowed(ours, compare.ENERGY_REL, compare.ENERGY_ABS)
+        override = ({"swing": {corner: value}} if column == "clock_pin_swing"
+                    else {"energy": {(corner, mode, column): value}})
+        tag = f"synthetic_energy_{_energy_case_id(case)}_{'in' if should_pass else 'out'}_{'hi' if side > 0 else 'lo'}"
+        sheet = datasheet.read(_synthetic_sheet(cell, meas, override, tag))
+        hits = [f for f in datasheet.check(sheet, meas, c) if f.entry == entry]
+        assert hits, f"no finding named {entry!r}"
+        assert hits[0].ok == should_pass, f"{tag}: {hits[0]}"
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_datasheet_energy_corner_missing_or_unmeasured_fails(cell, measured):
+    """A sign-off corner without its energy column group fails (not skipped); so do a column group at a
+    corner we do not measure and a stated VDD that is not the corner's."""
+    meas = {c: measured(cell, c) for c in CORNERS}
+    c = cells.cell(cell)
+    text = synth.datasheet_text(cell, meas, datasheet.gds_area(c) * 1e12)
+    sheet = datasheet.read(_write_sheet(cell, text, "energy_both_corners"))
+    assert not compare.failures(datasheet.check(sheet, meas, c))
+    last = CORNERS[-1]
+    # checked against the other corners only: the last corner's column group is a figure nobody measured
+    fewer = datasheet.check(sheet, {k: v for k, v in meas.items() if k != last}, c)
+    assert any(f.entry == f"datasheet energy {last}" and not f.ok for f in fewer), "unmeasured corner not flagged"
+    group = f"{last} ({meas[last]['vdd']:g} V)"
+    wrong_vdd = meas[last]["vdd"] + 0.12
+    wrong = datasheet.read(_write_sheet(cell, text.replace(group, f"{last} ({wrong_vdd:g} V)"), "energy_wrong_vdd"))
+    assert any(f.entry == f"datasheet energy VDD {last}" and not f.ok for f in datasheet.check(wrong, meas, c))
+    # the column group missing: its figures fail as not found
+    gone = datasheet.read(_write_sheet(cell, text.replace(group, "xx"), "energy_group_gone"))
+    fails = {f.entry for f in compare.failures(datasheet.check(gone, meas, c))}
+    assert f"datasheet energy active supply (fJ/cycle) {last}" in fails and f"datasheet energy VDD {last}" in fails
+
+
+def _write_sheet(cell, text, tag):
+    p = OUT / f"{cell}__{tag}.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    return p

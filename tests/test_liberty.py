@@ -5,7 +5,7 @@ OpenSTA, and the gate itself checked just inside and just past its limits.
 Regeneration takes the extracted netlist when the cell has a GDS (else the schematic) and runs
 IVRCLK_WORKERS ngspice processes (2 by default; CI sets $(nproc)); it is cached in build/char/ by
 an input hash (netlist, char.py, spec.yaml).  Measured on the extracted netlist: about 435 ngspice
-runs and 8.5 CPU-minutes per corner (25.4 CPU-minutes for tt, ss and ff: 4.3 min wall with 6
+runs and 8.5 CPU-minutes per corner (tt and ss 438 with the four energy-per-cycle patterns, ~9 s CPU) (25.4 CPU-minutes for tt, ss and ff: 4.3 min wall with 6
 workers, about 3.3 min with 8); the rest of this file takes seconds.
 """
 import json
@@ -189,9 +189,10 @@ def convention_holds(predicted, measured):
 
 
 @pytest.mark.parametrize("cell", FLOPS, ids=ids)
-def test_power_convention_predicts_active_energy(cell):
-    lib = liberty.read(cell.liberty("tt"))["cells"][cell.name]
-    figs = json.loads(liberty.figures_json(cell.name).read_text())["corners"]["tt"]
+@pytest.mark.parametrize("corner", spec()["signoff_corners"])   # the corners with energy patterns
+def test_power_convention_predicts_active_energy(cell, corner):
+    lib = liberty.read(cell.liberty(corner))["cells"][cell.name]
+    figs = json.loads(liberty.figures_json(cell.name).read_text())["corners"][corner]
     measured = figs["patterns"]["active"]["supply"]
     predicted = predicted_active_energy(lib, figs["patterns_load_pf"], figs["vdd"])
     assert convention_holds(predicted, measured), (predicted, measured)

@@ -3,7 +3,8 @@ our own measurements, with the tolerance of the same quantity in compare.py.  Fi
 and of the published paper are references, not ours, and are not checked.
 
 The datasheet is read as markdown tables: rows are matched by their label (regular expressions below), the
-corner by the column header.  A figure we expect and do not find is a failure, not a skip."""
+corner by the column header (the energy table: one column group per corner, headed '<corner> (<VDD> V): ...',
+the stated VDD checked against spec.yaml too).  A figure we expect and do not find is a failure, not a skip."""
 import re
 from pathlib import Path
 
@@ -47,19 +48,22 @@ def _num(cell: str):
 
 
 def read(path) -> dict:
-    """{'figures': {(label, corner): value}, 'energy': {mode: {column: value}}, 'energy_load_fF', 'ours_tt': {...}}"""
+    """{'figures': {(label, corner): value}, 'energy': {mode: {corner: {column: value}}},
+    'energy_vdd': {corner: stated VDD}, 'energy_load_fF', 'clock_pin_swing_fJ': {corner: value}, 'ours_tt': {...}}"""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as e:
         raise DatasheetReadError(f"{path}: cannot read ({e.strerror})") from e
-    out = {"path": str(path), "figures": {}, "energy": {}, "energy_load_fF": None, "ours_tt": {}, "text": text}
+    out = {"path": str(path), "figures": {}, "energy": {}, "energy_vdd": {}, "energy_load_fF": None,
+           "clock_pin_swing_fJ": {}, "ours_tt": {}, "text": text}
     m = re.search(r"Q load\s+([\d.]+)\s*fF", text)
     if m:
         out["energy_load_fF"] = float(m.group(1))
-    m = re.search(r"pin swings\s+([\d.]+)\s*fJ", text)
+    m = re.search(r"pin swings\s+(.*?)\(", text)     # '11.97 fJ at tt, 9.43 fJ at ss ('
     if m:
-        out["clock_pin_swing_fJ"] = float(m.group(1))
+        for value, corner in re.findall(r"([-+]?\d+(?:\.\d+)?)\s*fJ at (tt|ss|ff)\b", m.group(1)):
+            out["clock_pin_swing_fJ"][corner] = float(value)
     for header, rows in tables(text):
         h = [x.lower() for x in header]
         if h[0] == "figure" and any(c in ("tt", "ss") for c in h[1:]):
@@ -68,8 +72,18 @@ def read(path) -> dict:
                     if corner in ("tt", "ss", "ff") and col < len(r):
                         out["figures"][(r[0], corner)] = _num(r[col])
         elif h[0] == "mode" and any("supply energy" in c for c in h):
+            # column group per corner: '<corner> (<vdd> V): <quantity>'; a column without one is no corner's
+            groups = {}
+            for i, col in enumerate(h[1:], 1):
+                g = re.match(r"(tt|ss|ff)\s*\(\s*([\d.]+)\s*v\s*\)\s*:\s*(.+)", col)
+                if g:
+                    groups[i] = (g.group(1), g.group(3))
+                    out["energy_vdd"][g.group(1)] = float(g.group(2))
             for r in rows:
-                out["energy"][r[0]] = {h[i]: _num(r[i]) for i in range(1, min(len(h), len(r)))}
+                out["energy"][r[0]] = {}
+                for i, (corner, quantity) in groups.items():
+                    if i < len(r):
+                        out["energy"][r[0]].setdefault(corner, {})[quantity] = _num(r[i])
         elif h[0] == "figure" and len(h) > 1 and h[1] not in ("tt", "ss"):
             # beside the kit's cells: the second column is ours (tt)
             for r in rows:
@@ -164,14 +178,17 @@ def check(sheet: dict, meas: dict, cell) -> list:
         states = meas[corner]["leakage"]["states"]
         ours = sum(s["power"] for s in states) / len(states) * 1e9
         add(f"leakage mean {corner}", v, ours, lambda a, b: within(a, b, LEAK_REL, 0.0), "nW")
-    # energy per cycle at tt (1.2 V)
-    tt = meas.get("tt")
-    if tt is not None:
-        e = tt["energy"]
-        vdd = tt["vdd"]
-        load = (sheet["energy_load_fF"] or 0) * 1e-15
-        f = 1 / tt["period"]
-        la = e["cycles"]["A"]["load"]
+    # energy per cycle at every corner the datasheet's energy table must carry (each sign-off corner measured)
+    load = (sheet["energy_load_fF"] or 0) * 1e-15
+    if sheet["energy_load_fF"] is None:
+        out.append(Finding("datasheet energy load", False, None, None, "", "no 'Q load .. fF' stated"))
+    ok = lambda a, b: within(a, b, ENERGY_REL, ENERGY_ABS)  # noqa: E731
+    ours_by_corner = {}
+    for corner in corners:
+        m = meas[corner]
+        e = m["energy"]
+        vdd = m["vdd"]
+        f = 1 / m["period"]
         # data toggling every cycle: Q moves once a cycle, half of them rising: C V^2 / 2 per cycle per farad
         active = e["active"]["vdd_per_cycle"] + 0.5 * (load - e["active"]["load"]) * vdd ** 2
         held0 = e["held"]["q0"]["vdd_per_cycle"]
@@ -181,27 +198,41 @@ def check(sheet: dict, meas: dict, cell) -> list:
                 "gated": (gated, e["gated"]["clk_per_cycle"]),
                 "d held at 0": (held0, e["held"]["q0"]["clk_per_cycle"]),
                 "d held at 1": (held1, e["held"]["q1"]["clk_per_cycle"])}
-        if sheet["energy_load_fF"] is None:
-            out.append(Finding("datasheet energy load", False, None, la, "", "no 'Q load .. fF' stated"))
+        ours_by_corner[corner] = ours
+        stated = sheet["energy_vdd"].get(corner)
+        out.append(Finding(f"datasheet energy VDD {corner}", stated is not None and abs(stated - vdd) <= 1e-6,
+                           stated, vdd, "V, spec.yaml", "" if stated is not None else "no column group for the corner"))
         for key, (supply, source) in ours.items():
             row = next((r for k, r in sheet["energy"].items()
                         if (key in k.lower() if "held" in key else k.lower().startswith(key))), None)
             if row is None:
-                out.append(Finding(f"datasheet energy {key}", False, None, supply, "", "row not found"))
+                out.append(Finding(f"datasheet energy {key} {corner}", False, None, supply, "", "row not found"))
                 continue
-            col = {c: v for c, v in row.items()}
+            col = row.get(corner, {})
             sup = next((v for c, v in col.items() if "supply energy" in c), None)
             pwr = next((v for c, v in col.items() if "supply power" in c), None)
             src = next((v for c, v in col.items() if "sine source" in c), None)
-            ok = lambda a, b: within(a, b, ENERGY_REL, ENERGY_ABS)  # noqa: E731
-            add(f"energy {key} supply (fJ/cycle)", None if sup is None else sup * 1e-15, supply, ok, "energy tolerance")
-            add(f"energy {key} supply power (uW)", None if pwr is None else pwr * 1e-6 / f, supply, ok, "energy tolerance")
-            add(f"energy {key} sine source net (fJ/cycle)", None if src is None else src * 1e-15, source, ok,
+            add(f"energy {key} supply (fJ/cycle) {corner}", None if sup is None else sup * 1e-15, supply, ok,
+                "energy tolerance")
+            add(f"energy {key} supply power (uW) {corner}", None if pwr is None else pwr * 1e-6 / f, supply, ok,
+                "energy tolerance")
+            add(f"energy {key} sine source net (fJ/cycle) {corner}", None if src is None else src * 1e-15, source, ok,
                 "energy tolerance")
         clk_rise = [c["C"] for c in e["pin_cap"]["CLK"] if c["dir"] == "rise"]
         swing = sum(clk_rise) / len(clk_rise) * vdd ** 2
-        add("clock pin charge x VDD (fJ/cycle)", sheet.get("clock_pin_swing_fJ") and sheet["clock_pin_swing_fJ"] * 1e-15,
-            swing, lambda a, b: within(a, b, ENERGY_REL, ENERGY_ABS), "energy tolerance")
+        stated_swing = sheet["clock_pin_swing_fJ"].get(corner)
+        add(f"clock pin charge x VDD (fJ/cycle) {corner}", None if stated_swing is None else stated_swing * 1e-15,
+            swing, ok, "energy tolerance")
+    # a figure the datasheet reports and we do not measure is unchecked: a failure, not a pass
+    for corner in sorted((set(sheet["energy_vdd"]) | set(sheet["clock_pin_swing_fJ"])) - set(corners)):
+        out.append(Finding(f"datasheet energy {corner}", False, None, None, "",
+                           "energy figures at a corner the independent bench does not measure"))
+    tt = meas.get("tt")
+    if tt is not None:
+        la = tt["energy"]["cycles"]["A"]["load"]
+        active, _ = ours_by_corner["tt"]["active"]
+        held0, held1 = ours_by_corner["tt"]["d held at 0"][0], ours_by_corner["tt"]["d held at 1"][0]
+        gated = ours_by_corner["tt"]["gated"][0]
         # the same figures repeated beside the kit's cells
         ot = sheet["ours_tt"]
         for label, ours_v, scale, tol in (

@@ -152,7 +152,9 @@ library (independent_synthetic) {{
 
 def datasheet_text(cell: str, meas: dict, area_um2: float, override: dict = None) -> str:
     """A datasheet in the committed layout (views/doc/<cell>.md), written from OUR figures: a test input
-    for datasheet.check.  override: {row label: {corner: value}} replaces single figures."""
+    for datasheet.check.  override: {row label: {corner: value}} replaces single figures of the figures table;
+    {"energy": {(corner, mode label, 'supply'|'power'|'source'): J per cycle}} and {"swing": {corner: J}} those
+    of the energy table and of the clock pin sentence."""
     override = override or {}
     corners = [c for c in ("tt", "ss") if c in meas]
     load = meas[corners[0]]["delay"]["rows"][0]["load"]
@@ -168,29 +170,53 @@ def datasheet_text(cell: str, meas: dict, area_um2: float, override: dict = None
     rows["leakage, mean of states (nW)"] = {
         c: sum(s["power"] for s in meas[c]["leakage"]["states"]) / 16 * 1e9 for c in corners}
     for label, vals in override.items():
-        if label != "energy":
+        if label not in ("energy", "swing"):     # those two are applied to the energy table below
             rows[label] = dict(rows.get(label, {}), **vals)
     text = [f"# {cell}\n\nsynthetic datasheet (test input)\n\n## Figures\n\n",
             "| figure | " + " | ".join(corners) + " |\n|---|" + "---|" * len(corners) + "\n"]
     for label, vals in rows.items():
         text.append(f"| {label} | " + " | ".join(f"{vals[c]:.6g}" for c in corners) + " |\n")
+    # energy: one column group per corner, '<corner> (<vdd> V): <quantity>', as the committed page
+    modes = ("active: D toggles every cycle, EN low", "gated: EN high, D toggles every cycle",
+             "active, D held at 0", "active, D held at 1")
+
+    def energies(m):
+        e = m["energy"]
+        held = e["held"]
+        return dict(zip(modes, ((e["active"]["vdd_per_cycle"], e["active"]["clk_per_cycle"]),
+                                (e["gated"]["vdd_per_cycle"], e["gated"]["clk_per_cycle"]),
+                                (held["q0"]["vdd_per_cycle"], held["q0"]["clk_per_cycle"]),
+                                (held["q1"]["vdd_per_cycle"], held["q1"]["clk_per_cycle"]))))
+    # override["energy"]: {(corner, mode, 'supply'|'power'|'source'): value in J (power: J/cycle as well)}
+    energy_over = override.get("energy", {})
+    swing_over = override.get("swing", {})
     tt = meas["tt"]
     e = tt["energy"]
-    f = 1 / tt["period"]
     held = e["held"]
-    modes = {"active: D toggles every cycle, EN low": (e["active"]["vdd_per_cycle"], e["active"]["clk_per_cycle"]),
-             "gated: EN high, D toggles every cycle": (e["gated"]["vdd_per_cycle"], e["gated"]["clk_per_cycle"]),
-             "active, D held at 0": (held["q0"]["vdd_per_cycle"], held["q0"]["clk_per_cycle"]),
-             "active, D held at 1": (held["q1"]["vdd_per_cycle"], held["q1"]["clk_per_cycle"])}
-    energy_over = override.get("energy", {})
-    text.append(f"\nEnergy per cycle at {tt['vdd']:g} V (tt), Q load {e['active']['load'] * 1e15:g} fF:\n\n")
-    text.append("| mode | supply energy (fJ/cycle) | supply power (uW) | sine source net (fJ/cycle) |\n|---|---|---|---|\n")
-    for label, (sup, src) in modes.items():
-        sup = energy_over.get(label, sup)
-        text.append(f"| {label} | {sup * 1e15:.4f} | {sup * f * 1e6:.4f} | {src * 1e15:.4f} |\n")
-    clk_rise = [c["C"] for c in e["pin_cap"]["CLK"] if c["dir"] == "rise"]
-    swing = sum(clk_rise) / len(clk_rise) * tt["vdd"] ** 2
-    text.append(f"\nThe sine returns most of the clock pin's charge: the pin swings {swing * 1e15:.3f} fJ per cycle.\n\n")
+    groups = {c: f"{c} ({meas[c]['vdd']:g} V)" for c in corners}
+    text.append(f"\nEnergy per cycle at {', '.join(groups.values())}, Q load {e['active']['load'] * 1e15:g} fF:\n\n")
+    text.append("| mode | " + " | ".join(f"{groups[c]}: {q}" for c in corners for q in
+                                        ("supply energy (fJ/cycle)", "supply power (uW)", "sine source net (fJ/cycle)"))
+                + " |\n|---|" + "---|" * (3 * len(corners)) + "\n")
+    per_corner = {c: energies(meas[c]) for c in corners}
+    for label in modes:
+        cells_ = []
+        for c in corners:
+            sup, src = per_corner[c][label]
+            f = 1 / meas[c]["period"]
+            sup_e = energy_over.get((c, label, "supply"), sup)
+            pwr_e = energy_over.get((c, label, "power"), sup_e)
+            src_e = energy_over.get((c, label, "source"), src)
+            cells_ += [f"{sup_e * 1e15:.4f}", f"{pwr_e * f * 1e6:.6f}", f"{src_e * 1e15:.4f}"]
+        text.append(f"| {label} | " + " | ".join(cells_) + " |\n")
+    swings = []
+    for c in corners:
+        clk_rise = [x["C"] for x in meas[c]["energy"]["pin_cap"]["CLK"] if x["dir"] == "rise"]
+        swing = swing_over.get(c, sum(clk_rise) / len(clk_rise) * meas[c]["vdd"] ** 2)
+        swings.append(f"{swing * 1e15:.3f} fJ at {c}")
+    text.append(f"\nThe sine returns most of the clock pin's charge: the pin swings {', '.join(swings)} "
+                "(charge in the rising half x VDD) per cycle.\n\n")
+    modes = per_corner["tt"]
     text.append("## Beside the kit's cells\n\n| figure | ours | sg13g2_dfrbp_1 |\n|---|---|---|\n")
     r0 = tt["delay"]["rows"][0]
     text.append(f"| clk->Q rise / fall (ps) | {r0['cell_rise'] * 1e12:.2f} / {r0['cell_fall'] * 1e12:.2f} | - |\n")

@@ -21,16 +21,16 @@ Netlist characterized: `build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spic
 | hold EN falling (ps) | -1507.8 | -1992.2 |
 | leakage, mean of states (nW) | 0.294 | 1.297 |
 
-Energy per cycle at 1.2 V (tt), Q load 5 fF, integrated over whole cycles (VDD supply; the sine source's net energy separately; power = energy x 200 MHz):
+Energy per cycle at the sign-off corners (tt (1.2 V), ss (1.08 V)), Q load 5 fF, integrated over whole cycles (VDD supply; the sine source's net energy separately; power = energy x 200 MHz):
 
-| mode | supply energy (fJ/cycle) | supply power (uW) | sine source net (fJ/cycle) |
-|---|---|---|---|
-| active: D toggles every cycle, EN low | 52.97 | 10.59 | 0.78 |
-| gated: EN high, D toggles every cycle | 0.01 | 0.0011 | 0.08 |
-| active, D held at 0 | 11.69 | 2.34 | 0.58 |
-| active, D held at 1 | 11.01 | 2.20 | 0.58 |
+| mode | tt (1.2 V): supply energy (fJ/cycle) | tt (1.2 V): supply power (uW) | tt (1.2 V): sine source net (fJ/cycle) | ss (1.08 V): supply energy (fJ/cycle) | ss (1.08 V): supply power (uW) | ss (1.08 V): sine source net (fJ/cycle) |
+|---|---|---|---|---|---|---|
+| active: D toggles every cycle, EN low | 52.97 | 10.59 | 0.78 | 39.48 | 7.90 | 0.58 |
+| gated: EN high, D toggles every cycle | 0.01 | 0.0011 | 0.08 | 0.02 | 0.0033 | 0.08 |
+| active, D held at 0 | 11.69 | 2.34 | 0.58 | 8.22 | 1.64 | 0.44 |
+| active, D held at 1 | 11.01 | 2.20 | 0.58 | 7.99 | 1.60 | 0.45 |
 
-The sine returns most of the clock pin's charge: the pin swings 11.97 fJ (charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.
+The sine returns most of the clock pin's charge: the pin swings 11.97 fJ at tt, 8.93 fJ at ss (charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.
 
 ## Beside the kit's cells (tt, 1.2 V, same benches)
 
