@@ -49,14 +49,19 @@ def _um(value: str, where: str) -> float:
     return float(m.group(1)) * _UNITS[m.group(2)]
 
 
+def read_text(path) -> str:
+    """A netlist's text, or a NetlistError naming the file."""
+    try:
+        return Path(path).read_text()
+    except OSError as e:
+        raise NetlistError(f"{path}: cannot read ({e.strerror})") from e
+
+
 def parse(path, text: str = None) -> dict:
     """Return {subckt name: Subckt}.  Raises NetlistError naming the file and line on bad input."""
     path = Path(path)
     if text is None:
-        try:
-            text = path.read_text()
-        except OSError as e:
-            raise NetlistError(f"{path}: cannot read ({e.strerror})") from e
+        text = read_text(path)
     subs, cur = {}, None
     lines = []
     for no, raw in enumerate(text.splitlines(), 1):

@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD
-from .cdl import NetlistError
+from .cdl import NetlistError, read_text
 from .files import write_text
 from .kit import Kit
 
@@ -92,10 +92,7 @@ def parse(path, text: str = None) -> PexNetlist:
     """Read a kpex 2.5D netlist (raw or normalised).  Errors name the file and line."""
     path = Path(path)
     if text is None:
-        try:
-            text = path.read_text()
-        except OSError as e:
-            raise NetlistError(f"{path}: cannot read ({e.strerror})") from e
+        text = read_text(path)
     lines = []
     for no, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+") and lines:
