@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 .PHONY: all setup gds pex lef liberty verilog datasheet block goldens test clean
 all: setup gds pex lef liberty datasheet
 
-# --- environments: the project's venv (3.11) and klayout-pex's (3.12) ---------------------
+# --- environments: the project's venv (3.11), klayout-pex's (3.12), lclayout's (3.11) ---------------------
 .venv/ok: pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q --upgrade pip
@@ -24,7 +24,12 @@ all: setup gds pex lef liberty datasheet
 	.venv-pex/bin/pip install -q uv
 	.venv-pex/bin/uv pip install -q --python .venv-pex/bin/python klayout-pex==0.6.12
 	touch $@
-setup: .venv/ok .venv-pex/ok
+# lclayout (LibreCell) 0.0.18 for the lclayout route; klayout 0.30 breaks its notch filling, so 0.29.12
+.venv-lclayout/ok:
+	python3 -m venv .venv-lclayout
+	.venv-lclayout/bin/pip install -q lclayout==0.0.18 klayout==0.29.12
+	touch $@
+setup: .venv/ok .venv-pex/ok .venv-lclayout/ok
 
 # --- per-cell views ---------------------------------------------------------------------
 # GDS from the cell's klayout.db script over the kit's rule table
