@@ -174,21 +174,26 @@ def dut_instance(cell, netlist: Path) -> str:
     return pex.instance_line("XDUT", netlist, {p: p for p in cell.pins})
 
 
-def spice_deck(cell, netlist: Path, corner: str, stim: Stimulus) -> str:
-    netlist = Path(netlist).resolve()
-    c = spec.corner(corner)
-    vdd = float(c["vdd"])
-    f = spec.sine_frequency()
+def sine_bench(cell, netlist: Path, corner: str, title: str) -> list:
+    """The lines every sine-clock bench of the extracted cell starts with: models, the cell wired by
+    port name, supplies, and the resonant clock rail to rail of the corner's supply, from its minimum."""
+    vdd = float(spec.corner(corner)["vdd"])
     clock = next(p["name"] for p in cell.manifest["pins"] if p["use"] == "clock")
-    lines = [
-        f"* funcsim {cell.name} at {corner}: {netlist}",
+    return [
+        f"* {title}",
         spice.corner_header(corner).rstrip(),
         f".include {netlist}",
         dut_instance(cell, netlist),
         f"VVDD VDD 0 {vdd}",
         "VVSS VSS 0 0",
-        # the resonant clock swings rail to rail of the corner's supply, starting at its minimum
-        f"VCLK {clock} 0 SIN({vdd / 2} {vdd / 2} {f:.6g} 0 0 -90)",
+        f"VCLK {clock} 0 SIN({vdd / 2} {vdd / 2} {spec.sine_frequency():.6g} 0 0 -90)",
+    ]
+
+
+def spice_deck(cell, netlist: Path, corner: str, stim: Stimulus) -> str:
+    netlist = Path(netlist).resolve()
+    vdd = float(spec.corner(corner)["vdd"])
+    lines = sine_bench(cell, netlist, corner, f"funcsim {cell.name} at {corner}: {netlist}") + [
         _pwl(stim, "D", vdd),
         _pwl(stim, "EN", vdd),
         f"CQ Q 0 {Q_LOAD_F:.3g}",

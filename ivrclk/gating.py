@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BUILD, pex, spec, spice
-from .funcsim import CHANGE_PHASE, DATA_RAMP_NS, Q_LOAD_F, FuncSimError, dut_instance, dut_netlist
+from .funcsim import CHANGE_PHASE, DATA_RAMP_NS, Q_LOAD_F, FuncSimError, dut_netlist, sine_bench
 
 RUN_DIR = BUILD / "run" / "gating"
 SETTLE_CYCLES = 2       # counting starts at the third cycle after EN rises
@@ -121,9 +121,7 @@ def gating_deck(cell, netlist: Path, corner: str, q_stored: int, n_count: int, s
     """(deck, watched nodes, excluded nodes, (t0, t1) ns)."""
     c = spec.corner(corner)
     vdd = float(c["vdd"])
-    f = spec.sine_frequency()
     period = spec.sine_period() * 1e9
-    clock = next(p["name"] for p in cell.manifest["pins"] if p["use"] == "clock")
     t_en = (STORE_CYCLES - 1 + CHANGE_PHASE) * period          # EN rises at a falling crossing
     t0 = t_en + SETTLE_CYCLES * period
     t1 = t0 + n_count * period
@@ -144,14 +142,7 @@ def gating_deck(cell, netlist: Path, corner: str, q_stored: int, n_count: int, s
     watched, excluded = watched_nodes(cell, netlist)
     ports = pex.parse(netlist).ports
     saves = [f"v({_spice_name(n, ports)})" for n in watched]
-    lines = [
-        f"* gating {cell.name} at {corner}, Q={q_stored} stored: {netlist}",
-        spice.corner_header(corner).rstrip(),
-        f".include {netlist}",
-        dut_instance(cell, netlist),
-        f"VVDD VDD 0 {vdd}",
-        "VVSS VSS 0 0",
-        f"VCLK {clock} 0 SIN({vdd / 2} {vdd / 2} {f:.6g} 0 0 -90)",
+    lines = sine_bench(cell, netlist, corner, f"gating {cell.name} at {corner}, Q={q_stored} stored: {netlist}") + [
         f"VD D 0 PWL({pwl(d_pts)})",
         f"VEN EN 0 PWL({pwl(en_pts)})",
         f"CQ Q 0 {Q_LOAD_F:.3g}",
