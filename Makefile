@@ -49,7 +49,7 @@ lef: $(GDS)
 	$(PY) -m ivrclk.lef
 # Liberty from our own ngspice benches on the extracted netlist, into build/
 liberty: $(PEX)
-	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.liberty
+	$(PY) -m ivrclk.liberty --jobs $(JOBS)
 datasheet: liberty
 	$(PY) -m ivrclk.datasheet
 # the routed block (ORFS), its DRC, LVS and STA
@@ -59,14 +59,15 @@ block: $(GDS)
 # --- the committed views -------------------------------------------------------------------
 goldens: $(PEX)
 	$(PY) -m ivrclk.lef --update
-	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.liberty --update
+	$(PY) -m ivrclk.liberty --update --jobs $(JOBS)
 	$(PY) -m ivrclk.verilog
-	IVRCLK_WORKERS=$(JOBS) $(PY) -m ivrclk.compare_kit --update
+	$(PY) -m ivrclk.compare_kit --update --jobs $(JOBS)
 	$(PY) -m ivrclk.datasheet --update
+	$(PY) -m ivrclk.unmet
 
 # --- sign-off ----------------------------------------------------------------------------------
 test: setup gds pex
-	IVRCLK_WORKERS=$(JOBS) $(PY) -m pytest -n $(JOBS) --dist loadfile -q -p no:cacheprovider
+	$(PY) -m pytest -n $(JOBS) --jobs $(JOBS) --dist loadfile -q -p no:cacheprovider
 
 clean:
 	rm -rf build

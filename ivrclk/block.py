@@ -33,7 +33,6 @@ CHECK_DIR = BLOCK_DIR / "checks"            # clock-net check, DRC, LVS, STA run
 PLATFORM = "ihp-sg13g2"
 DELAY_CELL = "sg13g2_dlygate4sd3_1"         # kit delay gate; our own delay cells do not exist yet
 DELAY_PINS = ("A", "X")
-STANDIN_FLOP = "sg13g2_dfrbpq_1"            # kit flop used until our cell's views exist
 MAX_DELAYS_PER_STAGE = 6                    # hold planning gives up past this count
 FLOW_CORES = 2
 TIGHT_TMPDIR = "/tmp"                       # Yosys's abc hangs with a long TMPDIR and no TERM
@@ -48,14 +47,13 @@ class BlockError(RuntimeError):
 # --------------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Flop:
-    """A flop as the block needs it: pin roles and its files.  Kit cells have their LEF, GDS and
-    Liberty in the platform already (lef/gds/libs empty); cdl names the master file for LVS."""
+    """One of our flops as the block needs it: pin roles and its files (never a kit cell: the
+    block signs off our library)."""
     name: str
     clock: str
     data: str
     enable: str
     q: str
-    kit: bool
     lef: Path = None
     gds: Path = None
     cdl: Path = None
@@ -66,14 +64,6 @@ class Flop:
 
     def missing_views(self) -> list:
         return [p for p in self.views() if not Path(p).exists()]
-
-
-def kit_flop(name: str = STANDIN_FLOP) -> Flop:
-    """The stand-in: a kit flop with reset.  The block's EN port drives its RESET_B, so the
-    chain keeps the same ports and nets as with our flop."""
-    if name != STANDIN_FLOP:
-        raise BlockError(f"no pin map for kit flop {name!r}; known: {STANDIN_FLOP}")
-    return Flop(name, clock="CLK", data="D", enable="RESET_B", q="Q", kit=True, cdl=Kit().stdcell_cdl)
 
 
 def cell_flop(cell) -> Flop:
@@ -87,26 +77,16 @@ def cell_flop(cell) -> Flop:
     if len(clocks) != 1 or len(outputs) != 1:
         raise BlockError(f"{cell.dir}/manifest.yaml: flop {cell.name} needs one clock and one output pin")
     libs = {c["name"]: cell.liberty(c["name"]) for c in spec_corners()}
-    return Flop(cell.name, clock=clocks[0], data="D", enable="EN", q=outputs[0], kit=False,
+    return Flop(cell.name, clock=clocks[0], data="D", enable="EN", q=outputs[0],
                 lef=cell.lef, gds=cell.gds, cdl=cell.cdl_path, libs=libs)
 
 
 def block_flop() -> Flop:
-    """Our first flop whose views all exist, else the kit stand-in.  IVRCLK_BLOCK_FLOP names one
-    explicitly (a registry cell or the stand-in); an explicit cell with missing views is an error."""
-    want = os.environ.get("IVRCLK_BLOCK_FLOP")
-    if want == STANDIN_FLOP:
-        return kit_flop()
-    if want:
-        f = cell_flop(cells_mod.cell(want))
-        if f.missing_views():
-            raise BlockError(f"IVRCLK_BLOCK_FLOP={want}: missing views " + ", ".join(map(str, f.missing_views())))
-        return f
+    """Our first flop; its views must all exist (make goldens)."""
     for c in cells_mod.flops():
         f = cell_flop(c)
         if f.missing_views():
-            raise BlockError(f"{c.name}: missing views " + ", ".join(map(str, f.missing_views())) +
-                             " (make goldens); IVRCLK_BLOCK_FLOP=" + STANDIN_FLOP + " runs the kit stand-in")
+            raise BlockError(f"{c.name}: missing views " + ", ".join(map(str, f.missing_views())) + " (make goldens)")
         return f
     raise BlockError("no flop in the cell registry")
 
@@ -341,14 +321,13 @@ def generated_mk(flop: Flop) -> str:
              f"export CORNERS = {' '.join(c['orfs'] for c in cs)}",
              f"export BLOCK_CLOCK_NET = {b['clock_port']}",
              f"export BLOCK_DELAY_CELL = {DELAY_CELL}",
-             f"export BLOCK_FLOP = {flop.name}"]
-    if not flop.kit:
-        lines += [f"export ADDITIONAL_LEFS = {flop.lef}",
-                  f"export ADDITIONAL_GDS = {flop.gds}"]
-        for c in cs:
-            lines.append(f"export ADDITIONAL_{c['orfs'].upper()}_LIBS = {flop.libs[c['name']]}")
-        # hand-instantiated only: nothing else may map to it
-        lines.append(f"export DONT_USE_CELLS += {flop.name}")
+             f"export BLOCK_FLOP = {flop.name}",
+             f"export ADDITIONAL_LEFS = {flop.lef}",
+             f"export ADDITIONAL_GDS = {flop.gds}"]
+    for c in cs:
+        lines.append(f"export ADDITIONAL_{c['orfs'].upper()}_LIBS = {flop.libs[c['name']]}")
+    # hand-instantiated only: nothing else may map to it
+    lines.append(f"export DONT_USE_CELLS += {flop.name}")
     return "\n".join(lines) + "\n"
 
 
@@ -378,10 +357,7 @@ def sta_libs(flop: Flop, corners=None) -> dict:
     kit = Kit()
     out = {}
     for c in corners or signoff_corners():
-        libs = [kit.stdcell_lib[c["name"]]]
-        if not flop.kit:
-            libs.append(flop.libs[c["name"]])
-        out[c["name"]] = libs
+        out[c["name"]] = [kit.stdcell_lib[c["name"]], flop.libs[c["name"]]]
     return out
 
 
@@ -480,10 +456,7 @@ def run_openroad(script: str, run_dir: Path, name: str) -> str:
 
 def _liberty_reads(flop: Flop, corner: str = "tt") -> list:
     kit = Kit()
-    lines = [f"read_liberty {{{kit.stdcell_lib[corner]}}}"]
-    if not flop.kit:
-        lines.append(f"read_liberty {{{flop.libs[corner]}}}")
-    return lines
+    return [f"read_liberty {{{kit.stdcell_lib[corner]}}}", f"read_liberty {{{flop.libs[corner]}}}"]
 
 
 CLOCK_NET_TCL = r"""
@@ -601,7 +574,7 @@ def write_lvs_netlist(odb: Path, flop: Flop, run_dir: Path = None) -> Path:
     the kit's and, with our flop, ours."""
     run_dir = Path(run_dir or CHECK_DIR / "lvs")
     kit = Kit()
-    masters = [kit.stdcell_cdl] + ([flop.cdl] if not flop.kit else [])
+    masters = [kit.stdcell_cdl, flop.cdl]
     block_cdl = run_dir / "block.cdl"
     script = (f"read_db {{{odb}}}\n"
               f"write_cdl -include_fillers -masters {{{' '.join(map(str, masters))}}} {{{block_cdl}}}\n")
@@ -685,11 +658,11 @@ def lvs_result(lvsdb: Path, top: str) -> SignoffResult:
     """Pass only if the top circuit pair and every subcircuit pair reached from it match, pins
     included.  The kit's run_lvs.py exits 0 on a mismatch, so this is the only verdict."""
     import klayout.db as kdb
-    lvs = kdb.LayoutVsSchematic()
+    from .lvs import LvsError, read_db
     try:
-        lvs.read(str(lvsdb))
-    except Exception as e:
-        raise BlockError(f"{lvsdb}: cannot read ({e})") from e
+        lvs = read_db(lvsdb)
+    except LvsError as e:
+        raise BlockError(str(e)) from e
     xref = lvs.xref()
     if xref is None:
         raise BlockError(f"{lvsdb}: no cross-reference (the comparison did not run)")
@@ -807,7 +780,7 @@ def build(block_dir: Path = BLOCK_DIR, flop: Flop = None) -> dict:
     times["sta_s"] = time.monotonic() - t
     times["total_s"] = time.monotonic() - t0
     summary = {
-        "flop": flop.name, "standin": flop.kit, "delays": delays, "results": str(res),
+        "flop": flop.name, "delays": delays, "results": str(res),
         "clock_net": {"ok": clock.ok, "problems": clock.problems, "log": str(clock.log)},
         "drc": {"ok": drc.ok, "summary": drc.summary, "report": str(drc.report)},
         "lvs": {"ok": lvs.ok, "summary": lvs.summary, "report": str(lvs.report)},
@@ -820,6 +793,9 @@ def build(block_dir: Path = BLOCK_DIR, flop: Flop = None) -> dict:
 
 
 def main(argv=None) -> int:
+    from .cli import ArgumentParser
+    # no arguments: refuse any rather than run the whole flow on a mistyped command
+    ArgumentParser(prog="python -m ivrclk.block", description=__doc__.splitlines()[0]).parse_args(argv)
     try:
         s = build()
     except (BlockError, sta.StaError) as e:
@@ -830,4 +806,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

@@ -70,28 +70,73 @@ class Cell:
         return VIEWS / "doc" / f"{self.name}.md"
 
 
-def _load(d: Path) -> Cell:
+class UnknownCell(KeyError):
+    """A cell name the registry does not hold (a KeyError, as a registry lookup always raised)."""
+
+    def __str__(self):  # KeyError's own would quote the message
+        return self.args[0]
+
+
+class ManifestError(RuntimeError):
+    """A manifest that cannot be read or lacks a required field; the message names the file."""
+
+
+# Fields every consumer reads (layout, LEF, Liberty, Verilog, datasheet, benches); no defaults stand in.
+REQUIRED = ("name", "family", "kind", "function", "pins", "layout")
+PIN_REQUIRED = ("name", "direction", "use")
+LAYOUT_REQUIRED = ("route", "script")
+FLOP_REQUIRED = ("gated", "edge", "next_state")    # Liberty ff group, Verilog model, gating gate
+
+
+def _require(mf: Path, m, fields, where: str = "") -> None:
+    if not isinstance(m, dict):
+        raise ManifestError(f"{mf}: {where.rstrip('.') or 'manifest'} is not a mapping")
+    for f in fields:
+        if m.get(f) is None:
+            raise ManifestError(f"{mf}: missing required field {where}{f}")
+
+
+def check_manifest(mf: Path, m) -> dict:
+    """Return the manifest if it holds every required field, else raise ManifestError naming the field."""
+    _require(mf, m, REQUIRED)
+    if m["kind"] == "flop":
+        _require(mf, m, FLOP_REQUIRED)
+    _require(mf, m["layout"], LAYOUT_REQUIRED, "layout.")
+    if not isinstance(m["pins"], list):
+        raise ManifestError(f"{mf}: pins is not a list")
+    for i, p in enumerate(m["pins"]):
+        _require(mf, p, PIN_REQUIRED, f"pins[{i}].")
+    return m
+
+
+def load_cell(d: Path) -> Cell:
     mf = d / "manifest.yaml"
     try:
         m = yaml.safe_load(mf.read_text())
     except (OSError, yaml.YAMLError) as e:
-        raise RuntimeError(f"{mf}: {e}") from e
-    if m.get("name") != d.name:
-        raise RuntimeError(f"{mf}: name {m.get('name')!r} differs from its folder {d.name!r}")
+        raise ManifestError(f"{mf}: {e}") from e
+    check_manifest(mf, m)
+    if m["name"] != d.name:
+        raise ManifestError(f"{mf}: name {m['name']!r} differs from its folder {d.name!r}")
     return Cell(d.name, d, m)
+
+
+def load_registry(cells_dir: Path) -> dict:
+    """Every cell under cells_dir (one folder with a manifest.yaml each), by name."""
+    return {d.name: load_cell(d) for d in sorted(cells_dir.iterdir()) if (d / "manifest.yaml").exists()}
 
 
 @lru_cache(maxsize=None)
 def registry() -> dict:
-    return {d.name: _load(d) for d in sorted(CELLS_DIR.iterdir()) if (d / "manifest.yaml").exists()}
+    return load_registry(CELLS_DIR)
 
 
 def cell(name: str) -> Cell:
     r = registry()
     if name not in r:
-        raise KeyError(f"no cell {name!r} under {CELLS_DIR}")
+        raise UnknownCell(f"no cell {name!r} under {CELLS_DIR} (cells: {', '.join(r) or 'none'})")
     return r[name]
 
 
 def flops():
-    return [c for c in registry().values() if c.manifest.get("kind") == "flop"]
+    return [c for c in registry().values() if c.manifest["kind"] == "flop"]

@@ -17,6 +17,7 @@ folder per worker, ngspice one thread per run; a bisection is a thread that wait
 from __future__ import annotations
 
 import argparse
+import contextvars
 import hashlib
 import json
 import multiprocessing
@@ -26,7 +27,8 @@ import resource
 import sys
 import threading
 from collections import defaultdict
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, CancelledError, ProcessPoolExecutor, ThreadPoolExecutor, wait
+from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -419,16 +421,73 @@ def _worker_run(run_root: str, name: str, deck: str):
     res = spice.run(deck, run_dir, name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return res, cpu
+    return res, cpu, str(run_dir / f"{name}.sp")
 
 
 def default_workers() -> int:
-    """2 while developing (the machine is shared); CI sets IVRCLK_WORKERS=$(nproc)."""
-    return int(os.environ.get("IVRCLK_WORKERS", "2"))
+    """The ngspice job limit (make's JOBS, given as --jobs): more workers would only wait for a slot."""
+    return spice.job_limit()
+
+
+class Measurements(dict):
+    """One run's .meas results.  A failed .meas is absent; asking for it names the deck."""
+
+    def __init__(self, values: dict, deck: str):
+        super().__init__(values)
+        self.deck = deck
+
+    def __missing__(self, key):
+        raise CharError(f"{self.deck}: ngspice did not measure {key} (see the .out beside it)")
+
+
+class Stopped(CharError):
+    """A run refused because an earlier measurement of the same characterization failed."""
+
+
+class StopScope:
+    """The runs of one characterization: its first failure stops the rest (no bisection goes on
+    against a dead netlist), and the runs still queued are cancelled."""
+
+    def __init__(self):
+        self.first = None
+        self.lock = threading.Lock()
+        self.queued = []
+
+    def fail(self, e: Exception):
+        with self.lock:
+            self.first = self.first or e
+            queued, self.queued = self.queued, []
+        for f in queued:
+            f.cancel()
+
+    def queue(self, fut):
+        with self.lock:
+            if self.first is None:
+                self.queued.append(fut)
+                return
+        fut.cancel()
+
+    def check(self):
+        if self.first is not None:
+            raise Stopped(f"not run: an earlier measurement failed: {self.first}")
+
+
+_scope = contextvars.ContextVar("stop_scope", default=None)
+
+
+@contextmanager
+def stop_scope():
+    """A StopScope of its own for the runs and parallel() calls made inside (one corner)."""
+    token = _scope.set(StopScope())
+    try:
+        yield _scope.get()
+    finally:
+        _scope.reset(token)
 
 
 class Runner:
-    """Submit decks from any thread; identical decks run once.  Counts runs and CPU per tag."""
+    """Submit decks from any thread; identical decks run once.  Counts runs and CPU per tag.  A run
+    inside a failed StopScope is refused (Stopped)."""
 
     def __init__(self, run_root: Path, workers: int = None):
         self.run_root = Path(run_root)
@@ -455,23 +514,37 @@ class Runner:
             return self.netlist_files[key]
 
     def run(self, deck: Deck, tag: str = None) -> dict:
+        scope = _scope.get()
+        if scope:
+            scope.check()
         text = deck.text()
         key = hashlib.sha256(text.encode()).hexdigest()
+        tag = tag or deck.corner
         with self.lock:
             fut = self.memo.get(key)
-            if fut is None:
-                fut = self.pool.submit(_worker_run, str(self.run_root), deck.name, text)
-                self.memo[key] = fut
-                fut.tag = tag or deck.corner
-                fresh = True
-            else:
-                fresh = False
-        res, cpu = fut.result()
+            fresh = fut is None or fut.cancelled()
+            if fresh:
+                fut = self.memo[key] = self.pool.submit(_worker_run, str(self.run_root), deck.name, text)
+        if scope and fresh:
+            scope.queue(fut)
+        try:
+            res, cpu, path = fut.result()
+        except CancelledError:
+            raise Stopped(f"{deck.name}: cancelled: an earlier measurement failed: {scope and scope.first}")
+        except Exception as e:
+            if fresh:
+                self._count(tag, 0.0)       # a failed run costs a run too
+            if scope:
+                scope.fail(e)
+            raise
         if fresh:
-            with self.lock:
-                self.cpu[fut.tag] += cpu
-                self.runs[fut.tag] += 1
-        return res
+            self._count(tag, cpu)
+        return Measurements(res, path)
+
+    def _count(self, tag, cpu):
+        with self.lock:
+            self.cpu[tag] += cpu
+            self.runs[tag] += 1
 
     def close(self):
         self.pool.shutdown()
@@ -484,13 +557,34 @@ class Runner:
 
 
 def parallel(calls, threads: int = 64):
-    """Run zero-argument callables in threads (they mostly wait for ngspice); results in order."""
+    """Run zero-argument callables in threads (they mostly wait for ngspice); results in order.
+    The calls share the caller's StopScope (or a new one): the first failure stops the rest, and
+    it is raised once every thread has returned."""
     calls = list(calls)
     if not calls:
         return []
+    scope = _scope.get() or StopScope()
+
+    def call(c):
+        _scope.set(scope)
+        try:
+            return c()
+        except Exception as e:
+            scope.fail(e)
+            raise
+
     with ThreadPoolExecutor(min(threads, len(calls))) as ex:
-        futs = [ex.submit(c) for c in calls]
-        return [f.result() for f in futs]
+        futs = [ex.submit(contextvars.copy_context().run, call, c) for c in calls]
+        wait(futs, return_when=FIRST_EXCEPTION)
+        if scope.first is not None:
+            for f in futs:
+                f.cancel()
+    errors = [f.exception() for f in futs if not f.cancelled() and f.exception()]
+    if errors:      # the failure itself rather than a Stopped that followed it
+        raise next((e for e in errors if not isinstance(e, Stopped)), errors[0])
+    if any(f.cancelled() for f in futs):
+        scope.check()   # a failure outside these calls stopped them
+    return [f.result() for f in futs]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1129,20 +1223,32 @@ def char_json_path(cell_name: str, corner: str) -> Path:
     return BUILD / "char" / cell_name / f"{corner}.json"
 
 
-def run_corners(cell, corners, source="auto", workers=None, netlist: Netlist = None, done=None) -> dict:
-    """Characterize one cell at several corners in one pool; returns {corner: figures}.  done(corner,
-    figures) is called as each corner completes, so a failing corner does not lose the others; the
-    failures are raised together at the end."""
+# failures of the cell's netlist or benches (recorded by liberty's cache), not of the machine
+CELL_FAILURES = (CharError, spice.SpiceError, cdl.NetlistError)
+
+
+def run_corners(cell, corners, source="auto", workers=None, netlist: Netlist = None, done=None,
+                failed=None) -> dict:
+    """Characterize one cell at several corners in one pool; returns {corner: figures}.  A corner
+    stops at its first failed measurement.  done(corner, figures) or failed(corner, reason, runs) is
+    called as each corner ends, so a failing corner does not lose the others; the failures are raised
+    together at the end."""
     net = netlist or netlist_for(cell, source)
     run_root = BUILD / "run" / "char" / cell.name
     out, errors = {}, []
     with Runner(run_root, workers) as runner:
         def one(c):
-            try:
-                f = characterize(net, c, runner)
-            except (CharError, spice.SpiceError, cdl.NetlistError) as e:
-                errors.append(f"{c}: {e}")
-                return
+            with stop_scope() as scope:
+                try:
+                    f = characterize(net, c, runner)
+                except CELL_FAILURES as e:
+                    reason = scope.first or e       # the first failure, not a Stopped that followed it
+                    if not isinstance(reason, CELL_FAILURES):
+                        raise reason
+                    errors.append(f"{c}: {reason}")
+                    if failed:
+                        failed(c, str(reason), runner.runs[c])
+                    return
             f["cpu_s"] = runner.cpu[c]
             f["runs"] = runner.runs[c]
             f["netlist"] = {"path": relpath(net.path), "kind": net.kind, "sha": net.sha}
@@ -1158,12 +1264,15 @@ def run_corners(cell, corners, source="auto", workers=None, netlist: Netlist = N
 
 def main(argv=None) -> int:
     from .cells import cell as get_cell
-    ap = argparse.ArgumentParser(prog="python -m ivrclk.char", description=__doc__.splitlines()[0])
+    from .cli import ArgumentParser
+    ap = ArgumentParser(prog="python -m ivrclk.char", description=__doc__.splitlines()[0])
     ap.add_argument("cell")
     ap.add_argument("--corner", action="append", help="tt, ss, ff (default: all in spec.yaml)")
     ap.add_argument("--source", default="auto", choices=("auto", "extracted", "schematic"))
-    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--jobs", "--workers", type=int, default=None,
+                    help="ngspice processes at once (make's JOBS); default: the CPUs this process may use")
     a = ap.parse_args(argv)
+    spice.set_job_limit(a.jobs)
     c = get_cell(a.cell)
     corners = a.corner or list(spec()["corners"])
     def done(corner, f):
@@ -1172,7 +1281,7 @@ def main(argv=None) -> int:
         p.write_text(json.dumps(f, indent=1, sort_keys=True))
         print(f"{c.name} {corner}: {f['runs']} runs, {f['cpu_s']:.0f} s CPU -> {relpath(p)}", flush=True)
     try:
-        run_corners(c, corners, a.source, a.workers, done=done)
+        run_corners(c, corners, a.source, a.jobs, done=done)
     except (CharError, cdl.NetlistError, spice.SpiceError) as e:
         print(f"char: {e}", file=sys.stderr)
         return 1
@@ -1180,4 +1289,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 from . import BUILD, VIEWS
-from . import char
+from . import char, spice
 from .char import (CONSTRAINT_LOAD_PF, ENERGY_PATTERN_CYCLES, FlopBench, Runner, edge, load_netlist,
                    parallel, pulse_clock, ramp_pwl, relpath, _ps)
 from .kit import Kit
@@ -135,8 +135,10 @@ def measure(workers=None) -> dict:
         res = dict(zip(jobs, parallel(jobs.values())))
         cpu, runs = runner.cpu["kit"], runner.runs["kit"]
     slew = KIT_EDGE_20_80 * 1e9
+    # the CPU time is printed, not kept: a committed view holds only what two builds reproduce
+    print(f"kit reference: {runs} ngspice runs, {cpu:.1f} s CPU", flush=True)
     out = {"corner": CORNER, "clock_edge_20_80_s": KIT_EDGE_20_80, "load_pf": CONSTRAINT_LOAD_PF,
-           "cpu_s": round(cpu, 1), "runs": runs, "cells": {}}
+           "runs": runs, "cells": {}}
     for cell in (FLOP, DELAY):
         out["cells"][cell] = {"area_um2": kit_area(cell),
                               "netlists": {k: {"path": relpath(n.path), "sha": n.sha} for k, n in nets[cell].items()},
@@ -163,12 +165,15 @@ def build(update=False, workers=None) -> list:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m ivrclk.compare_kit", description=__doc__.splitlines()[0])
+    from .cli import ArgumentParser
+    ap = ArgumentParser(prog="python -m ivrclk.compare_kit", description=__doc__.splitlines()[0])
     ap.add_argument("--update", action="store_true")
-    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--jobs", "--workers", type=int, default=None,
+                    help="ngspice processes at once (make's JOBS); default: the CPUs this process may use")
     a = ap.parse_args(argv)
+    spice.set_job_limit(a.jobs)
     try:
-        written = build(a.update, a.workers)
+        written = build(a.update, a.jobs)
     except (char.CharError, char.cdl.NetlistError, char.spice.SpiceError, RuntimeError) as e:
         print(f"compare_kit: {e}", file=sys.stderr)
         return 1
@@ -178,4 +183,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

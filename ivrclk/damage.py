@@ -201,6 +201,51 @@ def only_contact(gds, top: str = None) -> db.Box:
     return min(candidates, key=lambda t: t[:4])[4]
 
 
+def flat_copy(gds, out_gds, top: str = None) -> Path:
+    """The undamaged control: the cell flattened and written exactly as every damaged copy is."""
+    ly, _ = _flat_copy(gds, top)
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    write_layout(ly, out_gds)
+    return out_gds
+
+
+def contact_nets(gds, box: db.Box, lvsdb, top: str = None) -> set:
+    """Schematic names of the nets the contact `box` joins, read from an LVS database of the
+    undamaged cell: the gate nets of the devices whose gate lies on the contact's poly, or the
+    source/drain nets of the devices beside its diffusion island."""
+    ly, c = read_cell_gds(gds, top)
+
+    def get(name):
+        li = ly.find_layer(*layer(name))
+        return db.Region(c.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+    poly, activ = get("GatPoly"), get("Activ")
+    touched = db.Region(box)
+    gate_piece = poly.interacting(touched)
+    piece, terminals = (gate_piece, ("G",)) if not gate_piece.is_empty() else \
+        ((activ - poly).merged().interacting(touched), ("S", "D"))
+    # a device sits at its gate's centre: on the poly piece, or within half a gate of the island
+    reach = piece if terminals == ("G",) else piece.sized(int(round(0.5 / ly.dbu)))
+    from .lvs import read_db
+    lvs = read_db(lvsdb)
+    xref = lvs.xref()
+    circuit = lvs.netlist().circuit_by_name(top or c.name)
+    names = set()
+    for d in circuit.each_device():
+        p = d.trans.disp
+        at = db.Point(int(round(p.x / ly.dbu)), int(round(p.y / ly.dbu)))
+        if reach.interacting(db.Region(db.Box(at, at).enlarged(1, 1))).is_empty():
+            continue
+        for t in terminals:
+            net = d.net_for_terminal(d.device_class().terminal_id(t))
+            other = xref.other_net_for(net) if net else None
+            if other:
+                names.add(other.expanded_name())
+    if not names:
+        raise DamageError(f"{gds}: no device of {lvsdb} sits on the contact {box}")
+    return names
+
+
 def remove_only_contact(gds, out_gds, top: str = None) -> db.Box:
     """Copy of the cell with the only contact of one node deleted."""
     box = only_contact(gds, top)

@@ -199,7 +199,8 @@ def write(cell, update=False) -> Path:
 
 def main(argv=None) -> int:
     from .cells import cell as get_cell, flops
-    ap = argparse.ArgumentParser(prog="python -m ivrclk.datasheet", description=__doc__.splitlines()[0])
+    from .cli import ArgumentParser
+    ap = ArgumentParser(prog="python -m ivrclk.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--update", action="store_true")
     a = ap.parse_args(argv)
@@ -214,4 +215,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

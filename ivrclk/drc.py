@@ -12,6 +12,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from . import BUILD
+from .files import write_gds
 from .kit import Kit, python_exe
 from .layers import layer
 
@@ -171,13 +172,8 @@ def write_kit_cell(name: str, out_gds) -> Path:
 
 
 def write_layout(ly: db.Layout, path: Path):
-    """GDS2 through a temp file and a rename, so a reader never sees half a file."""
-    path = Path(path)
-    tmp = path.with_name(path.name + ".tmp")
-    opts = db.SaveLayoutOptions()
-    opts.format = "GDS2"
-    ly.write(str(tmp), opts)
-    tmp.replace(path)
+    """GDS2 through a temp file and a rename, so a reader never sees half a file; no timestamps."""
+    write_gds(ly, path)
 
 
 def _context_layout(cell_gds, top: str):
@@ -302,4 +298,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

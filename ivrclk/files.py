@@ -26,3 +26,15 @@ def write_text(path, text: str) -> Path:
     with replacing(path) as tmp:
         tmp.write_text(text)
     return Path(path)
+
+
+def write_gds(layout, path) -> Path:
+    """GDS2 with no timestamps (klayout stamps the write time by default), so two builds of the
+    same layout give the same bytes; through a temp file like every other view."""
+    import klayout.db as db
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.gds2_write_timestamps = False
+    with replacing(path, suffix=".gds") as tmp:
+        layout.write(str(tmp), opts)
+    return Path(path)

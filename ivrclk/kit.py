@@ -57,7 +57,7 @@ class Kit:
                 raise NoKit(f"nokit: {name} (missing {p})")
 
     def env(self) -> dict:
-        """Environment for ngspice and the kit's decks: PDK must name this kit (PDK is sky130A here)."""
+        """Environment for ngspice and the kit's decks: PDK must name this kit, whatever the caller's PDK says."""
         e = dict(os.environ)
         e["PDK_ROOT"] = str(pdk_root())
         e["PDK"] = self.name
@@ -76,12 +76,25 @@ def main(argv=None) -> int:
     try:
         k = Kit(name)
     except NoKit as e:
-        print(e, file=sys.stderr)
-        print(e)
+        print(e, file=sys.stderr)   # the verdict itself: one line starting 'nokit: '
         return 2
     print(f"kit: {k.name} at {k.dir}")
     return 0
 
+
+def _one_line_nokit(kind, e, tb, default=sys.excepthook):
+    """A missing kit is the machine's fault, not a bug: one line instead of a traceback."""
+    if issubclass(kind, NoKit):
+        print(e, file=sys.stderr)
+    else:
+        default(kind, e, tb)
+
+
+# Some commands (python -m ivrclk.<module>) read the kit while their module is imported, before
+# ivrclk.cli.run can wrap main; only a hook sees that NoKit.  Installed for our own commands only.
+_our_command = Path((sys.argv or [""])[0]).resolve().parent == Path(__file__).resolve().parent
+if _our_command and sys.excepthook is sys.__excepthook__:
+    sys.excepthook = _one_line_nokit
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .files import replacing
+from .files import write_gds
 from .layers import layer
 from .rules import R
 from .spec import spec
@@ -242,11 +242,11 @@ class CellDraw:
 
     def write(self, path: Path):
         """Write to a temporary file first: a failed build leaves no half-written GDS."""
-        with replacing(path, suffix=".gds") as tmp:
-            self.layout.write(str(tmp))
+        write_gds(self.layout, path)
 
 
-def build(cell_name: str) -> Path:
+def build(cell_name: str, out: Path = None) -> Path:
+    """Draw a registry cell from its layout script into out (default: the cell's build GDS)."""
     from .cells import cell
     c = cell(cell_name)
     spec_ = importlib.util.spec_from_file_location(f"layout_{cell_name}", c.layout_script)
@@ -262,8 +262,9 @@ def build(cell_name: str) -> Path:
     cd.width = -(-(cd.right + edge) // SITE_W) * SITE_W
     cd.frame()
     cd.finish()
-    cd.write(c.gds)
-    return c.gds
+    out = Path(out or c.gds)
+    cd.write(out)
+    return out
 
 
 def main(argv=None):
@@ -275,4 +276,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    from . import cli
+    sys.exit(cli.run(main))

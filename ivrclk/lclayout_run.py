@@ -101,7 +101,8 @@ def run(cell: str, cdl_path=None, max_iter: int = 30, placer: str = "flat", run_
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    from .cli import ArgumentParser
+    ap = ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
     ap.add_argument("--cdl")
     ap.add_argument("--max-iter", type=int, default=30)
@@ -117,4 +118,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

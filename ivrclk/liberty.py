@@ -21,7 +21,7 @@ import tempfile
 from pathlib import Path
 
 from . import BUILD, ROOT, VIEWS
-from . import char
+from . import char, spice
 from .spec import corner as spec_corner
 from .spec import spec, sine_frequency
 
@@ -546,34 +546,57 @@ def sta_read(paths, run_dir: Path = None) -> str:
 def input_hash(net: char.Netlist) -> str:
     """What a characterization depends on: the netlist, the benches, spec.yaml (not the writer)."""
     h = hashlib.sha256(net.text.encode())
-    for p in (Path(char.__file__), ROOT / "spec.yaml"):
+    for p in (Path(char.__file__), Path(spice.__file__), ROOT / "spec.yaml"):
         h.update(p.read_bytes())
     return h.hexdigest()[:16]
 
 
-def characterize_cell(cell, corners=None, source="auto", workers=None, reuse=True) -> dict:
-    """Figures of every corner, from build/char/ when they are fresh (same input hash)."""
+class RecordedFailure(char.CharError):
+    """A characterization that failed before with the same inputs, raised again from its record."""
+
+
+def read_record(path: Path, key: str):
+    """The record at path (figures, or a failure) if it was made from these inputs, else None."""
+    try:
+        rec = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return None
+    return rec if rec.get("inputs") == key else None
+
+
+def characterize_cell(cell, corners=None, source="auto", workers=None, reuse=True, netlist=None) -> dict:
+    """Figures of every corner, from its record build/char/<cell>/<corner>.json when that has the same
+    input hash.  A failure is recorded as a success is, and raised again from its record at once
+    (RecordedFailure): a broken cell costs its runs once, not once per test or xdist worker.  One
+    process characterizes a cell at a time; the others wait, then read its records."""
     corners = corners or list(spec()["corners"])
-    net = char.netlist_for(cell, source)
+    net = netlist or char.netlist_for(cell, source)
     key = input_hash(net)
-    figs, todo = {}, []
-    for c in corners:
-        p = char.char_json_path(cell.name, c)
-        if reuse and p.exists():
-            try:
-                f = json.loads(p.read_text())
-            except ValueError:
-                f = {}
-            if f.get("inputs") == key:
-                figs[c] = f
-                continue
-        todo.append(c)
-    if todo:
-        def done(c, f):      # cache each corner as it completes: a failing corner loses no other
-            f["inputs"] = key
-            write_atomic(char.char_json_path(cell.name, c), json.dumps(f, indent=1, sort_keys=True))
+    with spice.exclusive(BUILD / "char" / cell.name / ".lock"):
+        records = {c: read_record(char.char_json_path(cell.name, c), key) if reuse else None for c in corners}
+        failed_before = [c for c, r in records.items() if r and "failure" in r]
+        if failed_before:
+            raise RecordedFailure("\n".join(
+                f"{cell.name} at {c}: {records[c]['failure']}\n(recorded in "
+                f"{char.relpath(char.char_json_path(cell.name, c))} for these inputs, so not run again: a change "
+                "to the netlist, ivrclk/char.py, ivrclk/spice.py or spec.yaml runs it again, as does --fresh)"
+                for c in failed_before))
+        figs = {c: r for c, r in records.items() if r}
+        todo = [c for c in corners if c not in figs]
+
+        def record(c, rec):
+            rec["inputs"] = key
+            write_atomic(char.char_json_path(cell.name, c), json.dumps(rec, indent=1, sort_keys=True))
+
+        def done(c, f):      # each corner as it ends: a failing corner loses no other
+            record(c, f)
             figs[c] = f
-        char.run_corners(cell, todo, source, workers, netlist=net, done=done)
+
+        def failed(c, reason, runs):
+            record(c, {"failure": reason, "runs": runs,
+                       "netlist": {"path": char.relpath(net.path), "kind": net.kind, "sha": net.sha}})
+        if todo:
+            char.run_corners(cell, todo, source, workers, netlist=net, done=done, failed=failed)
     return figs
 
 
@@ -583,7 +606,8 @@ def measured_figures(cell, figs: dict) -> dict:
            "corners": {}}
     for c, f in figs.items():
         t = f["tables"]
-        out["corners"][c] = {"vdd": f["vdd"], "cpu_s": round(f["cpu_s"], 1), "runs": f["runs"],
+        # no CPU time here: a committed view holds only what two builds reproduce byte for byte
+        out["corners"][c] = {"vdd": f["vdd"], "runs": f["runs"],
                              "clock_source_energy_j": f["clock_source_energy"],
                              # the raw energies behind the Liberty's power tables (convention test)
                              "nochange_active_j": f["nochange_active"], "loads_pf": t["loads_pf"],
@@ -648,20 +672,24 @@ def build(cells=None, corners=None, source="auto", workers=None, update=False, r
 
 def main(argv=None) -> int:
     from .cells import cell as get_cell
-    ap = argparse.ArgumentParser(prog="python -m ivrclk.liberty", description=__doc__.splitlines()[0])
+    from .cli import ArgumentParser
+    ap = ArgumentParser(prog="python -m ivrclk.liberty", description=__doc__.splitlines()[0])
     ap.add_argument("--cell", action="append", help="default: every flop in the registry")
     ap.add_argument("--corner", action="append", help="default: every corner of spec.yaml")
     ap.add_argument("--source", default="auto", choices=("auto", "extracted", "schematic"))
-    ap.add_argument("--workers", type=int, default=None, help="default $IVRCLK_WORKERS or 2")
+    ap.add_argument("--jobs", "--workers", type=int, default=None,
+                    help="ngspice processes at once (make's JOBS); default: the CPUs this process may use")
     ap.add_argument("--update", action="store_true", help="rewrite the committed views (golden policy)")
-    ap.add_argument("--fresh", action="store_true", help="characterize even when build/char is fresh")
+    ap.add_argument("--fresh", action="store_true",
+                    help="characterize even when build/char holds a record (figures or a failure) of these inputs")
     a = ap.parse_args(argv)
     if a.update and a.source == "schematic":
         print("liberty: --update takes the extracted netlist when the cell has one; "
               "--source schematic is for development only", file=sys.stderr)
+    spice.set_job_limit(a.jobs)
     cells = [get_cell(n) for n in a.cell] if a.cell else None
     try:
-        written = build(cells, a.corner, a.source, a.workers, a.update, reuse=not a.fresh)
+        written = build(cells, a.corner, a.source, a.jobs, a.update, reuse=not a.fresh)
     except (char.CharError, char.cdl.NetlistError, char.spice.SpiceError, AreaError, LibertyError,
             RuntimeError) as e:
         print(f"liberty: {e}", file=sys.stderr)
@@ -672,4 +700,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

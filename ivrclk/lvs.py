@@ -68,15 +68,21 @@ def _device(d):
     return f"{d.expanded_name()} {d.device_class().name} " + " ".join(f"{k}={v:.3f}" for k, v in params.items())
 
 
-def judge(lvsdb, top: str) -> LvsResult:
-    """Read a .lvsdb: every circuit pair, pin, net and device pair matched (KLayout's own
-    "netlists match"), and the top circuit's pin names equal on both sides."""
-    lvsdb = Path(lvsdb)
+def read_db(lvsdb) -> db.LayoutVsSchematic:
+    """An LVS database (.lvsdb, or kpex's .lvsdb.gz); LvsError naming it when it cannot be read."""
     lvs = db.LayoutVsSchematic()
     try:
         lvs.read(str(lvsdb))
     except RuntimeError as e:
         raise LvsError(f"{lvsdb}: cannot read LVS database ({e})") from e
+    return lvs
+
+
+def judge(lvsdb, top: str) -> LvsResult:
+    """Read a .lvsdb: every circuit pair, pin, net and device pair matched (KLayout's own
+    "netlists match"), and the top circuit's pin names equal on both sides."""
+    lvsdb = Path(lvsdb)
+    lvs = read_db(lvsdb)
     problems = []
     xref = lvs.xref()
     pairs = list(xref.each_circuit_pair()) if xref else []
@@ -185,4 +191,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

@@ -14,6 +14,7 @@ node; the header lists every one.  Anything else that floats is an error (`check
   python -m ivrclk.pex ivrclk_sccerg_1         extract one registry cell (needs its GDS)
   python -m ivrclk.pex --kit sg13g2_dfrbp_1    extract a kit cell into build/run/pex/ (development)
 """
+import hashlib
 import re
 import shutil
 import subprocess
@@ -22,9 +23,9 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD
+from . import BUILD, ROOT
 from .cdl import NetlistError, read_text
-from .files import write_text
+from .files import write_gds, write_text
 from .kit import Kit
 
 KPEX = Path(__file__).resolve().parent.parent / ".venv-pex" / "bin" / "kpex"
@@ -222,9 +223,148 @@ def _clean(name: str) -> str:
     return name.replace("\\", "").replace("$", "_")
 
 
-def normalise(raw: PexNetlist, port_order: list, rails=("VDD", "VSS"), source_note: str = "") -> PexNetlist:
-    """kpex netlist -> our form: clean names, ports in port_order, and rail diffusion sub-nodes
-    that no resistor joins to their (LVS-matched) rail tied to the rail's port."""
+def _digest(*parts) -> str:
+    return hashlib.sha1("\x1f".join(parts).encode()).hexdigest()
+
+
+def lvs_names(lvsdb) -> tuple:
+    """From kpex's LVS database: {layout net: schematic net} and {layout device: schematic device},
+    layout names spelt as in the kpex netlist ('_13', 'X_1').  kpex numbers layout nets and devices
+    in run order; the schematic's names are the run-independent ones."""
+    from .lvs import LvsError, read_db
+    try:
+        lvs = read_db(lvsdb)       # keep it: the cross-reference lives only as long as it does
+    except LvsError as e:
+        raise ExtractionError(str(e)) from e
+    xref = lvs.xref()
+    nets, devices = {}, {}
+    for cp in xref.each_circuit_pair():
+        for pair in xref.each_net_pair(cp):
+            if pair.first() and pair.second():
+                nets[_clean(pair.first().expanded_name())] = _clean(pair.second().expanded_name())
+        for pair in xref.each_device_pair(cp):
+            if pair.first() and pair.second():
+                devices[f"X_{pair.first().id()}"] = "XM" + _clean(pair.second().expanded_name())
+    return nets, devices
+
+
+def _refine(color: dict, edges: dict, fixed: set) -> dict:
+    """Colour refinement: a node's colour is re-hashed with the colours of its R/C neighbours
+    (and the element values) until the partition stops splitting; fixed nodes keep theirs."""
+    classes = len(set(color.values()))
+    while True:
+        new = {n: c if n in fixed else _digest(c, *sorted(k + color[m] for k, m in edges[n]))
+               for n, c in color.items()}
+        count = len(set(new.values()))
+        color = new
+        if count == classes:
+            return color
+        classes = count
+
+
+def canonical(net: PexNetlist, net_names: dict = None, device_names: dict = None) -> PexNetlist:
+    """The same netlist in a form that does not depend on kpex's run order:
+    - nets take their schematic names (net_names), devices X<schematic name> (device_names);
+    - a sub-node on a device terminal is NET.DEVICE.TERMINAL (the first such terminal in order);
+    - a resistor-network node that touches no device is NET.n<k>.LAYER, k from its place in the
+      network (colour refinement over the R/C graph, with values);
+    - devices, then resistors, then capacitors, each sorted, renumbered R1.., C1.."""
+    net_names = dict(net_names or {})
+    device_names = dict(device_names or {})
+    for p in net.ports:
+        net_names.setdefault(p, p)
+
+    def base_name(node):
+        b = net_of(node)
+        if b not in net_names:
+            if device_names:        # a real extraction: every net is LVS-matched
+                raise ExtractionError(f"{net.source}: node {node} lies on net {b}, which LVS did not pair "
+                                      f"with a schematic net")
+            net_names[b] = b
+        return net_names[b]
+
+    devices = []
+    for e in net.devices:
+        name = device_names.get(e.name, e.name if not device_names else None)
+        if name is None:
+            raise ExtractionError(f"{net.source}: device {e.name} has no schematic device in kpex's LVS")
+        devices.append(Element("X", name, list(e.nodes), e.model, e.value))
+    if len({d.name for d in devices}) != len(devices):
+        raise ExtractionError(f"{net.source}: two devices map to one schematic device")
+    terminals = defaultdict(list)
+    for d in devices:
+        for t, n in zip("DGSB", d.nodes):
+            terminals[n].append(f"{d.name}.{t}")
+    # kpex gives the bare net name to a port's node, and on an internal net to whichever device
+    # terminal's node it met first: only a port's bare node is kept as such
+    ports = set(net.ports)
+    rename, loose = {}, []
+    for n in net.nodes():
+        if n in ports:
+            rename[n] = n
+        elif terminals[n]:
+            rename[n] = f"{base_name(n)}.{min(terminals[n])}"
+        else:
+            loose.append(n)
+    if loose:
+        edges = defaultdict(list)
+        for e in net.elements:
+            if e.kind in "RC":
+                a, b = e.nodes
+                edges[a].append((e.kind + e.value, b))
+                edges[b].append((e.kind + e.value, a))
+        color = {n: rename.get(n) or f"{base_name(n)}?{n.rsplit('.', 1)[-1]}" for n in net.nodes()}
+        fixed = set(rename)
+        while True:
+            color = _refine(color, edges, fixed)
+            groups = defaultdict(list)
+            for n in loose:
+                groups[color[n]].append(n)
+            tied = sorted(c for c, members in groups.items() if len(members) > 1)
+            if not tied:
+                break
+            # nodes refinement cannot tell apart are symmetric in the network: any one may go first
+            first = min(groups[tied[0]])
+            color[first] = _digest(color[first], "first")
+            fixed.add(first)
+        per_net = defaultdict(list)
+        for n in loose:
+            per_net[base_name(n)].append(n)
+        for b, members in per_net.items():
+            for k, n in enumerate(sorted(members, key=lambda m: color[m])):
+                rename[n] = f"{b}.n{k}.{n.rsplit('.', 1)[-1]}"
+    # every internal net keeps one node under its bare name (probes and benches use it): the
+    # first of its device-terminal nodes by canonical name, else of its network nodes
+    by_net = defaultdict(list)
+    for n, new_name in rename.items():
+        by_net[base_name(n)].append(new_name)
+    bare = {}
+    for b, names in by_net.items():
+        if b not in names:
+            on_device = [m for m in names if not re.match(rf"{re.escape(b)}\.n\d+\.", m)]
+            bare[min(on_device or names)] = b
+    rename = {n: bare.get(m, m) for n, m in rename.items()}
+    if len({v.lower() for v in rename.values()}) != len(rename):
+        raise ExtractionError(f"{net.source}: two nodes got one name (ngspice folds case)")
+    for d in devices:
+        d.nodes = [rename[n] for n in d.nodes]
+    passives = {"R": [], "C": []}
+    for e in net.elements:
+        if e.kind in "RC":
+            passives[e.kind].append((sorted(rename[n] for n in e.nodes), e.value))
+    elements = sorted(devices, key=lambda d: d.name)
+    for kind in "RC":
+        for k, (nodes, value) in enumerate(sorted(passives[kind]), 1):
+            elements.append(Element(kind, f"{kind}{k}", nodes, "", value))
+    return PexNetlist(net.name, list(net.ports), elements, source=net.source, header=list(net.header))
+
+
+def normalise(raw: PexNetlist, port_order: list, rails=("VDD", "VSS"), source_note: str = "",
+              net_names: dict = None, device_names: dict = None, tie_kit_diffusion: bool = False) -> PexNetlist:
+    """kpex netlist -> our form: clean names, ports in port_order, canonical names and order.
+    A node that no resistor joins to its net is an error naming it: our cells draw every source
+    contact.  tie_kit_diffusion is for the KIT's reference cells only (their layout is not ours to
+    fix): rail diffusion sub-nodes left off the network by kpex are tied to the rail, and listed."""
     where = raw.source
     if sorted(_clean(p) for p in raw.ports) != sorted(port_order):
         raise NetlistError(f"{where}: ports {raw.ports} differ from the schematic's {port_order}")
@@ -241,24 +381,31 @@ def normalise(raw: PexNetlist, port_order: list, rails=("VDD", "VSS"), source_no
     elements = [Element(e.kind, _clean(e.name), [rename[n] for n in e.nodes], e.model, e.value, e.line)
                 for e in raw.elements]
     out = PexNetlist(raw.name, list(port_order), elements, source=raw.source)
+    off = off_net_nodes(out)
     tied = {}
-    for node, netname in sorted(off_net_nodes(out).items()):
-        if node.endswith(_DIFFUSION_SUFFIX) and netname in rails and netname in out.ports:
-            tied[node] = netname
-    if tied:
+    if off and tie_kit_diffusion:
+        tied = {n: b for n, b in sorted(off.items())
+                if n.endswith(_DIFFUSION_SUFFIX) and b in rails and b in out.ports}
         for e in out.elements:
             e.nodes = [tied.get(n, n) for n in e.nodes]
         # a capacitor between a tied node and its own net is now a self-loop
         out.elements = [e for e in out.elements if not (e.kind == "C" and e.nodes[0] == e.nodes[1])]
+    elif off:
+        diffusion = sorted(n for n, b in off.items() if n.endswith(_DIFFUSION_SUFFIX) and b in rails)
+        if diffusion:
+            raise ExtractionError(f"{where}: no resistor joins {', '.join(diffusion)} to its rail: draw a source "
+                                  f"contact to the rail (kpex does not model diffusion butted onto the tie row)")
+    out = canonical(out, net_names, device_names)
     out.header = [
         f"* {raw.name}: klayout-pex 2.5D RC extraction, normalised by ivrclk.pex",
         f"* from {source_note or raw.source}",
         "* ports in the schematic's order; instantiate by name (ivrclk.pex.instance_line)",
-        "* node names are kpex's with '$' spelt '_'; devices in metres",
+        "* nets and devices as the schematic names them; sub-nodes NET.DEVICE.TERMINAL or NET.n<k>.LAYER;",
+        "* devices in metres",
     ]
     if tied:
-        out.header.append("* diffusion sub-nodes with no resistor to their rail (source reaches it through butted Activ),")
-        out.header.append("* tied to their net's node:")
+        out.header.append("* kit cell: diffusion sub-nodes with no resistor to their rail (source reaches it through")
+        out.header.append("* Activ butted onto the tie row, which kpex does not model), tied to their rail:")
         for node, netname in tied.items():
             out.header.append(f"*   {node} -> {netname}")
     return out
@@ -326,15 +473,27 @@ def run_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, kpex: Path = 
     return netlist
 
 
+def _shown(p: Path) -> str:
+    """A path as the header shows it: relative to the project, so two clones write the same bytes."""
+    p = Path(p).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else p.name
+
+
 def extract(gds: Path, cell: str, schematic: Path, port_order: list, out_netlist: Path,
-            work_dir: Path = None, rails=("VDD", "VSS")) -> Path:
-    """Extract, normalise, check that no device terminal floats, then write out_netlist
-    (temp file + move, so a failed run leaves the previous netlist alone)."""
+            work_dir: Path = None, rails=("VDD", "VSS"), tie_kit_diffusion: bool = False) -> Path:
+    """Extract, normalise to the canonical form, check that no device terminal floats, then write
+    out_netlist (temp file + move, so a failed run leaves the previous netlist alone)."""
     out_netlist = Path(out_netlist)
     work_dir = Path(work_dir or out_netlist.parent / "kpex")
     raw_path = run_kpex(gds, cell, schematic, work_dir)
     raw = parse(raw_path)
-    net = normalise(raw, port_order, rails, source_note=f"{gds} (cell {cell}) against {schematic}")
+    lvsdb = raw_path.parent / f"{cell}.lvsdb.gz"
+    if not lvsdb.exists():
+        raise ExtractionError(f"{lvsdb}: kpex left no LVS database for {cell}")
+    nets, devices = lvs_names(lvsdb)
+    # the GDS by name only: a build folder is no property of the netlist
+    net = normalise(raw, port_order, rails, source_note=f"{Path(gds).name} (cell {cell}) against {_shown(schematic)}",
+                    net_names=nets, device_names=devices, tie_kit_diffusion=tie_kit_diffusion)
     net.source = str(out_netlist)
     problems = check_floating(net)
     if problems:
@@ -384,9 +543,7 @@ def write_kit_cell_gds(cell: str, out_dir: Path = RUN_DIR) -> Path:
     out.create_cell(cell).copy_tree(top)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"{cell}.gds"
-    out.write(str(path))
-    return path
+    return write_gds(out, out_dir / f"{cell}.gds")
 
 
 def kit_cell_ports(cell: str) -> list:
@@ -401,7 +558,7 @@ def kit_cell_ports(cell: str) -> list:
 def extract_kit_cell(cell: str, out_dir: Path = RUN_DIR) -> Path:
     gds = write_kit_cell_gds(cell, out_dir)
     return extract(gds, cell, Kit().stdcell_cdl, kit_cell_ports(cell),
-                   Path(out_dir) / f"{cell}.pex.spice", Path(out_dir) / f"kpex_{cell}")
+                   Path(out_dir) / f"{cell}.pex.spice", Path(out_dir) / f"kpex_{cell}", tie_kit_diffusion=True)
 
 
 def main(argv=None) -> int:
@@ -421,4 +578,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

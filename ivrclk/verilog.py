@@ -284,4 +284,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from . import cli
+    sys.exit(cli.run(main))

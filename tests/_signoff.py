@@ -1,79 +1,28 @@
 """Shared by the sign-off tests (DRC, LVS, LEF, cross-view, originality, damage): which cells to
 check, their GDS, and a pool that runs the kit's decks at most two at a time (our CPU share).
 
-Targets are the cell registry.  IVRCLK_SIGNOFF_CELLS=sg13g2_dfrbp_1,... replaces them by kit cells
-written out as stand-ins under build/run/signoff/standin/ (GDS, kit CDL as the hand CDL, a
-manifest from the CDL's .PININFO, the kit's Liberty and Verilog): a way to exercise every gate
-while our own GDS is being drawn, never a substitute for it.
+Targets are the cell registry and nothing else: no kit cell stands in for one of ours.
 """
-import os
-import re
 import subprocess
 import sys
-from functools import lru_cache
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from ivrclk import BUILD, ROOT
-from ivrclk.cells import Cell, registry
-from ivrclk.kit import Kit
+from ivrclk.cells import registry
 
 RUN = BUILD / "run" / "signoff"
 MAX_PARALLEL = 2          # kit DRC/LVS runs at once, each single-threaded (--mp=1 --density_thr=1)
 
 
-class StandinCell(Cell):
-    """A kit cell dressed as a registry cell; every path points under build/run/signoff/standin."""
-
-    @property
-    def cdl_path(self) -> Path:
-        return self.dir / f"{self.name}.cdl"
-
-    @property
-    def gds(self) -> Path:
-        return self.dir / f"{self.name}.gds"
-
-    @property
-    def lef(self) -> Path:
-        return self.dir / f"{self.name}.golden.lef"
-
-    def liberty(self, corner: str) -> Path:
-        return Kit().stdcell_lib[corner]
-
-    @property
-    def verilog(self) -> Path:
-        return Kit().stdcell_verilog
-
-
-@lru_cache(maxsize=None)
-def standin(name: str) -> StandinCell:
-    from ivrclk import drc, lef, lvs
-    d = RUN / "standin" / name
-    cdl = lvs.write_kit_cdl(name, d / f"{name}.cdl")
-    text = cdl.read_text()
-    ports = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
-    info = dict(kv.split(":") for kv in re.search(r"^\*\.PININFO\s+(.*)$", text, re.M).group(1).split())
-    direction = {"I": "input", "O": "output", "B": "inout"}
-    use = lambda p: {"VDD": "power", "VSS": "ground", "CLK": "clock"}.get(p, "signal")
-    manifest = {"name": name, "pins": [{"name": p, "direction": direction[info[p]], "use": use(p)} for p in ports]}
-    c = StandinCell(name, d, manifest)
-    drc.write_kit_cell(name, c.gds)
-    lef.write(c)          # the stand-in's "committed" LEF
-    return c
-
-
 def targets() -> list:
-    names = [n for n in os.environ.get("IVRCLK_SIGNOFF_CELLS", "").split(",") if n]
-    if names:
-        return [standin(n) for n in names]
     return list(registry().values())
 
 
 def target_ids() -> list:
-    names = [n for n in os.environ.get("IVRCLK_SIGNOFF_CELLS", "").split(",") if n]
-    return names or list(registry())
+    return list(registry())
 
 
 def cell_by_name(name: str):

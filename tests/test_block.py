@@ -8,6 +8,8 @@ import klayout.db as kdb
 import pytest
 
 from ivrclk import block
+from ivrclk.cells import flops
+from ivrclk.kit import Kit
 from ivrclk.layers import layer
 from ivrclk.rules import rule
 
@@ -22,7 +24,7 @@ def session_key() -> str:
 @pytest.fixture(scope="module")
 def routed():
     r = block.routed_once(session_key())
-    print(f"block flop {r.flop.name} ({'kit stand-in' if r.flop.kit else 'ours'}), "
+    print(f"block flop {r.flop.name}, "
           f"delay gates per stage {r.delays}, times {r.times}")
     return r
 
@@ -54,6 +56,28 @@ def test_hold_delay_gates_survive_the_flow(routed):
     kept = re.findall(rf"^\s*{block.DELAY_CELL}\s+(\S+)", text, re.M)
     planned = [f"dly{i + 1}_{k}" for i, n in enumerate(routed.delays) for k in range(1, n + 1)]
     assert sorted(kept) == sorted(planned)
+
+
+def _sequential_masters(results, kit_liberty):
+    """{instance: master} of every register in the routed netlist; a master is a register when the
+    kit's Liberty gives it an ff or latch group, or when it is a flop of our registry."""
+    lib = kit_liberty.read_text()
+    kit_regs = {m.group(1) for m in re.finditer(r'cell\s*\(\s*"?(\w+)"?\s*\)\s*\{(?:(?!\bcell\s*\().)*?\b(?:ff|latch)\s*\(',
+                                                   lib, re.S)}
+    ours = {c.name for c in flops()}
+    text = (results / "6_final.v").read_text()
+    return {inst: master for master, inst in re.findall(r"^\s*(\w+)\s+(\S+)\s*\(", text, re.M)
+            if master in kit_regs or master in ours}, kit_regs
+
+
+def test_block_flops_are_ours(routed):
+    """Every register of the routed block is a flop of our registry, one per stage: no kit flop."""
+    regs, kit_regs = _sequential_masters(routed.results, Kit().stdcell_lib["tt"])
+    assert "sg13g2_dfrbp_1" in kit_regs, "the kit's flops must be recognised for this check to mean anything"
+    ours = {c.name for c in flops()}
+    assert routed.flop.name in ours
+    assert sorted(regs) == [f"stage{i}" for i in range(1, int(block.block_spec()["stages"]) + 1)], regs
+    assert set(regs.values()) <= ours, f"kit registers in the block: {sorted(set(regs.values()) - ours)}"
 
 
 # ---- DRC --------------------------------------------------------------------------------------
@@ -131,7 +155,7 @@ def test_netlist_is_the_specified_chain():
 
 
 def test_flow_refuses_a_flop_with_missing_views():
-    f = block.Flop("ivrclk_nothing_1", clock="CLK", data="D", enable="EN", q="Q", kit=False,
+    f = block.Flop("ivrclk_nothing_1", clock="CLK", data="D", enable="EN", q="Q",
                    lef=RUN / "nothing.lef", gds=RUN / "nothing.gds", cdl=RUN / "nothing.cdl", libs={})
     with pytest.raises(block.BlockError, match="nothing.lef"):
         block.run_orfs(f, [0] * int(block.block_spec()["stages"]), RUN / "refused")

@@ -2,9 +2,12 @@
 the gate that owns it:
 - a Metal1 gap moved to exactly M1_b (read from the kit's rule table) -> DRC clean (just inside);
   5 nm under M1_b -> DRC reports M1.b (just past);
-- the only contact of a node removed -> LVS fails;
+- the only contact of a node removed -> LVS fails, naming the net (the control: the same cell
+  flattened and written as the damaged copy is, which matches);
 - EN and CLK labels swapped -> LVS fails.
 Two DRC and three LVS runs, two at a time (about 25 s)."""
+import re
+
 import pytest
 
 from _signoff import RUN, ensure_gds, result, run_parallel, swap_pair, target_ids, targets
@@ -27,15 +30,16 @@ def damage_runs():
         out = RUN / c.name / "damage"
         at = damage.spacing_cut(gds, out / f"{c.name}__m1_at_rule.gds", rule(SPACE_RULE), c.name)
         under = damage.spacing_cut(gds, out / f"{c.name}__m1_under_rule.gds", rule(SPACE_RULE) - STEP, c.name)
+        flat = damage.flat_copy(gds, out / f"{c.name}__flat.gds", c.name)
         nocont = out / f"{c.name}__only_contact_removed.gds"
         removed = damage.remove_only_contact(gds, nocont, c.name)
         a, b = swap_pair(c)
         swapped = out / f"{c.name}__{a}_{b}_swapped.gds"
         damage.swap_labels(gds, swapped, a, b, c.name)
-        made[c.name] = {"at": at, "under": under, "removed": removed, "swap": (a, b)}
+        made[c.name] = {"at": at, "under": under, "removed": removed, "swap": (a, b), "gds": gds}
         jobs[(c.name, "at")] = lambda g=at.gds, t=c.name, d=out / "drc_at_rule": drc.run(g, d, t)
         jobs[(c.name, "under")] = lambda g=under.gds, t=c.name, d=out / "drc_under_rule": drc.run(g, d, t)
-        jobs[(c.name, "intact")] = lambda g=gds, c=c, d=out / "lvs_intact": lvs.run(g, c.cdl_path, d)
+        jobs[(c.name, "intact")] = lambda g=flat, c=c, d=out / "lvs_intact": lvs.run(g, c.cdl_path, d)
         jobs[(c.name, "nocont")] = lambda g=nocont, c=c, d=out / "lvs_only_contact": lvs.run(g, c.cdl_path, d)
         jobs[(c.name, "swap")] = lambda g=swapped, c=c, d=out / "lvs_swapped": lvs.run(g, c.cdl_path, d)
     return made, run_parallel(jobs)
@@ -76,7 +80,11 @@ def test_intact_cell_passes_lvs(damage_runs, name):
 def test_only_contact_removed_fails_lvs(damage_runs, name):
     made, runs = damage_runs
     res = result(runs, (name, "nocont"))
-    assert not res.passed, f"{name}: contact {made[name]['removed']} removed and LVS still matches"
+    box = made[name]["removed"]
+    assert not res.passed, f"{name}: contact {box} removed and LVS still matches"
+    nets = damage.contact_nets(made[name]["gds"], box, result(runs, (name, "intact")).lvsdb, name)
+    named = [p for p in res.problems for n in nets if re.search(rf"<-> {re.escape(n)}\b", p)]
+    assert named, f"{name}: contact {box} of net(s) {sorted(nets)} removed; LVS names none of them: {res.problems}"
 
 
 @pytest.mark.parametrize("name", target_ids())

@@ -20,15 +20,11 @@ def _ready(c):
 
 
 @pytest.fixture(scope="module")
-def results():
-    out = {}
-
-    def get(c):
-        if c.name not in out:
-            _ready(c)
-            out[c.name] = {r.corner: r for r in funcsim.check(c)}
-        return out[c.name]
-    return get
+def results(remembered):
+    def run(c):
+        _ready(c)
+        return {r.corner: r for r in funcsim.check(c)}
+    return remembered(run, key=lambda c: c.name)
 
 
 SIGNOFF = [c["name"] for c in spec.signoff_corners()]

@@ -25,15 +25,11 @@ def _extracted(c):
 
 
 @pytest.fixture(scope="module")
-def results():
-    out = {}
-
-    def get(c):
-        if c.name not in out:
-            _extracted(c)
-            out[c.name] = {(r.corner, r.q_stored): r for r in gating.check(c, n_count=100)}
-        return out[c.name]
-    return get
+def results(remembered):
+    def run(c):
+        _extracted(c)
+        return {(r.corner, r.q_stored): r for r in gating.check(c, n_count=100)}
+    return remembered(run, key=lambda c: c.name)
 
 
 @pytest.mark.parametrize("q", [0, 1])
@@ -65,15 +61,11 @@ def test_every_node_of_the_netlist_is_watched(name, results):
 # --- damaged copy: EN and CLK swapped ------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def damaged():
-    out = {}
-
-    def get(c):
-        if c.name not in out:
-            _extracted(c)
-            out[c.name] = gating.damaged_swap_en_clk(c)
-        return out[c.name]
-    return get
+def damaged(remembered):
+    def make(c):
+        _extracted(c)
+        return gating.damaged_swap_en_clk(c)
+    return remembered(make, key=lambda c: c.name)
 
 
 @pytest.mark.parametrize("name", GATED)

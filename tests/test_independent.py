@@ -35,14 +35,8 @@ OUT = BUILD / "run" / "independent" / "libs"
 
 
 @pytest.fixture(scope="session")
-def measured():
-    got = {}
-
-    def get(cell, corner):
-        if (cell, corner) not in got:
-            got[(cell, corner)] = measure.measure(cells.cell(cell), corner)
-        return got[(cell, corner)]
-    return get
+def measured(remembered):
+    return remembered(lambda cell, corner: measure.measure(cells.cell(cell), corner))
 
 
 def _synthetic(cell, corner, meas) -> Path:

@@ -2,9 +2,9 @@
 committed views/lib/ files (every figure within 1% or its floor, 0.5 ps for times), read by
 OpenSTA, and the gate itself checked just inside and just past its limits.
 
-Regeneration takes the extracted netlist when the cell has a GDS (else the schematic) and runs
-IVRCLK_WORKERS ngspice processes (2 by default; CI sets $(nproc)); it is cached in build/char/ by
-an input hash (netlist, char.py, spec.yaml).  Measured on the extracted netlist: about 435 ngspice
+Regeneration takes the extracted netlist when the cell has a GDS (else the schematic) and runs at
+most --jobs ngspice processes (make test passes its JOBS); it is cached in build/char/ by an input
+hash (netlist, char.py, spice.py, spec.yaml), a failure as well as a success.  Measured on the extracted netlist: about 435 ngspice
 runs and 8.5 CPU-minutes per corner (tt and ss 438 with the four energy-per-cycle patterns, ~9 s CPU) (25.4 CPU-minutes for tt, ss and ff: 4.3 min wall with 6
 workers, about 3.3 min with 8); the rest of this file takes seconds.
 """
@@ -23,16 +23,12 @@ ids = [c.name for c in FLOPS]
 
 
 @pytest.fixture(scope="session")
-def regenerated():
-    """Build every flop's Liberty into build/lib/ (once per session)."""
-    done = {}
-
-    def get(cell):
-        if cell.name not in done:
-            liberty.build([cell], CORNERS, update=False)
-            done[cell.name] = {c: liberty.build_liberty(cell.name, c) for c in CORNERS}
-        return done[cell.name]
-    return get
+def regenerated(remembered):
+    """Build every flop's Liberty into build/lib/ (once per session; a failure too)."""
+    def build(cell):
+        liberty.build([cell], CORNERS, update=False)
+        return {c: liberty.build_liberty(cell.name, c) for c in CORNERS}
+    return remembered(build, key=lambda cell: cell.name)
 
 
 def golden_text(cell, corner):

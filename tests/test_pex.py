@@ -83,7 +83,8 @@ def test_floating_drain_case_fails():
     net = pex.normalise(_case("buf_floating_drain_raw.spice"), CASE_PORTS)
     problems = pex.check_floating(net)
     assert len(problems) == 1
-    assert "Y.P7.nSD" in problems[0] and "nothing else touches" in problems[0]
+    # canonical sub-node name: net Y, drain of device X_3 (kpex's Y.P7.nSD)
+    assert "Y.X_3.D" in problems[0] and "nothing else touches" in problems[0]
     assert "buf_floating_drain_raw.spice" in problems[0]
 
 
@@ -93,7 +94,8 @@ def test_open_gate_case_fails_and_is_not_tied():
     raw = _case("buf_open_gate_raw.spice")
     for net in (raw, pex.normalise(raw, CASE_PORTS)):
         problems = pex.check_floating(net)
-        assert len(problems) == 1 and "P1.GatPoly" in problems[0] and "no resistor" in problems[0]
+        assert len(problems) == 1 and "no resistor" in problems[0]
+        assert r"\$3.P1.GatPoly" in problems[0] or "_3.X_3.G" in problems[0]   # raw / canonical name
 
 
 def test_one_resistor_is_the_difference():
@@ -104,11 +106,25 @@ def test_one_resistor_is_the_difference():
     assert len(pex.check_floating(pex.parse(CASES / "cut", cut))) == 1
 
 
-def test_butted_source_is_tied_to_its_rail_and_said_so():
+def test_butted_source_is_an_error_naming_the_node():
+    """Our cells draw every source contact: a rail diffusion sub-node that no resistor joins to
+    its rail is an error naming it, never tied in silence."""
     raw = _case("buf_butted_source_raw.spice")
     problems = pex.check_floating(raw)
     assert len(problems) == 1 and "VSS.P0.nSD" in problems[0]
-    net = pex.normalise(raw, CASE_PORTS)
+    with pytest.raises(pex.ExtractionError, match=r"buf_butted_source_raw.spice.*VSS\.P0\.nSD.*rail"):
+        pex.normalise(raw, CASE_PORTS)
+
+
+def test_good_case_is_not_an_error():
+    """Just inside: the same buffer with the resistor from the source to VSS."""
+    assert pex.check_floating(pex.normalise(_case("buf_good_raw.spice"), CASE_PORTS)) == []
+
+
+def test_kit_cell_butted_source_is_tied_and_said_so():
+    """Only the kit's reference cells (their layout is not ours) may be tied, and the header lists it."""
+    raw = _case("buf_butted_source_raw.spice")
+    net = pex.normalise(raw, CASE_PORTS, tie_kit_diffusion=True)
     assert pex.check_floating(net) == []
     assert "VSS.P0.nSD" not in net.nodes()
     assert any("VSS.P0.nSD -> VSS" in h for h in net.header)
@@ -118,7 +134,7 @@ def test_butted_source_is_tied_to_its_rail_and_said_so():
 
 def test_butted_source_is_not_tied_when_not_a_rail():
     raw = _case("buf_butted_source_raw.spice")
-    net = pex.normalise(raw, CASE_PORTS, rails=("VDD",))
+    net = pex.normalise(raw, CASE_PORTS, rails=("VDD",), tie_kit_diffusion=True)
     assert len(pex.check_floating(net)) == 1
 
 

@@ -91,7 +91,7 @@ def _mk_vars(text: str) -> dict:
 
 
 def test_generated_make_vars_match_spec():
-    v = _mk_vars(block.generated_mk(block.kit_flop()))
+    v = _mk_vars(block.generated_mk(block.block_flop()))
     assert v["DESIGN_NAME"] == spec()["block"]["name"]
     assert int(v["OR_SEED"]) == int(spec()["block"]["seed"])
     assert v["CORNERS"].split() == [c["orfs"] for c in spec()["corners"].values()]

@@ -1,7 +1,7 @@
 /*
  * ivrclk_sccerg_1 at ff (ivrclk_fast_1p32V_m40C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.
- * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 6328c156551d0b87).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
+ * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 8e1bf719e91468c4).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
  * Corner: mos_ff, VDD 1.32 V, -40 C.
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
@@ -113,14 +113,14 @@ library (ivrclk_fast_1p32V_m40C) {
   }
   cell (ivrclk_sccerg_1) {
     area : 78.0192;
-    cell_leakage_power : 597.46;
+    cell_leakage_power : 597.462;
     leakage_power () {
       value : 1000.51;
       when : "!CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 430.026;
+      value : 430.021;
       when : "!CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
@@ -130,67 +130,67 @@ library (ivrclk_fast_1p32V_m40C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 348.403;
+      value : 348.408;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 880.297;
+      value : 880.298;
       when : "!CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 311.718;
+      value : 311.722;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 830.854;
+      value : 830.855;
       when : "!CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 262.274;
+      value : 262.279;
       when : "!CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 745.887;
+      value : 745.888;
       when : "CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 437.708;
+      value : 437.707;
       when : "CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 799.694;
+      value : 799.696;
       when : "CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 353.399;
+      value : 353.401;
       when : "CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 836.918;
+      value : 836.92;
       when : "CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 397.943;
+      value : 397.945;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 787.474;
+      value : 787.476;
       when : "CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 348.497;
+      value : 348.501;
       when : "CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -380,10 +380,10 @@ library (ivrclk_fast_1p32V_m40C) {
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("2.53216e-07");
+          values ("2.53202e-07");
         }
         fall_power (ivrclk_power_sine) {
-          values ("2.53216e-07");
+          values ("2.53202e-07");
         }
       }
       internal_power () {

@@ -1,7 +1,7 @@
 /*
  * ivrclk_sccerg_1 at ss (ivrclk_slow_1p08V_125C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.
- * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 6328c156551d0b87).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
+ * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 8e1bf719e91468c4).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
  * Corner: mos_ss, VDD 1.08 V, 125 C.
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
@@ -130,7 +130,7 @@ library (ivrclk_slow_1p08V_125C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1656.47;
+      value : 1656.48;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -433,10 +433,10 @@ library (ivrclk_slow_1p08V_125C) {
           values ("0.0858302, 0.119187, 0.160159, 0.243348, 0.415665");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
-          values ("0.787339, 0.82084, 0.851828, 0.901274, 0.984533");
+          values ("0.787336, 0.820837, 0.851825, 0.901271, 0.984529");
         }
         fall_transition (ivrclk_delay_sine_x_load) {
-          values ("0.10156, 0.131161, 0.163501, 0.226136, 0.354632");
+          values ("0.101559, 0.131161, 0.1635, 0.226135, 0.354631");
         }
       }
       internal_power () {

@@ -1,7 +1,7 @@
 /*
  * ivrclk_sccerg_1 at tt (ivrclk_typ_1p20V_25C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.
- * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 6328c156551d0b87).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
+ * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 8e1bf719e91468c4).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
  * Corner: mos_tt, VDD 1.2 V, 25 C.
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
@@ -113,44 +113,44 @@ library (ivrclk_typ_1p20V_25C) {
   }
   cell (ivrclk_sccerg_1) {
     area : 78.0192;
-    cell_leakage_power : 293.851;
+    cell_leakage_power : 293.85;
     leakage_power () {
       value : 431.085;
       when : "!CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 339.065;
+      value : 339.069;
       when : "!CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 388.058;
+      value : 388.057;
       when : "!CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 300.823;
+      value : 300.819;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 341.104;
+      value : 341.103;
       when : "!CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 247.307;
+      value : 247.305;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 306.714;
+      value : 306.712;
       when : "!CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 212.913;
+      value : 212.915;
       when : "!CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -160,7 +160,7 @@ library (ivrclk_typ_1p20V_25C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 245.528;
+      value : 245.522;
       when : "CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
@@ -175,22 +175,22 @@ library (ivrclk_typ_1p20V_25C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 324.61;
+      value : 324.609;
       when : "CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 245.614;
+      value : 245.616;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 290.22;
+      value : 290.219;
       when : "CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 211.225;
+      value : 211.223;
       when : "CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -380,10 +380,10 @@ library (ivrclk_typ_1p20V_25C) {
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("6.26814e-07");
+          values ("6.26796e-07");
         }
         fall_power (ivrclk_power_sine) {
-          values ("6.26814e-07");
+          values ("6.26796e-07");
         }
       }
       internal_power () {

@@ -68,8 +68,25 @@ abutment array; LVS (kit KLayout deck) against the hand CDL, decided from the lv
 RC extraction with no floating terminal; ngspice on the extracted netlist with a sine clock at tt and
 ss against the Verilog model in Icarus; zero transitions while gated; Liberty regenerated within 1%
 (0.5 ps); an arc re-simulated on the extracted netlist within 5% (2 ps); an independent bench per
-entry type; cross-view pins; XOR originality against every sg13g2_stdcell cell; OpenSTA; the routed
+entry type; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
+kit cell is under 5% of its own area on each of Activ, GatPoly and Metal1 is a copy); OpenSTA; the routed
 block (ORFS, clock net dont_touch, no CTS) with DRC and LVS of its merged GDS; the spec against the SDC;
 damaged copies, each caught by its gate; `nokit` for an unknown kit.
 
-Figures measured and not yet met are listed in `UNMET.md`, which CI prints.
+Two clean builds give byte-identical GDS (no timestamps), LEF and extracted netlist; a test builds
+each cell twice in separate folders. The extracted netlist is canonical: klayout-pex numbers nets,
+devices and sub-nodes in run order, so `ivrclk.pex` names nets and devices as the hand CDL does (from
+kpex's own LVS cross-reference), device-terminal sub-nodes `NET.DEVICE.TERMINAL`, network nodes
+`NET.n<k>.LAYER` by their place in the RC network, and sorts every element. A source diffusion that
+no resistor joins to its rail is an error naming the node: our cells draw every source contact (the
+kit's reference cells, whose layout is not ours, are tied and the netlist header lists each tie).
+
+Sign-off runs on the cell registry only: no switch puts a kit cell in the place of one of ours, and
+the block test asserts its registers are our flops. A manifest missing a required field is refused;
+an empty parameter list fails at collection; bad input on any `python -m ivrclk.<module>` gives one
+line and a non-zero exit.
+
+`UNMET.md`, which CI prints, is the one list of what is not met: every item of the brief
+(`brief.yaml`: cells, benches, the routed block, corners, figure targets) not yet built or met.
+`python -m ivrclk.unmet` writes it from brief.yaml, the cell registry and spec.yaml; a test fails
+when it lacks a row.
