@@ -59,6 +59,12 @@ SETUP_BRACKET_LOW = -1.0e-9   # data 1 ns after the edge: must fail
 HOLD_BRACKET_HIGH = 2.0e-9    # hold: from -lead (the pin never leaves its old level) to 2 ns
 TRAN_STEP = 10e-12        # .tran maximum step: clk->Q within 0.2 ps, setup/hold within 0.5 ps of 2 ps
 TABLE_STEP = 5e-12        # clk->Q tables: a 37 ps Q edge needs it (10 ps overstated it by 2.7 ps)
+# no-change, pulse and pattern benches: a gated cycle's supply energy (a few aJ) is the 1e-3 difference of two
+# +-3 fJ halves.  At 10 ps and the default reltol it came out 20-50% off (tt gated cycle 2.76 aJ, 3.41 at
+# 2 ps) and moved by 0.3 aJ with the solver and the integration rule; at 5 ps and reltol 1e-4 a gated
+# D pulse is within 0.1 aJ of 2 ps and .meas integ agrees with a trapezoid within 0.01 aJ.
+POWER_STEP = 5e-12
+POWER_RELTOL = 1e-4
 ENERGY_PATTERN_CYCLES = 4  # whole cycles integrated for energy per cycle
 STATE_RAILS = ("VDD", "VSS")
 PULSE_GAP = 1.05          # a data pulse's two ramps: centres this many full ramps apart at least
@@ -96,14 +102,15 @@ def full_ramp() -> float:
     return input_t1090() / 0.8
 
 
-def pulse_start(t_back: float, test_edge: int = 1) -> float:
+def pulse_start(t_back: float, test_edge: int = 1, t1090: float = None) -> float:
     """Arrival (50%) of a data value that leaves again at t_back: as late as a full-swing pulse
     allows (its ramp ends 5% of a ramp before the ramp back starts: a pulse that never reaches the
     rail is no data value), at most at the reference arrival, never before the clock peak after the
-    previous edge."""
+    previous edge.  t1090: the pulse's 10-90% ramp time (default the index)."""
     e = edge(test_edge)
+    full = full_ramp() if t1090 is None else t1090 / 0.8
     return max(edge(test_edge - 1) + sine_period() / 4,
-               min(e - reference_lead(), t_back - PULSE_GAP * full_ramp()))
+               min(e - reference_lead(), t_back - PULSE_GAP * full))
 
 
 def edge(k: int) -> float:
@@ -606,6 +613,7 @@ class FlopBench:
     clock_wave: str = None      # SPICE source of the clock; default the spec's sine
     fixed: dict = field(default_factory=dict)   # other input pins held at a level (RESET_B: 1)
     steer: bool = False
+    data_t1090: float = None    # 10-90% time of the D and EN ramps; None: the sine's edge (the index)
 
     def __post_init__(self):
         self.vdd = float(spec_corner(self.corner)["vdd"])
@@ -624,6 +632,10 @@ class FlopBench:
         for pin, level in self.fixed.items():
             src[pin] = f"{level * self.vdd:.6g}"
         return src
+
+    def data_ramp(self, level0, events):
+        """PWL of D or EN at the bench's data edge (data_t1090)."""
+        return ramp_pwl(level0, list(events), self.vdd, self.data_t1090)
 
     # -- building blocks -------------------------------------------------------------------
     def state_netlist(self):
@@ -661,8 +673,8 @@ class FlopBench:
         T, v = self.T, self.vdd
         e = edge(test_edge)
         t0, tend = e - T / 4, e + 0.75 * T
-        d = ramp_pwl(q_old if d0 is None else d0, list(d_events), v)
-        en = ramp_pwl(en0, list(en_events), v)
+        d = self.data_ramp(q_old if d0 is None else d0, d_events)
+        en = self.data_ramp(en0, en_events)
         meas = [f".meas tran m_qpre find v(q) at={_ps(t0)}",
                 f".meas tran m_qend find v(q) at={_ps(tend - 1e-12)}",
                 f".meas tran m_qmax max v(q) from={_ps(t0)} to={_ps(tend - 1e-12)}",
@@ -717,12 +729,12 @@ class FlopBench:
                             expect=q)
             if check == "setup":                 # Q holds the new level; D leaves it (a pulse) and
                 t_back = e1 - x                  # returns x before the edge: no capture of the pulse
-                return dict(q_old=new, d0=new, d_events=[(pulse_start(t_back), 1 - new), (t_back, new)],
-                            en0=0, en_events=[], expect="hold")
+                return dict(q_old=new, d0=new, d_events=[(pulse_start(t_back, t1090=self.data_t1090), 1 - new),
+                                                         (t_back, new)], en0=0, en_events=[], expect="hold")
             if moves:                            # hold: the edge captures the value that arrived
                 t_back = e1 + x                  # before it; D goes back x after the edge
-                return dict(q_old=new, d0=new, d_events=[(pulse_start(t_back), 1 - new), (t_back, new)],
-                            en0=0, en_events=[], expect=q)
+                return dict(q_old=new, d0=new, d_events=[(pulse_start(t_back, t1090=self.data_t1090), 1 - new),
+                                                         (t_back, new)], en0=0, en_events=[], expect=q)
             return dict(q_old=1 - new, d0=1 - new, d_events=[(e1 + x, new)], en0=0, en_events=[],
                         expect="hold")           # hold: D = Q held; D changes x after the edge
         dv = 1 if q == "rise" else 0             # EN: the data value the capture would take
@@ -879,8 +891,8 @@ class FlopBench:
                 f".meas tran m_qmax max v(q) from={_ps(e1 - T / 4)} to={_ps(w1)}",
                 f".meas tran m_qmin min v(q) from={_ps(e1 - T / 4)} to={_ps(w1)}"]
         sources = self._inputs(**{self.data: ramp_pwl(q, d_ev, v), self.enable: ramp_pwl(0, en_ev, v)})
-        deck = self._deck(f"pulse_{pin}_en{en}_d{d}_q{q}", sources, self._tran(w1 + 10e-12), meas,
-                          CONSTRAINT_LOAD_PF, q_dc=q)
+        deck = self._deck(f"pulse_{pin}_en{en}_d{d}_q{q}", sources, self._tran(w1 + 10e-12, POWER_STEP), meas,
+                          CONSTRAINT_LOAD_PF, [f".options reltol={POWER_RELTOL:g}"], q_dc=q)
         r = self._run(deck)
         if max(r["m_qmax"] - q * v, q * v - r["m_qmin"]) > LEVEL_TOLERANCE * v:
             raise CharError(f"{deck.name}: Q moved during a pulse that must change nothing")
@@ -901,8 +913,8 @@ class FlopBench:
                 f".meas tran m_qmax max v(q) from={_ps(p1)} to={_ps(p2)}",
                 f".meas tran m_qmin min v(q) from={_ps(p1)} to={_ps(p2)}"]
         sources = self._inputs(**{self.data: ramp_pwl(q, [], v), self.enable: en_src})
-        extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)"]
-        deck = self._deck(f"steady_en{en}_q{q}", sources, self._tran(p2 + 10e-12), meas, load_pf, extra,
+        extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)", f".options reltol={POWER_RELTOL:g}"]
+        deck = self._deck(f"steady_en{en}_q{q}", sources, self._tran(p2 + 10e-12, POWER_STEP), meas, load_pf, extra,
                           q_dc=q)
         r = {k[2:]: x for k, x in self._run(deck).items() if k.startswith("m_")}
         if max(r["qmax"] - q * v, q * v - r["qmin"]) > LEVEL_TOLERANCE * v:
@@ -969,10 +981,10 @@ class FlopBench:
                 f".meas tran m_eclk integ v(pclk) from={_ps(w0)} to={_ps(w1)}",
                 f".meas tran m_qclk_rise integ i(vclk) from={_ps(edge(last) - T / 4)} to={_ps(edge(last) + T / 4)}",
                 f".meas tran m_qend find v(q) at={_ps(w1)}"]
-        sources = self._inputs(**{self.data: ramp_pwl(q0, d_ev, v), self.enable: ramp_pwl(0, en_ev, v)})
-        extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)"]
+        sources = self._inputs(**{self.data: self.data_ramp(q0, d_ev), self.enable: self.data_ramp(0, en_ev)})
+        extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)", f".options reltol={POWER_RELTOL:g}"]
         name = f"pattern_en{en}_{'toggle' if toggle else f'hold{q0}'}"
-        r = self._run(self._deck(name, sources, self._tran(w1 + 10e-12), meas, load_pf, extra, q_dc=q0))
+        r = self._run(self._deck(name, sources, self._tran(w1 + 10e-12, POWER_STEP), meas, load_pf, extra, q_dc=q0))
         expect_q = ((q0 + last) % 2 if toggle else q0) if not en else q0
         if abs(r["m_qend"] - expect_q * v) > LEVEL_TOLERANCE * v:
             raise CharError(f"{self.corner} {name}: Q ends at {r['m_qend']} V, not {expect_q * v:g} V")
@@ -1149,76 +1161,13 @@ def bench_conventions() -> dict:
             "level_tolerance": LEVEL_TOLERANCE, "probes": PROBES, "bisection_steps": BISECTION_STEPS,
             "safe_side_offsets": list(SAFE_SIDE_OFFSETS),
             "setup_bracket": [SETUP_BRACKET_LOW, reference_lead()], "hold_bracket": list(hold_bracket()),
-            "tran_step": TRAN_STEP, "table_step": TABLE_STEP, "reference_lead": reference_lead(),
+            "tran_step": TRAN_STEP, "table_step": TABLE_STEP, "power_step": POWER_STEP,
+            "power_reltol": POWER_RELTOL, "reference_lead": reference_lead(),
             "early_lead": early_lead(), "enable_fall_lead": enable_fall_lead(), "pulse_gap": PULSE_GAP,
             "t1090": input_t1090(),
             "frequency": sine_frequency()}
 
 
-# ---------------------------------------------------------------------------------------------
-# Figure-watching gates for damaged netlists
-# ---------------------------------------------------------------------------------------------
-def nor_trip_point(netlist_path, cell: str = "ivrclk_sccerg_1", corner: str = "tt", net: str = "CKB",
-                   runner: Runner = None) -> dict:
-    """Gate (a): the clock NOR's trip point on a given netlist.  ok = trip below VDD/2."""
-    nl = load_netlist(netlist_path, cell)
-    own = runner is None
-    runner = runner or Runner(BUILD / "run" / "char" / "gates")
-    try:
-        trip = FlopBench(nl, corner, runner).nor_trip(net)
-    finally:
-        if own:
-            runner.close()
-    vdd = float(spec_corner(corner)["vdd"])
-    return {"trip": trip, "vdd": vdd, "ok": nor_trip_ok(trip, vdd)}
-
-
-def nor_trip_ok(trip: float, vdd: float) -> bool:
-    """The pull-down must be the stronger side: the trip point lies below VDD/2."""
-    return trip < vdd / 2
-
-
-WATCHED_ARCS = (("D", "setup", "rise", "rise"), ("D", "hold", "fall", "rise"))
-
-
-def watch_figures(netlist_path, cell: str = "ivrclk_sccerg_1", corner: str = "tt",
-                  constraints: bool = False, runner: Runner = None) -> dict:
-    """Gate (b): figures that move when the conditional capture is broken.  Energy per cycle with D
-    held at 1 and at 0 (EN low, 5 fF), and optionally D setup/hold.  SI units."""
-    nl = load_netlist(netlist_path, cell)
-    own = runner is None
-    runner = runner or Runner(BUILD / "run" / "char" / "gates")
-    try:
-        fb = FlopBench(nl, corner, runner, steer=True)
-        calls = {"energy_d1_held": lambda: fb.energy_pattern(0, False, q0=1)["supply"],
-                 "energy_d0_held": lambda: fb.energy_pattern(0, False, q0=0)["supply"]}
-        if constraints:
-            for arc in WATCHED_ARCS:
-                calls["_".join(arc)] = lambda arc=arc: fb.constraint(arc)["value"]
-        vals = parallel(calls.values())
-    finally:
-        if own:
-            runner.close()
-    return dict(zip(calls, vals))
-
-
-def figures_moved(figs: dict, reference: dict, rel: float = 0.01, abs_time: float = 0.5e-12,
-                  abs_energy: float = 1e-17) -> list:
-    """Names of watched figures that moved beyond the 1% gate (or 0.5 ps / 0.01 fJ if larger)."""
-    moved = []
-    for k, ref in reference.items():
-        if k not in figs:
-            moved.append(k)
-            continue
-        floor = abs_energy if k.startswith("energy") else abs_time
-        if abs(figs[k] - ref) > max(rel * abs(ref), floor):
-            moved.append(k)
-    return moved
-
-
-# ---------------------------------------------------------------------------------------------
-# CLI: characterize into build/char/<cell>/<corner>.json
-# ---------------------------------------------------------------------------------------------
 def char_json_path(cell_name: str, corner: str) -> Path:
     return BUILD / "char" / cell_name / f"{corner}.json"
 

@@ -87,6 +87,11 @@ def _remove(net: pex.PexNetlist, names):
 def swap_nets(net: pex.PexNetlist, a: str, b: str):
     """Exchange nets a and b inside the cell (every node of one becomes the other's); the ports keep
     their names, so the bench drives a where b was wired."""
+    present = {pex.net_of(n) for n in net.nodes()}
+    missing = [x for x in (a, b) if x not in present]
+    if missing:
+        raise FaultError(f"{net.source}: no net {', '.join(missing)} to swap")
+
     def swap(n):
         base, rest = pex.net_of(n), n[len(pex.net_of(n)):]
         return {a: b, b: a}.get(base, base) + rest

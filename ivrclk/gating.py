@@ -6,8 +6,8 @@ stores Q (=0 or =1) with EN low, EN rises at a falling clock crossing, D then to
 pseudo-random times; crossings are counted from the third cycle after EN rises (two cycles of
 settling) over the next n_count cycles, from every time point ngspice computed (.tran step 10p).
 
-A damaged copy (swap_nets: EN and CLK exchanged inside the cell) must fail this check and the
-functional one; see tests/test_gating.py.
+Circuit faults this gate owns (ivrclk.faults: EN and CLK swapped, the EN clamps removed) must fail
+it; see tests/test_gating.py.
 
   python -m ivrclk.gating ivrclk_sccerg_1 [--schematic]   (--schematic: development only)
 """
@@ -198,39 +198,6 @@ def check(cell, corners=None, netlist: Path = None, allow_schematic: bool = Fals
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda j: run_gating(cell, path, j[0], j[1], n_count,
                                                   run_dir=run_dir / f"{j[0]}_q{j[1]}"), jobs))
-
-
-# --- damaged copy --------------------------------------------------------------------------
-
-def swap_nets(netlist: Path, a: str, b: str, out: Path) -> Path:
-    """A copy of the netlist whose devices, resistors and capacitors have nets a and b exchanged
-    (every node of net a, kpex sub-nodes included, becomes the same node of net b and back); the
-    .SUBCKT line is kept, so the pin named a now drives what b should."""
-    net = pex.parse(netlist)
-    nodes = net.nodes()
-    for n in (a, b):
-        if not any(pex.net_of(x) == n for x in nodes):
-            raise GatingError(f"{netlist}: no net {n} to swap")
-
-    def swap(node):
-        head, dot, tail = node.partition(".")
-        return (b if head == a else a if head == b else head) + dot + tail
-
-    for e in net.elements:
-        e.nodes = [swap(n) for n in e.nodes]
-    net.header = [f"* DAMAGED COPY of {netlist}: nets {a} and {b} swapped inside the cell (ivrclk.gating.swap_nets)"]
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(net.text())
-    return out
-
-
-def damaged_swap_en_clk(cell, netlist: Path = None, run_dir: Path = None) -> Path:
-    """The gated flop with EN and CLK swapped, under build/run/gating/damaged/."""
-    src, _ = dut_netlist(cell, netlist)
-    clock = next(p["name"] for p in cell.manifest["pins"] if p["use"] == "clock")
-    out = Path(run_dir or RUN_DIR / "damaged") / f"{cell.name}__swap_EN_{clock}.spice"
-    return swap_nets(src, "EN", clock, out)
 
 
 def main(argv=None) -> int:

@@ -185,8 +185,9 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         "cell_leakage_power is the mean of the 16 states.",
         "Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's",
         "rising and falling halves, EN low).",
-        f".tran maximum step {conv['table_step'] * 1e12:g} ps (clk->Q tables), "
-        f"{conv['tran_step'] * 1e12:g} ps (other benches).",
+        f".tran maximum step {conv['table_step'] * 1e12:g} ps (clk->Q tables, Q toggle energy), "
+        f"{conv['power_step'] * 1e12:g} ps and reltol {conv['power_reltol']:g} (no-change cycles, pulses, patterns: a gated",
+        f"cycle's few aJ are the difference of two +-3 fJ halves), {conv['tran_step'] * 1e12:g} ps (other benches).",
     ]
     return "/*\n" + "\n".join(" * " + l for l in lines) + "\n */\n"
 
@@ -447,10 +448,13 @@ KIND_OF = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time", 
            "capacitance": "cap", "rise_capacitance": "cap", "fall_capacitance": "cap", "max_capacitance": "cap",
            "rise_power": "energy", "fall_power": "energy",
            "value": "leakage", "cell_leakage_power": "leakage", "area": "area"}
-# 1% of the figure, or this floor when it is larger (Liberty units: ns, pF, pJ, pW, um^2)
+# 1% of the figure, or this floor when it is larger (Liberty units: ns, pF, pJ, pW, um^2).  Each floor
+# is below half of the smallest entry that matters (5 ps, 0.5 aJ, 0.05 fF, 1 pW), so x2 and x0.5 of any
+# entry above those show (under a 10 aJ energy floor x2, x5 and x0 of the ~2 aJ gated CLK entries passed).
 REL_TOL = 0.01
-ABS_FLOOR = {"time": 0.5e-3, "cap": 1e-5, "energy": 1e-5, "leakage": 0.1, "area": 1e-6}
-EXACT = {"index"}     # table axes and voltages: equal (to print precision), not within 1%
+ABS_FLOOR = {"time": 0.5e-3, "cap": 1e-5, "energy": 1e-7, "leakage": 0.1, "area": 1e-6}
+EXACT = {"index"}     # axes, voltages, temperatures, thresholds, every other number: equal to print precision
+TEXT = "text"         # every other attribute (timing_type, timing_sense, function, units ...): the same text
 
 
 def _where(g: Group) -> str:
@@ -460,19 +464,22 @@ def _where(g: Group) -> str:
         return f"internal_power({g.attr('related_pin') or g.attr('when')})"
     if g.type == "leakage_power":
         return f"leakage_power({g.attr('when')})"
-    return f"{g.type}({g.name()})" if g.args else g.type
+    return f"{g.type}({','.join(a.strip(chr(34)) for a, _, _ in g.args)})" if g.args else g.type
 
 
 def figures(text: str, path="<text>") -> dict:
-    """{path/name[i]: (value, kind, start, end)} for every checked number of a Liberty text."""
+    """{path/name[i]: (value, kind, start, end)} for every number of a Liberty text, and
+    {path/name: (text, 'text', start, end)} for every other attribute."""
     lib = parse(text, path)
     out = {}
 
     def walk(g, prefix):
         here = f"{prefix}/{_where(g)}"
         for name, (val, s, e) in g.attrs.items():
-            if name in KIND_OF and _NUMBER.fullmatch(val):
-                out[f"{here}/{name}"] = (float(val), KIND_OF[name], s, e)
+            if _NUMBER.fullmatch(val):
+                out[f"{here}/{name}"] = (float(val), KIND_OF.get(name, "index"), s, e)
+            else:
+                out[f"{here}/{name}"] = (val.strip('"'), TEXT, s, e)
         if g.type in KIND_OF:
             for i, (v, s, e) in enumerate(g.values()):
                 out[f"{here}[{i}]"] = (v, KIND_OF[g.type], s, e)
@@ -483,21 +490,25 @@ def figures(text: str, path="<text>") -> dict:
                 for i, (v, s, e) in enumerate(nums):
                     out[f"{here}/{name}({args[0][0]})[{i}]" if name == "voltage_map" else f"{here}/{name}[{i}]"] = \
                         (v, "index", s, e)
+            elif name != "values" and args:
+                out[f"{here}/{name}()"] = (",".join(t for t, _, _ in args), TEXT, args[0][1], args[-1][2])
         for sub in g.groups:
             walk(sub, here)
     walk(lib, "")
     return out
 
 
-def within(golden: float, new: float, kind: str) -> bool:
+def within(golden, new, kind: str) -> bool:
+    if kind == TEXT:
+        return golden == new
     if kind in EXACT:
         return abs(new - golden) <= 1e-9 * abs(golden) + 1e-15
     return abs(new - golden) <= max(REL_TOL * abs(golden), ABS_FLOOR[kind])
 
 
 def compare(golden_text: str, new_text: str, golden_path="golden", new_path="new") -> list:
-    """Differences beyond the gate (1% or the kind's floor, whichever is larger), one line each;
-    a figure missing on either side is a difference too."""
+    """Differences beyond the gate (1% or the kind's floor, whichever is larger; any other attribute
+    the same text), one line each; an entry missing on either side is a difference too."""
     g, n = figures(golden_text, golden_path), figures(new_text, new_path)
     out = []
     for k in sorted(set(g) | set(n)):
@@ -505,17 +516,20 @@ def compare(golden_text: str, new_text: str, golden_path="golden", new_path="new
             out.append(f"{k}: in {golden_path} only")
         elif k not in g:
             out.append(f"{k}: in {new_path} only")
-        elif not within(g[k][0], n[k][0], g[k][1]):
-            out.append(f"{k}: {g[k][0]:.6g} in {golden_path}, {n[k][0]:.6g} in {new_path}")
+        elif g[k][1] != n[k][1] or not within(g[k][0], n[k][0], g[k][1]):
+            out.append(f"{k}: {g[k][0]!r} in {golden_path}, {n[k][0]!r} in {new_path}")
     return out
 
 
-def perturb(text: str, key: str, factor: float = None, offset: float = None) -> str:
-    """The same Liberty with one figure scaled or shifted (for the gate's own tests)."""
+def perturb(text: str, key: str, factor: float = None, offset: float = None, value: str = None) -> str:
+    """The same Liberty with one figure scaled or shifted, or one attribute's text replaced (for the
+    gate's own tests)."""
     figs = figures(text)
     if key not in figs:
         raise KeyError(key)
     v, _, s, e = figs[key]
+    if value is not None:
+        return text[:s] + value + text[e:]
     new = v * factor if factor is not None else v + offset
     return text[:s] + f"{new:.9g}" + text[e:]
 

@@ -1,9 +1,7 @@
-"""The characterizer's benches and the two figure-watching gates the damage cases need:
-(a) the clock NOR's trip point must lie below VDD/2 (pull-down strong), and (b) the figures of a
-netlist whose conditional-capture device has its gate tied to VDD move beyond the 1% gate.
-
-Both damaged netlists are made here from the cell's own CDL (so they follow it) into
-build/run/char/gates/cases/.  Runtime: a few DC sweeps and six 30 ns transients, about 10 s.
+"""The characterizer's benches, their stimulus and the bisection's own logic.  The gates on the
+flop's own circuit (the clock NOR's trip point, conditional capture, retention) run on the extracted
+netlist in tests/test_properties.py (ivrclk.properties): they hold it to properties, not to a
+difference from an undamaged copy, so the old CDL-only nor-trip and capture-figure gates are gone.
 """
 
 from pathlib import Path
@@ -12,119 +10,11 @@ import pytest
 
 from ivrclk import BUILD, cdl, char
 from ivrclk.cells import flops
-from ivrclk.spec import corner as spec_corner, sine_edge_10_90
+from ivrclk.spec import sine_edge_10_90
 
 FLOPS = flops()
 ids = [c.name for c in FLOPS]
-CASES = BUILD / "run" / "char" / "gates" / "cases"
 TESTS_CASES = Path(__file__).parent / "cases"
-
-
-def rewrite_device(cdl_text: str, device: str, fn) -> str:
-    """The CDL with one device line passed through fn(parts) -> parts."""
-    out, hit = [], False
-    for line in cdl_text.splitlines():
-        parts = line.split()
-        if parts and parts[0] == device:
-            parts, hit = fn(parts), True
-            line = " ".join(parts)
-        out.append(line)
-    assert hit, f"no device {device}"
-    return "\n".join(out) + "\n"
-
-
-def damaged(cell, kind: str):
-    """Damaged copies of the cell's CDL (written under build/)."""
-    text = cell.cdl_path.read_text()
-    if kind == "capture_gate_to_vdd":
-        cc = cell.manifest["conditional_capture"]
-
-        def tie(parts):
-            assert parts[2] == cc["gate"]
-            return parts[:2] + ["VDD"] + parts[3:]
-        text = rewrite_device(text, cc["device"], tie)
-    elif kind == "nor_pullup_strong":
-        nor = cell.manifest["clock_nor"]
-        sub = cdl.parse(cell.cdl_path, text)[cell.name]
-        # the NOR's pull-up (the PMOS gated by the clock and the PMOS that drives the NOR output)
-        # drawn at minimum length and twice the width: the sizing of an ordinary, pull-up-strong NOR
-        pull_up = [d for d in sub.devices if "pmos" in d.model and (d.g == nor["input"] or d.d == nor["output"])]
-        assert len(pull_up) == 2, [d.name for d in pull_up]
-        for d in pull_up:
-            text = rewrite_device(text, d.name, lambda p, d=d: [
-                "L=0.13u" if x.upper().startswith("L=") else f"W={2 * d.w:g}u" if x.upper().startswith("W=") else x
-                for x in p])
-    else:
-        raise ValueError(kind)
-    path = CASES / f"{cell.name}_{kind}.cdl"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
-
-
-# --- gate (a): the clock NOR's trip point ----------------------------------------------------------
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
-def test_nor_trip_point_is_below_half_vdd(cell):
-    r = char.nor_trip_point(cell.cdl_path, cell.name, "tt", cell.manifest["clock_nor"]["output"])
-    assert r["ok"], r
-    assert 0.3 < r["trip"] < 0.6     # the lead measured 0.49 V at tt on the schematic
-
-
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
-def test_nor_trip_gate_catches_a_strong_pull_up(cell):
-    r = char.nor_trip_point(damaged(cell, "nor_pullup_strong"), cell.name, "tt",
-                            cell.manifest["clock_nor"]["output"])
-    assert not r["ok"], r
-
-
-@pytest.mark.parametrize("delta,ok", [(-0.001, True), (+0.001, False), (0.0, False)])
-def test_nor_trip_gate_limit(delta, ok):
-    vdd = spec_corner("tt")["vdd"]
-    assert char.nor_trip_ok(vdd / 2 + delta, vdd) == ok
-
-
-def test_nor_trip_names_a_missing_net():
-    c = FLOPS[0]
-    with pytest.raises(cdl.NetlistError, match=r"no net NOSUCH"):
-        char.nor_trip_point(c.cdl_path, c.name, "tt", "NOSUCH")
-
-
-# --- gate (b): figures that watch the conditional capture --------------------------------------------
-@pytest.fixture(scope="module")
-def watched():
-    out = {}
-    for c in FLOPS:
-        with char.Runner(BUILD / "run" / "char" / "gates") as r:
-            out[(c.name, "clean")] = char.watch_figures(c.cdl_path, c.name, runner=r)
-            out[(c.name, "damaged")] = char.watch_figures(damaged(c, "capture_gate_to_vdd"), c.name, runner=r)
-    return out
-
-
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
-def test_capture_gate_tied_to_vdd_is_caught_by_figures(cell, watched):
-    clean, bad = watched[(cell.name, "clean")], watched[(cell.name, "damaged")]
-    moved = char.figures_moved(bad, clean)
-    assert "energy_d1_held" in moved, (clean, bad)
-
-
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
-def test_watched_figures_do_not_move_on_the_clean_netlist(cell, watched):
-    again = char.watch_figures(cell.cdl_path, cell.name)
-    assert char.figures_moved(again, watched[(cell.name, "clean")]) == []
-
-
-@pytest.mark.parametrize("factor,moved", [(1.009, False), (0.991, False), (1.011, True), (0.989, True)])
-def test_figure_gate_relative_limit(factor, moved):
-    ref = {"energy_d1_held": 8.5e-15, "D_setup_rise_rise": 288e-12}
-    for k in ref:
-        figs = dict(ref, **{k: ref[k] * factor})
-        assert (char.figures_moved(figs, ref) == [k]) == moved
-
-
-@pytest.mark.parametrize("offset,moved", [(0.45e-12, False), (-0.45e-12, False), (0.55e-12, True), (-0.55e-12, True)])
-def test_figure_gate_time_floor(offset, moved):
-    ref = {"D_hold_fall_rise": 20e-12}     # 1% = 0.2 ps: the 0.5 ps floor decides
-    assert (char.figures_moved({"D_hold_fall_rise": 20e-12 + offset}, ref) != []) == moved
 
 
 # --- benches -----------------------------------------------------------------------------------------
@@ -168,8 +58,8 @@ def test_instantiation_is_by_port_name(cell):
     p = BUILD / "run" / "char" / "gates" / "cases" / f"{cell.name}_reordered.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text)
-    a = char.nor_trip_point(cell.cdl_path, cell.name)["trip"]
-    b = char.nor_trip_point(p, cell.name)["trip"]
+    with char.Runner(BUILD / "run" / "char" / "gates", 1) as r:
+        a, b = (char.FlopBench(char.load_netlist(n, cell.name), "tt", r).nor_trip() for n in (cell.cdl_path, p))
     assert a == b
 
 

@@ -28,6 +28,8 @@ def _bad_args(module, tmp_path):
     that take no cell (block, compare_kit, ...) must refuse it, not run their flow on it."""
     if module == "liberty":
         return ["--cell", BAD]
+    if module == "faults":                 # cell, fault, output netlist
+        return [BAD, "keeper_cut", str(tmp_path / "out.spice")]
     if module == "lclayout_tech":          # its one argument is the output path: put it under a file
         (tmp_path / BAD).write_text("")
         return [str(tmp_path / BAD / "tech.py")]

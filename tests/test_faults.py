@@ -67,3 +67,9 @@ def test_unknown_fault_and_missing_role_are_named(tmp_path):
     stripped = type(c)(c.name, c.dir, {k: v for k, v in c.manifest.items() if k != "keeper"})
     with pytest.raises(faults.FaultError, match=r"manifest.yaml: no keeper role"):
         faults.build(stripped, "keeper_cut", pex.parse(c.pex_netlist))
+
+
+def test_swap_needs_both_nets():
+    c = FLOPS[0]
+    with pytest.raises(faults.FaultError, match="no net NOWHERE"):
+        faults.swap_nets(pex.parse(c.pex_netlist), "EN", "NOWHERE")

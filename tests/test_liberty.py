@@ -4,12 +4,15 @@ OpenSTA, and the gate itself checked just inside and just past its limits.
 
 Regeneration takes the extracted netlist when the cell has a GDS (else the schematic) and runs at
 most --jobs ngspice processes (make test passes its JOBS); it is cached in build/char/ by an input
-hash (netlist, char.py, spice.py, spec.yaml), a failure as well as a success.  Measured on the extracted netlist: about 435 ngspice
-runs and 8.5 CPU-minutes per corner (tt and ss 438 with the four energy-per-cycle patterns, ~9 s CPU) (25.4 CPU-minutes for tt, ss and ff: 4.3 min wall with 6
-workers, about 3.3 min with 8); the rest of this file takes seconds.
+hash (netlist, char.py, spice.py, spec.yaml), a failure as well as a success.  Measured on the extracted
+netlist: 438 ngspice runs and 6.8 CPU-minutes at tt and ss (with the four energy-per-cycle patterns),
+434 runs and 6.4 CPU-minutes at ff: 20 CPU-minutes for the three; the rest of this file takes seconds.
+The gate compares every entry: each number within 1% or its kind's floor (no floor hides x2, x0.5 or a
+flipped sign on an entry above 5 ps, 0.5 aJ, 0.05 fF or 1 pW), every other attribute as text.
 """
 import json
 import math
+import re
 
 import pytest
 
@@ -105,6 +108,82 @@ def test_gate_absolute_floor(kind, side):
     small = floor * 10          # 1% of it is a tenth of the floor: the floor decides
     assert liberty.within(small, small + side * 0.9 * floor, kind)
     assert not liberty.within(small, small + side * 1.1 * floor, kind)
+
+
+# magnitudes above which x2 and x0.5 must show, in Liberty units (5 ps, 0.5 aJ, 0.05 fF, 1 pW); axes,
+# voltages, temperatures and every other number: any change
+MAGNITUDE = {"time": 5e-3, "energy": 5e-7, "cap": 5e-5, "leakage": 1.0}
+
+
+def _entries_above(corner):
+    out = []
+    for cell in FLOPS:
+        p = cell.liberty(corner)
+        if p.exists():
+            out += [pytest.param(cell, corner, k, id=f"{cell.name}-{corner}-{k.split('cell(', 1)[-1]}")
+                    for k, (v, kind, _, _) in liberty.figures(p.read_text()).items()
+                    if kind != liberty.TEXT and abs(v) > MAGNITUDE.get(kind, 0.0)]
+    return out
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+@pytest.mark.parametrize("cell,corner,key", [c for corner in CORNERS for c in _entries_above(corner)])
+def test_gate_catches_x2_half_and_sign_of_every_entry(cell, corner, key, factor):
+    """No floor hides a factor of 2, a half or a flipped sign on an entry above the magnitudes (the gated
+    CLK internal_power, ~2 aJ, passed x2, x5 and x0 under a 10 aJ floor)."""
+    text = golden_text(cell, corner)
+    diffs = liberty.compare(text, liberty.perturb(text, key, factor=factor))
+    assert any(d.startswith(f"{key}:") for d in diffs), diffs
+
+
+def _floor_governed(corner):
+    """One entry per kind whose floor, not 1%, decides (|value| x 1% < floor)."""
+    out, seen = [], set()
+    text = golden_text(FLOPS[0], corner)
+    for k, (v, kind, _, _) in liberty.figures(text).items():
+        if kind in liberty.ABS_FLOOR and v != 0 and abs(v) * liberty.REL_TOL < liberty.ABS_FLOOR[kind] and kind not in seen:
+            seen.add(kind)
+            out.append(pytest.param(corner, k, kind, id=f"{corner}-{kind}-{k.split('cell(', 1)[-1]}"))
+    return out
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("corner,key,kind", [c for corner in CORNERS for c in _floor_governed(corner)])
+def test_gate_floor_on_an_entry(corner, key, kind, side):
+    """Just inside (0.9 x the floor) passes, just past (1.1 x) fails, on a committed entry the floor decides
+    (time: EN setup rise, ~5 ps; energy: the gated CLK and D entries, ~1-6 aJ)."""
+    text = golden_text(FLOPS[0], corner)
+    floor = liberty.ABS_FLOOR[kind]
+    assert not liberty.compare(text, liberty.perturb(text, key, offset=side * 0.9 * floor))
+    diffs = liberty.compare(text, liberty.perturb(text, key, offset=side * 1.1 * floor))
+    assert len(diffs) == 1 and diffs[0].startswith(key), diffs
+
+
+def _text_attributes():
+    text = golden_text(FLOPS[0], "tt")
+    return [pytest.param(k, id=k.split("cell(", 1)[-1]) for k, (_, kind, _, _) in liberty.figures(text).items()
+            if kind == liberty.TEXT]
+
+
+OTHER_VALUE = {"timing_sense": "positive_unate", "timing_type": "falling_edge"}
+
+
+@pytest.mark.parametrize("key", _text_attributes())
+def test_gate_compares_every_attribute(key):
+    """Each attribute that is no number (timing_sense, timing_type, when, function, units ...): the same
+    word passes whether quoted or not, another value fails, and so does its absence."""
+    text = golden_text(FLOPS[0], "tt")
+    value, _, s, e = liberty.figures(text)[key]
+    name = key.rsplit("/", 1)[-1]
+    if re.fullmatch(r"\w+", value):
+        requoted = value if text[s] == '"' else f'"{value}"'
+        assert not liberty.compare(text, liberty.perturb(text, key, value=requoted)), "the same text, quoted"
+    other = OTHER_VALUE.get(name, value + "x" if not name.endswith("()") else value.replace(",", ",x"))
+    other = f'"{other}"' if text[s] == '"' else other
+    assert liberty.compare(text, liberty.perturb(text, key, value=other)), f"{key} changed to {other}"
+    if not name.endswith("()"):
+        line_start, line_end = text.rfind("\n", 0, s) + 1, text.find("\n", e) + 1
+        assert liberty.compare(text, text[:line_start] + text[line_end:]), f"{key} removed"
 
 
 @pytest.mark.parametrize("cell", FLOPS, ids=ids)

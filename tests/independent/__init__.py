@@ -7,20 +7,19 @@ parsing by liberty_parser (eda-liberty-parser).
 
   netlist.py      the device under test: the extracted netlist when cell.pex_netlist exists (connected by
                   port name), else the schematic CDL (development only)
-  bench.py        many copies of the flop in one deck, each on its own supply/clock/data/enable sources;
+  bench.py        copies of the flop in a deck, each on its own supply/clock/data/enable sources; the
                   SIN(vdd/2 vdd/2 f 0 0 -90) clock from spec.yaml; numpy measurements on wrdata output
   leakage.py      leakage from .op for 16 static states; its first pass also gives the node voltages that
-                  steer every bench's starting point (Q = initial D, the clock at its minimum, so edge 0
-                  changes nothing: the history the Liberty header states, Q held since a DC point)
-  timing.py       clk->Q and Q transitions, energy per cycle, pin capacitance, arc-type evidence
-  constraints.py  setup/hold of D and EN, rise and fall, by our own search (two start states per arc, worst
-                  taken; on-time criterion: clk->Q within 10% of our clk->Q; capture-only kept alongside)
+                  steer every bench's starting point (the history the Liberty header states)
+  timing.py       clk->Q and Q transitions, internal energies, energy per cycle, pin capacitance: each by
+                  the header's definition, one copy per deck
+  constraints.py  setup/hold of D and EN by our own search (coarse grid, then halving at the
+                  characterizer's step down to 0.5 ps; worst of the start states)
   measure.py      all of it per (cell, corner), cached in build/run/independent/<cell>/<corner>/measured.json
-  libread.py      Liberty -> numbers in SI units, table lookup, 'when' evaluation
-  compare.py      the checks and their tolerances (justified there)
-  damage.py       damaged Liberty copies and just-inside / just-past perturbations, written under build/
-  synth.py        a Liberty and a datasheet written from our own figures: test inputs for the comparison
-  datasheet.py    the committed datasheet's figures against ours
+  libread.py      Liberty -> numbers in SI units, every number by path, 'when' evaluation
+  compare.py      the checks and their tolerances (justified there), Liberty and figures.json
+  datasheet.py    the committed datasheet's printed figures against ours
+  damage.py       damaged copies (x2, x0.5, swaps, types, min for max, mean for min/max), under build/
 
 Facts this flop showed on the way:
   * clk->Q depends on history: stack nodes charged through leakage drift over hundreds of cycles; on the

@@ -34,7 +34,7 @@ def input_ramp() -> float:
 class Instance:
     """One copy of the flop.  d and en: initial level (0/1) then [(t50, level)] changes, each a linear
     ramp centred on t50 with input_ramp() 0-100 duration.  q0: Q of the operating point at t=0
-    (default: the initial D, so edge 0 changes nothing)."""
+    (default: the initial D, so edge 0 changes nothing).  clock: None for the sine, else a DC level (0/1)."""
     name: str
     d0: int
     en0: int
@@ -42,6 +42,7 @@ class Instance:
     en_edges: list = field(default_factory=list)
     load: float = 5e-15
     q0: int = None
+    clock: int = None
 
     @property
     def q_start(self) -> int:
@@ -63,9 +64,9 @@ def pwl(level0: int, edges, vdd: float, ramp: float) -> str:
 
 
 def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probes: str = "q",
-         start: dict = None) -> tuple:
+         start: dict = None, reltol: float = None) -> tuple:
     """SPICE deck and the list of written vector names.  probes: 'q' (Q only) or 'all' (Q, and the
-    currents of every source: supply, ground, clock, data, enable).
+    clock voltage and the currents of the supply, clock, data and enable sources).
     start: {(CLK, EN, D, Q): {node inside a copy: volts}} from leakage.settle.  Each copy's operating point
     at t=0 (the clock at its minimum) is steered (.nodeset, released after the first iterations) to its
     q_start, by default Q = its initial D, so edge 0 changes nothing: the history the Liberty header
@@ -85,7 +86,7 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
         lines += [
             f"Vvdd{k} vdd{k} 0 {vdd}",
             f"Vvss{k} vss{k} 0 0",
-            f"Vclk{k} clk{k} 0 SIN({vdd / 2} {vdd / 2} {f} 0 0 -90)",
+            f"Vclk{k} clk{k} 0 " + (f"SIN({vdd / 2} {vdd / 2} {f} 0 0 -90)" if inst.clock is None else f"{inst.clock * vdd}"),
             f"Vd{k} d{k} 0 {pwl(inst.d0, inst.d_edges, vdd, ramp)}",
             f"Ven{k} en{k} 0 {pwl(inst.en0, inst.en_edges, vdd, ramp)}",
             f"X{k} clk{k} en{k} d{k} q{k} vdd{k} vss{k} dut",
@@ -95,10 +96,10 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
             lines += nodeset_lines(n, start[(0, inst.en0, inst.d0, inst.q_start)], vdd, keep)
         vectors.append(f"v(q{k})")
         if probes == "all":
-            vectors += [f"i(Vvdd{k})", f"i(Vvss{k})", f"i(Vclk{k})", f"i(Vd{k})", f"i(Ven{k})"]
-    if probes == "all":
-        vectors.append("v(clk_0)")
+            vectors += [f"v(clk{k})", f"i(Vvdd{k})", f"i(Vclk{k})", f"i(Vd{k})", f"i(Ven{k})"]
     lines += [
+        # klu: the same pass/fail and clk->Q as the default solver here, about a third faster
+        ".options klu" + (f" reltol={reltol:g}" if reltol else ""),
         f".tran {tmax:.3e} {tstop:.6e}",
         ".control",
         "set wr_singlescale",
@@ -112,9 +113,9 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
 
 
 def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_dir: Path, name: str,
-        probes: str = "q", start: dict = None) -> dict:
+        probes: str = "q", start: dict = None, reltol: float = None) -> dict:
     """Run one deck; return {'time': t, name: {'q': v(Q), ...currents}} per instance name."""
-    text, vectors = deck(dut_text, corner, instances, tstop, tmax, probes, start)
+    text, vectors = deck(dut_text, corner, instances, tstop, tmax, probes, start, reltol)
     run_dir = Path(run_dir) / name
     spice.run(text, run_dir, name)
     wave = run_dir / "waves.txt"
@@ -134,13 +135,9 @@ def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_di
             raise spice.SpiceError(f"{run_dir / (name + '.sp')}: copy {inst.name} did not start at Q={inst.q_start}")
         if probes == "all":
             # ngspice: the current of a source flows into its + node; a delivering source reads negative
-            w.update(i_vdd=-col[f"i(Vvdd{k})"], i_vss=col[f"i(Vvss{k})"], i_clk=-col[f"i(Vclk{k})"],
+            w.update(clk=col[f"v(clk{k})"], i_vdd=-col[f"i(Vvdd{k})"], i_clk=-col[f"i(Vclk{k})"],
                      i_d=-col[f"i(Vd{k})"], i_en=-col[f"i(Ven{k})"])
         out[inst.name] = w
-    if probes == "all":
-        out["clk"] = col["v(clk_0)"]
-        for inst in instances:
-            out[inst.name]["clk"] = out["clk"]
     return out
 
 
@@ -155,7 +152,7 @@ def run_many(jobs, workers=2) -> dict:
     merged = {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for res in pool.map(_run_job, jobs):
-            merged.update({k: v for k, v in res.items() if k not in ("time", "clk")})
+            merged.update({k: v for k, v in res.items() if k != "time"})
     return merged
 
 

@@ -10,8 +10,8 @@ quarters after it (the next clock minimum: a second capture at the falling cross
 
 Criterion (the same for every arc): an outcome is correct when Q ends within 10% of VDD of the right rail
 with at most one move, and, where Q must stay, never leaves its rail by more than 10% of VDD (a glitch is
-a failure); a move is on time when its clk->Q is within 10% of our own clk->Q for that Q direction at the
-same load (the delay deck: the figure the Liberty's cell_rise/cell_fall must carry).  Where the data
+a failure); a move is on time when its clk->Q is within 10% of our own reference clk->Q for that Q direction at the
+same load (timing.py: D at its reference arrival, the stated history, the 10 ps step).  Where the data
 arrives:
   D, Q starting at the pin's new value: the old value arrives as late as a full-swing pulse allows (its
     ramp ends 5% of a ramp before the ramp back starts), at most at the clock minimum before the edge,
@@ -26,8 +26,10 @@ So
 Both criteria are computed; the reported figure is the larger (a capture-only setup is the smaller one).
 
 Search: a coarse grid over the whole range, then k-ary refinement of each bracket that can still decide the
-worst case, a fixed number of stages (counts, not seconds).  On-time boundaries are interpolated on clk->Q
-between the last two sweep points; capture boundaries are bracket midpoints.  Pass/fail is not always
+worst case, at coarse steps (they only bracket); then halving at the characterizer's 10 ps step down to
+0.5 ps, for each arc's worst candidate and any within NEAR of it (a fixed number of stages: counts, not
+seconds).  The figure is the passing end of that bracket, as the characterizer's is (at 20-25 ps the
+boundaries moved by 0.5-2 ps; at the same step the two benches agree within 0.7 ps).  Pass/fail is not always
 monotonic in arrival time (data falling just after the edge can glitch Q inside a window of ~70 ps at tt):
 each boundary is the edge of the contiguous passing region on its safe side, so no simulated point on the
 safe side of a reported figure fails; where a predicate changed more than once it is recorded."""
@@ -44,8 +46,14 @@ PUSH_OUT = 0.10            # on time: clk->Q within 10% of the max clk->Q
 GRID = 6                   # stage-1 points per variant (D: 570 ps apart)
 REFINE = (5, 4)            # points per bracket in the later stages (then ~95 ps, ~19 ps apart)
 RESOLUTION = 4e-12         # stop refining a bracket narrower than this
-TMAX = (60e-12, 50e-12, 25e-12)  # ngspice max step per stage: coarse stages only bracket (clk->Q within
-                                 # 3-6 ps), the last stage decides (within ~1 ps of a 1 ps step)
+TMAX = (60e-12, 50e-12, 25e-12)  # ngspice max step per coarse stage: they only bracket the boundary
+FINE_TMAX = 10e-12         # the characterizer's step: at 20-25 ps the boundaries move by 0.5-2 ps
+FINE_RESOLUTION = 0.5e-12  # fine halving stops at this bracket width
+FINE_STAGES = 12           # fine stages at most (~7: halvings of a ~20 ps bracket, its ends; more past an end)
+FINE_REACH = 50e-12        # the fine step moved boundaries by 2 ps at most; a variant's two boundaries
+                           # lie 110-150 ps apart
+NEAR = 30e-12              # candidates this close to their arc's worst are refined too: a min-for-max
+                           # damage puts them in, and a coarse one may be 12 ps off
 SETTLE_AFTER_EDGE = 0.75   # simulated time after the test edge, in periods: to the next clock minimum
 
 
@@ -150,21 +158,23 @@ def classify(t, q, vdd, v: Variant, x):
 
 
 def _run_deck(args):
-    dut_text, corner, v, xs, load, run_dir, tag, start, tmax = args
-    insts = [v.instance(f"x{i}", x, load) for i, x in enumerate(xs)]
-    tstop = bench.rising_50(v.test_edge) + SETTLE_AFTER_EDGE * bench.period()
-    w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, f"sweep_{corner}_{v.key}_{tag}", start=start)
+    """One deck of copies [(variant, x)]; returns [(variant key, (x, outcome, clk->Q))]."""
+    dut_text, corner, points, load, run_dir, name, start, tmax = args
+    insts = [v.instance(f"x{i}", x, load) for i, (v, x) in enumerate(points)]
+    tstop = bench.rising_50(1) + SETTLE_AFTER_EDGE * bench.period()
+    w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, name, start=start)
     vdd = spec.corner(corner)["vdd"]
-    return [(x,) + classify(w["time"], w[f"x{i}"]["q"], vdd, v, x) for i, x in enumerate(xs)]
+    return [(v.key, (x,) + classify(w["time"], w[f"x{i}"]["q"], vdd, v, x)) for i, (v, x) in enumerate(points)]
 
 
 class Sweep:
-    """All points of one variant and the brackets of its boundaries."""
+    """All points of one variant (coarse and fine kept apart) and the brackets of its boundaries."""
 
     def __init__(self, v: Variant, ref_clkq: float):
         self.v = v
-        self.ref = ref_clkq          # max clk->Q of the Q move this variant's moving outcome makes
-        self.points = []             # (x, outcome, clkq)
+        self.ref = ref_clkq          # clk->Q of the Q move this variant's moving outcome makes
+        self.points = []             # (x, outcome, clkq) of the coarse stages
+        self.fine = []               # the same at the fine step
 
     def on_time(self, outcome, clkq, side):
         return outcome == side and (clkq is None or clkq <= (1 + PUSH_OUT) * self.ref)
@@ -188,10 +198,10 @@ class Sweep:
             both = {"setup": "new", "hold": "on_time"}
         return {k: p for k, p in both.items() if k in self.v.kinds}
 
-    def bracket(self, pred_name):
-        """(a, b, monotonic): a = last point on the predicate's true side, b = first beyond it (x order)."""
+    def bracket(self, pred_name, fine=False):
+        """(a, b, monotonic): a = last point on the predicate's true (passing) side, b = first beyond it."""
         pred, side = self.predicates()[pred_name]
-        pts = sorted(self.points)
+        pts = sorted(self.fine if fine else self.points)
         truth = [pred(p) for p in pts]
         xs = [p[0] for p in pts]
         if side == "right":   # mirror: true on the right
@@ -206,47 +216,64 @@ class Sweep:
         b = xs[n_true] if n_true < len(xs) else None
         return a, b, monotonic
 
-    def boundary(self, pred_name):
-        """Best estimate of the boundary and its uncertainty (half the bracket after interpolation)."""
-        a, b, mono = self.bracket(pred_name)
-        if a is None or b is None:
-            return {"x": None, "bracket": (a, b), "monotonic": mono, "bracketed": False}
-        x = 0.5 * (a + b)
-        how = "midpoint"
-        if pred_name == "on_time":
-            pa = next(p for p in self.points if p[0] == a)
-            pb = next(p for p in self.points if p[0] == b)
-            lim = (1 + PUSH_OUT) * self.ref
-            if pa[2] is not None and pb[2] is not None and pb[2] != pa[2]:
-                x = a + (lim - pa[2]) * (b - a) / (pb[2] - pa[2])
-                x = min(max(x, min(a, b)), max(a, b))
-                how = "clk->Q interpolated"
-        return {"x": x, "bracket": (a, b), "monotonic": mono, "bracketed": True, "how": how}
-
     def constraint(self, kind):
-        """Candidate setup (= -x) or hold (= x) of this variant."""
-        bd = self.boundary(self.targets()[kind])
-        if bd["x"] is None:
-            return dict(bd, value=None)
-        lo, hi = sorted(bd["bracket"])
-        if kind == "setup":
-            return dict(bd, value=-bd["x"], interval=(-hi, -lo))
-        return dict(bd, value=bd["x"], interval=(lo, hi))
+        """Setup (= -x) or hold (= x) of this variant: the passing end of the fine bracket, else the
+        midpoint of the coarse one (a candidate too far from its arc's worst to be refined)."""
+        pred = self.targets()[kind]
+        a, b, mono = self.bracket(pred, fine=True)
+        fine = a is not None and b is not None
+        if not fine:
+            a, b, mono = self.bracket(pred)
+        if a is None or b is None:
+            return {"value": None, "bracket": (a, b), "monotonic": mono, "bracketed": False}
+        x = a if fine else 0.5 * (a + b)
+        lo, hi = sorted((a, b))
+        sign = -1 if kind == "setup" else 1
+        return {"value": sign * x, "bracket": (a, b), "monotonic": mono, "bracketed": True, "fine": fine,
+                "resolution": hi - lo, "interval": tuple(sorted((sign * lo, sign * hi)))}
 
     def capture_only(self, kind):
-        """The same constraint by the capture criterion alone (no on-time condition)."""
-        bd = self.boundary("new" if kind == "setup" else "old")
-        if bd["x"] is None:
+        """The same constraint by the capture criterion alone (no on-time condition), coarse."""
+        a, b, _ = self.bracket("new" if kind == "setup" else "old")
+        if a is None or b is None:
             return None
-        return -bd["x"] if kind == "setup" else bd["x"]
+        return -0.5 * (a + b) if kind == "setup" else 0.5 * (a + b)
 
 
 def _points_in(a, b, n):
     return list(np.linspace(a, b, n + 2)[1:-1])
 
 
+def _arc(s):
+    return s.v.pin, s.v.direction
+
+
+def _next_fine_points(s: Sweep, pred: str) -> list:
+    """Where the fine search of one boundary goes next: halving the bracket, in which the coarse bracket's
+    ends stand in until simulated at the fine step (once it is RESOLUTION wide), down to FINE_RESOLUTION;
+    past an end, by RESOLUTION and doubling, when the fine step moved the boundary out of it.  Only fine
+    points within FINE_REACH of the coarse bracket count (a variant's other boundary has its own)."""
+    ca, cb, _ = s.bracket(pred)
+    lo, hi = min(ca, cb) - FINE_REACH, max(ca, cb) + FINE_REACH
+    fine = [p for p in s.fine if lo <= p[0] <= hi]
+    fine_xs = {p[0] for p in fine}
+    probe = Sweep(s.v, s.ref)
+    probe.points = fine + [p for p in s.points if p[0] in (ca, cb) and p[0] not in fine_xs]
+    a, b, _ = probe.bracket(pred)
+    if a is not None and b is not None:
+        unverified = [x for x in (a, b) if x not in fine_xs]
+        if unverified and abs(b - a) <= RESOLUTION:
+            return unverified
+        return [0.5 * (a + b)] if abs(b - a) > FINE_RESOLUTION else []
+    _, side = s.predicates()[pred]
+    xs = sorted(fine_xs)
+    step = RESOLUTION * 2 ** sum(1 for x in xs if not min(ca, cb) <= x <= max(ca, cb))
+    left = (a is None) == (side == "left")     # all fine points fail: go further to the passing side
+    return [xs[0] - step] if left else [xs[-1] + step]
+
+
 def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None, workers=2) -> dict:
-    """ref_clkq: {'rise': s, 'fall': s} our max clk->Q at this load."""
+    """ref_clkq: {'rise': s, 'fall': s} our reference clk->Q at this load (the fine step)."""
     sweeps = {}
     for v in variants():
         if v.pin == "D":
@@ -255,14 +282,17 @@ def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None,
             q_move = "rise" if v.start == 1 else "fall"
         sweeps[v.key] = Sweep(v, ref_clkq[q_move])
 
-    def simulate(plan, stage):
-        tag, tmax = f"s{stage}", TMAX[min(stage, len(TMAX)) - 1]
-        jobs = [(dut_text, corner, sweeps[k].v, xs, load, run_dir, tag, start, tmax) for k, xs in plan.items() if xs]
+    def simulate(plan, tag, tmax, fine=False):
+        """One deck per variant and stage: its copies share most events, so a deck of six costs little
+        more than one (a deck mixing variants costs more per copy: its time steps are the union)."""
+        jobs = [(dut_text, corner, [(sweeps[k].v, x) for x in xs], load, run_dir, f"sweep_{corner}_{k}_{tag}",
+                 start, tmax) for k, xs in plan.items() if xs]
         with ProcessPoolExecutor(max_workers=workers) as pool:
-            for job, pts in zip(jobs, pool.map(_run_deck, jobs)):
-                sweeps[job[2].key].points += pts
+            for result in pool.map(_run_deck, jobs):
+                for key, p in result:
+                    (sweeps[key].fine if fine else sweeps[key].points).append(p)
 
-    simulate({k: list(np.linspace(*s.v.x_range, GRID)) for k, s in sweeps.items()}, 1)
+    simulate({k: list(np.linspace(*s.v.x_range, GRID)) for k, s in sweeps.items()}, "s1", TMAX[0])
     for stage, n in enumerate(REFINE, 2):
         plan = {}
         worst = _worst_intervals(sweeps)
@@ -274,18 +304,30 @@ def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None,
                     continue
                 c = s.constraint(kind)
                 # branch and bound: skip a candidate that cannot be the worst of its arc
-                if c.get("interval") and c["interval"][1] < worst[(s.v.pin, s.v.direction, kind)]:
+                if c.get("interval") and c["interval"][1] < worst[_arc(s) + (kind,)]:
                     continue
                 xs.update(_points_in(min(a, b), max(a, b), n))
             plan[k] = sorted(xs)
-        simulate(plan, stage)
+        simulate(plan, f"s{stage}", TMAX[stage - 1])
+    # fine step: the worst candidate of each arc and any within NEAR of it (a min-for-max damage must
+    # stand apart from the max by more than our resolution)
+    worst = _worst_intervals(sweeps)
+    fine = [(k, pred) for k, s in sweeps.items() for kind, pred in s.targets().items()
+            if s.constraint(kind).get("interval") and s.constraint(kind)["interval"][1] >= worst[_arc(s) + (kind,)] - NEAR]
+    for stage in range(FINE_STAGES):
+        plan = {}
+        for k, pred in fine:
+            plan.setdefault(k, set()).update(_next_fine_points(sweeps[k], pred))
+        if not any(plan.values()):
+            break
+        simulate({k: sorted(xs) for k, xs in plan.items()}, f"f{stage}", FINE_TMAX, fine=True)
 
     result = {"load": load, "ref_clkq": ref_clkq, "push_out": PUSH_OUT, "variants": {}, "arcs": {}}
     for k, s in sweeps.items():
         result["variants"][k] = {
             "pin": s.v.pin, "direction": s.v.direction, "start": s.v.start,
             "new_moves_q": s.v.new_moves_q, "ref": s.ref,
-            "points": sorted(s.points),
+            "points": sorted(s.points), "fine_points": sorted(s.fine),
             "monotonic": {p: s.bracket(p)[2] for p in s.predicates()},
             "kinds": list(s.v.kinds),
             **{k: (s.constraint(k) if k in s.v.kinds else None) for k in ("setup", "hold")},
@@ -299,8 +341,11 @@ def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None,
                 vals = [c[kind]["value"] for c in cands]
                 caps = [c[f"{kind}_capture_only"] for c in cands]
                 ok = all(v is not None for v in vals)
+                worst = max(cands, key=lambda c: c[kind]["value"]) if ok else None
                 result["arcs"][f"{pin}_{direction}_{kind}"] = {
-                    "value": max(vals) if ok else None,
+                    "value": worst[kind]["value"] if ok else None,
+                    "resolution": worst[kind]["resolution"] if ok else None,
+                    "fine": bool(ok and worst[kind]["fine"]),
                     "by_variant": vals,
                     "capture_only": max(caps) if all(c is not None for c in caps) else None,
                     "all_bracketed": ok,
@@ -315,7 +360,7 @@ def _worst_intervals(sweeps):
     for s in sweeps.values():
         for kind in s.targets():
             c = s.constraint(kind)
-            key = (s.v.pin, s.v.direction, kind)
+            key = _arc(s) + (kind,)
             lo = c["interval"][0] if c.get("interval") else -np.inf
             worst[key] = max(worst.get(key, -np.inf), lo)
     return worst

@@ -1,10 +1,32 @@
-"""Damaged copies of a Liberty file, written under build/ by editing liberty_parser's tree (the rest of the
-file is kept byte for byte).  Each damage names the check that must catch it."""
+"""Damaged copies of the committed Liberty and datasheet figures, written under build/, each naming the
+entry whose finding must fail.  The Liberty is edited on liberty_parser's tree (the rest of the file is
+kept byte for byte).
+
+The damage kinds (for every entry above MAGNITUDE, at every corner):
+  x2, x0.5, x-1 every number of the file (x-1: its sign flipped)
+  swap          rise and fall of a pair (cell_rise/cell_fall, transitions, constraints, capacitances,
+                rise_power/fall_power) where the two differ by more than MAGNITUDE
+  timing_type   every other type on every timing group; timing_sense: every other sense, and none
+  min for max   the entries that are the worst of several cases: the 8 setup/hold entries, each the max
+                over two start states (D: Q at the old or the new level; EN: both data values) - the
+                smaller case put in, from our own per-case figures
+  mean -> min/max  cell_leakage_power replaced by the smallest or largest leakage_power of the file
+"""
+import json
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import libread
+
+MAGNITUDE = {"time": 5e-12, "constraint": 5e-12, "energy": 0.5e-18, "cap": 0.05e-15, "leakage": 1e-12}
+TIMING_TYPES = ("rising_edge", "falling_edge", "setup_rising", "hold_rising", "setup_falling", "hold_falling")
+SENSES = ("positive_unate", "negative_unate", "non_unate", None)
+FACTORS = (2.0, 0.5, -1.0)      # -1: the sign flipped (EN setup rise, -5 ps at tt, passed as +5 before)
+
+
+def above(value: float, kind: str) -> bool:
+    return abs(value) > MAGNITUDE.get(kind, 0.0)
 
 
 class Edit:
@@ -14,233 +36,159 @@ class Edit:
         self.src = Path(src)
         self.lp, self.root = libread.parser_tree(self.src)
         self.lib = libread.read(self.src)
-        # re-point the reader's nodes at this parser tree so tables and attributes edit this copy
+        # re-point the reader's nodes at this parser tree so edits land in this copy
         self.lib.root = self.root.sub("library")[0]
         self.lib.cell = self.lib.root.sub("cell")[0]
+        self.entries = libread.entries(self.lib)
+        self.drop = []            # attribute lines to leave out of the written copy
+
+    def set_attr(self, node, name, value):
+        if value is None:
+            self.drop.append(re.compile(rf"^\s*{name}\s*:\s*{re.escape(node.attr(name))}\s*;\s*\n", re.M))
+        else:
+            node.attrs[name][1]["V"] = f" {value}"
 
     def save(self, dst) -> Path:
         dst = Path(dst)
         dst.parent.mkdir(parents=True, exist_ok=True)
         self.lp.write_liberty(str(dst))
+        text = dst.read_text()
+        for pattern in self.drop:
+            text, n = pattern.subn("", text, count=1)
+            assert n == 1, pattern
+        dst.write_text(text)
         libread.read(dst)  # the copy must still parse
         return dst
 
-    # ---- primitives ----
-    def set_attr(self, node, name, value):
-        if name in node.attrs:
-            node.attrs[name][1]["V"] = f" {value}"
-            node.attrs[name] = (str(value).strip('"'), node.attrs[name][1])
-        else:
-            from liberty_parser import LP
-            LP(node.raw).add_simple(name, str(value))
-            node.attrs[name] = (str(value).strip('"'), None)
 
-    def set_table(self, table: libread.Table, values_si):
-        v = np.asarray(values_si, dtype=float) / table.scale
-        rows = v.reshape(1, -1) if v.ndim == 1 else v
-        table.node.raw["N"] = ", ".join('"' + ", ".join(f"{x:.6g}" for x in r) + '"' for r in rows)
-        table.values = np.asarray(values_si, dtype=float).reshape(table.values.shape)
+@dataclass
+class Damage:
+    name: str                 # unique, a test id
+    entries: tuple            # the findings (entry paths) of which at least one must fail
+    apply: object             # apply(edit, meas) on an Edit
 
-    def q_tables(self):
-        g = [t for t in self.lib.timings("Q") if t.attr("related_pin") == "CLK"][0]
-        return g, self.lib.timing_tables(g, ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
-
-    def constraint_table(self, pin, ttype, kind):
-        g = [t for t in self.lib.timings(pin) if t.attr("timing_type") == ttype][0]
-        return self.lib.timing_tables(g, [kind])[kind]
-
-    def shift_to(self, table, target, **coords):
-        """Shift a whole table so that its value at coords becomes target (keeps its shape)."""
-        now = table.at(**coords)
-        self.set_table(table, table.values + (target - now))
+    def write(self, src, dst, meas) -> Path:
+        e = Edit(src)
+        self.apply(e, meas)
+        return e.save(dst)
 
 
-# ---- the four named damages ----
-
-def delay_halved(src, dst, meas=None):
-    e = Edit(src)
-    _, t = e.q_tables()
-    for k in ("cell_rise", "cell_fall"):
-        e.set_table(t[k], t[k].values * 0.5)
-    return e.save(dst)
+def _scale(path, factor):
+    def apply(e, meas):
+        ent = e.entries[path]
+        ent.set(ent.value * factor)
+    return apply
 
 
-def rise_fall_swapped(src, dst, meas=None):
-    e = Edit(src)
-    _, t = e.q_tables()
-    r, f = t["cell_rise"], t["cell_fall"]
-    r.node.raw["N"], f.node.raw["N"] = f.node.raw["N"], r.node.raw["N"]
-    return e.save(dst)
+def _swap(a, b):
+    def apply(e, meas):
+        ea, eb = e.entries[a], e.entries[b]
+        va, vb = ea.value, eb.value
+        ea.set(vb)
+        eb.set(va)
+    return apply
 
 
-FLIP = {"non_unate": "positive_unate", "positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+def _attr(pin, k, name, value):
+    def apply(e, meas):
+        e.set_attr(e.lib.timings(pin)[k], name, value)
+    return apply
 
 
-def sense_flipped(src, dst, meas=None):
-    e = Edit(src)
-    g, _ = e.q_tables()
-    e.set_attr(g, "timing_sense", FLIP[g.attr("timing_sense") or "non_unate"])
-    return e.save(dst)
+def _min_for_max(path, arc):
+    def apply(e, meas):
+        e.entries[path].set(min(meas["constraints"]["arcs"][arc]["by_variant"]))
+    return apply
 
 
-def setup_hold_swapped(src, dst, meas=None):
-    e = Edit(src)
-    for pin in ("D", "EN"):
-        for g in e.lib.timings(pin):
+def _leakage(pick):
+    def apply(e, meas):
+        states = [v.value for p, v in e.entries.items() if p.startswith("cell/leakage_power(")]
+        e.entries["cell/cell_leakage_power"].set(pick(states))
+    return apply
+
+
+RISE_FALL = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_constraint", "fall_constraint"),
+             ("rise_capacitance", "fall_capacitance"), ("rise_power", "fall_power"))
+
+
+def liberty_damages(src) -> list:
+    """Every damage case of one Liberty file (read at collection: the cases are parameters)."""
+    lib = libread.read(src)
+    es = libread.entries(lib)
+    out = []
+    for path, ent in es.items():
+        if above(ent.value, ent.kind):
+            out += [Damage(f"x{f:g} {path}", (path,), _scale(path, f)) for f in FACTORS]
+        for rise, fall in RISE_FALL:
+            other = path.replace(rise, fall)
+            if rise in path and other != path and other in es and abs(ent.value - es[other].value) > MAGNITUDE[ent.kind]:
+                out.append(Damage(f"swap {path} {fall}", (path, other), _swap(path, other)))
+    for pin in ("Q", "D", "EN"):
+        for k, g in enumerate(lib.timings(pin)):
+            where = f"pin({pin})/timing[{k}]"
             tt = g.attr("timing_type")
-            if tt in ("setup_rising", "hold_rising"):
-                e.set_attr(g, "timing_type", "hold_rising" if tt == "setup_rising" else "setup_rising")
-    return e.save(dst)
+            out += [Damage(f"timing_type {where} {t}", (f"{where}/timing_type",), _attr(pin, k, "timing_type", t))
+                    for t in TIMING_TYPES if t != tt]
+            if g.attr("timing_sense") is not None:
+                out += [Damage(f"timing_sense {where} {s}", (f"{where}/timing_sense",), _attr(pin, k, "timing_sense", s))
+                        for s in SENSES if s != g.attr("timing_sense")]
+            kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(tt)
+            for d in ("rise", "fall") if kind else ():
+                path = f"{where}/{d}_constraint[0]"
+                out.append(Damage(f"min_for_max {path}", (path,), _min_for_max(path, f"{pin}_{d}_{kind}")))
+    out += [Damage(f"leakage_mean_to_{f.__name__} cell/cell_leakage_power", ("cell/cell_leakage_power",), _leakage(f))
+            for f in (min, max)]
+    return out
 
 
-def setup_capture_only(src, dst, meas):
-    """Min taken for max: D's setup (rise) reported by the capture-only criterion, the smaller of two."""
-    e = Edit(src)
-    t = e.constraint_table("D", "setup_rising", "rise_constraint")
-    edge = meas["sine_edge_10_90"]
-    e.shift_to(t, meas["constraints"]["arcs"]["D_rise_setup"]["capture_only"],
-               related_pin_transition=edge, constrained_pin_transition=edge)
-    return e.save(dst)
+# ---- the datasheet figures (figures.json) ----
+
+def _json_set(doc, path, value):
+    keys = [int(k) if k.isdigit() else k for k in re.findall(r"[^/\[\]]+", path)]
+    node = doc
+    for k in keys[:-1]:
+        node = node[k]
+    node[keys[-1]] = value
 
 
-def delay_flat_in_load(src, dst, meas=None):
-    """Min taken for max along the load axis: cell_rise reversed, so it falls as the load grows."""
-    e = Edit(src)
-    _, t = e.q_tables()
-    tab = t["cell_rise"]
-    axis = tab.variables.index("total_output_net_capacitance")
-    e.set_table(tab, np.flip(tab.values, axis=axis if tab.values.ndim > 1 else 0))
-    return e.save(dst)
+def _figure_kind(path):
+    return "energy" if path.endswith("_j") or "_j/" in path or "_j[" in path or "/patterns/" in path else "exact"
 
 
-DAMAGES = {
-    "delay_halved": (delay_halved, "Q cell_"),
-    "rise_fall_swapped": (rise_fall_swapped, "Q cell_rise/cell_fall labels"),
-    "sense_flipped": (sense_flipped, "timing_sense"),
-    "setup_hold_swapped": (setup_hold_swapped, "_rising "),
-    "setup_capture_only": (setup_capture_only, "D setup_rising rise_constraint"),
-    "delay_flat_in_load": (delay_flat_in_load, "Q cell_rise increases with load"),
-}
+def figure_damages(figures_path, numbers) -> list:
+    """Every damage case of figures.json: x2, x0.5 on each number (numbers: {path: value} of the file);
+    rise and fall cycle energies swapped."""
+    out = []
+    for path, v in numbers.items():
+        if above(v, _figure_kind(path)):
+            for f in FACTORS:
+                out.append((f"x{f:g} {path}", f"figures/{path}", {path: v * f}))
+        if "rise_cycle_energy_j" in path:
+            other = path.replace("rise_", "fall_")
+            if abs(v - numbers[other]) > MAGNITUDE["energy"]:
+                out.append((f"swap {path}", f"figures/{path}", {path: numbers[other], other: v}))
+    return out
 
 
-# ---- just inside / just past each numeric tolerance ----
-# Each gate: how to move one entry of a copy to a target, and the finding that judges it.  `fraction` is
-# where the entry lands in units of the allowance: 0.98 is just inside, 1.02 just past; `side` +1 or -1.
+def write_figures(src, dst, changes: dict) -> Path:
+    doc = json.loads(Path(src).read_text())
+    for path, v in changes.items():
+        _json_set(doc, path, v)
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(json.dumps(doc, indent=1, sort_keys=True))
+    return dst
+
+
+# ---- just inside / just past each tolerance, on the committed file ----
 
 INSIDE, PAST = 0.98, 1.02
 
 
-def _delay_gate(kind):
-    def build(src, dst, meas, fraction, side):
-        from .compare import DELAY_ABS, DELAY_REL, allowed
-        e = Edit(src)
-        _, t = e.q_tables()
-        row = meas["delay"]["rows"][0]
-        m = row[kind]
-        target = m + side * fraction * allowed(m, DELAY_REL, DELAY_ABS)
-        e.shift_to(t[kind], target, input_net_transition=meas["sine_edge_10_90"],
-                   total_output_net_capacitance=row["load"])
-        return e.save(dst), f"Q {kind} at {row['load'] * 1e15:.3g} fF"
-    return build
-
-
-def _constraint_gate(pin, direction, ttype, kind):
-    def build(src, dst, meas, fraction, side):
-        from .compare import CONSTRAINT_ABS, CONSTRAINT_REL, allowed
-        e = Edit(src)
-        t = e.constraint_table(pin, ttype, f"{direction}_constraint")
-        m = meas["constraints"]["arcs"][f"{pin}_{direction}_{kind}"]["value"]
-        target = m + side * fraction * allowed(m, CONSTRAINT_REL, CONSTRAINT_ABS)
-        edge = meas["sine_edge_10_90"]
-        e.shift_to(t, target, related_pin_transition=edge, constrained_pin_transition=edge)
-        return e.save(dst), f"{pin} {ttype} {direction}_constraint"
-    return build
-
-
-def _cap_gate(pin):
-    def build(src, dst, meas, fraction, side):
-        from .compare import CAP_RANGE
-        e = Edit(src)
-        vals = [m["C"] for m in meas["energy"]["pin_cap"][pin]]
-        lo, hi = min(vals) / CAP_RANGE, max(vals) * CAP_RANGE
-        mid = 0.5 * (lo + hi)
-        target = mid + side * fraction * (hi - lo) / 2
-        e.set_attr(e.lib.pin(pin), "capacitance", f"{target / e.lib.units['cap']:.6g}")
-        return e.save(dst), f"{pin} capacitance"
-    return build
-
-
-def _leak_gate():
-    def build(src, dst, meas, fraction, side):
-        from .compare import LEAK_REL
-        e = Edit(src)
-        g = e.lib.cell.sub("leakage_power")[0]
-        when = g.attr("when")
-        match = [s["power"] for s in meas["leakage"]["states"]
-                 if libread.when_true(when, libread.state_names(s))]
-        m = sum(match) / len(match)
-        target = m * (1 + side * fraction * LEAK_REL)
-        e.set_attr(g, "value", f"{target / e.lib.units['leakage']:.8g}")
-        return e.save(dst), f"leakage_power when {when}"
-    return build
-
-
-def _energy_gate():
-    """Move the clock's internal energy (rise_power of the group that applies with EN low) so that the
-    idle cycle at Q=0 lands at the target."""
-    def build(src, dst, meas, fraction, side):
-        from .compare import ENERGY_ABS, ENERGY_REL, allowed, scenario_energies
-        e = Edit(src)
-        lib_idle, m = scenario_energies(e.lib, meas, 0)["idle_q0"]
-        state = libread.state_names({"EN": 0, "D": 0, "Q": 0, "CLK": 0})
-        for g in e.lib.pin("CLK").sub("internal_power"):
-            if libread.when_true(g.attr("when"), state):
-                tab = e.lib.power_tables(g).get("rise_power") or e.lib.power_tables(g).get("power")
-                target = m + side * fraction * allowed(m, ENERGY_REL, ENERGY_ABS)
-                e.set_table(tab, tab.values + (target - lib_idle))
-                break
-        return e.save(dst), "energy idle_q0 at"
-    return build
-
-
-def _cell_leak_gate():
-    def build(src, dst, meas, fraction, side):
-        from .compare import LEAK_RANGE
-        e = Edit(src)
-        powers = [s["power"] for s in meas["leakage"]["states"]]
-        lo, hi = (1 - LEAK_RANGE) * min(powers), (1 + LEAK_RANGE) * max(powers)
-        mid = 0.5 * (lo + hi)
-        target = mid + side * fraction * (hi - lo) / 2
-        e.set_attr(e.lib.cell, "cell_leakage_power", f"{target / e.lib.units['leakage']:.8g}")
-        return e.save(dst), "cell_leakage_power"
-    return build
-
-
-def _sine_index_gate():
-    """Move the clock-transition index of the Q tables off the sine's 10-90% edge."""
-    def build(src, dst, meas, fraction, side):
-        from .compare import SINE_INDEX_REL
-        e = Edit(src)
-        g, t = e.q_tables()
-        target = meas["sine_edge_10_90"] * (1 + side * fraction * SINE_INDEX_REL)
-        for tab in t.values():
-            table_group = [x for x in g.groups if x.complex("values") is tab.node][0]
-            idx = table_group.complex("index_1")
-            if idx is None:
-                raise ValueError(f"{src}: table {tab.kind} has its index in the template; gate needs it inline")
-            idx.raw["N"] = f'"{target / e.lib.units["time"]:.9g}"'
-        return e.save(dst), "CLK transition index = sine 10-90 edge"
-    return build
-
-
-GATES = {
-    "delay": _delay_gate("cell_rise"),
-    "transition": _delay_gate("fall_transition"),
-    "setup": _constraint_gate("D", "rise", "setup_rising", "setup"),
-    "hold": _constraint_gate("EN", "rise", "hold_rising", "hold"),
-    "capacitance": _cap_gate("D"),
-    "leakage": _leak_gate(),
-    "energy": _energy_gate(),
-    "cell_leakage": _cell_leak_gate(),
-    "sine_index": _sine_index_gate(),
-}
+def nudge(src, dst, path, ours, kind, fraction, side) -> Path:
+    """The committed Liberty with one entry moved to ours +- fraction x its allowance."""
+    from .compare import allowed
+    e = Edit(src)
+    e.entries[path].set(ours + side * fraction * allowed(ours, kind))
+    return e.save(dst)

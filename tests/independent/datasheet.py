@@ -1,97 +1,48 @@
-"""Read the committed datasheet (views/doc/<cell>.md) and compare every figure it reports for our cell with
-our own measurements, with the tolerance of the same quantity in compare.py.  Figures of the kit's cells
-and of the published paper are references, not ours, and are not checked.
+"""The committed datasheet (views/doc/<cell>.md) read as printed, every figure of our cell against our own
+measurement with the tolerance of the same quantity (compare.TOL) plus half a unit of its last printed
+digit (a printed figure claims no more).  The kit's and the paper's figures are references, not ours.
 
-The datasheet is read as markdown tables: rows are matched by their label (regular expressions below), the
-corner by the column header (the energy table: one column group per corner, headed '<corner> (<VDD> V): ...',
-the stated VDD checked against spec.yaml too).  A figure we expect and do not find is a failure, not a skip."""
+Rows are found by their label, corners by the column header (the energy table: one column group per corner,
+'<corner> (<VDD> V): <quantity>', its VDD checked too).  A figure we expect and do not find fails."""
 import re
 from pathlib import Path
 
-import numpy as np
+from .compare import Finding, allowed, tolerance_kind
 
-from .compare import (CONSTRAINT_ABS, CONSTRAINT_REL, DELAY_ABS, DELAY_REL, ENERGY_ABS, ENERGY_REL,
-                      LEAK_REL, Finding, within)
-
-AREA_REL = 1e-3     # area: the boundary box of the GDS, exact up to number formatting
+NUMBER = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
 class DatasheetReadError(RuntimeError):
     pass
 
 
-def tables(text: str) -> list:
-    """Every markdown table as (header cells, [row cells])."""
-    out, cur = [], None
+def cells(text: str) -> dict:
+    """{(table header's first cell, row label, column header): cell text} of every markdown table."""
+    out, header = {}, None
     for line in text.splitlines():
         s = line.strip()
-        if s.startswith("|") and s.endswith("|"):
-            cells = [c.strip() for c in s.strip("|").split("|")]
-            if cur is None:
-                cur = (cells, [])
-            elif all(re.fullmatch(r":?-{3,}:?", c) for c in cells):
-                continue
-            else:
-                cur[1].append(cells)
-        else:
-            if cur is not None:
-                out.append(cur)
-            cur = None
-    if cur is not None:
-        out.append(cur)
+        if not (s.startswith("|") and s.endswith("|")):
+            header = None
+            continue
+        row = [c.strip() for c in s.strip("|").split("|")]
+        if header is None:
+            header = row
+        elif not all(re.fullmatch(r":?-{3,}:?", c) for c in row):
+            for col, c in zip(header[1:], row[1:]):
+                out[(header[0], row[0], col)] = c
     return out
 
 
-def _num(cell: str):
-    m = re.search(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", cell)
-    return float(m.group(0)) if m else None
-
-
-def read(path) -> dict:
-    """{'figures': {(label, corner): value}, 'energy': {mode: {corner: {column: value}}},
-    'energy_vdd': {corner: stated VDD}, 'energy_load_fF', 'clock_pin_swing_fJ': {corner: value}, 'ours_tt': {...}}"""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise DatasheetReadError(f"{path}: cannot read ({e.strerror})") from e
-    out = {"path": str(path), "figures": {}, "energy": {}, "energy_vdd": {}, "energy_load_fF": None,
-           "clock_pin_swing_fJ": {}, "ours_tt": {}, "text": text}
-    m = re.search(r"Q load\s+([\d.]+)\s*fF", text)
-    if m:
-        out["energy_load_fF"] = float(m.group(1))
-    m = re.search(r"pin swings\s+(.*?)\(", text)     # '11.97 fJ at tt, 9.43 fJ at ss ('
-    if m:
-        for value, corner in re.findall(r"([-+]?\d+(?:\.\d+)?)\s*fJ at (tt|ss|ff)\b", m.group(1)):
-            out["clock_pin_swing_fJ"][corner] = float(value)
-    for header, rows in tables(text):
-        h = [x.lower() for x in header]
-        if h[0] == "figure" and any(c in ("tt", "ss") for c in h[1:]):
-            for r in rows:
-                for col, corner in enumerate(h[1:], 1):
-                    if corner in ("tt", "ss", "ff") and col < len(r):
-                        out["figures"][(r[0], corner)] = _num(r[col])
-        elif h[0] == "mode" and any("supply energy" in c for c in h):
-            # column group per corner: '<corner> (<vdd> V): <quantity>'; a column without one is no corner's
-            groups = {}
-            for i, col in enumerate(h[1:], 1):
-                g = re.match(r"(tt|ss|ff)\s*\(\s*([\d.]+)\s*v\s*\)\s*:\s*(.+)", col)
-                if g:
-                    groups[i] = (g.group(1), g.group(3))
-                    out["energy_vdd"][g.group(1)] = float(g.group(2))
-            for r in rows:
-                out["energy"][r[0]] = {}
-                for i, (corner, quantity) in groups.items():
-                    if i < len(r):
-                        out["energy"][r[0]].setdefault(corner, {})[quantity] = _num(r[i])
-        elif h[0] == "figure" and len(h) > 1 and h[1] not in ("tt", "ss"):
-            # beside the kit's cells: the second column is ours (tt)
-            for r in rows:
-                if len(r) > 1:
-                    out["ours_tt"][r[0]] = r[1]
-    if not out["figures"]:
-        raise DatasheetReadError(f"{path}: no figures table (| figure | tt | ss |)")
-    return out
+def printed(text: str, i: int = 0):
+    """(value, half a unit of its last digit) of the i-th number in a cell, or (None, None)."""
+    nums = NUMBER.findall(text or "")
+    if len(nums) <= i:
+        return None, None
+    s = nums[i]
+    mant = s.split("e")[0].split("E")[0]
+    decimals = len(mant.split(".")[1]) if "." in mant else 0
+    exp = int(s.lower().split("e")[1]) if "e" in s.lower() else 0
+    return float(s), 0.5 * 10.0 ** (exp - decimals)
 
 
 def gds_area(cell) -> float:
@@ -112,141 +63,173 @@ def gds_area(cell) -> float:
     return box.width() * box.height() * (ly.dbu * 1e-6) ** 2
 
 
-def _find(figs, pattern, corner):
-    for (label, c), v in figs.items():
-        if c == corner and re.search(pattern, label, re.I):
-            return label, v
-    return None, None
+ENERGY_MODES = {"active: D toggles every cycle, EN low": "active", "gated: EN high, D toggles every cycle": "gated",
+                "active, D held at 0": "active_d0_held", "active, D held at 1": "active_d1_held"}
+ENERGY_COLUMNS = {"supply energy (fJ/cycle)": ("supply", 1e-15), "supply power (uW)": ("supply", "uW"),
+                  "sine source net (fJ/cycle)": ("clock_source", 1e-15)}
 
 
-def _delay_at(meas, key, load):
-    rows = meas["delay"]["rows"]
-    loads = [r["load"] for r in rows]
-    vals = [r[key] for r in rows]
-    return float(np.interp(load, loads, vals)) if loads[0] <= load <= loads[-1] else \
-        vals[0] + (vals[1] - vals[0]) * (load - loads[0]) / (loads[1] - loads[0])
-
-
-def check(sheet: dict, meas: dict, cell) -> list:
-    out = []
-    figs = sheet["figures"]
-    corners = [c for c in ("tt", "ss") if c in meas]
-
-    def add(entry, lib, ours, ok_fn, limit):
-        if lib is None:
-            out.append(Finding(f"datasheet {entry}", False, None, ours, limit, "figure not found"))
-        elif ours is None:
-            out.append(Finding(f"datasheet {entry}", False, lib, None, limit, "no measurement of ours"))
-        else:
-            out.append(Finding(f"datasheet {entry}", ok_fn(lib, ours), lib, ours, limit))
-
-    # area
-    try:
-        area = gds_area(cell) * 1e12
-    except DatasheetReadError as e:
-        area = None
-        out.append(Finding("datasheet area source", False, None, None, "", str(e)))
-    for corner in corners:
-        label, v = _find(figs, r"^area", corner)
-        if area is not None:
-            add(f"area {corner}", v, area, lambda a, b: abs(a - b) <= AREA_REL * b, "um^2 of the GDS prBoundary")
-    # clk->Q at the load named in the row
-    clkq_load = None
-    for corner in corners:
-        for d in ("rising", "falling"):
-            label, v = _find(figs, rf"clk->q, q {d}", corner)
-            m = re.search(r"([\d.]+)\s*fF", label or "")
-            ours = None
-            if m:
-                clkq_load = float(m.group(1)) * 1e-15
-                ours = _delay_at(meas[corner], "cell_rise" if d == "rising" else "cell_fall", float(m.group(1)) * 1e-15) * 1e12
-            add(f"clk->Q Q {d} {corner}", v, ours,
-                lambda a, b: within(a * 1e-12, b * 1e-12, DELAY_REL, DELAY_ABS), "ps, delay tolerance")
-    # setup and hold of D and EN
-    for corner in corners:
-        arcs = meas[corner]["constraints"]["arcs"]
+def our_sheet(meas_by_corner: dict, area_m2: float, corners) -> dict:
+    """{(table, row label, column): (our value in the printed unit, tolerance kind)} of every figure of ours."""
+    out = {}
+    for c in corners:
+        m = meas_by_corner[c]
+        load = next(r for r in m["delay"]["rows"] if abs(r["load"] - 5e-15) < 1e-18)
+        f = 1 / m["period"]
+        out["figure", "area (um^2)", c] = (area_m2 * 1e12, "area")
+        for d, key in (("rising", "cell_rise"), ("falling", "cell_fall")):
+            out["figure", f"clk->Q, Q {d} (ps), 5 fF", c] = (load[key] * 1e12, "time")
         for pin in ("D", "EN"):
             for kind in ("setup", "hold"):
                 for d, word in (("rise", "rising"), ("fall", "falling")):
-                    label, v = _find(figs, rf"^{kind} {pin} {word}", corner)
-                    ours = arcs[f"{pin}_{d}_{kind}"]["value"]
-                    add(f"{kind} {pin} {word} {corner}", v, None if ours is None else ours * 1e12,
-                        lambda a, b: within(a * 1e-12, b * 1e-12, CONSTRAINT_REL, CONSTRAINT_ABS), "ps, constraint tolerance")
-    # leakage, mean of states
-    for corner in corners:
-        label, v = _find(figs, r"leakage.*mean", corner)
-        states = meas[corner]["leakage"]["states"]
-        ours = sum(s["power"] for s in states) / len(states) * 1e9
-        add(f"leakage mean {corner}", v, ours, lambda a, b: within(a, b, LEAK_REL, 0.0), "nW")
-    # energy per cycle at every corner the datasheet's energy table must carry (each sign-off corner measured)
-    load = (sheet["energy_load_fF"] or 0) * 1e-15
-    if sheet["energy_load_fF"] is None:
-        out.append(Finding("datasheet energy load", False, None, None, "", "no 'Q load .. fF' stated"))
-    ok = lambda a, b: within(a, b, ENERGY_REL, ENERGY_ABS)  # noqa: E731
-    ours_by_corner = {}
-    for corner in corners:
-        m = meas[corner]
-        e = m["energy"]
-        vdd = m["vdd"]
-        f = 1 / m["period"]
-        # data toggling every cycle: Q moves once a cycle, half of them rising: C V^2 / 2 per cycle per farad
-        active = e["active"]["vdd_per_cycle"] + 0.5 * (load - e["active"]["load"]) * vdd ** 2
-        held0 = e["held"]["q0"]["vdd_per_cycle"]
-        held1 = e["held"]["q1"]["vdd_per_cycle"]
-        gated = e["gated"]["vdd_per_cycle"]
-        ours = {"active": (active, e["active"]["clk_per_cycle"]),
-                "gated": (gated, e["gated"]["clk_per_cycle"]),
-                "d held at 0": (held0, e["held"]["q0"]["clk_per_cycle"]),
-                "d held at 1": (held1, e["held"]["q1"]["clk_per_cycle"])}
-        ours_by_corner[corner] = ours
-        stated = sheet["energy_vdd"].get(corner)
-        out.append(Finding(f"datasheet energy VDD {corner}", stated is not None and abs(stated - vdd) <= 1e-6,
-                           stated, vdd, "V, spec.yaml", "" if stated is not None else "no column group for the corner"))
-        for key, (supply, source) in ours.items():
-            row = next((r for k, r in sheet["energy"].items()
-                        if (key in k.lower() if "held" in key else k.lower().startswith(key))), None)
-            if row is None:
-                out.append(Finding(f"datasheet energy {key} {corner}", False, None, supply, "", "row not found"))
-                continue
-            col = row.get(corner, {})
-            sup = next((v for c, v in col.items() if "supply energy" in c), None)
-            pwr = next((v for c, v in col.items() if "supply power" in c), None)
-            src = next((v for c, v in col.items() if "sine source" in c), None)
-            add(f"energy {key} supply (fJ/cycle) {corner}", None if sup is None else sup * 1e-15, supply, ok,
-                "energy tolerance")
-            add(f"energy {key} supply power (uW) {corner}", None if pwr is None else pwr * 1e-6 / f, supply, ok,
-                "energy tolerance")
-            add(f"energy {key} sine source net (fJ/cycle) {corner}", None if src is None else src * 1e-15, source, ok,
-                "energy tolerance")
-        clk_rise = [c["C"] for c in e["pin_cap"]["CLK"] if c["dir"] == "rise"]
-        swing = sum(clk_rise) / len(clk_rise) * vdd ** 2
-        stated_swing = sheet["clock_pin_swing_fJ"].get(corner)
-        add(f"clock pin charge x VDD (fJ/cycle) {corner}", None if stated_swing is None else stated_swing * 1e-15,
-            swing, ok, "energy tolerance")
-    # a figure the datasheet reports and we do not measure is unchecked: a failure, not a pass
-    for corner in sorted((set(sheet["energy_vdd"]) | set(sheet["clock_pin_swing_fJ"])) - set(corners)):
-        out.append(Finding(f"datasheet energy {corner}", False, None, None, "",
-                           "energy figures at a corner the independent bench does not measure"))
-    tt = meas.get("tt")
-    if tt is not None:
-        la = tt["energy"]["cycles"]["A"]["load"]
-        active, _ = ours_by_corner["tt"]["active"]
-        held0, held1 = ours_by_corner["tt"]["d held at 0"][0], ours_by_corner["tt"]["d held at 1"][0]
-        gated = ours_by_corner["tt"]["gated"][0]
-        # the same figures repeated beside the kit's cells
-        ot = sheet["ours_tt"]
-        for label, ours_v, scale, tol in (
-                (r"^clk->q rise / fall", (_delay_at(tt, "cell_rise", clkq_load or la),
-                                          _delay_at(tt, "cell_fall", clkq_load or la)), 1e-12,
-                 (DELAY_REL, DELAY_ABS)),
-                (r"toggling every cycle", (active,), 1e-15, (ENERGY_REL, ENERGY_ABS)),
-                (r"data held", ((held0 + held1) / 2,), 1e-15, (ENERGY_REL, ENERGY_ABS)),
-                (r"gated", (gated,), 1e-15, (ENERGY_REL, ENERGY_ABS))):
-            text = next((v for k, v in ot.items() if re.search(label, k, re.I)), None)
-            if text is None:
-                out.append(Finding(f"datasheet kit table '{label}'", False, None, ours_v, "", "row not found"))
-                continue
-            nums = [float(x) for x in re.findall(r"[-+]?\d+(?:\.\d+)?", text)][:len(ours_v)]
-            for i, (a, b) in enumerate(zip(nums, ours_v)):
-                out.append(Finding(f"datasheet kit table '{label}' [{i}]", within(a * scale, b, *tol), a * scale, b))
+                    out["figure", f"{kind} {pin} {word} (ps)", c] = (m["constraints"]["arcs"][f"{pin}_{d}_{kind}"]["value"] * 1e12,
+                                                                    "constraint")
+        states = m["leakage"]["states"]
+        out["figure", "leakage, mean of states (nW)", c] = (sum(s["power"] for s in states) / len(states) * 1e9, "leakage")
+        group = f"{c} ({m['vdd']:g} V)"
+        for label, mode in ENERGY_MODES.items():
+            pat = m["energy"]["patterns"][mode]
+            for col, (key, unit) in ENERGY_COLUMNS.items():
+                v = pat[key] * f * 1e6 if unit == "uW" else pat[key] / unit
+                out["mode", label, f"{group}: {col}"] = (v, "energy_uW" if unit == "uW" else "energy_fJ")
+        out["swing", "clock pin charge x VDD", c] = (m["energy"]["patterns"]["active"]["clock_pin_charge_swing"] * 1e15,
+                                                     "energy_fJ")
     return out
+
+
+UNIT = {"time": 1e-12, "constraint": 1e-12, "leakage": 1e-9, "energy_fJ": 1e-15, "area": 1.0}
+
+
+def _allowed_printed(ours, kind, half_unit, f_hz=None):
+    if kind == "energy_uW":            # uW = J x f x 1e6
+        si = ours / (f_hz * 1e6)
+        return allowed(si, "energy") * f_hz * 1e6 + half_unit
+    base = {"energy_fJ": "energy"}.get(kind, kind)
+    return allowed(ours * UNIT[kind], base) / UNIT[kind] + half_unit
+
+
+def read(path) -> dict:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise DatasheetReadError(f"{path}: cannot read ({e.strerror})") from e
+    out = cells(text)
+    m = re.search(r"pin swings\s+(.*?)\(", text)     # '11.97 fJ at tt, 8.93 fJ at ss ('
+    for value, corner in re.findall(r"([-+]?\d+(?:\.\d+)?)\s*fJ at (tt|ss|ff)\b", m.group(1) if m else ""):
+        out["swing", "clock pin charge x VDD", corner] = value
+    return out
+
+
+def check(sheet: dict, meas_by_corner: dict, cell, corners=("tt", "ss")) -> list:
+    """Every figure of ours the datasheet prints, and the same figures repeated beside the kit's cells."""
+    out = []
+    try:
+        area = gds_area(cell)
+    except DatasheetReadError as e:
+        return [Finding("datasheet area source", False, None, None, "", str(e))]
+    f_hz = 1 / meas_by_corner[corners[0]]["period"]
+    ours = our_sheet(meas_by_corner, area, corners)
+    # beside the kit's cells (tt): the same figures again, in the 'ivrclk_...' column
+    kit = {("figure", "area (um^2)"): [("figure", "area (um^2)", "tt")],
+           ("figure", "clk->Q rise / fall (ps)"): [("figure", "clk->Q, Q rising (ps), 5 fF", "tt"),
+                                                   ("figure", "clk->Q, Q falling (ps), 5 fF", "tt")],
+           ("figure", "supply energy, data toggling every cycle (fJ/cycle)"):
+               [("mode", "active: D toggles every cycle, EN low", f"tt ({meas_by_corner['tt']['vdd']:g} V): supply energy (fJ/cycle)")],
+           ("figure", "supply energy, gated (fJ/cycle)"):
+               [("mode", "gated: EN high, D toggles every cycle", f"tt ({meas_by_corner['tt']['vdd']:g} V): supply energy (fJ/cycle)")],
+           ("figure", "clock pin charge x VDD (fJ/cycle)"):
+               [("swing", "clock pin charge x VDD", "tt"),
+                ("mode", "active: D toggles every cycle, EN low", f"tt ({meas_by_corner['tt']['vdd']:g} V): sine source net (fJ/cycle)")]}
+    held = [ours["mode", label, f"tt ({meas_by_corner['tt']['vdd']:g} V): supply energy (fJ/cycle)"][0]
+            for label in ("active, D held at 0", "active, D held at 1")]
+    items = [(key, ours[key], printed(sheet.get(key))) for key in ours]
+    for (table, label), sources in kit.items():
+        text = sheet.get((table, label, cell.name))
+        for i, src in enumerate(sources):
+            items.append(((table, label, f"{cell.name} [{i}]"), ours[src], printed(text, i)))
+    items.append((("figure", "supply energy, data held (fJ/cycle)", f"{cell.name} [0]"), (sum(held) / 2, "energy_fJ"),
+                  printed(sheet.get(("figure", "supply energy, data held (fJ/cycle)", cell.name)))))
+    for key, (v, kind), (lib, half) in items:
+        entry = "datasheet " + " | ".join(key)
+        if lib is None:
+            out.append(Finding(entry, False, None, v, "", "figure not found"))
+            continue
+        lim = _allowed_printed(v, kind, half, f_hz)
+        out.append(Finding(entry, abs(lib - v) <= lim, lib, v, f"within {lim:.3g} ({tolerance_kind(kind.split('_')[0])}"
+                                                              f" + half the last printed digit)"))
+    # a corner the datasheet prints energy for that we do not measure is unchecked: a failure
+    for (table, label, col) in sheet:
+        c = re.match(r"(tt|ss|ff) \(", col)
+        if table == "mode" and c and c.group(1) not in corners:
+            out.append(Finding(f"datasheet | {col}", False, sheet[table, label, col], None, "", "a corner we do not measure"))
+    return out
+
+
+# ---- damaged copies of the printed figures ----
+
+KIT_ROWS = ("area (um^2)", "clk->Q rise / fall (ps)", "supply energy, data toggling every cycle (fJ/cycle)",
+            "supply energy, data held (fJ/cycle)", "supply energy, gated (fJ/cycle)", "clock pin charge x VDD (fJ/cycle)")
+# the smallest printed figure a damage moves, in the row's unit (5 ps, 0.5 aJ, 1 pW; any area)
+MAGNITUDE = {"(ps)": 5.0, "(fJ/cycle)": 0.5e-3, "(uW)": 0.5e-3 * 200e6 * 1e-9, "(nW)": 1e-3, "(um^2)": 0.0}
+
+
+def _magnitude(label, col):
+    return next((v for unit, v in MAGNITUDE.items() if unit in label or unit in col), 0.0)
+
+
+def _set_number(text, i, value):
+    spans = list(NUMBER.finditer(text))
+    return text[:spans[i].start()] + f"{value:.6g}" + text[spans[i].end():]
+
+
+def damages(sheet: dict, corner: str, cell_name: str) -> list:
+    """(name, finding key, changes(sheet, meas) -> {sheet key: new text}) for every printed figure of ours at
+    one corner: x2, x0.5 and x-1; rise and fall rows swapped; the smaller case for setup/hold (min for max);
+    the leakage mean replaced by the smallest or largest state of the corner's Liberty."""
+    ours = []    # (sheet key, finding key, number index)
+    for key, text in sheet.items():
+        table, label, col = key
+        if (table == "figure" and col == corner) or (table == "mode" and col.startswith(f"{corner} (")) or \
+                (table == "swing" and col == corner):
+            ours.append((key, key, 0))
+        elif corner == "tt" and table == "figure" and col == cell_name and label in KIT_ROWS:
+            n = 2 if label.startswith(("clk->Q", "clock pin")) else 1
+            ours += [(key, (table, label, f"{cell_name} [{i}]"), i) for i in range(n)]
+    out = []
+    for key, finding, i in ours:
+        v, _ = printed(sheet[key], i)
+        if v is None or abs(v) <= _magnitude(key[1], key[2]):
+            continue
+        for f in (2.0, 0.5, -1.0):
+            out.append((f"x{f:g} {' | '.join(finding)}", finding,
+                        lambda s, m, key=key, i=i, f=f: {key: _set_number(s[key], i, printed(s[key], i)[0] * f)}))
+    for a, b in (("clk->Q, Q rising (ps), 5 fF", "clk->Q, Q falling (ps), 5 fF"),) + tuple(
+            (f"{k} {p} rising (ps)", f"{k} {p} falling (ps)") for k in ("setup", "hold") for p in ("D", "EN")):
+        ka, kb = ("figure", a, corner), ("figure", b, corner)
+        if ka in sheet and kb in sheet and abs(printed(sheet[ka])[0] - printed(sheet[kb])[0]) > 5.0:
+            out.append((f"swap {a} {corner}", ka, lambda s, m, ka=ka, kb=kb: {ka: s[kb], kb: s[ka]}))
+    kit_clkq = ("figure", "clk->Q rise / fall (ps)", cell_name)
+    if corner == "tt" and kit_clkq in sheet:
+        def swapped(s, m):
+            a, b = (printed(s[kit_clkq], i)[0] for i in (0, 1))
+            return {kit_clkq: _set_number(_set_number(s[kit_clkq], 1, a), 0, b)}
+        out.append(("swap kit clk->Q rise / fall", ("figure", "clk->Q rise / fall (ps)", f"{cell_name} [0]"), swapped))
+    for kind in ("setup", "hold"):
+        for pin in ("D", "EN"):
+            for d, word in (("rise", "rising"), ("fall", "falling")):
+                key = ("figure", f"{kind} {pin} {word} (ps)", corner)
+                out.append((f"min_for_max {' | '.join(key)}", key, lambda s, m, key=key, arc=f"{pin}_{d}_{kind}": {
+                    key: f"{min(m[corner]['constraints']['arcs'][arc]['by_variant']) * 1e12:.1f}"}))
+    key = ("figure", "leakage, mean of states (nW)", corner)
+    for pick in (min, max):
+        out.append((f"leakage_mean_to_{pick.__name__} {corner}", key,
+                    lambda s, m, pick=pick: {key: f"{pick(_liberty_states(cell_name, corner)) * 1e9:.3f}"}))
+    return out
+
+
+def _liberty_states(cell_name, corner):
+    from ivrclk import cells
+    from . import libread
+    lib = libread.read(cells.cell(cell_name).liberty(corner))
+    return [float(g.attr("value")) * lib.units["leakage"] for g in lib.cell.sub("leakage_power")]

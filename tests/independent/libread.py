@@ -286,3 +286,94 @@ def state_names(state: dict) -> dict:
     s.setdefault("Q_N", 1 - q)
     return s
 
+
+# ---- every number of a Liberty, by path (the comparison's and the damage's common address) ----
+
+TABLE_KIND = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time", "fall_transition": "time",
+              "rise_constraint": "constraint", "fall_constraint": "constraint",
+              "rise_power": "energy", "fall_power": "energy", "power": "energy"}
+ATTR_KIND = {"capacitance": "cap", "rise_capacitance": "cap", "fall_capacitance": "cap", "max_capacitance": "cap",
+             "cell_leakage_power": "leakage", "value": "leakage", "area": "area", "nom_voltage": "voltage",
+             "voltage": "voltage", "nom_temperature": "temperature", "temperature": "temperature"}
+AXIS_KIND = {"total_output_net_capacitance": "cap"}   # every other axis of ours is a transition time
+_NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+@dataclass
+class Entry:
+    """One number of a Liberty: its value in SI units and where it sits, so a copy can change it."""
+    path: str
+    kind: str                 # time, constraint, energy, cap, leakage, area, voltage, temperature, threshold, other
+    value: float
+    raw: dict                 # the parser's dict holding the text
+    key: str                  # 'V' (simple attribute) or 'N' (complex attribute)
+    index: int                # which number of that text
+    scale: float              # SI per Liberty unit
+
+    def set(self, si: float):
+        text = self.raw[self.key]
+        m = list(_NUM.finditer(text))[self.index]
+        self.raw[self.key] = text[:m.start()] + f"{si / self.scale:.9g}" + text[m.end():]
+        self.value = si
+
+
+def _numbers_of(text):
+    return [float(m.group()) for m in _NUM.finditer(text)]
+
+
+def group_path(node: Node, where: str, k: int = None) -> str:
+    if node.kind == "timing":
+        return f"{where}/timing[{k}]"
+    if node.kind == "internal_power":
+        return f"{where}/internal_power({node.attr('when') or node.attr('related_pin') or ''})"
+    if node.kind == "leakage_power":
+        return f"{where}/leakage_power({node.attr('when') or ''})"
+    if node.kind == "cell":
+        return "cell"
+    if node.kind == "pin":
+        return f"pin({node.args})"
+    return f"{where}/{node.kind}({node.args})" if node.args else f"{where}/{node.kind}"
+
+
+def entries(lib: "Lib") -> dict:
+    """{path: Entry} for every number of the library: simple attributes, table values and axes,
+    voltage_map.  Timing groups are numbered per pin (their type is an attribute that may be wrong)."""
+    u = lib.units
+    scale = {"time": u["time"], "constraint": u["time"], "energy": u["energy"], "cap": u["cap"],
+             "leakage": u["leakage"], "voltage": u["voltage"]}
+    out = {}
+
+    def axis_kind(table: Node, i: int) -> str:
+        tmpl = lib.templates.get(table.args, {"variables": []})["variables"]
+        return AXIS_KIND.get(tmpl[i - 1], "time") if i <= len(tmpl) else "other"
+
+    def walk(node: Node, where: str):
+        for name, (text, raw) in node.attrs.items():
+            if raw is not None and _NUM.fullmatch(text.strip()):
+                kind = ATTR_KIND.get(name, "threshold" if "threshold" in name else "other")
+                out[f"{where}/{name}"] = Entry(f"{where}/{name}", kind, float(text) * scale.get(kind, 1.0), raw, "V",
+                                               0, scale.get(kind, 1.0))
+        for c in node.complexes:
+            if c.kind == "voltage_map":
+                rail, _, v = c.args.partition(",")
+                p = f"{where}/voltage_map({rail.strip()})"
+                out[p] = Entry(p, "voltage", float(v) * u["voltage"], c.raw, "N", len(_numbers_of(rail)), u["voltage"])
+            elif node.kind in TABLE_KIND and c.kind == "values":
+                kind = TABLE_KIND[node.kind]
+                for i, v in enumerate(_numbers_of(c.args)):
+                    out[f"{where}[{i}]"] = Entry(f"{where}[{i}]", kind, v * scale[kind], c.raw, "N", i, scale[kind])
+            elif c.kind.startswith("index_"):
+                kind = axis_kind(node, int(c.kind[-1])) if node.kind in TABLE_KIND else \
+                    AXIS_KIND.get(node.attr(f"variable_{c.kind[-1]}"), "time")
+                for i, v in enumerate(_numbers_of(c.args)):
+                    p = f"{where}/{c.kind}[{i}]"
+                    out[p] = Entry(p, kind, v * scale[kind], c.raw, "N", i, scale[kind])
+        timing = 0
+        for g in node.groups:
+            if g.kind in TABLE_KIND:
+                walk(g, f"{where}/{g.kind}")
+            else:
+                walk(g, group_path(g, where, timing))
+                timing += g.kind == "timing"
+    walk(lib.root, "library")
+    return out

@@ -1,4 +1,6 @@
 """All our own measurements of one flop at one corner, cached under build/run/independent/.
+Cost on the extracted netlist, 3 ngspice at once on the shared machine: 145-190 CPU-s a corner (settle and
+leakage ~7, clk->Q and energies 50-80, setup/hold 75-105), 60-75 s wall.
 
 The cache key is a hash of everything the figures depend on: the netlist text, these bench sources, the
 spec, the corner's model header and the loads.  Any change re-runs every bench.
@@ -15,17 +17,17 @@ from pathlib import Path
 
 from ivrclk import BUILD, cells, spec, spice
 
-from . import constraints, leakage, netlist, timing
+from . import bench, constraints, leakage, netlist, timing
 
 RUN_ROOT = BUILD / "run" / "independent"
-DEFAULT_LOADS = (5e-15, 20e-15)
+DEFAULT_LOADS = (1e-15, 5e-15, 10e-15, 20e-15, 40e-15)
 HERE = Path(__file__).resolve().parent
 # the sources the figures depend on (the comparison code is not among them: changing it re-runs nothing)
 MEASURING_SOURCES = ("bench.py", "timing.py", "constraints.py", "leakage.py", "netlist.py", "measure.py")
 
 
 def loads_from_liberty(cell, corner):
-    """Two loads that are points of the committed Liberty's Q table (second and last), else the default."""
+    """Every load of the committed Liberty's Q table axis, else the default."""
     path = cell.liberty(corner)
     if not path.exists():
         return list(DEFAULT_LOADS), None
@@ -34,10 +36,7 @@ def loads_from_liberty(cell, corner):
     for g in lib.timings("Q"):
         t = lib.timing_tables(g, ["cell_rise"]).get("cell_rise")
         if t is not None and "total_output_net_capacitance" in t.variables:
-            idx = t.indices[t.variables.index("total_output_net_capacitance")]
-            if len(idx) >= 2:
-                return [idx[1] if len(idx) > 2 else idx[0], idx[-1]], str(path)
-            return [idx[0], idx[0] * 4], str(path)
+            return list(t.indices[t.variables.index("total_output_net_capacitance")]), str(path)
     return list(DEFAULT_LOADS), None
 
 
@@ -52,7 +51,13 @@ def cache_key(dut: dict, corner: str, loads) -> str:
     return h.hexdigest()[:20]
 
 
-def measure(cell, corner: str, workers: int = 2, use_cache: bool = True) -> dict:
+def measure(cell, corner: str, workers: int = None, use_cache: bool = True) -> dict:
+    """One process measures a (cell, corner) at a time; the others (xdist workers) wait, then read its cache."""
+    with spice.exclusive(RUN_ROOT / cell.name / f".{corner}.lock"):
+        return _measure(cell, corner, workers or spice.job_limit(), use_cache)
+
+
+def _measure(cell, corner: str, workers: int, use_cache: bool) -> dict:
     dut = netlist.dut_source(cell)
     loads, loads_from = loads_from_liberty(cell, corner)
     key = cache_key(dut, corner, loads)
@@ -83,12 +88,16 @@ def measure(cell, corner: str, workers: int = 2, use_cache: bool = True) -> dict
     # the settled states steer every deck's starting point (see bench.deck) and give the leakage
     settled = step("settle", leakage.settle, dut["text"], corner, run_dir)
     out["leakage"] = step("leakage", leakage.run_leakage, dut["text"], corner, run_dir, settled)
-    out["delay"] = step("delay", timing.run_delay, dut["text"], corner, loads, run_dir, settled)
-    first = out["delay"]["rows"][0]
-    ref = {"rise": first["cell_rise"], "fall": first["cell_fall"]}
-    out["constraints"] = step("constraints", constraints.run_constraints, dut["text"], corner, loads[0], ref,
-                              run_dir, settled, workers)
-    out["energy"] = step("energy", timing.run_energy, dut["text"], corner, loads, run_dir, settled)
+    patterns = corner in [c["name"] for c in spec.signoff_corners()]   # the datasheet's corners
+
+    def timing_and_energy():
+        jobs = (timing.delay_jobs(dut["text"], corner, loads, run_dir, settled) +
+                timing.energy_jobs(dut["text"], corner, loads, run_dir, settled, patterns))
+        w = bench.run_many(jobs, workers)
+        return (timing.delay_results(w, corner, loads), timing.energy_results(w, corner, loads, patterns))
+    out["delay"], out["energy"] = step("delay_and_energy", timing_and_energy)
+    out["constraints"] = step("constraints", constraints.run_constraints, dut["text"], corner, timing.CONSTRAINT_LOAD,
+                              out["delay"]["reference_clkq"], run_dir, settled, workers)
     cost["total"] = {k: round(sum(c[k] for c in cost.values()), 2) for k in ("wall_s", "cpu_s")}
     out["cost"] = cost
     text = json.dumps(out, indent=1, default=_plain)

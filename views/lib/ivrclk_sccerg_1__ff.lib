@@ -59,7 +59,8 @@
  * cell_leakage_power is the mean of the 16 states.
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
- * .tran maximum step 5 ps (clk->Q tables), 10 ps (other benches).
+ * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
+ * cycle's few aJ are the difference of two +-3 fJ halves), 10 ps (other benches).
  */
 library (ivrclk_fast_1p32V_m40C) {
   delay_model : table_lookup;
@@ -211,79 +212,79 @@ library (ivrclk_fast_1p32V_m40C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00991218;
-      rise_capacitance : 0.00991242;
-      fall_capacitance : 0.00991193;
+      capacitance : 0.0099121;
+      rise_capacitance : 0.00991235;
+      fall_capacitance : 0.00991186;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00800696");
+          values ("0.00800688");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00800696");
+          values ("0.00800688");
         }
       }
       internal_power () {
         when : "!EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00775159");
+          values ("0.00775151");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00775159");
+          values ("0.00775151");
         }
       }
       internal_power () {
         when : "!EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00775159");
+          values ("0.00775151");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00775159");
+          values ("0.00775151");
         }
       }
       internal_power () {
         when : "!EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00749621");
+          values ("0.00749614");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00749621");
+          values ("0.00749614");
         }
       }
       internal_power () {
         when : "EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("2.3496e-06");
+          values ("3.0294e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("2.3496e-06");
+          values ("3.0294e-06");
         }
       }
       internal_power () {
         when : "EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.1616e-06");
+          values ("1.8546e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.1616e-06");
+          values ("1.8546e-06");
         }
       }
       internal_power () {
         when : "EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("2.3496e-06");
+          values ("3.0294e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("2.3496e-06");
+          values ("3.0294e-06");
         }
       }
       internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.1616e-06");
+          values ("1.8546e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.1616e-06");
+          values ("1.8546e-06");
         }
       }
     }
@@ -297,37 +298,37 @@ library (ivrclk_fast_1p32V_m40C) {
       internal_power () {
         when : "!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0224377");
+          values ("0.0224345");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0224377");
+          values ("0.0224345");
         }
       }
       internal_power () {
         when : "!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0257062");
+          values ("0.0257046");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0257062");
+          values ("0.0257046");
         }
       }
       internal_power () {
         when : "D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00621241");
+          values ("0.00621229");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00621241");
+          values ("0.00621229");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00468902");
+          values ("0.00468819");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00468902");
+          values ("0.00468819");
         }
       }
       timing () {
@@ -362,37 +363,37 @@ library (ivrclk_fast_1p32V_m40C) {
       internal_power () {
         when : "!EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0209241");
+          values ("0.0209218");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0209241");
+          values ("0.0209218");
         }
       }
       internal_power () {
         when : "!EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0177066");
+          values ("0.0177053");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0177066");
+          values ("0.0177053");
         }
       }
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("2.53202e-07");
+          values ("1.11692e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("2.53202e-07");
+          values ("1.11692e-06");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00028239");
+          values ("0.000283129");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00028239");
+          values ("0.000283129");
         }
       }
       timing () {
@@ -442,10 +443,10 @@ library (ivrclk_fast_1p32V_m40C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.0395202, 0.042946, 0.0473222, 0.0561097, 0.0736382");
+          values ("0.0395227, 0.0429485, 0.0473247, 0.0561122, 0.0736407");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0264891, 0.0229244, 0.0185853, 0.00995043, -0.00735438");
+          values ("0.0264905, 0.0229258, 0.0185867, 0.00995182, -0.00735298");
         }
       }
     }

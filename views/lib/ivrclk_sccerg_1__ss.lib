@@ -59,7 +59,8 @@
  * cell_leakage_power is the mean of the 16 states.
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
- * .tran maximum step 5 ps (clk->Q tables), 10 ps (other benches).
+ * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
+ * cycle's few aJ are the difference of two +-3 fJ halves), 10 ps (other benches).
  */
 library (ivrclk_slow_1p08V_125C) {
   delay_model : table_lookup;
@@ -211,34 +212,34 @@ library (ivrclk_slow_1p08V_125C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00860912;
-      rise_capacitance : 0.00860906;
-      fall_capacitance : 0.00860919;
+      capacitance : 0.00860891;
+      rise_capacitance : 0.00860901;
+      fall_capacitance : 0.00860881;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00411135");
+          values ("0.00411137");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00411135");
+          values ("0.00411137");
         }
       }
       internal_power () {
         when : "!EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00405265");
+          values ("0.00405266");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00405265");
+          values ("0.00405266");
         }
       }
       internal_power () {
         when : "!EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00405265");
+          values ("0.00405266");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00405265");
+          values ("0.00405266");
         }
       }
       internal_power () {
@@ -253,37 +254,37 @@ library (ivrclk_slow_1p08V_125C) {
       internal_power () {
         when : "EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("5.9076e-06");
+          values ("6.0858e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("5.9076e-06");
+          values ("6.0858e-06");
         }
       }
       internal_power () {
         when : "EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("5.7672e-06");
+          values ("5.8914e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("5.7672e-06");
+          values ("5.8914e-06");
         }
       }
       internal_power () {
         when : "EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("5.9076e-06");
+          values ("6.0858e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("5.9076e-06");
+          values ("6.0858e-06");
         }
       }
       internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("5.7672e-06");
+          values ("5.8914e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("5.7672e-06");
+          values ("5.8914e-06");
         }
       }
     }
@@ -297,37 +298,37 @@ library (ivrclk_slow_1p08V_125C) {
       internal_power () {
         when : "!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00923363");
+          values ("0.00923314");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00923363");
+          values ("0.00923314");
         }
       }
       internal_power () {
         when : "!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00678365");
+          values ("0.00678368");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00678365");
+          values ("0.00678368");
         }
       }
       internal_power () {
         when : "D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("-0.00102186");
+          values ("-0.00102172");
         }
         fall_power (ivrclk_power_sine) {
-          values ("-0.00102186");
+          values ("-0.00102172");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00012049");
+          values ("0.000120204");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00012049");
+          values ("0.000120204");
         }
       }
       timing () {
@@ -362,37 +363,37 @@ library (ivrclk_slow_1p08V_125C) {
       internal_power () {
         when : "!EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0106782");
+          values ("0.0106781");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0106782");
+          values ("0.0106781");
         }
       }
       internal_power () {
         when : "!EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00915565");
+          values ("0.00915553");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00915565");
+          values ("0.00915553");
         }
       }
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.86683e-06");
+          values ("2.80044e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.86683e-06");
+          values ("2.80044e-06");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000177298");
+          values ("0.000178061");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000177298");
+          values ("0.000178061");
         }
       }
       timing () {
@@ -442,10 +443,10 @@ library (ivrclk_slow_1p08V_125C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.0219945, 0.0243809, 0.0273559, 0.0332726, 0.0450273");
+          values ("0.0219946, 0.024381, 0.0273561, 0.0332727, 0.0450274");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0150402, 0.0127542, 0.00989856, 0.0041563, -0.0074119");
+          values ("0.0150403, 0.0127543, 0.00989865, 0.0041564, -0.0074118");
         }
       }
     }

@@ -59,7 +59,8 @@
  * cell_leakage_power is the mean of the 16 states.
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
- * .tran maximum step 5 ps (clk->Q tables), 10 ps (other benches).
+ * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
+ * cycle's few aJ are the difference of two +-3 fJ halves), 10 ps (other benches).
  */
 library (ivrclk_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -211,9 +212,9 @@ library (ivrclk_typ_1p20V_25C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00926798;
-      rise_capacitance : 0.00926792;
-      fall_capacitance : 0.00926804;
+      capacitance : 0.00926775;
+      rise_capacitance : 0.00926779;
+      fall_capacitance : 0.00926771;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
@@ -226,64 +227,64 @@ library (ivrclk_typ_1p20V_25C) {
       internal_power () {
         when : "!EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00567475");
+          values ("0.00567476");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00567475");
+          values ("0.00567476");
         }
       }
       internal_power () {
         when : "!EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00567475");
+          values ("0.00567476");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00567475");
+          values ("0.00567476");
         }
       }
       internal_power () {
         when : "!EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00550292");
+          values ("0.00550294");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00550292");
+          values ("0.00550294");
         }
       }
       internal_power () {
         when : "EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.38e-06");
+          values ("1.998e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.38e-06");
+          values ("1.998e-06");
         }
       }
       internal_power () {
         when : "EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.266e-06");
+          values ("1.728e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.266e-06");
+          values ("1.728e-06");
         }
       }
       internal_power () {
         when : "EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.38e-06");
+          values ("1.998e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.38e-06");
+          values ("1.998e-06");
         }
       }
       internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.266e-06");
+          values ("1.728e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.266e-06");
+          values ("1.728e-06");
         }
       }
     }
@@ -297,37 +298,37 @@ library (ivrclk_typ_1p20V_25C) {
       internal_power () {
         when : "!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0136403");
+          values ("0.0136389");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0136403");
+          values ("0.0136389");
         }
       }
       internal_power () {
         when : "!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0117509");
+          values ("0.0117499");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0117509");
+          values ("0.0117499");
         }
       }
       internal_power () {
         when : "D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000560123");
+          values ("0.000558513");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000560123");
+          values ("0.000558513");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00180326");
+          values ("0.00180264");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00180326");
+          values ("0.00180264");
         }
       }
       timing () {
@@ -362,37 +363,37 @@ library (ivrclk_typ_1p20V_25C) {
       internal_power () {
         when : "!EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0141507");
+          values ("0.014148");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0141507");
+          values ("0.014148");
         }
       }
       internal_power () {
         when : "!EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0117721");
+          values ("0.0117714");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0117721");
+          values ("0.0117714");
         }
       }
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("6.26796e-07");
+          values ("1.1564e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("6.26796e-07");
+          values ("1.1564e-06");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000234991");
+          values ("0.000235487");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000234991");
+          values ("0.000235487");
         }
       }
       timing () {
@@ -442,10 +443,10 @@ library (ivrclk_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.0301634, 0.0330821, 0.0367434, 0.0440418, 0.0585531");
+          values ("0.030166, 0.0330848, 0.0367461, 0.0440445, 0.0585557");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0199102, 0.0170657, 0.0135316, 0.00643813, -0.00784187");
+          values ("0.0199108, 0.0170663, 0.0135322, 0.00643875, -0.00784125");
         }
       }
     }

@@ -67,11 +67,28 @@ DRC (kit `run_drc.py --no_density`, extra deck on) alone, in a row between kit c
 abutment array; LVS (kit KLayout deck) against the hand CDL, decided from the lvsdb; klayout-pex 2.5D
 RC extraction with no floating terminal; ngspice on the extracted netlist with a sine clock at tt and
 ss against the Verilog model in Icarus; zero transitions while gated; Liberty regenerated within 1%
-(0.5 ps); an arc re-simulated on the extracted netlist within 5% (2 ps); an independent bench per
-entry type; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
+(0.5 ps) on every entry, text attributes included; an arc re-simulated on the extracted netlist within
+5% (2 ps); an independent bench (`tests/independent/`, the same stated definitions written apart)
+that every Liberty entry and datasheet figure at tt, ss and ff must match within 0.1% or 0.2 aJ
+(energies), 1.5 ps (setup/hold), 0.02% or 0.2 ps (delays), so that x2, x0.5, a swapped edge, a changed
+timing_sense or timing_type, min for max and a leakage mean for its min or max each fail; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
 kit cell is under 5% of its own area on each of Activ, GatPoly and Metal1 is a copy); OpenSTA; the routed
 block (ORFS, clock net dont_touch, no CTS) with DRC and LVS of its merged GDS; the spec against the SDC;
 damaged copies, each caught by its gate; `nokit` for an unknown kit.
+
+### Circuit properties and design limits (on the extracted netlist, tt and ss)
+Each gate checks a property of the cell itself, never a difference from an undamaged copy, so a
+circuit fault fails it with the goldens regenerated. `ivrclk/faults.py` builds each fault into a
+copy of the extracted netlist from the manifest's roles (clock NOR, conditional-capture device, EN
+clamps, keeper, weak feedback); the test asserts that the named gate fails with its reason.
+
+| gate | property | fault that must fail it |
+|---|---|---|
+| `nor_trip` (`ivrclk/properties.py`) | the clock NOR's DC trip point lies below VDD/2 | NOR re-skewed pull-up-strong |
+| `conditional_capture` | D held equal to Q for 20 cycles: zero VDD/2 crossings on the set and reset stacks; energy per cycle D=1 held over D=0 held within the manifest's ratio | capture device's gate tied on |
+| function, zero transitions (`funcsim`, `gating`) | Q as the Verilog model; no node crosses VDD/2 while gated | EN and CLK swapped; EN clamps removed |
+| `retention` | every storage node keeps its level from each stored state, clock stopped at trough and peak, EN low and high: at DC, over 10 us at ss (125 C), and while gated with the clock running | keeper cut; weak feedback cut |
+| `limits` (`ivrclk/limits.py`) | the manifest's design limits at tt and ss: clk->Q, D setup and hold at a 40 ps data edge, energy per cycle toggling and gated, CLK pin capacitance | the NOR's pull-down weakened (L doubled) |
 
 Two clean builds give byte-identical GDS (no timestamps), LEF and extracted netlist; a test builds
 each cell twice in separate folders. The extracted netlist is canonical: klayout-pex numbers nets,

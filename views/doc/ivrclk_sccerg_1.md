@@ -25,8 +25,8 @@ Energy per cycle at the sign-off corners (tt (1.2 V), ss (1.08 V)), Q load 5 fF,
 
 | mode | tt (1.2 V): supply energy (fJ/cycle) | tt (1.2 V): supply power (uW) | tt (1.2 V): sine source net (fJ/cycle) | ss (1.08 V): supply energy (fJ/cycle) | ss (1.08 V): supply power (uW) | ss (1.08 V): sine source net (fJ/cycle) |
 |---|---|---|---|---|---|---|
-| active: D toggles every cycle, EN low | 52.97 | 10.59 | 0.78 | 39.48 | 7.90 | 0.58 |
-| gated: EN high, D toggles every cycle | 0.01 | 0.0011 | 0.08 | 0.02 | 0.0033 | 0.08 |
+| active: D toggles every cycle, EN low | 52.96 | 10.59 | 0.78 | 39.48 | 7.90 | 0.58 |
+| gated: EN high, D toggles every cycle | 0.01 | 0.0014 | 0.08 | 0.02 | 0.0035 | 0.08 |
 | active, D held at 0 | 11.69 | 2.34 | 0.58 | 8.22 | 1.64 | 0.44 |
 | active, D held at 1 | 11.01 | 2.20 | 0.58 | 7.99 | 1.60 | 0.45 |
 
@@ -41,8 +41,8 @@ Kit cells measured by `ivrclk.compare_kit` on their klayout-pex extraction (kit 
 | area (um^2) | 78.0192 | 52.6176 | 16.3296 |
 | clk->Q rise / fall (ps) | 600.8 / 488.5 | 251.5 / 236.7 (228.1 / 205.9); kit Liberty 238.3 / 219.3 | - |
 | A->X delay rise / fall (ps) | - | - | 426.6 / 446.9 (383.7 / 398.5); kit Liberty 399.6 / 416.0 |
-| supply energy, data toggling every cycle (fJ/cycle) | 52.97 | 62.95 (51.70) | 26.68 (23.84) |
-| supply energy, data held (fJ/cycle) | 11.35 | 24.17 (19.10) | - |
+| supply energy, data toggling every cycle (fJ/cycle) | 52.96 | 62.99 (51.77) | 26.68 (23.84) |
+| supply energy, data held (fJ/cycle) | 11.35 | 24.23 (19.17) | - |
 | supply energy, gated (fJ/cycle) | 0.01 | no enable | - |
 | clock pin charge x VDD (fJ/cycle) | 11.97 (sine: 0.78 net) | 6.02 (a CMOS clock driver spends it) | - |
 
