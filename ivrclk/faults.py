@@ -8,7 +8,10 @@ the CDL does, so a fault is written against the manifest's roles:
 
   clock_nor: {output: CKB, input: CLK}           the sine's NOR (pull-down strong)
   conditional_capture: {device: MNS2, gate: QB}   the capture device and the state net gating it
-  en_clamps: [MNCS, MNCR]                         stack nodes held by EN while gated
+  en_clamps: [MNCS, MNCR, MNDC]                   stack nodes held by EN while gated
+  data_nor: {enable_pullup: MPDE, data_pullup: MPD, clamp: MNDC}
+                                                  the gated data NOR's pull-up stack (EN on top) and
+                                                  the clamp of its series node
   keeper: [MPXK]                                  the weak keeper of a dynamic node
   weak_feedback: [MPFB, MNFB]                     the storage loop's weak feedback inverter
 
@@ -36,6 +39,8 @@ FAULTS = {
     "en_clamp_removed": "gating",
     "weak_feedback_cut": "retention",
     "keeper_cut": "retention",
+    # the data NOR as it was before issue 7: D on top of the pull-up, no clamp on the series node
+    "data_nor_d_on_top": "gating",
 }
 
 
@@ -124,6 +129,11 @@ def build(cell, fault: str, netlist: pex.PexNetlist) -> pex.PexNetlist:
         _remove(netlist, _role(cell, "weak_feedback"))
     elif fault == "keeper_cut":
         _remove(netlist, _role(cell, "keeper"))
+    elif fault == "data_nor_d_on_top":
+        role = _role(cell, "data_nor")
+        top, below = _device(netlist, role["enable_pullup"]), _device(netlist, role["data_pullup"])
+        top.nodes[1], below.nodes[1] = below.nodes[1], top.nodes[1]     # their gates trade places
+        _remove(netlist, [role["clamp"]])
     else:
         raise FaultError(f"no fault {fault!r}; known: {', '.join(FAULTS)}")
     return netlist

@@ -174,11 +174,13 @@ def dut_instance(cell, netlist: Path) -> str:
     return pex.instance_line("XDUT", netlist, {p: p for p in cell.pins})
 
 
-def sine_bench(cell, netlist: Path, corner: str, title: str) -> list:
+def sine_bench(cell, netlist: Path, corner: str, title: str, frequency: float = None, swing: float = 1.0) -> list:
     """The lines every sine-clock bench of the extracted cell starts with: models, the cell wired by
-    port name, supplies, and the resonant clock rail to rail of the corner's supply, from its minimum."""
+    port name, supplies, and the resonant clock from its minimum: centred on VDD/2 with a peak-to-peak
+    of swing x VDD (1.0: rail to rail), at `frequency` (default: the stated sine's)."""
     vdd = float(spec.corner(corner)["vdd"])
     clock = next(p["name"] for p in cell.manifest["pins"] if p["use"] == "clock")
+    f = frequency or spec.sine_frequency()
     return [
         f"* {title}",
         spice.corner_header(corner).rstrip(),
@@ -186,14 +188,16 @@ def sine_bench(cell, netlist: Path, corner: str, title: str) -> list:
         dut_instance(cell, netlist),
         f"VVDD VDD 0 {vdd}",
         "VVSS VSS 0 0",
-        f"VCLK {clock} 0 SIN({vdd / 2} {vdd / 2} {spec.sine_frequency():.6g} 0 0 -90)",
+        f"VCLK {clock} 0 SIN({vdd / 2:.6g} {swing * vdd / 2:.6g} {f:.6g} 0 0 -90)",
     ]
 
 
-def spice_deck(cell, netlist: Path, corner: str, stim: Stimulus) -> str:
+def spice_deck(cell, netlist: Path, corner: str, stim: Stimulus, swing: float = 1.0) -> str:
     netlist = Path(netlist).resolve()
     vdd = float(spec.corner(corner)["vdd"])
-    lines = sine_bench(cell, netlist, corner, f"funcsim {cell.name} at {corner}: {netlist}") + [
+    f = 1e9 / stim.period_ns
+    lines = sine_bench(cell, netlist, corner, f"funcsim {cell.name} at {corner}, {f / 1e6:g} MHz, swing {swing:g}: "
+                       f"{netlist}", f, swing) + [
         _pwl(stim, "D", vdd),
         _pwl(stim, "EN", vdd),
         f"CQ Q 0 {Q_LOAD_F:.3g}",
@@ -217,8 +221,8 @@ def level(v: float, vdd: float) -> str:
     return "x"
 
 
-def run_spice(cell, netlist: Path, corner: str, stim: Stimulus, run_dir: Path) -> list:
-    res = spice.run(spice_deck(cell, netlist, corner, stim), Path(run_dir), f"funcsim_{corner}")
+def run_spice(cell, netlist: Path, corner: str, stim: Stimulus, run_dir: Path, swing: float = 1.0) -> list:
+    res = spice.run(spice_deck(cell, netlist, corner, stim, swing), Path(run_dir), f"funcsim_{corner}")
     vdd = float(spec.corner(corner)["vdd"])
     return [level(res.get(f"q{k}"), vdd) for k in range(stim.n_cycles)]
 
@@ -311,20 +315,40 @@ class Result:
     spice_q: list
     verilog_q: list
     mismatches: list
+    frequency_hz: float = None
+    swing: float = 1.0
+
+    @property
+    def point(self) -> tuple:
+        return (self.corner, self.frequency_hz, self.swing)
+
+
+def point_name(corner: str, frequency_hz: float, swing: float) -> str:
+    return f"{corner}_{frequency_hz / 1e6:g}MHz_swing{swing:g}"
 
 
 def check(cell, corners=None, netlist: Path = None, model: Path = None, allow_schematic: bool = False,
-          stim: Stimulus = None, run_dir: Path = None, workers: int = 2) -> list:
-    """Run the stimulus at each corner (corners in parallel, at most `workers` ngspice processes)
-    and compare against the Verilog model.  Returns [Result] per corner."""
+          stim: Stimulus = None, run_dir: Path = None, workers: int = 2, points=None) -> list:
+    """Run the stimulus at each operating point (corner, frequency, swing) and compare against the
+    Verilog model, at most `workers` ngspice processes at a time.  points default: the signed-off
+    range (spec.operating_points()); `corners` alone: those corners at the stated sine.  The
+    stimulus's pattern is one; its timing scales with each point's period.  Returns [Result]."""
     run_dir = Path(run_dir or RUN_DIR / cell.name)
     path, kind = dut_netlist(cell, netlist, allow_schematic, run_dir)
-    stim = stim or make_stimulus()
-    corners = corners or [c["name"] for c in spec.signoff_corners()]
-    verilog_q = run_verilog(cell, model or cell.verilog, stim, run_dir / "verilog")
+    if points is None:
+        points = ([(c, spec.sine_frequency(), 1.0) for c in corners] if corners else spec.operating_points())
+    pattern = stim or make_stimulus()
+    stims = {f: Stimulus(1e9 / f, pattern.d, pattern.en, pattern.glitches, pattern.seed) for _c, f, _v in points}
+    verilog_q = {f: run_verilog(cell, model or cell.verilog, st, run_dir / f"verilog_{f / 1e6:g}MHz")
+                 for f, st in stims.items()}
+
+    def one(pt):
+        c, f, v = pt
+        return run_spice(cell, path, c, stims[f], run_dir / point_name(c, f, v), v)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        spice_q = dict(zip(corners, pool.map(lambda c: run_spice(cell, path, c, stim, run_dir / c), corners)))
-    return [Result(c, path, kind, spice_q[c], verilog_q, mismatches(spice_q[c], verilog_q, stim)) for c in corners]
+        spice_q = list(pool.map(one, points))
+    return [Result(c, path, kind, q, verilog_q[f], mismatches(q, verilog_q[f], stims[f]), f, v)
+            for (c, f, v), q in zip(points, spice_q)]
 
 
 def main(argv=None) -> int:
@@ -336,7 +360,7 @@ def main(argv=None) -> int:
     for name in names:
         try:
             for r in check(registry_cell(name), allow_schematic=allow):
-                print(f"{name} {r.corner} ({r.kind} {r.netlist}): {len(r.mismatches)} mismatching cycles")
+                print(f"{name} {point_name(*r.point)} ({r.kind} {r.netlist}): {len(r.mismatches)} mismatching cycles")
                 for m in r.mismatches:
                     print("  " + m)
                 bad += bool(r.mismatches)

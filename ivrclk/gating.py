@@ -1,10 +1,14 @@
 """Clock-gating check on the extracted netlist: with EN high, no node of the cell may cross VDD/2.
 
 Every node found by parsing the netlist (kpex's sub-nodes included) is watched, except the nodes
-of the nets the bench itself moves (the clock and data pins) and of the supplies.  The flop first
-stores Q (=0 or =1) with EN low, EN rises at a falling clock crossing, D then toggles at
-pseudo-random times; crossings are counted from the third cycle after EN rises (two cycles of
-settling) over the next n_count cycles, from every time point ngspice computed (.tran step 10p).
+of the nets the bench itself moves (the clock and data pins) and of the supplies.  Gating is entered
+from each of the four (D, Q) states in turn, in one transient per operating point (every corner of
+the signed-off range, spec.operating_points()): with EN low the flop stores Q over two edges, D
+takes its entry value half a period later, EN rises at the next falling crossing; after two cycles
+of settling D toggles 100 times over the 25 counted cycles, four times a cycle at pseudo-random
+phases (a fixed seed), so a node that only moves at D's first change after entry is seen.
+Crossings are counted in each entry's window from every time point ngspice computed (.tran step
+10p); the four windows make 100 counted cycles a run.
 
 Circuit faults this gate owns (ivrclk.faults: EN and CLK swapped, the EN clamps removed) must fail
 it; see tests/test_gating.py.
@@ -12,20 +16,22 @@ it; see tests/test_gating.py.
   python -m ivrclk.gating ivrclk_sccerg_1 [--schematic]   (--schematic: development only)
 """
 import random
-import struct
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import BUILD, pex, spec, spice
-from .funcsim import CHANGE_PHASE, DATA_RAMP_NS, Q_LOAD_F, FuncSimError, dut_netlist, sine_bench
+from .funcsim import DATA_RAMP_NS, Q_LOAD_F, FuncSimError, dut_netlist, point_name, sine_bench
 
 RUN_DIR = BUILD / "run" / "gating"
-SETTLE_CYCLES = 2       # counting starts at the third cycle after EN rises
+ENTRIES = ((0, 0), (1, 0), (0, 1), (1, 1))     # (D at entry, Q stored), in the order of the run
 STORE_CYCLES = 2        # edges with EN low that store Q before gating
+SETTLE_CYCLES = 2       # counting starts at the third cycle after EN rises
+WINDOW_CYCLES = 25      # counted cycles per entry
+TOGGLES_PER_CYCLE = 4   # D toggles while counted: 100 per entry
 
 
 class GatingError(RuntimeError):
@@ -34,6 +40,7 @@ class GatingError(RuntimeError):
 
 @dataclass
 class GatingResult:
+    """One entry into gating: its counted window and what every watched node did there."""
     corner: str
     q_stored: int
     netlist: Path
@@ -42,17 +49,26 @@ class GatingResult:
     q_level: tuple = ()             # Q (V) at the window's start and end
     window_ns: tuple = ()
     run_dir: Path = None
+    d_entry: int = None             # D when EN rose
+    frequency_hz: float = None
+    swing: float = 1.0
+    d_toggles: int = 0              # D changes inside the window
 
     @property
     def crossing_nodes(self) -> dict:
         return {n: c for n, c in self.crossings.items() if c}
 
+    @property
+    def where(self) -> str:
+        at = self.corner if self.frequency_hz is None else point_name(self.corner, self.frequency_hz, self.swing)
+        return f"{at}, " + (f"D={self.d_entry} " if self.d_entry is not None else "") + f"Q={self.q_stored}"
+
     def problems(self) -> list:
-        out = [f"{self.netlist} at {self.corner}, Q={self.q_stored} stored: node {n} crosses VDD/2 {c} times "
+        out = [f"{self.netlist} at {self.where} stored: node {n} crosses VDD/2 {c} times "
                f"while EN is high" for n, c in sorted(self.crossing_nodes.items())]
         vdd = float(spec.corner(self.corner)["vdd"])
         if self.q_level and any(abs(v - self.q_stored * vdd) > 0.1 * vdd for v in self.q_level):
-            out.append(f"{self.netlist} at {self.corner}: Q is {self.q_level[0]:.3f} V / {self.q_level[1]:.3f} V "
+            out.append(f"{self.netlist} at {self.where}: Q is {self.q_level[0]:.3f} V / {self.q_level[1]:.3f} V "
                        f"at the window's start / end, not {self.q_stored * vdd} V (Q={self.q_stored} was not "
                        "stored, or did not hold)")
         return out
@@ -116,33 +132,67 @@ def read_raw(path: Path) -> dict:
     return {n: a[:, i] for i, n in enumerate(names)}
 
 
-def gating_deck(cell, netlist: Path, corner: str, q_stored: int, n_count: int, seed: int,
+@dataclass
+class Entry:
+    d: int                  # D when EN rises
+    q: int                  # Q stored
+    t_open: float           # ns: EN falls (after the first entry) and D takes q
+    t_d: float              # D takes d
+    t_en: float             # EN rises, at a falling crossing
+    t0: float               # counted window
+    t1: float
+    toggles: list           # D change times (ns) inside the window
+
+
+def schedule(period: float, n_window: int = WINDOW_CYCLES, seed: int = 0) -> list:
+    """[Entry] for ENTRIES in order: times in ns for a sine of this period (rising crossings at
+    (k + 1/4) T).  D toggles TOGGLES_PER_CYCLE times a cycle, one in each quarter at a pseudo-random
+    point of its middle 80%, so every phase is visited and no two ramps overlap."""
+    rng = random.Random(seed)
+    out, t_open = [], 0.0
+    for d, q in ENTRIES:
+        first_edge = np.ceil(t_open / period - 0.25 + 1e-9) + 0.25          # cycles
+        last_edge = first_edge + STORE_CYCLES - 1
+        t_d = (last_edge + 0.25) * period
+        t_en = (last_edge + 0.5) * period                                # the falling crossing after it
+        t0 = t_en + SETTLE_CYCLES * period
+        t1 = t0 + n_window * period
+        quarter = period / TOGGLES_PER_CYCLE
+        toggles = [t0 + (i + rng.uniform(0.1, 0.9)) * quarter for i in range(n_window * TOGGLES_PER_CYCLE)]
+        out.append(Entry(d, q, t_open, t_d, t_en, t0, t1, toggles))
+        t_open = t1 + DATA_RAMP_NS
+    return out
+
+
+def gating_deck(cell, netlist: Path, corner: str, frequency: float, swing: float, n_window: int, seed: int,
                 raw_name: str):
-    """(deck, watched nodes, excluded nodes, (t0, t1) ns)."""
-    c = spec.corner(corner)
-    vdd = float(c["vdd"])
-    period = spec.sine_period() * 1e9
-    t_en = (STORE_CYCLES - 1 + CHANGE_PHASE) * period          # EN rises at a falling crossing
-    t0 = t_en + SETTLE_CYCLES * period
-    t1 = t0 + n_count * period
-    # D: the stored value until EN has risen, then pseudo-random toggles at any phase (also at
-    # rising crossings: nothing may move whatever D does while EN is high)
-    rng = random.Random(seed * 2 + q_stored)
-    half = DATA_RAMP_NS / 2
-    d_pts = [(0.0, q_stored * vdd)]
-    d_level, t = q_stored, t_en + 0.25 * period
-    while t < t1:
-        t += rng.uniform(0.2, 1.6) * period / 2
-        if t + half >= t1:
-            break
-        d_pts += [(t - half, d_level * vdd), (t + half, (1 - d_level) * vdd)]
-        d_level = 1 - d_level
-    en_pts = [(0.0, 0.0), (t_en - half, 0.0), (t_en + half, vdd)]
+    """(deck, watched nodes, excluded nodes, [Entry])."""
+    vdd = float(spec.corner(corner)["vdd"])
+    period = 1e9 / frequency
+    entries = schedule(period, n_window, seed)
+    ramp = DATA_RAMP_NS
+    d_pts, en_pts = [(0.0, entries[0].q * vdd)], [(0.0, 0.0)]
+    level = entries[0].q
+
+    def step(pts, t, old, new):        # a ramp starting at t
+        if old != new:
+            pts += [(t, old * vdd), (t + ramp, new * vdd)]
+        return new
+    en = 0
+    for k, e in enumerate(entries):
+        if k:
+            en = step(en_pts, e.t_open, en, 0)
+            level = step(d_pts, e.t_open, level, e.q)
+        level = step(d_pts, e.t_d - ramp / 2, level, e.d)
+        en = step(en_pts, e.t_en - ramp / 2, en, 1)
+        for t in e.toggles:
+            level = step(d_pts, t - ramp / 2, level, 1 - level)
     pwl = lambda pts: " ".join(f"{t:.4f}n {v:.4g}" for t, v in pts)
     watched, excluded = watched_nodes(cell, netlist)
     ports = pex.parse(netlist).ports
     saves = [f"v({_spice_name(n, ports)})" for n in watched]
-    lines = sine_bench(cell, netlist, corner, f"gating {cell.name} at {corner}, Q={q_stored} stored: {netlist}") + [
+    title = f"gating {cell.name} at {point_name(corner, frequency, swing)}, entries {ENTRIES}: {netlist}"
+    lines = sine_bench(cell, netlist, corner, title, frequency, swing) + [
         f"VD D 0 PWL({pwl(d_pts)})",
         f"VEN EN 0 PWL({pwl(en_pts)})",
         f"CQ Q 0 {Q_LOAD_F:.3g}",
@@ -152,52 +202,64 @@ def gating_deck(cell, netlist: Path, corner: str, q_stored: int, n_count: int, s
     lines += [
         ".control",
         "set filetype=binary",
-        # no data before the window is kept; the step is 10p throughout
-        f"tran 10p {t1:.4f}n {t0:.4f}n",
+        # nothing before the first window is kept; the step is 10p throughout
+        f"tran 10p {entries[-1].t1:.4f}n {entries[0].t0:.4f}n",
         f"write {raw_name} {' '.join(saves)}",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", watched, excluded, (t0, t1)
+    return "\n".join(lines) + "\n", watched, excluded, entries
 
 
-def run_gating(cell, netlist: Path, corner: str, q_stored: int, n_count: int = 100,
-               seed: int = None, run_dir: Path = None) -> GatingResult:
+def run_gating(cell, netlist: Path, point: tuple, n_window: int = WINDOW_CYCLES, seed: int = None,
+               run_dir: Path = None) -> list:
+    """[GatingResult] of the four entries at one operating point (corner, frequency_hz, swing)."""
+    corner, frequency, swing = point
     seed = spec.spec()["block"]["seed"] if seed is None else seed
     netlist = Path(netlist).resolve()
-    run_dir = Path(run_dir or RUN_DIR / cell.name / f"{corner}_q{q_stored}").resolve()
+    run_dir = Path(run_dir or RUN_DIR / cell.name / point_name(*point)).resolve()
     raw = run_dir / "gating.raw"
     if raw.exists():
         raw.unlink()
-    deck, watched, excluded, window = gating_deck(cell, netlist, corner, q_stored, n_count, seed, raw.name)
+    deck, watched, excluded, entries = gating_deck(cell, netlist, corner, frequency, swing, n_window, seed, raw.name)
     spice.run(deck, run_dir, "gating")
     data = read_raw(raw)
+    raw.unlink()        # tens of MB; the counts are what matters
     ports = pex.parse(netlist).ports
     vdd = float(spec.corner(corner)["vdd"])
-    crossings = {}
-    for n in watched:
-        key = f"v({_spice_name(n, ports)})".lower()
-        if key not in data:
-            key = _spice_name(n, ports).lower()
-        if key not in data:
-            raise GatingError(f"{raw}: no vector for node {n}")
-        crossings[n] = count_crossings(data[key], vdd / 2)
-    qk = "v(q)" if "v(q)" in data else "q"
-    raw.unlink()        # tens of MB; the counts are what matters
-    return GatingResult(corner, q_stored, Path(netlist), crossings, excluded,
-                        (float(data[qk][0]), float(data[qk][-1])), window, run_dir)
+    t = data.get("time")
+    if t is None:
+        raise GatingError(f"{raw}: no time vector")
+    t = t * 1e9
+
+    def vector(n):
+        for key in (f"v({_spice_name(n, ports)})".lower(), _spice_name(n, ports).lower()):
+            if key in data:
+                return data[key]
+        raise GatingError(f"{raw}: no vector for node {n}")
+    q = vector("Q")
+    out = []
+    for e in entries:
+        inside = (t >= e.t0) & (t <= e.t1)
+        if np.count_nonzero(inside) < 2:
+            raise GatingError(f"{raw}: no time points in the window {e.t0:.2f}-{e.t1:.2f} ns")
+        crossings = {n: count_crossings(vector(n)[inside], vdd / 2) for n in watched}
+        qw = q[inside]
+        out.append(GatingResult(corner, e.q, netlist, crossings, excluded, (float(qw[0]), float(qw[-1])),
+                                (e.t0, e.t1), run_dir, e.d, frequency, swing, len(e.toggles)))
+    return out
 
 
-def check(cell, corners=None, netlist: Path = None, allow_schematic: bool = False, n_count: int = 100,
-          q_values=(0, 1), workers: int = 2, run_dir: Path = None) -> list:
-    """[GatingResult] for every corner x stored Q, at most `workers` ngspice runs at a time."""
+def check(cell, points=None, netlist: Path = None, allow_schematic: bool = False, n_window: int = WINDOW_CYCLES,
+          workers: int = 2, run_dir: Path = None) -> list:
+    """[GatingResult] for every operating point (default: the signed-off range) x entry state, at
+    most `workers` ngspice runs at a time."""
     run_dir = Path(run_dir or RUN_DIR / cell.name)
     path, _kind = dut_netlist(cell, netlist, allow_schematic, run_dir)
-    corners = corners or [c["name"] for c in spec.signoff_corners()]
-    jobs = [(c, q) for c in corners for q in q_values]
+    points = points or spec.operating_points()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda j: run_gating(cell, path, j[0], j[1], n_count,
-                                                  run_dir=run_dir / f"{j[0]}_q{j[1]}"), jobs))
+        runs = pool.map(lambda pt: run_gating(cell, path, pt, n_window, run_dir=run_dir / point_name(*pt)), points)
+        return [r for run in runs for r in run]
 
 
 def main(argv=None) -> int:
@@ -209,8 +271,8 @@ def main(argv=None) -> int:
         try:
             for r in check(registry_cell(name), allow_schematic=allow):
                 probs = r.problems()
-                print(f"{name} {r.corner} Q={r.q_stored}: {len(r.crossings)} nodes watched, "
-                      f"{len(r.excluded)} not ({', '.join(r.excluded)}), {len(probs)} problems")
+                print(f"{name} {r.where}: {len(r.crossings)} nodes watched, {r.d_toggles} D toggles, "
+                      f"{len(probs)} problems")
                 for p in probs:
                     print("  " + p)
                 bad += bool(probs)

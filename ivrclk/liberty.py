@@ -23,7 +23,7 @@ from pathlib import Path
 from . import BUILD, ROOT, VIEWS
 from . import char, spice
 from .spec import corner as spec_corner
-from .spec import spec, sine_frequency
+from .spec import spec, sine_frequency, operating_range, fastest_period
 
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 BUILD_LIB = BUILD / "lib"
@@ -123,6 +123,9 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         f"Netlist: {nl['path']} ({nl['kind']}, sha256 {nl['sha']}).  Area: {area_src}.",
         f"Corner: {c['model']}, VDD {c['vdd']} V, {c['temp_c']} C.",
         f"Clock: resonant sine SIN(vdd/2 vdd/2 {conv['frequency']:.6g} 0 0 -90); edge = its rising 50% crossing.",
+        (lambda r: f"Signed off for sines of {r['frequency_hz'][0] / 1e6:g}-{r['frequency_hz'][1] / 1e6:g} MHz with a "
+                   f"peak-to-peak of {r['swing_of_vdd'][0]:g}-{r['swing_of_vdd'][1]:g} x VDD about VDD/2 at "
+                   f"{', '.join(r['corners'])} (spec.yaml operating_range); CLK min_period is the fastest.")(operating_range()),
         f"Transition index: the sine's 10-90% edge, {conv['t1090'] * NS:.6g} ns (asin(0.8)/(pi f)); slew thresholds",
         "10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.",
         "History (every bench): a DC operating point with Q held by the bench (its storage nets set, not",
@@ -255,8 +258,12 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
 
     blocks = {}
     # CLK
+    # the signed-off range's fastest sine (spec.yaml operating_range): its period and its halves
+    fastest = fastest_period() * 1e9
     blk = ["    pin (CLK) {\n      direction : input;\n      clock : true;\n      related_power_pin : VDD;\n"
-           "      related_ground_pin : VSS;\n", cap_attrs("CLK")]
+           "      related_ground_pin : VSS;\n", cap_attrs("CLK"),
+           f"      min_period : {_n(fastest)};\n      min_pulse_width_high : {_n(fastest / 2)};\n"
+           f"      min_pulse_width_low : {_n(fastest / 2)};\n"]
     for when, e in sorted(fig["clk_power"].items()):
         blk.append(f"      internal_power () {{\n        when : \"{when}\";\n"
                        f"        rise_power (ivrclk_power_sine) {{\n          values (\"{_n(e['rise'] * PJ)}\");\n        }}\n"

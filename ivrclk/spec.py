@@ -44,3 +44,27 @@ def corners(names=None):
 
 def signoff_corners():
     return corners(spec()["signoff_corners"])
+
+
+def operating_range() -> dict:
+    """The signed-off clock: {"frequency_hz": (lo, hi), "swing_of_vdd": (lo, hi), "corners": [...]}."""
+    r = spec().get("operating_range")
+    try:
+        out = {"frequency_hz": tuple(sorted(float(f) for f in r["frequency_hz"])),
+               "swing_of_vdd": tuple(sorted(float(v) for v in r["swing_of_vdd"])),
+               "corners": [corner(n)["name"] for n in r["corners"]]}
+    except (TypeError, KeyError, ValueError) as e:
+        raise RuntimeError(f"{SPEC_FILE}: operating_range needs frequency_hz, swing_of_vdd and corners ({e})") from e
+    if len(out["frequency_hz"]) != 2 or len(out["swing_of_vdd"]) != 2:
+        raise RuntimeError(f"{SPEC_FILE}: operating_range gives a [low, high] pair for frequency_hz and swing_of_vdd")
+    return out
+
+
+def operating_points():
+    """[(corner, frequency_hz, swing_of_vdd)]: the corners of the signed-off box at every range corner."""
+    r = operating_range()
+    return [(c, f, v) for c in r["corners"] for f in r["frequency_hz"] for v in r["swing_of_vdd"]]
+
+
+def fastest_period() -> float:
+    return 1.0 / operating_range()["frequency_hz"][1]

@@ -118,6 +118,18 @@ def timing_script(netlist: Path, top: str, sdc: Path, libs: dict, spef: Path = N
     return "\n".join(lines) + "\n"
 
 
+def clock_pulse_violations(netlist: Path, top: str, sdc: Path, libs: dict, run_dir: Path,
+                           name: str = "clock_checks") -> list:
+    """The clock-pin checks OpenSTA takes from the Liberty (min_period, min_pulse_width) that the
+    SDC's clock violates: one line per violation, empty when the clock is within them."""
+    lines = timing_script(netlist, top, sdc, libs).splitlines()
+    keep = lines[:lines.index("set_propagated_clock [all_clocks]") + 1]
+    keep += ['puts "IVRCLK_CLOCK_CHECKS"', "report_check_types -min_period -min_pulse_width -violators -digits 4"]
+    out = run_script("\n".join(keep) + "\n", run_dir, name)
+    tail = out.split("IVRCLK_CLOCK_CHECKS", 1)[-1]
+    return [l.strip() for l in tail.splitlines() if "VIOLATED" in l]
+
+
 def check_timing(netlist: Path, top: str, sdc: Path, libs: dict, run_dir: Path,
                  spef: Path = None, name: str = "sta") -> Timing:
     """Time the netlist at every corner in libs; return the worst slack per endpoint.

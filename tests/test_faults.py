@@ -60,6 +60,18 @@ def test_en_and_clk_swap_exactly(cell):
         assert [pex.net_of(n) for n in bad[name].nodes] == swapped
 
 
+@pytest.mark.parametrize("cell", FLOPS, ids=[c.name for c in FLOPS])
+def test_data_nor_d_on_top_trades_the_pullup_gates_and_drops_the_clamp(cell):
+    role = cell.manifest["data_nor"]
+    top, below, clamp = ("XM" + role[k][1:] for k in ("enable_pullup", "data_pullup", "clamp"))
+    good, bad = _devices(cell.pex_netlist), _devices(_built(cell, "data_nor_d_on_top"))
+    assert [pex.net_of(good[d].nodes[1]) for d in (top, below)] == ["EN", "D"]
+    assert [pex.net_of(bad[d].nodes[1]) for d in (top, below)] == ["D", "EN"]
+    assert bad[top].nodes[0] == good[top].nodes[0] and bad[below].nodes[2] == good[below].nodes[2]
+    assert clamp in good and clamp not in bad
+    assert set(good) - set(bad) == {clamp}
+
+
 def test_unknown_fault_and_missing_role_are_named(tmp_path):
     c = FLOPS[0]
     with pytest.raises(faults.FaultError, match="no fault 'nothing'"):

@@ -1,6 +1,7 @@
-"""Functional sign-off: the EXTRACTED netlist in ngspice (sine clock, tt and ss) against the
-committed Verilog model in Icarus, one pseudo-random 64-cycle stimulus, Q equal in every cycle.
-About 2 x 25 s of ngspice per flop (the two corners run side by side)."""
+"""Functional sign-off: the EXTRACTED netlist in ngspice against the committed Verilog model in
+Icarus, one pseudo-random 64-cycle stimulus, Q equal in every cycle, at every operating point of
+the signed-off range (spec.yaml operating_range: lowest and highest frequency x lowest and highest
+swing, at tt, ss and ff).  About 12 runs of 25-50 s of ngspice per flop, two at a time."""
 import pytest
 
 from ivrclk import funcsim, pex, spec
@@ -23,20 +24,26 @@ def _ready(c):
 def results(remembered):
     def run(c):
         _ready(c)
-        return {r.corner: r for r in funcsim.check(c)}
+        return {r.point: r for r in funcsim.check(c)}
     return remembered(run, key=lambda c: c.name)
 
 
-SIGNOFF = [c["name"] for c in spec.signoff_corners()]
-
-
-@pytest.mark.parametrize("corner", SIGNOFF)
+@pytest.mark.parametrize("point", spec.operating_points(), ids=lambda p: funcsim.point_name(*p))
 @pytest.mark.parametrize("name", [c.name for c in flops()])
-def test_extracted_flop_matches_its_verilog_model(name, corner, results):
+def test_extracted_flop_matches_its_verilog_model(name, point, results):
     c = next(f for f in flops() if f.name == name)
-    r = results(c)[corner]
+    r = results(c)[point]
     assert r.kind == "extracted" and r.netlist == c.pex_netlist.resolve()
     assert r.mismatches == [], "\n".join(r.mismatches)
+
+
+def test_the_sine_bench_takes_frequency_and_swing():
+    """Centred on VDD/2, peak-to-peak swing x VDD, at the point's frequency."""
+    c = flops()[0]
+    lines = funcsim.sine_bench(c, c.pex_netlist, "ss", "t", 100e6, 0.9)
+    vdd = float(spec.corner("ss")["vdd"])
+    clk = next(l for l in lines if l.startswith("VCLK"))
+    assert clk == f"VCLK CLK 0 SIN({vdd / 2:.6g} {0.9 * vdd / 2:.6g} 1e+08 0 0 -90)"
 
 
 # --- the stimulus --------------------------------------------------------------------------

@@ -1,15 +1,18 @@
 """Clock gating on the EXTRACTED netlist: with EN high, no node found in the netlist (kpex
-sub-nodes included) crosses VDD/2 over 100 sine cycles, at tt and ss, with Q=0 and Q=1 stored and
-D toggling; the same runs show the storage nodes retained (ivrclk.properties, retention (iii)).
+sub-nodes included) crosses VDD/2, entered from each of the four (D, Q) states, with D toggling
+100 times in each 25-cycle window (100 counted cycles a run), at every operating point of the
+signed-off range (spec.yaml operating_range: lowest and highest frequency x lowest and highest
+swing, at tt, ss and ff); the same runs show the storage nodes retained (ivrclk.properties,
+retention (iii)).
 Circuit faults owned by this gate (ivrclk.faults, each built into a copy of the extracted netlist
 under build/run/gating/faults/<cell>/<fault>/; nothing else to rewrite: the gate reads the netlist
 and the committed Verilog model, which is the reference, not a view of the copy):
-  en_clk_swapped    fails this gate and the functional one at tt and ss (10 counted cycles and a
+  en_clk_swapped    fails this gate and the functional one at tt and ss (4-cycle windows and a
                     24-cycle stimulus suffice: the swap shows in the first cycle)
-  en_clamp_removed  fails this gate at tt and ss with Q=1 stored (the full 100 cycles): the reset
-                    stack node R1, left floating near VDD/2 when gating is entered, leaks across it
-Cost: about 4 x 40 s of ngspice for the gating runs (two at a time), 2 x 40 s for the clamp fault,
-about 4 x 8 s for the swap."""
+  en_clamp_removed  fails this gate at tt and ss at the range's slowest, lowest-swing point (the
+                    full windows): a stack node left floating when gating is entered leaks across VDD/2
+Cost: 12 runs of about 50 s (200 MHz) and 100 s (100 MHz) for the gate, two at a time; 2 x 100 s
+for the clamp fault, 2 x 10 s for the swap."""
 import numpy as np
 import pytest
 
@@ -18,6 +21,9 @@ from ivrclk.cells import flops
 
 SIGNOFF = [c["name"] for c in spec.signoff_corners()]
 GATED = [c.name for c in flops() if c.manifest.get("gated")]
+POINTS = spec.operating_points()
+SLOWEST_LOW_SWING = [(c, spec.operating_range()["frequency_hz"][0], spec.operating_range()["swing_of_vdd"][0])
+                     for c in SIGNOFF]
 
 
 def _cell(name):
@@ -35,27 +41,55 @@ def _extracted(c):
 def results(remembered):
     def run(c):
         _extracted(c)
-        return {(r.corner, r.q_stored): r for r in gating.check(c, n_count=100)}
+        return {(r.corner, r.frequency_hz, r.swing, r.d_entry, r.q_stored): r for r in gating.check(c)}
     return remembered(run, key=lambda c: c.name)
 
 
-@pytest.mark.parametrize("q", [0, 1])
-@pytest.mark.parametrize("corner", SIGNOFF)
+def test_the_range_has_its_corners():
+    """tt, ss and ff, each at the lowest and highest frequency and swing; the range covers 100-200 MHz
+    and 0.9-1.1 x VDD at least."""
+    r = spec.operating_range()
+    assert {"tt", "ss", "ff"} <= set(r["corners"])
+    assert r["frequency_hz"][0] <= 100e6 and r["frequency_hz"][1] >= 200e6
+    assert r["swing_of_vdd"][0] <= 0.9 and r["swing_of_vdd"][1] >= 1.1
+    assert len(POINTS) == len(r["corners"]) * 4 and len(set(POINTS)) == len(POINTS)
+
+
+def test_every_entry_toggles_d_at_every_phase():
+    """Each window: 100 D toggles, inside the window, spread over every quarter of the cycle; D is
+    still at its entry value when counting starts, so its first change after entry is counted."""
+    for f in spec.operating_range()["frequency_hz"]:
+        period = 1e9 / f
+        entries = gating.schedule(period, seed=spec.spec()["block"]["seed"])
+        assert [(e.d, e.q) for e in entries] == [(0, 0), (1, 0), (0, 1), (1, 1)]
+        assert sum(e.t1 - e.t0 for e in entries) == pytest.approx(100 * period)
+        for e in entries:
+            assert len(e.toggles) >= 100
+            assert all(e.t0 < t < e.t1 for t in e.toggles)
+            assert e.t_d < e.t_en < e.t0 and e.t0 - e.t_en == pytest.approx(2 * period)
+            phases = {int(((t / period) % 1) * 4) for t in e.toggles}
+            assert phases == {0, 1, 2, 3}
+            # EN rises at a falling crossing of the sine, (k + 3/4) T
+            assert (e.t_en / period) % 1 == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("entry", gating.ENTRIES, ids=lambda e: f"D{e[0]}Q{e[1]}")
+@pytest.mark.parametrize("point", POINTS, ids=lambda p: funcsim.point_name(*p))
 @pytest.mark.parametrize("name", GATED)
-def test_no_node_moves_while_gated(name, corner, q, results):
+def test_no_node_moves_while_gated(name, point, entry, results):
     c = _cell(name)
-    r = results(c)[(corner, q)]
+    r = results(c)[point + entry]
     assert r.netlist == c.pex_netlist.resolve()
+    assert r.d_toggles >= 100
     assert r.problems() == [], "\n".join(r.problems())
-    period = spec.sine_period() * 1e9
-    assert r.window_ns[1] - r.window_ns[0] == pytest.approx(100 * period)
+    assert r.window_ns[1] - r.window_ns[0] == pytest.approx(25 * 1e9 / point[1])
 
 
 @pytest.mark.parametrize("name", GATED)
 def test_every_node_of_the_netlist_is_watched(name, results):
     """All nodes found by parsing the netlist, less only those on the nets the bench drives."""
     c = _cell(name)
-    r = results(c)[(SIGNOFF[0], 0)]
+    r = results(c)[POINTS[0] + gating.ENTRIES[0]]
     nodes = pex.parse(c.pex_netlist).nodes()
     assert set(r.crossings) | set(r.excluded) == nodes
     assert {pex.net_of(n) for n in r.excluded} <= {"CLK", "D", "VDD", "VSS"}
@@ -65,13 +99,13 @@ def test_every_node_of_the_netlist_is_watched(name, results):
     assert len({pex.net_of(n) for n in r.crossings}) == len(schematic_nets - {"CLK", "D", "VDD", "VSS"})
 
 
-@pytest.mark.parametrize("q", [0, 1])
-@pytest.mark.parametrize("corner", SIGNOFF)
+@pytest.mark.parametrize("entry", gating.ENTRIES, ids=lambda e: f"D{e[0]}Q{e[1]}")
+@pytest.mark.parametrize("point", POINTS, ids=lambda p: funcsim.point_name(*p))
 @pytest.mark.parametrize("name", GATED)
-def test_storage_nodes_retained_while_gated_and_clocked(name, corner, q, results):
+def test_storage_nodes_retained_while_gated_and_clocked(name, point, entry, results):
     """Retention (iii): the gating run serves; its storage nodes are found by connectivity."""
     c = _cell(name)
-    ok, reason = properties.retained_while_gated(results(c)[(corner, q)], properties.circuit(c, c.pex_netlist))
+    ok, reason = properties.retained_while_gated(results(c)[point + entry], properties.circuit(c, c.pex_netlist))
     assert ok, reason
 
 
@@ -90,7 +124,8 @@ def faulty(remembered):
 
 
 def test_faults_of_this_gate_are_tested():
-    assert {f for f, gate in faults.FAULTS.items() if "gating" in gate} == {"en_clk_swapped", "en_clamp_removed"}
+    assert {f for f, gate in faults.FAULTS.items() if "gating" in gate} == {"en_clk_swapped", "en_clamp_removed",
+                                                                           "data_nor_d_on_top"}
 
 
 @pytest.mark.parametrize("name", GATED)
@@ -111,9 +146,10 @@ def test_swapped_copy_swaps_exactly_en_and_clk(name, faulty):
 def test_en_clk_swapped_fails_the_gating_check(name, corner, faulty):
     c = _cell(name)
     path = faulty(c, "en_clk_swapped")
-    r = gating.run_gating(c, path, corner, 0, n_count=10, run_dir=_fault_dir(c, "en_clk_swapped") / f"{corner}_q0")
-    assert r.crossing_nodes, "EN/CLK swapped must make gated nodes move"
-    assert any("crosses VDD/2" in p for p in r.problems())
+    point = (corner, spec.sine_frequency(), 1.0)
+    rs = gating.run_gating(c, path, point, n_window=4, run_dir=_fault_dir(c, "en_clk_swapped") / corner)
+    assert any(r.crossing_nodes for r in rs), "EN/CLK swapped must make gated nodes move"
+    assert any("crosses VDD/2" in p for r in rs for p in r.problems())
 
 
 @pytest.fixture(scope="module")
@@ -137,11 +173,12 @@ def test_en_clk_swapped_fails_the_functional_check(name, corner, swapped_functio
 
 @pytest.fixture(scope="module")
 def clamp_removed(remembered, faulty):
-    """The full gating gate (100 counted cycles) on the copy without EN clamps, Q=1 stored."""
+    """The gate's full windows on the copy without EN clamps, at the range's slowest, lowest-swing
+    point at each sign-off corner."""
     def run(c):
-        rs = gating.check(c, SIGNOFF, netlist=faulty(c, "en_clamp_removed"), q_values=(1,),
+        rs = gating.check(c, SLOWEST_LOW_SWING, netlist=faulty(c, "en_clamp_removed"),
                           run_dir=_fault_dir(c, "en_clamp_removed"))
-        return {r.corner: r for r in rs}
+        return {r.corner: [x for x in rs if x.corner == r.corner] for r in rs}
     return remembered(run, key=lambda c: c.name)
 
 
@@ -149,11 +186,29 @@ def clamp_removed(remembered, faulty):
 @pytest.mark.parametrize("name", GATED)
 def test_en_clamp_removed_fails_the_gating_check(name, corner, clamp_removed):
     c = _cell(name)
-    r = clamp_removed(c)[corner]
-    assert r.problems(), "without the EN clamps a stack node must drift across VDD/2 while gated"
+    rs = clamp_removed(c)[corner]
+    assert any(r.problems() for r in rs), "without the EN clamps a clamped node must drift across VDD/2 while gated"
     ckt = properties.circuit(c, c.pex_netlist)
-    stacks = set(ckt.set_stack + ckt.reset_stack) - {ckt.qi, ckt.set_node}
-    assert {pex.net_of(n) for n in r.crossing_nodes} <= stacks, r.crossing_nodes
+    clamped = {n.upper() for d in c.subckt().devices if d.name in c.manifest["en_clamps"]
+               for n in (d.d, d.s)} - {"EN", "VSS"}
+    moved = {pex.net_of(n) for r in rs for n in r.crossing_nodes}
+    assert moved and moved <= clamped | {ckt.qi, ckt.set_node}, moved
+
+
+@pytest.mark.parametrize("name", GATED)
+def test_data_nor_d_on_top_fails_the_gating_check(name, faulty):
+    """The data NOR before issue 7 (D on top of the pull-up, no clamp): entering gating with D = Q = 1
+    leaves the series node at 0, and D's first fall charges it through VDD/2.  Measured on the old
+    cell at ss, 200 MHz, swing 1.1 (2 crossings); at tt the node stayed 8-29 mV short."""
+    c = _cell(name)
+    point = ("ss", spec.operating_range()["frequency_hz"][1], spec.operating_range()["swing_of_vdd"][1])
+    assert point in POINTS
+    rs = gating.run_gating(c, faulty(c, "data_nor_d_on_top"), point,
+                           run_dir=_fault_dir(c, "data_nor_d_on_top") / funcsim.point_name(*point))
+    moved = {pex.net_of(n) for r in rs for n in r.crossing_nodes}
+    series = {n.upper() for d in c.subckt().devices if d.name == c.manifest["data_nor"]["enable_pullup"]
+              for n in (d.d, d.s)} - {"VDD"}
+    assert moved and moved <= series, moved
 
 
 # --- the counting rule (just inside / just past) -------------------------------------------

@@ -7,7 +7,7 @@ import pytest
 from ivrclk import block, sta
 from ivrclk.cells import registry
 from ivrclk.kit import Kit
-from ivrclk.spec import corners, signoff_corners
+from ivrclk.spec import corners, fastest_period, signoff_corners
 
 RUN = block.BUILD / "run" / "block" / "sta"
 CASES = block.ROOT / "tests" / "cases"
@@ -87,6 +87,21 @@ def test_hold_planning_adds_delay_gates_where_hold_fails():
     with pytest.raises(block.BlockError, match="still fails"):
         block.plan_delays(flop, RUN / "hold_plan_impossible",
                           extra_sdc=f"set_clock_uncertainty -hold {block.clock_period_ns()} [get_clocks sine]\n")
+
+
+# ---- the signed-off clock range in the Liberty --------------------------------------------------
+@pytest.mark.parametrize("fraction, violated", [(0.2, True), (0.99, True), (1.0, False), (2.0, False)])
+def test_liberty_flags_a_clock_faster_than_the_signed_off_range(fraction, violated):
+    """CLK's min_period is the range's fastest sine: a clock just past it (99% of its period) is
+    flagged by OpenSTA, the fastest itself and slower ones are not."""
+    flop = block.block_flop()
+    period = fastest_period() * 1e9 * fraction
+    run = RUN / f"clock_range_{fraction:g}"
+    net, sdc = _chain(run, flop)
+    sdc.write_text(block.sdc_text(dict(block.sdc_values(), clock_period_ns=period)))
+    found = sta.clock_pulse_violations(net, block.block_spec()["name"], sdc, block.sta_libs(flop), run)
+    ours = [l for l in found if "/CLK" in l]
+    assert bool(ours) == violated, found
 
 
 # ---- the routed block -------------------------------------------------------------------------

@@ -11,11 +11,14 @@ MNCKE CKB EN  VSS VSS sg13_lv_nmos W=0.3u  L=0.13u
 MPCK  ckp CLK VDD VDD sg13_lv_pmos W=0.3u  L=0.6u
 MPCKE CKB EN  ckp VDD sg13_lv_pmos W=0.3u  L=0.6u
 * DB = NOR(D, EN) and DG = NOT(DB) = D|EN: gated data.  While EN is high DB=0 and DG=1 hold still,
-* whatever D does, so no stack node moves.
+* whatever D does, so no stack node moves.  EN sits on top of the pull-up and MNDC holds the series
+* node dp at VSS while EN is high: with D on top, dp was left at 0 by a gating entry with D=1 and
+* charged through VDD/2 by D's first fall.
 MND   DB  D   VSS VSS sg13_lv_nmos W=0.42u L=0.13u
 MNDE  DB  EN  VSS VSS sg13_lv_nmos W=0.42u L=0.13u
-MPD   dp  D   VDD VDD sg13_lv_pmos W=0.6u  L=0.13u
-MPDE  DB  EN  dp  VDD sg13_lv_pmos W=0.6u  L=0.13u
+MPDE  dp  EN  VDD VDD sg13_lv_pmos W=0.6u  L=0.13u
+MPD   DB  D   dp  VDD sg13_lv_pmos W=0.6u  L=0.13u
+MNDC  dp  EN  VSS VSS sg13_lv_nmos W=0.3u  L=0.13u
 MNDG  DG  DB  VSS VSS sg13_lv_nmos W=0.3u  L=0.13u
 MPDG  DG  DB  VDD VDD sg13_lv_pmos W=0.42u L=0.13u
 * Set request: X falls in the window (CLK and CKB high) when D=1 and QB=1 (conditional capture).

@@ -1,9 +1,10 @@
 """ivrclk_sccerg_1 layout: klayout.db over the kit's rule table (manifest: why not lclayout).
 
 Floorplan, left to right:
-  L  data NOR + DG inverter, clock NOR: NMOS low, PMOS high, a wide channel between them where
-     nets run in Metal1 across the GatPoly gate columns (levels LV);
-  J  a staircase lifting L's levels onto M's tracks;
+  L  EN clamp of dp, data NOR (EN on top of its pull-up) + DG inverter, clock NOR: NMOS low, PMOS
+     high, a wide channel between them where nets run in Metal1 across the GatPoly gate columns
+     (levels LV); dp crosses the channel at the west edge, DG's two rows join through a poly column;
+  J  a staircase lifting L's levels onto M's tracks (DB crosses under DG in GatPoly);
   M  reset and set stacks (NMOS only); the PMOS row above them is a routing field: Metal1 tracks
      (TR) joined to the stacks' gates through GatPoly columns;
   R  X pull-ups, QB inverter, output and weak feedback.
@@ -11,7 +12,8 @@ An S/D net of both rows (DB, CKB, QB, QI) joins through one of its own gate colu
 wire has to cross the channel; crossings of Metal1 wires go under in GatPoly.
 Metal1 only inside the cell, as the kit's flops.
 """
-from ivrclk.layout import nm, N_ACT_MIN, P_ACT_MAX, SD_CONTACTED, CNT, CNT_ACT
+from ivrclk.layout import nm, N_ACT_MIN, P_ACT_MAX, CNT, CNT_ACT, M1_END, M1W
+from ivrclk.rules import R
 
 NY = N_ACT_MIN                      # NMOS strips share this bottom edge
 PY = P_ACT_MAX                      # PMOS strips share this top edge
@@ -26,16 +28,25 @@ XLV = 2600                          # R: X pull-up drains to the MPSET gate colu
 QBLV = 2180                         # R: QB from M to the MPXR gate and the feedback gate column
 QBB = 1950                          # R: QB inverter drains to the output gate columns
 PINLOW = 1000                       # L: CLK pin landing below the channel levels
+DB_LOW = PY - 600 + CNT // 2 + CNT_ACT             # L1: DB's P contact as low as its strip allows
+DP_HIGH = PY - CNT // 2 - CNT_ACT                  # L1: dp's P contact as high
+DP_WIRE = DB_LOW + CNT // 2 + M1_END + nm(R.M1_b) + M1W // 2 + 10   # dp's wire, clear of DB's contact
 
 
 def draw(c):
     m1, poly, pc = c.m1, c.poly, c.polycon
-    x = 110
-    # ---- L1: DG inverter + data NOR ---------------------------------------------------------
-    nd = c.nstrip(x, NY, 420, [("c", "DG"), ("s", "DG", 150), ("g", "DB", L13, 300), ("c", "VSS"), ("g", "D"), ("c", "DB"),
-                               ("g", "EN"), ("c", "VSS")])
-    pd = c.pstrip(x, PY, 600, [("c", "DG"), ("s", "DG", 150), ("g", "DB", L13, 420), ("c", "VDD"), ("g", "D"),
-                               ("s", "dp", SD_CONTACTED), ("g", "EN"), ("c", "DB")], top_aligned=True)
+    # ---- L1: EN clamp of dp, data NOR (EN on top of its pull-up), DG inverter --------------
+    # N: dp | EN (MNDC) | VSS | D (MND) | DB | EN (MNDE) | VSS | DB (MNDG) | DG
+    # P:                  DB  | D (MPD) | dp | EN (MPDE) | VDD | DB (MPDG) | DG
+    # dp leaves the P row over DB's (low) contact and crosses the channel at the cell's west edge,
+    # west of every net that runs east, so the clamp needs no crossing of its own.
+    x = 200
+    nd = c.nstrip(x, NY, 420, [("c", "dp"), ("g", "EN", L13, 300), ("c", "VSS"), ("g", "D"), ("c", "DB"),
+                               ("g", "EN"), ("c", "VSS"), ("g", "DB", L13, 300), ("s", "DG", 150), ("c", "DG")])
+    xp = nd.c(1)[0] - CNT // 2 - CNT_ACT               # P's first contact sits over N's VSS contact
+    pd = c.pstrip(xp, PY, 600, [("c", "DB", DB_LOW), ("g", "D"), ("c", "dp", DP_HIGH), ("g", "EN"), ("c", "VDD"),
+                                ("g", "DB", L13, 420), ("s", "DG", 150), ("c", "DG")], top_aligned=True)
+    assert [nd.gx(k)[:2] for k in (1, 2, 3)] == [pd.gx(k)[:2] for k in (0, 1, 2)], "L1: N and P gates misaligned"
     x = max(nd.x1, pd.x1) + GAP + 200
     # ---- L2: clock NOR, pull-down stronger than pull-up -------------------------------------
     nc = c.nstrip(x, NY, 300, [("c", "VSS"), ("g", "CLK", 1000, 150), ("c", "CKB"), ("g", "EN"), ("c", "VSS")])
@@ -63,27 +74,43 @@ def draw(c):
                 m1((cx, cy), (cx, 3780))
 
     # ---- L routing ---------------------------------------------------------------------------
-    xdb, xd, xen1 = nd.g(0), nd.g(1), nd.g(2)
-    # DG: both drains at the left end, one Metal1 column; leaves east on LV[3]
-    dgx = nd.c(0)[0]
-    m1(nd.c(0), pd.c(0))
-    m1((dgx, LV[3]), (xj + 2 * PITCH, LV[3]), (xj + 2 * PITCH, TR[3]))
-    # DB: NMOS drain on LV[0], PMOS drain on LV[4], joined by the DB gate column; leaves east on LV[4]
-    m1(nd.c(2), (nd.c(2)[0], LV[0]), (xdb, LV[0])); pc(xdb, LV[0])
-    m1(pd.c(2), (pd.c(2)[0], LV[4]), (xdb, LV[4])); pc(xdb, LV[4])
-    m1((pd.c(2)[0], LV[4]), (xj + PITCH, LV[4]), (xj + PITCH, TR[4]))
+    xenc, xd, xen1, xdb = nd.g(0), nd.g(1), nd.g(2), nd.g(3)
+    # gate columns through the channel (N gate top to P gate bottom)
+    for k in (1, 2, 3):
+        x0, x1, _ = nd.gx(k)
+        poly(((x0 + x1) // 2, nd.y0), ((x0 + x1) // 2, pd.y0))
+    # dp: P contact up onto the high wire, west past DB's contact, down the west edge to the clamp
+    xv = xenc - CNT // 2 - M1_END - nm(R.M1_b) - M1W // 2 - 10
+    m1(pd.c(1), (pd.c(1)[0], DP_WIRE), (xv, DP_WIRE), (xv, nd.c(0)[1]), nd.c(0))
+    # EN: the clamp's gate column rises to LV[3], joined to the NOR's EN column, which also leaves east on LV[1]
+    poly((xenc, nd.y0 + nd.gx(0)[2]), (xenc, LV[3]))
+    pc(xenc, LV[3]); pc(xen1, LV[3]); pc(xen1, LV[1])
+    m1((xenc, LV[3]), (xen1, LV[3]))
+    xen2 = nc.g(1)
+    pc(xen2, LV[1])
+    m1((xen1, LV[1]), (xj + 4 * PITCH, LV[1]), (xj + 4 * PITCH, TR[1]))
+    c.pin("EN", xen1 + 300, LV[1] - 80, xen1 + 800, LV[2] + 80)
     # D: pin on the D column at LV[2]
     pc(xd, LV[2])
     c.pin("D", xd - 200, LV[1] - 80, xd + 190, LV[2] + 80)        # room for a Via1 landing
-    # EN: both EN columns on LV[1]; leaves east on LV[1]
-    xen2 = nc.g(1)
-    pc(xen1, LV[1]); pc(xen2, LV[1])
-    m1((xen1, LV[1]), (xj + 4 * PITCH, LV[1]), (xj + 4 * PITCH, TR[1]))
-    c.pin("EN", xen1 + 300, LV[1] - 80, xen1 + 850, LV[2] + 80)
-    # gate columns through the channel (N gate top to P gate bottom)
-    for n_st, p_st, k in ((nd, pd, 0), (nd, pd, 1), (nd, pd, 2)):
-        x0, x1, _ = n_st.gx(k)
-        poly(((x0 + x1) // 2, n_st.y0), ((x0 + x1) // 2, p_st.y0))
+    # DB: P drain down to LV[4], N drain up to LV[0], both onto the DB gate column; leaves east on LV[3]
+    m1(pd.c(0), (pd.c(0)[0], LV[4]), (xdb, LV[4])); pc(xdb, LV[4])
+    m1(nd.c(2), (nd.c(2)[0], LV[0]), (xdb, LV[0])); pc(xdb, LV[0])
+    pc(xdb, LV[3])
+    c.rect("GatPoly", xdb - 150, LV[3], xdb + 150, LV[4])          # no notch between neighbouring pads
+    # DB crosses under DG in J: DB rises to TR[4] and DG to TR[3], the order the M tracks need (DB, not
+    # DG, runs beside CKB's TR[5]: DG's fall beside CKB narrowed the reset window)
+    xa = xj + PITCH + PITCH // 2
+    m1((xdb, LV[3]), (xa, LV[3])); pc(xa, LV[3])
+    poly((xa, LV[3]), (xa, TR[4])); pc(xa, TR[4])
+    # DG: P drain down to LV[4], N drain up to LV[0]; joined by a poly column east of the DB pads,
+    # under the wires running east; leaves east on LV[4]
+    xdg, xdgj = nd.c(4)[0], xdb + 150 + nm(R.Gat_b) + 150 + 5
+    assert xdg == pd.c(3)[0], "L1: DG contacts misaligned"
+    m1(pd.c(3), (xdg, LV[4]), (xdgj, LV[4])); pc(xdgj, LV[4])
+    m1(nd.c(4), (xdg, LV[0]), (xdgj, LV[0])); pc(xdgj, LV[0])
+    poly((xdgj, LV[0]), (xdgj, LV[4]))
+    m1((xdgj, LV[4]), (xj + PITCH, LV[4]), (xj + PITCH, TR[3]))
     # CLK slab: N and P long gates joined; pin on LV[2]; leaves east on LV[2]
     cx0, cx1, _ = nc.gx(0)
     px0, px1, _ = pcs.gx(0)
@@ -120,8 +147,8 @@ def draw(c):
     m1((xj + 5 * PITCH, TR[0]), (c_ckb_r, TR[0]))           # CKB (low half)
     m1((xj + 4 * PITCH, TR[1]), (c_en_s, TR[1]))            # EN
     m1((xj + 3 * PITCH, TR[2]), (c_clk_s, TR[2]))           # CLK
-    m1((xj + 2 * PITCH, TR[3]), (c_dg, TR[3]))              # DG
-    m1((xj + PITCH, TR[4]), (c_db, TR[4]))                  # DB
+    m1((xj + PITCH, TR[3]), (c_dg, TR[3]))                  # DG
+    m1((xa, TR[4]), (c_db, TR[4]))                          # DB
     m1((c_ckb_r, TR[4]), (c_ckb_s, TR[4]))                  # CKB to the set stack
     m1((xj, TR[5]), (c_ckb_r, TR[5]))                       # CKB (high half)
     # stack node links along the N row

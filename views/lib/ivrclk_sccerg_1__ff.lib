@@ -1,9 +1,10 @@
 /*
  * ivrclk_sccerg_1 at ff (ivrclk_fast_1p32V_m40C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.
- * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 8e1bf719e91468c4).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
+ * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 e7013534e7b5e3c6).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 21.12 BY 3.78.
  * Corner: mos_ff, VDD 1.32 V, -40 C.
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
+ * Signed off for sines of 100-200 MHz with a peak-to-peak of 0.9-1.1 x VDD about VDD/2 at tt, ss, ff (spec.yaml operating_range); CLK min_period is the fastest.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
  * 10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.
  * History (every bench): a DC operating point with Q held by the bench (its storage nets set, not
@@ -113,85 +114,85 @@ library (ivrclk_fast_1p32V_m40C) {
     index_1 ("1.47584");
   }
   cell (ivrclk_sccerg_1) {
-    area : 78.0192;
-    cell_leakage_power : 597.462;
+    area : 79.8336;
+    cell_leakage_power : 604.176;
     leakage_power () {
-      value : 1000.51;
+      value : 1003.53;
       when : "!CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 430.021;
+      value : 433.039;
       when : "!CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 787.756;
+      value : 828.03;
       when : "!CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 348.408;
+      value : 388.68;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 880.298;
+      value : 847.16;
       when : "!CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 311.722;
+      value : 278.579;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 830.855;
+      value : 847.556;
       when : "!CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 262.279;
+      value : 278.979;
       when : "!CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 745.888;
+      value : 748.91;
       when : "CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 437.707;
+      value : 440.73;
       when : "CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 799.696;
+      value : 839.968;
       when : "CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 353.401;
+      value : 393.679;
       when : "CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 836.92;
+      value : 803.783;
       when : "CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 397.945;
+      value : 364.807;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 787.476;
+      value : 804.179;
       when : "CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 348.501;
+      value : 365.199;
       when : "CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -212,79 +213,82 @@ library (ivrclk_fast_1p32V_m40C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0099121;
-      rise_capacitance : 0.00991235;
-      fall_capacitance : 0.00991186;
+      capacitance : 0.00988328;
+      rise_capacitance : 0.00988352;
+      fall_capacitance : 0.00988303;
+      min_period : 5;
+      min_pulse_width_high : 2.5;
+      min_pulse_width_low : 2.5;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00800688");
+          values ("0.0079987");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00800688");
+          values ("0.0079987");
         }
       }
       internal_power () {
         when : "!EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00775151");
+          values ("0.00774352");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00775151");
+          values ("0.00774352");
         }
       }
       internal_power () {
         when : "!EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00775151");
+          values ("0.00774352");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00775151");
+          values ("0.00774352");
         }
       }
       internal_power () {
         when : "!EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00749614");
+          values ("0.00748834");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00749614");
+          values ("0.00748834");
         }
       }
       internal_power () {
         when : "EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("3.0294e-06");
+          values ("2.9502e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("3.0294e-06");
+          values ("2.9502e-06");
         }
       }
       internal_power () {
         when : "EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.8546e-06");
+          values ("1.8942e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.8546e-06");
+          values ("1.8942e-06");
         }
       }
       internal_power () {
         when : "EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("3.0294e-06");
+          values ("2.9502e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("3.0294e-06");
+          values ("2.9502e-06");
         }
       }
       internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.8546e-06");
+          values ("1.8942e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.8546e-06");
+          values ("1.8942e-06");
         }
       }
     }
@@ -292,63 +296,63 @@ library (ivrclk_fast_1p32V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0117711;
-      rise_capacitance : 0.0122988;
-      fall_capacitance : 0.0112433;
+      capacitance : 0.0135525;
+      rise_capacitance : 0.0140819;
+      fall_capacitance : 0.0130231;
       internal_power () {
         when : "!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0224345");
+          values ("0.0252898");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0224345");
+          values ("0.0252898");
         }
       }
       internal_power () {
         when : "!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0257046");
+          values ("0.029293");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0257046");
+          values ("0.029293");
         }
       }
       internal_power () {
         when : "D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00621229");
+          values ("0.0136315");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00621229");
+          values ("0.0136315");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00468819");
+          values ("0.011891");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00468819");
+          values ("0.011891");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.0472656");
+          values ("-0.0481445");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.28906");
+          values ("1.29219");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.262646");
+          values ("0.263281");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.17969");
+          values ("-1.18359");
         }
       }
     }
@@ -357,63 +361,63 @@ library (ivrclk_fast_1p32V_m40C) {
       nextstate_type : data;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00258579;
-      rise_capacitance : 0.00257889;
-      fall_capacitance : 0.00259268;
+      capacitance : 0.00258773;
+      rise_capacitance : 0.00258913;
+      fall_capacitance : 0.00258634;
       internal_power () {
         when : "!EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0209218");
+          values ("0.0197874");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0209218");
+          values ("0.0197874");
         }
       }
       internal_power () {
         when : "!EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0177053");
+          values ("0.0177046");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0177053");
+          values ("0.0177046");
         }
       }
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.11692e-06");
+          values ("7.96488e-08");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.11692e-06");
+          values ("7.96488e-08");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000283129");
+          values ("-9.98791e-07");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000283129");
+          values ("-9.98791e-07");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.287598");
+          values ("0.269141");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.273096");
+          values ("0.319238");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0614258");
+          values ("0.0747559");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.00429688");
+          values ("-0.0331543");
         }
       }
     }
@@ -428,25 +432,25 @@ library (ivrclk_fast_1p32V_m40C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (ivrclk_delay_sine_x_load) {
-          values ("0.356401, 0.369686, 0.382404, 0.403768, 0.441826");
+          values ("0.356401, 0.369686, 0.382404, 0.403769, 0.441829");
         }
         rise_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0376225, 0.0528046, 0.0704437, 0.105755, 0.178018");
+          values ("0.0376231, 0.0528064, 0.0704467, 0.10576, 0.17803");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
-          values ("0.287289, 0.300492, 0.312813, 0.332649, 0.366256");
+          values ("0.28758, 0.300784, 0.313114, 0.332953, 0.366565");
         }
         fall_transition (ivrclk_delay_sine_x_load) {
-          values ("0.038256, 0.0512972, 0.0653538, 0.0926081, 0.148372");
+          values ("0.0382607, 0.0512868, 0.0653343, 0.0926602, 0.148395");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.0395227, 0.0429485, 0.0473247, 0.0561122, 0.0736407");
+          values ("0.040017, 0.0434428, 0.047819, 0.0566063, 0.0741351");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0264905, 0.0229258, 0.0185867, 0.00995182, -0.00735298");
+          values ("0.0259019, 0.0223371, 0.0179978, 0.00936266, -0.00794228");
         }
       }
     }

@@ -1,9 +1,10 @@
 /*
  * ivrclk_sccerg_1 at ss (ivrclk_slow_1p08V_125C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.
- * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 8e1bf719e91468c4).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
+ * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 e7013534e7b5e3c6).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 21.12 BY 3.78.
  * Corner: mos_ss, VDD 1.08 V, 125 C.
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
+ * Signed off for sines of 100-200 MHz with a peak-to-peak of 0.9-1.1 x VDD about VDD/2 at tt, ss, ff (spec.yaml operating_range); CLK min_period is the fastest.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
  * 10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.
  * History (every bench): a DC operating point with Q held by the bench (its storage nets set, not
@@ -113,85 +114,85 @@ library (ivrclk_slow_1p08V_125C) {
     index_1 ("1.47584");
   }
   cell (ivrclk_sccerg_1) {
-    area : 78.0192;
-    cell_leakage_power : 1296.6;
+    area : 79.8336;
+    cell_leakage_power : 1389.34;
     leakage_power () {
-      value : 1573.09;
+      value : 1610.35;
       when : "!CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1651.83;
+      value : 1689.09;
       when : "!CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1733.54;
+      value : 1694.39;
       when : "!CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1656.48;
+      value : 1617.32;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1232.31;
+      value : 1356.36;
       when : "!CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1222.95;
+      value : 1347.01;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1107.74;
+      value : 1356.55;
       when : "!CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1098.38;
+      value : 1347.2;
       when : "!CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1186.54;
+      value : 1223.8;
       when : "CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1171.28;
+      value : 1208.54;
       when : "CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1353.44;
+      value : 1314.29;
       when : "CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1172.9;
+      value : 1133.75;
       when : "CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1213.2;
+      value : 1337.25;
       when : "CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1203.9;
+      value : 1327.96;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1088.63;
+      value : 1337.45;
       when : "CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1079.33;
+      value : 1328.15;
       when : "CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -212,79 +213,82 @@ library (ivrclk_slow_1p08V_125C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00860891;
-      rise_capacitance : 0.00860901;
-      fall_capacitance : 0.00860881;
+      capacitance : 0.00858097;
+      rise_capacitance : 0.00858106;
+      fall_capacitance : 0.00858087;
+      min_period : 5;
+      min_pulse_width_high : 2.5;
+      min_pulse_width_low : 2.5;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00411137");
+          values ("0.00410846");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00411137");
+          values ("0.00410846");
         }
       }
       internal_power () {
         when : "!EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00405266");
+          values ("0.00404957");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00405266");
+          values ("0.00404957");
         }
       }
       internal_power () {
         when : "!EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00405266");
+          values ("0.00404957");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00405266");
+          values ("0.00404957");
         }
       }
       internal_power () {
         when : "!EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00399396");
+          values ("0.00399067");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00399396");
+          values ("0.00399067");
         }
       }
       internal_power () {
         when : "EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("6.0858e-06");
+          values ("6.399e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("6.0858e-06");
+          values ("6.399e-06");
         }
       }
       internal_power () {
         when : "EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("5.8914e-06");
+          values ("6.3774e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("5.8914e-06");
+          values ("6.3774e-06");
         }
       }
       internal_power () {
         when : "EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("6.0858e-06");
+          values ("6.399e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("6.0858e-06");
+          values ("6.399e-06");
         }
       }
       internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("5.8914e-06");
+          values ("6.3774e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("5.8914e-06");
+          values ("6.3774e-06");
         }
       }
     }
@@ -292,63 +296,63 @@ library (ivrclk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0104729;
-      rise_capacitance : 0.0113328;
-      fall_capacitance : 0.00961296;
+      capacitance : 0.012174;
+      rise_capacitance : 0.0130385;
+      fall_capacitance : 0.0113095;
       internal_power () {
         when : "!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00923314");
+          values ("0.00990856");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00923314");
+          values ("0.00990856");
         }
       }
       internal_power () {
         when : "!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00678368");
+          values ("0.00787201");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00678368");
+          values ("0.00787201");
         }
       }
       internal_power () {
         when : "D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("-0.00102172");
+          values ("0.000547256");
         }
         fall_power (ivrclk_power_sine) {
-          values ("-0.00102172");
+          values ("0.000547256");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000120204");
+          values ("0.00159478");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000120204");
+          values ("0.00159478");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.0151855");
+          values ("-0.0147461");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("2.13594");
+          values ("2.14297");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.354053");
+          values ("0.355957");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.99219");
+          values ("-2.00684");
         }
       }
     }
@@ -357,63 +361,63 @@ library (ivrclk_slow_1p08V_125C) {
       nextstate_type : data;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00235238;
-      rise_capacitance : 0.00234381;
-      fall_capacitance : 0.00236094;
+      capacitance : 0.00236184;
+      rise_capacitance : 0.00236753;
+      fall_capacitance : 0.00235616;
       internal_power () {
         when : "!EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0106781");
+          values ("0.00982995");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0106781");
+          values ("0.00982995");
         }
       }
       internal_power () {
         when : "!EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00915553");
+          values ("0.00900877");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00915553");
+          values ("0.00900877");
         }
       }
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("2.80044e-06");
+          values ("9.37602e-07");
         }
         fall_power (ivrclk_power_sine) {
-          values ("2.80044e-06");
+          values ("9.37602e-07");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000178061");
+          values ("-6.61192e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000178061");
+          values ("-6.61192e-06");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.425586");
+          values ("0.395264");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.361426");
+          values ("0.424268");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.284863");
+          values ("0.29248");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-0.0515625");
+          values ("-0.0699707");
         }
       }
     }
@@ -428,25 +432,25 @@ library (ivrclk_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (ivrclk_delay_sine_x_load) {
-          values ("0.926781, 0.956508, 0.985382, 1.03524, 1.1261");
+          values ("0.922413, 0.952142, 0.981019, 1.03089, 1.12176");
         }
         rise_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0858302, 0.119187, 0.160159, 0.243348, 0.415665");
+          values ("0.0858512, 0.11923, 0.160187, 0.243365, 0.415699");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
-          values ("0.787336, 0.820837, 0.851825, 0.901271, 0.984529");
+          values ("0.798926, 0.833072, 0.864541, 0.914479, 0.998117");
         }
         fall_transition (ivrclk_delay_sine_x_load) {
-          values ("0.101559, 0.131161, 0.1635, 0.226135, 0.354631");
+          values ("0.104402, 0.134138, 0.166319, 0.228668, 0.356483");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.0219946, 0.024381, 0.0273561, 0.0332727, 0.0450274");
+          values ("0.0224396, 0.0248262, 0.0278013, 0.0337179, 0.0454726");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0150403, 0.0127543, 0.00989865, 0.0041564, -0.0074118");
+          values ("0.0145937, 0.0123065, 0.00945027, 0.00370748, -0.00786072");
         }
       }
     }

@@ -1,9 +1,10 @@
 /*
  * ivrclk_sccerg_1 at tt (ivrclk_typ_1p20V_25C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.
- * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 8e1bf719e91468c4).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 20.64 BY 3.78.
+ * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 e7013534e7b5e3c6).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 21.12 BY 3.78.
  * Corner: mos_tt, VDD 1.2 V, 25 C.
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
+ * Signed off for sines of 100-200 MHz with a peak-to-peak of 0.9-1.1 x VDD about VDD/2 at tt, ss, ff (spec.yaml operating_range); CLK min_period is the fastest.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
  * 10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.
  * History (every bench): a DC operating point with Q held by the bench (its storage nets set, not
@@ -113,85 +114,85 @@ library (ivrclk_typ_1p20V_25C) {
     index_1 ("1.47584");
   }
   cell (ivrclk_sccerg_1) {
-    area : 78.0192;
-    cell_leakage_power : 293.85;
+    area : 79.8336;
+    cell_leakage_power : 304.27;
     leakage_power () {
-      value : 431.085;
+      value : 437.251;
       when : "!CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 339.069;
+      value : 345.234;
       when : "!CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 388.057;
+      value : 409.818;
       when : "!CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 300.819;
+      value : 322.577;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 341.103;
+      value : 330.694;
       when : "!CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 247.305;
+      value : 236.896;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 306.712;
+      value : 330.88;
       when : "!CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 212.915;
+      value : 237.078;
       when : "!CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 304.054;
+      value : 310.217;
       when : "CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 245.522;
+      value : 251.685;
       when : "CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 309.649;
+      value : 331.41;
       when : "CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 203.643;
+      value : 225.399;
       when : "CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 324.609;
+      value : 314.201;
       when : "CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 245.616;
+      value : 235.202;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 290.219;
+      value : 314.387;
       when : "CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 211.223;
+      value : 235.388;
       when : "CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -212,79 +213,82 @@ library (ivrclk_typ_1p20V_25C) {
       clock : true;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00926775;
-      rise_capacitance : 0.00926779;
-      fall_capacitance : 0.00926771;
+      capacitance : 0.00923929;
+      rise_capacitance : 0.00923933;
+      fall_capacitance : 0.00923925;
+      min_period : 5;
+      min_pulse_width_high : 2.5;
+      min_pulse_width_low : 2.5;
       internal_power () {
         when : "!EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00584659");
+          values ("0.00583995");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00584659");
+          values ("0.00583995");
         }
       }
       internal_power () {
         when : "!EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00567476");
+          values ("0.00566822");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00567476");
+          values ("0.00566822");
         }
       }
       internal_power () {
         when : "!EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00567476");
+          values ("0.00566822");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00567476");
+          values ("0.00566822");
         }
       }
       internal_power () {
         when : "!EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00550294");
+          values ("0.0054965");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00550294");
+          values ("0.0054965");
         }
       }
       internal_power () {
         when : "EN&!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.998e-06");
+          values ("1.974e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.998e-06");
+          values ("1.974e-06");
         }
       }
       internal_power () {
         when : "EN&!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.728e-06");
+          values ("1.788e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.728e-06");
+          values ("1.788e-06");
         }
       }
       internal_power () {
         when : "EN&D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.998e-06");
+          values ("1.974e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.998e-06");
+          values ("1.974e-06");
         }
       }
       internal_power () {
         when : "EN&D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.728e-06");
+          values ("1.788e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.728e-06");
+          values ("1.788e-06");
         }
       }
     }
@@ -292,63 +296,63 @@ library (ivrclk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0110687;
-      rise_capacitance : 0.0117838;
-      fall_capacitance : 0.0103535;
+      capacitance : 0.0128133;
+      rise_capacitance : 0.0135268;
+      fall_capacitance : 0.0120998;
       internal_power () {
         when : "!D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0136389");
+          values ("0.0147981");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0136389");
+          values ("0.0147981");
         }
       }
       internal_power () {
         when : "!D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0117499");
+          values ("0.0134905");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0117499");
+          values ("0.0134905");
         }
       }
       internal_power () {
         when : "D&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000558513");
+          values ("0.00346071");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000558513");
+          values ("0.00346071");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.00180264");
+          values ("0.00455728");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.00180264");
+          values ("0.00455728");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.00507812");
+          values ("-0.00595703");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.64063");
+          values ("1.64609");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.281689");
+          values ("0.283594");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.50781");
+          values ("-1.51465");
         }
       }
     }
@@ -357,63 +361,63 @@ library (ivrclk_typ_1p20V_25C) {
       nextstate_type : data;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00246323;
-      rise_capacitance : 0.00245532;
-      fall_capacitance : 0.00247115;
+      capacitance : 0.00247243;
+      rise_capacitance : 0.00247435;
+      fall_capacitance : 0.0024705;
       internal_power () {
         when : "!EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.014148");
+          values ("0.0131808");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.014148");
+          values ("0.0131808");
         }
       }
       internal_power () {
         when : "!EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.0117714");
+          values ("0.0117111");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.0117714");
+          values ("0.0117111");
         }
       }
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.1564e-06");
+          values ("1.85262e-07");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.1564e-06");
+          values ("1.85262e-07");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("0.000235487");
+          values ("-2.64349e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("0.000235487");
+          values ("-2.64349e-06");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.299463");
+          values ("0.281006");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.27749");
+          values ("0.328467");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.147754");
+          values ("0.157275");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.0334961");
+          values ("-0.00776367");
         }
       }
     }
@@ -428,25 +432,25 @@ library (ivrclk_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (ivrclk_delay_sine_x_load) {
-          values ("0.581428, 0.600781, 0.619426, 0.651477, 0.709868");
+          values ("0.58125, 0.600601, 0.619246, 0.651298, 0.709694");
         }
         rise_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0547969, 0.0767108, 0.10345, 0.157897, 0.270498");
+          values ("0.0547924, 0.0767233, 0.103457, 0.157903, 0.270507");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
-          values ("0.469063, 0.488536, 0.506722, 0.536084, 0.58599");
+          values ("0.470092, 0.489583, 0.507772, 0.53715, 0.587071");
         }
         fall_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0556472, 0.074002, 0.0942511, 0.133485, 0.213587");
+          values ("0.0556109, 0.0740627, 0.0943796, 0.133565, 0.213652");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (ivrclk_power_sine_x_load) {
-          values ("0.030166, 0.0330848, 0.0367461, 0.0440445, 0.0585557");
+          values ("0.0306485, 0.0335673, 0.0372286, 0.0445269, 0.0590381");
         }
         fall_power (ivrclk_power_sine_x_load) {
-          values ("0.0199108, 0.0170663, 0.0135322, 0.00643875, -0.00784125");
+          values ("0.0193851, 0.0165403, 0.013006, 0.00591245, -0.00836767");
         }
       }
     }

@@ -19,17 +19,16 @@ module ivrclk_sccerg_1 (CLK, EN, D, Q);
     // ivrclk_sccerg_1__tt.lib: each number is the table point of the smallest load and the
     // smallest transitions (the sine clock's transition axis has one point)
     // Q rise: cell_rise at index_1=1.47584 (input_net_transition), index_2=0.001 (total_output_net_capacitance); fall: cell_fall at index_1=1.47584 (input_net_transition), index_2=0.001 (total_output_net_capacitance)
-    (posedge CLK => (Q : D)) = (0.5814, 0.4691);
+    (posedge CLK => (Q : D)) = (0.5813, 0.4701);
     // EN rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setuphold(posedge CLK, posedge EN, -0.0051, 0.2817, notifier);
+    $setuphold(posedge CLK, posedge EN, -0.0060, 0.2836, notifier);
     // EN fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setuphold(posedge CLK, negedge EN, 1.6406, -1.5078, notifier);
+    $setuphold(posedge CLK, negedge EN, 1.6461, -1.5147, notifier);
     // D rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setup(posedge D, posedge CLK, 0.2995, notifier);
-    $hold(posedge CLK, posedge D, 0.1478, notifier);
+    $setup(posedge D, posedge CLK, 0.2810, notifier);
+    $hold(posedge CLK, posedge D, 0.1573, notifier);
     // D fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setup(negedge D, posedge CLK, 0.2775, notifier);
-    $hold(posedge CLK, negedge D, 0.0335, notifier);
+    $setuphold(posedge CLK, negedge D, 0.3285, -0.0078, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -35,17 +35,26 @@ The stated clock is a 200 MHz sine from 0 to 1.2 V (`spec.yaml`, the single sour
 corners, row and the routed block's constraints). The Liberty clock-pin transition is the sine's own
 10-90% edge, asin(0.8)/(pi f) = 1.476 ns, with 10/90 slew thresholds declared.
 
+The library is signed off for the range in `spec.yaml` `operating_range`: 100-200 MHz, a sine
+centred on VDD/2 with a peak-to-peak of 0.9-1.1 x VDD, at tt, ss and ff. The function and gating
+gates run on the extracted netlist at every corner of that box; the Liberty gives CLK
+`min_period : 5` and 2.5 ns pulse widths (the fastest sine), which OpenSTA checks. 400 MHz fails
+at tt and ss today and is a row of UNMET.md.
+
 ### How the gated SCCER works (`ivrclk_sccerg_1`)
 - `CKB = NOR(CLK, EN)`, pull-down stronger than pull-up (trip point below VDD/2), long gates: on a
   rising sine CKB falls late enough to leave a capture window while CLK and CKB are both high; on a
   falling sine it rises too late to open a second one. EN high holds CKB low.
 - Data is gated too: `DB = NOR(D, EN)`, `DG = NOT(DB)`; while EN is high DB=0 and DG=1 whatever D does.
+  EN sits on top of the NOR's pull-up and the clamp MNDC holds its series node dp at VSS while EN is
+  high (with D on top, a gating entry with D=1 left dp at 0 and D's first fall charged it through VDD/2).
 - Set: node X falls in the window when D=1 and QB=1 (the conditional-capture device MNS2, gated by QB);
   X low pulls the storage node QI up. Reset: QI falls in the window when DB=1.
 - Q is static (QI/QB with a weak feedback inverter; output buffer). X is never floating: QB low
   restores it after a set, a weak keeper gated by QI holds it otherwise.
 - Stack nodes between two held-off devices are clamped by EN, so with EN high no internal node moves
-  (measured: zero VDD/2 crossings in 100 gated cycles with D toggling, tt and ss).
+  (measured: zero VDD/2 crossings on every node, gating entered from each of the four (D, Q) states
+  with D toggling 100 times after each, at every corner of the operating range).
 
 ## Layout route
 Two routes, both over the kit's rule table read by rule name (`ivrclk/rules.py` reads
@@ -65,8 +74,9 @@ Two routes, both over the kit's rule table read by rule name (`ivrclk/rules.py` 
 ## Sign-off gates (`make test`)
 DRC (kit `run_drc.py --no_density`, extra deck on) alone, in a row between kit cells and in an
 abutment array; LVS (kit KLayout deck) against the hand CDL, decided from the lvsdb; klayout-pex 2.5D
-RC extraction with no floating terminal; ngspice on the extracted netlist with a sine clock at tt and
-ss against the Verilog model in Icarus; zero transitions while gated; Liberty regenerated within 1%
+RC extraction with no floating terminal; ngspice on the extracted netlist with a sine clock at every
+corner of the operating range (tt, ss, ff x 100/200 MHz x swing 0.9/1.1) against the Verilog model in
+Icarus; zero transitions while gated, entered from each (D, Q) state; Liberty regenerated within 1%
 (0.5 ps) on every entry, text attributes included; an arc re-simulated on the extracted netlist within
 5% (2 ps); an independent bench (`tests/independent/`, the same stated definitions written apart)
 that every Liberty entry and datasheet figure at tt, ss and ff must match within 0.1% or 0.2 aJ
@@ -86,7 +96,7 @@ clamps, keeper, weak feedback); the test asserts that the named gate fails with 
 |---|---|---|
 | `nor_trip` (`ivrclk/properties.py`) | the clock NOR's DC trip point lies below VDD/2 | NOR re-skewed pull-up-strong |
 | `conditional_capture` | D held equal to Q for 20 cycles: zero VDD/2 crossings on the set and reset stacks; energy per cycle D=1 held over D=0 held within the manifest's ratio | capture device's gate tied on |
-| function, zero transitions (`funcsim`, `gating`) | Q as the Verilog model; no node crosses VDD/2 while gated | EN and CLK swapped; EN clamps removed |
+| function, zero transitions (`funcsim`, `gating`) | Q as the Verilog model; no node crosses VDD/2 while gated, entered from every (D, Q) state | EN and CLK swapped; EN clamps removed; the data NOR with D on top and no clamp (as before issue 7) |
 | `retention` | every storage node keeps its level from each stored state, clock stopped at trough and peak, EN low and high: at DC, over 10 us at ss (125 C), and while gated with the clock running | keeper cut; weak feedback cut |
 | `limits` (`ivrclk/limits.py`) | the manifest's design limits at tt and ss: clk->Q, D setup and hold at a 40 ps data edge, energy per cycle toggling and gated, CLK pin capacitance | the NOR's pull-down weakened (L doubled) |
 

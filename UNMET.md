@@ -24,4 +24,4 @@ It also holds every item of the project brief (`brief.yaml`) not yet built. Gene
 | `resonant_bench` | deliverable | resonant sine-clock generator bench: ideal inductor, M1 pull-down, M2 pull-up clip, drive pulses 180 degrees apart |  |  |  |
 | `block16` | deliverable | 16-stage routed block of all three gated flops with our hold-fix delay cells |  |  |  |
 | `hold_gatelevel` | deliverable | hold closure of the routed block shown in a gate-level Icarus run |  |  |  |
-| `ff_extracted` | deliverable | ff corner in the extracted-netlist simulation (spec.yaml signoff_corners) |  |  |  |
+| `frequency_axis_400mhz` | deliverable | clock frequency axis 100/200/400 MHz: 400 MHz in the signed-off operating range (today it fails at tt and ss) |  |  |  |

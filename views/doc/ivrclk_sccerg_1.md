@@ -8,29 +8,29 @@ Netlist characterized: `build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spic
 
 | figure | tt | ss |
 |---|---|---|
-| area (um^2) | 78.0192 | 78.0192 |
-| clk->Q, Q rising (ps), 5 fF | 600.8 | 956.5 |
-| clk->Q, Q falling (ps), 5 fF | 488.5 | 820.8 |
-| setup D rising (ps) | 299.5 | 425.6 |
-| setup D falling (ps) | 277.5 | 361.4 |
-| hold D rising (ps) | 147.8 | 284.9 |
-| hold D falling (ps) | 33.5 | -51.6 |
-| setup EN rising (ps) | -5.1 | -15.2 |
-| setup EN falling (ps) | 1640.6 | 2135.9 |
-| hold EN rising (ps) | 281.7 | 354.1 |
-| hold EN falling (ps) | -1507.8 | -1992.2 |
-| leakage, mean of states (nW) | 0.294 | 1.297 |
+| area (um^2) | 79.8336 | 79.8336 |
+| clk->Q, Q rising (ps), 5 fF | 600.6 | 952.1 |
+| clk->Q, Q falling (ps), 5 fF | 489.6 | 833.1 |
+| setup D rising (ps) | 281.0 | 395.3 |
+| setup D falling (ps) | 328.5 | 424.3 |
+| hold D rising (ps) | 157.3 | 292.5 |
+| hold D falling (ps) | -7.8 | -70.0 |
+| setup EN rising (ps) | -6.0 | -14.7 |
+| setup EN falling (ps) | 1646.1 | 2143.0 |
+| hold EN rising (ps) | 283.6 | 356.0 |
+| hold EN falling (ps) | -1514.7 | -2006.8 |
+| leakage, mean of states (nW) | 0.304 | 1.389 |
 
 Energy per cycle at the sign-off corners (tt (1.2 V), ss (1.08 V)), Q load 5 fF, integrated over whole cycles (VDD supply; the sine source's net energy separately; power = energy x 200 MHz):
 
 | mode | tt (1.2 V): supply energy (fJ/cycle) | tt (1.2 V): supply power (uW) | tt (1.2 V): sine source net (fJ/cycle) | ss (1.08 V): supply energy (fJ/cycle) | ss (1.08 V): supply power (uW) | ss (1.08 V): sine source net (fJ/cycle) |
 |---|---|---|---|---|---|---|
-| active: D toggles every cycle, EN low | 52.96 | 10.59 | 0.78 | 39.48 | 7.90 | 0.58 |
-| gated: EN high, D toggles every cycle | 0.01 | 0.0014 | 0.08 | 0.02 | 0.0035 | 0.08 |
-| active, D held at 0 | 11.69 | 2.34 | 0.58 | 8.22 | 1.64 | 0.44 |
-| active, D held at 1 | 11.01 | 2.20 | 0.58 | 7.99 | 1.60 | 0.45 |
+| active: D toggles every cycle, EN low | 52.41 | 10.48 | 0.77 | 38.97 | 7.79 | 0.58 |
+| gated: EN high, D toggles every cycle | 0.00 | 0.00079 | 0.08 | 0.01 | 0.0026 | 0.08 |
+| active, D held at 0 | 11.68 | 2.34 | 0.58 | 8.21 | 1.64 | 0.44 |
+| active, D held at 1 | 10.99 | 2.20 | 0.58 | 7.98 | 1.60 | 0.45 |
 
-The sine returns most of the clock pin's charge: the pin swings 11.97 fJ at tt, 8.93 fJ at ss (charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.
+The sine returns most of the clock pin's charge: the pin swings 12.84 fJ at tt, 9.64 fJ at ss (charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.
 
 ## Beside the kit's cells (tt, 1.2 V, same benches)
 
@@ -38,13 +38,13 @@ Kit cells measured by `ivrclk.compare_kit` on their klayout-pex extraction (kit 
 
 | figure | ivrclk_sccerg_1 | sg13g2_dfrbp_1 | sg13g2_dlygate4sd3_1 |
 |---|---|---|---|
-| area (um^2) | 78.0192 | 52.6176 | 16.3296 |
-| clk->Q rise / fall (ps) | 600.8 / 488.5 | 251.5 / 236.7 (228.1 / 205.9); kit Liberty 238.3 / 219.3 | - |
+| area (um^2) | 79.8336 | 52.6176 | 16.3296 |
+| clk->Q rise / fall (ps) | 600.6 / 489.6 | 251.5 / 236.7 (228.1 / 205.9); kit Liberty 238.3 / 219.3 | - |
 | A->X delay rise / fall (ps) | - | - | 426.6 / 446.9 (383.7 / 398.5); kit Liberty 399.6 / 416.0 |
-| supply energy, data toggling every cycle (fJ/cycle) | 52.96 | 62.99 (51.77) | 26.68 (23.84) |
-| supply energy, data held (fJ/cycle) | 11.35 | 24.23 (19.17) | - |
-| supply energy, gated (fJ/cycle) | 0.01 | no enable | - |
-| clock pin charge x VDD (fJ/cycle) | 11.97 (sine: 0.78 net) | 6.02 (a CMOS clock driver spends it) | - |
+| supply energy, data toggling every cycle (fJ/cycle) | 52.41 | 62.99 (51.77) | 26.68 (23.84) |
+| supply energy, data held (fJ/cycle) | 11.34 | 24.22 (19.17) | - |
+| supply energy, gated (fJ/cycle) | 0.00 | no enable | - |
+| clock pin charge x VDD (fJ/cycle) | 12.84 (sine: 0.77 net) | 6.02 (a CMOS clock driver spends it) | - |
 
 ## Published reference (not a pass mark)
 
