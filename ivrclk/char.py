@@ -492,6 +492,17 @@ def stop_scope():
         _scope.reset(token)
 
 
+# deck name (after its corner) -> the characterization stage it belongs to
+STAGES = {"D": "constraints", "EN": "constraints", "clkq": "clk->Q tables", "qenergy": "Q power",
+          "pulse": "pin power", "steady": "clock power", "pincap": "pin capacitance", "leak": "leakage",
+          "pattern": "energy patterns", "nortrip": "NOR trip"}
+
+
+def stage_of(deck) -> str:
+    rest = deck.name[len(deck.corner) + 1:] if deck.name.startswith(deck.corner + "_") else deck.name
+    return STAGES.get(rest.split("_", 1)[0], "other")
+
+
 class Runner:
     """Submit decks from any thread; identical decks run once.  Counts runs and CPU per tag.  A run
     inside a failed StopScope is refused (Stopped)."""
@@ -509,6 +520,7 @@ class Runner:
         self.memo = {}
         self.cpu = defaultdict(float)
         self.runs = defaultdict(int)
+        self.stage_cpu = defaultdict(float)     # (tag, stage) -> CPU s: the benchmark's breakdown
         self.netlist_files = {}
 
     def netlist_file(self, net: Netlist) -> Path:
@@ -540,18 +552,24 @@ class Runner:
             raise Stopped(f"{deck.name}: cancelled: an earlier measurement failed: {scope and scope.first}")
         except Exception as e:
             if fresh:
-                self._count(tag, 0.0)       # a failed run costs a run too
+                self._count(tag, 0.0, deck)     # a failed run costs a run too
             if scope:
                 scope.fail(e)
             raise
         if fresh:
-            self._count(tag, cpu)
+            self._count(tag, cpu, deck)
         return Measurements(res, path)
 
-    def _count(self, tag, cpu):
+    def _count(self, tag, cpu, deck=None):
         with self.lock:
             self.cpu[tag] += cpu
             self.runs[tag] += 1
+            if deck is not None:
+                self.stage_cpu[(tag, stage_of(deck))] += cpu
+
+    def stages(self, tag) -> dict:
+        """{stage: CPU s} of one tag (a corner), for the cost benchmark (ivrclk.bench_cost)."""
+        return {st: round(cpu, 3) for (t, st), cpu in sorted(self.stage_cpu.items()) if t == tag}
 
     def close(self):
         self.pool.shutdown()
@@ -1200,6 +1218,7 @@ def run_corners(cell, corners, source="auto", workers=None, netlist: Netlist = N
                     return
             f["cpu_s"] = runner.cpu[c]
             f["runs"] = runner.runs[c]
+            f["cpu_by_stage"] = runner.stages(c)
             f["netlist"] = {"path": relpath(net.path), "kind": net.kind, "sha": net.sha}
             f["conventions"] = bench_conventions()
             out[c] = f

@@ -203,6 +203,9 @@ def spice_deck(cell, netlist: Path, corner: str, stim: Stimulus, swing: float = 
         f"CQ Q 0 {Q_LOAD_F:.3g}",
         f".tran 10p {stim.end_ns():.3f}n",
         ".options klu",   # same answers as SPARSE here, about 15% faster on extracted netlists
+        # PWL corners closer than ngspice's default minimum breakpoint gap (measured: at 100 MHz, swing
+        # 0.9, tt, "timestep too small" at 95.4 ns without it)
+        ".options minbreak=1e-13",
     ]
     for k in range(stim.n_cycles):
         lines.append(f".meas tran q{k} FIND v(Q) AT={stim.sample_ns(k):.4f}n")

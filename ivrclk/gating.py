@@ -197,6 +197,9 @@ def gating_deck(cell, netlist: Path, corner: str, frequency: float, swing: float
         f"VEN EN 0 PWL({pwl(en_pts)})",
         f"CQ Q 0 {Q_LOAD_F:.3g}",
         ".options klu",   # same answers as SPARSE here, about 15% faster on extracted netlists
+        # PWL corners closer than ngspice's default minimum breakpoint gap (measured: at 100 MHz, swing
+        # 0.9, tt, "timestep too small" at 95.4 ns without it)
+        ".options minbreak=1e-13",
     ]
     lines += [f".save {s}" for s in saves]
     lines += [

@@ -171,6 +171,10 @@ def expected(lib, meas, area_um2=None) -> dict:
             v = None if pc is None else (pc["rise"] + pc["fall"]) / 2 if name == "capacitance" else pc[name.split("_")[0]]
         elif name == "max_capacitance":
             v = max(loads)
+        elif name in ("min_period", "min_pulse_width_high", "min_pulse_width_low"):
+            # the signed-off range's fastest sine, read from spec.yaml here; a sine's halves are equal
+            fastest = 1.0 / max(float(f) for f in spec.spec()["operating_range"]["frequency_hz"])
+            v = fastest if name == "min_period" else fastest / 2
         else:
             v = _table_figure(lib, path, i, power, arcs, rows)
         if v is not None:

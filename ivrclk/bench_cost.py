@@ -1,0 +1,60 @@
+"""The characterization cost benchmark: core-seconds and ngspice runs per cell, per corner and per
+stage, read from the records the last characterization left in build/char/<cell>/<corner>.json
+(written by `python -m ivrclk.liberty` and by the regeneration gate in `make test`).  .ci/run prints
+it; a figure, never a pass mark.
+
+  python -m ivrclk.bench_cost [CELL ...]     (default: every cell with a record)
+"""
+import json
+import sys
+
+from . import BUILD
+from .spec import spec
+
+CHAR = BUILD / "char"
+
+
+def records() -> dict:
+    """{cell: {corner: record}} of every characterization record with a CPU figure."""
+    out = {}
+    for p in sorted(CHAR.glob("*/*.json")):
+        try:
+            rec = json.loads(p.read_text())
+        except (OSError, ValueError) as e:
+            raise RuntimeError(f"{p}: unreadable characterization record ({e})") from e
+        if "cpu_s" in rec:
+            out.setdefault(p.parent.name, {})[p.stem] = rec
+    return out
+
+
+def report(recs: dict) -> str:
+    lines = ["characterization cost (core-seconds of ngspice, from build/char):"]
+    if not recs:
+        return lines[0] + " no records (nothing characterized in this build)"
+    for cell, by_corner in recs.items():
+        total = sum(r["cpu_s"] for r in by_corner.values())
+        runs = sum(r["runs"] for r in by_corner.values())
+        lines.append(f"  {cell}: {total:.0f} core-s, {runs} runs over {len(by_corner)} corners")
+        for corner in [c for c in spec()["corners"] if c in by_corner]:
+            r = by_corner[corner]
+            stages = ", ".join(f"{k} {v:.0f}" for k, v in sorted((r.get("cpu_by_stage") or {}).items(),
+                                                                 key=lambda kv: -kv[1]))
+            lines.append(f"    {corner}: {r['cpu_s']:.0f} core-s, {r['runs']} runs" + (f" ({stages})" if stages else ""))
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    from .cells import cell as registry_cell
+    from .cli import ArgumentParser
+    ap = ArgumentParser(prog="python -m ivrclk.bench_cost", description=__doc__.splitlines()[0])
+    ap.add_argument("cell", nargs="*")
+    a = ap.parse_args(argv)
+    names = [registry_cell(n).name for n in a.cell]      # an unknown cell is an error, not an empty table
+    recs = records()
+    print(report({c: r for c, r in recs.items() if not names or c in names}))
+    return 0
+
+
+if __name__ == "__main__":
+    from . import cli
+    sys.exit(cli.run(main))
