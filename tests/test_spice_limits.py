@@ -41,14 +41,23 @@ shell sleep 0.4
 """
 
 
+def _comm(pid) -> str:
+    return Path("/proc", str(pid), "comm").read_text().strip()
+
+
 def ngspice_processes_under(folder: Path) -> int:
-    """ngspice processes whose working folder lies under `folder`."""
+    """ngspice processes whose working folder lies under `folder`.  A child of an ngspice process is
+    not counted: it is ngspice's own fork for the deck's `shell` line, between fork and exec (seen
+    once under load: 3 counted against 2 slots)."""
     n = 0
     for pid in filter(str.isdigit, os.listdir("/proc")):
         try:
-            if (Path("/proc", pid, "comm").read_text().strip() == "ngspice"
-                    and Path(os.readlink(f"/proc/{pid}/cwd")).is_relative_to(folder)):
-                n += 1
+            if _comm(pid) != "ngspice" or not Path(os.readlink(f"/proc/{pid}/cwd")).is_relative_to(folder):
+                continue
+            ppid = Path("/proc", pid, "stat").read_text().rsplit(")", 1)[1].split()[1]
+            if _comm(ppid) == "ngspice":
+                continue
+            n += 1
         except OSError:
             continue
     return n
