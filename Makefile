@@ -61,7 +61,6 @@ goldens: $(PEX)
 	$(PY) -m ivrclk.lef --update
 	$(PY) -m ivrclk.liberty --update --jobs $(JOBS)
 	$(PY) -m ivrclk.verilog
-	$(PY) -m ivrclk.compare_kit --update --jobs $(JOBS)
 	$(PY) -m ivrclk.datasheet --update
 	$(PY) -m ivrclk.unmet
 

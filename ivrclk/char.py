@@ -68,6 +68,15 @@ POWER_RELTOL = 1e-4
 ENERGY_PATTERN_CYCLES = 4  # whole cycles integrated for energy per cycle
 STATE_RAILS = ("VDD", "VSS")
 PULSE_GAP = 1.05          # a data pulse's two ramps: centres this many full ramps apart at least
+# The setup/hold tables' constrained-pin transition axis: real data edges (a kit flop's Q edge is
+# 26-32 ps), then the sine's own edge (input_t1090()).  At the last point every arc is searched over its
+# whole bracket as before; the others are searched from the neighbouring point's result (a seeded
+# bracket, widened by doubling until it encloses the boundary), for the arc that decided that point's
+# table value, and the other start state is run once at the result (it passes: the value is the max).
+DATA_EDGES = (20e-12, 40e-12, 200e-12)
+SEED_HALF_WIDTH = 40e-12      # seeded bracket: the seed +- this, doubled outward until it encloses
+SEED_RESOLUTION = 0.7e-12     # seeded bisection stops at this bracket width (the full search's ~0.7 ps)
+SEED_SAFE_OFFSETS = (5e-12, 20e-12)   # points above a seeded result that must pass too
 
 
 def reference_lead() -> float:
@@ -119,8 +128,14 @@ def edge(k: int) -> float:
 
 
 def input_t1090() -> float:
-    """10-90% time of every data/enable ramp = the sine's 10-90% edge (the one-point index)."""
+    """10-90% time of the benches' data/enable ramps = the sine's 10-90% edge (the clock pin's index
+    and the last point of the constraint tables' data axis)."""
     return sine_edge_10_90()
+
+
+def data_edges() -> list:
+    """The constraint tables' constrained-pin transition axis (10-90%, s), ascending."""
+    return list(DATA_EDGES) + [input_t1090()]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -795,17 +810,76 @@ class FlopBench:
                             f"at its reference arrival): the flop does not capture at this corner")
         return r["clkq"]
 
+    def arc_bracket(self, arc) -> tuple:
+        """(lo, hi): the arc's whole search range; lo must fail, hi must pass."""
+        pin, check, pin_edge, _ = arc
+        lo, hi = (SETUP_BRACKET_LOW, self.setup_lead(arc)) if check == "setup" else hold_bracket()
+        if pin == self.enable and check == "hold" and pin_edge == "fall":
+            lo = -enable_fall_lead()     # EN falling 0.6 T before the edge: the capture happens
+        return lo, hi
+
+    def passes_at(self, arc, x, ref=None) -> bool:
+        """Does the arc pass at x (the criterion of judge)?"""
+        ref = self.arc_reference(arc) if ref is None else ref
+        r, q_old, expect = self.arc_point(arc, x)
+        return self.judge(r, q_old, expect, ref)
+
+    def seeded_constraint(self, arc, seed: float, ref: float = None):
+        """The arc's boundary searched from a seed (a neighbouring table point's result): the bracket
+        seed -+ SEED_HALF_WIDTH, each end moved outward by doubling steps until lo fails and hi passes
+        (never past the arc's whole range), halved to SEED_RESOLUTION; the points SEED_SAFE_OFFSETS above
+        the result must pass too (else the search goes on above the failing one).  ref: the reference
+        clk->Q (default this bench's own)."""
+        ref = self.arc_reference(arc) if ref is None else ref
+        lo_all, hi_all = self.arc_bracket(arc)
+        a, b = max(seed - SEED_HALF_WIDTH, lo_all), min(seed + SEED_HALF_WIDTH, hi_all)
+        pa, pb = parallel([lambda: self.passes_at(arc, a, ref), lambda: self.passes_at(arc, b, ref)])
+        step, moves = SEED_HALF_WIDTH, []
+        while pa:                                   # lo passes: the boundary lies below
+            if a <= lo_all:
+                raise CharError(f"{self.corner} {arc} at a {self.data_t1090} s data edge: passes at the "
+                                f"whole range's failing end {lo_all:.3e} s")
+            step *= 2
+            b, a = a, max(a - step, lo_all)
+            pa = self.passes_at(arc, a, ref)
+            moves.append(a)
+        while not pb:                               # hi fails: the boundary lies above
+            if b >= hi_all:
+                raise CharError(f"{self.corner} {arc} at a {self.data_t1090} s data edge: fails at the "
+                                f"whole range's passing end {hi_all:.3e} s")
+            step *= 2
+            a, b = b, min(b + step, hi_all)
+            pb = self.passes_at(arc, b, ref)
+            moves.append(b)
+        checked = []
+        for _ in range(SAFE_SIDE_ROUNDS):
+            while b - a > SEED_RESOLUTION:
+                m = (a + b) / 2
+                if self.passes_at(arc, m, ref):
+                    b = m
+                else:
+                    a = m
+            ups = [b + d for d in SEED_SAFE_OFFSETS if b + d < hi_all]
+            oks = parallel([lambda x=x: self.passes_at(arc, x, ref) for x in ups])
+            checked += [{"x": x, "pass": ok} for x, ok in zip(ups, oks)]
+            fails = [x for x, ok in zip(ups, oks) if not ok]
+            if not fails:
+                break
+            a = max(fails)
+            b = min([x for x, ok in zip(ups, oks) if ok and x > a] + [hi_all])
+        else:
+            raise CharError(f"{self.corner} {arc} at a {self.data_t1090} s data edge: no contiguous passing "
+                            f"side above {b:.4e} s after {SAFE_SIDE_ROUNDS} rounds: {checked}")
+        return {"value": b, "fail": a, "reference_clkq": ref, "seed": seed, "moves": moves, "safe_side": checked}
+
     def constraint(self, arc):
         """Bisection on one arc.  Returns a dict with the value (s), reference, probes, bracket."""
         pin, check, pin_edge, q_dir = arc
         ref = self.arc_reference(arc)
-        lo, hi = (SETUP_BRACKET_LOW, self.setup_lead(arc)) if check == "setup" else hold_bracket()
-        if pin == self.enable and check == "hold" and pin_edge == "fall":
-            lo = -enable_fall_lead()     # EN falling 0.6 T before the edge: the capture happens
+        lo, hi = self.arc_bracket(arc)
 
         def passes(x):
-            r, q_old, expect = self.arc_point(arc, x)
-            return self.judge(r, q_old, expect, ref)
+            return self.passes_at(arc, x, ref)
 
         xs = [lo + (hi - lo) * k / (PROBES + 1) for k in range(PROBES + 2)]
         verdicts = parallel([lambda x=x: passes(x) for x in xs])
@@ -995,10 +1069,12 @@ class FlopBench:
         d_ev = [(edge(k) - reference_lead(), (q0 + k) % 2) for k in range(1, last + 1)] if toggle else []
         en_ev = [(edge(0) + T / 2, 1)] if en else []
         w0, w1 = edge(1) + T / 2, edge(last) + T / 2
+        # the clock pin's charge in the rising half of every counted cycle (trough to peak), averaged
         meas = [f".meas tran m_qdd integ i(vdd) from={_ps(w0)} to={_ps(w1)}",
                 f".meas tran m_eclk integ v(pclk) from={_ps(w0)} to={_ps(w1)}",
-                f".meas tran m_qclk_rise integ i(vclk) from={_ps(edge(last) - T / 4)} to={_ps(edge(last) + T / 4)}",
                 f".meas tran m_qend find v(q) at={_ps(w1)}"]
+        meas += [f".meas tran m_qclk_rise{k} integ i(vclk) from={_ps(edge(k) - T / 4)} to={_ps(edge(k) + T / 4)}"
+                 for k in range(2, last + 1)]
         sources = self._inputs(**{self.data: self.data_ramp(q0, d_ev), self.enable: self.data_ramp(0, en_ev)})
         extra = ["Bpclk pclk 0 V = -v(clk)*i(vclk)", f".options reltol={POWER_RELTOL:g}"]
         name = f"pattern_en{en}_{'toggle' if toggle else f'hold{q0}'}"
@@ -1007,7 +1083,7 @@ class FlopBench:
         if abs(r["m_qend"] - expect_q * v) > LEVEL_TOLERANCE * v:
             raise CharError(f"{self.corner} {name}: Q ends at {r['m_qend']} V, not {expect_q * v:g} V")
         return {"supply": -r["m_qdd"] * v / n, "clock_source": r["m_eclk"] / n,
-                "clock_pin_charge_swing": -r["m_qclk_rise"] * v}
+                "clock_pin_charge_swing": -sum(r[f"m_qclk_rise{k}"] for k in range(2, last + 1)) * v / n}
 
     # -- the clock NOR's trip point (damage gate a) -----------------------------------------
     def nor_trip(self, net_name: str = "CKB"):
@@ -1067,8 +1143,8 @@ def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = Non
             jobs[("pulse", fb.enable, 1, 1 - q, q)] = lambda q=q: fb.pulse_energy(fb.enable, 1, q, 1 - q)
     for st in LEAKAGE_STATES:
         jobs[("leak",) + st] = lambda st=st: fb.leakage(*st)
-    for arc in fb.arcs():
-        jobs[("arc",) + arc] = lambda arc=arc: fb.constraint(arc)
+    for table in sorted({arc[:3] for arc in fb.arcs()}):
+        jobs[("table",) + table] = lambda table=table: nominal_table(fb, table)
     if patterns:
         jobs[("pattern", "active")] = lambda: fb.energy_pattern(0, True)
         jobs[("pattern", "gated")] = lambda: fb.energy_pattern(1, True)
@@ -1076,9 +1152,66 @@ def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = Non
         jobs[("pattern", "active_d0_held")] = lambda: fb.energy_pattern(0, False, q0=0)
     keys = list(jobs)
     # constraints first: they are the long sequential chains
-    keys.sort(key=lambda k: 0 if k[0] == "arc" else 1)
+    keys.sort(key=lambda k: 0 if k[0] == "table" else 1)
     results = dict(zip(keys, parallel([jobs[k] for k in keys])))
+    nominal = {arc: r for k, v in results.items() if k[0] == "table" for arc, r in v.items()}
+    results = {k: v for k, v in results.items() if k[0] != "table"}
+    results.update({("arc",) + arc: r for arc, r in nominal.items()})
+    results[("tables",)] = constraint_tables(net, corner, runner, fb, nominal)
     return assemble(fb, results)
+
+
+def nominal_table(fb: FlopBench, table) -> dict:
+    """{arc: result} of one setup/hold table at the sine's data edge: its first arc searched over the
+    whole range (FlopBench.constraint); each other start state run once at that value and, only if it
+    fails there, searched the same way.  An arc that passes there has a value no larger (pass/fail is
+    monotonic over each bracket, which the search checks), so the table's max is the same as searching
+    both.  First: for D the start state in which Q must move, for EN the capture of a 0 (the arcs that
+    decided every table when both were searched)."""
+    arcs = sorted((a for a in fb.arcs() if a[:3] == table),
+                  key=lambda a: (a[3] not in ("rise", "fall"), a[0] == fb.enable and a[3] != "fall"))
+    out = {arcs[0]: fb.constraint(arcs[0])}
+    for other in arcs[1:]:
+        v = out[arcs[0]]["value"]
+        out[other] = ({"value": None, "passes_at": v} if fb.passes_at(other, v) else fb.constraint(other))
+    return out
+
+
+def constraint_tables(net: Netlist, corner: str, runner: Runner, fb: FlopBench, nominal: dict) -> dict:
+    """{"PIN_check_edge": {"edges": data_edges(), "values": [...], "points": [...]}}: each setup/hold
+    table over the data-edge axis.  The last point is the whole-range searches' max (nominal: {arc:
+    result}); each other point, from the sine's edge down, is searched from the point above it: the
+    arc that decided that point is searched (seeded_constraint), the other start state is run once at
+    the result and, if it fails there, searched too; the value is the max."""
+    edges = data_edges()
+    benches = {e: FlopBench(net, corner, runner, steer=True, data_t1090=e) for e in edges[:-1]}
+    tables = sorted({arc[:3] for arc in nominal})
+
+    def chain(table):
+        arcs = [a for a in fb.arcs() if a[:3] == table]
+        seeds = {a: nominal[a]["value"] for a in arcs if nominal[a]["value"] is not None}
+        values, points = {edges[-1]: max(seeds.values())}, {}
+        for e in reversed(edges[:-1]):
+            b = benches[e]
+            decide = max(seeds, key=lambda a: seeds[a])
+            for a in arcs:                  # an arc never searched: its seed is the bound it passed at
+                seeds.setdefault(a, seeds[decide])
+            # the reference clk->Q is the header's: the clk->Q table's, D at its reference arrival
+            found = {decide: b.seeded_constraint(decide, seeds[decide], fb.arc_reference(decide))}
+            for other in (a for a in arcs if a != decide):
+                if b.passes_at(other, found[decide]["value"], fb.arc_reference(other)):
+                    found[other] = {"value": None, "passes_at": found[decide]["value"]}
+                else:
+                    found[other] = b.seeded_constraint(other, seeds[other], fb.arc_reference(other))
+            for a, r in found.items():
+                if r["value"] is not None:
+                    seeds[a] = r["value"]
+            values[e] = max(r["value"] for r in found.values() if r["value"] is not None)
+            points[e] = {"_".join(a[3:]): r for a, r in found.items()}
+        key = "_".join(table)
+        return key, {"edges": edges, "values": [values[e] for e in edges],
+                     "points": [points.get(e) for e in edges]}
+    return dict(parallel([lambda t=t: chain(t) for t in tables]))
 
 
 def assemble(fb: FlopBench, res: dict) -> dict:
@@ -1155,6 +1288,7 @@ def assemble(fb: FlopBench, res: dict) -> dict:
            "model": spec_corner(fb.corner)["model"], "period": fb.T, "clock_t1090": input_t1090(),
            "reference_lead": reference_lead(), "tables": tables, "clk_power": clk_power,
            "caps": caps, "leakage": leakage, "constraints": constraints, "pin_power": pin_power,
+           "constraint_tables": res[("tables",)], "data_edges": data_edges(),
            "clock_source_energy": sum(steady[(0, q)]["e_clk_source"] for q in (0, 1)) / 2,
            "nochange_active": nochange_active}
     pats = {k[1]: val for k, val in res.items() if k[0] == "pattern"}
@@ -1164,10 +1298,18 @@ def assemble(fb: FlopBench, res: dict) -> dict:
     return out
 
 
+def constraint_row(fig: dict, pin: str, check: str, pin_edge: str) -> list:
+    """The Liberty row of one constraint table over the data-edge axis (fig["data_edges"])."""
+    t = fig["constraint_tables"].get(f"{pin}_{check}_{pin_edge}")
+    if t is None:
+        raise KeyError(f"no {pin} {check} {pin_edge} constraint table")
+    return list(t["values"])
+
+
 def constraint_value(fig: dict, pin: str, check: str, pin_edge: str) -> float:
     """The Liberty figure of one constraint: the worst (largest) over the output directions."""
     vals = [c["value"] for k, c in fig["constraints"].items()
-            if k.startswith(f"{pin}_{check}_{pin_edge}_q")]
+            if k.startswith(f"{pin}_{check}_{pin_edge}_q") and c["value"] is not None]
     if not vals:
         raise KeyError(f"no {pin} {check} {pin_edge} constraint")
     return max(vals)
@@ -1176,6 +1318,8 @@ def constraint_value(fig: dict, pin: str, check: str, pin_edge: str) -> float:
 def bench_conventions() -> dict:
     """The bench facts the Liberty header states."""
     return {"loads_pf": list(LOADS_PF), "constraint_load_pf": CONSTRAINT_LOAD_PF, "pushout": PUSHOUT,
+            "data_edges": data_edges(), "seed_half_width": SEED_HALF_WIDTH, "seed_resolution": SEED_RESOLUTION,
+            "seed_safe_offsets": list(SEED_SAFE_OFFSETS),
             "level_tolerance": LEVEL_TOLERANCE, "probes": PROBES, "bisection_steps": BISECTION_STEPS,
             "safe_side_offsets": list(SAFE_SIDE_OFFSETS),
             "setup_bracket": [SETUP_BRACKET_LOW, reference_lead()], "hold_bracket": list(hold_bracket()),

@@ -1,8 +1,10 @@
 """Reference figures of two kit cells, measured with the same kind of benches as our flop, for the
-datasheet: sg13g2_dfrbp_1 (the kit's flop, square clock at the spec frequency, RESET_B high) and
-sg13g2_dlygate4sd3_1 (the kit's delay gate).  Each is measured on the kit's spice/ netlist and on
-its klayout-pex extraction (ivrclk.pex.extract_kit_cell, which ties the VSS.P0.nSD-style diffusion
-nodes kpex leaves off the rail), at the typical corner.
+datasheet: sg13g2_dfrbp_1 (the kit's flop, RESET_B high) and sg13g2_dlygate4sd3_1 (the kit's delay
+gate).  Each is measured on the kit's spice/ netlist and on its klayout-pex extraction
+(ivrclk.pex.extract_kit_cell, which ties the VSS.P0.nSD-style diffusion nodes kpex leaves off the
+rail), at the typical corner, the flop under a square clock at the spec frequency; and the flop
+again on its extraction under the same resonant sine as ours (the stated frequency, rail to rail),
+at every sign-off corner: the like-for-like reference of the datasheet and of the PPA targets.
 
   python -m ivrclk.compare_kit            measure into build/doc/kit_reference.json
   python -m ivrclk.compare_kit --update   ... and rewrite the committed views/doc/kit_reference.json
@@ -25,13 +27,18 @@ from .char import (CONSTRAINT_LOAD_PF, ENERGY_PATTERN_CYCLES, FlopBench, Runner,
                    parallel, pulse_clock, ramp_pwl, relpath, _ps)
 from .kit import Kit
 from .spec import corner as spec_corner
-from .spec import sine_period
+from .spec import signoff_corners, sine_frequency, sine_period
 
 FLOP = "sg13g2_dfrbp_1"
 DELAY = "sg13g2_dlygate4sd3_1"
 KIT_EDGE_20_80 = 0.0966e-9                 # an index point of the kit's Liberty (20-80% thresholds)
 KIT_EDGE_10_90 = KIT_EDGE_20_80 * 0.8 / 0.6
 CORNER = "tt"
+
+
+def sine_corners() -> list:
+    """The corners of the like-for-like comparison: the sign-off corners."""
+    return [c["name"] for c in signoff_corners()]
 
 
 def kit_json(root: Path = None) -> Path:
@@ -64,6 +71,22 @@ def flop_figures(net, runner) -> dict:
     vdd = float(spec_corner(CORNER)["vdd"])
     fb = FlopBench(net, CORNER, runner, enable="none", tag="kit",
                    clock_wave=pulse_clock(vdd, KIT_EDGE_10_90), fixed={"RESET_B": 1})
+    rise, fall, act, h0, h1 = parallel([
+        lambda: fb.clk_to_q(CONSTRAINT_LOAD_PF, "rise"), lambda: fb.clk_to_q(CONSTRAINT_LOAD_PF, "fall"),
+        lambda: fb.energy_pattern(0, True), lambda: fb.energy_pattern(0, False, q0=0),
+        lambda: fb.energy_pattern(0, False, q0=1)])
+    return {"clk_q_rise": rise["clkq"], "clk_q_fall": fall["clkq"],
+            "energy_active": act["supply"], "clock_source_active": act["clock_source"],
+            "clock_pin_charge_swing": act["clock_pin_charge_swing"],
+            "energy_d0_held": h0["supply"], "energy_d1_held": h1["supply"],
+            "clock_source_held": (h0["clock_source"] + h1["clock_source"]) / 2}
+
+
+def flop_sine_figures(net, corner: str, runner) -> dict:
+    """The kit flop under our sine (RESET_B high), by our own benches at the corner: clk->Q at 5 fF
+    (D at its reference arrival, the stated history), energy per cycle with D toggling and held,
+    the sine source's net energy and the clock pin's charge x VDD (mean over the toggling cycles)."""
+    fb = FlopBench(net, corner, runner, enable="none", tag=f"kit_sine_{corner}", fixed={"RESET_B": 1})
     rise, fall, act, h0, h1 = parallel([
         lambda: fb.clk_to_q(CONSTRAINT_LOAD_PF, "rise"), lambda: fb.clk_to_q(CONSTRAINT_LOAD_PF, "fall"),
         lambda: fb.energy_pattern(0, True), lambda: fb.energy_pattern(0, False, q0=0),
@@ -132,8 +155,11 @@ def measure(workers=None) -> dict:
         for kind in ("schematic", "extracted"):
             jobs[(FLOP, kind)] = lambda kind=kind: flop_figures(nets[FLOP][kind], runner)
             jobs[(DELAY, kind)] = lambda kind=kind: delay_figures(nets[DELAY][kind], runner)
+        for c in sine_corners():
+            jobs[(FLOP, "sine", c)] = lambda c=c: flop_sine_figures(nets[FLOP]["extracted"], c, runner)
         res = dict(zip(jobs, parallel(jobs.values())))
-        cpu, runs = runner.cpu["kit"], runner.runs["kit"]
+        cpu = sum(v for k, v in runner.cpu.items() if k.startswith("kit"))
+        runs = sum(v for k, v in runner.runs.items() if k.startswith("kit"))
     slew = KIT_EDGE_20_80 * 1e9
     # the CPU time is printed, not kept: a committed view holds only what two builds reproduce
     print(f"kit reference: {runs} ngspice runs, {cpu:.1f} s CPU", flush=True)
@@ -143,6 +169,8 @@ def measure(workers=None) -> dict:
         out["cells"][cell] = {"area_um2": kit_area(cell),
                               "netlists": {k: {"path": relpath(n.path), "sha": n.sha} for k, n in nets[cell].items()},
                               "schematic": res[(cell, "schematic")], "extracted": res[(cell, "extracted")]}
+    out["cells"][FLOP]["sine"] = {"frequency_hz": sine_frequency(), "netlist": "extracted",
+                                   **{c: res[(FLOP, "sine", c)] for c in sine_corners()}}
     out["cells"][FLOP]["kit_liberty"] = {
         "clk_q_rise": kit_liberty_value(FLOP, "Q", "CLK", "cell_rise", slew, CONSTRAINT_LOAD_PF) * 1e-9,
         "clk_q_fall": kit_liberty_value(FLOP, "Q", "CLK", "cell_fall", slew, CONSTRAINT_LOAD_PF) * 1e-9}

@@ -51,6 +51,59 @@ def _load_index(loads, load_pf):
     raise DatasheetError(f"load {load_pf} pF is not on the Liberty's load axis {loads}")
 
 
+KIT_FLOP = "sg13g2_dfrbp_1"
+DATA_EDGE_40 = 40e-12      # the data edge of the setup + hold figure
+
+
+def _constraint_at(lib: dict, pin: str, check: str, edge: str, data_edge_s: float, lib_path) -> float:
+    """A setup/hold table's entry (ns) at one point of its data-edge axis (an exact axis point)."""
+    axis = _constraint_axis(lib_path)
+    k = next((i for i, x in enumerate(axis) if abs(x * 1e-9 - data_edge_s) < 1e-15), None)
+    if k is None:
+        raise DatasheetError(f"{lib_path}: no {data_edge_s * 1e12:g} ps point on the data-edge axis {axis}")
+    return lib["pins"][pin]["timing"][("CLK", f"{check}_rising")][f"{edge}_constraint"][k]
+
+
+def like_for_like(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> dict:
+    """{corner: {figure: (ours, kit's flop or None, ours/kit or None)}}: our cell and the kit's flop
+    under the same sine, both extracted, at each corner the kit reference measured it at."""
+    figs = json.loads(Path(figures_path).read_text())
+    kit = json.loads(Path(kit_path).read_text())
+    fl = kit["cells"][KIT_FLOP]
+    sine = fl.get("sine")
+    if not sine:
+        raise DatasheetError(f"{kit_path}: no {KIT_FLOP} under the sine (python -m ivrclk.liberty --update)")
+    out = {}
+    for c in [c for c in spec()["corners"] if c in sine and c in figs["corners"] and c in lib_paths]:
+        lib = liberty.read(lib_paths[c])["cells"][cell.name]
+        q = lib["pins"]["Q"]["timing"][("CLK", "rising_edge")]
+        i5 = _load_index(_table_loads(lib_paths[c]), CONSTRAINT_LOAD_PF)
+        pats, k = figs["corners"][c]["patterns"], sine[c]
+        held = (pats["active_d0_held"]["supply"] + pats["active_d1_held"]["supply"]) / 2
+        setup_hold = sum(_constraint_at(lib, "D", chk, "rise", DATA_EDGE_40, lib_paths[c]) for chk in ("setup", "hold"))
+        rows = {
+            "area_um2": (lib["area"], fl["area_um2"]),
+            "clk_q_rise_ps": (q["cell_rise"][i5] * 1e3, k["clk_q_rise"] * 1e12),
+            "clk_q_fall_ps": (q["cell_fall"][i5] * 1e3, k["clk_q_fall"] * 1e12),
+            "energy_toggle_fj": (pats["active"]["supply"] * 1e15, k["energy_active"] * 1e15),
+            "energy_held_fj": (held * 1e15, (k["energy_d0_held"] + k["energy_d1_held"]) / 2 * 1e15),
+            "clock_pin_charge_fj": (pats["active"]["clock_pin_charge_swing"] * 1e15, k["clock_pin_charge_swing"] * 1e15),
+            "sine_source_net_fj": (pats["active"]["clock_source"] * 1e15, k["clock_source_active"] * 1e15),
+            "setup_plus_hold_rise_40ps_ps": (setup_hold * 1e3, None),
+        }
+        out[c] = {name: (a, b, a / b if b else None) for name, (a, b) in rows.items()}
+    return out
+
+
+LIKE_ROWS = {"area_um2": "area (um^2)", "clk_q_rise_ps": "clk->Q, Q rising (ps), 5 fF",
+             "clk_q_fall_ps": "clk->Q, Q falling (ps), 5 fF",
+             "energy_toggle_fj": "supply energy, D toggling every cycle (fJ/cycle)",
+             "energy_held_fj": "supply energy, D held (fJ/cycle)",
+             "clock_pin_charge_fj": "clock pin charge x VDD, mean over toggling cycles (fJ/cycle)",
+             "sine_source_net_fj": "sine source net energy, D toggling (fJ/cycle)",
+             "setup_plus_hold_rise_40ps_ps": "setup + hold, D rising, 40 ps data edge (ps)"}
+
+
 def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
     corners = list(lib_paths)
     libs = {}
@@ -86,7 +139,8 @@ def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
       f"committed Liberty and measurement files; do not edit.\n\n")
     w(f"Netlist characterized: `{figs['netlist']['path']}` ({figs['netlist']['kind']}).  "
       "Bench conventions (reference arrival, setup/hold criterion, power convention) are stated in the "
-      "header of each Liberty file.\n\n")
+      "header of each Liberty file.  Setup and hold below are for D and EN ramps as slow as the sine's own "
+      "edge; the Liberty's tables give them from a 20 ps data edge up.\n\n")
     # --- our figures ------------------------------------------------------------------------
     w("## Figures\n\n")
     w("| figure | " + " | ".join(sig) + " |\n|---|" + "---|" * len(sig) + "\n")
@@ -101,7 +155,8 @@ def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
             continue
         for check in ("setup", "hold"):
             for edge in ("rise", "fall"):
-                vals = [libs[c]["pins"][pin]["timing"][("CLK", f"{check}_rising")][f"{edge}_constraint"][0] for c in sig]
+                # the table's last point: data ramps with the sine's own edge (its other points: the Liberty)
+                vals = [libs[c]["pins"][pin]["timing"][("CLK", f"{check}_rising")][f"{edge}_constraint"][-1] for c in sig]
                 w(f"| {check} {pin} {'rising' if edge == 'rise' else 'falling'} (ps) | " +
                   " | ".join(_ps(v) for v in vals) + " |\n")
     w("| leakage, mean of states (nW) | " +
@@ -128,12 +183,31 @@ def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
                        for c in energy_corners)
     w(f"\nThe sine returns most of the clock pin's charge: the pin swings {swings} "
       f"(charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.\n\n")
-    # --- kit comparison ---------------------------------------------------------------------
+    # --- the kit's flop under the same sine ----------------------------------------------------
+    like = like_for_like(cell, lib_paths, figures_path, kit_path)
+    w(f"## Beside the kit's flop under the same sine ({', '.join(like)}, both extracted)\n\n")
+    w(f"sg13g2_dfrbp_1 (RESET_B high) measured by `ivrclk.compare_kit` with our own benches on its klayout-pex "
+      f"extraction, clocked by the same {f_hz / 1e6:g} MHz rail-to-rail sine as ours, D and Q as ours "
+      f"(Q load {CONSTRAINT_LOAD_PF * 1e3:g} fF, D at its reference arrival, the same energy windows).  "
+      "ours / kit < 1 is better.\n\n")
+    w("| like for like | " + " | ".join(f"{c}: {who}" for c in like for who in (cell.name, KIT_FLOP, "ours / kit"))
+      + " |\n|---|" + "---|" * (3 * len(like)) + "\n")
+    for key, label in LIKE_ROWS.items():
+        row = []
+        for c in like:
+            a, b, r = like[c][key]
+            row += [f"{a:.2f}" if key.endswith("_fj") else f"{a:g}" if key == "area_um2" else f"{a:.1f}",
+                    "-" if b is None else f"{b:.2f}" if key.endswith("_fj") else f"{b:g}" if key == "area_um2" else f"{b:.1f}",
+                    "-" if r is None else f"{r:.3f}"]
+        w(f"| {label} | " + " | ".join(row) + " |\n")
+    w("\n")
+    # --- kit comparison, square clock ---------------------------------------------------------
     fl, dl = kit["cells"]["sg13g2_dfrbp_1"], kit["cells"]["sg13g2_dlygate4sd3_1"]
     edge_ps = kit["clock_edge_20_80_s"] * 1e12
-    w("## Beside the kit's cells (tt, 1.2 V, same benches)\n\n")
+    w("## Beside the kit's cells under a square clock (tt, 1.2 V, same benches)\n\n")
     w(f"Kit cells measured by `ivrclk.compare_kit` on their klayout-pex extraction (kit schematic in brackets); "
-      f"the kit flop with a square clock at {f_hz / 1e6:g} MHz, 20-80% edge {edge_ps:.1f} ps, RESET_B high; "
+      f"the kit flop with a square clock at {f_hz / 1e6:g} MHz, 20-80% edge {edge_ps:.1f} ps, RESET_B high "
+      "(the clock a CMOS flop is built for; the table above is the like-for-like one); "
       f"loads {kit['load_pf'] * 1e3:g} fF.  'kit Liberty' is the kit's own typical table at that edge and load, "
       "a check of our benches.\n\n")
     ours_q = libs["tt"]["pins"]["Q"]["timing"][("CLK", "rising_edge")]
@@ -178,6 +252,16 @@ def _table_loads(lib_path) -> list:
                 if name == "index_2":
                     return [float(x) for x in args[0][0].strip('"').split(",")]
     raise DatasheetError(f"{lib_path}: no ivrclk_delay_sine_x_load template")
+
+
+def _constraint_axis(lib_path) -> list:
+    lib = liberty.parse(Path(lib_path).read_text(), lib_path)
+    for t in lib.find("lu_table_template"):
+        if t.name() == "ivrclk_constraint_sine":
+            for name, args in t.complex:
+                if name == "index_2":
+                    return [float(x) for x in args[0][0].strip('"').split(",")]
+    raise DatasheetError(f"{lib_path}: no ivrclk_constraint_sine template")
 
 
 def committed_sources(cell) -> tuple:

@@ -201,7 +201,7 @@ def spice_deck(cell, netlist: Path, corner: str, stim: Stimulus, swing: float = 
         _pwl(stim, "D", vdd),
         _pwl(stim, "EN", vdd),
         f"CQ Q 0 {Q_LOAD_F:.3g}",
-        f".tran 10p {stim.end_ns():.3f}n",
+        f".tran 25p {stim.end_ns():.3f}n",      # maximum step: the edges themselves set finer steps
         ".options klu",   # same answers as SPARSE here, about 15% faster on extracted netlists
         # PWL corners closer than ngspice's default minimum breakpoint gap (measured: at 100 MHz, swing
         # 0.9, tt, "timestep too small" at 95.4 ns without it)

@@ -8,7 +8,7 @@ takes its entry value half a period later, EN rises at the next falling crossing
 of settling D toggles 100 times over the 25 counted cycles, four times a cycle at pseudo-random
 phases (a fixed seed), so a node that only moves at D's first change after entry is seen.
 Crossings are counted in each entry's window from every time point ngspice computed (.tran step
-10p); the four windows make 100 counted cycles a run.
+25p); the four windows make 100 counted cycles a run.
 
 Circuit faults this gate owns (ivrclk.faults: EN and CLK swapped, the EN clamps removed) must fail
 it; see tests/test_gating.py.
@@ -205,8 +205,10 @@ def gating_deck(cell, netlist: Path, corner: str, frequency: float, swing: float
     lines += [
         ".control",
         "set filetype=binary",
-        # nothing before the first window is kept; the step is 10p throughout
-        f"tran 10p {entries[-1].t1:.4f}n {entries[0].t0:.4f}n",
+        # nothing before the first window is kept.  Maximum step 25p: the same crossings as 10p at half
+        # the cost (measured: the D-on-top fault's dp crosses 2 times at ss, 200 MHz, swing 1.1 at 10, 25
+        # and 50p; the clamps-removed fault crosses at tt and ss, 100 MHz; the good cell at none)
+        f"tran 25p {entries[-1].t1:.4f}n {entries[0].t0:.4f}n",
         f"write {raw_name} {' '.join(saves)}",
         ".endc",
         ".end",

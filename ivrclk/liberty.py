@@ -127,7 +127,9 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
                    f"peak-to-peak of {r['swing_of_vdd'][0]:g}-{r['swing_of_vdd'][1]:g} x VDD about VDD/2 at "
                    f"{', '.join(r['corners'])} (spec.yaml operating_range); CLK min_period is the fastest.")(operating_range()),
         f"Transition index: the sine's 10-90% edge, {conv['t1090'] * NS:.6g} ns (asin(0.8)/(pi f)); slew thresholds",
-        "10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.",
+        "10/90, delay thresholds 50.  D and EN bench ramps are linear; their 10-90% time is the sine's edge,",
+        "except in the setup/hold tables, whose constrained_pin_transition axis is that ramp's 10-90% time:",
+        f"{', '.join(f'{e * NS:.6g}' for e in conv['data_edges'])} ns (real data edges, then the sine's own).",
         "History (every bench): a DC operating point with Q held by the bench (its storage nets set, not",
         "left to the solver), D = Q and EN low unless stated, the clock stopped at its trough; edge 0",
         "changes nothing; edge 1 is measured.  The slowest history of this flop: with the clock running,",
@@ -166,7 +168,13 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         f"{conv['probes']} interior probes, required monotonic (fail...fail pass...pass),",
         f"then {conv['bisection_steps']} halvings (~0.5 ps); the value is the passing end, and every point "
         "2, 5, 10 ... 320 ps above it",
-        "must pass too (else it moves above the failing point: the contiguous safe side).",
+        "must pass too (else it moves above the failing point: the contiguous safe side).  That search is",
+        "run for every case at the sine's edge.  Each faster data edge, from the slowest down, starts from",
+        f"the point above it: the case that decided that point is searched in [seed -+ {conv['seed_half_width'] * 1e12:g} ps], "
+        "an end that",
+        f"does not hold moving outward by doubling steps, halved to {conv['seed_resolution'] * 1e12:g} ps; points "
+        f"{', '.join(f'{x * 1e12:g}' for x in conv['seed_safe_offsets'])} ps above must",
+        "pass too; the other case is run once at that value and searched likewise only if it fails there.",
         "Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)",
         "over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power",
         "(when EN/D/Q, every state): supply energy of one whole cycle without data change, half as",
@@ -232,8 +240,9 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
     w("  voltage_map (VSS, 0);\n")
     w(f"  lu_table_template (ivrclk_delay_sine_x_load) {{\n    variable_1 : input_net_transition;\n"
       f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{idx}\");\n    index_2 (\"{loads}\");\n  }}\n")
+    data_idx = _row(fig["data_edges"], NS)
     w(f"  lu_table_template (ivrclk_constraint_sine) {{\n    variable_1 : related_pin_transition;\n"
-      f"    variable_2 : constrained_pin_transition;\n    index_1 (\"{idx}\");\n    index_2 (\"{idx}\");\n  }}\n")
+      f"    variable_2 : constrained_pin_transition;\n    index_1 (\"{idx}\");\n    index_2 (\"{data_idx}\");\n  }}\n")
     w(f"  power_lut_template (ivrclk_power_sine_x_load) {{\n    variable_1 : input_transition_time;\n"
       f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{idx}\");\n    index_2 (\"{loads}\");\n  }}\n")
     w(f"  power_lut_template (ivrclk_power_sine) {{\n    variable_1 : input_transition_time;\n"
@@ -284,11 +293,11 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
                        f"        fall_power (ivrclk_power_sine) {{\n          values (\"{_n(e['fall'] * PJ)}\");\n        }}\n"
                        f"      }}\n")
         for check in ("setup", "hold"):
-            r = char.constraint_value(fig, pin, check, "rise") * NS
-            f = char.constraint_value(fig, pin, check, "fall") * NS
+            r = _row(char.constraint_row(fig, pin, check, "rise"), NS)
+            f = _row(char.constraint_row(fig, pin, check, "fall"), NS)
             blk.append(f"      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {check}_rising;\n"
-                       f"        rise_constraint (ivrclk_constraint_sine) {{\n          values (\"{_n(r)}\");\n        }}\n"
-                       f"        fall_constraint (ivrclk_constraint_sine) {{\n          values (\"{_n(f)}\");\n        }}\n"
+                       f"        rise_constraint (ivrclk_constraint_sine) {{\n          values (\"{r}\");\n        }}\n"
+                       f"        fall_constraint (ivrclk_constraint_sine) {{\n          values (\"{f}\");\n        }}\n"
                        f"      }}\n")
         blk.append("    }\n")
         blocks[pin] = blk

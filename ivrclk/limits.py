@@ -5,7 +5,11 @@ The gate measures every figure itself on the netlist it is given (its own FlopBe
 file), under the conditions the manifest states next to its limits (Q load, data edge):
   clkq_rise_ps, clkq_fall_ps        clk->Q (CLK 50% to Q 50%), D at its reference arrival
   d_setup_rise_ps ... d_hold_fall_ps  D setup/hold by the Liberty's criterion (FlopBench.judge), the
-                                    worst of "Q must move" and "Q must stay", at the stated data edge
+                                    worst of "Q must move" and "Q must stay", at the stated data edge:
+                                    held when both pass with D x = the limit from the edge and at
+                                    SAFE_SIDE points beyond it (the contiguous passing side); a
+                                    limit is a pass/fail point, so no search (the Liberty's 40 ps
+                                    column gives the value)
   energy_toggle_fj, energy_gated_aj supply energy per cycle, D toggling every cycle, EN low / high
   clk_cap_ff                        CLK pin capacitance as the Liberty's: (rise + fall) / 2, EN low
 Sides: every figure has an upper limit.  clk->Q has a lower one too (STA's hold check of the next
@@ -42,6 +46,16 @@ CONDITIONS = ("load_ff", "data_edge_ps")
 PROBES = 4            # interior probes of the bracket (the monotonic check), as the Liberty's
 STEPS = 7             # halvings after them: setup 2.25 ns/5/128 = 3.5 ps, hold 3.25 ns/5/128 = 5.1 ps
 SAFE_SIDE = (5e-12, 20e-12, 80e-12)   # all must pass above the result, or the search goes on above
+
+
+@dataclass(frozen=True)
+class AtLimit:
+    """A figure decided at its limit (setup/hold): held (<= the limit) or not (above it)."""
+    limit: float        # manifest units
+    held: bool
+
+    def __format__(self, spec) -> str:
+        return f"{'<=' if self.held else '>'}{self.limit:g}"
 
 
 class LimitsError(RuntimeError):
@@ -85,6 +99,11 @@ def judge(figures: dict, lims: dict) -> list:
         v = figures.get(fig)
         if v is None:
             out.append(f"{fig}: not measured")
+        elif isinstance(v, AtLimit):
+            if v.limit != sides.get("max"):
+                out.append(f"{fig}: decided at {v.limit:g} {unit}, not at its max {sides.get('max')} {unit}")
+            elif not v.held:
+                out.append(f"{fig} = {v} {unit}, above its max {sides['max']:g} {unit}")
         elif "max" in sides and v > sides["max"]:
             out.append(f"{fig} = {v:.4g} {unit}, above its max {sides['max']:g} {unit}")
         elif "min" in sides and v < sides["min"]:
@@ -121,6 +140,12 @@ def constraint(fb: char.FlopBench, arc) -> float:
     raise char.CharError(f"{fb.netlist.path} at {fb.corner} {arc}: no contiguous passing side above {b:.4e} s")
 
 
+def held_at(fb: char.FlopBench, arcs_, limit_s: float) -> bool:
+    """Do all arcs pass with the pin x = limit_s from the edge, and at SAFE_SIDE points beyond it?"""
+    jobs = [lambda a=a, x=x: fb.passes_at(a, x) for a in arcs_ for x in [limit_s] + [limit_s + d for d in SAFE_SIDE]]
+    return all(char.parallel(jobs))
+
+
 def arcs(fb: char.FlopBench) -> dict:
     """figure -> the arcs whose worst value it is (both output behaviours, as the Liberty's)."""
     D = fb.data
@@ -133,8 +158,9 @@ def arcs(fb: char.FlopBench) -> dict:
     return out
 
 
-def measure(netlist: char.Netlist, corner: str, cond: dict, runner: char.Runner) -> dict:
-    """Every figure of FIGURES at one corner, in manifest units."""
+def measure(netlist: char.Netlist, corner: str, cond: dict, runner: char.Runner, lims: dict = None) -> dict:
+    """Every figure of FIGURES at one corner, in manifest units; with lims, setup and hold are decided
+    at their max (AtLimit), else searched."""
     load_pf = cond["load_ff"] * 1e-3
     fb = char.FlopBench(netlist, corner, runner, steer=True, data_t1090=cond["data_edge_ps"] * 1e-12)
     jobs = {"clkq_rise_ps": lambda: fb.clk_to_q(load_pf, "rise")["clkq"],
@@ -144,13 +170,19 @@ def measure(netlist: char.Netlist, corner: str, cond: dict, runner: char.Runner)
             "clk_cap_ff": lambda: sum(s["c_clk_rise"] + s["c_clk_fall"]
                                       for s in char.parallel([lambda q=q: fb.steady(0, q, load_pf)
                                                               for q in (0, 1)])) / 4}
+    at_limit = {}
     for fig, its_arcs in arcs(fb).items():
-        jobs[fig] = lambda its_arcs=its_arcs: max(char.parallel([lambda a=a: constraint(fb, a)
-                                                                for a in its_arcs]))
+        if lims is not None and "max" in lims.get(fig, {}):
+            m = lims[fig]["max"]
+            at_limit[fig] = m
+            jobs[fig] = lambda its_arcs=its_arcs, m=m, fig=fig: held_at(fb, its_arcs, m * FIGURES[fig][0])
+        else:
+            jobs[fig] = lambda its_arcs=its_arcs: max(char.parallel([lambda a=a: constraint(fb, a)
+                                                                    for a in its_arcs]))
     # searches first: they are the long chains
     names = sorted(jobs, key=lambda k: not k.startswith("d_"))
     values = char.parallel([jobs[k] for k in names])
-    return {k: v / FIGURES[k][0] for k, v in zip(names, values)}
+    return {k: AtLimit(at_limit[k], v) if k in at_limit else v / FIGURES[k][0] for k, v in zip(names, values)}
 
 
 @dataclass
@@ -170,12 +202,19 @@ class Verdict:
 
     def margins(self) -> dict:
         """figure -> {side: distance inside that limit} (negative: outside)."""
-        return {k: {side: (lim - self.figures[k]) * (1 if side == "max" else -1) for side, lim in sides.items()}
+        def margin(v, side, lim):
+            if isinstance(v, AtLimit):
+                return 0.0 if v.held else float("-inf")
+            return (lim - v) * (1 if side == "max" else -1)
+        return {k: {side: margin(self.figures[k], side, lim) for side, lim in sides.items()}
                 for k, sides in self.limits.items() if k in self.figures}
 
     def report(self) -> str:
         head = f"{self.cell} {self.corner} ({char.relpath(self.netlist)}, {self.runs} runs, {self.cpu_s:.0f} s CPU)"
-        rows = [f"  {k:17s} {self.figures[k]:8.4g} {FIGURES[k][1]}  limit {self.limits[k]}  margin "
+        def value(k):
+            v = self.figures[k]
+            return f"{v:>8}" if isinstance(v, AtLimit) else f"{v:8.4g}"
+        rows = [f"  {k:17s} {value(k)} {FIGURES[k][1]}  limit {self.limits[k]}  margin "
                 + " ".join(f"{side} {m:+.4g}" for side, m in self.margins()[k].items()) for k in self.figures]
         tail = [f"  OUTSIDE: {f}" for f in self.failures] or ["  every figure within its limits"]
         return "\n".join([head, *rows, *tail])
@@ -190,7 +229,7 @@ def check(cell, corner: str, netlist: Path = None, run_dir: Path = None, workers
     path = net.path
     run_dir = run_dir or BUILD / "run" / "limits" / cell.name / ("good" if netlist is None else "given") / corner
     with char.Runner(run_dir, workers) as runner:
-        figures = measure(net, corner, cond, runner)
+        figures = measure(net, corner, cond, runner, lims)
         runs, cpu = runner.runs[corner], runner.cpu[corner]
     return Verdict(cell.name, corner, path, figures, lims, judge(figures, lims), runs, cpu)
 

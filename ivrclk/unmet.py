@@ -30,8 +30,13 @@ COLUMNS = ("item", "kind", "what", "target", "measured", "where")
 SECTIONS = {
     "cells": ("cell", ("id", "what")),
     "deliverables": ("deliverable", ("id", "what", "built_when")),
-    "targets": ("target", ("id", "figure", "target", "measured", "where", "met")),
+    "targets": ("target", ("id", "figure", "cell", "corner", "key", "of")),
 }
+# a target's figure: `key` of the like-for-like table (datasheet.like_for_like) of `cell` at `corner`,
+# `of` ours or the ratio ours / kit's flop, held to exactly one bound
+TARGET_OF = ("ours", "ratio")
+TARGET_BOUNDS = ("at_most", "at_least")
+UNITS = {"_ps": "ps", "_fj": "fJ", "_um2": "um^2"}
 CHECK_OPS = {"file": (), "cells": (), "spec": ("equals", "includes")}   # check kind -> its operators
 CELL_NAME = re.compile(r"^ivrclk_[a-z0-9]+_[0-9]+$")                     # the README's naming grammar
 
@@ -42,16 +47,47 @@ class UnmetError(RuntimeError):
 
 @dataclass(frozen=True)
 class Repo:
-    """What 'built' is decided from: the repo root (for file checks), spec.yaml and the registry's names."""
+    """What 'built' is decided from: the repo root (for file checks), spec.yaml and the registry's names;
+    measure(target) gives a target's figure from the committed views (None: not measured yet)."""
     root: Path
     spec: dict
     cells: frozenset
+    measure: object = None
+
+
+def committed_measure(target: dict):
+    """A target's figure from the committed views: the like-for-like table of its cell's datasheet."""
+    from . import datasheet
+    from .cells import registry
+    cell = registry().get(target["cell"])
+    if cell is None:
+        return None
+    like = datasheet.like_for_like(cell, *datasheet.committed_sources(cell))
+    row = like.get(target["corner"], {}).get(target["key"])
+    if row is None:
+        raise UnmetError(f"{BRIEF_FILE}: target {target['id']}: no {target['key']} at {target['corner']} in the "
+                         f"like-for-like table of {target['cell']} (keys: {sorted(next(iter(like.values()), {}))})")
+    return row[2] if target["of"] == "ratio" else row[0]
 
 
 def repo() -> Repo:
     from .cells import registry
     from .spec import spec
-    return Repo(ROOT, spec(), frozenset(registry()))
+    return Repo(ROOT, spec(), frozenset(registry()), committed_measure)
+
+
+def target_row(t: dict, value) -> "Row | None":
+    """The target's row if it is not met (or not measured), else None."""
+    bound = next(k for k in TARGET_BOUNDS if k in t)
+    limit = float(t[bound])
+    unit = "x" if t["of"] == "ratio" else " " + next((u for suffix, u in UNITS.items() if t["key"].endswith(suffix)), "")
+    fmt = lambda v: f"{v:.2f}{unit}" if t["of"] == "ratio" else f"{v:.1f}{unit}"
+    where = f"views/doc/{t['cell']}.md, like for like at {t['corner']}"
+    want = f"{'<=' if bound == 'at_most' else '>='} {limit:g}{unit}"
+    if value is None:
+        return Row(t["id"], "target", t["figure"], want, "not measured yet", where)
+    met = value <= limit if bound == "at_most" else value >= limit
+    return None if met else Row(t["id"], "target", t["figure"], want, fmt(value), where)
 
 
 @dataclass(frozen=True)
@@ -137,10 +173,14 @@ def load_brief(path: Path = BRIEF_FILE) -> dict:
                     raise UnmetError(f"{where} ({iid}): built_when must be a non-empty list of checks")
                 for check in item["built_when"]:
                     _validate_check(check, f"{where} ({iid})")
-            if section == "targets" and not isinstance(item["met"], bool):
-                raise UnmetError(f"{where} ({iid}): met must be true or false")
+            if section == "targets":
+                bounds = [k for k in TARGET_BOUNDS if k in item]
+                if len(bounds) != 1 or isinstance(item[bounds[0]], bool) or not isinstance(item[bounds[0]], (int, float)):
+                    raise UnmetError(f"{where} ({iid}): needs exactly one of {', '.join(TARGET_BOUNDS)}, a number")
+                if item["of"] not in TARGET_OF:
+                    raise UnmetError(f"{where} ({iid}): of must be one of {', '.join(TARGET_OF)}")
             for k in required:
-                if k not in ("id", "built_when", "met"):
+                if k not in ("id", "built_when"):
                     item[k] = _text(item[k], f"{where} ({iid}).{k}")
         brief[section] = items
     return brief
@@ -173,8 +213,10 @@ def unmet_rows(brief: dict, r: Repo) -> list:
     rows = [Row(c["id"], "cell", c["what"]) for c in brief["cells"] if c["id"] not in r.cells]
     rows += [Row(d["id"], "deliverable", d["what"]) for d in brief["deliverables"]
              if not all(check_holds(c, r) for c in d["built_when"])]
-    rows += [Row(t["id"], "target", t["figure"], t["target"], t["measured"], t["where"])
-             for t in brief["targets"] if not t["met"]]
+    for t in brief["targets"]:
+        row = target_row(t, r.measure(t) if r.measure else None)
+        if row is not None:
+            rows.append(row)
     return rows
 
 

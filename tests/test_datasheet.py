@@ -46,8 +46,9 @@ def test_datasheet_figures_are_the_liberty_figures(cell):
         q = lib["pins"]["Q"]["timing"][("CLK", "rising_edge")]
         assert row(text, "clk->Q, Q rising (ps)")[n] == f"{q['cell_rise'][i] * 1e3:.1f}"
         assert row(text, "clk->Q, Q falling (ps)")[n] == f"{q['cell_fall'][i] * 1e3:.1f}"
-        setup = lib["pins"]["D"]["timing"][("CLK", "setup_rising")]["rise_constraint"][0]
-        hold = lib["pins"]["D"]["timing"][("CLK", "hold_rising")]["fall_constraint"][0]
+        # the tables' last point: data ramps with the sine's edge
+        setup = lib["pins"]["D"]["timing"][("CLK", "setup_rising")]["rise_constraint"][-1]
+        hold = lib["pins"]["D"]["timing"][("CLK", "hold_rising")]["fall_constraint"][-1]
         assert row(text, "setup D rising (ps)")[n] == f"{setup * 1e3:.1f}"
         assert row(text, "hold D falling (ps)")[n] == f"{hold * 1e3:.1f}"
     # energy per cycle: one column group (supply, power, sine source) per sign-off corner, its VDD stated
@@ -88,13 +89,20 @@ def test_kit_reference_regenerates_within_the_gate():
         pytest.fail(f"{gold_p}: no committed kit reference; run `python -m ivrclk.liberty --update`")
     gold = json.loads(gold_p.read_text())
     new = compare_kit.measure()
+    assert set(new["cells"]) == set(gold["cells"])
     for cell, g in gold["cells"].items():
         assert new["cells"][cell]["area_um2"] == g["area_um2"]
-        for kind in ("schematic", "extracted", "kit_liberty"):
-            for k, v in g[kind].items():
+        assert set(new["cells"][cell]) == set(g), (cell, sorted(g), sorted(new["cells"][cell]))
+        groups = [(kind, g[kind], new["cells"][cell][kind]) for kind in ("schematic", "extracted", "kit_liberty")]
+        if "sine" in g:      # the flop under our sine, per sign-off corner
+            assert {c for c in g["sine"] if c in spec()["corners"]} == set(spec()["signoff_corners"])
+            groups += [(f"sine {c}", g["sine"][c], new["cells"][cell]["sine"][c]) for c in spec()["signoff_corners"]]
+        for kind, old_fig, new_fig in groups:
+            assert set(old_fig) == set(new_fig), (cell, kind)
+            for k, v in old_fig.items():
                 unit = "time" if ("clk_q" in k or "delay" in k) else "energy"
                 scale = 1e9 if unit == "time" else 1e12
-                assert liberty.within(v * scale, new["cells"][cell][kind][k] * scale, unit), (cell, kind, k)
+                assert liberty.within(v * scale, new_fig[k] * scale, unit), (cell, kind, k)
 
 
 def test_missing_view_is_named(tmp_path):

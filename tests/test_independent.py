@@ -70,9 +70,14 @@ def test_bench_source(cell, corner, measured):
 @pytest.mark.parametrize("cell", FLOPS)
 def test_bench_self_consistent(cell, corner, measured):
     m = measured(cell, corner)
-    for name, arc in m["constraints"]["arcs"].items():
-        assert arc["all_bracketed"], f"{name}: search did not bracket a boundary: {arc}"
-        assert arc["fine"] and arc["resolution"] <= 0.5e-12 + 1e-18, f"{name}: not resolved at the fine step: {arc}"
+    assert len(m["constraint_edges"]) >= 4, m["constraint_edges"]
+    runs = [r for r in m["constraints_by_edge"] if r is not None] + [m["constraints"]]
+    assert len(runs) == len(m["constraint_edges"])
+    for run in runs:
+        for name, arc in run["arcs"].items():
+            where = f"{name} at a {run['t1090'] * 1e12:g} ps data edge"
+            assert arc["all_bracketed"], f"{where}: search did not bracket a boundary: {arc}"
+            assert arc["fine"] and arc["resolution"] <= 0.5e-12 + 1e-18, f"{where}: not resolved at the fine step: {arc}"
     assert all(s["state_held"] for s in m["leakage"]["states"])
     # a Q rise draws C_L V^2 more from the supply per unit of load, a fall about nothing more
     e = m["energy"]
@@ -228,3 +233,49 @@ def test_tolerance_arithmetic():
     assert not libread.when_true("(EN | !D)", {"EN": 0, "D": 1})
     assert libread.when_true("IQ'", libread.state_names({"Q": 0}))
     assert datasheet.printed("0.01") == (0.01, 0.005) and datasheet.printed("52.97 / 1.5", 1) == (1.5, 0.05)
+
+
+# ---- STA reads the data-edge axis as ngspice measures it (issue 7) ----
+def _sta_hold(cell, corner, edge_s, run_dir):
+    """OpenSTA's library hold time at u1/D on a two-flop path u0 -> u1 with the data transition at
+    u1/D assigned to edge_s, the clock the sine: {'rise': s, 'fall': s} by the data's direction."""
+    from ivrclk import sta
+    c = cells.cell(cell)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    net = run_dir / "two_flops.v"
+    net.write_text(
+        "module two_flops (CLK, EN, D, Q);\n  input CLK, EN, D;\n  output Q;\n  wire m;\n"
+        f"  {cell} u0 (.CLK(CLK), .EN(EN), .D(D), .Q(m));\n"
+        f"  {cell} u1 (.CLK(CLK), .EN(EN), .D(m), .Q(Q));\nendmodule\n")
+    edge = spec.sine_edge_10_90() * 1e9
+    script = [f"read_liberty {{{c.liberty(corner).resolve()}}}", f"read_verilog {{{net.resolve()}}}",
+              "link_design two_flops",
+              f"create_clock -name sine -period {spec.sine_period() * 1e9:.6g} [get_ports CLK]",
+              f"set_clock_transition {edge:.6g} [get_clocks sine]",
+              "set_input_delay 0 -clock sine [get_ports {D EN}]",
+              f"set_assigned_transition {edge_s * 1e9:.6g} [get_pins u1/D]"]
+    for d in ("rise", "fall"):
+        script += [f'puts "IVRCLK_{d}"',
+                   f"report_checks -path_delay min -through [get_pins u0/Q] -{d}_to [get_pins u1/D] -digits 5"]
+    out = sta.run_script("\n".join(script) + "\n", run_dir, "hold")
+    holds = {}
+    for d in ("rise", "fall"):
+        part = out.split(f"IVRCLK_{d}", 1)[1].split("IVRCLK_", 1)[0]
+        line = next(l for l in part.splitlines() if "library hold time" in l)
+        holds[d] = float(line.split()[0]) * 1e-9
+    return holds
+
+
+@pytest.mark.parametrize("corner", SHEET_CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_sta_hold_at_a_40ps_data_edge_is_what_ngspice_measures(cell, corner, measured):
+    """The hold OpenSTA takes from our Liberty for a 40 ps data edge equals our own ngspice search's at
+    that edge on the extracted netlist, within the arc limit (5% or 2 ps)."""
+    m = measured(cell, corner)
+    edges = m["constraint_edges"]
+    i = min(range(len(edges)), key=lambda k: abs(edges[k] - 40e-12))
+    assert abs(edges[i] - 40e-12) < 1e-15, f"no 40 ps point on the axis {edges}"
+    holds = _sta_hold(cell, corner, 40e-12, BUILD / "run" / "independent" / "sta_hold" / cell / corner)
+    for d in ("rise", "fall"):
+        ours = compare.arcs_at(m, i)[f"D_{d}_hold"]["value"]
+        assert abs(holds[d] - ours) <= max(0.05 * abs(ours), 2e-12), (d, holds[d], ours)

@@ -363,3 +363,20 @@ def test_missing_area_is_an_error(tmp_path):
     ghost = replace(c, name="no_such_cell")
     with pytest.raises(liberty.AreaError, match="no_such_cell"):
         liberty.cell_area(ghost)
+
+
+# ---- the setup/hold tables' data-edge axis (issue 7) -------------------------------------------------
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_constraint_tables_carry_the_data_edge_axis(cell, corner):
+    """D and EN setup/hold tables: a constrained-pin transition axis of at least 4 points from 20 ps
+    (a real data edge) up to the sine's own 10-90% edge, one value per point."""
+    text = cell.liberty(corner).read_text()
+    tmpl = re.search(r"lu_table_template \(ivrclk_constraint_sine\) \{(.*?)\}", text, re.S).group(1)
+    assert "variable_2 : constrained_pin_transition;" in tmpl
+    axis = [float(x) for x in re.search(r'index_2 \("([^"]*)"\)', tmpl).group(1).split(",")]
+    assert len(axis) >= 4 and axis == sorted(axis)
+    assert axis[0] <= 0.020 + 1e-9
+    assert axis[-1] == pytest.approx(sine_edge_10_90() * 1e9, rel=1e-5)
+    for m in re.finditer(r"(rise|fall)_constraint \(ivrclk_constraint_sine\) \{\s*values \(\"([^\"]*)\"\)", text):
+        assert len(m.group(2).split(",")) == len(axis), m.group(0)

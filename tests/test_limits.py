@@ -136,3 +136,20 @@ def test_bench_ramps_d_and_en_at_the_data_edge(tmp_path):
     assert char.pulse_start(e1 + 100e-12, t1090=40e-12) == pytest.approx(e1 - lead)
     assert char.pulse_start(e1 - lead, t1090=40e-12) == pytest.approx(e1 - lead - char.PULSE_GAP * 50e-12)
     assert char.pulse_start(e1 + 100e-12) == char.pulse_start(e1 + 100e-12, t1090=char.input_t1090())
+
+
+# --- setup/hold decided at the limit ------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", FLOPS)
+def test_setup_and_hold_are_decided_at_their_limit(name, corner):
+    """A setup/hold figure held at its max passes; one that fails there is outside, named with the
+    limit; one decided at any other point than the max is refused."""
+    lims = limits.limits(_cell(name), corner)
+    figs = {k: _inside(s) for k, s in lims.items()}
+    for fig in [k for k in lims if k.startswith("d_")]:
+        m = lims[fig]["max"]
+        assert limits.judge(dict(figs, **{fig: limits.AtLimit(m, True)}), lims) == []
+        got = limits.judge(dict(figs, **{fig: limits.AtLimit(m, False)}), lims)
+        assert got == [f"{fig} = >{m:g} ps, above its max {m:g} ps"], got
+        got = limits.judge(dict(figs, **{fig: limits.AtLimit(m + 1, True)}), lims)
+        assert len(got) == 1 and "not at its max" in got[0], got

@@ -7,6 +7,7 @@ import pytest
 
 from ivrclk import ROOT
 from ivrclk.unmet import BRIEF_FILE, UNMET_FILE, Repo, load_brief, problems, render, repo, table_lines, unmet_rows
+from ivrclk.unmet import target_row as unmet_target_row
 
 BRIEF = load_brief(BRIEF_FILE)
 UNMET_ROWS = unmet_rows(BRIEF, repo())
@@ -65,25 +66,54 @@ deliverables:
     what: a block
     built_when: [{spec: block.stages, equals: 16}, {spec: block.flops, includes: [ivrclk_a_1]}, {cells: [ivrclk_a_1]}]
 targets:
-  - {id: fig, figure: clk-q, target: "<= 1 ps", measured: 2 ps, where: tests/x.py, met: false}
-  - {id: fig_met, figure: clk-q ss, target: "<= 1 ps", measured: 1 ps, where: tests/x.py, met: true}
+  - {id: fig, figure: clk-q, cell: ivrclk_a_1, corner: tt, key: clk_q_rise_ps, of: ours, at_most: 1}
+  - {id: fig_met, figure: clk-q ss, cell: ivrclk_a_1, corner: ss, key: clk_q_rise_ps, of: ours, at_most: 1}
 """
+MEASURED = {"tt": 2.0, "ss": 1.0}
+
+
+def _measure(t):
+    return MEASURED[t["corner"]]
 
 
 def test_item_built_by_its_check_drops_its_row(tmp_path):
     brief = load_brief(write_brief(tmp_path, SMALL_BRIEF))
     ids = lambda r: [row.id for row in unmet_rows(brief, r)]
-    bare = Repo(tmp_path, {"block": {"stages": 4}}, frozenset())
+    bare = Repo(tmp_path, {"block": {"stages": 4}}, frozenset(), _measure)
     assert ids(bare) == ["ivrclk_a_1", "bench", "block", "fig"]
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "x.py").write_text("")
     assert ids(bare) == ["ivrclk_a_1", "block", "fig"]
     # the spec alone does not build the block: its flop must be in the registry too
     spec16 = {"block": {"stages": 16, "flops": ["ivrclk_a_1"]}}
-    assert ids(Repo(tmp_path, spec16, frozenset())) == ["ivrclk_a_1", "block", "fig"]
-    assert ids(Repo(tmp_path, spec16, frozenset({"ivrclk_a_1"}))) == ["fig"]
-    fig = unmet_rows(brief, Repo(tmp_path, spec16, frozenset({"ivrclk_a_1"})))[0]
-    assert fig.line() in render([fig]) and "| <= 1 ps | 2 ps | tests/x.py |" in fig.line()
+    assert ids(Repo(tmp_path, spec16, frozenset(), _measure)) == ["ivrclk_a_1", "block", "fig"]
+    assert ids(Repo(tmp_path, spec16, frozenset({"ivrclk_a_1"}), _measure)) == ["fig"]
+    fig = unmet_rows(brief, Repo(tmp_path, spec16, frozenset({"ivrclk_a_1"}), _measure))[0]
+    assert fig.line() in render([fig]) and "| <= 1 ps | 2.0 ps | views/doc/ivrclk_a_1.md, like for like at tt |" in fig.line()
+
+
+@pytest.mark.parametrize("bound, limit, value, met", [
+    ("at_most", 0.8, 0.7999, True), ("at_most", 0.8, 0.8, True), ("at_most", 0.8, 0.8001, False),
+    ("at_least", 2.0, 2.0001, True), ("at_least", 2.0, 2.0, True), ("at_least", 2.0, 1.9999, False)])
+def test_target_is_met_on_its_side_of_the_bound(bound, limit, value, met):
+    """Just inside, on, and just past each kind of bound; a target not measured yet is a row."""
+    t = {"id": "t", "figure": "f", "cell": "ivrclk_a_1", "corner": "tt", "key": "area_um2", "of": "ratio", bound: limit}
+    row = unmet_target_row(t, value)
+    assert (row is None) == met
+    if row is not None:
+        assert row.target == f"{'<=' if bound == 'at_most' else '>='} {limit:g}x" and row.measured == f"{value:.2f}x"
+    assert unmet_target_row(t, None).measured == "not measured yet"
+
+
+def test_ppa_targets_are_computed_from_the_committed_views():
+    """Every target of the brief has a figure from the committed datasheet views, and the row of an
+    unmet one carries it."""
+    r = repo()
+    for t in BRIEF["targets"]:
+        v = r.measure(t)
+        assert isinstance(v, float), (t["id"], v)
+        row = unmet_target_row(t, v)
+        assert row is None or row in UNMET_ROWS
 
 
 BAD_BRIEFS = {
@@ -94,7 +124,11 @@ BAD_BRIEFS = {
     "no_built_when": ("deliverables:\n  - {id: b, what: w}\n", "missing key built_when"),
     "empty_built_when": ("deliverables:\n  - {id: b, what: w, built_when: []}\n", "non-empty list"),
     "unknown_check": ("deliverables:\n  - {id: b, what: w, built_when: [{built: true}]}\n", "exactly one of"),
-    "target_no_met": ("targets:\n  - {id: t, figure: f, target: t, measured: m, where: w}\n", "missing key met"),
+    "target_no_bound": ("targets:\n  - {id: t, figure: f, cell: c, corner: tt, key: k, of: ratio}\n", "exactly one of"),
+    "target_two_bounds": ("targets:\n  - {id: t, figure: f, cell: c, corner: tt, key: k, of: ratio, at_most: 1, at_least: 0}\n",
+                          "exactly one of"),
+    "target_bad_of": ("targets:\n  - {id: t, figure: f, cell: c, corner: tt, key: k, of: kit, at_most: 1}\n", "of must be"),
+    "target_no_key": ("targets:\n  - {id: t, figure: f, cell: c, corner: tt, of: ratio, at_most: 1}\n", "missing key key"),
     "bad_cell_name": ("cells:\n  - {id: sccer, what: w}\n", "not ivrclk_"),
     "duplicate_id": ("cells:\n  - {id: ivrclk_a_1, what: w}\n  - {id: ivrclk_a_1, what: w}\n", "twice"),
 }

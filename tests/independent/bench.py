@@ -43,6 +43,7 @@ class Instance:
     load: float = 5e-15
     q0: int = None
     clock: int = None
+    ramp: float = None          # 0-100% duration of D and EN ramps; None: input_ramp()
 
     @property
     def q_start(self) -> int:
@@ -87,8 +88,8 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
             f"Vvdd{k} vdd{k} 0 {vdd}",
             f"Vvss{k} vss{k} 0 0",
             f"Vclk{k} clk{k} 0 " + (f"SIN({vdd / 2} {vdd / 2} {f} 0 0 -90)" if inst.clock is None else f"{inst.clock * vdd}"),
-            f"Vd{k} d{k} 0 {pwl(inst.d0, inst.d_edges, vdd, ramp)}",
-            f"Ven{k} en{k} 0 {pwl(inst.en0, inst.en_edges, vdd, ramp)}",
+            f"Vd{k} d{k} 0 {pwl(inst.d0, inst.d_edges, vdd, inst.ramp or ramp)}",
+            f"Ven{k} en{k} 0 {pwl(inst.en0, inst.en_edges, vdd, inst.ramp or ramp)}",
             f"X{k} clk{k} en{k} d{k} q{k} vdd{k} vss{k} dut",
             f"Cl{k} q{k} 0 {inst.load:.6e}",
         ]

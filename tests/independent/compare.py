@@ -134,13 +134,20 @@ def measured_behaviour(meas) -> dict:
 CONSTRAINT_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
 
 
+def arcs_at(meas, i: int) -> dict:
+    """Our constraint arcs at point i of the tables' data-edge axis (the sine's edge: the main search)."""
+    by_edge = meas.get("constraints_by_edge") or [None]
+    if i >= len(by_edge):
+        return {}
+    return (by_edge[i] or meas["constraints"])["arcs"]
+
+
 def expected(lib, meas, area_um2=None) -> dict:
     """{path: (our value, kind)} for every number libread.entries finds in lib that we have a figure for."""
     c = spec.corner(meas["corner"])
     vdd, loads, edge = meas["vdd"], meas["energy"]["loads"], meas["sine_edge_10_90"]
     power, caps = our_power(meas), our_caps(meas)
     leak = {(s["CLK"], s["EN"], s["D"], s["Q"]): s["power"] for s in meas["leakage"]["states"]}
-    arcs = meas["constraints"]["arcs"]
     rows = meas["delay"]["rows"]
     out = {}
     for path, ent in libread.entries(lib).items():
@@ -159,6 +166,9 @@ def expected(lib, meas, area_um2=None) -> dict:
             v = 0.0
         elif name.startswith("index_"):
             v = loads[i] if ent.kind == "cap" else edge
+            if "constraint" in path and name.startswith("index_2"):   # the data-edge axis we measured at
+                edges = meas.get("constraint_edges") or [edge]
+                v = edges[i] if i < len(edges) else None
         elif name == "area":
             v = area_um2
         elif path == "cell/cell_leakage_power":
@@ -176,13 +186,13 @@ def expected(lib, meas, area_um2=None) -> dict:
             fastest = 1.0 / max(float(f) for f in spec.spec()["operating_range"]["frequency_hz"])
             v = fastest if name == "min_period" else fastest / 2
         else:
-            v = _table_figure(lib, path, i, power, arcs, rows)
+            v = _table_figure(lib, path, i, power, meas, rows)
         if v is not None:
             out[path] = (v, "index" if name.startswith("index_") else ent.kind)
     return out
 
 
-def _table_figure(lib, path, i, power, arcs, rows):
+def _table_figure(lib, path, i, power, meas, rows):
     m = re.match(r"pin\((\w+)\)/(timing\[(\d+)\]|internal_power\(([^)]*)\))/(\w+)\[\d+\]$", path)
     if not m:
         return None
@@ -195,7 +205,8 @@ def _table_figure(lib, path, i, power, arcs, rows):
         if pin == "Q" and ttype == "rising_edge" and i < len(rows):
             return rows[i].get(table)
         if pin in ("D", "EN") and ttype in CONSTRAINT_TYPES:
-            return arcs[f"{pin}_{table.split('_')[0]}_{CONSTRAINT_TYPES[ttype]}"]["value"]
+            arc = arcs_at(meas, i).get(f"{pin}_{table.split('_')[0]}_{CONSTRAINT_TYPES[ttype]}")
+            return None if arc is None else arc["value"]
         return None
     if pin == "Q":
         d = table.split("_")[0]

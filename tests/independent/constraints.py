@@ -66,6 +66,11 @@ class Variant:
     x_range: tuple    # arrival range swept (s, relative to the test edge)
     data: str = ""    # EN rising: when the data to be captured arrived ('early' or 'late')
     kinds: tuple = ("setup", "hold")   # the constraints this variant decides
+    t1090: float = None   # 10-90% time of the D and EN ramps (a point of the tables' data axis); None: the sine's
+
+    @property
+    def ramp(self) -> float:
+        return bench.input_ramp() if self.t1090 is None else self.t1090 / 0.8
 
     @property
     def key(self):
@@ -83,27 +88,27 @@ class Variant:
         T = bench.period()
         peak0 = bench.rising_50(0) + T / 4
         e = bench.rising_50(self.test_edge)
+        ramp = self.ramp
         if self.pin == "D":
             d_old = 0 if self.direction == "rise" else 1
             d_new = 1 - d_old
             if self.start == d_old:      # long-held d_old, Q = d_old
-                return bench.Instance(name, d_old, 0, [(e + x, d_new)], [], load)
+                return bench.Instance(name, d_old, 0, [(e + x, d_new)], [], load, ramp=ramp)
             # Q = d_new captured at edge 0; d_old arrives as late as the ramps allow before d_new leaves
             # again (a minimum-width pulse): late data is this flop's slow case, so the edge's capture of
             # d_old is as easy to disturb as it gets.  Never before the peak after edge 0.
-            ramp = bench.input_ramp()
             t_old = max(peak0, min(e - T / 4, e + x - 1.05 * ramp))
-            return bench.Instance(name, d_new, 0, [(t_old, d_old), (e + x, d_new)], [], load)
+            return bench.Instance(name, d_new, 0, [(t_old, d_old), (e + x, d_new)], [], load, ramp=ramp)
         dv = self.start                  # data to be captured; Q starts at its complement
         if self.direction == "rise":     # disable: EN low at the start, rises at e + x.  Data arriving
             # late (the clock minimum before the edge, the slow plateau) makes the capture EN must not
             # disturb the slow one (hold); data arriving early (the peak after edge 0) makes the capture
             # EN must stop the fast one (setup).  Both are swept; the worst of each is kept.
             t_data = e - T / 4 if self.data == "late" else peak0
-            return bench.Instance(name, 1 - dv, 0, [(t_data, dv)], [(e + x, 1)], load)
+            return bench.Instance(name, 1 - dv, 0, [(t_data, dv)], [(e + x, 1)], load, ramp=ramp)
         # enable: gated from the start (edge 0 a gated cycle, the history an enable follows), data = dv
         # throughout, Q = NOT dv, EN falls at e + x
-        return bench.Instance(name, dv, 1, [], [(e + x, 0)], load, q0=1 - dv)
+        return bench.Instance(name, dv, 1, [], [(e + x, 0)], load, q0=1 - dv, ramp=ramp)
 
     def q0(self) -> int:
         if self.pin == "D":
@@ -111,8 +116,8 @@ class Variant:
         return 1 - self.start
 
 
-def variants():
-    ramp = bench.input_ramp()
+def variants(t1090: float = None):
+    ramp = bench.input_ramp() if t1090 is None else t1090 / 0.8
     T = bench.period()
     # earliest arrival: the pin's ramp must start after the previous change at the peak after edge 0
     early = -(bench.rising_50(1) - (bench.rising_50(0) + T / 4) - ramp) + 0.05e-9
@@ -123,12 +128,12 @@ def variants():
         for direction in ("rise", "fall"):
             for start in (0, 1):
                 if pin == "EN" and direction == "fall":
-                    out.append(Variant(pin, direction, start, 1, (early_en_fall, 0.5e-9)))
+                    out.append(Variant(pin, direction, start, 1, (early_en_fall, 0.5e-9), t1090=t1090))
                 elif pin == "EN":
                     for data, kinds in (("early", ("setup",)), ("late", ("hold",))):
-                        out.append(Variant(pin, direction, start, 1, (early, 1.0e-9), data, kinds))
+                        out.append(Variant(pin, direction, start, 1, (early, 1.0e-9), data, kinds, t1090))
                 else:
-                    out.append(Variant(pin, direction, start, 1, (early, 1.0e-9)))
+                    out.append(Variant(pin, direction, start, 1, (early, 1.0e-9), t1090=t1090))
     return out
 
 
@@ -272,20 +277,24 @@ def _next_fine_points(s: Sweep, pred: str) -> list:
     return [xs[0] - step] if left else [xs[-1] + step]
 
 
-def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None, workers=2) -> dict:
-    """ref_clkq: {'rise': s, 'fall': s} our reference clk->Q at this load (the fine step)."""
+def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None, workers=2, t1090=None) -> dict:
+    """ref_clkq: {'rise': s, 'fall': s} our reference clk->Q at this load (the fine step).  t1090: the
+    D/EN ramps' 10-90% time (a point of the tables' data axis); None: the sine's edge."""
     sweeps = {}
-    for v in variants():
+    tag = "" if t1090 is None else f"_{t1090 * 1e12:g}ps"
+    for v in variants(t1090):
         if v.pin == "D":
             q_move = "rise" if v.start == 0 else "fall"
         else:
             q_move = "rise" if v.start == 1 else "fall"
         sweeps[v.key] = Sweep(v, ref_clkq[q_move])
 
+    edge_tag = tag
+
     def simulate(plan, tag, tmax, fine=False):
         """One deck per variant and stage: its copies share most events, so a deck of six costs little
         more than one (a deck mixing variants costs more per copy: its time steps are the union)."""
-        jobs = [(dut_text, corner, [(sweeps[k].v, x) for x in xs], load, run_dir, f"sweep_{corner}_{k}_{tag}",
+        jobs = [(dut_text, corner, [(sweeps[k].v, x) for x in xs], load, run_dir, f"sweep_{corner}{edge_tag}_{k}_{tag}",
                  start, tmax) for k, xs in plan.items() if xs]
         with ProcessPoolExecutor(max_workers=workers) as pool:
             for result in pool.map(_run_deck, jobs):
@@ -322,7 +331,8 @@ def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None,
             break
         simulate({k: sorted(xs) for k, xs in plan.items()}, f"f{stage}", FINE_TMAX, fine=True)
 
-    result = {"load": load, "ref_clkq": ref_clkq, "push_out": PUSH_OUT, "variants": {}, "arcs": {}}
+    result = {"load": load, "ref_clkq": ref_clkq, "push_out": PUSH_OUT, "variants": {}, "arcs": {},
+              "t1090": t1090 if t1090 is not None else 0.8 * bench.input_ramp()}
     for k, s in sweeps.items():
         result["variants"][k] = {
             "pin": s.v.pin, "direction": s.v.direction, "start": s.v.start,

@@ -95,9 +95,10 @@ def _attr(pin, k, name, value):
     return apply
 
 
-def _min_for_max(path, arc):
+def _min_for_max(path, arc, i=0):
     def apply(e, meas):
-        e.entries[path].set(min(meas["constraints"]["arcs"][arc]["by_variant"]))
+        from .compare import arcs_at
+        e.entries[path].set(min(arcs_at(meas, i)[arc]["by_variant"]))
     return apply
 
 
@@ -135,8 +136,10 @@ def liberty_damages(src) -> list:
                         for s in SENSES if s != g.attr("timing_sense")]
             kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(tt)
             for d in ("rise", "fall") if kind else ():
-                path = f"{where}/{d}_constraint[0]"
-                out.append(Damage(f"min_for_max {path}", (path,), _min_for_max(path, f"{pin}_{d}_{kind}")))
+                points = sorted(int(p.rsplit("[", 1)[1][:-1]) for p in es if p.startswith(f"{where}/{d}_constraint["))
+                for i in points:              # every point of the data-edge axis
+                    path = f"{where}/{d}_constraint[{i}]"
+                    out.append(Damage(f"min_for_max {path}", (path,), _min_for_max(path, f"{pin}_{d}_{kind}", i)))
     out += [Damage(f"leakage_mean_to_{f.__name__} cell/cell_leakage_power", ("cell/cell_leakage_power",), _leakage(f))
             for f in (min, max)]
     return out

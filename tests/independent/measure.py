@@ -40,7 +40,21 @@ def loads_from_liberty(cell, corner):
     return list(DEFAULT_LOADS), None
 
 
-def cache_key(dut: dict, corner: str, loads) -> str:
+def constraint_edges_from_liberty(cell, corner):
+    """The data-edge axis (10-90% s, ascending) of the committed Liberty's setup/hold tables (its
+    constrained_pin_transition index), else the sine's edge alone."""
+    path = cell.liberty(corner)
+    if path.exists():
+        from .libread import read  # noqa: local import, the reader is only needed when a Liberty exists
+        lib = read(path)
+        for g in lib.timings("D"):
+            t = lib.timing_tables(g, ["rise_constraint"]).get("rise_constraint")
+            if t is not None and "constrained_pin_transition" in t.variables:
+                return [float(x) for x in t.indices[t.variables.index("constrained_pin_transition")]]
+    return [spec.sine_edge_10_90()]
+
+
+def cache_key(dut: dict, corner: str, loads, edges=()) -> str:
     h = hashlib.sha256()
     h.update(dut["text"].encode())
     for src in sorted(HERE / f for f in MEASURING_SOURCES):
@@ -48,6 +62,7 @@ def cache_key(dut: dict, corner: str, loads) -> str:
     h.update(spec.SPEC_FILE.read_bytes())
     h.update(spice.corner_header(corner).encode())
     h.update(repr([float(x) for x in loads]).encode())
+    h.update(repr([float(x) for x in edges]).encode())
     return h.hexdigest()[:20]
 
 
@@ -60,7 +75,8 @@ def measure(cell, corner: str, workers: int = None, use_cache: bool = True) -> d
 def _measure(cell, corner: str, workers: int, use_cache: bool) -> dict:
     dut = netlist.dut_source(cell)
     loads, loads_from = loads_from_liberty(cell, corner)
-    key = cache_key(dut, corner, loads)
+    edges = constraint_edges_from_liberty(cell, corner)
+    key = cache_key(dut, corner, loads, edges)
     run_dir = RUN_ROOT / cell.name / corner
     cache = run_dir / "measured.json"
     if use_cache and cache.exists():
@@ -98,6 +114,14 @@ def _measure(cell, corner: str, workers: int, use_cache: bool) -> dict:
     out["delay"], out["energy"] = step("delay_and_energy", timing_and_energy)
     out["constraints"] = step("constraints", constraints.run_constraints, dut["text"], corner, timing.CONSTRAINT_LOAD,
                               out["delay"]["reference_clkq"], run_dir, settled, workers)
+    # the tables' other data edges: the same search with D and EN ramps of that 10-90% time; the
+    # on-time reference stays the clk->Q table's (D at its reference arrival, the sine's edge)
+    out["constraint_edges"] = edges
+    out["constraints_by_edge"] = [
+        None if abs(e - spec.sine_edge_10_90()) < 1e-5 * spec.sine_edge_10_90() else   # the Liberty prints 6 digits
+        step(f"constraints_{e * 1e12:g}ps", constraints.run_constraints, dut["text"], corner, timing.CONSTRAINT_LOAD,
+             out["delay"]["reference_clkq"], run_dir, settled, workers, e)
+        for e in edges]
     cost["total"] = {k: round(sum(c[k] for c in cost.values()), 2) for k in ("wall_s", "cpu_s")}
     out["cost"] = cost
     text = json.dumps(out, indent=1, default=_plain)

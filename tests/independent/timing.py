@@ -209,7 +209,9 @@ def energy_results(w, corner, loads, patterns) -> dict:
             out["patterns"][name] = {
                 "supply": energy(c, vdd, t0, t1) / 4,
                 "clock_source": bench.integral(c["t"], c["clk"] * c["i_clk"], t0, t1) / 4,
-                "clock_pin_charge_swing": vdd * bench.integral(c["t"], c["i_clk"], trough(5), peak(5))}
+                # the clock pin's charge in the rising half of each of the four cycles, averaged
+                "clock_pin_charge_swing": vdd * sum(bench.integral(c["t"], c["i_clk"], trough(k), peak(k))
+                                                    for k in range(2, 6)) / 4}
     out["function"] = function_evidence(w, vdd)
     return out
 

@@ -6,7 +6,9 @@
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
  * Signed off for sines of 100-200 MHz with a peak-to-peak of 0.9-1.1 x VDD about VDD/2 at tt, ss, ff (spec.yaml operating_range); CLK min_period is the fastest.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
- * 10/90, delay thresholds 50.  D and EN bench ramps are linear with the same 10-90% time.
+ * 10/90, delay thresholds 50.  D and EN bench ramps are linear; their 10-90% time is the sine's edge,
+ * except in the setup/hold tables, whose constrained_pin_transition axis is that ramp's 10-90% time:
+ * 0.02, 0.04, 0.2, 1.47584 ns (real data edges, then the sine's own).
  * History (every bench): a DC operating point with Q held by the bench (its storage nets set, not
  * left to the solver), D = Q and EN low unless stated, the clock stopped at its trough; edge 0
  * changes nothing; edge 1 is measured.  The slowest history of this flop: with the clock running,
@@ -38,7 +40,11 @@
  * Search: bisection over [-1, 1.25] ns (setup; EN falling [-1, 3] ns) and [-1.25, 2] ns (hold;
  * EN falling [-3, 2] ns): 4 interior probes, required monotonic (fail...fail pass...pass),
  * then 10 halvings (~0.5 ps); the value is the passing end, and every point 2, 5, 10 ... 320 ps above it
- * must pass too (else it moves above the failing point: the contiguous safe side).
+ * must pass too (else it moves above the failing point: the contiguous safe side).  That search is
+ * run for every case at the sine's edge.  Each faster data edge, from the slowest down, starts from
+ * the point above it: the case that decided that point is searched in [seed -+ 40 ps], an end that
+ * does not hold moving outward by doubling steps, halved to 0.7 ps; points 5, 20 ps above must
+ * pass too; the other case is run once at that value and searched likewise only if it fails there.
  * Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)
  * over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power
  * (when EN/D/Q, every state): supply energy of one whole cycle without data change, half as
@@ -101,7 +107,7 @@ library (ivrclk_typ_1p20V_25C) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
     index_1 ("1.47584");
-    index_2 ("1.47584");
+    index_2 ("0.02, 0.04, 0.2, 1.47584");
   }
   power_lut_template (ivrclk_power_sine_x_load) {
     variable_1 : input_transition_time;
@@ -339,20 +345,20 @@ library (ivrclk_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.00595703");
+          values ("-0.139082, -0.122207, -0.029082, -0.00595703");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.64609");
+          values ("1.29609, 1.28984, 1.29734, 1.64609");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.283594");
+          values ("0.304844, 0.286094, 0.214219, 0.283594");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.51465");
+          values ("-1.17027, -1.16402, -1.1709, -1.51465");
         }
       }
     }
@@ -404,20 +410,20 @@ library (ivrclk_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.281006");
+          values ("0.0178809, 0.0247559, 0.0760059, 0.281006");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.328467");
+          values ("0.0628418, 0.0672168, 0.110967, 0.328467");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.157275");
+          values ("0.28415, 0.277275, 0.238525, 0.157275");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-0.00776367");
+          values ("0.237861, 0.232861, 0.188486, -0.00776367");
         }
       }
     }

@@ -20,15 +20,16 @@ module ivrclk_sccerg_1 (CLK, EN, D, Q);
     // smallest transitions (the sine clock's transition axis has one point)
     // Q rise: cell_rise at index_1=1.47584 (input_net_transition), index_2=0.001 (total_output_net_capacitance); fall: cell_fall at index_1=1.47584 (input_net_transition), index_2=0.001 (total_output_net_capacitance)
     (posedge CLK => (Q : D)) = (0.5813, 0.4701);
-    // EN rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setuphold(posedge CLK, posedge EN, -0.0060, 0.2836, notifier);
-    // EN fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setuphold(posedge CLK, negedge EN, 1.6461, -1.5147, notifier);
-    // D rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setup(posedge D, posedge CLK, 0.2810, notifier);
-    $hold(posedge CLK, posedge D, 0.1573, notifier);
-    // D fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=1.47584 (constrained_pin_transition)
-    $setuphold(posedge CLK, negedge D, 0.3285, -0.0078, notifier);
+    // EN rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
+    $setuphold(posedge CLK, posedge EN, -0.1391, 0.3048, notifier);
+    // EN fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
+    $setuphold(posedge CLK, negedge EN, 1.2961, -1.1703, notifier);
+    // D rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
+    $setup(posedge D, posedge CLK, 0.0179, notifier);
+    $hold(posedge CLK, posedge D, 0.2842, notifier);
+    // D fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
+    $setup(negedge D, posedge CLK, 0.0628, notifier);
+    $hold(posedge CLK, negedge D, 0.2379, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -27,13 +27,19 @@ Naming: `ivrclk_<family><g=gated><n=negative edge>_<drive>`.
 
 Each cell lives in `cells/<name>/`: the hand-written CDL (M lines, the kit's device names), a manifest
 (pins, function, layout route and why) and the layout source. Committed views: `views/lef`, `views/lib`
-(tt, ss, ff), `views/verilog`, `views/doc` (one-page datasheet). GDS, extraction output and routed
+(tt, ss, ff), `views/verilog`, `views/doc` (one-page datasheet: our figures at tt and ss, then beside
+the kit's sg13g2_dfrbp_1 under the same 200 MHz sine, both extracted, with ours / kit ratios, then
+beside the kit's cells under a square clock). GDS, extraction output and routed
 results are build outputs, never committed.
 
 ### The clock
 The stated clock is a 200 MHz sine from 0 to 1.2 V (`spec.yaml`, the single source of the sine,
 corners, row and the routed block's constraints). The Liberty clock-pin transition is the sine's own
-10-90% edge, asin(0.8)/(pi f) = 1.476 ns, with 10/90 slew thresholds declared.
+10-90% edge, asin(0.8)/(pi f) = 1.476 ns, with 10/90 slew thresholds declared. The D and EN
+setup/hold tables carry a constrained-pin transition axis of 20, 40 and 200 ps and the sine's own
+edge: real data edges are 30-50 ps, and a flop's hold grows as its data edge sharpens (D hold falling
+at tt: -8 ps at the sine's edge, 233 ps at 40 ps). The sine's point is searched over each arc's whole
+range; each faster point starts from the one above it (the Liberty header states how).
 
 The library is signed off for the range in `spec.yaml` `operating_range`: 100-200 MHz, a sine
 centred on VDD/2 with a peak-to-peak of 0.9-1.1 x VDD, at tt, ss and ff. The function and gating
@@ -80,11 +86,22 @@ Icarus; zero transitions while gated, entered from each (D, Q) state; Liberty re
 (0.5 ps) on every entry, text attributes included; an arc re-simulated on the extracted netlist within
 5% (2 ps); an independent bench (`tests/independent/`, the same stated definitions written apart)
 that every Liberty entry and datasheet figure at tt, ss and ff must match within 0.1% or 0.2 aJ
-(energies), 1.5 ps (setup/hold), 0.02% or 0.2 ps (delays), so that x2, x0.5, a swapped edge, a changed
+(energies), 1.5 ps (setup/hold, at every point of the data-edge axis, by its own search with ramps of
+that edge; OpenSTA's hold at a 40 ps data edge on a two-flop path must equal it within 5% or 2 ps),
+0.02% or 0.2 ps (delays), so that x2, x0.5, a swapped edge, a changed
 timing_sense or timing_type, min for max and a leakage mean for its min or max each fail; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
 kit cell is under 5% of its own area on each of Activ, GatPoly and Metal1 is a copy); OpenSTA; the routed
 block (ORFS, clock net dont_touch, no CTS) with DRC and LVS of its merged GDS; the spec against the SDC;
-damaged copies, each caught by its gate; `nokit` for an unknown kit.
+damaged copies, each caught by its gate; `nokit` for an unknown kit. The kit flop's figures under
+our sine (`views/doc/kit_reference.json`) and the datasheet's like-for-like table are checked against
+a bench of our own (`tests/independent/kit_sine.py`, `tests/test_kit_sine.py`).
+
+### PPA targets
+`brief.yaml` `targets` holds the library's PPA targets, each a figure of the datasheet's like-for-like
+table (ours / sg13g2_dfrbp_1 under the same sine at tt, or ours alone), computed by
+`python -m ivrclk.unmet` from the committed views: area <= 0.8x, clk->Q <= 0.8x (rise and fall),
+energy per cycle <= 0.7x with D toggling and <= 0.4x with D held, setup + hold of a rising D at a
+40 ps data edge <= 250 ps. Each one missed is a row of UNMET.md with its measured value.
 
 ### Circuit properties and design limits (on the extracted netlist, tt and ss)
 Each gate checks a property of the cell itself, never a difference from an undamaged copy, so a
@@ -98,7 +115,7 @@ clamps, keeper, weak feedback); the test asserts that the named gate fails with 
 | `conditional_capture` | D held equal to Q for 20 cycles: zero VDD/2 crossings on the set and reset stacks; energy per cycle D=1 held over D=0 held within the manifest's ratio | capture device's gate tied on |
 | function, zero transitions (`funcsim`, `gating`) | Q as the Verilog model; no node crosses VDD/2 while gated, entered from every (D, Q) state | EN and CLK swapped; EN clamps removed; the data NOR with D on top and no clamp (as before issue 7) |
 | `retention` | every storage node keeps its level from each stored state, clock stopped at trough and peak, EN low and high: at DC, over 10 us at ss (125 C), and while gated with the clock running | keeper cut; weak feedback cut |
-| `limits` (`ivrclk/limits.py`) | the manifest's design limits at tt and ss: clk->Q, D setup and hold at a 40 ps data edge, energy per cycle toggling and gated, CLK pin capacitance | the NOR's pull-down weakened (L doubled) |
+| `limits` (`ivrclk/limits.py`) | the manifest's design limits at tt and ss: clk->Q, D setup and hold at a 40 ps data edge (decided at the limit: both start states pass there and 5, 20, 80 ps beyond), energy per cycle toggling and gated, CLK pin capacitance | the NOR's pull-down weakened (L doubled) |
 
 Two clean builds give byte-identical GDS (no timestamps), LEF and extracted netlist; a test builds
 each cell twice in separate folders. The extracted netlist is canonical: klayout-pex numbers nets,

@@ -25,3 +25,8 @@ It also holds every item of the project brief (`brief.yaml`) not yet built. Gene
 | `block16` | deliverable | 16-stage routed block of all three gated flops with our hold-fix delay cells |  |  |  |
 | `hold_gatelevel` | deliverable | hold closure of the routed block shown in a gate-level Icarus run |  |  |  |
 | `frequency_axis_400mhz` | deliverable | clock frequency axis 100/200/400 MHz: 400 MHz in the signed-off operating range (today it fails at tt and ss) |  |  |  |
+| `ppa_area` | target | area, ivrclk_sccerg_1 / sg13g2_dfrbp_1 | <= 0.8x | 1.52x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
+| `ppa_clk_q_rise` | target | clk->Q, Q rising, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.37x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
+| `ppa_clk_q_fall` | target | clk->Q, Q falling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.18x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
+| `ppa_energy_toggle` | target | energy per cycle, D toggling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.7x | 0.77x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
+| `ppa_setup_hold` | target | setup + hold, D rising, 40 ps data edge, ivrclk_sccerg_1 | <= 250 ps | 302.0 ps | views/doc/ivrclk_sccerg_1.md, like for like at tt |
