@@ -62,6 +62,7 @@ goldens: $(PEX)
 	$(PY) -m ivrclk.liberty --update --jobs $(JOBS)
 	$(PY) -m ivrclk.verilog
 	$(PY) -m ivrclk.datasheet --update
+	$(PY) -m ivrclk.bench_cost --update
 	$(PY) -m ivrclk.unmet
 
 # --- sign-off ----------------------------------------------------------------------------------

@@ -53,11 +53,16 @@ PROBES = 4                # interior pass/fail probes of every bisection bracket
 BISECTION_STEPS = 10      # halvings after the probes: bracket/5/1024, about 0.5 ps
 # points checked above every result, all of which must pass: a glitch window just past the boundary
 # (pass/fail not monotonic there) moves the result above it, to the contiguous safe side
-SAFE_SIDE_OFFSETS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12, 80e-12, 160e-12, 320e-12)
+# points above a search's result that must pass too (the contiguous safe side); none of eight (2, 5, 10,
+# 20, 40, 80, 160, 320 ps) ever failed on this flop at tt, ss or ff, so four of them are kept
+SAFE_SIDE_OFFSETS = (10e-12, 40e-12, 160e-12, 320e-12)
 SAFE_SIDE_ROUNDS = 3
 SETUP_BRACKET_LOW = -1.0e-9   # data 1 ns after the edge: must fail
 HOLD_BRACKET_HIGH = 2.0e-9    # hold: from -lead (the pin never leaves its old level) to 2 ns
 TRAN_STEP = 10e-12        # .tran maximum step: clk->Q within 0.2 ps, setup/hold within 0.5 ps of 2 ps
+# setup/hold benches and their reference clk->Q: against a 4 ps step, at tt and ss, the boundaries at 20 ps
+# moved by 0.6 ps at most (40 ps: 1.3 ps); a run costs 64% of one at 10 ps
+CONSTRAINT_STEP = 20e-12
 TABLE_STEP = 5e-12        # clk->Q tables: a 37 ps Q edge needs it (10 ps overstated it by 2.7 ps)
 # no-change, pulse and pattern benches: a gated cycle's supply energy (a few aJ) is the 1e-3 difference of two
 # +-3 fJ halves.  At 10 ps and the default reltol it came out 20-50% off (tt gated cycle 2.76 aJ, 3.41 at
@@ -76,7 +81,7 @@ PULSE_GAP = 1.05          # a data pulse's two ramps: centres this many full ram
 DATA_EDGES = (20e-12, 40e-12, 200e-12)
 SEED_HALF_WIDTH = 40e-12      # seeded bracket: the seed +- this, doubled outward until it encloses
 SEED_RESOLUTION = 0.7e-12     # seeded bisection stops at this bracket width (the full search's ~0.7 ps)
-SEED_SAFE_OFFSETS = (5e-12, 20e-12)   # points above a seeded result that must pass too
+SEED_SAFE_OFFSETS = (10e-12,)   # a point above a seeded result that must pass too (its bracket's end passed)
 
 
 def reference_lead() -> float:
@@ -420,6 +425,8 @@ class Deck:
         if self.load_pf:
             out.append(f"CL {self.output.lower()} 0 {self.load_pf * 1e3:.6g}f")
         out += self.extra
+        # KLU: the same measurements here (a hold bench's Q peak moved by 3 uV of 1.2 V) at 78% of the time
+        out.append(".options klu")
         out.append(self.analysis)
         out += self.meas
         out.append(".end")
@@ -786,7 +793,7 @@ class FlopBench:
         s = self.arc_scenario(pin, check, pin_edge, q, x)
         name = f"{pin}_{check}_{pin_edge}_q{q}_{x * 1e12:+.3f}ps".replace("+", "p").replace("-", "m")
         r = self.capture(name, s["q_old"], s["d_events"], s["en_events"], 1, s["expect"],
-                         en0=s["en0"], d0=s["d0"])
+                         en0=s["en0"], d0=s["d0"], step=CONSTRAINT_STEP)
         return r, s["q_old"], s["expect"]
 
     def setup_lead(self, arc):
@@ -832,7 +839,8 @@ class FlopBench:
         clk->Q (default this bench's own)."""
         ref = self.arc_reference(arc) if ref is None else ref
         lo_all, hi_all = self.arc_bracket(arc)
-        a, b = max(seed - SEED_HALF_WIDTH, lo_all), min(seed + SEED_HALF_WIDTH, hi_all)
+        seed = min(max(seed, lo_all + SEED_HALF_WIDTH), hi_all - SEED_HALF_WIDTH)   # an extrapolated seed stays inside
+        a, b = seed - SEED_HALF_WIDTH, seed + SEED_HALF_WIDTH
         pa, pb = parallel([lambda: self.passes_at(arc, a, ref), lambda: self.passes_at(arc, b, ref)])
         step, moves = SEED_HALF_WIDTH, []
         while pa:                                   # lo passes: the boundary lies below
@@ -1191,11 +1199,16 @@ def constraint_tables(net: Netlist, corner: str, runner: Runner, fb: FlopBench, 
         arcs = [a for a in fb.arcs() if a[:3] == table]
         seeds = {a: nominal[a]["value"] for a in arcs if nominal[a]["value"] is not None}
         values, points = {edges[-1]: max(seeds.values())}, {}
+        found_at = {a: [(edges[-1], v)] for a, v in seeds.items()}      # (edge, value) searched so far
         for e in reversed(edges[:-1]):
             b = benches[e]
             decide = max(seeds, key=lambda a: seeds[a])
             for a in arcs:                  # an arc never searched: its seed is the bound it passed at
                 seeds.setdefault(a, seeds[decide])
+            for a, hist in found_at.items():   # two points known: extrapolate along the ramp time
+                if len(hist) >= 2:
+                    (e1, v1), (e2, v2) = hist[-2:]
+                    seeds[a] = v2 + (v2 - v1) * (e - e2) / (e2 - e1)
             # the reference clk->Q is the header's: the clk->Q table's, D at its reference arrival
             found = {decide: b.seeded_constraint(decide, seeds[decide], fb.arc_reference(decide))}
             for other in (a for a in arcs if a != decide):
@@ -1206,6 +1219,7 @@ def constraint_tables(net: Netlist, corner: str, runner: Runner, fb: FlopBench, 
             for a, r in found.items():
                 if r["value"] is not None:
                     seeds[a] = r["value"]
+                    found_at.setdefault(a, []).append((e, r["value"]))
             values[e] = max(r["value"] for r in found.values() if r["value"] is not None)
             points[e] = {"_".join(a[3:]): r for a, r in found.items()}
         key = "_".join(table)
@@ -1323,7 +1337,7 @@ def bench_conventions() -> dict:
             "level_tolerance": LEVEL_TOLERANCE, "probes": PROBES, "bisection_steps": BISECTION_STEPS,
             "safe_side_offsets": list(SAFE_SIDE_OFFSETS),
             "setup_bracket": [SETUP_BRACKET_LOW, reference_lead()], "hold_bracket": list(hold_bracket()),
-            "tran_step": TRAN_STEP, "table_step": TABLE_STEP, "power_step": POWER_STEP,
+            "tran_step": TRAN_STEP, "constraint_step": CONSTRAINT_STEP, "table_step": TABLE_STEP, "power_step": POWER_STEP,
             "power_reltol": POWER_RELTOL, "reference_lead": reference_lead(),
             "early_lead": early_lead(), "enable_fall_lead": enable_fall_lead(), "pulse_gap": PULSE_GAP,
             "t1090": input_t1090(),

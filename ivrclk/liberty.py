@@ -167,11 +167,11 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         f"EN falling [{-conv['enable_fall_lead'] * NS:g}, {conv['hold_bracket'][1] * NS:g}] ns): "
         f"{conv['probes']} interior probes, required monotonic (fail...fail pass...pass),",
         f"then {conv['bisection_steps']} halvings (~0.5 ps); the value is the passing end, and every point "
-        "2, 5, 10 ... 320 ps above it",
+        f"{', '.join(f'{x * 1e12:g}' for x in conv['safe_side_offsets'])} ps above it",
         "must pass too (else it moves above the failing point: the contiguous safe side).  That search is",
         "run for every case at the sine's edge.  Each faster data edge, from the slowest down, starts from",
-        f"the point above it: the case that decided that point is searched in [seed -+ {conv['seed_half_width'] * 1e12:g} ps], "
-        "an end that",
+        "the points above it (the last value, or the line through the last two): the case that decided the",
+        f"point above is searched in [seed -+ {conv['seed_half_width'] * 1e12:g} ps], an end that",
         f"does not hold moving outward by doubling steps, halved to {conv['seed_resolution'] * 1e12:g} ps; points "
         f"{', '.join(f'{x * 1e12:g}' for x in conv['seed_safe_offsets'])} ps above must",
         "pass too; the other case is run once at that value and searched likewise only if it fails there.",
@@ -198,7 +198,8 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         "rising and falling halves, EN low).",
         f".tran maximum step {conv['table_step'] * 1e12:g} ps (clk->Q tables, Q toggle energy), "
         f"{conv['power_step'] * 1e12:g} ps and reltol {conv['power_reltol']:g} (no-change cycles, pulses, patterns: a gated",
-        f"cycle's few aJ are the difference of two +-3 fJ halves), {conv['tran_step'] * 1e12:g} ps (other benches).",
+        f"cycle's few aJ are the difference of two +-3 fJ halves), {conv['constraint_step'] * 1e12:g} ps (setup/hold and their",
+        f"reference clk->Q), {conv['tran_step'] * 1e12:g} ps (other benches).",
     ]
     return "/*\n" + "\n".join(" * " + l for l in lines) + "\n */\n"
 

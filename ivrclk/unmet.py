@@ -33,10 +33,13 @@ SECTIONS = {
     "targets": ("target", ("id", "figure", "cell", "corner", "key", "of")),
 }
 # a target's figure: `key` of the like-for-like table (datasheet.like_for_like) of `cell` at `corner`,
-# `of` ours or the ratio ours / kit's flop, held to exactly one bound
+# `of` ours or the ratio ours / kit's flop, held to exactly one bound; with `from: bench_cost`, the key
+# worst_corner_core_s of the committed cost report (views/doc/bench_cost.json) instead
 TARGET_OF = ("ours", "ratio")
+TARGET_FROM = ("datasheet", "bench_cost")
+COST_KEYS = ("worst_corner_core_s",)
 TARGET_BOUNDS = ("at_most", "at_least")
-UNITS = {"_ps": "ps", "_fj": "fJ", "_um2": "um^2"}
+UNITS = {"_ps": "ps", "_fj": "fJ", "_um2": "um^2", "_core_s": "core-s"}
 CHECK_OPS = {"file": (), "cells": (), "spec": ("equals", "includes")}   # check kind -> its operators
 CELL_NAME = re.compile(r"^ivrclk_[a-z0-9]+_[0-9]+$")                     # the README's naming grammar
 
@@ -56,12 +59,15 @@ class Repo:
 
 
 def committed_measure(target: dict):
-    """A target's figure from the committed views: the like-for-like table of its cell's datasheet."""
-    from . import datasheet
+    """A target's figure from the committed views: the like-for-like table of its cell's datasheet, or the
+    committed cost report."""
+    from . import bench_cost, datasheet
     from .cells import registry
     cell = registry().get(target["cell"])
     if cell is None:
         return None
+    if target.get("from") == "bench_cost":
+        return bench_cost.worst_corner_core_s(cell.name)
     like = datasheet.like_for_like(cell, *datasheet.committed_sources(cell))
     row = like.get(target["corner"], {}).get(target["key"])
     if row is None:
@@ -81,8 +87,9 @@ def target_row(t: dict, value) -> "Row | None":
     bound = next(k for k in TARGET_BOUNDS if k in t)
     limit = float(t[bound])
     unit = "x" if t["of"] == "ratio" else " " + next((u for suffix, u in UNITS.items() if t["key"].endswith(suffix)), "")
-    fmt = lambda v: f"{v:.2f}{unit}" if t["of"] == "ratio" else f"{v:.1f}{unit}"
-    where = f"views/doc/{t['cell']}.md, like for like at {t['corner']}"
+    fmt = lambda v: f"{v:.2f}{unit}" if t["of"] == "ratio" else f"{v:.0f}{unit}" if unit == " core-s" else f"{v:.1f}{unit}"
+    where = (f"views/doc/bench_cost.json ({t['cell']}; CI prints a fresh one)" if t.get("from") == "bench_cost"
+             else f"views/doc/{t['cell']}.md, like for like at {t['corner']}")
     want = f"{'<=' if bound == 'at_most' else '>='} {limit:g}{unit}"
     if value is None:
         return Row(t["id"], "target", t["figure"], want, "not measured yet", where)
@@ -179,6 +186,11 @@ def load_brief(path: Path = BRIEF_FILE) -> dict:
                     raise UnmetError(f"{where} ({iid}): needs exactly one of {', '.join(TARGET_BOUNDS)}, a number")
                 if item["of"] not in TARGET_OF:
                     raise UnmetError(f"{where} ({iid}): of must be one of {', '.join(TARGET_OF)}")
+                if item.get("from", "datasheet") not in TARGET_FROM:
+                    raise UnmetError(f"{where} ({iid}): from must be one of {', '.join(TARGET_FROM)}")
+                if item.get("from") == "bench_cost" and (item["key"] not in COST_KEYS or item["of"] != "ours"):
+                    raise UnmetError(f"{where} ({iid}): a bench_cost target takes key {', '.join(COST_KEYS)} "
+                                     f"and of: ours")
             for k in required:
                 if k not in ("id", "built_when"):
                     item[k] = _text(item[k], f"{where} ({iid}).{k}")

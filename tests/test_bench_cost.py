@@ -25,3 +25,8 @@ def test_report_sums_corners_and_lists_stages(tmp_path, monkeypatch):
 def test_no_records_says_so(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_cost, "CHAR", tmp_path)
     assert "no records" in bench_cost.report(bench_cost.records())
+
+
+def test_committed_summary_keeps_whole_core_seconds_and_runs():
+    recs = {"cellA": {"tt": {"cpu_s": 100.4, "runs": 10, "cpu_by_stage": {"constraints": 70.2}}}}
+    assert bench_cost.summary(recs) == {"cellA": {"tt": {"core_s": 100, "runs": 10}}}

@@ -116,6 +116,27 @@ def test_ppa_targets_are_computed_from_the_committed_views():
         assert row is None or row in UNMET_ROWS
 
 
+@pytest.mark.parametrize("limit, value, met", [(300, 300.0, True), (300, 301.0, False), (300, 150.0, True)])
+def test_cost_target_row_at_its_limit(limit, value, met):
+    t = {"id": "c", "figure": "f", "cell": "ivrclk_a_1", "corner": "all", "key": "worst_corner_core_s",
+         "of": "ours", "from": "bench_cost", "at_most": limit}
+    row = unmet_target_row(t, value)
+    assert (row is None) == met
+    if row is not None:
+        assert row.target == "<= 300 core-s" and row.measured == "301 core-s" and "bench_cost.json" in row.where
+
+
+def test_cost_target_reads_the_costliest_corner(tmp_path):
+    from ivrclk import bench_cost
+    report = tmp_path / "bench_cost.json"
+    report.write_text('{"ivrclk_a_1": {"ff": {"core_s": 200, "runs": 5}, "ss": {"core_s": 410, "runs": 5}}}')
+    assert bench_cost.worst_corner_core_s("ivrclk_a_1", report) == 410.0
+    assert bench_cost.worst_corner_core_s("ivrclk_b_1", report) is None
+    report.write_text("{")
+    with pytest.raises(RuntimeError, match="bench_cost.json"):
+        bench_cost.worst_corner_core_s("ivrclk_a_1", report)
+
+
 BAD_BRIEFS = {
     "unparsable": ("cells: [ {id: x\n", "brief.yaml"),
     "not_a_mapping": ("- a\n- b\n", "must be a mapping"),
@@ -129,6 +150,10 @@ BAD_BRIEFS = {
                           "exactly one of"),
     "target_bad_of": ("targets:\n  - {id: t, figure: f, cell: c, corner: tt, key: k, of: kit, at_most: 1}\n", "of must be"),
     "target_no_key": ("targets:\n  - {id: t, figure: f, cell: c, corner: tt, of: ratio, at_most: 1}\n", "missing key key"),
+    "target_bad_from": ("targets:\n  - {id: t, figure: f, cell: c, corner: tt, key: k, of: ours, from: web, at_most: 1}\n",
+                        "from must be"),
+    "cost_target_bad_key": ("targets:\n  - {id: t, figure: f, cell: c, corner: all, key: area_um2, of: ours, "
+                            "from: bench_cost, at_most: 1}\n", "worst_corner_core_s"),
     "bad_cell_name": ("cells:\n  - {id: sccer, what: w}\n", "not ivrclk_"),
     "duplicate_id": ("cells:\n  - {id: ivrclk_a_1, what: w}\n  - {id: ivrclk_a_1, what: w}\n", "twice"),
 }

@@ -11,7 +11,7 @@ quarters after it (the next clock minimum: a second capture at the falling cross
 Criterion (the same for every arc): an outcome is correct when Q ends within 10% of VDD of the right rail
 with at most one move, and, where Q must stay, never leaves its rail by more than 10% of VDD (a glitch is
 a failure); a move is on time when its clk->Q is within 10% of our own reference clk->Q for that Q direction at the
-same load (timing.py: D at its reference arrival, the stated history, the 10 ps step).  Where the data
+same load (timing.py: D at its reference arrival, the stated history, the 20 ps step).  Where the data
 arrives:
   D, Q starting at the pin's new value: the old value arrives as late as a full-swing pulse allows (its
     ramp ends 5% of a ramp before the ramp back starts), at most at the clock minimum before the edge,
@@ -26,7 +26,7 @@ So
 Both criteria are computed; the reported figure is the larger (a capture-only setup is the smaller one).
 
 Search: a coarse grid over the whole range, then k-ary refinement of each bracket that can still decide the
-worst case, at coarse steps (they only bracket); then halving at the characterizer's 10 ps step down to
+worst case, at coarse steps (they only bracket); then halving at the characterizer's 20 ps setup/hold step down to
 0.5 ps, for each arc's worst candidate and any within NEAR of it (a fixed number of stages: counts, not
 seconds).  The figure is the passing end of that bracket, as the characterizer's is (at 20-25 ps the
 boundaries moved by 0.5-2 ps; at the same step the two benches agree within 0.7 ps).  Pass/fail is not always
@@ -47,7 +47,7 @@ GRID = 6                   # stage-1 points per variant (D: 570 ps apart)
 REFINE = (5, 4)            # points per bracket in the later stages (then ~95 ps, ~19 ps apart)
 RESOLUTION = 4e-12         # stop refining a bracket narrower than this
 TMAX = (60e-12, 50e-12, 25e-12)  # ngspice max step per coarse stage: they only bracket the boundary
-FINE_TMAX = 10e-12         # the characterizer's step: at 20-25 ps the boundaries move by 0.5-2 ps
+FINE_TMAX = 20e-12         # the characterizer's setup/hold step: against 4 ps the boundaries moved by 0.6 ps
 FINE_RESOLUTION = 0.5e-12  # fine halving stops at this bracket width
 FINE_STAGES = 12           # fine stages at most (~7: halvings of a ~20 ps bracket, its ends; more past an end)
 FINE_REACH = 50e-12        # the fine step moved boundaries by 2 ps at most; a variant's two boundaries

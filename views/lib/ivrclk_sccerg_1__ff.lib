@@ -39,11 +39,12 @@
  * it (hold: the edge must not).
  * Search: bisection over [-1, 1.25] ns (setup; EN falling [-1, 3] ns) and [-1.25, 2] ns (hold;
  * EN falling [-3, 2] ns): 4 interior probes, required monotonic (fail...fail pass...pass),
- * then 10 halvings (~0.5 ps); the value is the passing end, and every point 2, 5, 10 ... 320 ps above it
+ * then 10 halvings (~0.5 ps); the value is the passing end, and every point 10, 40, 160, 320 ps above it
  * must pass too (else it moves above the failing point: the contiguous safe side).  That search is
  * run for every case at the sine's edge.  Each faster data edge, from the slowest down, starts from
- * the point above it: the case that decided that point is searched in [seed -+ 40 ps], an end that
- * does not hold moving outward by doubling steps, halved to 0.7 ps; points 5, 20 ps above must
+ * the points above it (the last value, or the line through the last two): the case that decided the
+ * point above is searched in [seed -+ 40 ps], an end that
+ * does not hold moving outward by doubling steps, halved to 0.7 ps; points 10 ps above must
  * pass too; the other case is run once at that value and searched likewise only if it fails there.
  * Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)
  * over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power
@@ -67,7 +68,8 @@
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
  * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
- * cycle's few aJ are the difference of two +-3 fJ halves), 10 ps (other benches).
+ * cycle's few aJ are the difference of two +-3 fJ halves), 20 ps (setup/hold and their
+ * reference clk->Q), 10 ps (other benches).
  */
 library (ivrclk_fast_1p32V_m40C) {
   delay_model : table_lookup;
@@ -121,84 +123,84 @@ library (ivrclk_fast_1p32V_m40C) {
   }
   cell (ivrclk_sccerg_1) {
     area : 79.8336;
-    cell_leakage_power : 604.176;
+    cell_leakage_power : 604.173;
     leakage_power () {
       value : 1003.53;
       when : "!CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 433.039;
+      value : 433.036;
       when : "!CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 828.03;
+      value : 828.026;
       when : "!CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 388.68;
+      value : 388.678;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 847.16;
+      value : 847.158;
       when : "!CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 278.579;
+      value : 278.578;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 847.556;
+      value : 847.554;
       when : "!CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 278.979;
+      value : 278.976;
       when : "!CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 748.91;
+      value : 748.907;
       when : "CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 440.73;
+      value : 440.725;
       when : "CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 839.968;
+      value : 839.966;
       when : "CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 393.679;
+      value : 393.675;
       when : "CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 803.783;
+      value : 803.78;
       when : "CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 364.807;
+      value : 364.804;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 804.179;
+      value : 804.176;
       when : "CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 365.199;
+      value : 365.2;
       when : "CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -345,20 +347,20 @@ library (ivrclk_fast_1p32V_m40C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.0662695, -0.0462695, 0.0306055, -0.0481445");
+          values ("-0.0628071, -0.0695395, 0.0266016, -0.0490234");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.949063, 0.944063, 0.959688, 1.29219");
+          values ("0.949017, 0.94338, 0.958281, 1.29141");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.177031, 0.160781, 0.107031, 0.263281");
+          values ("0.176648, 0.170718, 0.108281, 0.263281");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-0.846094, -0.841094, -0.856094, -1.18359");
+          values ("-0.846217, -0.840648, -0.856094, -1.18359");
         }
       }
     }
@@ -391,39 +393,39 @@ library (ivrclk_fast_1p32V_m40C) {
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("7.96488e-08");
+          values ("7.9629e-08");
         }
         fall_power (ivrclk_power_sine) {
-          values ("7.96488e-08");
+          values ("7.9629e-08");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("-9.98791e-07");
+          values ("-9.98811e-07");
         }
         fall_power (ivrclk_power_sine) {
-          values ("-9.98791e-07");
+          values ("-9.98811e-07");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0941406, 0.100391, 0.142891, 0.269141");
+          values ("0.0948343, 0.100104, 0.142266, 0.269141");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.130488, 0.134863, 0.172363, 0.319238");
+          values ("0.130547, 0.134041, 0.171992, 0.320117");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.159131, 0.152881, 0.122256, 0.0747559");
+          values ("0.157785, 0.153838, 0.122256, 0.0747559");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.142471, 0.137471, 0.0980957, -0.0331543");
+          values ("0.140823, 0.136558, 0.0974414, -0.0350586");
         }
       }
     }

@@ -39,11 +39,12 @@
  * it (hold: the edge must not).
  * Search: bisection over [-1, 1.25] ns (setup; EN falling [-1, 3] ns) and [-1.25, 2] ns (hold;
  * EN falling [-3, 2] ns): 4 interior probes, required monotonic (fail...fail pass...pass),
- * then 10 halvings (~0.5 ps); the value is the passing end, and every point 2, 5, 10 ... 320 ps above it
+ * then 10 halvings (~0.5 ps); the value is the passing end, and every point 10, 40, 160, 320 ps above it
  * must pass too (else it moves above the failing point: the contiguous safe side).  That search is
  * run for every case at the sine's edge.  Each faster data edge, from the slowest down, starts from
- * the point above it: the case that decided that point is searched in [seed -+ 40 ps], an end that
- * does not hold moving outward by doubling steps, halved to 0.7 ps; points 5, 20 ps above must
+ * the points above it (the last value, or the line through the last two): the case that decided the
+ * point above is searched in [seed -+ 40 ps], an end that
+ * does not hold moving outward by doubling steps, halved to 0.7 ps; points 10 ps above must
  * pass too; the other case is run once at that value and searched likewise only if it fails there.
  * Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)
  * over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power
@@ -67,7 +68,8 @@
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
  * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
- * cycle's few aJ are the difference of two +-3 fJ halves), 10 ps (other benches).
+ * cycle's few aJ are the difference of two +-3 fJ halves), 20 ps (setup/hold and their
+ * reference clk->Q), 10 ps (other benches).
  */
 library (ivrclk_slow_1p08V_125C) {
   delay_model : table_lookup;
@@ -138,7 +140,7 @@ library (ivrclk_slow_1p08V_125C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1617.32;
+      value : 1617.33;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -148,7 +150,7 @@ library (ivrclk_slow_1p08V_125C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1347.01;
+      value : 1347;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
@@ -188,7 +190,7 @@ library (ivrclk_slow_1p08V_125C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 1327.96;
+      value : 1327.95;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
@@ -345,20 +347,20 @@ library (ivrclk_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.233496, -0.215996, -0.115996, -0.0147461");
+          values ("-0.227489, -0.218275, -0.119561, -0.0151855");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.79859, 1.78984, 1.77547, 2.14297");
+          values ("1.79792, 1.78876, 1.77547, 2.14297");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.512207, 0.485957, 0.355957, 0.355957");
+          values ("0.511065, 0.496817, 0.357832, 0.355957");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.67371, -1.66496, -1.65246, -2.00684");
+          values ("-1.67317, -1.66364, -1.65246, -2.00684");
         }
       }
     }
@@ -410,20 +412,20 @@ library (ivrclk_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0390137, 0.0465137, 0.101514, 0.395264");
+          values ("0.0393278, 0.0456612, 0.101328, 0.395703");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.0736426, 0.0786426, 0.121768, 0.424268");
+          values ("0.0733185, 0.0776601, 0.122393, 0.424268");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.461855, 0.454355, 0.406855, 0.29248");
+          values ("0.461596, 0.455027, 0.40748, 0.29248");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.256904, 0.251904, 0.208154, -0.0699707");
+          values ("0.256769, 0.252477, 0.208145, -0.0706055");
         }
       }
     }
@@ -444,7 +446,7 @@ library (ivrclk_slow_1p08V_125C) {
           values ("0.0858512, 0.11923, 0.160187, 0.243365, 0.415699");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
-          values ("0.798926, 0.833072, 0.864541, 0.914479, 0.998117");
+          values ("0.798926, 0.833071, 0.864541, 0.914479, 0.998117");
         }
         fall_transition (ivrclk_delay_sine_x_load) {
           values ("0.104402, 0.134138, 0.166319, 0.228668, 0.356483");

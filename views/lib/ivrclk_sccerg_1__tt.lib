@@ -39,11 +39,12 @@
  * it (hold: the edge must not).
  * Search: bisection over [-1, 1.25] ns (setup; EN falling [-1, 3] ns) and [-1.25, 2] ns (hold;
  * EN falling [-3, 2] ns): 4 interior probes, required monotonic (fail...fail pass...pass),
- * then 10 halvings (~0.5 ps); the value is the passing end, and every point 2, 5, 10 ... 320 ps above it
+ * then 10 halvings (~0.5 ps); the value is the passing end, and every point 10, 40, 160, 320 ps above it
  * must pass too (else it moves above the failing point: the contiguous safe side).  That search is
  * run for every case at the sine's edge.  Each faster data edge, from the slowest down, starts from
- * the point above it: the case that decided that point is searched in [seed -+ 40 ps], an end that
- * does not hold moving outward by doubling steps, halved to 0.7 ps; points 5, 20 ps above must
+ * the points above it (the last value, or the line through the last two): the case that decided the
+ * point above is searched in [seed -+ 40 ps], an end that
+ * does not hold moving outward by doubling steps, halved to 0.7 ps; points 10 ps above must
  * pass too; the other case is run once at that value and searched likewise only if it fails there.
  * Power convention (one for all tables): energies are VDD supply energy, integral of VDD*i(VDD)
  * over whole clock cycles; the sine source's own energy is in no table.  CLK internal_power
@@ -67,7 +68,8 @@
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
  * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
- * cycle's few aJ are the difference of two +-3 fJ halves), 10 ps (other benches).
+ * cycle's few aJ are the difference of two +-3 fJ halves), 20 ps (setup/hold and their
+ * reference clk->Q), 10 ps (other benches).
  */
 library (ivrclk_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -121,9 +123,9 @@ library (ivrclk_typ_1p20V_25C) {
   }
   cell (ivrclk_sccerg_1) {
     area : 79.8336;
-    cell_leakage_power : 304.27;
+    cell_leakage_power : 304.271;
     leakage_power () {
-      value : 437.251;
+      value : 437.248;
       when : "!CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
@@ -133,47 +135,47 @@ library (ivrclk_typ_1p20V_25C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 409.818;
+      value : 409.815;
       when : "!CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 322.577;
+      value : 322.579;
       when : "!CLK&!EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 330.694;
+      value : 330.692;
       when : "!CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 236.896;
+      value : 236.899;
       when : "!CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 330.88;
+      value : 330.879;
       when : "!CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 237.078;
+      value : 237.085;
       when : "!CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 310.217;
+      value : 310.218;
       when : "CLK&!EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 251.685;
+      value : 251.691;
       when : "CLK&!EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 331.41;
+      value : 331.408;
       when : "CLK&!EN&D&!Q";
       related_pg_pin : VDD;
     }
@@ -183,22 +185,22 @@ library (ivrclk_typ_1p20V_25C) {
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 314.201;
+      value : 314.197;
       when : "CLK&EN&!D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 235.202;
+      value : 235.209;
       when : "CLK&EN&!D&Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 314.387;
+      value : 314.383;
       when : "CLK&EN&D&!Q";
       related_pg_pin : VDD;
     }
     leakage_power () {
-      value : 235.388;
+      value : 235.393;
       when : "CLK&EN&D&Q";
       related_pg_pin : VDD;
     }
@@ -345,20 +347,20 @@ library (ivrclk_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.139082, -0.122207, -0.029082, -0.00595703");
+          values ("-0.129337, -0.131768, -0.0312109, -0.00683594");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.29609, 1.28984, 1.29734, 1.64609");
+          values ("1.29556, 1.28798, 1.29734, 1.64609");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.304844, 0.286094, 0.214219, 0.283594");
+          values ("0.303904, 0.2963, 0.215469, 0.283594");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.17027, -1.16402, -1.1709, -1.51465");
+          values ("-1.1699, -1.16279, -1.1709, -1.51465");
         }
       }
     }
@@ -391,39 +393,39 @@ library (ivrclk_typ_1p20V_25C) {
       internal_power () {
         when : "EN&!Q";
         rise_power (ivrclk_power_sine) {
-          values ("1.85262e-07");
+          values ("1.85268e-07");
         }
         fall_power (ivrclk_power_sine) {
-          values ("1.85262e-07");
+          values ("1.85268e-07");
         }
       }
       internal_power () {
         when : "EN&Q";
         rise_power (ivrclk_power_sine) {
-          values ("-2.64349e-06");
+          values ("-2.64352e-06");
         }
         fall_power (ivrclk_power_sine) {
-          values ("-2.64349e-06");
+          values ("-2.64352e-06");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0178809, 0.0247559, 0.0760059, 0.281006");
+          values ("0.0181875, 0.0241256, 0.0766309, 0.281006");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.0628418, 0.0672168, 0.110967, 0.328467");
+          values ("0.0624585, 0.0661122, 0.110342, 0.328467");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.28415, 0.277275, 0.238525, 0.157275");
+          values ("0.283035, 0.27809, 0.238525, 0.157275");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.237861, 0.232861, 0.188486, -0.00776367");
+          values ("0.237482, 0.233009, 0.187227, -0.00839844");
         }
       }
     }
@@ -441,13 +443,13 @@ library (ivrclk_typ_1p20V_25C) {
           values ("0.58125, 0.600601, 0.619246, 0.651298, 0.709694");
         }
         rise_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0547924, 0.0767233, 0.103457, 0.157903, 0.270507");
+          values ("0.0547924, 0.0767233, 0.103456, 0.157903, 0.270507");
         }
         cell_fall (ivrclk_delay_sine_x_load) {
-          values ("0.470092, 0.489583, 0.507772, 0.53715, 0.587071");
+          values ("0.470054, 0.489543, 0.507732, 0.53711, 0.587031");
         }
         fall_transition (ivrclk_delay_sine_x_load) {
-          values ("0.0556109, 0.0740627, 0.0943796, 0.133565, 0.213652");
+          values ("0.0556157, 0.0740638, 0.0943777, 0.133564, 0.213652");
         }
       }
       internal_power () {

@@ -29,4 +29,5 @@ It also holds every item of the project brief (`brief.yaml`) not yet built. Gene
 | `ppa_clk_q_rise` | target | clk->Q, Q rising, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.37x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_clk_q_fall` | target | clk->Q, Q falling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.18x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_energy_toggle` | target | energy per cycle, D toggling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.7x | 0.77x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
-| `ppa_setup_hold` | target | setup + hold, D rising, 40 ps data edge, ivrclk_sccerg_1 | <= 250 ps | 302.0 ps | views/doc/ivrclk_sccerg_1.md, like for like at tt |
+| `ppa_setup_hold` | target | setup + hold, D rising, 40 ps data edge, ivrclk_sccerg_1 | <= 250 ps | 302.2 ps | views/doc/ivrclk_sccerg_1.md, like for like at tt |
+| `cost_char_per_corner` | target | Liberty characterization cost, ivrclk_sccerg_1, costliest corner | <= 300 core-s | 532 core-s | views/doc/bench_cost.json (ivrclk_sccerg_1; CI prints a fresh one) |

@@ -10,12 +10,12 @@ Netlist characterized: `build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spic
 |---|---|---|
 | area (um^2) | 79.8336 | 79.8336 |
 | clk->Q, Q rising (ps), 5 fF | 600.6 | 952.1 |
-| clk->Q, Q falling (ps), 5 fF | 489.6 | 833.1 |
-| setup D rising (ps) | 281.0 | 395.3 |
+| clk->Q, Q falling (ps), 5 fF | 489.5 | 833.1 |
+| setup D rising (ps) | 281.0 | 395.7 |
 | setup D falling (ps) | 328.5 | 424.3 |
 | hold D rising (ps) | 157.3 | 292.5 |
-| hold D falling (ps) | -7.8 | -70.0 |
-| setup EN rising (ps) | -6.0 | -14.7 |
+| hold D falling (ps) | -8.4 | -70.6 |
+| setup EN rising (ps) | -6.8 | -15.2 |
 | setup EN falling (ps) | 1646.1 | 2143.0 |
 | hold EN rising (ps) | 283.6 | 356.0 |
 | hold EN falling (ps) | -1514.7 | -2006.8 |
@@ -40,12 +40,12 @@ sg13g2_dfrbp_1 (RESET_B high) measured by `ivrclk.compare_kit` with our own benc
 |---|---|---|---|---|---|---|
 | area (um^2) | 79.8336 | 52.6176 | 1.517 | 79.8336 | 52.6176 | 1.517 |
 | clk->Q, Q rising (ps), 5 fF | 600.6 | 437.6 | 1.373 | 952.1 | 628.1 | 1.516 |
-| clk->Q, Q falling (ps), 5 fF | 489.6 | 414.0 | 1.183 | 833.1 | 605.2 | 1.377 |
+| clk->Q, Q falling (ps), 5 fF | 489.5 | 414.0 | 1.182 | 833.1 | 605.2 | 1.377 |
 | supply energy, D toggling every cycle (fJ/cycle) | 52.41 | 67.88 | 0.772 | 38.97 | 50.87 | 0.766 |
-| supply energy, D held (fJ/cycle) | 11.34 | 28.98 | 0.391 | 8.10 | 20.48 | 0.395 |
+| supply energy, D held (fJ/cycle) | 11.34 | 28.99 | 0.391 | 8.10 | 20.48 | 0.395 |
 | clock pin charge x VDD, mean over toggling cycles (fJ/cycle) | 13.32 | 6.08 | 2.189 | 10.01 | 4.70 | 2.129 |
 | sine source net energy, D toggling (fJ/cycle) | 0.77 | 0.38 | 2.012 | 0.58 | 0.42 | 1.369 |
-| setup + hold, D rising, 40 ps data edge (ps) | 302.0 | - | - | 500.9 | - | - |
+| setup + hold, D rising, 40 ps data edge (ps) | 302.2 | - | - | 500.7 | - | - |
 
 ## Beside the kit's cells under a square clock (tt, 1.2 V, same benches)
 
@@ -54,10 +54,10 @@ Kit cells measured by `ivrclk.compare_kit` on their klayout-pex extraction (kit 
 | figure | ivrclk_sccerg_1 | sg13g2_dfrbp_1 | sg13g2_dlygate4sd3_1 |
 |---|---|---|---|
 | area (um^2) | 79.8336 | 52.6176 | 16.3296 |
-| clk->Q rise / fall (ps) | 600.6 / 489.6 | 251.5 / 236.7 (228.1 / 205.9); kit Liberty 238.3 / 219.3 | - |
+| clk->Q rise / fall (ps) | 600.6 / 489.5 | 251.5 / 236.7 (228.1 / 205.9); kit Liberty 238.3 / 219.3 | - |
 | A->X delay rise / fall (ps) | - | - | 426.6 / 446.9 (383.7 / 398.5); kit Liberty 399.6 / 416.0 |
 | supply energy, data toggling every cycle (fJ/cycle) | 52.41 | 62.99 (51.77) | 26.68 (23.84) |
-| supply energy, data held (fJ/cycle) | 11.34 | 24.22 (19.17) | - |
+| supply energy, data held (fJ/cycle) | 11.34 | 24.23 (19.17) | - |
 | supply energy, gated (fJ/cycle) | 0.00 | no enable | - |
 | clock pin charge x VDD (fJ/cycle) | 13.32 (sine: 0.77 net) | 6.08 (a CMOS clock driver spends it) | - |
 
