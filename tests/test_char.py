@@ -101,10 +101,14 @@ def test_bisection_finds_the_boundary_within_a_picosecond():
 
 
 def test_bisection_moves_above_a_glitch_window_past_the_boundary():
-    # a 2 ps failing window just above the boundary, which the halvings step over
-    fb = FakeBench(lambda x: x >= 100e-12 and not 101.5e-12 < x < 103.5e-12)
-    r = fb.constraint(("D", "hold", "fall", "rise"))
-    assert 103.5e-12 <= r["value"] < 104.5e-12
+    # a 1 ps failing window above the boundary around the first safe-side point (SAFE_SIDE_OFFSETS[0]
+    # above the result without it), which the halvings step over
+    arc = ("D", "hold", "fall", "rise")
+    plain = FakeBench(lambda x: x >= 100e-12).constraint(arc)["value"]
+    lo, hi = plain + char.SAFE_SIDE_OFFSETS[0] - 0.5e-12, plain + char.SAFE_SIDE_OFFSETS[0] + 0.5e-12
+    fb = FakeBench(lambda x: x >= 100e-12 and not lo < x < hi)
+    r = fb.constraint(arc)
+    assert hi <= r["value"] < hi + 1e-12
     assert any(not c["pass"] for c in r["safe_side"])
 
 
