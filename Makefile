@@ -8,6 +8,10 @@ B       := build/cells
 GDS     := $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 PEX     := $(foreach c,$(CELLS),$(B)/$(c)/pex/$(c).pex.spice)
 LAYOUT_SRC := ivrclk/layout.py ivrclk/rules.py ivrclk/layers.py spec.yaml
+LCLAYOUT_SRC := ivrclk/lclayout_run.py ivrclk/lclayout_launch.py ivrclk/lclayout_tech.py ivrclk/lclayout_frame.py \
+                ivrclk/cdl.py cells/%/%.cdl .venv-lclayout/ok
+# a manifest's layout.<field> (route, script), read without Python so make stays fast
+layout_field = $(shell sed -n '/^layout:/,/^[^ \#]/s/^  $(2): *\([^ \#]*\).*/\1/p' cells/$(1)/manifest.yaml)
 export TMPDIR := /tmp
 
 .PHONY: all setup gds pex lef liberty verilog datasheet block goldens test clean
@@ -24,17 +28,21 @@ all: setup gds pex lef liberty datasheet
 	.venv-pex/bin/pip install -q uv
 	.venv-pex/bin/uv pip install -q --python .venv-pex/bin/python klayout-pex==0.6.12
 	touch $@
-# lclayout (LibreCell) 0.0.18 for the lclayout route; klayout 0.30 breaks its notch filling, so 0.29.12
+# lclayout (LibreCell) 0.0.18 for the lclayout route; klayout 0.30 breaks its notch filling, so 0.29.12.
+# Python 3.12: its router keys sets by tuples holding None, and before 3.12 hash(None) is the object's
+# address, so the same placement routed differently run to run (lclayout_launch.py checks the version)
 .venv-lclayout/ok:
-	python3 -m venv .venv-lclayout
+	PYENV_VERSION=3.12.1 python3.12 -m venv .venv-lclayout
 	.venv-lclayout/bin/pip install -q lclayout==0.0.18 klayout==0.29.12
 	touch $@
 setup: .venv/ok .venv-pex/ok .venv-lclayout/ok
 
 # --- per-cell views ---------------------------------------------------------------------
-# GDS from the cell's klayout.db script over the kit's rule table
+# GDS by the manifest's layout.route: a klayout.db script over the kit's rule table, or lclayout
+# routing a stored placement; either way the GDS depends on the layout source the manifest names.
 define cell_rules
-$(B)/$(1)/$(1).gds: cells/$(1)/layout.py cells/$(1)/manifest.yaml $(LAYOUT_SRC) .venv/ok
+$(B)/$(1)/$(1).gds: cells/$(1)/$(call layout_field,$(1),script) cells/$(1)/manifest.yaml $(LAYOUT_SRC) .venv/ok \
+    $(if $(filter lclayout,$(call layout_field,$(1),route)),$(subst %,$(1),$(LCLAYOUT_SRC)))
 	$(PY) -m ivrclk.layout $(1)
 # klayout-pex 2.5D RC against the hand CDL
 $(B)/$(1)/pex/$(1).pex.spice: $(B)/$(1)/$(1).gds cells/$(1)/$(1).cdl ivrclk/pex.py .venv-pex/ok
@@ -61,6 +69,7 @@ goldens: $(PEX)
 	$(PY) -m ivrclk.lef --update
 	$(PY) -m ivrclk.liberty --update --jobs $(JOBS)
 	$(PY) -m ivrclk.verilog
+	$(PY) -m ivrclk.compare_kit --delay-gates --update --jobs $(JOBS)
 	$(PY) -m ivrclk.datasheet --update
 	$(PY) -m ivrclk.bench_cost --update
 	$(PY) -m ivrclk.unmet

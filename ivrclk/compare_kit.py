@@ -8,6 +8,10 @@ at every sign-off corner: the like-for-like reference of the datasheet and of th
 
   python -m ivrclk.compare_kit            measure into build/doc/kit_reference.json
   python -m ivrclk.compare_kit --update   ... and rewrite the committed views/doc/kit_reference.json
+  python -m ivrclk.compare_kit --delay-gates [--update]
+                                          the kit's three delay gates sg13g2_dlygate4sd{1,2,3}_1 and our delay
+                                          cells (manifest kind delay), all extracted, by one bench at tt and ss
+                                          (delay_gate_figures): build/doc/ (views/doc/) delay_reference.json
 
 Bench choices: the square clock and the delay gate's input have a 20-80% edge of 96.6 ps (an
 index point of the kit's Liberty, so our bench can be checked against it, 10-90% = 128.8 ps); the
@@ -180,6 +184,102 @@ def measure(workers=None) -> dict:
     return out
 
 
+# ---------------------------------------------------------------------------------------------
+# Delay gates: the kit's three sg13g2_dlygate4sd*_1 and our delay cells, one bench for all of them
+# ---------------------------------------------------------------------------------------------
+DELAY_GATES = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+DELAY_LOAD_PF = CONSTRAINT_LOAD_PF       # 5 fF: a flop's D pin and a short wire
+DELAY_EDGE_10_90 = KIT_EDGE_10_90        # 128.8 ps: a point of the kit's slew axis and of our delay cells'
+
+
+def delay_json(root: Path = None) -> Path:
+    return (root or VIEWS / "doc") / "delay_reference.json"
+
+
+def delay_gate_figures(net, corner: str, runner) -> dict:
+    """One bench for every delay gate, ours and the kit's, on their extracted netlists at one corner:
+    A toggles once a cycle at the sine's edge times (a linear ramp of DELAY_EDGE_10_90, X loaded with
+    DELAY_LOAD_PF); delay A 50% -> X 50% of the first rise and fall; energy per transition = VDD supply
+    energy over ENERGY_PATTERN_CYCLES whole cycles / the transitions in them (the load's C V^2 / 2 on
+    average included); leakage = VDD x I(VDD) at the DC point of A low and of A high, their mean."""
+    vdd = float(spec_corner(corner)["vdd"])
+    T, n = sine_period(), ENERGY_PATTERN_CYCLES
+    events = [(edge(k), k % 2) for k in range(1, 2 + n)]
+    w0, w1 = edge(1) + T / 2, edge(1 + n) + T / 2
+    half = vdd / 2
+    meas = [f".meas tran m_rise trig v(a) val={half:.6g} rise=1 targ v(x) val={half:.6g} rise=1",
+            f".meas tran m_fall trig v(a) val={half:.6g} fall=1 targ v(x) val={half:.6g} fall=1",
+            f".meas tran m_qdd integ i(vdd) from={_ps(w0)} to={_ps(w1)}"]
+    deck = char.Deck(f"{corner}_delaygate_{net.cell}", corner, runner.netlist_file(net), net,
+                     {"A": ramp_pwl(0, events, vdd, DELAY_EDGE_10_90)},
+                     f".tran {_ps(char.TABLE_STEP)} {_ps(w1 + 10e-12)}", meas, DELAY_LOAD_PF, "X")
+    leak_decks = [char.Deck(f"{corner}_delaygate_leak_A{a}_{net.cell}", corner, runner.netlist_file(net), net,
+                            {"A": f"{a * vdd:g}"}, ".dc Vsweep 0 1 1",
+                            [".meas dc m_ivdd find i(vdd) at=0", ".meas dc m_vx find v(x) at=0"], 0.0, "X",
+                            ["Vsweep sweep 0 0"]) for a in (0, 1)]
+    r, *leaks = parallel([lambda d=d: runner.run(d, "kit") for d in [deck] + leak_decks])
+    for k in ("m_rise", "m_fall", "m_qdd"):
+        if k not in r:
+            raise char.CharError(f"{deck.name}: {k[2:]} not measured ({net.path})")
+    for a, lr in enumerate(leaks):
+        if "m_ivdd" not in lr or abs(lr["m_vx"] - a * vdd) > 0.1 * vdd:
+            raise char.CharError(f"{leak_decks[a].name}: X is not at A's level at the DC point ({net.path})")
+    return {"delay_rise": r["m_rise"], "delay_fall": r["m_fall"], "energy_transition": -r["m_qdd"] * vdd / n,
+            "leakage": sum(-lr["m_ivdd"] * vdd for lr in leaks) / 2}
+
+
+def our_delay_cells() -> list:
+    from .cells import registry
+    return [c for c in registry().values() if c.manifest["kind"] == "delay"]
+
+
+def measure_delay_gates(workers=None) -> dict:
+    """The kit's three delay gates and our delay cells, extracted, at every sign-off corner, by
+    delay_gate_figures; kit areas from the kit's LEF (ours: the datasheet takes our Liberty's)."""
+    from . import pex
+    out_dir = BUILD / "run" / "compare_kit" / "pex"
+    nets = {}
+    for cell in DELAY_GATES:
+        path = out_dir / f"{cell}.pex.spice"
+        if not path.exists():
+            path = pex.extract_kit_cell(cell, out_dir)
+        nets[cell] = load_netlist(path, cell, "kit-extracted")
+    for c in our_delay_cells():
+        nets[c.name] = char.netlist_for(c, "extracted")
+    with Runner(BUILD / "run" / "compare_kit", workers) as runner:
+        jobs = {(cell, c): (lambda cell=cell, c=c: delay_gate_figures(nets[cell], c, runner))
+                for cell in nets for c in sine_corners()}
+        res = dict(zip(jobs, parallel(jobs.values())))
+        cpu = sum(v for k, v in runner.cpu.items() if k.startswith("kit"))
+        runs = sum(v for k, v in runner.runs.items() if k.startswith("kit"))
+    print(f"delay gates: {runs} ngspice runs, {cpu:.1f} s CPU", flush=True)
+    out = {"corners": sine_corners(), "frequency_hz": sine_frequency(), "load_pf": DELAY_LOAD_PF,
+           "input_edge_10_90_s": DELAY_EDGE_10_90, "cells": {}}
+    for cell, n in nets.items():
+        ours = not cell.startswith("sg13g2_")
+        entry = {"source": "ours" if ours else "kit",
+                 "netlist": {"kind": n.kind, "path": relpath(n.path), "sha": n.sha},
+                 **{c: res[(cell, c)] for c in sine_corners()}}
+        if not ours:
+            entry["area_um2"] = kit_area(cell)
+            entry["kit_liberty"] = {
+                "delay_rise": kit_liberty_value(cell, "X", "A", "cell_rise", KIT_EDGE_20_80 * 1e9, DELAY_LOAD_PF) * 1e-9,
+                "delay_fall": kit_liberty_value(cell, "X", "A", "cell_fall", KIT_EDGE_20_80 * 1e9, DELAY_LOAD_PF) * 1e-9}
+        out["cells"][cell] = entry
+    return out
+
+
+def build_delay_gates(update=False, workers=None) -> list:
+    from .liberty import write_atomic
+    text = json.dumps(measure_delay_gates(workers), indent=1, sort_keys=True)
+    written = [delay_json(BUILD / "doc")]
+    write_atomic(written[0], text)
+    if update:
+        write_atomic(delay_json(), text)
+        written.append(delay_json())
+    return written
+
+
 def build(update=False, workers=None) -> list:
     from .liberty import write_atomic
     data = measure(workers)
@@ -196,12 +296,15 @@ def main(argv=None) -> int:
     from .cli import ArgumentParser
     ap = ArgumentParser(prog="python -m ivrclk.compare_kit", description=__doc__.splitlines()[0])
     ap.add_argument("--update", action="store_true")
+    ap.add_argument("--delay-gates", action="store_true",
+                    help="measure only the delay gates (the kit's sg13g2_dlygate4sd*_1 and our delay cells) into "
+                         "delay_reference.json")
     ap.add_argument("--jobs", "--workers", type=int, default=None,
                     help="ngspice processes at once (make's JOBS); default: the CPUs this process may use")
     a = ap.parse_args(argv)
     spice.set_job_limit(a.jobs)
     try:
-        written = build(a.update, a.jobs)
+        written = build_delay_gates(a.update, a.jobs) if a.delay_gates else build(a.update, a.jobs)
     except (char.CharError, char.cdl.NetlistError, char.spice.SpiceError, RuntimeError) as e:
         print(f"compare_kit: {e}", file=sys.stderr)
         return 1

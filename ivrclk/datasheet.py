@@ -1,6 +1,8 @@
 """One-page datasheet of a flop, views/doc/<cell>.md, written only from the committed views:
 the Liberty files (area, clk->Q, setup, hold), views/doc/<cell>.figures.json (energy per cycle)
 and views/doc/kit_reference.json (the kit cells measured with the same kind of benches).
+A delay cell's page (render_delay): its Liberty at tt and ss, and views/doc/delay_reference.json (it and
+the kit's sg13g2_dlygate4sd{1,2,3}_1 by one bench, ivrclk.compare_kit --delay-gates).
 
   python -m ivrclk.datasheet [--update] [cell ...]
 
@@ -10,6 +12,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -269,6 +272,193 @@ def committed_sources(cell) -> tuple:
     return ({c: cell.liberty(c) for c in corners}, liberty.figures_json(cell.name), DOC / "kit_reference.json")
 
 
+# ---------------------------------------------------------------------------------------------
+# Delay cells (manifest kind delay): one page beside the kit's three delay gates
+# ---------------------------------------------------------------------------------------------
+KIT_DELAY_GATES = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+DELAY_AREA_REFERENCE = "sg13g2_dlygate4sd3_1"    # the delay-per-area target is against this one (brief.yaml)
+DELAY_FILE = "delay_reference.json"
+
+
+def _numbers(text) -> list:
+    return [float(x) for x in re.findall(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", text)]
+
+
+def _axis(group, template_groups, which, lib_path) -> list:
+    for name, args in group.complex:
+        if name == which:
+            return _numbers(" ".join(a[0] for a in args))
+    tmpl = template_groups.get(group.name())
+    if tmpl is not None:
+        for name, args in tmpl.complex:
+            if name == which:
+                return _numbers(" ".join(a[0] for a in args))
+    raise DatasheetError(f"{lib_path}: table {group.type} ({group.name()}) has no {which}")
+
+
+def comb_table_at(lib_path, cell_name: str, output: str, related: str, table: str, slew_s: float, load_pf: float) -> float:
+    """One entry (Liberty units) of a combinational arc's slew x load table at an exact point of its axes."""
+    text = Path(lib_path).read_text()
+    lib = liberty.parse(text, lib_path)
+    templates = {t.name(): t for kind in ("lu_table_template", "power_lut_template") for t in lib.find(kind)}
+    cg = lib.find("cell", cell_name)
+    pins = cg[0].find("pin", output) if cg else []
+    if not pins:
+        raise DatasheetError(f"{lib_path}: no cell {cell_name} with pin {output}")
+    groups = [g for g in pins[0].find("timing" if table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                                      else "internal_power") if g.attr("related_pin") == related and not g.attr("when")]
+    tables = [t for g in groups for t in g.find(table)]
+    if not tables:
+        raise DatasheetError(f"{lib_path}: {cell_name} pin {output} has no {table} related to {related}")
+    t = tables[0]
+    tmpl = templates.get(t.name())
+    variables = [tmpl.attr(f"variable_{i}") for i in (1, 2)] if tmpl else ["input_net_transition", "total_output_net_capacitance"]
+    i1, i2 = _axis(t, templates, "index_1", lib_path), _axis(t, templates, "index_2", lib_path)
+    slew_ns = slew_s * 1e9
+    want = {"input_net_transition": slew_ns, "input_transition_time": slew_ns, "total_output_net_capacitance": load_pf}
+    try:
+        a = next(k for k, x in enumerate(i1) if abs(x - want[variables[0]]) <= 1e-6 * abs(want[variables[0]]))
+        b = next(k for k, x in enumerate(i2) if abs(x - want[variables[1]]) <= 1e-6 * abs(want[variables[1]]))
+    except (StopIteration, KeyError):
+        raise DatasheetError(f"{lib_path}: {table} of {cell_name} has no point at {slew_ns:g} ns, {load_pf:g} pF "
+                             f"(axes {i1} and {i2})") from None
+    rows = _rows_of(t)
+    return rows[a][b]
+
+
+def _rows_of(t) -> list:
+    for name, args in t.complex:
+        if name == "values":
+            return [_numbers(a[0]) for a in args]
+    raise DatasheetError(f"table {t.type} has no values")
+
+
+def delay_committed_sources(cell) -> tuple:
+    """({corner: our Liberty} at the sign-off corners, views/doc/delay_reference.json)."""
+    return ({c: cell.liberty(c) for c in spec()["signoff_corners"]}, DOC / DELAY_FILE)
+
+
+def _delay_inputs(cell, lib_paths: dict, ref_path: Path):
+    for c, p in lib_paths.items():
+        if not Path(p).exists():
+            raise DatasheetError(f"{p}: no Liberty for {cell.name} at {c} (python -m ivrclk.liberty --update)")
+    if not Path(ref_path).exists():
+        raise DatasheetError(f"{ref_path}: missing (python -m ivrclk.compare_kit --delay-gates --update)")
+    ref = json.loads(Path(ref_path).read_text())
+    missing = [n for n in (cell.name,) + KIT_DELAY_GATES if n not in ref.get("cells", {})]
+    if missing:
+        raise DatasheetError(f"{ref_path}: no figures of {', '.join(missing)} "
+                             "(python -m ivrclk.compare_kit --delay-gates --update)")
+    lost = [c for c in lib_paths if any(c not in ref["cells"][n] for n in (cell.name,) + KIT_DELAY_GATES)]
+    if lost:
+        raise DatasheetError(f"{ref_path}: no figures at corner {', '.join(lost)}")
+    libs = {c: liberty.read(p)["cells"][cell.name] for c, p in lib_paths.items()}
+    return libs, ref
+
+
+def delay_like_for_like(cell, lib_paths: dict, ref_path: Path) -> dict:
+    """{corner: {figure: (ours, kit reference or None, ours / kit or None)}}: our delay cell and the kit's
+    delay gates by one bench (ivrclk.compare_kit.delay_gate_figures), both extracted.  The delay a hold
+    fix can count on is the smaller of rise and fall; per um^2 against sg13g2_dlygate4sd3_1 (the longest
+    of the three), leakage per ps of that delay against the best (lowest) of the three kit gates."""
+    libs, ref = _delay_inputs(cell, lib_paths, ref_path)
+    out = {}
+    for c in lib_paths:
+        ours = ref["cells"][cell.name][c]
+        area = libs[c]["area"]
+        kit = {n: ref["cells"][n] for n in KIT_DELAY_GATES}
+
+        def delay(f):
+            return min(f["delay_rise"], f["delay_fall"]) * 1e12
+
+        per_area = {n: delay(k[c]) / k["area_um2"] for n, k in kit.items()}
+        leak_per = {n: k[c]["leakage"] * 1e12 / delay(k[c]) for n, k in kit.items()}
+        best = min(leak_per, key=leak_per.get)
+        rows = {"area_um2": (area, kit[DELAY_AREA_REFERENCE]["area_um2"]),
+                "delay_min_ps": (delay(ours), delay(kit[DELAY_AREA_REFERENCE][c])),
+                "delay_per_area": (delay(ours) / area, per_area[DELAY_AREA_REFERENCE]),
+                "leakage_per_delay": (ours["leakage"] * 1e12 / delay(ours), leak_per[best]),
+                "energy_transition_fj": (ours["energy_transition"] * 1e15, kit[DELAY_AREA_REFERENCE][c]["energy_transition"] * 1e15)}
+        out[c] = {k: (a, b, a / b if b else None) for k, (a, b) in rows.items()}
+        out[c]["_best_leakage_gate"] = best
+    return out
+
+
+def render_delay(cell, lib_paths: dict, ref_path: Path) -> str:
+    libs, ref = _delay_inputs(cell, lib_paths, ref_path)
+    like = delay_like_for_like(cell, lib_paths, ref_path)
+    corners = list(lib_paths)
+    slew, load_pf = ref["input_edge_10_90_s"], ref["load_pf"]
+    out = []
+    w = out.append
+    w(f"# {cell.name}\n\n")
+    w(f"{cell.manifest.get('function', '')}.  Combinational delay cell for IHP SG13G2 (A -> X, non-inverting), "
+      f"pins {', '.join(cell.pins)}.  Generated by `python -m ivrclk.datasheet` from the committed Liberty "
+      f"and `views/doc/{DELAY_FILE}`; do not edit.\n\n")
+    # --- our figures, from the Liberty --------------------------------------------------------
+    m = re.search(r"Netlist: (\S+) \((\w+)", Path(lib_paths[corners[0]]).read_text())
+    netlist = f"`{m.group(1)}` ({m.group(2)})" if m else "not named in its header"
+    w(f"## Figures (our Liberty; A ramp {slew * 1e12:.1f} ps 10-90%, X load {load_pf * 1e3:g} fF)\n\n")
+    w(f"Netlist characterized: {netlist}.  Bench conventions are stated in the header of each Liberty file.\n\n")
+    w("| figure | " + " | ".join(corners) + " |\n|---|" + "---|" * len(corners) + "\n")
+    w("| area (um^2) | " + " | ".join(f"{libs[c]['area']:g}" for c in corners) + " |\n")
+    at = {c: {t: comb_table_at(lib_paths[c], cell.name, "X", "A", t, slew, load_pf)
+              for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")} for c in corners}
+    w("| delay A->X, X rising (ps) | " + " | ".join(_ps(at[c]["cell_rise"]) for c in corners) + " |\n")
+    w("| delay A->X, X falling (ps) | " + " | ".join(_ps(at[c]["cell_fall"]) for c in corners) + " |\n")
+    w("| X transition rise / fall (ps) | " + " | ".join(f"{_ps(at[c]['rise_transition'])} / {_ps(at[c]['fall_transition'])}"
+                                                      for c in corners) + " |\n")
+    w("| A capacitance (fF) | " + " | ".join(f"{float(libs[c]['pins']['A']['capacitance']) * 1e3:.3f}" for c in corners) + " |\n")
+    w("| leakage, mean of states (pW) | " + " | ".join(f"{libs[c]['cell_leakage_power']:.1f}" for c in corners) + " |\n\n")
+    # --- beside the kit's delay gates ----------------------------------------------------------
+    names = [cell.name] + list(KIT_DELAY_GATES)
+    cells_ref = ref["cells"]
+    w(f"## Beside the kit's delay gates ({', '.join(corners)}, all extracted, one bench)\n\n")
+    w(f"Every column measured by `ivrclk.compare_kit --delay-gates` with the same bench on the klayout-pex "
+      f"extraction: A a linear ramp of {slew * 1e12:.1f} ps (10-90%) once a cycle at "
+      f"{ref['frequency_hz'] / 1e6:g} MHz, X loaded with {load_pf * 1e3:g} fF; delay A 50% -> X 50%; energy per "
+      "transition = supply energy over whole cycles / the transitions in them (the load's C V^2/2 included); "
+      "leakage = mean of A low and A high at the DC point.  'delay' below is the smaller of rise and fall (what a "
+      "hold fix can count on); our area is our Liberty's, the kit's its LEF's.\n\n")
+    w("| figure | " + " | ".join(names) + " |\n|---|" + "---|" * len(names) + "\n")
+    area = {n: (libs[corners[0]]["area"] if n == cell.name else cells_ref[n]["area_um2"]) for n in names}
+    w("| area (um^2) | " + " | ".join(f"{area[n]:g}" for n in names) + " |\n")
+    for c in corners:
+        w(f"| delay rise / fall, {c} (ps) | " + " | ".join(
+            f"{cells_ref[n][c]['delay_rise'] * 1e12:.1f} / {cells_ref[n][c]['delay_fall'] * 1e12:.1f}" for n in names) + " |\n")
+    for c in corners:
+        dmin = {n: min(cells_ref[n][c]["delay_rise"], cells_ref[n][c]["delay_fall"]) * 1e12 for n in names}
+        w(f"| delay per um^2, {c} (ps/um^2) | " + " | ".join(f"{dmin[n] / area[n]:.2f}" for n in names) + " |\n")
+        w(f"| leakage, {c} (pW) | " + " | ".join(f"{cells_ref[n][c]['leakage'] * 1e12:.1f}" for n in names) + " |\n")
+        w(f"| leakage per ps of delay, {c} (pW/ps) | " + " | ".join(
+            f"{cells_ref[n][c]['leakage'] * 1e12 / dmin[n]:.3f}" for n in names) + " |\n")
+        w(f"| energy per transition, {c} (fJ) | " + " | ".join(
+            f"{cells_ref[n][c]['energy_transition'] * 1e15:.2f}" for n in names) + " |\n")
+    w("\n")
+    for c in corners:
+        lk = like[c]
+        w(f"At {c}: delay per um^2 {lk['delay_per_area'][2]:.2f}x {DELAY_AREA_REFERENCE}'s; leakage per ps of delay "
+          f"{lk['leakage_per_delay'][2]:.2f}x the lowest of the kit's three ({lk['_best_leakage_gate']}).  ")
+    w("The targets on these ratios are in `brief.yaml`; a missed one is a row of `UNMET.md`.\n\n")
+    # --- kit figures as published -------------------------------------------------------------
+    w("## The kit's own Liberty (a reference, not a pass mark)\n\n")
+    w(f"Typical corner, the kit's table at this input edge (its 20-80% index {slew * 0.6 / 0.8 * 1e12:.1f} ps) and "
+      f"{load_pf * 1e3:g} fF, schematic-based: " + "; ".join(
+          f"{n} {cells_ref[n]['kit_liberty']['delay_rise'] * 1e12:.1f} / {cells_ref[n]['kit_liberty']['delay_fall'] * 1e12:.1f} ps"
+          for n in KIT_DELAY_GATES) + " (rise / fall).  Our bench reads the same cells' extraction above.\n")
+    return "".join(out)
+
+
+def write_delay(cell, update=False) -> Path:
+    text = render_delay(cell, *delay_committed_sources(cell))
+    out = BUILD / "doc" / f"{cell.name}.md"
+    liberty.write_atomic(out, text)
+    if update:
+        liberty.write_atomic(cell.datasheet, text)
+        return cell.datasheet
+    return out
+
+
 def write(cell, update=False) -> Path:
     """Render from the committed views into build/doc/<cell>.md (and views/doc/ with update)."""
     libs, figs, kit = committed_sources(cell)
@@ -282,16 +472,18 @@ def write(cell, update=False) -> Path:
 
 
 def main(argv=None) -> int:
-    from .cells import cell as get_cell, flops
+    from .cells import cell as get_cell, flops, registry
     from .cli import ArgumentParser
     ap = ArgumentParser(prog="python -m ivrclk.datasheet", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--update", action="store_true")
     a = ap.parse_args(argv)
-    cells = [get_cell(n) for n in a.cells] if a.cells else flops()
+    cells = [get_cell(n) for n in a.cells] if a.cells else \
+        flops() + [c for c in registry().values() if c.manifest["kind"] == "delay"]
     try:
         for c in cells:
-            print(f"wrote {relpath(write(c, a.update))}")
+            written = write_delay(c, a.update) if c.manifest["kind"] == "delay" else write(c, a.update)
+            print(f"wrote {relpath(written)}")
     except (DatasheetError, liberty.LibertyError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """DRC with the kit's own run_drc.py (main + extra decks, density off), and the layouts it is run on:
-a cell alone, a cell in a row between kit cells, and an abutment array of flipped rows.
+a cell alone, a cell in a row between kit cells, and an abutment array of flipped rows that holds
+the cell beside itself and beside every other cell of ours, in both orientations.
 
     python -m ivrclk.drc ivrclk_sccerg_1        # every context of one cell, counts printed
 """
@@ -239,33 +240,58 @@ def _fill_row(ly: db.Layout, kit, width: int):
     return cells
 
 
-def build_array(cell_gds, top: str, out_gds, fillers=ARRAY_FILLERS) -> Path:
+def abutment_sequence(ours, others) -> list:
+    """(cell, mirrored in x) left to right: our cell against itself both ways, then against each
+    other cell of ours in every pairing of edges (our left or right edge to its left or right edge):
+    X X Xm, then X Y Xm Ym per other cell Y, closed by X (so Ym's left edge meets X's left edge)."""
+    seq = [(ours, False), (ours, False), (ours, True)]
+    for other in others:
+        seq += [(ours, False), (other, False), (ours, True), (other, True)]
+    if others:
+        seq.append((ours, False))
+    return seq
+
+
+def build_array(cell_gds, top: str, out_gds, fillers=ARRAY_FILLERS, neighbours=None) -> Path:
     """Abutment array: 4 rows edge to edge, rows 1 and 3 flipped (M0) to share rails.
-    Row 0 and 3 are kit cells only; rows 1 and 2 hold our cell twice (once mirrored in x, so it
-    abuts itself both ways) between kit cells, one above the other so it abuts itself across a
+    Rows 0 and 3 are kit cells only; rows 1 and 2 hold our cell against itself and against every
+    other cell of ours (neighbours: {name: gds}) in both orientations (abutment_sequence), between
+    kit cells, the same sequence in both so each cell abuts itself and its neighbours across a
     shared rail too."""
     ly, ours = _context_layout(cell_gds, top)
+    others = []
+    for name, gds in sorted((neighbours or {}).items()):
+        if name == top:
+            continue
+        src_ly, src_top = read_cell_gds(gds, name)
+        if abs(src_ly.dbu - ly.dbu) > 1e-12:
+            raise DrcError(f"{gds}: dbu {src_ly.dbu} differs from {cell_gds}'s {ly.dbu}")
+        others.append(import_cell(ly, src_ly, src_top.name))
     kit = [import_cell(ly, kit_layout(), n) for n in fillers]
     arr = ly.create_cell(f"ctx_array_{top}")
     height = boundary(ours).height()
-    ours_rows = [kit[0], ours, ours, kit[1]]
+    seq = [(kit[0], False)] + abutment_sequence(ours, others) + [(kit[1], False)]
+    ours_rows = [c for c, _ in seq]
+    mirrored = tuple(i for i, (_, m) in enumerate(seq) if m)
     kit_rows = _fill_row(ly, kit, sum(boundary(c).width() for c in ours_rows))
-    for r, (cells, mirrored) in enumerate([(kit_rows, ()), (ours_rows, (2,)),
-                                            (ours_rows, (2,)), (kit_rows, ())]):
-        _place_row(arr, cells, r * height, r % 2 == 1, mirrored)
+    for r, (cells, mirror) in enumerate([(kit_rows, ()), (ours_rows, mirrored),
+                                          (ours_rows, mirrored), (kit_rows, ())]):
+        _place_row(arr, cells, r * height, r % 2 == 1, mirror)
     out_gds = Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     write_layout(ly, out_gds)
     return out_gds
 
 
-def contexts(cell_gds, top: str, out_dir) -> dict:
-    """{context name: (gds, top cell)}: alone, in a row, in an abutment array."""
+def contexts(cell_gds, top: str, out_dir, neighbours=None) -> dict:
+    """{context name: (gds, top cell)}: alone, in a row, in an abutment array (with neighbours:
+    {name: gds} of our other cells, each abutted to this one both ways)."""
     out_dir = Path(out_dir)
     return {
         "alone": (Path(cell_gds), top),
         "row": (build_row(cell_gds, top, out_dir / f"{top}__row.gds"), f"ctx_row_{top}"),
-        "array": (build_array(cell_gds, top, out_dir / f"{top}__array.gds"), f"ctx_array_{top}"),
+        "array": (build_array(cell_gds, top, out_dir / f"{top}__array.gds", neighbours=neighbours),
+                  f"ctx_array_{top}"),
     }
 
 
@@ -280,6 +306,18 @@ def check_site(cell_gds, top: str = None):
     return problems
 
 
+def neighbours_of(name: str) -> dict:
+    """{name: built GDS} of every other registry cell (each must be built: `make gds`)."""
+    from .cells import registry
+    out = {}
+    for other in registry().values():
+        if other.name != name:
+            if not other.gds.is_file():
+                raise DrcError(f"{other.gds}: not built; the abutment array of {name} needs it (`make gds`)")
+            out[other.name] = other.gds
+    return out
+
+
 def main(argv=None) -> int:
     from .cells import cell
     argv = list(sys.argv[1:] if argv is None else argv)
@@ -290,7 +328,7 @@ def main(argv=None) -> int:
     for name in argv:
         c = cell(name)
         out = RUN_ROOT / name
-        for ctx, (gds, top) in contexts(c.gds, name, out).items():
+        for ctx, (gds, top) in contexts(c.gds, name, out, neighbours_of(name)).items():
             counts = run(gds, out / f"drc_{ctx}", top)
             print(f"{name} {ctx}: {total(counts)} errors {counts or ''}")
             bad += total(counts) > 0

@@ -8,6 +8,9 @@ for edge k change at the falling crossing before it, (k-1/4)T, half a period fro
 Q of cycle k is sampled at (k+0.7)T, after every clk->Q and before the next D/EN change.
 An optional D glitch in cycle k is a short pulse centred at (k+0.55)T (CLK high, past its peak).
 
+A combinational cell (manifest kind not flop) takes check_comb instead: pseudo-random input changes, no
+clock, each output sampled before the next change (see the section below).
+
   python -m ivrclk.funcsim ivrclk_sccerg_1 [--schematic]   (--schematic: development only)
 """
 import random
@@ -354,6 +357,214 @@ def check(cell, corners=None, netlist: Path = None, model: Path = None, allow_sc
             for (c, f, v), q in zip(points, spice_q)]
 
 
+# --- combinational cells --------------------------------------------------------------------
+# The same check for a cell whose manifest kind is not flop (delay cells, the programmable delay): one
+# pseudo-random sequence of input changes from a fixed seed (>= MIN_CHANGES, S pins too where the cell
+# has them), each held long enough for every output to settle; each output is sampled just before the
+# next change, in ngspice on the extracted netlist (no clock) and in Icarus on the committed model.
+
+MIN_CHANGES = 64
+HOLD_NS = (2.0, 4.0)           # each input state is held a pseudo-random time in this range: the slowest
+                                # delay cell (ivrclk_hold_1 at ss, 40 fF) settles within 1.4 ns
+SAMPLE_BEFORE_NS = 0.05         # sample each output this long before the next change
+
+
+def bus_name(pin: str) -> tuple:
+    """('S', 1) for 'S[1]', ('A', None) for 'A'."""
+    m = re.fullmatch(r"(\w+)\[(\d+)\]", pin)
+    return (m.group(1), int(m.group(2))) if m else (pin, None)
+
+
+def comb_inputs(cell) -> list:
+    return [p["name"] for p in cell.manifest["pins"] if p["direction"] == "input" and p["use"] == "signal"]
+
+
+def comb_outputs(cell) -> list:
+    return [p["name"] for p in cell.manifest["pins"] if p["direction"] == "output"]
+
+
+@dataclass
+class CombStimulus:
+    pins: list                  # the inputs, in manifest order
+    levels: list                # levels[k]: {pin: 0/1} of state k (state 0 from t=0)
+    starts_ns: list             # starts_ns[k]: 50% time of the change into state k (0.0 for state 0)
+    end_ns: float
+    seed: int = 0
+
+    @property
+    def n_states(self) -> int:
+        return len(self.levels)
+
+    def changes(self) -> int:
+        return sum(self.levels[k][p] != self.levels[k - 1][p] for k in range(1, self.n_states) for p in self.pins)
+
+    def sample_ns(self, k: int) -> float:
+        nxt = self.starts_ns[k + 1] if k + 1 < self.n_states else self.end_ns
+        return nxt - SAMPLE_BEFORE_NS
+
+
+def make_comb_stimulus(cell, n_changes: int = MIN_CHANGES, seed: int = None, hold_ns=HOLD_NS) -> CombStimulus:
+    """Pseudo-random input states from a fixed seed (spec.yaml block.seed): each step changes the data input
+    (every input but the S pins) with probability 0.7 and each S pin with 0.3, at least one input a step,
+    until n_changes single-pin changes; every S value is visited where the cell has S pins."""
+    if n_changes < MIN_CHANGES:
+        raise ValueError(f"a combinational stimulus needs at least {MIN_CHANGES} input changes, got {n_changes}")
+    pins = comb_inputs(cell)
+    if not pins:
+        raise FuncSimError(f"{cell.dir / 'manifest.yaml'}: {cell.name} has no input pin")
+    seed = spec.spec()["block"]["seed"] if seed is None else seed
+    rng = random.Random(seed)
+    selects = [p for p in pins if bus_name(p)[0] == "S"]
+    levels, starts = [{p: 0 for p in pins}], [0.0]
+    t = rng.uniform(*hold_ns)
+    changes = 0
+    while changes < n_changes:
+        new = dict(levels[-1])
+        flip = [p for p in pins if rng.random() < (0.3 if p in selects else 0.7)] or [rng.choice(pins)]
+        for p in flip:
+            new[p] = 1 - new[p]
+        changes += len(flip)
+        levels.append(new)
+        starts.append(t)
+        t += rng.uniform(*hold_ns)
+    stim = CombStimulus(pins, levels, starts, t, seed)
+    seen = {tuple(s[p] for p in selects) for s in levels}
+    if selects and len(seen) < 2 ** len(selects):
+        raise FuncSimError(f"stimulus (seed {seed}) visits S values {sorted(seen)}, not all {2 ** len(selects)}")
+    return stim
+
+
+def comb_spice_deck(cell, netlist: Path, corner: str, stim: CombStimulus) -> str:
+    netlist = Path(netlist).resolve()
+    vdd = float(spec.corner(corner)["vdd"])
+    nets = {p: re.sub(r"\W", "_", p) for p in cell.pins}
+    lines = [f"* funcsim {cell.name} at {corner}: {netlist}", spice.corner_header(corner).rstrip(),
+             f".include {netlist}",
+             pex.instance_line("XDUT", netlist, {p: ("VDD" if cell.pin(p)["use"] == "power" else
+                                                     "VSS" if cell.pin(p)["use"] == "ground" else nets[p])
+                                                 for p in cell.pins}),
+             f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    half = DATA_RAMP_NS / 2
+    for p in stim.pins:
+        pts = [(0.0, stim.levels[0][p] * vdd)]
+        for k in range(1, stim.n_states):
+            if stim.levels[k][p] != stim.levels[k - 1][p]:
+                pts += [(stim.starts_ns[k] - half, stim.levels[k - 1][p] * vdd), (stim.starts_ns[k] + half, stim.levels[k][p] * vdd)]
+        lines.append(f"V{nets[p]} {nets[p]} 0 PWL(" + " ".join(f"{t:.4f}n {v:.4g}" for t, v in pts) + ")")
+    for o in comb_outputs(cell):
+        lines.append(f"C{nets[o]} {nets[o]} 0 {Q_LOAD_F:.3g}")
+    lines += [f".tran 25p {stim.end_ns:.3f}n", ".options minbreak=1e-13"]
+    for o in comb_outputs(cell):
+        for k in range(stim.n_states):
+            lines.append(f".meas tran o_{nets[o]}_{k} FIND v({nets[o]}) AT={stim.sample_ns(k):.4f}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_comb_spice(cell, netlist: Path, corner: str, stim: CombStimulus, run_dir: Path) -> dict:
+    res = spice.run(comb_spice_deck(cell, netlist, corner, stim), Path(run_dir), f"funcsim_{corner}")
+    vdd = float(spec.corner(corner)["vdd"])
+    return {o: [level(res.get(f"o_{re.sub(r'[^a-z0-9_]', '_', o.lower())}_{k}"), vdd) for k in range(stim.n_states)]
+            for o in comb_outputs(cell)}
+
+
+def comb_verilog_testbench(cell, stim: CombStimulus) -> str:
+    """The same input states at the same 50% times; each output printed at the same sample times.  Bus pins
+    (S[1], S[0]) become one vector port S of the model."""
+    width = {}
+    for p in cell.signal_pins:
+        base, bit = bus_name(p)
+        width[base] = max(width.get(base, 0), 0 if bit is None else bit + 1)
+    decl = lambda base: f"[{width[base] - 1}:0] " if width[base] else ""   # noqa: E731
+    in_bases = list(dict.fromkeys(bus_name(p)[0] for p in stim.pins))
+    out_bases = list(dict.fromkeys(bus_name(p)[0] for p in comb_outputs(cell)))
+    ev = []
+    for k in range(stim.n_states):
+        for p in stim.pins:
+            if k == 0 or stim.levels[k][p] != stim.levels[k - 1][p]:
+                ev.append((stim.starts_ns[k], f"{p} = 1'b{stim.levels[k][p]};"))
+        for o in comb_outputs(cell):
+            ev.append((stim.sample_ns(k), f'$display("{bus_name(o)[0]} {o} %0d %b", {k}, {o});'))
+    ev.sort(key=lambda e: e[0])
+    body, now_ps = [], 0
+    for t, stmt in ev:
+        t_ps = round(t * 1000)
+        body.append(f"    #{(t_ps - now_ps) / 1000:.3f} {stmt}" if t_ps > now_ps else f"    {stmt}")
+        now_ps = max(now_ps, t_ps)
+    ports = ", ".join(f".{b}({b})" for b in dict.fromkeys(bus_name(p)[0] for p in cell.signal_pins))
+    return "\n".join(["`timescale 1ns/1ps", "module tb;",
+                      *[f"  reg {decl(b)}{b};" for b in in_bases],
+                      *[f"  wire {decl(b)}{b};" for b in out_bases],
+                      f"  {cell.name} dut ({ports});", "  initial begin", *body, "    #1 $finish;", "  end",
+                      "endmodule"]) + "\n"
+
+
+def run_comb_verilog(cell, model: Path, stim: CombStimulus, run_dir: Path) -> dict:
+    model = Path(model)
+    if not model.exists():
+        raise FuncSimError(f"{model}: no Verilog model for {cell.name}; write it with "
+                           f".venv/bin/python -m ivrclk.verilog {cell.name}")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tb = run_dir / "tb.v"
+    tb.write_text(comb_verilog_testbench(cell, stim))
+    vvp = run_dir / "tb.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(tb), str(model.resolve())],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise FuncSimError(f"{model}: iverilog failed:\n{r.stderr.strip()[-800:]}")
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=run_dir)
+    (run_dir / "vvp.out").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise FuncSimError(f"{model}: vvp failed:\n{r.stderr.strip()[-800:]}")
+    out = {}
+    for o in comb_outputs(cell):
+        got = {int(k): v.lower() for k, v in re.findall(rf"^\w+ {re.escape(o)} (\d+) (\S+)$", r.stdout, re.M)}
+        if sorted(got) != list(range(stim.n_states)):
+            raise FuncSimError(f"{tb}: Verilog run printed {len(got)} of {stim.n_states} samples of {o}")
+        out[o] = [got[k] if got[k] in "01" else "x" for k in range(stim.n_states)]
+    return out
+
+
+def comb_mismatches(spice_out: dict, verilog_out: dict, stim: CombStimulus) -> list:
+    """Samples where SPICE's output differs from the model's, or either is unknown."""
+    out = []
+    for o, ref in verilog_out.items():
+        got = spice_out[o]
+        if len(got) != len(ref):
+            raise FuncSimError(f"{o}: {len(got)} SPICE samples against {len(ref)} Verilog samples")
+        for k, (s, v) in enumerate(zip(got, ref)):
+            if s != v or s == "x":
+                state = " ".join(f"{p}={stim.levels[k][p]}" for p in stim.pins)
+                out.append(f"state {k} (from {stim.starts_ns[k]:.2f} ns, sampled at {stim.sample_ns(k):.2f} ns, {state}): "
+                           f"SPICE {o}={s}, Verilog {o}={v}")
+    return out
+
+
+@dataclass
+class CombResult:
+    corner: str
+    netlist: Path
+    kind: str
+    spice_out: dict
+    verilog_out: dict
+    mismatches: list
+
+
+def check_comb(cell, corners=None, netlist: Path = None, model: Path = None, allow_schematic: bool = False,
+               stim: CombStimulus = None, run_dir: Path = None, workers: int = 2) -> list:
+    """The stimulus at each corner (default: the sign-off corners) on the extracted netlist against the
+    committed model; at most `workers` ngspice at a time.  Returns [CombResult]."""
+    run_dir = Path(run_dir or RUN_DIR / cell.name)
+    path, kind = dut_netlist(cell, netlist, allow_schematic, run_dir)
+    corners = list(corners or [c["name"] for c in spec.signoff_corners()])
+    stim = stim or make_comb_stimulus(cell)
+    ref = run_comb_verilog(cell, model or cell.verilog, stim, run_dir / "verilog")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outs = list(pool.map(lambda c: run_comb_spice(cell, path, c, stim, run_dir / c), corners))
+    return [CombResult(c, path, kind, o, ref, comb_mismatches(o, ref, stim)) for c, o in zip(corners, outs)]
+
+
 def main(argv=None) -> int:
     from .cells import cell as registry_cell
     argv = list(sys.argv[1:] if argv is None else argv)
@@ -362,7 +573,15 @@ def main(argv=None) -> int:
     bad = 0
     for name in names:
         try:
-            for r in check(registry_cell(name), allow_schematic=allow):
+            c = registry_cell(name)
+            if c.manifest["kind"] != "flop":
+                for r in check_comb(c, allow_schematic=allow):
+                    print(f"{name} {r.corner} ({r.kind} {r.netlist}): {len(r.mismatches)} mismatching samples")
+                    for m in r.mismatches:
+                        print("  " + m)
+                    bad += bool(r.mismatches)
+                continue
+            for r in check(c, allow_schematic=allow):
                 print(f"{name} {point_name(*r.point)} ({r.kind} {r.netlist}): {len(r.mismatches)} mismatching cycles")
                 for m in r.mismatches:
                     print("  " + m)

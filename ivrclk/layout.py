@@ -245,26 +245,60 @@ class CellDraw:
         write_gds(self.layout, path)
 
 
+ROUTES = ("klayout.db", "lclayout")
+
+
 def build(cell_name: str, out: Path = None) -> Path:
-    """Draw a registry cell from its layout script into out (default: the cell's build GDS)."""
-    from .cells import cell
+    """Lay out a registry cell into out (default: the cell's build GDS), by its manifest's
+    layout.route: `klayout.db` draws its script (cells/<c>/layout.py); `lclayout` routes its stored
+    placement with lclayout and frames the result (ivrclk/lclayout_frame.py)."""
+    from .cells import ManifestError, cell
     c = cell(cell_name)
-    spec_ = importlib.util.spec_from_file_location(f"layout_{cell_name}", c.layout_script)
+    route = c.manifest["layout"]["route"]
+    out = Path(out or c.gds)
+    if route == "klayout.db":
+        cd = _draw_script(c)
+    elif route == "lclayout":
+        cd = _route_lclayout(c, out.parent / "lclayout")
+    else:
+        raise ManifestError(f"{c.dir / 'manifest.yaml'}: layout.route {route!r} is none of {ROUTES}")
+    cd.write(out)
+    return out
+
+
+def _draw_script(c) -> CellDraw:
+    spec_ = importlib.util.spec_from_file_location(f"layout_{c.name}", c.layout_script)
     mod = importlib.util.module_from_spec(spec_)
     try:
         spec_.loader.exec_module(mod)
     except Exception as e:
         raise RuntimeError(f"{c.layout_script}: {e}") from e
-    cd = CellDraw(cell_name)
+    cd = CellDraw(c.name)
     mod.draw(cd)
     # the narrowest whole number of sites that keeps Act_b/2 between our Activ and a neighbour's
     edge = nm(R.Act_b) // 2 + 5
     cd.width = -(-(cd.right + edge) // SITE_W) * SITE_W
     cd.frame()
     cd.finish()
-    out = Path(out or c.gds)
-    cd.write(out)
-    return out
+    return cd
+
+
+def _route_lclayout(c, run_dir: Path) -> CellDraw:
+    """lclayout on the cell's stored placement, with the placer and iteration limit its manifest
+    records, in a run folder beside the output (two builds never share one)."""
+    from .cells import ManifestError
+    from .lclayout_frame import frame
+    from .lclayout_run import run
+    lay = c.manifest["layout"]
+    mf = c.dir / "manifest.yaml"
+    for field in ("placer", "route_max_iter"):
+        if lay.get(field) is None:
+            raise ManifestError(f"{mf}: layout.route lclayout needs layout.{field}")
+    if not c.layout_script.is_file():
+        raise ManifestError(f"{mf}: layout.script {c.layout_script} (the stored placement) does not exist")
+    gds = run(c.name, c.cdl_path, max_iter=int(lay["route_max_iter"]), placer=lay["placer"],
+              run_dir=run_dir / c.name, placement=c.layout_script)
+    return frame(gds, c)
 
 
 def main(argv=None):

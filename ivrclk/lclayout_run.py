@@ -13,6 +13,7 @@ be PMOS), and its built-in LVS extracts classes named NMOS and PMOS; so only lcl
 says NMOS/PMOS, the CDL keeps the kit's names.
 """
 import argparse
+import json
 import os
 import shutil
 import subprocess
@@ -34,6 +35,11 @@ class LclayoutError(RuntimeError):
     pass
 
 
+def longest_channel_nm(cdl_path, cell: str) -> int:
+    """The cell's longest channel (nm): the tech module's gate pitch must hold a contact between two."""
+    return max(int(round(d.l * 1000)) for d in load_cell(cdl_path, cell).devices)
+
+
 def lclayout_netlist(cdl_path, cell: str) -> str:
     """The cell as lclayout reads it: M lines, model names NMOS/PMOS, sizes in um."""
     sub = load_cell(cdl_path, cell)
@@ -47,6 +53,23 @@ def lclayout_netlist(cdl_path, cell: str) -> str:
         lines.append(f"{name} {d.d} {d.g} {d.s} {d.b} {MODEL_CLASS[d.model]} W={d.w:.4g}u L={d.l:.4g}u")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+def check_placement(path, cell: str, devices: int) -> None:
+    """A stored placement lclayout can load: JSON for this cell, one location per device; else a
+    LclayoutError naming the file (lclayout itself would only log it and exit)."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise LclayoutError(f"{path}: not a readable lclayout placement ({e})") from e
+    if not isinstance(data, dict):
+        raise LclayoutError(f"{path}: not a readable lclayout placement (no JSON object)")
+    if data.get("cell_name") != cell:
+        raise LclayoutError(f"{path}: placement is for cell {data.get('cell_name')!r}, not {cell!r}")
+    locations = data.get("transistor_locations")
+    if not isinstance(locations, dict) or not isinstance(data.get("transistor_nets"), dict) or len(locations) != devices:
+        raise LclayoutError(f"{path}: placement must give transistor_locations and transistor_nets for "
+                            f"each of the {devices} devices of {cell}")
 
 
 def _failure(log_text: str, stderr: str, returncode: int = 1) -> str:
@@ -72,13 +95,15 @@ def run(cell: str, cdl_path=None, max_iter: int = 30, placer: str = "flat", run_
     if cdl_path is None:
         from .cells import cell as registry_cell
         cdl_path = registry_cell(cell).cdl_path
-    cdl_path = Path(cdl_path)
-    run_dir = Path(run_dir) if run_dir else RUN / cell
+    cdl_path = Path(cdl_path).resolve()
+    run_dir = (Path(run_dir) if run_dir else RUN / cell).resolve()    # lclayout runs inside it
     netlist_text = lclayout_netlist(cdl_path, cell)      # bad input fails here, before any run
+    if placement is not None:
+        check_placement(placement, cell, len(load_cell(cdl_path, cell).devices))
     if run_dir.exists():
         shutil.rmtree(run_dir)                           # a fresh placement every run
     run_dir.mkdir(parents=True)
-    tech = lclayout_tech.write(run_dir / "sg13g2_tech.py")
+    tech = lclayout_tech.write(run_dir / "sg13g2_tech.py", gate_l=longest_channel_nm(cdl_path, cell))
     if placement is not None:
         shutil.copyfile(placement, run_dir / "placement.json")    # lclayout loads it if present
     netlist = run_dir / f"{cell}.lclayout.sp"
@@ -95,7 +120,8 @@ def run(cell: str, cdl_path=None, max_iter: int = 30, placer: str = "flat", run_
     gds = run_dir / f"{cell}.gds"
     log_text = log.read_text() if log.exists() else ""
     if p.returncode != 0 or not gds.exists():
-        raise LclayoutError(f"{cdl_path}: lclayout could not lay out {cell} (placer {placer}, "
+        given = f"placement {placement}" if placement is not None else f"placer {placer}"
+        raise LclayoutError(f"{cdl_path}: lclayout could not lay out {cell} ({given}, "
                             f"{max_iter} routing iterations): {_failure(log_text, p.stderr, p.returncode)} (log {log})")
     return gds
 

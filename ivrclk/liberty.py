@@ -1,6 +1,7 @@
-"""Liberty views of our flops from the figures of ivrclk.char, and a reader for tests.
+"""Liberty views of our cells from the figures of our benches (flops: ivrclk.char; every other cell:
+ivrclk.comb), and a reader for tests.
 
-  python -m ivrclk.liberty                 characterize every flop at tt/ss/ff into build/lib/
+  python -m ivrclk.liberty                 characterize every cell at tt/ss/ff into build/lib/
   python -m ivrclk.liberty --update        the same, then rewrite the committed views/lib/*.lib,
                                            views/doc/<cell>.figures.json, the kit reference and
                                            the datasheets (the golden policy: only this rewrites them)
@@ -21,7 +22,7 @@ import tempfile
 from pathlib import Path
 
 from . import BUILD, ROOT, VIEWS
-from . import char, spice
+from . import char, comb, spice
 from .spec import corner as spec_corner
 from .spec import spec, sine_frequency, operating_range, fastest_period
 
@@ -30,8 +31,10 @@ BUILD_LIB = BUILD / "lib"
 BUILD_DOC = BUILD / "doc"
 
 
-def library_name(corner: str) -> str:
-    return f"ivrclk_{spec_corner(corner)['liberty_name']}"
+def library_name(corner: str, cell_name: str) -> str:
+    """One library per cell file: two files of one corner read together (the block's STA) must not
+    share a library name (OpenSTA warns and keeps one)."""
+    return f"{cell_name}_{spec_corner(corner)['liberty_name']}"
 
 
 def build_liberty(cell_name: str, corner: str) -> Path:
@@ -118,7 +121,7 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
     c = spec_corner(fig["corner"])
     T = 1 / conv["frequency"]
     lines = [
-        f"{cell.name} at {fig['corner']} ({library_name(fig['corner'])}): written by ivrclk.liberty from our",
+        f"{cell.name} at {fig['corner']} ({library_name(fig['corner'], cell.name)}): written by ivrclk.liberty from our",
         "own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.",
         f"Netlist: {nl['path']} ({nl['kind']}, sha256 {nl['sha']}).  Area: {area_src}.",
         f"Corner: {c['model']}, VDD {c['vdd']} V, {c['temp_c']} C.",
@@ -204,17 +207,14 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
     return "/*\n" + "\n".join(" * " + l for l in lines) + "\n */\n"
 
 
-def render(cell, fig: dict, area: float, area_src: str) -> str:
-    """Liberty text of one cell at one corner from its char figures (SI units)."""
-    corner = fig["corner"]
+def library_head(corner: str, cell_name: str) -> str:
+    """The library group's opening: units, thresholds (10/90 slew, 50 delay), operating conditions
+    and supply of one corner; the same for every cell."""
     c = spec_corner(corner)
     vdd = c["vdd"]
-    idx = _n(fig["clock_t1090"] * NS)
-    tb = fig["tables"]
-    loads = _row(tb["loads_pf"])
-    lib = library_name(corner)
+    lib = library_name(corner, cell_name)
     oc = c["liberty_name"]
-    out = [header_comment(cell, fig, area_src)]
+    out = []
     w = out.append
     w(f"library ({lib}) {{\n")
     w('  delay_model : table_lookup;\n')
@@ -239,6 +239,27 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
     w(f"  default_operating_conditions : {oc};\n")
     w(f"  voltage_map (VDD, {_n(vdd)});\n")
     w("  voltage_map (VSS, 0);\n")
+    return "".join(out)
+
+
+def render(cell, fig: dict, area: float, area_src: str) -> str:
+    """Liberty text of one cell at one corner from its figures (SI units): a flop's from
+    ivrclk.char, any other cell's from ivrclk.comb."""
+    if fig.get("kind") == "comb":
+        return render_comb(cell, fig, area, area_src)
+    return render_flop(cell, fig, area, area_src)
+
+
+def render_flop(cell, fig: dict, area: float, area_src: str) -> str:
+    """Liberty text of one flop at one corner from its char figures (SI units)."""
+    corner = fig["corner"]
+    c = spec_corner(corner)
+    vdd = c["vdd"]
+    idx = _n(fig["clock_t1090"] * NS)
+    tb = fig["tables"]
+    loads = _row(tb["loads_pf"])
+    out = [header_comment(cell, fig, area_src), library_head(corner, cell.name)]
+    w = out.append
     w(f"  lu_table_template (ivrclk_delay_sine_x_load) {{\n    variable_1 : input_net_transition;\n"
       f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{idx}\");\n    index_2 (\"{loads}\");\n  }}\n")
     data_idx = _row(fig["data_edges"], NS)
@@ -318,6 +339,131 @@ def render(cell, fig: dict, area: float, area_src: str) -> str:
     if sorted(blocks) != sorted(cell.signal_pins):
         raise LibertyError(f"{cell.dir / 'manifest.yaml'}: signal pins {cell.signal_pins} are not "
                            "the flop's CLK, EN, D, Q")
+    for pin in cell.signal_pins:      # the manifest's order, as every other view
+        out.extend(blocks[pin])
+    w("  }\n}\n")
+    return "".join(out)
+
+
+def comb_header(cell, fig: dict, area_src: str) -> str:
+    """The bench conventions of a combinational cell's Liberty (ivrclk/comb.py)."""
+    conv = fig["conventions"]
+    nl = fig["netlist"]
+    c = spec_corner(fig["corner"])
+    slews = ", ".join(f"{x * NS:.6g}" for x in fig["slews"])
+    loads = ", ".join(f"{x:g}" for x in fig["loads_pf"])
+    lines = [
+        f"{cell.name} at {fig['corner']} ({library_name(fig['corner'], cell.name)}): written by ivrclk.liberty from our",
+        "own ngspice benches (ivrclk/comb.py); do not edit, run `python -m ivrclk.liberty --update`.",
+        f"Netlist: {nl['path']} ({nl['kind']}, sha256 {nl['sha']}).  Area: {area_src}.",
+        f"Corner: {c['model']}, VDD {c['vdd']} V, {c['temp_c']} C.  Function: {fig['output']} = {fig['function']}.",
+        "Arcs: each input -> the output in every state of the other inputs in which the output follows",
+        "it (that state is the arc's `when`; no `when` when there are no other inputs).",
+        "Input transition axis (index_1), the 10-90% time of a linear ramp (ns):",
+        f"  {slews}.",
+        "The kit's sg13g2_dlygate4sd*_1 tables index 0.0186-2.5074 ns at its 20/80 thresholds, 0.0248-3.3432 ns",
+        "as the 10-90% time of a linear ramp: ours start below both and end at the last; the points after",
+        "the first are the kit's as 10-90% times (the same ramps).  Slew thresholds 10/90, delay thresholds 50.",
+        "Load axis (index_2, pF; the kit's 1 fF to 0.3 pF with 5 and 10 fF added):",
+        f"  {loads}.",
+        "max_transition (inputs) and max_capacitance / min_capacitance (output) are the ends of these axes:",
+        "the range the benches measured.",
+        "Bench: one transient per table point gives both edges: from a DC operating point the input ramps",
+        "to its other level, the output settles, the input ramps back, the output settles; the other inputs",
+        f"are held at the arc's state.  Settled: the output and every internal net of the cell (the hand CDL's",
+        f"nets, probed inside the instance) within {conv['settle_tolerance']:.1%} of VDD of its level at the DC "
+        "operating point of",
+        "the input state the run is in, just before the ramp back and at the end (the output alone reaches its",
+        "rail while long-channel stages behind it still move); else the wait after each ramp doubles, from",
+        f"{conv['wait_start'] * NS:g} ns.  The output crosses VDD/2 exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or",
+        f"the output's measured one) / {conv['step_per_edge']}, within [{conv['step_min'] * 1e12:g}, "
+        f"{conv['step_max'] * 1e12:g}] ps; a run whose output edge was faster than its step",
+        "allowed is run again at the step it needs.",
+        "Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of",
+        "VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start",
+        "to the next ramp's start, or to the end), less the DC static current of the state that half ends",
+        "in times its length (leakage is the leakage tables' own).  The output's internal_power (related to",
+        "the input, same `when`) rise_power / fall_power = that supply energy of the output rising / falling",
+        "less C_L*VDD^2/2 (the tool's switching energy).  A rising output draws the load's whole C_L*VDD^2",
+        "from VDD and a falling one none, so fall_power goes negative once C_L*VDD^2/2 exceeds the internal",
+        "energy of the fall; a rise plus a fall plus the tool's 2 x C_L*VDD^2/2 = the supply energy of the",
+        "cycle.  An input's internal_power (when: the other inputs) is the supply energy of its rise / fall",
+        f"in a state in which no output moves, over the slew axis at {conv['pin_power_load_pf'] * 1e3:g} fF, each "
+        f"ramp followed by {conv['wait_start'] * NS:g} ns.",
+        "Pin capacitance: the pin's charge during its own ramp / VDD at the fastest slew and the smallest",
+        "load (the output has hardly moved by then: the least Miller charge), the mean over the pin's arcs.",
+        "Leakage: VDD*I(VDD) at the DC operating point of each input state (not the tail of a transient),",
+        "the output checked at the function's level; cell_leakage_power is the mean over the states.",
+    ]
+    return "/*\n" + "\n".join(" * " + l for l in lines) + "\n */\n"
+
+
+def _table(name: str, template: str, rows, scale: float, indent: str) -> str:
+    """A values table, one quoted row per index_1 point."""
+    body = f", \\\n{indent}  ".join(f'"{_row(r, scale)}"' for r in rows)
+    return f"{indent}{name} ({template}) {{\n{indent}  values ( \\\n{indent}  {body} \\\n{indent}  );\n{indent}}}\n"
+
+
+def render_comb(cell, fig: dict, area: float, area_src: str) -> str:
+    """Liberty text of one combinational cell at one corner from its ivrclk.comb figures (SI units)."""
+    slews, loads = _row(fig["slews"], NS), _row(fig["loads_pf"])
+    out = [comb_header(cell, fig, area_src), library_head(fig["corner"], cell.name)]
+    w = out.append
+    w(f"  lu_table_template (ivrclk_delay_slew_x_load) {{\n    variable_1 : input_net_transition;\n"
+      f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{slews}\");\n    index_2 (\"{loads}\");\n  }}\n")
+    w(f"  power_lut_template (ivrclk_power_slew_x_load) {{\n    variable_1 : input_transition_time;\n"
+      f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{slews}\");\n    index_2 (\"{loads}\");\n  }}\n")
+    if fig["pin_power"]:
+        w(f"  power_lut_template (ivrclk_power_slew) {{\n    variable_1 : input_transition_time;\n"
+          f"    index_1 (\"{slews}\");\n  }}\n")
+    w(f"  cell ({cell.name}) {{\n")
+    w(f"    area : {_n(area)};\n")
+    leak = fig["leakage"]
+    w(f"    cell_leakage_power : {_n(sum(leak.values()) / len(leak) * PW)};\n")
+    for when, value in leak.items():        # the bench's order: binary, first input most significant
+        w(f"    leakage_power () {{\n      value : {_n(value * PW)};\n      when : \"{when}\";\n"
+          f"      related_pg_pin : VDD;\n    }}\n")
+    w("    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n")
+    w("    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n")
+    blocks = {}
+    for pin in fig["input_pins"]:
+        cap = fig["caps"][pin]
+        r, f = cap["rise"] * PF, cap["fall"] * PF
+        blk = [f"    pin ({pin}) {{\n      direction : input;\n      related_power_pin : VDD;\n"
+               f"      related_ground_pin : VSS;\n      capacitance : {_n((r + f) / 2)};\n"
+               f"      rise_capacitance : {_n(r)};\n      fall_capacitance : {_n(f)};\n"
+               f"      max_transition : {_n(max(fig['slews']) * NS)};\n"]
+        for pp in (p for p in fig["pin_power"] if p["pin"] == pin):
+            blk.append("      internal_power () {\n" + (f"        when : \"{pp['when']}\";\n" if pp["when"] else ""))
+            for t in ("rise_power", "fall_power"):
+                blk.append(f"        {t} (ivrclk_power_slew) {{\n          values (\"{_row(pp[t], PJ)}\");\n        }}\n")
+            blk.append("      }\n")
+        blk.append("    }\n")
+        blocks[pin] = blk
+    o = fig["output"]
+    blk = [f"    pin ({o}) {{\n      direction : output;\n      function : \"{fig['function']}\";\n"
+           f"      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+           f"      max_capacitance : {_n(max(fig['loads_pf']))};\n      min_capacitance : {_n(min(fig['loads_pf']))};\n"]
+    for arc in fig["arcs"]:
+        # sdf_cond in the SDF's (Verilog's) syntax, as the kit writes it
+        sdf = " && ".join(f"{p} == 1'b{v}" for p, v in arc["state"].items())
+        cond = (f"        when : \"{arc['when']}\";\n        sdf_cond : \"{sdf}\";\n" if arc["when"] else "")
+        blk.append(f"      timing () {{\n        related_pin : \"{arc['pin']}\";\n        timing_sense : {arc['sense']};\n"
+                   f"        timing_type : combinational;\n" + cond)
+        for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            blk.append(_table(t, "ivrclk_delay_slew_x_load", arc["tables"][t], NS, "        "))
+        blk.append("      }\n")
+    for arc in fig["arcs"]:
+        blk.append(f"      internal_power () {{\n        related_pin : \"{arc['pin']}\";\n"
+                   + (f"        when : \"{arc['when']}\";\n" if arc["when"] else ""))
+        for t in ("rise_power", "fall_power"):
+            blk.append(_table(t, "ivrclk_power_slew_x_load", arc["tables"][t], PJ, "        "))
+        blk.append("      }\n")
+    blk.append("    }\n")
+    blocks[o] = blk
+    if sorted(blocks) != sorted(cell.signal_pins):
+        raise LibertyError(f"{cell.dir / 'manifest.yaml'}: signal pins {cell.signal_pins} are not the "
+                           f"characterized {sorted(blocks)} ({fig['netlist']['path']})")
     for pin in cell.signal_pins:      # the manifest's order, as every other view
         out.extend(blocks[pin])
     w("  }\n}\n")
@@ -427,9 +573,20 @@ def parse(text: str, path="<text>") -> Group:
     return libs[0]
 
 
+def _rows(table: Group):
+    """A table's values: a flat list of floats for one row (the flop's tables), else one list per
+    index_1 point (a combinational cell's slew x load tables)."""
+    rows = []
+    for name, args in table.complex:
+        if name == "values":
+            rows = [[float(m.group()) for m in _NUMBER.finditer(text.strip('"'))] for text, _, _ in args]
+    return rows[0] if len(rows) == 1 else rows
+
+
 def read(path) -> dict:
     """{'library', 'cells': {cell: {'area', 'leakage', 'pins': {pin: {'capacitance', 'timing': {...},
-    'internal_power': {...}}}}}}: the tables as lists of floats, keyed by what they are."""
+    'internal_power': {...}}}}}}: the tables as lists of floats (a list per row when a table has more
+    than one), keyed by what they are (a conditional arc's key ends in its `when`)."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -447,11 +604,13 @@ def read(path) -> dict:
             pin = {k: v[0].strip('"') for k, v in pg.attrs.items()}
             pin["timing"], pin["internal_power"] = {}, {}
             for tg in pg.find("timing"):
-                key = (tg.attr("related_pin"), tg.attr("timing_type"))
-                pin["timing"][key] = {t.type: [v for v, _, _ in t.values()] for t in tg.groups}
+                key = (tg.attr("related_pin"), tg.attr("timing_type")) + ((tg.attr("when"),) if tg.attr("when") else ())
+                pin["timing"][key] = {t.type: _rows(t) for t in tg.groups}
             for pw in pg.find("internal_power"):
                 key = pw.attr("related_pin") or pw.attr("when")
-                pin["internal_power"][key] = {t.type: [v for v, _, _ in t.values()] for t in pw.groups}
+                if pw.attr("related_pin") and pw.attr("when"):
+                    key = (pw.attr("related_pin"), pw.attr("when"))
+                pin["internal_power"][key] = {t.type: _rows(t) for t in pw.groups}
             cell["pins"][pg.name()] = pin
         out["cells"][cg.name()] = cell
     return out
@@ -475,10 +634,14 @@ TEXT = "text"         # every other attribute (timing_type, timing_sense, functi
 
 
 def _where(g: Group) -> str:
+    # a combinational cell's arcs of one pin differ only by their `when`: it names them too
+    cond = f",{g.attr('when')}" if g.attr("when") else ""
     if g.type in ("timing",):
-        return f"timing({g.attr('related_pin')},{g.attr('timing_type')})"
+        return f"timing({g.attr('related_pin')},{g.attr('timing_type')}{cond})"
     if g.type == "internal_power":
-        return f"internal_power({g.attr('related_pin') or g.attr('when')})"
+        if g.attr("related_pin"):
+            return f"internal_power({g.attr('related_pin')}{cond})"
+        return f"internal_power({g.attr('when')})"
     if g.type == "leakage_power":
         return f"leakage_power({g.attr('when')})"
     return f"{g.type}({','.join(a.strip(chr(34)) for a, _, _ in g.args)})" if g.args else g.type
@@ -559,11 +722,17 @@ def sta_read(paths, run_dir: Path = None) -> str:
     LibertyError naming the file when OpenSTA reports an error or a warning."""
     run_dir = Path(run_dir or BUILD / "run" / "liberty" / "sta")
     run_dir.mkdir(parents=True, exist_ok=True)
-    tcl = run_dir / "read.tcl"
-    tcl.write_text("".join(f"read_liberty {Path(p).resolve()}\n" for p in paths) +
-                   "foreach lib [get_libs *] { puts \"library [get_name $lib]\" }\n")
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir,
-                       capture_output=True, text=True)
+    # a script of its own: test workers and builds read other files in the same folder at the same time
+    fd, name = tempfile.mkstemp(dir=run_dir, prefix="read.", suffix=".tcl")
+    tcl = Path(name)
+    with os.fdopen(fd, "w") as f:
+        f.write("".join(f"read_liberty {Path(p).resolve()}\n" for p in paths) +
+                "foreach lib [get_libs *] { puts \"library [get_name $lib]\" }\n")
+    try:
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir,
+                           capture_output=True, text=True)
+    finally:
+        tcl.unlink()
     out = r.stdout + r.stderr
     bad = [l for l in out.splitlines() if re.search(r"\b(error|warning)\b", l, re.I)]
     if r.returncode != 0 or bad:
@@ -574,10 +743,19 @@ def sta_read(paths, run_dir: Path = None) -> str:
 # ---------------------------------------------------------------------------------------------
 # Build and golden update
 # ---------------------------------------------------------------------------------------------
-def input_hash(net: char.Netlist) -> str:
-    """What a characterization depends on: the netlist, the benches, spec.yaml (not the writer)."""
+def bench_of(cell):
+    """The bench module that characterizes a cell: ivrclk.char for a flop, ivrclk.comb for any other."""
+    return char if cell.manifest["kind"] == "flop" else comb
+
+
+def input_hash(net: char.Netlist, bench=char) -> str:
+    """What a characterization depends on: the netlist, the benches, spec.yaml (not the writer).
+    The combinational bench is built on ivrclk.char, so its hash holds both."""
     h = hashlib.sha256(net.text.encode())
-    for p in (Path(char.__file__), Path(spice.__file__), ROOT / "spec.yaml"):
+    files = (Path(char.__file__), Path(spice.__file__), ROOT / "spec.yaml")
+    if bench is not char:
+        files = (Path(bench.__file__),) + files
+    for p in files:
         h.update(p.read_bytes())
     return h.hexdigest()[:16]
 
@@ -601,8 +779,9 @@ def characterize_cell(cell, corners=None, source="auto", workers=None, reuse=Tru
     (RecordedFailure): a broken cell costs its runs once, not once per test or xdist worker.  One
     process characterizes a cell at a time; the others wait, then read its records."""
     corners = corners or list(spec()["corners"])
+    bench = bench_of(cell)
     net = netlist or char.netlist_for(cell, source)
-    key = input_hash(net)
+    key = input_hash(net, bench)
     with spice.exclusive(BUILD / "char" / cell.name / ".lock"):
         records = {c: read_record(char.char_json_path(cell.name, c), key) if reuse else None for c in corners}
         failed_before = [c for c, r in records.items() if r and "failure" in r]
@@ -610,7 +789,8 @@ def characterize_cell(cell, corners=None, source="auto", workers=None, reuse=Tru
             raise RecordedFailure("\n".join(
                 f"{cell.name} at {c}: {records[c]['failure']}\n(recorded in "
                 f"{char.relpath(char.char_json_path(cell.name, c))} for these inputs, so not run again: a change "
-                "to the netlist, ivrclk/char.py, ivrclk/spice.py or spec.yaml runs it again, as does --fresh)"
+                f"to the netlist, {'' if bench is char else 'ivrclk/comb.py, '}ivrclk/char.py, ivrclk/spice.py or "
+                "spec.yaml runs it again, as does --fresh)"
                 for c in failed_before))
         figs = {c: r for c, r in records.items() if r}
         todo = [c for c in corners if c not in figs]
@@ -627,7 +807,7 @@ def characterize_cell(cell, corners=None, source="auto", workers=None, reuse=Tru
             record(c, {"failure": reason, "runs": runs,
                        "netlist": {"path": char.relpath(net.path), "kind": net.kind, "sha": net.sha}})
         if todo:
-            char.run_corners(cell, todo, source, workers, netlist=net, done=done, failed=failed)
+            bench.run_corners(cell, todo, source, workers, netlist=net, done=done, failed=failed)
     return figs
 
 
@@ -659,9 +839,9 @@ def build(cells=None, corners=None, source="auto", workers=None, update=False, r
     """Characterize, write build/lib/ and build/doc/, check them with OpenSTA; with update, measure
     the kit reference too and only then copy everything over the committed views and re-render the
     datasheets (nothing committed is touched unless every step before succeeded)."""
-    from .cells import flops
+    from .cells import registry
     written = []
-    cells = cells or flops()
+    cells = cells or list(registry().values())
     corners = corners or list(spec()["corners"])
     if update and sorted(corners) != sorted(spec()["corners"]):
         raise LibertyError(f"--update rewrites every corner of spec.yaml {list(spec()['corners'])}, "
@@ -676,9 +856,10 @@ def build(cells=None, corners=None, source="auto", workers=None, update=False, r
             written.append(out)
             staged.append((out, cell.liberty(c)))
         sta_read([build_liberty(cell.name, c) for c in corners])
-        meas = figures_json(cell.name, BUILD_DOC)
-        write_atomic(meas, json.dumps(measured_figures(cell, figs), indent=1, sort_keys=True))
-        staged.append((meas, figures_json(cell.name)))
+        if bench_of(cell) is char:      # the flop datasheet's measurements (combinational cells have none yet)
+            meas = figures_json(cell.name, BUILD_DOC)
+            write_atomic(meas, json.dumps(measured_figures(cell, figs), indent=1, sort_keys=True))
+            staged.append((meas, figures_json(cell.name)))
         for c in corners:
             print(f"{cell.name} {c}: {figs[c]['runs']} runs, {figs[c]['cpu_s']:.0f} s CPU "
                   f"({figs[c]['netlist']['kind']} netlist)")
@@ -686,15 +867,17 @@ def build(cells=None, corners=None, source="auto", workers=None, update=False, r
         if update and kinds != {"extracted"} and (cell.gds.exists() or cell.pex_netlist.exists()):
             raise LibertyError(f"{cell.name}: has a layout, so the committed Liberty must come from the "
                                f"extracted netlist, not {sorted(kinds)}; nothing committed was rewritten")
-    if update:
+    flop_cells = [c for c in cells if bench_of(c) is char]
+    if update and flop_cells:       # the kit reference and the datasheets are the flops' (ivrclk.datasheet)
         from . import compare_kit, datasheet
         kit = compare_kit.build(update=False, workers=workers)[0]
         staged.append((kit, compare_kit.kit_json()))
-        for cell in cells:     # the datasheet from the staged files: the same text the committed ones give
+        for cell in flop_cells:     # the datasheet from the staged files: the same text the committed ones give
             md = BUILD_DOC / f"{cell.name}.md"
             write_atomic(md, datasheet.render(cell, {c: build_liberty(cell.name, c) for c in corners},
                                               figures_json(cell.name, BUILD_DOC), kit))
             staged.append((md, cell.datasheet))
+    if update:
         for src, dst in staged:
             write_atomic(dst, Path(src).read_text())
             written.append(dst)
@@ -705,7 +888,7 @@ def main(argv=None) -> int:
     from .cells import cell as get_cell
     from .cli import ArgumentParser
     ap = ArgumentParser(prog="python -m ivrclk.liberty", description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", action="append", help="default: every flop in the registry")
+    ap.add_argument("--cell", action="append", help="default: every cell of the registry")
     ap.add_argument("--corner", action="append", help="default: every corner of spec.yaml")
     ap.add_argument("--source", default="auto", choices=("auto", "extracted", "schematic"))
     ap.add_argument("--jobs", "--workers", type=int, default=None,

@@ -32,8 +32,9 @@ SECTIONS = {
     "deliverables": ("deliverable", ("id", "what", "built_when")),
     "targets": ("target", ("id", "figure", "cell", "corner", "key", "of")),
 }
-# a target's figure: `key` of the like-for-like table (datasheet.like_for_like) of `cell` at `corner`,
-# `of` ours or the ratio ours / kit's flop, held to exactly one bound; with `from: bench_cost`, the key
+# a target's figure: `key` of the like-for-like table (datasheet.like_for_like; a delay cell's:
+# datasheet.delay_like_for_like) of `cell` at `corner`, `of` ours or the ratio ours / the kit cell that
+# table names, held to exactly one bound; with `from: bench_cost`, the key
 # worst_corner_core_s of the committed cost report (views/doc/bench_cost.json) instead
 TARGET_OF = ("ours", "ratio")
 TARGET_FROM = ("datasheet", "bench_cost")
@@ -68,7 +69,14 @@ def committed_measure(target: dict):
         return None
     if target.get("from") == "bench_cost":
         return bench_cost.worst_corner_core_s(cell.name)
-    like = datasheet.like_for_like(cell, *datasheet.committed_sources(cell))
+    if cell.manifest["kind"] == "delay":
+        # a delay cell's like-for-like table: it and the kit's delay gates by one bench
+        libs, ref = datasheet.delay_committed_sources(cell)
+        if not ref.exists() or not all(p.exists() for p in libs.values()):
+            return None            # not measured yet: its Liberty or the delay-gate reference is not committed
+        like = datasheet.delay_like_for_like(cell, libs, ref)
+    else:
+        like = datasheet.like_for_like(cell, *datasheet.committed_sources(cell))
     row = like.get(target["corner"], {}).get(target["key"])
     if row is None:
         raise UnmetError(f"{BRIEF_FILE}: target {target['id']}: no {target['key']} at {target['corner']} in the "

@@ -1,5 +1,7 @@
-"""Verilog models of the flops: views/verilog/<cell>.v, behaviour from the manifest's next_state,
-specify delays read from the committed typical Liberty views/lib/<cell>__tt.lib.
+"""Verilog models of our cells: views/verilog/<cell>.v, specify delays read from the committed typical
+Liberty views/lib/<cell>__tt.lib.  A flop's behaviour is the manifest's next_state; a combinational
+cell's is `assign <output> = <function>;`, the Liberty pin's function, which must equal the manifest's
+verilog_function.
 
 Q takes next_state at posedge of the clock pin; for the gated flops (D&!EN)|(IQ&EN): Q takes D
 while EN is 0 and holds while EN is 1.  Delays: CLK=>Q rise/fall (cell_rise/cell_fall of the
@@ -8,7 +10,11 @@ fall_constraint -> negedge), each at ONE table point: the smallest load and the 
 transitions, said in the file.  A negative limit cannot be a $setup/$hold limit in Verilog, so an
 edge with one is written as $setuphold (which allows negative limits) with the same two numbers.
 
-  python -m ivrclk.verilog [cell ...]        (default: every flop in the registry)
+A combinational cell: each timing arc of the Liberty is a module path (input => output) = (rise,
+fall), cell_rise/cell_fall at ONE table point, the smallest load and the smallest input transition
+(the flop's rule), said in the file; an arc with a `when` is a state-dependent path `if (when)`.
+
+  python -m ivrclk.verilog [cell ...]        (default: every cell of the registry)
 """
 import re
 import sys
@@ -42,6 +48,24 @@ class FlopTiming:
     clk_to_q: dict = field(default_factory=dict)        # {output pin: {'rise': Arc, 'fall': Arc}}
     setup: dict = field(default_factory=dict)           # {pin: {'rise': Arc, 'fall': Arc}}
     hold: dict = field(default_factory=dict)
+    source: str = ""
+
+
+@dataclass
+class CombPath:
+    """One combinational arc of the Liberty: related input, output, its `when` (or None)."""
+    related: str
+    output: str
+    when: str
+    sense: str
+    delay: dict             # {'rise': Arc, 'fall': Arc}
+
+
+@dataclass
+class CombTiming:
+    cell: str
+    functions: dict         # {output pin: Liberty function text}
+    paths: list = field(default_factory=list)
     source: str = ""
 
 
@@ -91,7 +115,8 @@ def _table_point(lib: LP, table: LP, where: str) -> tuple:
     return rows[pick[0]][pick[1]], point
 
 
-def read_timing(lib_path: Path, cell: str) -> FlopTiming:
+def read_timing(lib_path: Path, cell: str):
+    """A flop's FlopTiming (the cell has an ff group), else a combinational cell's CombTiming."""
     lib_path = Path(lib_path)
     if not lib_path.exists():
         raise LibertyError(f"{lib_path}: no Liberty for {cell} yet (the characterization writes it); "
@@ -110,7 +135,7 @@ def read_timing(lib_path: Path, cell: str) -> FlopTiming:
         raise LibertyError(f"{lib_path}: no cell({cell})")
     ff = c.navigate_single("ff")
     if ff is None:
-        raise LibertyError(f"{lib_path}: cell({cell}) has no ff group")
+        return _comb_timing(lib, c, lib_path, cell, scale)
     clock, next_state = ff.get_val("clocked_on"), ff.get_val("next_state")
     if not clock or not next_state:
         raise LibertyError(f"{lib_path}: cell({cell}) ff group without clocked_on/next_state")
@@ -140,6 +165,37 @@ def read_timing(lib_path: Path, cell: str) -> FlopTiming:
             dest[name] = arcs
     if not t.clk_to_q:
         raise LibertyError(f"{lib_path}: cell({cell}) has no rising_edge arc from {clock}")
+    return t
+
+
+def _comb_timing(lib: LP, c: LP, lib_path: Path, cell: str, scale: float) -> CombTiming:
+    """The combinational arcs of a cell without an ff group: every output's function and each
+    combinational timing group's cell_rise/cell_fall at the smallest load and input transition."""
+    t = CombTiming(cell, {}, source=str(lib_path))
+    for pin in c.navigate("pin"):
+        name = pin.get_val()
+        if pin.get_val("direction") != "output":
+            continue
+        fn = pin.get_val("function")
+        if not fn:
+            raise LibertyError(f"{lib_path}: cell({cell}) pin({name}) has no function")
+        t.functions[name] = fn
+        for timing in pin.navigate("timing"):
+            kind = timing.get_val("timing_type") or "combinational"
+            where = f"{lib_path}: cell({cell}) pin({name}) {kind}"
+            if kind != "combinational":
+                raise LibertyError(f"{where}: not a combinational arc (a cell without an ff group)")
+            delay = {}
+            for edge, tname in (("rise", "cell_rise"), ("fall", "cell_fall")):
+                table = timing.navigate_single(tname)
+                if table is None:
+                    raise LibertyError(f"{where}: no {tname} table")
+                v, point = _table_point(lib, table, f"{where} {tname}")
+                delay[edge] = Arc(v * scale, tname, point)
+            t.paths.append(CombPath(timing.get_val("related_pin"), name, timing.get_val("when"),
+                                    timing.get_val("timing_sense"), delay))
+    if not t.functions:
+        raise LibertyError(f"{lib_path}: cell({cell}) has neither an ff group nor an output with a function")
     return t
 
 
@@ -184,7 +240,63 @@ def _n(v: float) -> str:
     return f"{v:.4f}"
 
 
-def model_text(cell, timing: FlopTiming) -> str:
+def comb_model_text(cell, timing: CombTiming) -> str:
+    """A combinational cell: `assign` of the Liberty's function (checked against the manifest's
+    verilog_function by truth table) and one module path per Liberty arc."""
+    from . import logic
+    pins = cell.manifest["pins"]
+    signals = [p for p in pins if p["use"] not in ("power", "ground")]
+    inputs = [p["name"] for p in signals if p["direction"] == "input"]
+    outputs = [p["name"] for p in signals if p["direction"] == "output"]
+    mf = cell.dir / "manifest.yaml"
+    missing = [o for o in outputs if o not in timing.functions]
+    if missing:
+        raise LibertyError(f"{timing.source}: no function for output(s) {missing} of {mf}")
+    manifest_fn = cell.manifest.get("verilog_function")
+    if len(outputs) != 1 or not isinstance(manifest_fn, str):
+        raise LibertyError(f"{mf}: a combinational cell's model needs one output and its verilog_function")
+    try:
+        want = logic.parse(manifest_fn, inputs, f"{mf} verilog_function")
+        got = logic.parse(timing.functions[outputs[0]], inputs, f"{timing.source} pin({outputs[0]}) function")
+    except logic.FunctionError as e:
+        raise LibertyError(str(e)) from e
+    if not logic.equivalent(want, got, inputs):
+        raise LibertyError(f"{timing.source}: function {timing.functions[outputs[0]]!r} of pin({outputs[0]}) differs "
+                           f"from {mf} verilog_function {manifest_fn!r}")
+    lib_name = Path(timing.source).name
+    lines = [
+        f"// {cell.name}: {cell.manifest.get('function', '')}",
+        f"// Written by ivrclk.verilog from {cell.dir.name}/manifest.yaml and {lib_name};",
+        "// do not edit.  Power pins are not ports (as in the kit's sg13g2_stdcell.v).",
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {cell.name} ({', '.join(p['name'] for p in signals)});",
+        f"  input {', '.join(inputs)};",
+        f"  output {', '.join(outputs)};",
+        "",
+    ]
+    for o in outputs:
+        lines.append(f"  // function {timing.functions[o]} ({lib_name} pin {o}; manifest verilog_function {manifest_fn})")
+        lines.append(f"  assign {o} = {got.text('verilog')};")
+    lines += ["", "  specify",
+              f"    // {lib_name}: each number is cell_rise / cell_fall at the table point of the smallest load",
+              "    // and the smallest input transition"]
+    for p in timing.paths:
+        if p.related not in inputs:
+            raise LibertyError(f"{timing.source}: pin({p.output}) arc from {p.related!r}, not an input of {mf}")
+        a = p.delay
+        at = (f"at {a['rise'].point}" if a["rise"].point == a["fall"].point
+              else f"rise at {a['rise'].point}; fall at {a['fall'].point}")
+        lines.append(f"    // {p.related} -> {p.output} ({p.sense}{f', when {p.when}' if p.when else ''}): {at}")
+        cond = f"if ({liberty_expr_to_verilog(p.when, set(inputs), timing.source)}) " if p.when else ""
+        lines.append(f"    {cond}({p.related} => {p.output}) = ({_n(a['rise'].value)}, {_n(a['fall'].value)});")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def model_text(cell, timing) -> str:
+    if isinstance(timing, CombTiming):
+        return comb_model_text(cell, timing)
     pins = cell.manifest["pins"]
     signals = [p for p in pins if p["use"] not in ("power", "ground")]
     inputs = [p["name"] for p in signals if p["direction"] == "input"]
@@ -255,7 +367,8 @@ def write_model(cell, lib_path: Path = None, out: Path = None) -> Path:
 # --- reading a model back (tests) ----------------------------------------------------------
 
 def specify_numbers(text: str) -> dict:
-    """{('path', out, 'rise'|'fall'), ('setup'|'hold', pin, 'rise'|'fall'): ns} from a model."""
+    """{('path', out, 'rise'|'fall'), ('setup'|'hold', pin, 'rise'|'fall'), ('comb', input, out,
+    'rise'|'fall', its if-condition or ''): ns} from a model."""
     out = {}
     for clk, o, r, f in re.findall(r"\(posedge (\w+) => \((\w+) : \w+\)\) = \(([-\d.]+), ([-\d.]+)\);", text):
         out[("path", o, "rise")], out[("path", o, "fall")] = float(r), float(f)
@@ -266,13 +379,16 @@ def specify_numbers(text: str) -> dict:
         out[("hold", pin, edge[e])] = float(v)
     for e, pin, s, h in re.findall(r"\$setuphold\(posedge \w+, (\w+) (\w+), ([-\d.]+), ([-\d.]+)", text):
         out[("setup", pin, edge[e])], out[("hold", pin, edge[e])] = float(s), float(h)
+    # a combinational path: ('comb', input, output, 'rise'|'fall', its condition or '')
+    for cond, i, o, r, f in re.findall(r"^\s*(?:if \((.*)\) )?\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);", text, re.M):
+        out[("comb", i, o, "rise", cond)], out[("comb", i, o, "fall", cond)] = float(r), float(f)
     return out
 
 
 def main(argv=None) -> int:
-    from .cells import cell as registry_cell, flops
+    from .cells import cell as registry_cell, registry
     argv = list(sys.argv[1:] if argv is None else argv)
-    cells = [registry_cell(n) for n in argv] if argv else flops()
+    cells = [registry_cell(n) for n in argv] if argv else list(registry().values())
     status = 0
     for c in cells:
         try:

@@ -53,7 +53,7 @@ def test_clock_net_check_catches_a_touchable_net(routed):
 
 def test_hold_delay_gates_survive_the_flow(routed):
     text = (routed.results / "6_final.v").read_text()
-    kept = re.findall(rf"^\s*{block.DELAY_CELL}\s+(\S+)", text, re.M)
+    kept = re.findall(rf"^\s*{block.delay_cell().name}\s+(\S+)", text, re.M)
     planned = [f"dly{i + 1}_{k}" for i, n in enumerate(routed.delays) for k in range(1, n + 1)]
     assert sorted(kept) == sorted(planned)
 
@@ -147,8 +147,10 @@ def test_netlist_is_the_specified_chain():
     assert flops["stage1"][flop.data] == ports["data"]
     assert flops[f"stage{n}"][flop.q] == ports["q"]
     # stage2 is fed through two delay gates from stage1's Q; the others straight from the previous Q
-    assert inst["dly2_1"] == (block.DELAY_CELL, {"A": flops["stage1"][flop.q], "X": "d2_1"})
-    assert inst["dly2_2"] == (block.DELAY_CELL, {"A": "d2_1", "X": "d2_2"})
+    dly = block.delay_cell()
+    assert dly.name == block.block_spec()["delay_cell"] and dly.name.startswith("ivrclk_")   # ours, not the kit's
+    assert inst["dly2_1"] == (dly.name, {dly.a: flops["stage1"][flop.q], dly.x: "d2_1"})
+    assert inst["dly2_2"] == (dly.name, {dly.a: "d2_1", dly.x: "d2_2"})
     assert flops["stage2"][flop.data] == "d2_2"
     for i in range(3, n + 1):
         assert flops[f"stage{i}"][flop.data] == flops[f"stage{i - 1}"][flop.q]
@@ -164,3 +166,12 @@ def test_flow_refuses_a_flop_with_missing_views():
 def test_clock_net_check_names_a_missing_database():
     with pytest.raises(block.BlockError, match="no_such.odb"):
         block.check_clock_net(RUN / "no_such.odb", block.block_flop())
+
+
+@pytest.mark.parametrize("name, cause", [("ivrclk_sccerg_1", "not a delay cell"), ("ivrclk_nothing_1", "no cell"),
+                                         (None, "names no cell")])
+def test_delay_cell_must_be_a_delay_cell_of_ours(monkeypatch, name, cause):
+    spec_block = dict(block.block_spec(), delay_cell=name)
+    monkeypatch.setattr(block, "block_spec", lambda: spec_block)
+    with pytest.raises(block.BlockError, match=cause):
+        block.delay_cell()

@@ -1,6 +1,6 @@
 """DRC gate: the kit's run_drc.py (main + extra decks, so LU.a is in; density off) gives zero
 errors on each cell (a) alone, (b) in a row between kit cells, (c) in an abutment array of
-flipped rows.  About 15-25 s per run, two runs at a time."""
+flipped rows, beside itself and every other cell of ours in both orientations.  About 15-25 s per run, two runs at a time."""
 from pathlib import Path
 
 import klayout.db as db
@@ -17,9 +17,11 @@ CONTEXTS = ("alone", "row", "array")
 @pytest.fixture(scope="module")
 def drc_runs():
     jobs, layouts = {}, {}
+    built = {c.name: ensure_gds(c) for c in targets()}
     for c in targets():
         out = RUN / c.name / "drc"
-        layouts[c.name] = drc.contexts(ensure_gds(c), c.name, out)
+        neighbours = {n: g for n, g in built.items() if n != c.name}
+        layouts[c.name] = drc.contexts(built[c.name], c.name, out, neighbours)
         for ctx, (gds, top) in layouts[c.name].items():
             jobs[(c.name, ctx)] = (lambda g=gds, t=top, d=out / f"run_{ctx}": drc.run(g, d, t))
     return run_parallel(jobs)
@@ -66,6 +68,37 @@ def test_tie_rows_under_both_rails(name):
         else:
             assert (line - nwell).is_empty(), f"{name}: VDD tie row is not inside NWell"
             assert (line & psd).is_empty(), f"{name}: VDD tie row is in pSD (must be an N+ ntap)"
+
+
+def _edge_pairings(gds, top):
+    """{frozenset of two (cell, edge)} for each pair of abutting instances of the array's row 1:
+    edge 'L' or 'R' is the cell's own left or right edge (swapped where the instance is mirrored)."""
+    ly, arr = drc.read_cell_gds(gds, top)
+    # row 1 is flipped (M0); its instances mirrored in x are R180
+    row = [i for i in arr.each_inst() if drc.boundary(i.cell).transformed(i.trans).bottom == drc.boundary(i.cell).height()]
+    row.sort(key=lambda i: drc.boundary(i.cell).transformed(i.trans).left)
+    out = set()
+    for a, b in zip(row, row[1:]):
+        assert drc.boundary(a.cell).transformed(a.trans).right == drc.boundary(b.cell).transformed(b.trans).left
+        a_right = "L" if a.trans.rot == 2 else "R"      # R180 in a flipped row: mirrored in x
+        b_left = "R" if b.trans.rot == 2 else "L"
+        out.add(frozenset({(a.cell.name, a_right), (b.cell.name, b_left)}))
+    return out
+
+
+@pytest.mark.parametrize("name", target_ids())
+def test_array_abuts_every_cell_of_ours_both_ways(name, tmp_path):
+    """The array holds the cell beside itself and beside every other cell of ours, every pairing of
+    left/right edges (mirrored instances give the other orientation)."""
+    gds = {c.name: ensure_gds(c) for c in targets()}
+    out = drc.build_array(gds[name], name, tmp_path / "array.gds",
+                          neighbours={n: g for n, g in gds.items() if n != name})
+    pairs = _edge_pairings(out, f"ctx_array_{name}")
+    for other in gds:
+        for mine in "LR":
+            for theirs in "LR":
+                assert frozenset({(name, mine), (other, theirs)}) in pairs, \
+                    f"{name}'s {mine} edge never meets {other}'s {theirs} edge in the array"
 
 
 def test_report_counts_per_category():

@@ -111,3 +111,89 @@ def test_missing_extracted_netlist_is_a_clear_failure():
     ghost = Cell("ivrclk_no_such_cell", c.dir, dict(c.manifest, name="ivrclk_no_such_cell"))
     with pytest.raises(funcsim.FuncSimError, match=rf"{ghost.pex_netlist}: no extracted netlist"):
         funcsim.dut_netlist(ghost)
+
+
+# --- combinational cells (manifest kind not flop): the delay cells, later the programmable delay ------------
+
+from ivrclk.cells import registry  # noqa: E402
+
+COMB = [c for c in registry().values() if c.manifest["kind"] != "flop"]
+SIGNOFF = [c["name"] for c in spec.signoff_corners()]
+
+
+@pytest.fixture(scope="module")
+def comb_results(remembered):
+    def run(c):
+        _ready(c)
+        return {r.corner: r for r in funcsim.check_comb(c)}
+    return remembered(run, key=lambda c: c.name)
+
+
+@pytest.mark.parametrize("corner", SIGNOFF)
+@pytest.mark.parametrize("name", [c.name for c in COMB])
+def test_extracted_comb_cell_matches_its_verilog_model(name, corner, comb_results):
+    """>= 64 pseudo-random input changes (S too where the cell has S pins), every output sampled before each
+    change, ngspice on the extracted netlist against Icarus on the committed model."""
+    c = registry()[name]
+    r = comb_results(c)[corner]
+    assert r.kind == "extracted" and r.netlist == c.pex_netlist.resolve()
+    assert r.mismatches == [], "\n".join(r.mismatches)
+
+
+def _pdly_like():
+    """A stand-in manifest with S[1:0] (the programmable delay's pins) over a delay cell's folder."""
+    c = COMB[0]
+    pins = [{"name": "A", "direction": "input", "use": "signal"}, {"name": "S[0]", "direction": "input", "use": "signal"},
+            {"name": "S[1]", "direction": "input", "use": "signal"}, {"name": "X", "direction": "output", "use": "signal"},
+            {"name": "VDD", "direction": "inout", "use": "power"}, {"name": "VSS", "direction": "inout", "use": "ground"}]
+    return Cell("ivrclk_pdly2_1", c.dir, dict(c.manifest, name="ivrclk_pdly2_1", pins=pins))
+
+
+def test_comb_stimulus_is_fixed_by_its_seed_and_counts_its_changes():
+    c = COMB[0]
+    a, b = funcsim.make_comb_stimulus(c), funcsim.make_comb_stimulus(c)
+    assert (a.levels, a.starts_ns) == (b.levels, b.starts_ns)
+    assert a.changes() >= 64
+    lo, hi = funcsim.HOLD_NS
+    assert all(lo <= y - x <= hi for x, y in zip(a.starts_ns, a.starts_ns[1:] + [a.end_ns]))
+    with pytest.raises(ValueError):
+        funcsim.make_comb_stimulus(c, 63)
+    p = funcsim.make_comb_stimulus(_pdly_like())
+    assert p.changes() >= 64
+    assert {(s["S[1]"], s["S[0]"]) for s in p.levels} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    s_changes = sum(p.levels[k][s] != p.levels[k - 1][s] for k in range(1, p.n_states) for s in ("S[0]", "S[1]"))
+    assert s_changes >= 8, s_changes
+
+
+def test_comb_testbench_drives_bus_pins_as_one_vector():
+    p = _pdly_like()
+    tb = funcsim.comb_verilog_testbench(p, funcsim.make_comb_stimulus(p))
+    assert "reg [1:0] S;" in tb and "reg A;" in tb and "wire X;" in tb
+    assert "ivrclk_pdly2_1 dut (.A(A), .S(S), .X(X));" in tb
+    assert "S[1] = 1'b" in tb
+
+
+def _model(tmp_path, cell, body):
+    path = tmp_path / f"{cell}.v"
+    path.write_text(f"`timescale 1ns/1ps\nmodule {cell} (A, X);\n  input A;\n  output X;\n  {body}\nendmodule\n")
+    return path
+
+
+def test_comb_check_runs_on_the_hand_cdl_and_catches_a_wrong_model(tmp_path):
+    """Development path (hand CDL): a buffer model agrees in every sample, an inverter model disagrees in
+    every sample, and the report names the state, time and both values."""
+    c = COMB[0]
+    good = funcsim.check_comb(c, ["tt"], model=_model(tmp_path, c.name, "buf (X, A);"), allow_schematic=True,
+                              run_dir=tmp_path / "good")
+    assert good[0].kind in ("schematic", "extracted") and good[0].mismatches == []
+    bad = funcsim.check_comb(c, ["tt"], model=_model(tmp_path, c.name, "not (X, A);"), allow_schematic=True,
+                             run_dir=tmp_path / "bad")
+    stim = funcsim.make_comb_stimulus(c)
+    assert len(bad[0].mismatches) == stim.n_states
+    assert bad[0].mismatches[0].startswith("state 0 (from 0.00 ns, sampled at ") and "SPICE X=0, Verilog X=1" in bad[0].mismatches[0]
+
+
+def test_comb_missing_model_is_named(tmp_path):
+    c = COMB[0]
+    with pytest.raises(funcsim.FuncSimError, match=r"nothing\.v: no Verilog model"):
+        funcsim.check_comb(c, ["tt"], model=tmp_path / "nothing.v", allow_schematic=True, run_dir=tmp_path)

@@ -21,11 +21,12 @@ LAYER_WITH_SOURCE = re.compile(r"^\s*\w+:\s*\((\d+), (\d+)\),\s*#\s*layer\('(\w+
 def mismatches(text: str) -> list:
     """Every number of the tech module against the source named beside it; [] if all agree."""
     bad, checked = [], 0
+    gate_l = lclayout_tech.gate_length_of(text)
     for no, line in enumerate(text.splitlines(), 1):
         if line.startswith("grid_ys"):
             value = eval(line.split("=", 1)[1].split("#")[0])
-            if value != lclayout_tech.grid_ys():
-                bad.append(f"line {no}: grid_ys {value} != {lclayout_tech.grid_ys()}")
+            if value != lclayout_tech.grid_ys(gate_l):
+                bad.append(f"line {no}: grid_ys {value} != {lclayout_tech.grid_ys(gate_l)}")
             checked += 1
             continue
         m = LAYER_WITH_SOURCE.match(line)
@@ -36,8 +37,8 @@ def mismatches(text: str) -> list:
             continue
         m = NUMBER_WITH_SOURCE.match(line)
         if m and "tuning" not in m.group(2) and not line.startswith("db_unit"):
-            if int(m.group(1)) != lclayout_tech.evaluate(m.group(2)):
-                bad.append(f"line {no}: {m.group(1)} != {m.group(2)} = {lclayout_tech.evaluate(m.group(2))}")
+            if int(m.group(1)) != lclayout_tech.evaluate(m.group(2), gate_l=gate_l):
+                bad.append(f"line {no}: {m.group(1)} != {m.group(2)} = {lclayout_tech.evaluate(m.group(2), gate_l=gate_l)}")
             checked += 1
         elif re.search(r"[=:]\s*\d", line) and "#" not in line:
             bad.append(f"line {no}: a number without its source: {line.strip()}")
@@ -52,6 +53,19 @@ def tech_text(tmp_path_factory):
 
 def test_tech_values_read_back_to_the_rule_table(tech_text):
     assert mismatches(tech_text) == []
+
+
+def test_long_gate_widens_the_gate_pitch(tmp_path):
+    """A cell with L = 0.5 um gates (the hold cells): the gate pitch holds a contact between two of
+    them (Cnt_f each side) and stays on the Metal1 grid; the module still reads back."""
+    from ivrclk.rules import R
+    nm = lclayout_tech.nm
+    text = lclayout_tech.write(tmp_path / "long.py", gate_l=500).read_text()
+    assert mismatches(text) == []
+    pitch = int(re.search(r"^unit_cell_width = (\d+)", text, re.M).group(1))
+    grid = nm(R.M1_a) + nm(R.M1_b)
+    assert pitch % grid == 0 and pitch >= 500 + 2 * nm(R.Cnt_f) + nm(R.Cnt_a)
+    assert pitch - grid < 500 + 2 * nm(R.Cnt_f) + nm(R.Cnt_a), "pitch wider than one grid step needs"
 
 
 @pytest.mark.parametrize("delta", [+1, -1])
@@ -103,3 +117,75 @@ def test_manifest_records_layout_route(name):
     lay = registry_cell(name).manifest.get("layout", {})
     assert lay.get("route") in ("lclayout", "klayout.db"), f"{name}: layout.route missing"
     assert len(lay.get("why", "").split()) >= 10, f"{name}: layout.why must say what was tried"
+
+
+# --- the lclayout route of the registry: dispatch, stored placement, the kit-style frame ---------------
+
+LCLAYOUT_CELLS = sorted(n for n, c in registry().items() if c.manifest["layout"]["route"] == "lclayout")
+
+
+@pytest.mark.parametrize("name", LCLAYOUT_CELLS)
+def test_lclayout_cell_records_its_run(name):
+    c = registry_cell(name)
+    lay = c.manifest["layout"]
+    assert c.layout_script == c.dir / "placement.json" and c.layout_script.is_file()
+    assert lay["placer"] in ("flat", "hierarchical", "meta", "smt") and int(lay["route_max_iter"]) > 0
+
+
+@pytest.mark.parametrize("name", LCLAYOUT_CELLS)
+def test_framed_cell_has_only_pin_texts(name):
+    """lclayout writes net names as text on drawing layers: the frame keeps only the pin texts on
+    the Metal1 label layer (8/25), one per pin, each on a Metal1 pin shape (8/2)."""
+    from _signoff import ensure_gds
+    c = registry_cell(name)
+    ly = db.Layout()
+    ly.read(str(ensure_gds(c)))
+    top = ly.cell(name)
+    texts = {}
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_text():
+                texts.setdefault((ly.get_info(li).layer, ly.get_info(li).datatype), []).append(s)
+    assert set(texts) == {layer("Metal1", "text")}, f"{name}: texts on {sorted(texts)}"
+    assert sorted(s.text_string for s in texts[layer("Metal1", "text")]) == sorted(c.pins)
+    pins = db.Region(top.shapes(ly.find_layer(*layer("Metal1", "pin"))))
+    for s in texts[layer("Metal1", "text")]:
+        p = s.text_pos
+        assert not pins.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty(), \
+            f"{name}: pin text {s.text_string} is on no Metal1 pin shape"
+
+
+def _cell_with_layout(tmp_path, **layout_fields):
+    from ivrclk.cells import Cell
+    c = registry_cell(LCLAYOUT_CELLS[0])
+    d = tmp_path / c.name
+    d.mkdir()
+    (d / f"{c.name}.cdl").write_text(c.cdl_path.read_text())
+    return Cell(c.name, d, {**c.manifest, "layout": {**c.manifest["layout"], **layout_fields}})
+
+
+def test_unknown_route_names_the_manifest(tmp_path, monkeypatch):
+    from ivrclk import cells, layout
+    bad = _cell_with_layout(tmp_path, route="magic")
+    monkeypatch.setattr(cells, "cell", lambda name: bad)
+    with pytest.raises(cells.ManifestError, match=re.escape(str(bad.dir / "manifest.yaml")) + r".*'magic'"):
+        layout.build(bad.name, tmp_path / "out.gds")
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_missing_placement_names_the_file(tmp_path, monkeypatch):
+    from ivrclk import cells, layout
+    bad = _cell_with_layout(tmp_path)          # the folder holds no placement.json
+    monkeypatch.setattr(cells, "cell", lambda name: bad)
+    with pytest.raises(cells.ManifestError, match=re.escape(str(bad.dir / "placement.json")) + ".*does not exist"):
+        layout.build(bad.name, tmp_path / "out.gds")
+
+
+@pytest.mark.parametrize("text,cause", [("not json", "not a readable lclayout placement"),
+                                        ('{"cell_name": "other"}', "placement is for cell 'other'")])
+def test_bad_placement_names_the_file(tmp_path, text, cause):
+    placement = tmp_path / "placement.json"
+    placement.write_text(text)
+    with pytest.raises(LclayoutError, match=re.escape(str(placement)) + ": " + re.escape(cause)):
+        run("ivrclk_lcl_inv", CASES / "lclayout_inv.cdl", run_dir=tmp_path / "run", placement=placement)
+    assert not (tmp_path / "run").exists(), "bad input must fail before any run"

@@ -1,15 +1,18 @@
-"""The Liberty views: regenerated in CI into build/ from our own benches and compared with the
-committed views/lib/ files (every figure within 1% or its floor, 0.5 ps for times), read by
-OpenSTA, and the gate itself checked just inside and just past its limits.
+"""The Liberty views of every registry cell (flops from ivrclk.char, every other cell from
+ivrclk.comb): regenerated in CI into build/ from our own benches and compared with the committed
+views/lib/ files (every figure within 1% or its floor, 0.5 ps for times), read by OpenSTA, and the
+gate itself checked just inside and just past its limits.
 
 Regeneration takes the extracted netlist when the cell has a GDS (else the schematic) and runs at
 most --jobs ngspice processes (make test passes its JOBS); it is cached in build/char/ by an input
 hash (netlist, char.py, spice.py, spec.yaml), a failure as well as a success.  Measured on the extracted
 netlist: 438 ngspice runs and 6.8 CPU-minutes at tt and ss (with the four energy-per-cycle patterns),
-434 runs and 6.4 CPU-minutes at ff: 20 CPU-minutes for the three; the rest of this file takes seconds.
+434 runs and 6.4 CPU-minutes at ff: 20 CPU-minutes for the three; a delay cell about 55 runs and
+under half a CPU-minute a corner; the rest of this file takes seconds.
 The gate compares every entry: each number within 1% or its kind's floor (no floor hides x2, x0.5 or a
 flipped sign on an entry above 5 ps, 0.5 aJ, 0.05 fF or 1 pW), every other attribute as text.
 """
+import itertools
 import json
 import math
 import re
@@ -17,17 +20,22 @@ import re
 import pytest
 
 from ivrclk import char, liberty
-from ivrclk.cells import flops
+from ivrclk.cells import flops, registry
+from ivrclk.kit import Kit
 from ivrclk.spec import corner as spec_corner, sine_edge_10_90, spec
 
 CORNERS = list(spec()["corners"])
 FLOPS = flops()
 ids = [c.name for c in FLOPS]
+CELLS = list(registry().values())          # every cell: the gate covers them all
+cell_ids = [c.name for c in CELLS]
+COMB = [c for c in CELLS if c.manifest["kind"] != "flop"]
+comb_ids = [c.name for c in COMB]
 
 
 @pytest.fixture(scope="session")
 def regenerated(remembered):
-    """Build every flop's Liberty into build/lib/ (once per session; a failure too)."""
+    """Build a cell's Liberty into build/lib/ (once per session; a failure too)."""
     def build(cell):
         liberty.build([cell], CORNERS, update=False)
         return {c: liberty.build_liberty(cell.name, c) for c in CORNERS}
@@ -42,13 +50,13 @@ def golden_text(cell, corner):
 
 
 # --- the golden comparison -----------------------------------------------------------------
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_golden_exists(cell, corner):
     golden_text(cell, corner)
 
 
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_regenerated_equals_golden(cell, corner, regenerated):
     new = regenerated(cell)[corner]
@@ -70,7 +78,7 @@ def test_regenerated_measurements_equal_golden(cell, regenerated):
                 assert liberty.within(v * 1e12, new["corners"][c]["patterns"][mode][k] * 1e12, "energy"), (c, mode, k)
 
 
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
 def test_committed_liberty_comes_from_extracted_netlist_once_it_exists(cell):
     assert cell.gds.exists() and cell.pex_netlist.exists(), f"{cell.name}: no layout or extraction (make pex)"
     for c in CORNERS:
@@ -83,17 +91,17 @@ def _some_key(text, table):
     return [k for k in liberty.figures(text) if f"/{table}(" in k][1]
 
 
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
 @pytest.mark.parametrize("factor,ok", [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
 def test_gate_relative_limit(cell, factor, ok):
     text = golden_text(cell, "tt")
-    key = _some_key(text, "cell_rise")     # about 0.39 ns: 1% = 3.9 ps, above the 0.5 ps floor
+    key = _some_key(text, "cell_rise")     # 0.3-0.6 ns: 1% = 3-6 ps, above the 0.5 ps floor
     assert liberty.figures(text)[key][0] * 0.01 > liberty.ABS_FLOOR["time"]
     diffs = liberty.compare(text, liberty.perturb(text, key, factor=factor))
     assert (not diffs) == ok, diffs
 
 
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
 def test_gate_catches_a_halved_delay(cell):
     text = golden_text(cell, "tt")
     key = _some_key(text, "cell_fall")
@@ -117,7 +125,7 @@ MAGNITUDE = {"time": 5e-3, "energy": 5e-7, "cap": 5e-5, "leakage": 1.0}
 
 def _entries_above(corner):
     out = []
-    for cell in FLOPS:
+    for cell in CELLS:
         p = cell.liberty(corner)
         if p.exists():
             out += [pytest.param(cell, corner, k, id=f"{cell.name}-{corner}-{k.split('cell(', 1)[-1]}")
@@ -137,22 +145,25 @@ def test_gate_catches_x2_half_and_sign_of_every_entry(cell, corner, key, factor)
 
 
 def _floor_governed(corner):
-    """One entry per kind whose floor, not 1%, decides (|value| x 1% < floor)."""
-    out, seen = [], set()
-    text = golden_text(FLOPS[0], corner)
-    for k, (v, kind, _, _) in liberty.figures(text).items():
-        if kind in liberty.ABS_FLOOR and v != 0 and abs(v) * liberty.REL_TOL < liberty.ABS_FLOOR[kind] and kind not in seen:
-            seen.add(kind)
-            out.append(pytest.param(corner, k, kind, id=f"{corner}-{kind}-{k.split('cell(', 1)[-1]}"))
+    """One entry per cell and kind whose floor, not 1%, decides (|value| x 1% < floor)."""
+    out = []
+    for cell in CELLS:
+        if not cell.liberty(corner).exists():
+            continue
+        seen = set()
+        for k, (v, kind, _, _) in liberty.figures(cell.liberty(corner).read_text()).items():
+            if kind in liberty.ABS_FLOOR and v != 0 and abs(v) * liberty.REL_TOL < liberty.ABS_FLOOR[kind] and kind not in seen:
+                seen.add(kind)
+                out.append(pytest.param(cell, corner, k, kind, id=f"{cell.name}-{corner}-{kind}-{k.split('cell(', 1)[-1]}"))
     return out
 
 
 @pytest.mark.parametrize("side", [+1, -1])
-@pytest.mark.parametrize("corner,key,kind", [c for corner in CORNERS for c in _floor_governed(corner)])
-def test_gate_floor_on_an_entry(corner, key, kind, side):
+@pytest.mark.parametrize("cell,corner,key,kind", [c for corner in CORNERS for c in _floor_governed(corner)])
+def test_gate_floor_on_an_entry(cell, corner, key, kind, side):
     """Just inside (0.9 x the floor) passes, just past (1.1 x) fails, on a committed entry the floor decides
     (time: EN setup rise, ~5 ps; energy: the gated CLK and D entries, ~1-6 aJ)."""
-    text = golden_text(FLOPS[0], corner)
+    text = golden_text(cell, corner)
     floor = liberty.ABS_FLOOR[kind]
     assert not liberty.compare(text, liberty.perturb(text, key, offset=side * 0.9 * floor))
     diffs = liberty.compare(text, liberty.perturb(text, key, offset=side * 1.1 * floor))
@@ -160,25 +171,32 @@ def test_gate_floor_on_an_entry(corner, key, kind, side):
 
 
 def _text_attributes():
-    text = golden_text(FLOPS[0], "tt")
-    return [pytest.param(k, id=k.split("cell(", 1)[-1]) for k, (_, kind, _, _) in liberty.figures(text).items()
-            if kind == liberty.TEXT]
+    out = []
+    for cell in CELLS:
+        if cell.liberty("tt").exists():
+            out += [pytest.param(cell, k, id=f"{cell.name}-{k.split('cell(', 1)[-1]}")
+                    for k, (_, kind, _, _) in liberty.figures(cell.liberty("tt").read_text()).items() if kind == liberty.TEXT]
+    return out
 
 
-OTHER_VALUE = {"timing_sense": "positive_unate", "timing_type": "falling_edge"}
+# another valid word for the attributes whose every other text a reader would refuse
+OTHER_VALUE = {"timing_sense": ("positive_unate", "negative_unate"), "timing_type": ("falling_edge", "rising_edge")}
 
 
-@pytest.mark.parametrize("key", _text_attributes())
-def test_gate_compares_every_attribute(key):
+@pytest.mark.parametrize("cell,key", _text_attributes())
+def test_gate_compares_every_attribute(cell, key):
     """Each attribute that is no number (timing_sense, timing_type, when, function, units ...): the same
     word passes whether quoted or not, another value fails, and so does its absence."""
-    text = golden_text(FLOPS[0], "tt")
+    text = golden_text(cell, "tt")
     value, _, s, e = liberty.figures(text)[key]
     name = key.rsplit("/", 1)[-1]
     if re.fullmatch(r"\w+", value):
         requoted = value if text[s] == '"' else f'"{value}"'
         assert not liberty.compare(text, liberty.perturb(text, key, value=requoted)), "the same text, quoted"
-    other = OTHER_VALUE.get(name, value + "x" if not name.endswith("()") else value.replace(",", ",x"))
+    if name in OTHER_VALUE:
+        other = next(v for v in OTHER_VALUE[name] if v != value)
+    else:
+        other = value + "x" if not name.endswith("()") else value.replace(",", ",x")
     other = f'"{other}"' if text[s] == '"' else other
     assert liberty.compare(text, liberty.perturb(text, key, value=other)), f"{key} changed to {other}"
     if not name.endswith("()"):
@@ -186,7 +204,7 @@ def test_gate_compares_every_attribute(key):
         assert liberty.compare(text, text[:line_start] + text[line_end:]), f"{key} removed"
 
 
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
 def test_gate_wants_the_same_table_axes(cell):
     text = golden_text(cell, "tt")
     key = [k for k in liberty.figures(text) if "/index_2[" in k][0]
@@ -204,7 +222,7 @@ def test_gate_counts_missing_figures():
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_content(cell, corner):
     lib = liberty.read(cell.liberty(corner))
-    assert lib["library"] == liberty.library_name(corner)
+    assert lib["library"] == liberty.library_name(corner, cell.name)
     for edge in ("rise", "fall"):
         assert lib["attrs"][f"slew_lower_threshold_pct_{edge}"] == "10"
         assert lib["attrs"][f"slew_upper_threshold_pct_{edge}"] == "90"
@@ -227,11 +245,111 @@ def test_liberty_content(cell, corner):
     assert f"voltage_map (VDD, {spec_corner(corner)['vdd']:.6g});" in text
 
 
-@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+# --- a combinational cell's file ---------------------------------------------------------------
+KIT_DELAY_CELLS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
+
+
+def _truth(expr: str, levels: dict) -> int:
+    """A Liberty or Verilog Boolean expression (! ~ & ^ | and parentheses) at 0/1 levels, read with Python's
+    integer operators (& binds before ^ before |, as in both languages), not with ivrclk.logic."""
+    py = re.sub(r"[!~]", "1-", expr)
+    return eval(py, {"__builtins__": {}}, dict(levels)) & 1
+
+
+def _kit_axes(corner):
+    """[(index_1 ns at the kit's 20/80 thresholds, index_2 pF)] of the kit's delay cells' cell_rise tables."""
+    text = Kit().stdcell_lib[corner].read_text()
+    out = []
+    for name in KIT_DELAY_CELLS:
+        body = text[text.index(f"cell ({name})"):]
+        m = re.search(r'cell_rise \(\w+\) \{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\)', body)
+        out.append(([float(x) for x in m.group(1).split(",")], [float(x) for x in m.group(2).split(",")]))
+    return out
+
+
+@pytest.mark.parametrize("cell", COMB, ids=comb_ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_comb_liberty_content(cell, corner):
+    path = cell.liberty(corner)
+    lib = liberty.read(path)
+    text = path.read_text()
+    assert lib["library"] == liberty.library_name(corner, cell.name)
+    for edge in ("rise", "fall"):
+        assert lib["attrs"][f"slew_lower_threshold_pct_{edge}"] == "10"
+        assert lib["attrs"][f"slew_upper_threshold_pct_{edge}"] == "90"
+        assert lib["attrs"][f"input_threshold_pct_{edge}"] == "50"
+        assert lib["attrs"][f"output_threshold_pct_{edge}"] == "50"
+    vdd = spec_corner(corner)["vdd"]
+    assert f"voltage_map (VDD, {vdd:.6g});" in text
+    pins = cell.manifest["pins"]
+    inputs = [p["name"] for p in pins if p["use"] not in ("power", "ground") and p["direction"] == "input"]
+    (out,) = [p["name"] for p in pins if p["use"] not in ("power", "ground") and p["direction"] == "output"]
+    c = lib["cells"][cell.name]
+    states = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    want = cell.manifest["verilog_function"]
+    x = c["pins"][out]
+    assert [_truth(x["function"], s) for s in states] == [_truth(want, s) for s in states], x["function"]
+
+    # axes: at least 5 x 5, spanning every kit delay cell's (its 20/80 slews as 10-90 times of a linear ramp: x 4/3)
+    tmpl = re.search(r"lu_table_template \(ivrclk_delay_slew_x_load\) \{(.*?)\}", text, re.S).group(1)
+    slews = [float(v) for v in re.search(r'index_1 \("([^"]*)"\)', tmpl).group(1).split(",")]
+    loads = [float(v) for v in re.search(r'index_2 \("([^"]*)"\)', tmpl).group(1).split(",")]
+    assert len(slews) >= 5 and len(loads) >= 5 and slews == sorted(slews) and loads == sorted(loads)
+    for kit_slews, kit_loads in _kit_axes(corner):
+        assert slews[0] <= min(kit_slews) + 1e-9 and slews[-1] >= max(kit_slews) * 4 / 3 - 1e-6
+        assert loads[0] <= min(kit_loads) + 1e-9 and loads[-1] >= max(kit_loads) - 1e-9
+    assert float(x["max_capacitance"]) == loads[-1] and float(x["min_capacitance"]) == loads[0]
+
+    # one timing and one internal_power group per (input, state of the others) in which the output follows the input
+    expect = {}
+    for pin in inputs:
+        for s in states:
+            if s[pin]:
+                continue
+            lo, hi = _truth(want, s), _truth(want, dict(s, **{pin: 1}))
+            if lo != hi:
+                others = {k: v for k, v in s.items() if k != pin}
+                when = "&".join(k if v else f"!{k}" for k, v in others.items())
+                expect[(pin, "combinational") + ((when,) if when else ())] = "positive_unate" if hi > lo else "negative_unate"
+    assert set(x["timing"]) == set(expect)
+    sense = {m.group(1): m.group(2) for m in re.finditer(
+        r'related_pin : "(\w+)";\s*timing_sense : (\w+);\s*timing_type : combinational;(?!\s*when)', text)}
+    for key, tables in x["timing"].items():
+        if len(key) == 2:
+            assert sense[key[0]] == expect[key], key
+        for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            rows = tables[t]
+            assert len(rows) == len(slews) and all(len(r) == len(loads) for r in rows), (key, t)
+            for r in rows:            # more load: slower, every slew
+                assert all(a < b for a, b in zip(r, r[1:])), (key, t, r)
+        for t in ("cell_rise", "cell_fall"):     # a slower input ramp: a later output, every load
+            for j in range(len(loads)):
+                col = [r[j] for r in tables[t]]
+                assert all(a < b for a, b in zip(col, col[1:])), (key, t, j, col)
+        pw = x["internal_power"][key[0] if len(key) == 2 else (key[0], key[2])]
+        # the convention: the rising output draws C_L*VDD^2 from VDD and the falling none, so rise - fall
+        # grows by VDD^2 per unit load (pF x V^2 = pJ); the internal energies themselves hardly depend on the load
+        for i in range(len(slews)):
+            d = [r - f for r, f in zip(pw["rise_power"][i], pw["fall_power"][i])]
+            slope = (d[-1] - d[0]) / (loads[-1] - loads[0])
+            assert slope == pytest.approx(vdd ** 2, rel=0.03), (key, i, slope)
+
+    # every input: a capacitance, the axis' max_transition; leakage: every input state, mean
+    for pin in inputs:
+        p = c["pins"][pin]
+        assert 0.3e-3 < float(p["capacitance"]) < 10e-3, (pin, p["capacitance"])
+        assert float(p["max_transition"]) == slews[-1]
+    whens = {"&".join(k if v else f"!{k}" for k, v in s.items()) for s in states}
+    assert set(c["leakage"]) == whens
+    assert math.isclose(c["cell_leakage_power"], sum(c["leakage"].values()) / len(whens), rel_tol=1e-5)
+    assert all(v > 0 for v in c["leakage"].values())
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
 def test_opensta_reads_every_corner(cell):
     out = liberty.sta_read([cell.liberty(c) for c in CORNERS])
     for c in CORNERS:
-        assert f"library {liberty.library_name(c)}" in out
+        assert f"library {liberty.library_name(c, cell.name)}" in out
 
 
 def test_opensta_reports_a_broken_file(tmp_path):

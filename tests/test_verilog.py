@@ -1,5 +1,7 @@
-"""Verilog models: specify numbers equal the Liberty's (at the smallest load and smallest
-transitions), behaviour Q <= D at posedge CLK while EN=0, hold while EN=1.  About 1 s."""
+"""Verilog models of every registry cell: specify numbers equal the Liberty's (at the smallest load and
+smallest transitions); a flop's behaviour Q <= D at posedge CLK while EN=0, hold while EN=1; a
+combinational cell's output follows its function after the Liberty's delays (Icarus).  About 2 s."""
+import itertools
 import re
 import subprocess
 from pathlib import Path
@@ -8,7 +10,7 @@ import pytest
 from liberty_parser import LP
 
 from ivrclk import verilog
-from ivrclk.cells import flops
+from ivrclk.cells import flops, registry
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CASE_LIB = CASES / "ivrclk_sccerg_1__tt.lib"
@@ -137,9 +139,14 @@ def _independent_pick(lib: LP, table: LP) -> float:
     return rows[i][j] if len(rows) > 1 or len(rows[0]) > 1 else rows[0][0]
 
 
-@pytest.mark.parametrize("name", [c.name for c in flops()])
+def _verilog_cond(when):
+    """A Liberty `when` (names, !, &) as the model's if-condition, by text."""
+    return "" if not when else when.replace("!", "~").replace("&", " & ").replace("|", " | ")
+
+
+@pytest.mark.parametrize("name", list(registry()))
 def test_committed_model_matches_the_committed_liberty(name):
-    c = _flop(name)
+    c = registry()[name]
     lib_path = c.liberty("tt")
     if not lib_path.exists():
         pytest.fail(f"{lib_path}: no committed Liberty for {name} yet, so no Verilog model can be checked")
@@ -162,6 +169,72 @@ def test_committed_model_matches_the_committed_liberty(name):
                 if table is None:
                     continue
                 key = {"rising_edge": "path", "setup_rising": "setup", "hold_rising": "hold"}.get(kind)
+                value = round(_independent_pick(lib, table) * scale, 4)
                 if key:
-                    expected[(key, pin.get_val(), edge)] = round(_independent_pick(lib, table) * scale, 4)
+                    expected[(key, pin.get_val(), edge)] = value
+                elif kind == "combinational":
+                    expected[("comb", t.get_val("related_pin"), pin.get_val(), edge, _verilog_cond(t.get_val("when")))] = value
+    assert expected, f"{lib_path}: no timing arc"
     assert verilog.specify_numbers(text) == expected
+
+
+COMB = [c for c in registry().values() if c.manifest["kind"] != "flop"]
+
+
+@pytest.mark.parametrize("name", [c.name for c in COMB])
+def test_committed_combinational_model_follows_its_function_after_the_liberty_delays(name, tmp_path):
+    """Icarus compiles the committed model; each input edge that moves the output (every state of the
+    others) moves it no sooner than the Liberty's delay less 1 ps and no later than 1 ps after it."""
+    c = registry()[name]
+    lib = LP(str(c.liberty("tt")))
+    cell = lib.navigate_single("library", f"cell:{name}")
+    pins = [p for p in c.manifest["pins"] if p["use"] not in ("power", "ground")]
+    inputs = [p["name"] for p in pins if p["direction"] == "input"]
+    (out,) = [p["name"] for p in pins if p["direction"] == "output"]
+    fn = c.manifest["verilog_function"]
+    arcs = {}
+    for pin in cell.navigate("pin"):
+        for t in pin.navigate("timing"):
+            arcs[(t.get_val("related_pin"), t.get_val("when"))] = {
+                e: _independent_pick(lib, t.navigate_single(f"cell_{e}")) for e in ("rise", "fall")}
+    stim, expect = [], {}
+    for k, (pin, when) in enumerate(arcs):
+        others = [p for p in inputs if p != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            st = dict(zip(others, levels))
+            w = "&".join(p if v else f"!{p}" for p, v in st.items()) or None
+            if w != when:
+                continue
+            d = arcs[(pin, when)]
+            sets = "".join(f"{p} = {v}; " for p, v in st.items())
+            for edge, new in (("r", 1), ("f", 0)):
+                tag = f"{k}{edge}"
+                # the output's direction for this input edge, from the manifest's function
+                before = eval(fn.replace("~", "1-"), {}, dict(st, **{pin: 1 - new})) & 1
+                after = eval(fn.replace("~", "1-"), {}, dict(st, **{pin: new})) & 1
+                delay = d["rise" if after > before else "fall"]
+                stim.append(f"{sets}{pin} = {1 - new}; #5 {pin} = {new}; #{delay - 0.001:.4f} $display(\"{tag}b %b\", {out}); "
+                            f"#0.002 $display(\"{tag}a %b\", {out}); #5;")
+                expect[f"{tag}b"], expect[f"{tag}a"] = str(before), str(after)
+    tb = tmp_path / "tb.v"
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; " + " ".join(f"reg {p} = 0;" for p in inputs) + f" wire {out};\n"
+                  f"{name} dut ({', '.join(f'.{p}({p})' for p in inputs + [out])});\n"
+                  "initial begin\n" + "\n".join(stim) + "\n#1 $finish; end\nendmodule\n")
+    vvp = tmp_path / "tb.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(tb), str(c.verilog)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert dict(re.findall(r"^(\S+) (\S+)$", r.stdout, re.M)) == expect
+
+
+@pytest.mark.parametrize("name", [c.name for c in COMB])
+def test_combinational_function_differing_from_the_manifest_fails(name, tmp_path):
+    c = registry()[name]
+    lib = tmp_path / f"{name}__tt.lib"
+    text = c.liberty("tt").read_text()
+    fn = re.search(r'function : "([^"]*)";', text).group(1)
+    lib.write_text(text.replace(f'function : "{fn}";', f'function : "!({fn})";'))
+    with pytest.raises(verilog.LibertyError, match="manifest.yaml verilog_function"):
+        verilog.write_model(c, lib, tmp_path / "x.v")

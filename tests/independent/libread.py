@@ -295,7 +295,8 @@ TABLE_KIND = {"cell_rise": "time", "cell_fall": "time", "rise_transition": "time
 ATTR_KIND = {"capacitance": "cap", "rise_capacitance": "cap", "fall_capacitance": "cap", "max_capacitance": "cap",
              "cell_leakage_power": "leakage", "value": "leakage", "area": "area", "nom_voltage": "voltage",
              "voltage": "voltage", "nom_temperature": "temperature", "temperature": "temperature",
-             "min_period": "time", "min_pulse_width_high": "time", "min_pulse_width_low": "time"}
+             "min_period": "time", "min_pulse_width_high": "time", "min_pulse_width_low": "time",
+             "max_transition": "time", "min_capacitance": "cap"}
 AXIS_KIND = {"total_output_net_capacitance": "cap"}   # every other axis of ours is a transition time
 _NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 

@@ -1,5 +1,5 @@
 /*
- * ivrclk_sccerg_1 at ff (ivrclk_fast_1p32V_m40C): written by ivrclk.liberty from our
+ * ivrclk_sccerg_1 at ff (ivrclk_sccerg_1_fast_1p32V_m40C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.
  * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 e7013534e7b5e3c6).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 21.12 BY 3.78.
  * Corner: mos_ff, VDD 1.32 V, -40 C.
@@ -71,7 +71,7 @@
  * cycle's few aJ are the difference of two +-3 fJ halves), 20 ps (setup/hold and their
  * reference clk->Q), 10 ps (other benches).
  */
-library (ivrclk_fast_1p32V_m40C) {
+library (ivrclk_sccerg_1_fast_1p32V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
