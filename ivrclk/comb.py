@@ -24,7 +24,7 @@ import sys
 from dataclasses import dataclass
 
 from . import BUILD
-from . import cdl, logic, spice
+from . import cdl, char, logic, spice
 from .char import (CharError, Deck, Netlist, Runner, _ps, char_json_path, load_netlist, netlist_for,
                    parallel, ramp_pwl, relpath, stop_scope)
 from .spec import corner as spec_corner
@@ -41,21 +41,32 @@ SLEWS = (18.6e-12, 128.8e-12, 232.0e-12, 439.2e-12, 854.4e-12, 1684.0e-12, 3343.
 # Output load axis (pF): the kit's 1 fF to 0.3 pF, with 5 and 10 fF added where our cells work
 # (a flop's D pin and a short wire).
 LOADS_PF = (0.001, 0.005, 0.010, 0.0234, 0.0648, 0.180, 0.300)
-# .tran maximum step = the fastest edge of the run (the input ramp's or the output's 10-90% time)
-# / STEP_PER_EDGE, within [STEP_MIN, STEP_MAX]; a run whose measured output edge turns out faster
-# than its step allows is run again at the step it needs.
-STEP_PER_EDGE = 20
-STEP_MIN = 0.5e-12
-STEP_MAX = 20e-12
+# .tran maximum step = the smallest of the output's 10-90% time / STEP_PER_OUTPUT_EDGE, the input ramp's
+# / STEP_PER_INPUT_EDGE and STEP_MAX, at least STEP_MIN; a run whose measured output edge turns out
+# faster than its step allows is run again at the step it needs.  The output edge sets it: .meas
+# interpolates the 10/90% crossings linearly between time points (extracted hold_1 at ss against a
+# 0.25 ps step: output edge / 20, the old rule, moved transitions by up to 0.3%).  A fast input ramp is
+# linear and its corners are breakpoints: it needs no fine step over the whole run.  Measured against
+# that 0.25 ps step (ss, 49 points, build/run/stepstudy): /60, /4, 12 ps puts every delay within
+# 0.022%, every supply energy within 0.035%, transitions within 0.053% (0.36 ps; two entries above
+# 0.05%, both at the slowest input); /80 and 10 ps is no closer there (0.064%) and costs 11% more; a
+# 20 ps cap left the fall energy 0.19% off; input / 25 cost 50% more.  reltol 1e-4 brought every entry
+# within 0.05% at /80, but ngspice then failed more runs with "Timestep too small" at the end time.
+STEP_PER_OUTPUT_EDGE = 60
+STEP_PER_INPUT_EDGE = 4
+STEP_MIN = 0.25e-12
+STEP_MAX = 12e-12
+END_MARGINS = (10e-12, 15e-12, 20e-12)   # run past the last measurement; the next on ngspice's end quirk
 LEAD = 20e-12             # quiet time after the DC operating point before the first ramp starts
 # Settled: the output within this fraction of VDD of its rail before the ramp back and at the end, AND
-# every internal net of the cell (the hand CDL's nets, probed inside the instance) moving by no more than
-# it over the last half of the wait before the ramp back, and within it of its DC operating point level
-# at the end.  The output alone is not enough: it reaches its rail while the long-channel stages behind
-# it still move, and the second edge then starts from another state (hold_1 at ss: a 1 ns wait moved
-# cell_fall by up to 2.9 ps; 2, 4 and 8 ns gave the same figures).  Before the ramp back "not moving",
-# not "at the DC level": a stack node that no device drives in that state (the kit mux2's) keeps its
-# charge far longer than any wait, and its DC level is a leakage balance the circuit never reaches.
+# there every internal net of the cell (the hand CDL's nets, probed inside the instance) whose DC level
+# in that input state is at a rail: within the tolerance of that level, or (charge on a node no device
+# drives then: the kit mux2's stack node sat at 49 mV for 50 ns) moving by no more than it over the last
+# half of the wait.  A net whose DC level lies between the rails is a leakage balance the transient
+# never reaches (the mux2's net5 drifted 21 mV over 25 ns): not waited for.  The output alone is not
+# enough: it reaches its rail while the long-channel stages behind it still move, and the second edge
+# then starts from another state (hold_1 at ss: a 1 ns wait moved cell_fall by up to 2.9 ps; 2, 4 and
+# 8 ns gave the same figures).
 SETTLE_TOLERANCE = 0.005
 WAIT_START = 0.5e-9       # first settle wait after a ramp; doubled until every net has settled
 WAIT_MAX = 50e-9         # a broken cell: at most 7 doublings, then an error
@@ -68,6 +79,26 @@ STAGES = {"grid": "delay/power tables", "pinpower": "pin power", "leak": "leakag
 
 class CombRunner(Runner):
     """ivrclk.char's Runner; its CPU breakdown by this bench's stages (the deck name's first word)."""
+
+    def run_unless_end_quirk(self, deck, end: float):
+        """run(), or None when ngspice failed only at the very end of the transient ("Timestep too small;
+        time = <end>": a time point that lands within ~1e-24 s of the end, hold_2 tt 854.4 ps 10 fF; the
+        same deck 5 ps longer runs).  That failure does not stop the characterization; any other does."""
+        scope = char._scope.get()
+        if scope:
+            scope.check()       # an earlier measurement failed: run nothing more
+        token = char._scope.set(None)
+        try:
+            return super().run(deck)
+        except spice.SpiceError as e:
+            m = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", str(e))
+            if m and abs(float(m.group(1)) - end) < 1e-15:
+                return None
+            if scope:
+                scope.fail(e)
+            raise
+        finally:
+            char._scope.reset(token)
 
     def _count(self, tag, cpu, deck=None):
         super()._count(tag, cpu)
@@ -189,6 +220,11 @@ def unsettled(levels: dict, dc: dict, vdd: float, tolerance: float = None) -> di
     return {n: (v, dc[n]) for n, v in levels.items() if abs(v - dc[n]) > tol}
 
 
+def at_rail(level: float, vdd: float) -> bool:
+    """A DC level within the settle tolerance of VSS or VDD (a net some device drives to a rail)."""
+    return min(abs(level), abs(level - vdd)) <= SETTLE_TOLERANCE * vdd
+
+
 def _meas_name(net: str) -> str:
     return "m_n_" + re.sub(r"[^A-Za-z0-9_]", "_", net).lower()
 
@@ -196,11 +232,11 @@ def _meas_name(net: str) -> str:
 # ---------------------------------------------------------------------------------------------
 # Benches of one cell at one corner
 # ---------------------------------------------------------------------------------------------
-def step_for(*edges) -> float:
-    """The .tran maximum step for the fastest of these 10-90% edges (rounded to 0.01 ps: the
-    same edges give the same deck)."""
-    step = min(max(min(edges) / STEP_PER_EDGE, STEP_MIN), STEP_MAX)
-    return round(step * 1e14) / 1e14
+def step_for(input_edge: float, *output_edges) -> float:
+    """The .tran maximum step for an input ramp and the output's 10-90% edges (none known yet: the
+    input's alone) (rounded to 0.01 ps: the same edges give the same deck)."""
+    step = min([input_edge / STEP_PER_INPUT_EDGE, STEP_MAX] + [e / STEP_PER_OUTPUT_EDGE for e in output_edges])
+    return round(max(step, STEP_MIN) * 1e14) / 1e14
 
 
 def _need(r) -> float:
@@ -269,6 +305,7 @@ class CombBench:
         # every internal net, hierarchical inside the instance X1, where the settle rule looks
         for net in self.nets:
             meas += [f".meas tran {_meas_name(net)}_half find v(x1.{net.lower()}) at={_ps(f0 - wait / 2)}",
+                     f".meas tran {_meas_name(net)}_endhalf find v(x1.{net.lower()}) at={_ps(tstop - wait / 2)}",
                      f".meas tran {_meas_name(net)}_mid find v(x1.{net.lower()}) at={_ps(f0)}",
                      f".meas tran {_meas_name(net)}_end find v(x1.{net.lower()}) at={_ps(tstop)}"]
         if expect_move:
@@ -289,8 +326,16 @@ class CombBench:
         name = (f"{stage}_{pin}{''.join(f'_{n}{l}' for n, l in state)}_{slew * 1e12:.1f}ps_"
                 f"{load_pf * 1e3:g}fF_w{wait * 1e12:.0f}_s{step * 1e12:.2f}")
         # run a little past tstop: ngspice measures nothing at the very last time point
-        deck = self._deck(name, sources, f".tran {_ps(step)} {_ps(tstop + 10e-12)}", meas, load_pf)
-        r = self.runner.run(deck)
+        for margin in END_MARGINS:
+            deck = self._deck(name + ("" if margin == END_MARGINS[0] else f"_e{margin * 1e12:g}"), sources,
+                              f".tran {_ps(step)} {_ps(tstop + margin)}", meas, load_pf)
+            run = getattr(self.runner, "run_unless_end_quirk", None)
+            r = run(deck, float(_ps(tstop + margin)[:-1]) * 1e-12) if run else self.runner.run(deck)
+            if r is not None:
+                break
+        else:
+            raise CharError(f"{deck.name}: ngspice failed at the end of the transient at every end margin "
+                            f"{', '.join(f'{m * 1e12:g}' for m in END_MARGINS)} ps")
         where = f"{r.deck} ({self.netlist.kind} netlist {relpath(self.netlist.path)})"
         if abs(r["m_vpre"] - out0 * v) > SETTLE_TOLERANCE * v:
             raise CharError(f"{where}: {self.cell.output} is {r['m_vpre']:.4g} V at the DC operating point, "
@@ -301,11 +346,14 @@ class CombBench:
                                 f"{pin}'s ramps ({r['m_vpre']:.3g} -> {r['m_vmid']:.3g} -> {r['m_vend']:.3g} V, "
                                 f"expected {out0 * v:g} -> {out1 * v:g} -> {out0 * v:g} V)")
             return None
-        nets_at = {at: {n: r[f"{_meas_name(n)}_{at}"] for n in self.nets} for at in ("half", "mid", "end")}
-        late = [f"{n} moved {a:.4g} -> {b:.4g} V over the last half of the wait before the ramp back"
-                for n, (b, a) in unsettled(nets_at["mid"], nets_at["half"], v).items()]
-        late += [f"{n} {a:.4g} V at the end, its DC level {b:.4g} V"
-                 for n, (a, b) in unsettled(nets_at["end"], self.dc_level({**levels, pin: 0}), v).items()]
+        late = []
+        for at, earlier, held, what in (("mid", "half", 1, "before the ramp back"), ("end", "endhalf", 0, "at the end")):
+            dc = self.dc_level({**levels, pin: held})
+            now = {n: r[f"{_meas_name(n)}_{at}"] for n in self.nets if at_rail(dc[n], v)}
+            before = {n: r[f"{_meas_name(n)}_{earlier}"] for n in now}
+            off_dc, moving = unsettled(now, dc, v), unsettled(now, before, v)
+            late += [f"{n} {now[n]:.4g} V {what} (DC level {dc[n]:.4g} V), moved from {before[n]:.4g} V over "
+                     "the last half of the wait" for n in off_dc if n in moving]
         if late:
             if wait >= WAIT_MAX:
                 raise CharError(f"{where}: internal nets did not settle within {WAIT_MAX * 1e9:g} ns of {pin}'s "
@@ -365,7 +413,9 @@ class CombBench:
                 wait = wait_after(out[-1]) if out else WAIT_START
             if out:     # a heavier load settles no sooner (the internal nets do not see it)
                 wait = max(wait, out[-1]["wait"])
-            r = self.settled_toggle(arc.pin, arc.state, slew, load, wait, step_for(slew))
+            # the lighter load's output edges are faster: their step is fine enough here
+            step = step_for(slew, out[-1]["t1"], out[-1]["t2"]) if out else step_for(slew)
+            r = self.settled_toggle(arc.pin, arc.state, slew, load, wait, step)
             out.append(r)
             needs.append((load, _need(r)))
         return out
@@ -477,7 +527,8 @@ def characterize(cc: CombCell, net: Netlist, corner: str, runner: Runner, slews=
 
 
 def bench_conventions() -> dict:
-    return {"slews": list(SLEWS), "loads_pf": list(LOADS_PF), "step_per_edge": STEP_PER_EDGE,
+    return {"slews": list(SLEWS), "loads_pf": list(LOADS_PF), "step_per_output_edge": STEP_PER_OUTPUT_EDGE,
+            "step_per_input_edge": STEP_PER_INPUT_EDGE,
             "step_min": STEP_MIN, "step_max": STEP_MAX, "lead": LEAD, "settle_tolerance": SETTLE_TOLERANCE,
             "wait_start": WAIT_START, "wait_factor": WAIT_FACTOR, "level_tolerance": LEVEL_TOLERANCE,
             "pin_power_load_pf": PIN_POWER_LOAD_PF}

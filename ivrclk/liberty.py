@@ -370,15 +370,20 @@ def comb_header(cell, fig: dict, area_src: str) -> str:
         "the range the benches measured.",
         "Bench: one transient per table point gives both edges: from a DC operating point the input ramps",
         "to its other level, the output settles, the input ramps back, the output settles; the other inputs",
-        f"are held at the arc's state.  Settled: the output and every internal net of the cell (the hand CDL's",
-        f"nets, probed inside the instance) within {conv['settle_tolerance']:.1%} of VDD of its level at the DC "
-        "operating point of",
-        "the input state the run is in, just before the ramp back and at the end (the output alone reaches its",
-        "rail while long-channel stages behind it still move); else the wait after each ramp doubles, from",
-        f"{conv['wait_start'] * NS:g} ns.  The output crosses VDD/2 exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or",
-        f"the output's measured one) / {conv['step_per_edge']}, within [{conv['step_min'] * 1e12:g}, "
-        f"{conv['step_max'] * 1e12:g}] ps; a run whose output edge was faster than its step",
-        "allowed is run again at the step it needs.",
+        f"are held at the arc's state.  Settled (tolerance {conv['settle_tolerance']:.1%} of VDD): the output at its "
+        "rail before the ramp back",
+        "and at the end, and there every internal net of the cell (the hand CDL's nets, probed inside the",
+        "instance) whose DC level in that input state is at a rail: within the tolerance of that level, or",
+        "(charge on a node no device drives) moving by no more than it over the last half of the wait; a net",
+        "whose DC level lies between the rails (a leakage balance) is not waited for.  The output alone is",
+        "not enough: it reaches its rail while long-channel stages behind it still move.  Else the wait",
+        f"after each ramp doubles, from {conv['wait_start'] * NS:g} ns.  The output crosses VDD/2 exactly twice.",
+        f".tran maximum step: the output's measured 10-90% edge / {conv['step_per_output_edge']:g}, the input ramp's / "
+        f"{conv['step_per_input_edge']:g}, at most",
+        f"{conv['step_max'] * 1e12:g} ps, at least {conv['step_min'] * 1e12:g} ps; a run whose output edge was faster "
+        "than its step allowed",
+        "is run again at the step it needs (hold_1 at ss against a 0.25 ps step: delays within 0.022%,",
+        "transitions within 0.053%, supply energies within 0.035%).",
         "Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of",
         "VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start",
         "to the next ramp's start, or to the end), less the DC static current of the state that half ends",

@@ -78,9 +78,12 @@ def test_manifest_without_function_is_named():
         comb.CombCell.from_manifest(c)
 
 
-def test_step_scales_with_the_fastest_edge():
-    assert comb.step_for(18.6e-12) == pytest.approx(18.6e-12 / comb.STEP_PER_EDGE)
-    assert comb.step_for(3e-9, 60e-12) == pytest.approx(3e-12)
+def test_step_scales_with_the_output_edge_and_the_input_ramp():
+    # no output edge known yet: the input ramp's alone
+    assert comb.step_for(18.6e-12) == pytest.approx(round(18.6e-12 / comb.STEP_PER_INPUT_EDGE * 1e14) / 1e14)
+    # a fast input with a slow output: the output sets it, not the input's fine step over the whole run
+    assert comb.step_for(18.6e-12, 120e-12, 150e-12) == pytest.approx(120e-12 / comb.STEP_PER_OUTPUT_EDGE)
+    assert comb.step_for(3e-9, 60e-12) == pytest.approx(60e-12 / comb.STEP_PER_OUTPUT_EDGE)
     assert comb.step_for(3e-9, 2e-9) == comb.STEP_MAX
     assert comb.step_for(1e-12) == comb.STEP_MIN
 
@@ -104,7 +107,7 @@ class _FakeRunner:
         for n in names:       # internal nets: hold_1's n1, n2, n3 alternate (n1 falls when A rises)
             if n.startswith("m_n_"):
                 net, at = n[4:].rsplit("_", 1)
-                high = (net in ("n1", "n3")) == (at == "end")
+                high = (net in ("n1", "n3")) == (at in ("end", "endhalf"))
                 values[n] = (vdd if high else 0.0) + self.late.get(n, 0.0)
         return char.Measurements(values, f"/nowhere/{deck.name}.sp")
 
@@ -125,23 +128,30 @@ def test_internal_net_off_its_dc_level_is_not_settled_though_the_output_is():
     vdd = spec_corner("ss")["vdd"]
     off = 2 * comb.SETTLE_TOLERANCE * vdd
     assert _fake_bench({}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is not None
-    # the output at its rail, n2 still moving by 1% of VDD over the last half of the wait before the ramp
-    # back, or n3 1% of VDD off its DC level at the end: wait longer
-    assert _fake_bench({"m_n_n2_half": -off}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is None
-    assert _fake_bench({"m_n_n3_end": off}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is None
-    # within the tolerance counts as settled; so does a net that holds still away from its DC level before the
-    # ramp back (charge on a stack node nothing drives in that state)
-    assert _fake_bench({"m_n_n2_half": -off / 4}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is not None
+    # the output at its rail, n2 1% of VDD short of its DC level before the ramp back and still moving, or n3
+    # off at the end and moving: wait longer
+    assert _fake_bench({"m_n_n2_mid": -off, "m_n_n2_half": -3 * off}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is None
+    assert _fake_bench({"m_n_n3_end": off, "m_n_n3_endhalf": 3 * off}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is None
+    # within the tolerance of the DC level counts as settled, however it moved to get there; so does a net that
+    # holds still away from it (charge on a stack node nothing drives in that state)
+    assert _fake_bench({"m_n_n2_mid": -off / 4, "m_n_n2_half": -3 * off}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is not None
     assert _fake_bench({"m_n_n2_half": -off, "m_n_n2_mid": -off}).toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is not None
     with pytest.raises(char.CharError, match=r"/nowhere/ss_grid_A_.*\.sp .*: internal nets did not settle within 50 ns "
-                                             r"of A's ramps: n2 moved .* before the ramp back"):
-        _fake_bench({"m_n_n2_half": -off}).toggle("A", (), 18.6e-12, 0.001, comb.WAIT_MAX, 1e-12)
+                                             r"of A's ramps: n2 .* V before the ramp back \(DC level .*\), moved from"):
+        _fake_bench({"m_n_n2_mid": -off, "m_n_n2_half": -3 * off}).toggle("A", (), 18.6e-12, 0.001, comb.WAIT_MAX, 1e-12)
+
+
+def test_net_with_a_dc_level_between_the_rails_is_not_waited_for():
+    b = _fake_bench({"m_n_n2_mid": -0.3, "m_n_n2_half": -0.2})
+    b.dc_levels["A"]["n2"] = 0.5         # a leakage balance, not a rail
+    assert b.toggle("A", (), 18.6e-12, 0.001, 1e-9, 1e-12) is not None
 
 
 @pytest.mark.skipif("ivrclk_hold_1" not in comb_ids, reason="no ivrclk_hold_1")
 def test_real_hold_1_at_ss_is_not_settled_after_1ns_though_its_output_is(tmp_path):
     """The extracted hold_1 at ss, fastest slew, 1 fF: 1 ns after each ramp X is within the tolerance of its
-    rail (the old, output-only rule took the run) but a long-channel stage is not; 2 ns settles both."""
+    rail (the old, output-only rule took the run) but n2, a long-channel stage, is 16 mV short of its level
+    and moving; 2 ns settles them all."""
     c = next(c for c in COMB if c.name == "ivrclk_hold_1")
     cc = comb.CombCell.from_manifest(c)
     with comb.CombRunner(tmp_path / "run", 1) as runner, char.stop_scope():

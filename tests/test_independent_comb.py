@@ -5,17 +5,25 @@ purpose.  Adding a combinational cell is a folder under cells/, not code here.
 
 Run:   taskset -c 4,5 .venv/bin/python -m pytest tests/test_independent_comb.py -n 2 --jobs 2
 The benches run once per (cell, corner), cached in build/run/independent/<cell>/<corner>/comb_measured.json.
-Cost on the hold cells' extracted netlists (the Liberty's 7 slews x 7 loads, one arc; 1 ps step, X settled
-to 0.02% of VDD): 50 ngspice runs, 70-200 CPU-s a corner (ff least, ss most); the ~7200 damage and edge
-cases of the two cells' six files take about 25 CPU-min more.
+Cost of the whole file from an empty cache, the two hold cells at tt, ss and ff on 2 cores (2026-12-17,
+the extracted netlists, the Liberty's 7 slews x 7 loads, one arc): 238 CPU-s (228 user, 10 sys; 186 s
+wall), of which the benches 226 CPU-s (33-40 a cell and corner, 50-51 ngspice runs each), test_bench_step
+about 4 and every damage and edge case of the twelve files (6 committed, 6 mirrors) about 6.  Before: a
+1 ps step, 70-200 CPU-s a cell and corner (826 in all), and one pytest case per damage (~7200, each
+writing and reading its own copy): about 25 CPU-min more.
 
 What each test proves:
   bench_*        our own figures are sane (the netlist is the extracted one; states hold their function;
-                 a rising output draws C_L VDD^2 more per unit load; delay grows with load and slew)
+                 a rising output draws C_L VDD^2 more per unit load; delay grows with load and slew), and
+                 the bench's step is within a quarter of each allowance of a 0.25 ps step (bench_step)
+  tolerances_*   each absolute allowance is below half the smallest entry the damage cases move
   committed_*    the committed Liberty agrees with our figures entry by entry (comb_compare)
   damaged_*      each damage (x2, x0.5, x-1, rise/fall swapped, timing_type / timing_sense changed, min for
-                 max, leakage mean for min/max) of each entry of the committed Liberty fails its finding
-  tolerance_*    just inside each tolerance passes and just past it fails, on both sides
+                 max, leakage mean for min/max) of each entry of the committed Liberty fails its finding:
+                 one test per file, the file read once, every case checked in a loop and each miss named
+                 (comb_compare.damage_misses)
+  tolerance_*    just inside each tolerance passes and just past it fails, on both sides (four written
+                 copies per file, each carrying every edge entry's move: comb_compare.edge_problems)
   checker_*      the same damage cases and tolerance edges on a Liberty written from our own figures
                  (independent/comb_mirror.py): the checker works before the committed file exists
 """
@@ -27,7 +35,7 @@ import pytest
 from ivrclk import BUILD, cells, spec
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from independent import comb_bench, comb_compare, comb_mirror, compare, damage, libread  # noqa: E402
+from independent import comb_bench, comb_compare, comb_mirror, compare, libread  # noqa: E402
 
 COMB = [c.name for c in cells.registry().values() if c.manifest["kind"] != "flop"]
 CORNERS = list(spec.spec()["corners"])
@@ -107,9 +115,13 @@ STEP_POINTS = ((0, 0), (3, 3))   # (slew, load) indices: the fastest edges of th
 def test_bench_step(measured):
     """The bench's step rule (comb_bench.step_for, run_point) against a 0.25 ps step at the same settle wait:
     every figure of two points of ivrclk_hold_1 at ff (the fastest edges: 18.6 ps ramp, 1 fF; and 439 ps,
-    23.4 fF) within STEP_SHARE of its allowance.  Measured when the rule was chosen, as the largest
-    difference over 5 points (slew, load indices (0, 0), (0, 6), (6, 0), (6, 6), (3, 3)) at ss and ff:
-    STEP_NOTE_PLACEHOLDER.  Two points run here (about 5 CPU-s), not the 10."""
+    23.4 fF) within STEP_SHARE of its allowance.  Measured when the rule was chosen, ivrclk_hold_1 at ss and
+    ff, 7 points each (slew, load indices (0, 0), (0, 6), (1, 2), (3, 3), (5, 4), (6, 0), (6, 6)) against
+    0.25 ps: delays within 0.052 ps, transitions 0.074 ps (0.11 of the allowance), internal energies
+    1.4 aJ at the same settle wait (0.02 of it; a longer wait moves up to 85 aJ between the halves at
+    300 fF, 0.03%), the pin charge at its point 0.034% (0.05).  Before: 1 ps, ngspice's reltol 1e-3,
+    70-200 CPU-s a cell and corner; a 5 ps cap without the ramp term left delays 0.48 ps off at 18.6 ps
+    and 300 fF (the cell's first stage follows the fast ramp).  Two points run here (about 6 CPU-s)."""
     cell, corner = COMB[0], "ff"
     c, m = cells.cell(cell), measured(cell, corner)
     dut = comb_bench.dut_source(c)
@@ -135,14 +147,14 @@ def test_bench_step(measured):
 
 
 def test_tolerances_below_the_damages():
-    """Each absolute allowance is below half of the smallest entry the damage cases move (damage.MAGNITUDE:
+    """Each absolute allowance is below half of the smallest entry the damage cases move (comb_compare.MAGNITUDE:
     x2, x0.5 and x-1 apply above it), and each relative one below a third, so x0.5 (a move of half the
     value) and x2 fail on every entry they apply to, at any value; the swaps, min for max and mean for
     min/max are checked case by case (test_damaged_liberty_fails)."""
     for kind, (rel, abs_) in comb_compare.TOL.items():
         assert rel < 1 / 3, (kind, rel)
-        if kind in damage.MAGNITUDE:
-            assert abs_ < damage.MAGNITUDE[kind] / 2, (kind, abs_, damage.MAGNITUDE[kind])
+        if kind in comb_compare.MAGNITUDE:
+            assert abs_ < comb_compare.MAGNITUDE[kind] / 2, (kind, abs_, comb_compare.MAGNITUDE[kind])
 
 
 # ---- the committed Liberty ----
@@ -163,6 +175,10 @@ def test_damaged_liberty_fails(cell, corner, measured, area):
     src = _committed(cell, corner)
     if not src.exists():
         pytest.fail(f"{src}: no committed Liberty of {cell} at {corner}: no damage cases")
+    # x2, x0.5 and x-1 skip an entry within MAGNITUDE of zero (within the benches' noise): none may be
+    unscaled = [f"{path} = {e.value:.4g}" for path, e in libread.entries(libread.read(src)).items()
+                if e.value != 0 and not comb_compare.above(e.value, e.kind)]
+    assert not unscaled, f"entries too close to zero to be damaged by scaling: {unscaled}"
     n, missed = comb_compare.damage_misses(src, cells.cell(cell), measured(cell, corner), area(cell),
                                            OUT / cell / corner)
     assert n and not missed, f"{len(missed)} of {n} damages not caught:\n" + "\n".join(missed)

@@ -13,8 +13,11 @@ Definitions (the Liberty's stated ones):
   pin cap     charge into the input pin during its own ramp / VDD (rise: ramp up; fall: ramp down)
   leakage     VDD x I(VDD) at a DC operating point (.op), one per input state; the output's level read back
 A point of a table is one transient (its own deck): the related input ramps up, the cell settles, the input
-ramps back down, the cell settles (the wait doubled from SETTLE_S until it has); the other inputs are
-held at the levels of the arc's state.
+ramps back down, the cell settles (the wait doubled until it has); the other inputs are held at the levels
+of the arc's state.  The .tran maximum step follows the edges the run must resolve (step_for, run_point):
+the output's measured 10-90% time / 40, the input ramp / 10 (/ 40 where its charge is read), at most
+5 ps, reltol 1e-4.  The points of one slew run as a row in ascending load, each starting from the step
+and settle wait its lighter neighbours needed, so that few runs are repeated (run_row).
 
   arcs        (related input, output, state of the other inputs) where the output follows the input
               (the manifest's verilog_function evaluated on every state)
@@ -47,14 +50,20 @@ MEASURING_SOURCES = ("comb_bench.py", "bench.py", "netlist.py")
 # Axes when no committed Liberty gives them (development): 10-90% input slews and output loads.
 DEFAULT_SLEWS = (20e-12, 40e-12, 128.8e-12, 500e-12)
 DEFAULT_LOADS = (1e-15, 5e-15, 10e-15, 20e-15, 40e-15)
-# .tran maximum step: the fastest edge of the run (the input's 0-100% ramp or the output's measured 10-90%
-# time) / STEP_PER_EDGE, within [STEP_MIN, STEP_MAX]; a run whose output edge was faster than its step
-# allowed is run again at the step it needs.  With RELTOL this is within a small fraction of every
-# tolerance of a 0.25 ps step (the figures in test_independent_comb.test_bench_step's docstring).
+# .tran maximum step: the fastest edge the run must resolve / STEP_PER_EDGE, within [STEP_MIN, STEP_MAX].
+# The edges: the output's measured 10-90% times, and the input's 0-100% ramp, which needs STEP_PER_EDGE
+# steps only where its charge is read (the pin capacitance, at the fastest slew and the lightest load, and
+# a quiet input's pin power) and RAMP_STEPS elsewhere: the ramp is linear between breakpoints, but the
+# cell's first stage follows it (a 5 ps step over an 18.6 ps ramp put delays at 300 fF 0.48 ps off).
+# A run whose output edge was faster than its step allowed is run again at the step it needs, and the
+# next load of its slew starts from that need.  With RELTOL this is within a quarter of every allowance
+# of a 0.25 ps step (test_independent_comb.test_bench_step).
 STEP_PER_EDGE = 40
 STEP_MIN = 0.25e-12
-STEP_MAX = 10e-12
+STEP_MAX = 5e-12
+RAMP_STEPS = 10        # steps over an input ramp whose charge is not read: its 50% point is exact (linear)
 RELTOL = 1e-4           # ngspice's default 1e-3 leaves ~1 mV on a node: 0.05 ps on a 45 ps edge
+# (KLU: the same time points, 15% less CPU than ngspice's own sparse solver on these netlists)
 SETTLE_S = 1.0e-9       # first wait after an input ramp before the next; doubled until the output has settled
 SETTLE_MAX_S = 64e-9    # a cell that has not settled by then is broken
 START_S = 0.2e-9        # the first ramp starts here (the DC point at t=0 has settled)
@@ -217,7 +226,7 @@ def point_deck(cell, dut, corner, arc, slew, load, settle=SETTLE_S, tmax=None) -
     vdd = spec.corner(corner)["vdd"]
     t = point_times(slew, settle)
     lines = [f"* independent combinational bench: {cell.name} {arc_id(arc)} {corner}, slew {slew:.4e}, load {load:.4e}",
-             spice.corner_header(corner), f".options reltol={RELTOL:g}", dut["text"], _instance(cell, dut),
+             spice.corner_header(corner), f".options klu reltol={RELTOL:g}", dut["text"], _instance(cell, dut),
              f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     for p in inputs(cell):
         if p == arc["related"]:
@@ -228,7 +237,7 @@ def point_deck(cell, dut, corner, arc, slew, load, settle=SETTLE_S, tmax=None) -
         lines.append(f"Cl_{net(o)} out_{net(o)} 0 {load:.6e}")
     vectors = [f"v(in_{net(arc['related'])})", f"v(out_{net(arc['output'])})", "i(Vvdd)", "i(Vvss)",
                f"i(Vin_{net(arc['related'])})"]
-    tmax = step_for(ramp(slew)) if tmax is None else tmax
+    tmax = STEP_MAX if tmax is None else tmax
     lines += [f".tran {tmax:.3e} {t['stop']:.6e} 0 {tmax:.3e}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata waves.txt " + " ".join(vectors), ".endcontrol", ".end"]
     return "\n".join(lines) + "\n", vectors
@@ -256,14 +265,16 @@ def _settled(w, vdd, when) -> bool:
 
 
 def run_point(cell_name, dut, corner, arc, slew, load, run_dir, static: dict, quiet: bool = False,
-              settle: float = SETTLE_S, tmax: float = None) -> dict:
+              resolve_ramp: bool = False, settle: float = SETTLE_S, tmax: float = STEP_MAX) -> dict:
     """One table point: the settle wait doubled from `settle` until the output has settled before each
-    ramp and at the end; the step from the input ramp (or the given tmax, a row's previous point's), made
-    finer when the measured output edge needs it.  static: {'1'|'0': supply current (A) of the DC point
-    with the related input at that level}, subtracted from each half's energy over its length (the
-    figure does not grow with the wait).  quiet: the related input moves no output (its pin power): no
-    output edge, the output must stay."""
-    tmax = step_for(ramp(slew)) if tmax is None else min(tmax, step_for(ramp(slew)))
+    ramp and at the end; the step from `tmax` (a row's previous point's need), made finer until it
+    resolves the measured output edges (and the input ramp if resolve_ramp or quiet: its charge is
+    read).  static: {'1'|'0': supply current (A) of the DC point with the related input at that level},
+    subtracted from each half's energy over its length (the figure does not grow with the wait).
+    quiet: the related input moves no output (its pin power): no output edge, the output must stay."""
+    # the input ramp: resolved as an output edge where its charge is read, else by RAMP_STEPS steps
+    ramp_edge = [ramp(slew) if resolve_ramp or quiet else ramp(slew) * STEP_PER_EDGE / RAMP_STEPS]
+    tmax = min([tmax] + [step_for(e) for e in ramp_edge])
     runs = 0
     while True:
         out = _run_point(cell_name, dut, corner, arc, slew, load, run_dir, static, quiet, settle, tmax)
@@ -274,22 +285,39 @@ def run_point(cell_name, dut, corner, arc, slew, load, run_dir, static: dict, qu
                                      f"output did not settle within {SETTLE_MAX_S:g} s of a ramp")
             settle *= 2
             continue
-        need = step_for(min([ramp(slew)] + [out[e]["transition"] for e in ("out_rise", "out_fall") if e in out]))
+        edges = [out[e]["transition"] for e in ("out_rise", "out_fall") if e in out]
+        need = step_for(min(ramp_edge + edges + [STEP_MAX * STEP_PER_EDGE]))
         if need < tmax * (1 - 1e-9):
             tmax = 0.8 * need       # the coarser run's edge reads slow: a margin saves a third run
             continue
-        out.update(tmax=tmax, runs=runs)
+        out.update(tmax=tmax, runs=runs, ramp_resolved=resolve_ramp or quiet,
+                   need_output=step_for(min(edges + [STEP_MAX * STEP_PER_EDGE])))
         return out
 
 
-def run_row(points: list) -> list:
-    """The points of one slew in ascending load, each starting from its predecessor's settle wait and step
-    (a heavier load settles no sooner and its output edge is no faster): few runs are repeated."""
-    out, seed = [], {}
+SETTLE_PER_TRANSITION = 4    # a load's first wait: this x its predicted slowest output edge (rounded up to
+                             # SETTLE_S x 2^k); the output is within 0.02% of VDD after about 2.8 of them
+
+
+def run_row(points: list, tmax: float = STEP_MAX, settle: float = SETTLE_S) -> list:
+    """The points of one slew in ascending load, each starting from its predecessor's step need (a heavier
+    load's output edge is no faster) and from a settle wait no shorter than its predecessor's, long
+    enough for its slowest edge extrapolated (linear in the load) from its two predecessors': few runs
+    repeat."""
+    out, seed = [], {"tmax": tmax, "settle": settle}
+
+    def slowest(r):
+        return max([r[e]["transition"] for e in ("out_rise", "out_fall") if e in r] + [0.0])
     for kw in sorted(points, key=lambda kw: kw["load"]):
-        r = run_point(**kw, **seed)
-        seed = {"settle": r["settle"], "tmax": r["tmax"]}
-        out.append(r)
+        if out:
+            prev, settle = out[-1], out[-1]["settle"]
+            if len(out) > 1:
+                pp = out[-2]
+                edge = slowest(prev) + (slowest(prev) - slowest(pp)) / (prev["load"] - pp["load"]) * (kw["load"] - prev["load"])
+                while settle < SETTLE_PER_TRANSITION * edge and settle < SETTLE_MAX_S:
+                    settle *= 2
+            seed = {"settle": settle, "tmax": prev["need_output"]}
+        out.append(run_point(**kw, **seed))
     return out
 
 
@@ -339,8 +367,8 @@ def _run_point(cell_name, dut, corner, arc, slew, load, run_dir, static, quiet, 
     return out
 
 
-def _run_row_job(points):
-    return run_row(points)
+def _run_row_job(args):
+    return run_row(*args)
 
 
 # ---- leakage ----
@@ -441,21 +469,31 @@ def _measure(cell, corner, workers, use_cache, netlist, slews, loads, run_dir) -
             hit = [x for x in leak if all(x["state"][p] == v for p, v in want.items())]
             out[str(level)] = hit[0]["power"] / vdd
         return out
-    jobs = [dict(cell_name=cell, dut=dut, corner=corner, arc=a, slew=s, load=l, run_dir=run_dir, static=static(a))
-            for a in arc_list for s in slews for l in loads]
+    # the pin charge is read at the fastest slew and the lightest load (comb_compare.PIN_CAP_POINT)
+    jobs = [dict(cell_name=cell, dut=dut, corner=corner, arc=a, slew=s, load=l, run_dir=run_dir, static=static(a),
+                 resolve_ramp=(s, l) == (slews[0], loads[0])) for a in arc_list for s in slews for l in loads]
     # a quiet input's pin power: over the slew axis at the smallest load
     jobs += [dict(cell_name=cell, dut=dut, corner=corner, arc=q, slew=s, load=min(loads), run_dir=run_dir,
                   static=static(q), quiet=True) for q in quiet_list for s in slews]
-    # one job per (arc, slew): its loads in a row (run_row)
+    # First each arc's point at the fastest slew and the lightest load (its fastest edges) and the quiet
+    # toggles; then one job per (arc, slew), its loads in a row (run_row), starting from the step and the
+    # wait that first point needed (the lightest load's output edge hardly depends on the slew): few
+    # first runs of a row repeat.
+    first = [[j] for j in jobs if j.get("quiet") or (j["slew"], j["load"]) == (slews[0], loads[0])]
     rows = {}
     for j in jobs:
-        rows.setdefault((id(j["arc"]), j["slew"]), []).append(j)
+        if not any(j is f[0] for f in first):
+            rows.setdefault((id(j["arc"]), j["slew"]), []).append(j)
+    by_job, seeds = {}, {}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(_run_row_job, rows.values()))
-    by_job = {}
-    for row, res in zip(rows.values(), done):
-        for j, r in zip(sorted(row, key=lambda kw: kw["load"]), res):
-            by_job[id(j)] = r
+        for row, res in zip(first, pool.map(_run_row_job, [(row,) for row in first])):
+            by_job[id(row[0])] = res[0]
+            seeds[id(row[0]["arc"])] = res[0]["need_output"], res[0]["settle"]
+        keys = list(rows)
+        done = pool.map(_run_row_job, [(rows[k], *seeds[k[0]]) for k in keys])
+        for k, res in zip(keys, done):
+            for j, r in zip(sorted(rows[k], key=lambda kw: kw["load"]), res):
+                by_job[id(j)] = r
     results = [by_job[id(j)] for j in jobs]
     c1 = os.times()
     cpu = c1.children_user + c1.children_system + c1.user + c1.system - (
@@ -463,7 +501,7 @@ def _measure(cell, corner, workers, use_cache, netlist, slews, loads, run_dir) -
     out = {"key": key, "cell": cell.name, "corner": corner, "source": {k: dut[k] for k in ("kind", "path")},
            "vdd": spec.corner(corner)["vdd"], "slews": slews, "loads": loads, "axes_from": axes_from,
            "arcs": [], "leakage": leak,
-           "cost": {"ngspice_runs": len(jobs) + 1, "cpu_s": round(cpu, 2), "wall_s": round(time.time() - w0, 2)}}
+           "cost": {"ngspice_runs": sum(r["runs"] for r in results) + 1, "cpu_s": round(cpu, 2), "wall_s": round(time.time() - w0, 2)}}
     for a in arc_list:
         grid = [r for j, r in zip(jobs, results) if j["arc"] is a]
         out["arcs"].append(dict(a, id=arc_id(a), points=grid))

@@ -1,15 +1,34 @@
 """A combinational cell's Liberty (libread) against our own measurements (comb_bench), entry by entry, and
-its damaged copies.  The tolerances are compare.TOL (the flop's, the same quantities: 0.02% or 0.2 ps on
-delays and transitions, 0.1% or 0.2 aJ on energies, 0.2% or 0.01 fF on pin capacitance, 0.1% or 0.01 pW on
-leakage); the damage magnitudes are damage.MAGNITUDE.  Our own numerical floor is well inside them
-(ivrclk_hold_1 at ss: a 1 ps against a 0.25 ps step moved delays by at most 0.07 ps, transitions 0.01 ps,
-energies 1.3e-4, the pin charge 0.1%; a 2, 4 or 8 ns settle wait gave the same figures to 0.1 aJ).
+its damaged copies.
+
+Tolerances (TOL, relative or absolute, whichever is larger), set from the worst agreement between the two
+benches on the Liberty that ivrclk/comb.py regenerated on 2026-12-17 at 14:02 UTC (internal nets settled,
+output edge / 60 step; the 13:53 files agreed to within 1 aJ of these figures), the extracted netlists of
+ivrclk_hold_1 and ivrclk_hold_2 at tt, ss and ff, ours by comb_bench's step rule, with about twice that as
+margin:
+  time     cell_rise/fall, transitions  0.2% or 0.2 ps   worst 0.103% (0.135 ps of a 131 ps transition),
+                                                          0.40 ps (0.058%, a 680 ps one) the largest; ours
+                                                          reads the slow-input transitions 0.05-0.1% longer;
+                                                          delays within 0.021% (0.18 ps)
+  energy   internal power               0.1% or 60 aJ    worst 27 aJ (0.32%, an 8.4 fJ fall at tt, 23 fF);
+                                                          49 aJ (0.018%) on the 276 fJ entries; 4.5 aJ on
+                                                          the smallest (-225 aJ, 2%)
+  cap      pin capacitance              0.2% or 0.01 fF  worst 0.0036 fF (0.24%, ss)
+  leakage  per state and the mean       0.1% or 0.01 pW  worst 6e-6 relative (the same .op)
+  exact    thresholds, axes, voltages,  1e-5             printed with 6 or more digits
+           temperature, process, area
+Each absolute part is below half of the smallest entry the damage cases move (MAGNITUDE: 5 ps, 150 aJ,
+0.05 fF, 1 pW; the smallest energy entry of these files is 218 aJ) and each relative part far below 50%,
+so x2, x0.5 and x-1 fail; the swaps, a changed sense or type and min for max are checked case by case
+(test_independent_comb: damaged_*, checker_*, tolerances_below_the_damages).  Our own step's share of
+each allowance is below a quarter (test_bench_step).
 
 Found on the way (ivrclk_hold_2 at ss, 18.6 ps, 1 fF, the same extracted netlist): a bench that starts
 the ramp back once X is within 0.5% of VDD of its rail (1 ns after the ramp here) measures the fall
 1.7 ps early and both halves' energies 1-3% low: X has settled but the long-channel stages inside have
 not.  With a 2 ns wait or longer every figure is the same to 0.001 ps and 0.1 aJ; our bench waits
-until X is within 0.02% of VDD (comb_bench.SETTLED).
+until X is within 0.02% of VDD (comb_bench.SETTLED).  At 300 fF the energy still owed at 0.02% is
+about 0.1 fJ: a 2 or an 8 ns wait moves 85 aJ between the rise and the fall (0.03%).
 
 Our figure of each entry, by the definitions comb_bench states:
   cell_rise / cell_fall, rise_ / fall_transition   the output rising / falling, at the table's (slew, load)
@@ -40,11 +59,19 @@ from ivrclk import spec
 
 from . import libread
 from .compare import Finding, failures, tolerance_kind
-from .damage import FACTORS, MAGNITUDE, Damage, _attr, _scale, _swap, above
+from . import damage
+from .damage import FACTORS, Damage, _attr, _scale, _swap
 
 # (relative, absolute) allowance per tolerance kind (compare.tolerance_kind): see the module docstring
-TOL = {"time": (2e-4, 0.2e-12), "constraint": (0.0, 1.5e-12), "energy": (1e-3, 0.2e-18),
+TOL = {"time": (2e-3, 0.2e-12), "constraint": (0.0, 1.5e-12), "energy": (1e-3, 60e-18),
        "cap": (2e-3, 0.01e-15), "leakage": (1e-3, 0.01e-12), "exact": (1e-5, 0.0)}
+# x2, x0.5 and x-1 apply to the entries above these (damage.MAGNITUDE, but for energies: an internal energy
+# within 150 aJ of zero is within about twice the benches' disagreement, 28 aJ at worst)
+MAGNITUDE = dict(damage.MAGNITUDE, energy=150e-18)
+
+
+def above(value: float, kind: str) -> bool:
+    return abs(value) > MAGNITUDE.get(kind, 0.0)
 # damages that change what an entry is, not a number: checked on a written copy (check_structure)
 STRUCTURAL = ("timing_type", "timing_sense")
 EDGE_INSIDE, EDGE_PAST = 0.98, 1.02      # x the allowance, for the tolerance-edge cases
@@ -174,6 +201,8 @@ def pin_caps(meas, pin):
         return None
     si, li = PIN_CAP_POINT
     pts = [a["points"][si * len(meas["loads"]) + li] for a in arcs]
+    if not all(p.get("ramp_resolved") for p in pts):
+        raise ValueError(f"pin {pin}: the bench did not resolve the input ramp at PIN_CAP_POINT {PIN_CAP_POINT}")
     vdd = meas["vdd"]
     rise = sum(p["pin_charge_rise"] for p in pts) / len(pts) / vdd
     fall = sum(p["pin_charge_fall"] for p in pts) / len(pts) / vdd
@@ -484,14 +513,14 @@ def damage_misses(src, cell, meas, area_um2, work_dir) -> tuple:
     return len(cases), missed
 
 
-def edge_entries(es: dict) -> list:
-    """One entry per tolerance kind and governing part (relative or absolute), axis values left out (a
-    nudged axis moves its table's positions, not only its own finding)."""
+def edge_entries(es: dict, ours: dict) -> list:
+    """One entry per tolerance kind (as expected() checks it) and governing part (relative or absolute),
+    axis values left out (a nudged axis moves its table's positions, not only its own finding)."""
     seen, out = set(), []
     for path, ent in es.items():
-        if ent.kind == "index":
+        if path not in ours or ours[path][1] == "index":
             continue
-        kind = tolerance_kind(ent.kind)
+        kind = tolerance_kind(ours[path][1])
         rel, abs_ = TOL[kind]
         part = "rel" if rel * abs(ent.value) > abs_ else "abs"
         if (kind, part) not in seen and (ent.value != 0 if part == "rel" else abs_ > 0):
@@ -508,7 +537,7 @@ def edge_problems(src, cell, meas, area_um2, work_dir) -> list:
     from .damage import Edit
     lib = libread.read(src)
     ours = expected(lib, meas, area_um2)
-    paths = edge_entries(libread.entries(lib))
+    paths = edge_entries(libread.entries(lib), ours)
     out = []
     for side in (+1, -1):
         for fraction, ok in ((EDGE_INSIDE, True), (EDGE_PAST, False)):

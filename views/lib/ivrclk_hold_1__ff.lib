@@ -1,5 +1,5 @@
 /*
- * ivrclk_hold_1 at ff (ivrclk_fast_1p32V_m40C): written by ivrclk.liberty from our
+ * ivrclk_hold_1 at ff (ivrclk_hold_1_fast_1p32V_m40C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/comb.py); do not edit, run `python -m ivrclk.liberty --update`.
  * Netlist: build/cells/ivrclk_hold_1/pex/ivrclk_hold_1.pex.spice (extracted, sha256 09f1bab361133a9d).  Area: views/lef/ivrclk_hold_1.lef SIZE 6.24 BY 3.78.
  * Corner: mos_ff, VDD 1.32 V, -40 C.  Function: X = A.
@@ -16,11 +16,17 @@
  * the range the benches measured.
  * Bench: one transient per table point gives both edges: from a DC operating point the input ramps
  * to its other level, the output settles, the input ramps back, the output settles; the other inputs
- * are held at the arc's state.  Settled: the output within 0.5% of VDD of its rail before the ramp
- * back and at the end (else the wait after each ramp doubles, from 0.5 ns); the output crosses VDD/2
- * exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or
- * the output's measured one) / 20, within [0.5, 20] ps; a run whose output edge was faster than its step
- * allowed is run again at the step it needs.
+ * are held at the arc's state.  Settled (tolerance 0.5% of VDD): the output at its rail before the ramp back
+ * and at the end, and there every internal net of the cell (the hand CDL's nets, probed inside the
+ * instance) whose DC level in that input state is at a rail: within the tolerance of that level, or
+ * (charge on a node no device drives) moving by no more than it over the last half of the wait; a net
+ * whose DC level lies between the rails (a leakage balance) is not waited for.  The output alone is
+ * not enough: it reaches its rail while long-channel stages behind it still move.  Else the wait
+ * after each ramp doubles, from 0.5 ns.  The output crosses VDD/2 exactly twice.
+ * .tran maximum step: the output's measured 10-90% edge / 60, the input ramp's / 4, at most
+ * 12 ps, at least 0.25 ps; a run whose output edge was faster than its step allowed
+ * is run again at the step it needs (hold_1 at ss against a 0.25 ps step: delays within 0.022%,
+ * transitions within 0.053%, supply energies within 0.035%).
  * Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of
  * VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start
  * to the next ramp's start, or to the end), less the DC static current of the state that half ends
@@ -36,7 +42,7 @@
  * Leakage: VDD*I(VDD) at the DC operating point of each input state (not the tail of a transient),
  * the output checked at the function's level; cell_leakage_power is the mean over the states.
  */
-library (ivrclk_fast_1p32V_m40C) {
+library (ivrclk_hold_1_fast_1p32V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -101,9 +107,9 @@ library (ivrclk_fast_1p32V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00169637;
-      rise_capacitance : 0.00172046;
-      fall_capacitance : 0.00167227;
+      capacitance : 0.00169639;
+      rise_capacitance : 0.00172043;
+      fall_capacitance : 0.00167234;
       max_transition : 3.3432;
     }
     pin (X) {
@@ -119,46 +125,46 @@ library (ivrclk_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.282812, 0.297996, 0.312427, 0.343173, 0.422301, 0.628879, 0.842413", \
-          "0.3083, 0.323492, 0.337943, 0.368757, 0.447857, 0.654405, 0.867938", \
-          "0.323922, 0.339111, 0.353565, 0.384377, 0.463696, 0.670182, 0.883721", \
-          "0.345943, 0.361142, 0.375583, 0.406404, 0.485799, 0.692754, 0.906209", \
-          "0.375792, 0.390985, 0.40545, 0.436255, 0.51565, 0.722469, 0.93597", \
-          "0.414043, 0.429256, 0.44372, 0.474532, 0.553944, 0.760812, 0.97425", \
-          "0.457579, 0.47284, 0.487363, 0.518234, 0.597556, 0.804456, 1.01797" \
+          "0.282811, 0.297995, 0.312424, 0.343173, 0.422284, 0.628752, 0.842268", \
+          "0.308291, 0.32347, 0.337901, 0.368655, 0.447816, 0.654487, 0.868091", \
+          "0.323889, 0.339082, 0.353517, 0.384275, 0.463431, 0.670121, 0.883728", \
+          "0.345895, 0.361069, 0.375545, 0.406306, 0.485454, 0.692142, 0.90575", \
+          "0.375736, 0.390974, 0.405372, 0.436108, 0.515256, 0.721966, 0.935579", \
+          "0.413974, 0.429196, 0.443636, 0.474421, 0.553585, 0.76031, 0.973911", \
+          "0.457587, 0.472795, 0.487278, 0.518077, 0.597271, 0.804039, 1.01764" \
           );
         }
         rise_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.0470259, 0.063767, 0.0825731, 0.130897, 0.283228, 0.721745, 1.18422", \
-          "0.0471027, 0.0639426, 0.0826615, 0.131158, 0.283259, 0.721729, 1.1842", \
-          "0.0471033, 0.0638817, 0.0827437, 0.13106, 0.283545, 0.721513, 1.18405", \
-          "0.0471851, 0.0639802, 0.0827369, 0.131228, 0.283398, 0.721774, 1.18388", \
-          "0.0472493, 0.0640086, 0.082849, 0.131286, 0.283625, 0.721815, 1.18399", \
-          "0.0473973, 0.064158, 0.0828944, 0.131339, 0.283758, 0.721827, 1.18401", \
-          "0.0477378, 0.0645247, 0.0832464, 0.131683, 0.283801, 0.721866, 1.18416" \
+          "0.0470173, 0.0637643, 0.0825718, 0.130903, 0.28323, 0.721705, 1.18418", \
+          "0.0470233, 0.0637715, 0.0825876, 0.130921, 0.28327, 0.721575, 1.18405", \
+          "0.0470324, 0.0637754, 0.0825898, 0.130936, 0.283256, 0.721629, 1.18406", \
+          "0.0470689, 0.0638183, 0.0826245, 0.130943, 0.283268, 0.721721, 1.18405", \
+          "0.0470887, 0.0638255, 0.0825993, 0.130858, 0.283224, 0.721665, 1.18414", \
+          "0.0472464, 0.0639673, 0.082752, 0.130959, 0.283216, 0.721638, 1.18409", \
+          "0.0476139, 0.0643208, 0.0830892, 0.131253, 0.283377, 0.721806, 1.18414" \
           );
         }
         cell_fall (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.297693, 0.31515, 0.331777, 0.365787, 0.443664, 0.624072, 0.804454", \
-          "0.328309, 0.345558, 0.362177, 0.396208, 0.474087, 0.654481, 0.834858", \
-          "0.34983, 0.367079, 0.383704, 0.417765, 0.495789, 0.676175, 0.856542", \
-          "0.380816, 0.398081, 0.414687, 0.448729, 0.526872, 0.70763, 0.887987", \
-          "0.425453, 0.442736, 0.459345, 0.493394, 0.571526, 0.752228, 0.932579", \
-          "0.490504, 0.507763, 0.524418, 0.558497, 0.636522, 0.817166, 0.997529", \
-          "0.585138, 0.602394, 0.61899, 0.653062, 0.731141, 0.911781, 1.09214" \
+          "0.29792, 0.315166, 0.331776, 0.365781, 0.443644, 0.623972, 0.804332", \
+          "0.328281, 0.34554, 0.362157, 0.396171, 0.474066, 0.654555, 0.834968", \
+          "0.349747, 0.366998, 0.383628, 0.41769, 0.495588, 0.676117, 0.856566", \
+          "0.380782, 0.398012, 0.41464, 0.448675, 0.526562, 0.707151, 0.887584", \
+          "0.425467, 0.442654, 0.459245, 0.493315, 0.571177, 0.751794, 0.932231", \
+          "0.490543, 0.507724, 0.52432, 0.558357, 0.63626, 0.816822, 0.997251", \
+          "0.585212, 0.602336, 0.618967, 0.653009, 0.73088, 0.911471, 1.09189" \
           );
         }
         fall_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.0642817, 0.0802556, 0.0979487, 0.139673, 0.258538, 0.591868, 0.946729", \
-          "0.0643619, 0.0803373, 0.0980612, 0.139962, 0.258641, 0.591829, 0.946676", \
-          "0.0643469, 0.0803781, 0.0981322, 0.139968, 0.258987, 0.591899, 0.946637", \
-          "0.0643533, 0.0803665, 0.0981314, 0.139982, 0.259056, 0.592324, 0.946739", \
-          "0.0643974, 0.0803968, 0.0981236, 0.139931, 0.259051, 0.59236, 0.946802", \
-          "0.0644352, 0.0804729, 0.0981974, 0.140055, 0.259158, 0.592238, 0.946832", \
-          "0.0646866, 0.0806777, 0.0983377, 0.140211, 0.258996, 0.592289, 0.946881" \
+          "0.0642801, 0.0802505, 0.097949, 0.139673, 0.258539, 0.591816, 0.946696", \
+          "0.0642813, 0.0802599, 0.0979504, 0.13968, 0.258578, 0.591899, 0.946553", \
+          "0.0642826, 0.0802575, 0.0979583, 0.139699, 0.258584, 0.591892, 0.946705", \
+          "0.0642935, 0.0802688, 0.097979, 0.139696, 0.258607, 0.591925, 0.946648", \
+          "0.064297, 0.0802455, 0.097952, 0.139716, 0.258597, 0.591956, 0.946681", \
+          "0.0643644, 0.0803155, 0.0980172, 0.139727, 0.258499, 0.591904, 0.94657", \
+          "0.0645803, 0.0805136, 0.0982119, 0.139902, 0.258605, 0.59197, 0.946643" \
           );
         }
       }
@@ -166,24 +172,24 @@ library (ivrclk_fast_1p32V_m40C) {
         related_pin : "A";
         rise_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0157226, 0.0189692, 0.0232874, 0.0350218, 0.0712671, 0.171749, 0.276316", \
-          "0.0155126, 0.0187291, 0.0230493, 0.0347916, 0.0710335, 0.171517, 0.276083", \
-          "0.0156383, 0.0188544, 0.0231709, 0.0349059, 0.0711224, 0.171603, 0.276166", \
-          "0.0161404, 0.019356, 0.0236722, 0.0354082, 0.071692, 0.172181, 0.276748", \
-          "0.0174756, 0.0206895, 0.0250051, 0.0367413, 0.0729782, 0.173458, 0.278024", \
-          "0.0205566, 0.0237669, 0.0280792, 0.0398107, 0.0760634, 0.17656, 0.281125", \
-          "0.0272046, 0.0304063, 0.0347147, 0.0464387, 0.0826757, 0.183172, 0.287746" \
+          "0.0157564, 0.0189717, 0.0232873, 0.0350211, 0.0712651, 0.171721, 0.276278", \
+          "0.0155116, 0.018727, 0.0230425, 0.0347773, 0.0710249, 0.171558, 0.276123", \
+          "0.0156363, 0.018852, 0.0231674, 0.0349024, 0.0711489, 0.171629, 0.27621", \
+          "0.0161363, 0.019352, 0.0236683, 0.0354021, 0.0716483, 0.172149, 0.276724", \
+          "0.0174736, 0.0206883, 0.024999, 0.0367282, 0.0729757, 0.173471, 0.278046", \
+          "0.0205548, 0.0237637, 0.0280742, 0.0398012, 0.0760423, 0.176538, 0.281113", \
+          "0.027205, 0.0304027, 0.0347093, 0.0464283, 0.0826638, 0.183165, 0.287736" \
           );
         }
         fall_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0182849, 0.0142525, 0.00966224, -0.00206223, -0.0379899, -0.138248, -0.242769", \
-          "0.0183092, 0.0141097, 0.00949599, -0.00222821, -0.0381576, -0.138417, -0.242938", \
-          "0.0184788, 0.0142721, 0.00966011, -0.00206303, -0.0380119, -0.138237, -0.242794", \
-          "0.0190046, 0.014797, 0.0101826, -0.00154825, -0.0374649, -0.137676, -0.242197", \
-          "0.0203312, 0.0161228, 0.0115085, -0.000218505, -0.0361366, -0.136392, -0.240913", \
-          "0.0233725, 0.0191608, 0.0145456, 0.00281681, -0.0331038, -0.13336, -0.237878", \
-          "0.0299692, 0.0257524, 0.0211287, 0.00939023, -0.0265405, -0.126793, -0.231313" \
+          "0.018489, 0.0142796, 0.00966412, -0.00206236, -0.0379914, -0.13825, -0.24277", \
+          "0.0183211, 0.014113, 0.00949839, -0.00222862, -0.038157, -0.138411, -0.242944", \
+          "0.018477, 0.0142676, 0.0096533, -0.00207016, -0.0380015, -0.138265, -0.242744", \
+          "0.0190014, 0.0147923, 0.0101772, -0.0015493, -0.0374775, -0.137724, -0.242259", \
+          "0.020331, 0.0161187, 0.0115017, -0.000225369, -0.0361541, -0.136406, -0.240927", \
+          "0.0233731, 0.0191588, 0.0145403, 0.00280823, -0.0331256, -0.133376, -0.237893", \
+          "0.0299698, 0.0257488, 0.0211274, 0.00938719, -0.026555, -0.1268, -0.231318" \
           );
         }
       }

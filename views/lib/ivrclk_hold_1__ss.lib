@@ -1,5 +1,5 @@
 /*
- * ivrclk_hold_1 at ss (ivrclk_slow_1p08V_125C): written by ivrclk.liberty from our
+ * ivrclk_hold_1 at ss (ivrclk_hold_1_slow_1p08V_125C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/comb.py); do not edit, run `python -m ivrclk.liberty --update`.
  * Netlist: build/cells/ivrclk_hold_1/pex/ivrclk_hold_1.pex.spice (extracted, sha256 09f1bab361133a9d).  Area: views/lef/ivrclk_hold_1.lef SIZE 6.24 BY 3.78.
  * Corner: mos_ss, VDD 1.08 V, 125 C.  Function: X = A.
@@ -16,11 +16,17 @@
  * the range the benches measured.
  * Bench: one transient per table point gives both edges: from a DC operating point the input ramps
  * to its other level, the output settles, the input ramps back, the output settles; the other inputs
- * are held at the arc's state.  Settled: the output within 0.5% of VDD of its rail before the ramp
- * back and at the end (else the wait after each ramp doubles, from 0.5 ns); the output crosses VDD/2
- * exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or
- * the output's measured one) / 20, within [0.5, 20] ps; a run whose output edge was faster than its step
- * allowed is run again at the step it needs.
+ * are held at the arc's state.  Settled (tolerance 0.5% of VDD): the output at its rail before the ramp back
+ * and at the end, and there every internal net of the cell (the hand CDL's nets, probed inside the
+ * instance) whose DC level in that input state is at a rail: within the tolerance of that level, or
+ * (charge on a node no device drives) moving by no more than it over the last half of the wait; a net
+ * whose DC level lies between the rails (a leakage balance) is not waited for.  The output alone is
+ * not enough: it reaches its rail while long-channel stages behind it still move.  Else the wait
+ * after each ramp doubles, from 0.5 ns.  The output crosses VDD/2 exactly twice.
+ * .tran maximum step: the output's measured 10-90% edge / 60, the input ramp's / 4, at most
+ * 12 ps, at least 0.25 ps; a run whose output edge was faster than its step allowed
+ * is run again at the step it needs (hold_1 at ss against a 0.25 ps step: delays within 0.022%,
+ * transitions within 0.053%, supply energies within 0.035%).
  * Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of
  * VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start
  * to the next ramp's start, or to the end), less the DC static current of the state that half ends
@@ -36,7 +42,7 @@
  * Leakage: VDD*I(VDD) at the DC operating point of each input state (not the tail of a transient),
  * the output checked at the function's level; cell_leakage_power is the mean over the states.
  */
-library (ivrclk_slow_1p08V_125C) {
+library (ivrclk_hold_1_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -101,9 +107,9 @@ library (ivrclk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00145843;
-      rise_capacitance : 0.00146081;
-      fall_capacitance : 0.00145604;
+      capacitance : 0.00145549;
+      rise_capacitance : 0.00145793;
+      fall_capacitance : 0.00145306;
       max_transition : 3.3432;
     }
     pin (X) {
@@ -119,46 +125,46 @@ library (ivrclk_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.693218, 0.732748, 0.769309, 0.846199, 1.0412, 1.54698, 2.06954", \
-          "0.729017, 0.768537, 0.805097, 0.881989, 1.07698, 1.58275, 2.1053", \
-          "0.759568, 0.799103, 0.835686, 0.912574, 1.10752, 1.61327, 2.13584", \
-          "0.808965, 0.848511, 0.885118, 0.962135, 1.15706, 1.66281, 2.18539", \
-          "0.881625, 0.92118, 0.957785, 1.03483, 1.22983, 1.73548, 2.25806", \
-          "0.982751, 1.0223, 1.0589, 1.13584, 1.33097, 1.8366, 2.35918", \
-          "1.11836, 1.15794, 1.1946, 1.27157, 1.46646, 1.97229, 2.49491" \
+          "0.693199, 0.732725, 0.769258, 0.846113, 1.04102, 1.54681, 2.06937", \
+          "0.729023, 0.768548, 0.805116, 0.881996, 1.0769, 1.58263, 2.1052", \
+          "0.759556, 0.79908, 0.835647, 0.91255, 1.10754, 1.61326, 2.13583", \
+          "0.808948, 0.848476, 0.88504, 0.961936, 1.15697, 1.66273, 2.1853", \
+          "0.881597, 0.921136, 0.957697, 1.0346, 1.22964, 1.7354, 2.25796", \
+          "0.982732, 1.0222, 1.05875, 1.13565, 1.33073, 1.83648, 2.35905", \
+          "1.11832, 1.15783, 1.19443, 1.27137, 1.46639, 1.97224, 2.49482" \
           );
         }
         rise_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.120678, 0.161275, 0.206347, 0.321356, 0.680056, 1.712, 2.80143", \
-          "0.121001, 0.161551, 0.206485, 0.3214, 0.68008, 1.71199, 2.80139", \
-          "0.121, 0.161597, 0.20689, 0.321633, 0.680102, 1.71189, 2.80133", \
-          "0.121003, 0.161661, 0.20686, 0.321659, 0.68033, 1.71157, 2.8012", \
-          "0.121041, 0.161592, 0.206905, 0.322169, 0.680305, 1.71178, 2.80117", \
-          "0.121114, 0.16161, 0.206811, 0.322048, 0.680329, 1.71187, 2.8012", \
-          "0.121368, 0.161879, 0.207008, 0.322282, 0.68031, 1.71167, 2.80121" \
+          "0.1207, 0.161288, 0.206356, 0.321372, 0.680029, 1.71196, 2.80141", \
+          "0.120706, 0.16132, 0.206403, 0.321438, 0.680094, 1.71183, 2.80133", \
+          "0.120701, 0.1613, 0.206406, 0.321404, 0.6801, 1.71188, 2.80132", \
+          "0.120693, 0.161306, 0.206404, 0.321418, 0.680108, 1.71195, 2.80136", \
+          "0.120716, 0.161343, 0.206386, 0.321454, 0.680124, 1.71198, 2.80139", \
+          "0.120785, 0.16131, 0.206393, 0.32141, 0.680109, 1.712, 2.8014", \
+          "0.120997, 0.161544, 0.206586, 0.321418, 0.679828, 1.71193, 2.80139" \
           );
         }
         cell_fall (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.729694, 0.775912, 0.815544, 0.895448, 1.08059, 1.52113, 1.96713", \
-          "0.768268, 0.811579, 0.851179, 0.931083, 1.11622, 1.55676, 2.00276", \
-          "0.802131, 0.845434, 0.885037, 0.964943, 1.15008, 1.59059, 2.03659", \
-          "0.863118, 0.906425, 0.946042, 1.02603, 1.21123, 1.65174, 2.09773", \
-          "0.955603, 0.998917, 1.03853, 1.11854, 1.30375, 1.74426, 2.19026", \
-          "1.08521, 1.12851, 1.16824, 1.2482, 1.43341, 1.87391, 2.3199", \
-          "1.26493, 1.30825, 1.34788, 1.42786, 1.61303, 2.05353, 2.49952" \
+          "0.732608, 0.775911, 0.815487, 0.895344, 1.0804, 1.52093, 1.96693", \
+          "0.768314, 0.811603, 0.851194, 0.931091, 1.11619, 1.55668, 2.00266", \
+          "0.802135, 0.845451, 0.885044, 0.964937, 1.15008, 1.59059, 2.03659", \
+          "0.863083, 0.906393, 0.946006, 1.02592, 1.21109, 1.65163, 2.09762", \
+          "0.955463, 0.998839, 1.03845, 1.11839, 1.30356, 1.74411, 2.1901", \
+          "1.08531, 1.12861, 1.16819, 1.248, 1.43322, 1.87376, 2.31976", \
+          "1.26492, 1.30808, 1.34769, 1.42765, 1.61284, 2.05327, 2.49928" \
           );
         }
         fall_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.149419, 0.187526, 0.22732, 0.321924, 0.597241, 1.3791, 2.21226", \
-          "0.149561, 0.187761, 0.227502, 0.321968, 0.597304, 1.3791, 2.21223", \
-          "0.14964, 0.187783, 0.227839, 0.322202, 0.597405, 1.37892, 2.21217", \
-          "0.149658, 0.187872, 0.227743, 0.322233, 0.597652, 1.37901, 2.21203", \
-          "0.149682, 0.18787, 0.227835, 0.322765, 0.597724, 1.3791, 2.21205", \
-          "0.149648, 0.187781, 0.227686, 0.322873, 0.59792, 1.37928, 2.21217", \
-          "0.149814, 0.188008, 0.227885, 0.322775, 0.597973, 1.37923, 2.21215" \
+          "0.149441, 0.187537, 0.227335, 0.32194, 0.597205, 1.37906, 2.21224", \
+          "0.149434, 0.187563, 0.227376, 0.322021, 0.597374, 1.37902, 2.21215", \
+          "0.149439, 0.187551, 0.227376, 0.321997, 0.597312, 1.37896, 2.21215", \
+          "0.149443, 0.187561, 0.227375, 0.321964, 0.59736, 1.37911, 2.21227", \
+          "0.149454, 0.187574, 0.227357, 0.321999, 0.597412, 1.37911, 2.21228", \
+          "0.149474, 0.187567, 0.22732, 0.322049, 0.597454, 1.37918, 2.21228", \
+          "0.149576, 0.187574, 0.227343, 0.321964, 0.597146, 1.37904, 2.21223" \
           );
         }
       }
@@ -166,24 +172,24 @@ library (ivrclk_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.00952424, 0.0119682, 0.0149209, 0.0228274, 0.0471196, 0.114398, 0.184399", \
-          "0.0094796, 0.0118064, 0.0147583, 0.0226646, 0.0469568, 0.114236, 0.184237", \
-          "0.0094131, 0.0117411, 0.0146977, 0.0226052, 0.0468969, 0.114176, 0.184176", \
-          "0.0093685, 0.0116962, 0.0146487, 0.0225574, 0.0468596, 0.114137, 0.184138", \
-          "0.00940735, 0.0117349, 0.014687, 0.0225946, 0.046885, 0.114164, 0.184165", \
-          "0.00963897, 0.0119647, 0.0149167, 0.0228201, 0.0471097, 0.114388, 0.18439", \
-          "0.0102839, 0.0126107, 0.015562, 0.0234677, 0.0477578, 0.115036, 0.18504" \
+          "0.00964131, 0.0119685, 0.0149193, 0.0228206, 0.0471053, 0.114384, 0.184385", \
+          "0.0094831, 0.0118101, 0.0147618, 0.0226671, 0.0469479, 0.114214, 0.184214", \
+          "0.00941281, 0.01174, 0.0146919, 0.0225987, 0.0468956, 0.114166, 0.184167", \
+          "0.00936844, 0.0116956, 0.0146474, 0.0225539, 0.046846, 0.114127, 0.184128", \
+          "0.00940656, 0.0117342, 0.014686, 0.0225922, 0.0468843, 0.114163, 0.184165", \
+          "0.00963847, 0.0119636, 0.0149148, 0.0228208, 0.0471119, 0.11439, 0.184393", \
+          "0.0102842, 0.0126091, 0.0155598, 0.0234642, 0.0477536, 0.115036, 0.185039" \
           );
         }
         fall_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0106236, 0.00853123, 0.00563182, -0.00209629, -0.0260873, -0.0931843, -0.16315", \
-          "0.0107922, 0.00836938, 0.00546305, -0.00226471, -0.026256, -0.0933525, -0.163318", \
-          "0.0107354, 0.00831003, 0.00540219, -0.00232601, -0.0263179, -0.0934149, -0.16338", \
-          "0.0106937, 0.00826806, 0.00536162, -0.00236279, -0.0263583, -0.0934562, -0.163424", \
-          "0.0107195, 0.00829311, 0.00538581, -0.0023412, -0.026335, -0.0934325, -0.163399", \
-          "0.0109174, 0.00849034, 0.00558422, -0.00214472, -0.0261376, -0.0932355, -0.1632", \
-          "0.0115055, 0.00907885, 0.00617101, -0.00155925, -0.0255534, -0.0926494, -0.162614" \
+          "0.0109652, 0.00853839, 0.00563038, -0.00209434, -0.0260882, -0.0931854, -0.163151", \
+          "0.0107984, 0.00837152, 0.00546372, -0.00226468, -0.0262589, -0.0933547, -0.16332", \
+          "0.0107384, 0.00831189, 0.0054041, -0.00232419, -0.0263173, -0.093416, -0.163381", \
+          "0.010694, 0.00826738, 0.00536001, -0.00236787, -0.026358, -0.0934559, -0.163421", \
+          "0.0107173, 0.00829164, 0.00538462, -0.00234357, -0.0263353, -0.0934319, -0.163397", \
+          "0.0109184, 0.00849056, 0.00558197, -0.00214775, -0.0261399, -0.0932359, -0.1632", \
+          "0.0115058, 0.00907518, 0.0061668, -0.0015628, -0.0255571, -0.0926509, -0.162615" \
           );
         }
       }

@@ -1,5 +1,5 @@
 /*
- * ivrclk_hold_1 at tt (ivrclk_typ_1p20V_25C): written by ivrclk.liberty from our
+ * ivrclk_hold_1 at tt (ivrclk_hold_1_typ_1p20V_25C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/comb.py); do not edit, run `python -m ivrclk.liberty --update`.
  * Netlist: build/cells/ivrclk_hold_1/pex/ivrclk_hold_1.pex.spice (extracted, sha256 09f1bab361133a9d).  Area: views/lef/ivrclk_hold_1.lef SIZE 6.24 BY 3.78.
  * Corner: mos_tt, VDD 1.2 V, 25 C.  Function: X = A.
@@ -16,11 +16,17 @@
  * the range the benches measured.
  * Bench: one transient per table point gives both edges: from a DC operating point the input ramps
  * to its other level, the output settles, the input ramps back, the output settles; the other inputs
- * are held at the arc's state.  Settled: the output within 0.5% of VDD of its rail before the ramp
- * back and at the end (else the wait after each ramp doubles, from 0.5 ns); the output crosses VDD/2
- * exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or
- * the output's measured one) / 20, within [0.5, 20] ps; a run whose output edge was faster than its step
- * allowed is run again at the step it needs.
+ * are held at the arc's state.  Settled (tolerance 0.5% of VDD): the output at its rail before the ramp back
+ * and at the end, and there every internal net of the cell (the hand CDL's nets, probed inside the
+ * instance) whose DC level in that input state is at a rail: within the tolerance of that level, or
+ * (charge on a node no device drives) moving by no more than it over the last half of the wait; a net
+ * whose DC level lies between the rails (a leakage balance) is not waited for.  The output alone is
+ * not enough: it reaches its rail while long-channel stages behind it still move.  Else the wait
+ * after each ramp doubles, from 0.5 ns.  The output crosses VDD/2 exactly twice.
+ * .tran maximum step: the output's measured 10-90% edge / 60, the input ramp's / 4, at most
+ * 12 ps, at least 0.25 ps; a run whose output edge was faster than its step allowed
+ * is run again at the step it needs (hold_1 at ss against a 0.25 ps step: delays within 0.022%,
+ * transitions within 0.053%, supply energies within 0.035%).
  * Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of
  * VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start
  * to the next ramp's start, or to the end), less the DC static current of the state that half ends
@@ -36,7 +42,7 @@
  * Leakage: VDD*I(VDD) at the DC operating point of each input state (not the tail of a transient),
  * the output checked at the function's level; cell_leakage_power is the mean over the states.
  */
-library (ivrclk_typ_1p20V_25C) {
+library (ivrclk_hold_1_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -101,9 +107,9 @@ library (ivrclk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00156229;
-      rise_capacitance : 0.00157413;
-      fall_capacitance : 0.00155046;
+      capacitance : 0.00156157;
+      rise_capacitance : 0.0015734;
+      fall_capacitance : 0.00154973;
       max_transition : 3.3432;
     }
     pin (X) {
@@ -119,46 +125,46 @@ library (ivrclk_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.423297, 0.447076, 0.469284, 0.516664, 0.639635, 0.962894, 1.29748", \
-          "0.455182, 0.478973, 0.501198, 0.54857, 0.671531, 0.994769, 1.32935", \
-          "0.478306, 0.502101, 0.52434, 0.571832, 0.694797, 1.01801, 1.35259", \
-          "0.51269, 0.536491, 0.55873, 0.606222, 0.729498, 1.05268, 1.38726", \
-          "0.560636, 0.584439, 0.606667, 0.654157, 0.777411, 1.10053, 1.43514", \
-          "0.624744, 0.648564, 0.670803, 0.718247, 0.841559, 1.1647, 1.49929", \
-          "0.706587, 0.730443, 0.752705, 0.800204, 0.923409, 1.24662, 1.58122" \
+          "0.423303, 0.44708, 0.46928, 0.516647, 0.639558, 0.962702, 1.29729", \
+          "0.455168, 0.478954, 0.501162, 0.548546, 0.671533, 0.994763, 1.32936", \
+          "0.478291, 0.502073, 0.524281, 0.571671, 0.694674, 1.01801, 1.35259", \
+          "0.512646, 0.536447, 0.558671, 0.606055, 0.729064, 1.05241, 1.38699", \
+          "0.560611, 0.58439, 0.606601, 0.654009, 0.777003, 1.10032, 1.43491", \
+          "0.624698, 0.648454, 0.67067, 0.718075, 0.841063, 1.16443, 1.49903", \
+          "0.706441, 0.730324, 0.752599, 0.800033, 0.923022, 1.24643, 1.58102" \
           );
         }
         rise_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.0708434, 0.0964227, 0.125149, 0.199725, 0.435244, 1.11243, 1.82594", \
-          "0.0709202, 0.0965085, 0.125251, 0.199895, 0.435281, 1.11242, 1.8259", \
-          "0.0709992, 0.0966512, 0.125462, 0.20014, 0.435424, 1.11228, 1.82581", \
-          "0.0709872, 0.0966868, 0.125332, 0.200181, 0.435757, 1.11195, 1.82566", \
-          "0.0711035, 0.0966304, 0.125525, 0.200273, 0.435701, 1.11192, 1.82559", \
-          "0.0711467, 0.0968354, 0.125515, 0.200285, 0.435621, 1.11205, 1.82566", \
-          "0.0714583, 0.0969084, 0.1258, 0.200353, 0.435803, 1.11201, 1.82571" \
+          "0.0708419, 0.0964259, 0.125157, 0.199732, 0.435247, 1.11241, 1.82591", \
+          "0.0708488, 0.096447, 0.125182, 0.199764, 0.435283, 1.11221, 1.82582", \
+          "0.0708542, 0.096441, 0.125176, 0.199766, 0.435281, 1.1123, 1.82581", \
+          "0.0708543, 0.0964528, 0.125188, 0.199773, 0.435304, 1.1124, 1.82588", \
+          "0.0708984, 0.0965088, 0.125222, 0.199823, 0.435317, 1.11239, 1.8259", \
+          "0.0709808, 0.0965467, 0.125226, 0.19971, 0.435104, 1.11235, 1.82589", \
+          "0.071239, 0.0967971, 0.125465, 0.199905, 0.435215, 1.11231, 1.82584" \
           );
         }
         cell_fall (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.447774, 0.474535, 0.499253, 0.54893, 0.662824, 0.929653, 1.19806", \
-          "0.481888, 0.508663, 0.533368, 0.583042, 0.696937, 0.963756, 1.23217", \
-          "0.511312, 0.538087, 0.562797, 0.612515, 0.726432, 0.993247, 1.26163", \
-          "0.557079, 0.583852, 0.608569, 0.658304, 0.772452, 1.03929, 1.30769", \
-          "0.621634, 0.648416, 0.67316, 0.722905, 0.83709, 1.10392, 1.37234", \
-          "0.712153, 0.738924, 0.763643, 0.813383, 0.927504, 1.19435, 1.46274", \
-          "0.839922, 0.866748, 0.891485, 0.941234, 1.05528, 1.3221, 1.59052" \
+          "0.447774, 0.474543, 0.499244, 0.5489, 0.66275, 0.929494, 1.1979", \
+          "0.48189, 0.508661, 0.533361, 0.583035, 0.696926, 0.963734, 1.23212", \
+          "0.511282, 0.538062, 0.562771, 0.612451, 0.726364, 0.993249, 1.26164", \
+          "0.556963, 0.583777, 0.608516, 0.658214, 0.772126, 1.03906, 1.30745", \
+          "0.621551, 0.648362, 0.673103, 0.722771, 0.836692, 1.10367, 1.37207", \
+          "0.712142, 0.738846, 0.763486, 0.81325, 0.927098, 1.19412, 1.46249", \
+          "0.839973, 0.866625, 0.891329, 0.941021, 1.05496, 1.32195, 1.59032" \
           );
         }
         fall_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.092442, 0.116346, 0.141362, 0.200173, 0.369316, 0.846075, 1.35396", \
-          "0.0925053, 0.116558, 0.141636, 0.200365, 0.369413, 0.846058, 1.35396", \
-          "0.0925028, 0.116432, 0.141583, 0.200454, 0.369671, 0.846047, 1.3539", \
-          "0.0925316, 0.116558, 0.141643, 0.200693, 0.369611, 0.846401, 1.35387", \
-          "0.0926073, 0.116579, 0.14168, 0.200569, 0.370232, 0.846268, 1.35391", \
-          "0.0926091, 0.116616, 0.141682, 0.200709, 0.370012, 0.846448, 1.35382", \
-          "0.0927765, 0.116735, 0.141772, 0.200564, 0.370005, 0.846299, 1.35388" \
+          "0.0924448, 0.116352, 0.141378, 0.200187, 0.369319, 0.846019, 1.35393", \
+          "0.092446, 0.116364, 0.141384, 0.200216, 0.369406, 0.84612, 1.35384", \
+          "0.092446, 0.116357, 0.141385, 0.200219, 0.369413, 0.846089, 1.35393", \
+          "0.092449, 0.116362, 0.141384, 0.200206, 0.369352, 0.846155, 1.35398", \
+          "0.0924959, 0.116403, 0.141423, 0.200266, 0.369436, 0.846149, 1.35399", \
+          "0.0924897, 0.116355, 0.141362, 0.200199, 0.369257, 0.846139, 1.35396", \
+          "0.0926286, 0.116481, 0.14151, 0.200291, 0.369295, 0.846062, 1.35381" \
           );
         }
       }
@@ -166,24 +172,24 @@ library (ivrclk_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0122315, 0.01507, 0.0187056, 0.028462, 0.0584543, 0.141515, 0.227936", \
-          "0.0119776, 0.0148168, 0.0184609, 0.0282103, 0.0582022, 0.141263, 0.227684", \
-          "0.0119226, 0.0147629, 0.018398, 0.028156, 0.0581534, 0.141214, 0.227635", \
-          "0.0119641, 0.0148037, 0.0184387, 0.0281988, 0.0581924, 0.141273, 0.227696", \
-          "0.0122444, 0.0150832, 0.0187173, 0.0284735, 0.0584719, 0.141545, 0.22797", \
-          "0.0130487, 0.0158874, 0.0195217, 0.0292774, 0.0592732, 0.142329, 0.228754", \
-          "0.0149656, 0.0178019, 0.0214342, 0.0311881, 0.0611764, 0.144241, 0.230667" \
+          "0.0122319, 0.015071, 0.0187048, 0.0284604, 0.0584481, 0.141492, 0.227913", \
+          "0.0119773, 0.0148174, 0.0184518, 0.0282076, 0.0582054, 0.141275, 0.227697", \
+          "0.0119216, 0.0147612, 0.0183956, 0.028152, 0.0581447, 0.141226, 0.227647", \
+          "0.0119621, 0.0148019, 0.0184367, 0.0281929, 0.0581854, 0.141249, 0.22767", \
+          "0.0122434, 0.0150815, 0.0187152, 0.0284717, 0.0584643, 0.141527, 0.22795", \
+          "0.0130481, 0.0158839, 0.0195166, 0.0292705, 0.0592614, 0.142329, 0.228753", \
+          "0.0149632, 0.017799, 0.0214312, 0.0311825, 0.0611693, 0.144238, 0.230664" \
           );
         }
         fall_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0140103, 0.0108887, 0.00728145, -0.00227097, -0.0318929, -0.114731, -0.201109", \
-          "0.0137801, 0.0106714, 0.00705066, -0.00250103, -0.0321237, -0.114961, -0.201338", \
-          "0.0137472, 0.0106337, 0.00701523, -0.00253803, -0.0321576, -0.114997, -0.201373", \
-          "0.0137978, 0.0106835, 0.00706256, -0.0024913, -0.0321182, -0.114947, -0.201326", \
-          "0.0140698, 0.0109543, 0.00733483, -0.00221783, -0.0318343, -0.114672, -0.201049", \
-          "0.0148395, 0.011725, 0.00810438, -0.00144996, -0.0310701, -0.113912, -0.200284", \
-          "0.0166968, 0.0135801, 0.00995765, 0.000400076, -0.0292264, -0.112057, -0.198433" \
+          "0.0140101, 0.0108941, 0.00728109, -0.00227313, -0.0318907, -0.114733, -0.201123", \
+          "0.0137844, 0.0106717, 0.00705294, -0.00250068, -0.0321251, -0.114973, -0.20135", \
+          "0.0137455, 0.0106334, 0.00701391, -0.00253935, -0.0321612, -0.115004, -0.201381", \
+          "0.0137938, 0.0106802, 0.00706124, -0.00249166, -0.0321144, -0.114945, -0.201321", \
+          "0.0140668, 0.0109521, 0.00733195, -0.00222215, -0.0318455, -0.114679, -0.201055", \
+          "0.0148405, 0.0117216, 0.00809886, -0.001455, -0.031081, -0.113912, -0.200288", \
+          "0.0166982, 0.0135764, 0.00995381, 0.000394316, -0.0292341, -0.112062, -0.198436" \
           );
         }
       }

@@ -1,5 +1,5 @@
 /*
- * ivrclk_hold_2 at ff (ivrclk_fast_1p32V_m40C): written by ivrclk.liberty from our
+ * ivrclk_hold_2 at ff (ivrclk_hold_2_fast_1p32V_m40C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/comb.py); do not edit, run `python -m ivrclk.liberty --update`.
  * Netlist: build/cells/ivrclk_hold_2/pex/ivrclk_hold_2.pex.spice (extracted, sha256 50f911ff0c67de8a).  Area: views/lef/ivrclk_hold_2.lef SIZE 7.2 BY 3.78.
  * Corner: mos_ff, VDD 1.32 V, -40 C.  Function: X = A.
@@ -16,11 +16,17 @@
  * the range the benches measured.
  * Bench: one transient per table point gives both edges: from a DC operating point the input ramps
  * to its other level, the output settles, the input ramps back, the output settles; the other inputs
- * are held at the arc's state.  Settled: the output within 0.5% of VDD of its rail before the ramp
- * back and at the end (else the wait after each ramp doubles, from 0.5 ns); the output crosses VDD/2
- * exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or
- * the output's measured one) / 20, within [0.5, 20] ps; a run whose output edge was faster than its step
- * allowed is run again at the step it needs.
+ * are held at the arc's state.  Settled (tolerance 0.5% of VDD): the output at its rail before the ramp back
+ * and at the end, and there every internal net of the cell (the hand CDL's nets, probed inside the
+ * instance) whose DC level in that input state is at a rail: within the tolerance of that level, or
+ * (charge on a node no device drives) moving by no more than it over the last half of the wait; a net
+ * whose DC level lies between the rails (a leakage balance) is not waited for.  The output alone is
+ * not enough: it reaches its rail while long-channel stages behind it still move.  Else the wait
+ * after each ramp doubles, from 0.5 ns.  The output crosses VDD/2 exactly twice.
+ * .tran maximum step: the output's measured 10-90% edge / 60, the input ramp's / 4, at most
+ * 12 ps, at least 0.25 ps; a run whose output edge was faster than its step allowed
+ * is run again at the step it needs (hold_1 at ss against a 0.25 ps step: delays within 0.022%,
+ * transitions within 0.053%, supply energies within 0.035%).
  * Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of
  * VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start
  * to the next ramp's start, or to the end), less the DC static current of the state that half ends
@@ -36,7 +42,7 @@
  * Leakage: VDD*I(VDD) at the DC operating point of each input state (not the tail of a transient),
  * the output checked at the function's level; cell_leakage_power is the mean over the states.
  */
-library (ivrclk_fast_1p32V_m40C) {
+library (ivrclk_hold_2_fast_1p32V_m40C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -101,9 +107,9 @@ library (ivrclk_fast_1p32V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00166933;
-      rise_capacitance : 0.00168116;
-      fall_capacitance : 0.0016575;
+      capacitance : 0.00166947;
+      rise_capacitance : 0.00168122;
+      fall_capacitance : 0.00165772;
       max_transition : 3.3432;
     }
     pin (X) {
@@ -119,46 +125,46 @@ library (ivrclk_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.285401, 0.29446, 0.3036, 0.322875, 0.368278, 0.475637, 0.583481", \
-          "0.315768, 0.324837, 0.333978, 0.353278, 0.398706, 0.506053, 0.613884", \
-          "0.338082, 0.34715, 0.356292, 0.375595, 0.421117, 0.528589, 0.63636", \
-          "0.3709, 0.379965, 0.389108, 0.408403, 0.453923, 0.561665, 0.669576", \
-          "0.416064, 0.425143, 0.4343, 0.453607, 0.499111, 0.606873, 0.714763", \
-          "0.475373, 0.484454, 0.493614, 0.512953, 0.558488, 0.6662, 0.774169", \
-          "0.547017, 0.556128, 0.565322, 0.584697, 0.630282, 0.737939, 0.845916" \
+          "0.285394, 0.294456, 0.303596, 0.322873, 0.36827, 0.475595, 0.58336", \
+          "0.315754, 0.324815, 0.333957, 0.353237, 0.398651, 0.506046, 0.613905", \
+          "0.338064, 0.347126, 0.356268, 0.375546, 0.420964, 0.528363, 0.636298", \
+          "0.370843, 0.379921, 0.389073, 0.408363, 0.453786, 0.561177, 0.669104", \
+          "0.416045, 0.425131, 0.434255, 0.453526, 0.49894, 0.606336, 0.714284", \
+          "0.475359, 0.484417, 0.493589, 0.512892, 0.558299, 0.665757, 0.773656", \
+          "0.54697, 0.556061, 0.565254, 0.584606, 0.630117, 0.737537, 0.845543" \
           );
         }
         rise_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.0444316, 0.0534529, 0.0639618, 0.0896622, 0.165544, 0.38178, 0.611942", \
-          "0.0445371, 0.0535885, 0.0641328, 0.0898449, 0.165733, 0.381835, 0.61194", \
-          "0.0445395, 0.0536066, 0.0641306, 0.08985, 0.16581, 0.382009, 0.611973", \
-          "0.0445968, 0.0536389, 0.0641014, 0.0898992, 0.165966, 0.382351, 0.612142", \
-          "0.04465, 0.0536152, 0.06412, 0.0899224, 0.165984, 0.382094, 0.612158", \
-          "0.0448628, 0.0538955, 0.0643015, 0.090126, 0.166023, 0.382452, 0.612329", \
-          "0.0453113, 0.0543543, 0.0648299, 0.0905207, 0.166467, 0.382612, 0.612302" \
+          "0.0444281, 0.0534498, 0.0639539, 0.089661, 0.165544, 0.381786, 0.611938", \
+          "0.0444317, 0.0534485, 0.0639626, 0.0896807, 0.165565, 0.381836, 0.611835", \
+          "0.0444382, 0.0534661, 0.063978, 0.0896879, 0.165588, 0.381816, 0.611988", \
+          "0.0444669, 0.0534869, 0.0639943, 0.0897119, 0.165608, 0.381846, 0.611992", \
+          "0.0445402, 0.0535417, 0.0640377, 0.0897154, 0.165538, 0.381805, 0.61195", \
+          "0.044729, 0.0537262, 0.0642226, 0.0898939, 0.165619, 0.381729, 0.611832", \
+          "0.0452109, 0.0541887, 0.0646772, 0.0903261, 0.165966, 0.3819, 0.612097" \
           );
         }
         cell_fall (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.308441, 0.318921, 0.329641, 0.352453, 0.403084, 0.5079, 0.605052", \
-          "0.341349, 0.351656, 0.362374, 0.385199, 0.435858, 0.540669, 0.637802", \
-          "0.369705, 0.380015, 0.390734, 0.413557, 0.464271, 0.569118, 0.666266", \
-          "0.413749, 0.424062, 0.43478, 0.457593, 0.508298, 0.613441, 0.710746", \
-          "0.475555, 0.485872, 0.496579, 0.519378, 0.570114, 0.675241, 0.772471", \
-          "0.561786, 0.572101, 0.582812, 0.605652, 0.656348, 0.761406, 0.85861", \
-          "0.682478, 0.692799, 0.703537, 0.726393, 0.77709, 0.882152, 0.979371" \
+          "0.308621, 0.318927, 0.329642, 0.352453, 0.40308, 0.507865, 0.604936", \
+          "0.341331, 0.351642, 0.362363, 0.385178, 0.435811, 0.540659, 0.637839", \
+          "0.369677, 0.379983, 0.3907, 0.413521, 0.464164, 0.569017, 0.666209", \
+          "0.41369, 0.424027, 0.434741, 0.457555, 0.5082, 0.613053, 0.710255", \
+          "0.475562, 0.485888, 0.49656, 0.519387, 0.570005, 0.67482, 0.772081", \
+          "0.561827, 0.572129, 0.582781, 0.605613, 0.65621, 0.761057, 0.858295", \
+          "0.682458, 0.692772, 0.703455, 0.726306, 0.776989, 0.881887, 0.979078" \
           );
         }
         fall_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.0665609, 0.0749388, 0.0850291, 0.109483, 0.174908, 0.34648, 0.527119", \
-          "0.0666241, 0.0749686, 0.0851138, 0.10963, 0.175139, 0.346489, 0.527067", \
-          "0.0666386, 0.075002, 0.0851181, 0.109632, 0.175282, 0.346809, 0.527259", \
-          "0.0666005, 0.075033, 0.0851225, 0.109648, 0.175303, 0.346912, 0.527574", \
-          "0.0666859, 0.0750061, 0.0851453, 0.10967, 0.175285, 0.347166, 0.527543", \
-          "0.0668362, 0.0752187, 0.0853181, 0.10982, 0.175399, 0.347084, 0.527441", \
-          "0.0672891, 0.0756747, 0.085765, 0.110202, 0.175791, 0.34727, 0.527686" \
+          "0.0665531, 0.0749352, 0.0850262, 0.109488, 0.174914, 0.346489, 0.527128", \
+          "0.0665539, 0.0749334, 0.0850332, 0.109495, 0.174935, 0.346496, 0.527174", \
+          "0.0665571, 0.07494, 0.0850312, 0.109497, 0.174939, 0.346547, 0.52721", \
+          "0.0665592, 0.0749481, 0.0850389, 0.109506, 0.17495, 0.346562, 0.527239", \
+          "0.0665975, 0.0749791, 0.085052, 0.109552, 0.174995, 0.346533, 0.52721", \
+          "0.0667458, 0.0751168, 0.085184, 0.109644, 0.175029, 0.346542, 0.527207", \
+          "0.0672393, 0.0755907, 0.0856324, 0.110046, 0.175376, 0.346718, 0.527258" \
           );
         }
       }
@@ -166,24 +172,24 @@ library (ivrclk_fast_1p32V_m40C) {
         related_pin : "A";
         rise_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0304511, 0.033374, 0.0374749, 0.0490405, 0.0852645, 0.185831, 0.290402", \
-          "0.0301215, 0.0329815, 0.0370808, 0.0486466, 0.0848684, 0.185431, 0.290002", \
-          "0.0300947, 0.0329551, 0.0370545, 0.0486216, 0.0848577, 0.185427, 0.289996", \
-          "0.0304279, 0.0332869, 0.0373856, 0.0489509, 0.0851835, 0.185756, 0.290428", \
-          "0.0315917, 0.0344482, 0.0385461, 0.0501107, 0.0863249, 0.186916, 0.291464", \
-          "0.0345365, 0.0373856, 0.041477, 0.0530335, 0.0892465, 0.189858, 0.2944", \
-          "0.0411722, 0.0440045, 0.0480831, 0.0596223, 0.0958159, 0.196398, 0.301017" \
+          "0.0305158, 0.0333754, 0.0374747, 0.0490399, 0.0852645, 0.185831, 0.290365", \
+          "0.0301185, 0.032978, 0.0370774, 0.0486431, 0.0848671, 0.185436, 0.289994", \
+          "0.0300912, 0.0329506, 0.0370496, 0.0486149, 0.0848393, 0.185411, 0.289981", \
+          "0.0304223, 0.0332816, 0.0373802, 0.0489442, 0.0851677, 0.185735, 0.290321", \
+          "0.0315894, 0.0344458, 0.0385372, 0.0500947, 0.0863104, 0.186892, 0.291474", \
+          "0.0345347, 0.0373792, 0.0414705, 0.0530232, 0.0892241, 0.189801, 0.294392", \
+          "0.0411662, 0.0439956, 0.0480749, 0.0596119, 0.0957961, 0.196362, 0.300966" \
           );
         }
         fall_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0339649, 0.0297253, 0.024516, 0.0120612, -0.0240576, -0.124145, -0.2286", \
-          "0.0342239, 0.0294594, 0.0242209, 0.0117603, -0.0243704, -0.124462, -0.228918", \
-          "0.0342642, 0.0294925, 0.0242458, 0.0117873, -0.0243415, -0.124431, -0.228886", \
-          "0.0346327, 0.0298585, 0.0246092, 0.0121421, -0.0239742, -0.124018, -0.22852", \
-          "0.035819, 0.0310422, 0.0257909, 0.0133196, -0.0228071, -0.122887, -0.227345", \
-          "0.0387635, 0.0339829, 0.0287276, 0.0162504, -0.0198894, -0.119971, -0.224408", \
-          "0.0454089, 0.0406175, 0.0353511, 0.0228508, -0.0133234, -0.113421, -0.217846" \
+          "0.0345567, 0.0297808, 0.0245318, 0.0120643, -0.0240585, -0.124146, -0.228597", \
+          "0.0342514, 0.0294764, 0.0242283, 0.0117616, -0.0243621, -0.124449, -0.228883", \
+          "0.0342688, 0.0294929, 0.0242437, 0.0117769, -0.0243438, -0.124432, -0.22889", \
+          "0.0346284, 0.0298556, 0.0246057, 0.0121366, -0.0239894, -0.124074, -0.228526", \
+          "0.0358168, 0.0310419, 0.0257878, 0.0133192, -0.0228191, -0.122908, -0.227353", \
+          "0.0387639, 0.0339851, 0.0287255, 0.0162467, -0.0199068, -0.119997, -0.224441", \
+          "0.0454036, 0.0406143, 0.0353439, 0.0228457, -0.0133333, -0.113432, -0.217871" \
           );
         }
       }

@@ -1,5 +1,5 @@
 /*
- * ivrclk_hold_2 at ss (ivrclk_slow_1p08V_125C): written by ivrclk.liberty from our
+ * ivrclk_hold_2 at ss (ivrclk_hold_2_slow_1p08V_125C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/comb.py); do not edit, run `python -m ivrclk.liberty --update`.
  * Netlist: build/cells/ivrclk_hold_2/pex/ivrclk_hold_2.pex.spice (extracted, sha256 50f911ff0c67de8a).  Area: views/lef/ivrclk_hold_2.lef SIZE 7.2 BY 3.78.
  * Corner: mos_ss, VDD 1.08 V, 125 C.  Function: X = A.
@@ -16,11 +16,17 @@
  * the range the benches measured.
  * Bench: one transient per table point gives both edges: from a DC operating point the input ramps
  * to its other level, the output settles, the input ramps back, the output settles; the other inputs
- * are held at the arc's state.  Settled: the output within 0.5% of VDD of its rail before the ramp
- * back and at the end (else the wait after each ramp doubles, from 0.5 ns); the output crosses VDD/2
- * exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or
- * the output's measured one) / 20, within [0.5, 20] ps; a run whose output edge was faster than its step
- * allowed is run again at the step it needs.
+ * are held at the arc's state.  Settled (tolerance 0.5% of VDD): the output at its rail before the ramp back
+ * and at the end, and there every internal net of the cell (the hand CDL's nets, probed inside the
+ * instance) whose DC level in that input state is at a rail: within the tolerance of that level, or
+ * (charge on a node no device drives) moving by no more than it over the last half of the wait; a net
+ * whose DC level lies between the rails (a leakage balance) is not waited for.  The output alone is
+ * not enough: it reaches its rail while long-channel stages behind it still move.  Else the wait
+ * after each ramp doubles, from 0.5 ns.  The output crosses VDD/2 exactly twice.
+ * .tran maximum step: the output's measured 10-90% edge / 60, the input ramp's / 4, at most
+ * 12 ps, at least 0.25 ps; a run whose output edge was faster than its step allowed
+ * is run again at the step it needs (hold_1 at ss against a 0.25 ps step: delays within 0.022%,
+ * transitions within 0.053%, supply energies within 0.035%).
  * Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of
  * VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start
  * to the next ramp's start, or to the end), less the DC static current of the state that half ends
@@ -36,7 +42,7 @@
  * Leakage: VDD*I(VDD) at the DC operating point of each input state (not the tail of a transient),
  * the output checked at the function's level; cell_leakage_power is the mean over the states.
  */
-library (ivrclk_slow_1p08V_125C) {
+library (ivrclk_hold_2_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -101,9 +107,9 @@ library (ivrclk_slow_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00146947;
-      rise_capacitance : 0.00146923;
-      fall_capacitance : 0.0014697;
+      capacitance : 0.00146749;
+      rise_capacitance : 0.00146719;
+      fall_capacitance : 0.0014678;
       max_transition : 3.3432;
     }
     pin (X) {
@@ -119,46 +125,46 @@ library (ivrclk_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.667998, 0.692423, 0.716039, 0.764663, 0.877217, 1.14026, 1.40379", \
-          "0.705019, 0.729443, 0.753061, 0.801684, 0.91423, 1.17727, 1.4408", \
-          "0.738469, 0.762903, 0.78652, 0.835163, 0.947697, 1.21069, 1.4742", \
-          "0.800101, 0.824546, 0.84817, 0.896849, 1.00957, 1.27245, 1.53596", \
-          "0.897132, 0.921581, 0.945207, 0.993889, 1.10661, 1.36957, 1.63304", \
-          "1.0375, 1.06194, 1.08558, 1.13429, 1.24702, 1.50997, 1.77344", \
-          "1.23076, 1.25523, 1.2789, 1.32764, 1.44038, 1.70324, 1.96683" \
+          "0.667991, 0.692415, 0.716022, 0.764628, 0.877122, 1.14009, 1.40363", \
+          "0.70503, 0.729457, 0.753074, 0.801696, 0.91423, 1.17714, 1.44069", \
+          "0.738464, 0.762899, 0.786519, 0.835137, 0.947691, 1.21069, 1.47421", \
+          "0.800092, 0.824517, 0.848133, 0.896757, 1.00933, 1.27241, 1.53592", \
+          "0.897116, 0.921538, 0.945154, 0.993789, 1.10636, 1.36945, 1.63297", \
+          "1.03749, 1.06188, 1.0855, 1.13414, 1.24678, 1.50988, 1.77341", \
+          "1.23061, 1.25512, 1.27879, 1.3275, 1.4401, 1.70318, 1.96675" \
           );
         }
         rise_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.111625, 0.134542, 0.159867, 0.221222, 0.400418, 0.90733, 1.44688", \
-          "0.111771, 0.134863, 0.16005, 0.221347, 0.400504, 0.907355, 1.44688", \
-          "0.111911, 0.134783, 0.160293, 0.221512, 0.400613, 0.90734, 1.44685", \
-          "0.111854, 0.134835, 0.16022, 0.221423, 0.400998, 0.90736, 1.44672", \
-          "0.111837, 0.134909, 0.160297, 0.221744, 0.401143, 0.907456, 1.44683", \
-          "0.112062, 0.135068, 0.160425, 0.221713, 0.400989, 0.907498, 1.44687", \
-          "0.112401, 0.135498, 0.160835, 0.222056, 0.401503, 0.907295, 1.44684" \
+          "0.111659, 0.134553, 0.159877, 0.221231, 0.40043, 0.907302, 1.44682", \
+          "0.111656, 0.134566, 0.159906, 0.221274, 0.4005, 0.907312, 1.44683", \
+          "0.111665, 0.134577, 0.159892, 0.221277, 0.400503, 0.907374, 1.44684", \
+          "0.111653, 0.134563, 0.159918, 0.221262, 0.400477, 0.907382, 1.44687", \
+          "0.111695, 0.134612, 0.159922, 0.221286, 0.400485, 0.907409, 1.44689", \
+          "0.111804, 0.134723, 0.160047, 0.221405, 0.400597, 0.907433, 1.44691", \
+          "0.11228, 0.135115, 0.160416, 0.22166, 0.400471, 0.907158, 1.44687" \
           );
         }
         cell_fall (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.716858, 0.745282, 0.771409, 0.824374, 0.940079, 1.185, 1.41739", \
-          "0.754932, 0.7817, 0.807813, 0.860777, 0.976485, 1.2214, 1.45379", \
-          "0.78992, 0.816695, 0.842803, 0.895764, 1.01148, 1.2564, 1.48877", \
-          "0.85899, 0.885757, 0.911876, 0.964866, 1.08066, 1.32557, 1.55796", \
-          "0.979821, 1.0066, 1.03271, 1.08569, 1.20154, 1.44645, 1.67883", \
-          "1.15715, 1.18394, 1.21007, 1.26306, 1.37891, 1.6238, 1.85619", \
-          "1.40214, 1.42893, 1.455, 1.50799, 1.62383, 1.86873, 2.10111" \
+          "0.718533, 0.745308, 0.771413, 0.824363, 0.940003, 1.18485, 1.41724", \
+          "0.75496, 0.781742, 0.807847, 0.8608, 0.976484, 1.22133, 1.4537", \
+          "0.789917, 0.816694, 0.842819, 0.895787, 1.01147, 1.25639, 1.48878", \
+          "0.858961, 0.885737, 0.911857, 0.964828, 1.08053, 1.32548, 1.55787", \
+          "0.979779, 1.00656, 1.03267, 1.08564, 1.20136, 1.44631, 1.67869", \
+          "1.15708, 1.18386, 1.20998, 1.26301, 1.37867, 1.62362, 1.856", \
+          "1.40215, 1.42883, 1.4549, 1.50793, 1.62363, 1.86856, 2.10087" \
           );
         }
         fall_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.144456, 0.166197, 0.189674, 0.243667, 0.389579, 0.781042, 1.19646", \
-          "0.14467, 0.166461, 0.189852, 0.243839, 0.389652, 0.781077, 1.19648", \
-          "0.144587, 0.166407, 0.1899, 0.244124, 0.389808, 0.781176, 1.19649", \
-          "0.144665, 0.166391, 0.190027, 0.244152, 0.390162, 0.781377, 1.19652", \
-          "0.144693, 0.166411, 0.18992, 0.244119, 0.390452, 0.781437, 1.19667", \
-          "0.144798, 0.166575, 0.190093, 0.244036, 0.390491, 0.781419, 1.19665", \
-          "0.145001, 0.166788, 0.190334, 0.244451, 0.390657, 0.781603, 1.19678" \
+          "0.14447, 0.166208, 0.189684, 0.243687, 0.389589, 0.781025, 1.19642", \
+          "0.144469, 0.166208, 0.189697, 0.243712, 0.389688, 0.781164, 1.19652", \
+          "0.14447, 0.166219, 0.189695, 0.243712, 0.389638, 0.781201, 1.19653", \
+          "0.144476, 0.166219, 0.1897, 0.243708, 0.389672, 0.781196, 1.19652", \
+          "0.144476, 0.166223, 0.189715, 0.243724, 0.389705, 0.781183, 1.19653", \
+          "0.144562, 0.166305, 0.18979, 0.243811, 0.389762, 0.781237, 1.19655", \
+          "0.144794, 0.166493, 0.189935, 0.24393, 0.389792, 0.781255, 1.19649" \
           );
         }
       }
@@ -166,24 +172,24 @@ library (ivrclk_slow_1p08V_125C) {
         related_pin : "A";
         rise_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0180799, 0.0205246, 0.0234538, 0.03137, 0.055761, 0.123187, 0.193228", \
-          "0.0181265, 0.0203823, 0.0233103, 0.0312262, 0.0556167, 0.123043, 0.193083", \
-          "0.0180122, 0.0202679, 0.0231951, 0.0311068, 0.0554954, 0.122921, 0.192961", \
-          "0.0178767, 0.0201341, 0.0230625, 0.0309796, 0.0553848, 0.122807, 0.192848", \
-          "0.017811, 0.0200676, 0.0229956, 0.0309118, 0.0553021, 0.122728, 0.192771", \
-          "0.0179428, 0.0201979, 0.0231248, 0.0310383, 0.0554146, 0.122842, 0.192885", \
-          "0.0185051, 0.0207586, 0.0236844, 0.0315972, 0.0559819, 0.123402, 0.193448" \
+          "0.0182693, 0.0205258, 0.0234548, 0.031369, 0.055758, 0.123173, 0.193214", \
+          "0.0181289, 0.0203852, 0.0233134, 0.0312288, 0.0556169, 0.123039, 0.193079", \
+          "0.0180129, 0.0202695, 0.0231975, 0.0311128, 0.0555021, 0.122922, 0.192963", \
+          "0.017876, 0.0201323, 0.0230601, 0.0309759, 0.0553671, 0.122796, 0.192837", \
+          "0.0178096, 0.0200663, 0.0229941, 0.0309096, 0.0552997, 0.122725, 0.192767", \
+          "0.0179424, 0.0201958, 0.0231222, 0.0310366, 0.055425, 0.122848, 0.192892", \
+          "0.0185023, 0.0207555, 0.0236808, 0.0315922, 0.0559722, 0.123397, 0.193447" \
           );
         }
         fall_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0188796, 0.0169218, 0.0139328, 0.00615132, -0.0177238, -0.0846244, -0.154531", \
-          "0.019371, 0.0167857, 0.0137841, 0.00600222, -0.0178733, -0.0847737, -0.15468", \
-          "0.0192914, 0.0167022, 0.0136989, 0.0059161, -0.0179606, -0.0848625, -0.154768", \
-          "0.0191786, 0.016587, 0.013583, 0.0058007, -0.018079, -0.084983, -0.154891", \
-          "0.0191068, 0.0165144, 0.0135092, 0.00572543, -0.018153, -0.0850518, -0.154958", \
-          "0.0192204, 0.0166267, 0.0136213, 0.00583571, -0.0180453, -0.0849469, -0.154854", \
-          "0.0197631, 0.0171677, 0.0141602, 0.00637123, -0.0175162, -0.0844195, -0.154321" \
+          "0.0195354, 0.0169421, 0.0139357, 0.00615175, -0.0177218, -0.0846237, -0.154531", \
+          "0.0193848, 0.0167918, 0.0137865, 0.00600223, -0.0178733, -0.0847749, -0.154682", \
+          "0.0192981, 0.016705, 0.0137002, 0.00591567, -0.0179601, -0.0848631, -0.15477", \
+          "0.019181, 0.0165879, 0.0135829, 0.00579865, -0.0180776, -0.0849787, -0.154885", \
+          "0.0191056, 0.0165127, 0.013508, 0.00572359, -0.0181543, -0.0850564, -0.154962", \
+          "0.0192175, 0.0166233, 0.0136174, 0.00583325, -0.0180495, -0.0849517, -0.154856", \
+          "0.0197639, 0.0171653, 0.0141571, 0.00636842, -0.0175221, -0.0844229, -0.154324" \
           );
         }
       }

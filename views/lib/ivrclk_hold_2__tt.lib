@@ -1,5 +1,5 @@
 /*
- * ivrclk_hold_2 at tt (ivrclk_typ_1p20V_25C): written by ivrclk.liberty from our
+ * ivrclk_hold_2 at tt (ivrclk_hold_2_typ_1p20V_25C): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/comb.py); do not edit, run `python -m ivrclk.liberty --update`.
  * Netlist: build/cells/ivrclk_hold_2/pex/ivrclk_hold_2.pex.spice (extracted, sha256 50f911ff0c67de8a).  Area: views/lef/ivrclk_hold_2.lef SIZE 7.2 BY 3.78.
  * Corner: mos_tt, VDD 1.2 V, 25 C.  Function: X = A.
@@ -16,11 +16,17 @@
  * the range the benches measured.
  * Bench: one transient per table point gives both edges: from a DC operating point the input ramps
  * to its other level, the output settles, the input ramps back, the output settles; the other inputs
- * are held at the arc's state.  Settled: the output within 0.5% of VDD of its rail before the ramp
- * back and at the end (else the wait after each ramp doubles, from 0.5 ns); the output crosses VDD/2
- * exactly twice.  .tran maximum step: the fastest edge of the run (the input ramp's 10-90% time or
- * the output's measured one) / 20, within [0.5, 20] ps; a run whose output edge was faster than its step
- * allowed is run again at the step it needs.
+ * are held at the arc's state.  Settled (tolerance 0.5% of VDD): the output at its rail before the ramp back
+ * and at the end, and there every internal net of the cell (the hand CDL's nets, probed inside the
+ * instance) whose DC level in that input state is at a rail: within the tolerance of that level, or
+ * (charge on a node no device drives) moving by no more than it over the last half of the wait; a net
+ * whose DC level lies between the rails (a leakage balance) is not waited for.  The output alone is
+ * not enough: it reaches its rail while long-channel stages behind it still move.  Else the wait
+ * after each ramp doubles, from 0.5 ns.  The output crosses VDD/2 exactly twice.
+ * .tran maximum step: the output's measured 10-90% edge / 60, the input ramp's / 4, at most
+ * 12 ps, at least 0.25 ps; a run whose output edge was faster than its step allowed
+ * is run again at the step it needs (hold_1 at ss against a 0.25 ps step: delays within 0.022%,
+ * transitions within 0.053%, supply energies within 0.035%).
  * Power convention (the flop's, ivrclk_sccerg_1): energies are VDD supply energy, the integral of
  * VDD*i(VDD), over the half of the transient that holds the output edge (from the input ramp's start
  * to the next ramp's start, or to the end), less the DC static current of the state that half ends
@@ -36,7 +42,7 @@
  * Leakage: VDD*I(VDD) at the DC operating point of each input state (not the tail of a transient),
  * the output checked at the function's level; cell_leakage_power is the mean over the states.
  */
-library (ivrclk_typ_1p20V_25C) {
+library (ivrclk_hold_2_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -101,9 +107,9 @@ library (ivrclk_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00155913;
-      rise_capacitance : 0.0015643;
-      fall_capacitance : 0.00155395;
+      capacitance : 0.00155869;
+      rise_capacitance : 0.00156392;
+      fall_capacitance : 0.00155346;
       max_transition : 3.3432;
     }
     pin (X) {
@@ -119,46 +125,46 @@ library (ivrclk_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.417426, 0.431971, 0.446203, 0.475829, 0.54575, 0.712759, 0.881341", \
-          "0.45195, 0.466503, 0.48074, 0.510372, 0.580279, 0.747277, 0.915851", \
-          "0.481236, 0.495793, 0.510032, 0.539691, 0.609715, 0.776666, 0.945181", \
-          "0.5284, 0.542953, 0.557201, 0.586866, 0.656966, 0.824105, 0.992655", \
-          "0.596943, 0.611506, 0.625757, 0.655421, 0.725496, 0.892798, 1.0612", \
-          "0.690887, 0.705456, 0.71971, 0.749389, 0.819469, 0.986683, 1.15519", \
-          "0.813496, 0.828097, 0.842398, 0.872144, 0.942291, 1.10945, 1.27797" \
+          "0.417427, 0.431973, 0.446206, 0.475824, 0.545724, 0.712623, 0.881166", \
+          "0.45195, 0.4665, 0.480733, 0.510358, 0.580279, 0.747281, 0.915789", \
+          "0.48123, 0.495777, 0.510011, 0.539637, 0.609568, 0.776615, 0.945178", \
+          "0.528384, 0.542932, 0.557168, 0.586793, 0.656734, 0.823795, 0.99246", \
+          "0.596882, 0.611454, 0.6257, 0.655354, 0.725299, 0.892358, 1.06102", \
+          "0.690856, 0.705381, 0.719633, 0.749302, 0.819236, 0.986291, 1.15493", \
+          "0.813395, 0.828021, 0.842328, 0.872048, 0.94203, 1.10909, 1.27777" \
           );
         }
         rise_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.0657724, 0.0800467, 0.0960413, 0.135269, 0.25212, 0.585502, 0.940052", \
-          "0.0658668, 0.0802283, 0.0961325, 0.135495, 0.252237, 0.585523, 0.940049", \
-          "0.0659571, 0.0802411, 0.0962688, 0.135539, 0.252383, 0.585582, 0.939999", \
-          "0.0659656, 0.0802019, 0.0962308, 0.135428, 0.252453, 0.585815, 0.939921", \
-          "0.0660408, 0.0803662, 0.096394, 0.135563, 0.252618, 0.58575, 0.940036", \
-          "0.0662329, 0.0805285, 0.0964092, 0.135785, 0.252711, 0.585842, 0.940109", \
-          "0.0665911, 0.080845, 0.0969066, 0.135999, 0.252958, 0.586115, 0.939876" \
+          "0.0657837, 0.080045, 0.096044, 0.135279, 0.252133, 0.585497, 0.94", \
+          "0.0657814, 0.080052, 0.0960655, 0.13529, 0.25218, 0.585521, 0.939795", \
+          "0.0657854, 0.0800669, 0.0960692, 0.135298, 0.252149, 0.585574, 0.939985", \
+          "0.0658024, 0.0800786, 0.0960689, 0.135315, 0.252156, 0.585578, 0.940095", \
+          "0.0658938, 0.0801552, 0.0961625, 0.135389, 0.252231, 0.585537, 0.940097", \
+          "0.0660224, 0.0802882, 0.0962556, 0.135419, 0.252109, 0.585505, 0.940051", \
+          "0.066434, 0.0806681, 0.0966433, 0.135793, 0.252339, 0.585504, 0.939907" \
           );
         }
         cell_fall (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.45505, 0.471533, 0.487978, 0.521602, 0.594647, 0.746686, 0.88894", \
-          "0.489979, 0.506467, 0.522903, 0.556514, 0.629563, 0.781594, 0.923847", \
-          "0.522978, 0.53947, 0.555912, 0.589544, 0.662654, 0.814684, 0.956932", \
-          "0.582828, 0.599314, 0.615754, 0.649404, 0.722549, 0.874759, 1.01699", \
-          "0.672782, 0.689265, 0.705707, 0.739343, 0.812531, 0.964742, 1.10698", \
-          "0.797404, 0.813885, 0.830336, 0.863938, 0.937092, 1.08931, 1.23155", \
-          "0.966825, 0.983342, 0.999813, 1.03349, 1.10655, 1.25872, 1.40096" \
+          "0.455046, 0.471531, 0.487969, 0.521588, 0.594614, 0.746553, 0.888776", \
+          "0.489976, 0.506462, 0.522905, 0.556531, 0.629567, 0.781608, 0.923865", \
+          "0.52296, 0.539453, 0.555892, 0.589518, 0.662569, 0.814633, 0.956932", \
+          "0.582798, 0.599282, 0.615727, 0.649356, 0.722408, 0.874489, 1.01681", \
+          "0.672787, 0.689275, 0.705712, 0.739329, 0.812338, 0.964382, 1.10678", \
+          "0.7974, 0.813915, 0.83032, 0.863927, 0.936924, 1.08895, 1.23136", \
+          "0.96685, 0.983246, 0.999684, 1.03333, 1.10643, 1.25851, 1.40084" \
           );
         }
         fall_transition (ivrclk_delay_slew_x_load) {
           values ( \
-          "0.092825, 0.106157, 0.121111, 0.155485, 0.246973, 0.489087, 0.74478", \
-          "0.0929019, 0.106301, 0.121311, 0.155711, 0.247077, 0.489151, 0.74481", \
-          "0.0929378, 0.106284, 0.121315, 0.1556, 0.247454, 0.489209, 0.744845", \
-          "0.0929429, 0.106289, 0.121231, 0.155756, 0.247524, 0.489686, 0.745193", \
-          "0.0929537, 0.106303, 0.121294, 0.155803, 0.247278, 0.489699, 0.745011", \
-          "0.0930538, 0.106376, 0.121401, 0.155697, 0.247455, 0.489854, 0.745225", \
-          "0.093399, 0.106773, 0.121692, 0.156188, 0.24768, 0.48986, 0.745117" \
+          "0.092824, 0.106162, 0.121119, 0.155495, 0.246985, 0.489106, 0.744754", \
+          "0.0928281, 0.106164, 0.121123, 0.155514, 0.24702, 0.489138, 0.744863", \
+          "0.092826, 0.106163, 0.12113, 0.155514, 0.247022, 0.489132, 0.744759", \
+          "0.092831, 0.106169, 0.121126, 0.155516, 0.247039, 0.489197, 0.744896", \
+          "0.0928628, 0.106202, 0.121155, 0.155531, 0.247041, 0.489161, 0.744854", \
+          "0.0929231, 0.106258, 0.121213, 0.155561, 0.247051, 0.4892, 0.744941", \
+          "0.0933036, 0.106612, 0.121551, 0.155878, 0.247289, 0.489241, 0.744922" \
           );
         }
       }
@@ -166,24 +172,24 @@ library (ivrclk_typ_1p20V_25C) {
         related_pin : "A";
         rise_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0233848, 0.0260867, 0.0296684, 0.0394087, 0.0694934, 0.152703, 0.239157", \
-          "0.0230996, 0.0258017, 0.0293826, 0.0391178, 0.0692006, 0.15241, 0.238863", \
-          "0.0229385, 0.0256416, 0.0292231, 0.0389666, 0.0690641, 0.15227, 0.238723", \
-          "0.0228503, 0.0255532, 0.0291341, 0.0388741, 0.0689573, 0.152203, 0.238652", \
-          "0.0229991, 0.025701, 0.0292816, 0.0390246, 0.0691268, 0.152426, 0.238882", \
-          "0.023674, 0.0263736, 0.0299532, 0.0396893, 0.0697746, 0.15298, 0.239438", \
-          "0.0254855, 0.028179, 0.0317545, 0.0414876, 0.0715607, 0.154775, 0.241234" \
+          "0.0233849, 0.0260875, 0.0296684, 0.0394092, 0.0694937, 0.152691, 0.239133", \
+          "0.0231, 0.0258029, 0.0293838, 0.0391235, 0.0692065, 0.152407, 0.238824", \
+          "0.0229366, 0.0256402, 0.0292208, 0.0389608, 0.0690455, 0.152261, 0.238701", \
+          "0.0228482, 0.0255508, 0.0291317, 0.0388717, 0.0689554, 0.152167, 0.238624", \
+          "0.0229945, 0.0256966, 0.0292765, 0.0390162, 0.0690997, 0.152315, 0.238787", \
+          "0.0236724, 0.0263683, 0.0299457, 0.0396813, 0.0697558, 0.152972, 0.239435", \
+          "0.0254805, 0.0281744, 0.0317496, 0.0414812, 0.0715454, 0.154757, 0.241227" \
           );
         }
         fall_power (ivrclk_power_slew_x_load) {
           values ( \
-          "0.0254384, 0.0219629, 0.0181253, 0.00840905, -0.0211067, -0.103707, -0.190011", \
-          "0.025188, 0.0217313, 0.017875, 0.00815905, -0.0213586, -0.103959, -0.190263", \
-          "0.0250824, 0.0216209, 0.0177611, 0.00803885, -0.0214608, -0.104064, -0.190372", \
-          "0.0250107, 0.0215476, 0.0176843, 0.00796432, -0.0215449, -0.104151, -0.190471", \
-          "0.0251554, 0.0216896, 0.0178262, 0.0081035, -0.0214141, -0.104011, -0.190314", \
-          "0.0258229, 0.0223557, 0.0184911, 0.00876493, -0.020761, -0.103363, -0.189661", \
-          "0.0276306, 0.0241589, 0.0202893, 0.0105543, -0.01899, -0.101586, -0.187882" \
+          "0.0254381, 0.0219719, 0.0181249, 0.00840773, -0.0211095, -0.103707, -0.190013", \
+          "0.0251934, 0.0217322, 0.0178759, 0.00815735, -0.0213585, -0.103963, -0.190258", \
+          "0.0250802, 0.0216208, 0.01776, 0.00803909, -0.0214783, -0.104078, -0.190366", \
+          "0.0250084, 0.0215446, 0.0176823, 0.00796084, -0.0215579, -0.104156, -0.19047", \
+          "0.0251544, 0.021689, 0.017825, 0.00810014, -0.021424, -0.104027, -0.19032", \
+          "0.0258215, 0.0223577, 0.0184909, 0.00876277, -0.0207708, -0.103371, -0.189667", \
+          "0.0276288, 0.0241542, 0.0202849, 0.0105496, -0.0189963, -0.101597, -0.18789" \
           );
         }
       }

@@ -14,7 +14,7 @@ module ivrclk_hold_2 (A, X);
     // ivrclk_hold_2__tt.lib: each number is cell_rise / cell_fall at the table point of the smallest load
     // and the smallest input transition
     // A -> X (positive_unate): at index_1=0.0186 (input_net_transition), index_2=0.001 (total_output_net_capacitance)
-    (A => X) = (0.4174, 0.4551);
+    (A => X) = (0.4174, 0.4550);
   endspecify
 endmodule
 `endcelldefine

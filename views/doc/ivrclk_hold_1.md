@@ -9,10 +9,10 @@ Netlist characterized: `build/cells/ivrclk_hold_1/pex/ivrclk_hold_1.pex.spice` (
 | figure | tt | ss |
 |---|---|---|
 | area (um^2) | 23.5872 | 23.5872 |
-| delay A->X, X rising (ps) | 478.9 | 768.4 |
-| delay A->X, X falling (ps) | 508.6 | 811.5 |
-| X transition rise / fall (ps) | 96.5 / 116.5 | 161.5 / 187.7 |
-| A capacitance (fF) | 1.562 | 1.459 |
+| delay A->X, X rising (ps) | 479.0 | 768.5 |
+| delay A->X, X falling (ps) | 508.7 | 811.6 |
+| X transition rise / fall (ps) | 96.4 / 116.4 | 161.3 / 187.6 |
+| A capacitance (fF) | 1.562 | 1.455 |
 | leakage, mean of states (pW) | 204.6 | 779.9 |
 
 ## Beside the kit's delay gates (tt, ss, all extracted, one bench)

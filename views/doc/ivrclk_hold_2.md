@@ -9,10 +9,10 @@ Netlist characterized: `build/cells/ivrclk_hold_2/pex/ivrclk_hold_2.pex.spice` (
 | figure | tt | ss |
 |---|---|---|
 | area (um^2) | 27.216 | 27.216 |
-| delay A->X, X rising (ps) | 468.5 | 732.7 |
-| delay A->X, X falling (ps) | 507.6 | 783.8 |
-| X transition rise / fall (ps) | 80.2 / 106.3 | 134.8 / 166.4 |
-| A capacitance (fF) | 1.559 | 1.469 |
+| delay A->X, X rising (ps) | 466.5 | 729.5 |
+| delay A->X, X falling (ps) | 506.5 | 781.7 |
+| X transition rise / fall (ps) | 80.1 / 106.2 | 134.6 / 166.2 |
+| A capacitance (fF) | 1.559 | 1.467 |
 | leakage, mean of states (pW) | 385.3 | 1780.5 |
 
 ## Beside the kit's delay gates (tt, ss, all extracted, one bench)
