@@ -99,14 +99,17 @@ def test_generated_make_vars_match_spec():
 
 
 @pytest.mark.parametrize("cell", [c.name for c in block.cells_mod.flops()])
-def test_our_flop_liberty_goes_to_its_orfs_corner(cell):
+def test_our_liberty_goes_to_its_orfs_corner(cell):
+    """The flop's and the block's delay cell's views, each corner's Liberty to that ORFS corner."""
     flop = block.cell_flop(block.cells_mod.cell(cell))
+    dly = block.delay_cell()
     v = _mk_vars(block.generated_mk(flop))
     for name, c in spec()["corners"].items():
-        assert v[f"ADDITIONAL_{c['orfs'].upper()}_LIBS"] == str(flop.libs[name])
+        assert v[f"ADDITIONAL_{c['orfs'].upper()}_LIBS"].split() == [str(flop.libs[name]), str(dly.libs[name])]
         assert flop.libs[name].name == f"{cell}__{name}.lib"
-    assert v["ADDITIONAL_LEFS"] == str(flop.lef)
-    assert v["ADDITIONAL_GDS"] == str(flop.gds)
+        assert dly.libs[name].name == f"{dly.name}__{name}.lib"
+    assert v["ADDITIONAL_LEFS"].split() == [str(flop.lef), str(dly.lef)]
+    assert v["ADDITIONAL_GDS"].split() == [str(flop.gds), str(dly.gds)]
 
 
 def expected_rc() -> dict:
