@@ -43,8 +43,18 @@ class BlockError(RuntimeError):
 # --------------------------------------------------------------------------------------------
 # the flop the chain is built from
 # --------------------------------------------------------------------------------------------
+class CellViews:
+    """The files a cell of ours brings to the block (lef, gds, cdl, libs of the dataclass below)."""
+
+    def views(self) -> list:
+        return [p for p in [self.lef, self.gds, self.cdl, *self.libs.values()] if p is not None]
+
+    def missing_views(self) -> list:
+        return [p for p in self.views() if not Path(p).exists()]
+
+
 @dataclass(frozen=True)
-class Flop:
+class Flop(CellViews):
     """One of our flops as the block needs it: pin roles and its files (never a kit cell: the
     block signs off our library)."""
     name: str
@@ -56,12 +66,6 @@ class Flop:
     gds: Path = None
     cdl: Path = None
     libs: dict = field(default_factory=dict)    # spec corner -> Liberty
-
-    def views(self) -> list:
-        return [p for p in [self.lef, self.gds, self.cdl, *self.libs.values()] if p is not None]
-
-    def missing_views(self) -> list:
-        return [p for p in self.views() if not Path(p).exists()]
 
 
 def cell_flop(cell) -> Flop:
@@ -80,7 +84,7 @@ def cell_flop(cell) -> Flop:
 
 
 @dataclass(frozen=True)
-class DelayCell:
+class DelayCell(CellViews):
     """Our hold-fix delay cell as the block needs it (spec.yaml block.delay_cell): pins and files."""
     name: str
     a: str
@@ -89,9 +93,6 @@ class DelayCell:
     gds: Path = None
     cdl: Path = None
     libs: dict = field(default_factory=dict)    # spec corner -> Liberty
-
-    def views(self) -> list:
-        return [p for p in [self.lef, self.gds, self.cdl, *self.libs.values()] if p is not None]
 
 
 def delay_cell() -> DelayCell:
@@ -111,9 +112,8 @@ def delay_cell() -> DelayCell:
         raise BlockError(f"{cell.dir}/manifest.yaml: block.delay_cell {name} needs one input and one output pin")
     d = DelayCell(name, ins[0], outs[0], lef=cell.lef, gds=cell.gds, cdl=cell.cdl_path,
                   libs={c["name"]: cell.liberty(c["name"]) for c in spec_corners()})
-    missing = [p for p in d.views() if not Path(p).exists()]
-    if missing:
-        raise BlockError(f"{name}: missing views " + ", ".join(map(str, missing)) + " (make goldens)")
+    if d.missing_views():
+        raise BlockError(f"{name}: missing views " + ", ".join(map(str, d.missing_views())) + " (make goldens)")
     return d
 
 
