@@ -1,6 +1,7 @@
-"""The routed block: a shift chain of sine-clocked flops placed and routed by ORFS on ihp-sg13g2,
-then checked directly: the sine net carries nothing but flop clock pins, the merged GDS is DRC clean
-with the kit's deck, and it matches its CDL in the kit's LVS.
+"""The routed block: a shift chain of every cell of ours (our flops, our delay cells between them) placed
+and routed by ORFS on ihp-sg13g2, then checked directly: the routed netlist instantiates every cell of
+the registry, the sine net carries nothing but flop clock pins, the merged GDS is DRC clean with the
+kit's deck, and it matches its CDL in the kit's LVS.
 
     .venv/bin/python -m ivrclk.block            # whole flow into build/block, summary on stdout
 
@@ -41,7 +42,7 @@ class BlockError(RuntimeError):
 
 
 # --------------------------------------------------------------------------------------------
-# the flop the chain is built from
+# the cells the chain is built from
 # --------------------------------------------------------------------------------------------
 class CellViews:
     """The files a cell of ours brings to the block (lef, gds, cdl, libs of the dataclass below)."""
@@ -85,7 +86,7 @@ def cell_flop(cell) -> Flop:
 
 @dataclass(frozen=True)
 class DelayCell(CellViews):
-    """Our hold-fix delay cell as the block needs it (spec.yaml block.delay_cell): pins and files."""
+    """One of our delay cells as the block needs it: its signal input and output, and its files."""
     name: str
     a: str
     x: str
@@ -95,36 +96,107 @@ class DelayCell(CellViews):
     libs: dict = field(default_factory=dict)    # spec corner -> Liberty
 
 
-def delay_cell() -> DelayCell:
-    """The block's hold-fix cell: spec.yaml block.delay_cell, a delay cell of our registry with all its views."""
-    name = block_spec().get("delay_cell")
-    if not name:
-        raise BlockError(f"{SPEC_FILE}: block.delay_cell names no cell")
-    try:
-        cell = cells_mod.cell(name)
-    except KeyError as e:
-        raise BlockError(f"{SPEC_FILE}: block.delay_cell: {e}") from None
-    if cell.manifest["kind"] != "delay":
-        raise BlockError(f"{SPEC_FILE}: block.delay_cell {name} is a {cell.manifest['kind']}, not a delay cell")
+def cell_delay(cell) -> DelayCell:
+    """One of our delay cells from the cell registry, with its committed and built views."""
     ins = [p["name"] for p in cell.manifest["pins"] if p["direction"] == "input"]
     outs = [p["name"] for p in cell.manifest["pins"] if p["direction"] == "output"]
     if len(ins) != 1 or len(outs) != 1:
-        raise BlockError(f"{cell.dir}/manifest.yaml: block.delay_cell {name} needs one input and one output pin")
-    d = DelayCell(name, ins[0], outs[0], lef=cell.lef, gds=cell.gds, cdl=cell.cdl_path,
-                  libs={c["name"]: cell.liberty(c["name"]) for c in spec_corners()})
-    if d.missing_views():
-        raise BlockError(f"{name}: missing views " + ", ".join(map(str, d.missing_views())) + " (make goldens)")
-    return d
+        raise BlockError(f"{cell.dir}/manifest.yaml: delay cell {cell.name} needs one input and one output pin "
+                         f"for the block's chain (inputs {ins}, outputs {outs})")
+    return DelayCell(cell.name, ins[0], outs[0], lef=cell.lef, gds=cell.gds, cdl=cell.cdl_path,
+                     libs={c["name"]: cell.liberty(c["name"]) for c in spec_corners()})
 
 
-def block_flop() -> Flop:
-    """Our first flop; its views must all exist (make goldens)."""
-    for c in cells_mod.flops():
-        f = cell_flop(c)
-        if f.missing_views():
-            raise BlockError(f"{c.name}: missing views " + ", ".join(map(str, f.missing_views())) + " (make goldens)")
-        return f
-    raise BlockError("no flop in the cell registry")
+@dataclass(frozen=True)
+class BlockCells:
+    """The cells of ours the block is built from (spec.yaml block.flops and block.delay_cells): every
+    cell of the registry, so that the routed block signs off the whole library.  delays[0] is the
+    hold-fix cell the planner adds where hold fails."""
+    flops: tuple
+    delays: tuple
+
+    @property
+    def all(self) -> tuple:
+        return self.flops + self.delays
+
+    @property
+    def hold_fix(self) -> DelayCell:
+        return self.delays[0]
+
+    def missing_views(self) -> list:
+        return [p for c in self.all for p in c.missing_views()]
+
+
+_BLOCK_KINDS = {"flops": ("flop", cell_flop), "delay_cells": ("delay", cell_delay)}
+
+
+def block_cells(check_views: bool = True) -> BlockCells:
+    """spec.yaml block.flops and block.delay_cells, each a list of registry cells of that kind, that
+    together name every cell of the registry: a cell left out would never be placed, routed or checked
+    in a block, so it is refused by name.  check_views: every cell's LEF, GDS, CDL and Liberty exist."""
+    b, chosen = block_spec(), {}
+    for key, (kind, make) in _BLOCK_KINDS.items():
+        names = b.get(key)
+        if not names or not isinstance(names, list):
+            raise BlockError(f"{SPEC_FILE}: block.{key} names no cell (a list of {kind} cells of ours)")
+        if len(set(names)) != len(names):
+            raise BlockError(f"{SPEC_FILE}: block.{key} names a cell twice: {names}")
+        chosen[key] = []
+        for name in names:
+            try:
+                cell = cells_mod.cell(name)
+            except KeyError as e:
+                raise BlockError(f"{SPEC_FILE}: block.{key}: {e}") from None
+            if cell.manifest["kind"] != kind:
+                raise BlockError(f"{SPEC_FILE}: block.{key}: {name} is a {cell.manifest['kind']}, not a {kind} cell")
+            chosen[key].append(make(cell))
+    used = {c.name for cs in chosen.values() for c in cs}
+    left_out = [n for n in cells_mod.registry() if n not in used]
+    if left_out:
+        raise BlockError(f"{SPEC_FILE}: block.flops and block.delay_cells leave out {', '.join(left_out)}: "
+                         "the routed block must use every cell of the library")
+    n = int(b["stages"])
+    if n < len(chosen["flops"]) or n - 1 < len(chosen["delay_cells"]):
+        raise BlockError(f"{SPEC_FILE}: block.stages {n} cannot hold {len(chosen['flops'])} flops and "
+                         f"{len(chosen['delay_cells'])} delay cells between them")
+    cells = BlockCells(tuple(chosen["flops"]), tuple(chosen["delay_cells"]))
+    if check_views and cells.missing_views():
+        raise BlockError("missing views " + ", ".join(map(str, cells.missing_views())) + " (make goldens)")
+    return cells
+
+
+@dataclass(frozen=True)
+class Stage:
+    """Stage i of the chain: its flop and the delay cells in front of its D, in signal order."""
+    flop: Flop
+    delays: tuple
+
+
+def chain(cells: BlockCells, extra: list = None) -> list:
+    """The stages: stage i's flop is flops[(i-1) % len]; in front of every stage but the first sits
+    one delay cell, the delay cells taken in turn, so every cell of ours is in the chain by
+    construction; extra[i-1] hold-fix cells (the hold planner's) follow it."""
+    n = int(block_spec()["stages"])
+    extra = list(extra or [0] * n)
+    if len(extra) != n or any(d < 0 for d in extra):
+        raise BlockError(f"hold-fix counts {extra}: need {n} counts >= 0")
+    out = []
+    for i in range(1, n + 1):
+        base = () if i == 1 else (cells.delays[(i - 2) % len(cells.delays)],)
+        out.append(Stage(cells.flops[(i - 1) % len(cells.flops)], base + (cells.hold_fix,) * extra[i - 1]))
+    return out
+
+
+def instance_masters(netlist: str) -> dict:
+    """{instance: master} of a gate-level Verilog netlist (`master inst (` at a line's start)."""
+    return {inst: m for m, inst in re.findall(r"^\s*(\w+)\s+(\S+)\s*\(", netlist, re.M) if m != "module"}
+
+
+def cells_missing(netlist: str, names) -> list:
+    """The names no instance of the netlist has as its master."""
+    used = set(instance_masters(netlist).values())
+    return [n for n in names if n not in used]
+
 
 
 # --------------------------------------------------------------------------------------------
@@ -314,33 +386,30 @@ def port_names() -> dict:
     return {"clock": b["clock_port"], "enable": "EN", "data": "D0", "q": f"Q{n}"}
 
 
-def netlist_text(flop: Flop, delays: list = None) -> str:
-    """The chain as gate-level Verilog: D0 -> stage1.D, stageN.Q -> stageN+1.D, last Q -> output;
-    every CLK on the clock port, every enable on EN.  delays[i] of our delay cells (delay_cell())
-    sit in front of stage i+1's D (i = 0: behind the D0 port)."""
-    b = block_spec()
-    n = int(b["stages"])
-    delays = list(delays or [0] * n)
-    if len(delays) != n or any(d < 0 for d in delays):
-        raise BlockError(f"delays {delays}: need {n} counts >= 0")
+def netlist_text(cells: BlockCells, extra: list = None) -> str:
+    """The chain (chain(cells, extra)) as gate-level Verilog: D0 -> stage1.D, stage i's Q through the
+    delay cells in front of stage i+1 to its D, the last Q -> output; every CLK on the clock port,
+    every enable on EN.  The delay cells in front of stage i are dly<i>_<k>, k = 1, 2, ..."""
+    stages = chain(cells, extra)
     ports = port_names()
-    top = b["name"]
+    top = block_spec()["name"]
     body, wires = [], []
-    dly = delay_cell() if any(delays) else None
     prev = ports["data"]
-    for i in range(1, n + 1):
-        for k in range(1, delays[i - 1] + 1):
+    for i, st in enumerate(stages, 1):
+        for k, dly in enumerate(st.delays, 1):
             out = f"d{i}_{k}"
             wires.append(out)
             body.append(f"  {dly.name} dly{i}_{k} (.{dly.a}({prev}), .{dly.x}({out}));")
             prev = out
-        q = ports["q"] if i == n else f"q{i}"
-        if i != n:
+        f = st.flop
+        q = ports["q"] if i == len(stages) else f"q{i}"
+        if i != len(stages):
             wires.append(q)
-        body.append(f"  {flop.name} stage{i} (.{flop.clock}({ports['clock']}), .{flop.enable}({ports['enable']}), "
-                    f".{flop.data}({prev}), .{flop.q}({q}));")
+        body.append(f"  {f.name} stage{i} (.{f.clock}({ports['clock']}), .{f.enable}({ports['enable']}), "
+                    f".{f.data}({prev}), .{f.q}({q}));")
         prev = q
-    head = [f"// {top}: {n}-stage shift chain of {flop.name} on the sine clock {ports['clock']}.",
+    names = ", ".join(c.name for c in cells.all)
+    head = [f"// {top}: {len(stages)}-stage shift chain on the sine clock {ports['clock']} of {names}.",
             "// Generated by ivrclk.block from spec.yaml; hand-instantiated cells, no synthesis.",
             f"module {top} ({ports['clock']}, {ports['enable']}, {ports['data']}, {ports['q']});",
             f"  input {ports['clock']};", f"  input {ports['enable']};", f"  input {ports['data']};",
@@ -349,23 +418,22 @@ def netlist_text(flop: Flop, delays: list = None) -> str:
     return "\n".join(head + body + ["endmodule"]) + "\n"
 
 
-def generated_mk(flop: Flop) -> str:
+def generated_mk(cells: BlockCells) -> str:
     b = block_spec()
-    dly = delay_cell()
     cs = spec_corners()
-    lines = ["# Generated by ivrclk.block from spec.yaml and the chosen flop; edit those, never this file.",
+    lines = ["# Generated by ivrclk.block from spec.yaml and the registry's cells; edit those, never this file.",
              f"export DESIGN_NAME = {b['name']}",
              f"export OR_SEED = {int(b['seed'])}",
              f"export CORNERS = {' '.join(c['orfs'] for c in cs)}",
              f"export BLOCK_CLOCK_NET = {b['clock_port']}",
-             f"export BLOCK_DELAY_CELL = {dly.name}",
-             f"export BLOCK_FLOP = {flop.name}",
-             f"export ADDITIONAL_LEFS = {flop.lef} {dly.lef}",
-             f"export ADDITIONAL_GDS = {flop.gds} {dly.gds}"]
+             f"export BLOCK_DELAY_CELLS = {' '.join(d.name for d in cells.delays)}",
+             f"export ADDITIONAL_LEFS = {' '.join(str(c.lef) for c in cells.all)}",
+             f"export ADDITIONAL_GDS = {' '.join(str(c.gds) for c in cells.all)}"]
     for c in cs:
-        lines.append(f"export ADDITIONAL_{c['orfs'].upper()}_LIBS = {flop.libs[c['name']]} {dly.libs[c['name']]}")
+        lines.append(f"export ADDITIONAL_{c['orfs'].upper()}_LIBS = "
+                     + " ".join(str(cell.libs[c['name']]) for cell in cells.all))
     # hand-instantiated only: nothing else may map to them
-    lines.append(f"export DONT_USE_CELLS += {flop.name} {dly.name}")
+    lines.append(f"export DONT_USE_CELLS += {' '.join(c.name for c in cells.all)}")
     return "\n".join(lines) + "\n"
 
 
@@ -377,57 +445,55 @@ def _write(path: Path, text: str):
     tmp.replace(path)
 
 
-def write_inputs(flop: Flop, delays: list, inputs_dir: Path = INPUTS_DIR) -> dict:
+def write_inputs(cells: BlockCells, extra: list, inputs_dir: Path = INPUTS_DIR) -> dict:
     files = {"netlist": inputs_dir / "netlist.v", "sdc": inputs_dir / "constraint.sdc",
              "layer_rc": inputs_dir / "layer_rc.tcl", "mk": inputs_dir / "generated.mk"}
-    _write(files["netlist"], netlist_text(flop, delays))
+    _write(files["netlist"], netlist_text(cells, extra))
     _write(files["sdc"], sdc_text())
     _write(files["layer_rc"], layer_rc_text())
-    _write(files["mk"], generated_mk(flop))
+    _write(files["mk"], generated_mk(cells))
     return files
 
 
 # --------------------------------------------------------------------------------------------
 # timing: hold delays before the flow, setup/hold on the routed result
 # --------------------------------------------------------------------------------------------
-def sta_libs(flop: Flop, corners=None) -> dict:
-    """spec corner -> [kit Liberty, our flop's Liberty, our delay cell's Liberty] for OpenSTA."""
+def sta_libs(cells: BlockCells, corners=None) -> dict:
+    """spec corner -> [kit Liberty, then each of our cells' Liberty] for OpenSTA."""
     kit = Kit()
-    dly = delay_cell()
-    out = {}
-    for c in corners or signoff_corners():
-        out[c["name"]] = [kit.stdcell_lib[c["name"]], flop.libs[c["name"]], dly.libs[c["name"]]]
-    return out
+    return {c["name"]: [kit.stdcell_lib[c["name"]]] + [cell.libs[c["name"]] for cell in cells.all]
+            for c in corners or signoff_corners()}
 
 
-def plan_delays(flop: Flop, run_dir: Path = None, extra_sdc: str = "") -> list:
-    """Delay gates per stage so that every flop D meets hold at every sign-off corner, found by
-    running STA on the unplaced chain and adding one gate where hold fails, until none fails.
-    Gives up (BlockError) past MAX_DELAYS_PER_STAGE gates in front of one flop.
+def plan_delays(cells: BlockCells, run_dir: Path = None, extra_sdc: str = "") -> list:
+    """Hold-fix cells per stage, on top of the chain's own delay cells, so that every flop D meets
+    hold at every sign-off corner: STA on the unplaced chain, one more hold-fix cell where hold fails,
+    until none fails.  Gives up (BlockError) past MAX_DELAYS_PER_STAGE in front of one flop.
     extra_sdc is appended to the spec SDC (tests use it to tighten hold)."""
     run_dir = Path(run_dir or CHECK_DIR / "hold_plan")
     n = int(block_spec()["stages"])
     top = block_spec()["name"]
-    delays = [0] * n
+    extra = [0] * n
     sdc = run_dir / "constraint.sdc"
     _write(sdc, sdc_text() + extra_sdc)
     for attempt in range(n * MAX_DELAYS_PER_STAGE + 1):
         net = run_dir / "netlist.v"
-        _write(net, netlist_text(flop, delays))
-        t = sta.check_timing(net, top, sdc, sta_libs(flop), run_dir, name=f"hold_{attempt}")
+        _write(net, netlist_text(cells, extra))
+        t = sta.check_timing(net, top, sdc, sta_libs(cells), run_dir, name=f"hold_{attempt}")
+        stages = chain(cells, extra)
         failing = set()
         for (corner, kind), by_end in t.slacks.items():
             for end, s in by_end.items():
-                m = re.fullmatch(r"stage(\d+)/" + re.escape(flop.data), end)
-                if kind == "min" and s < 0 and m:
+                m = re.fullmatch(r"stage(\d+)/(\w+)", end)
+                if kind == "min" and s < 0 and m and m.group(2) == stages[int(m.group(1)) - 1].flop.data:
                     failing.add(int(m.group(1)))
         if not failing:
-            return delays
+            return extra
         for i in failing:
-            delays[i - 1] += 1
-            if delays[i - 1] > MAX_DELAYS_PER_STAGE:
-                raise BlockError(f"{t.log}: hold at stage{i}/{flop.data} still fails with "
-                                 f"{MAX_DELAYS_PER_STAGE} x {delay_cell().name} in front of it")
+            extra[i - 1] += 1
+            if extra[i - 1] > MAX_DELAYS_PER_STAGE:
+                raise BlockError(f"{t.log}: hold at stage{i} still fails with "
+                                 f"{MAX_DELAYS_PER_STAGE} x {cells.hold_fix.name} added in front of it")
     raise BlockError(f"{run_dir}: hold planning did not converge")
 
 
@@ -449,15 +515,15 @@ def flow_env() -> dict:
     return e
 
 
-def run_orfs(flop: Flop, delays: list, block_dir: Path = BLOCK_DIR, cores: int = FLOW_CORES) -> Path:
+def run_orfs(cells: BlockCells, extra: list, block_dir: Path = BLOCK_DIR, cores: int = FLOW_CORES) -> Path:
     """Clean run of the whole ORFS flow in block_dir; returns the results folder.
     Raises BlockError naming the log on failure."""
-    missing = flop.missing_views()
+    missing = cells.missing_views()
     if missing:
-        raise BlockError(f"flop {flop.name}: missing views " + ", ".join(map(str, missing)))
+        raise BlockError("the block's cells: missing views " + ", ".join(map(str, missing)))
     for sub in ("results", "logs", "reports", "objects"):
         shutil.rmtree(block_dir / sub, ignore_errors=True)
-    inputs = write_inputs(flop, delays, block_dir / "inputs")
+    inputs = write_inputs(cells, extra, block_dir / "inputs")
     env = flow_env()
     cmd = ["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={CONFIG_MK}",
            f"BLOCK_INPUTS={inputs['mk'].parent}", f"NUM_CORES={cores}", f"WORK_HOME={block_dir}", "finish"]
@@ -493,10 +559,8 @@ def run_openroad(script: str, run_dir: Path, name: str) -> str:
     return out
 
 
-def _liberty_reads(flop: Flop, corner: str = "tt") -> list:
-    kit = Kit()
-    return [f"read_liberty {{{kit.stdcell_lib[corner]}}}", f"read_liberty {{{flop.libs[corner]}}}",
-            f"read_liberty {{{delay_cell().libs[corner]}}}"]
+def _liberty_reads(cells: BlockCells, corner: str = "tt") -> list:
+    return [f"read_liberty {{{lib}}}" for lib in sta_libs(cells, [{"name": corner}])[corner]]
 
 
 CLOCK_NET_TCL = r"""
@@ -537,17 +601,17 @@ class ClockNetReport:
         return not self.problems
 
 
-def check_clock_net(odb: Path, flop: Flop, run_dir: Path = None, name: str = "clock_net") -> ClockNetReport:
+def check_clock_net(odb: Path, cells: BlockCells, run_dir: Path = None, name: str = "clock_net") -> ClockNetReport:
     """On the final .odb: the clock net exists and is dont_touch, its only port is the clock port,
     and every instance terminal on it is a register clock pin (Liberty is_register_clock, or our
-    flop's clock pin) - one per stage, no buffer, no inverter, nothing else."""
+    flops' clock pin) - one per stage, no buffer, no inverter, nothing else."""
     run_dir = Path(run_dir or CHECK_DIR / "clock_net")
     odb = Path(odb)
     if not odb.exists():
         raise BlockError(f"{odb}: no routed database to check")
     clock = block_spec()["clock_port"]
     stages = int(block_spec()["stages"])
-    script = "\n".join(_liberty_reads(flop)) + CLOCK_NET_TCL % {"odb": odb, "net": clock}
+    script = "\n".join(_liberty_reads(cells)) + CLOCK_NET_TCL % {"odb": odb, "net": clock}
     out = run_openroad(script, run_dir, name)
     log = run_dir / f"{name}.log"
     problems, terms = [], []
@@ -561,11 +625,11 @@ def check_clock_net(odb: Path, flop: Flop, run_dir: Path = None, name: str = "cl
     bterms = re.findall(r"^BTERM (\S+) (\S+)", out, re.M)
     if [b[0] for b in bterms] != [clock]:
         problems.append(f"net {clock} ports {[b[0] for b in bterms]}, expected only {clock}")
-    clocked = 0
+    clocked, flop_clocks = 0, {(f.name, f.clock) for f in cells.flops}
     for inst, master, mterm, io, reg, buf, inv in re.findall(
             r"^ITERM (\S+) (\S+) (\S+) (\S+) regclk=(\d) buffer=(\d) inverter=(\d)", out, re.M):
         terms.append((inst, master, mterm))
-        is_flop_clock = (reg == "1" or (master, mterm) == (flop.name, flop.clock)) and io == "INPUT"
+        is_flop_clock = (reg == "1" or (master, mterm) in flop_clocks) and io == "INPUT"
         if buf == "1" or inv == "1" or not is_flop_clock:
             kind = "buffer" if buf == "1" else "inverter" if inv == "1" else "not a register clock pin"
             problems.append(f"{inst} ({master}/{mterm}) on net {clock}: {kind}")
@@ -598,23 +662,24 @@ write_db {%(out)s}
 """
 
 
-def damage_clock_net(odb: Path, out: Path, flop: Flop, buffer: str = "sg13g2_buf_1", stage: int = 2,
+def damage_clock_net(odb: Path, out: Path, cells: BlockCells, buffer: str = "sg13g2_buf_1", stage: int = 2,
                      clear_dont_touch: bool = False) -> Path:
     """A copy of the routed database with a kit buffer inserted on the clock net in front of one
     flop (buffer=None: none), and/or the net's dont_touch flag cleared."""
     run_dir = Path(out).parent
-    script = DAMAGE_TCL % {"odb": odb, "net": block_spec()["clock_port"], "victim": f"stage{stage}/{flop.clock}",
+    victim = f"stage{stage}/{chain(cells)[stage - 1].flop.clock}"
+    script = DAMAGE_TCL % {"odb": odb, "net": block_spec()["clock_port"], "victim": victim,
                            "buffer": buffer or "", "out": out, "clear": int(clear_dont_touch)}
     run_openroad(script, run_dir, Path(out).stem)
     return Path(out)
 
 
-def write_lvs_netlist(odb: Path, flop: Flop, run_dir: Path = None) -> Path:
+def write_lvs_netlist(odb: Path, cells: BlockCells, run_dir: Path = None) -> Path:
     """openroad write_cdl of the routed block (fillers included), then the cell CDLs appended:
-    the kit's and ours (the flop and the delay cell)."""
+    the kit's and each of ours."""
     run_dir = Path(run_dir or CHECK_DIR / "lvs")
     kit = Kit()
-    masters = [kit.stdcell_cdl, flop.cdl, delay_cell().cdl]
+    masters = [kit.stdcell_cdl] + [c.cdl for c in cells.all]
     block_cdl = run_dir / "block.cdl"
     script = (f"read_db {{{odb}}}\n"
               f"write_cdl -include_fillers -masters {{{' '.join(map(str, masters))}}} {{{block_cdl}}}\n")
@@ -744,13 +809,13 @@ def run_lvs(gds: Path, cdl: Path, run_dir: Path = None, topcell: str = None) -> 
     return lvs_result(dbs[0], top)
 
 
-def routed_timing(flop: Flop, res: Path = None, run_dir: Path = None) -> sta.Timing:
+def routed_timing(cells: BlockCells, res: Path = None, run_dir: Path = None) -> sta.Timing:
     """Setup and hold of the routed block at the sign-off corners: 6_final.v, the spec SDC, 6_final.spef."""
     res = Path(res or results_dir())
     run_dir = Path(run_dir or CHECK_DIR / "sta")
     sdc = run_dir / "constraint.sdc"
     _write(sdc, sdc_text())
-    return sta.check_timing(res / "6_final.v", block_spec()["name"], sdc, sta_libs(flop), run_dir,
+    return sta.check_timing(res / "6_final.v", block_spec()["name"], sdc, sta_libs(cells), run_dir,
                             spef=res / "6_final.spef", name="routed")
 
 
@@ -759,21 +824,34 @@ def routed_timing(flop: Flop, res: Path = None, run_dir: Path = None) -> sta.Tim
 # --------------------------------------------------------------------------------------------
 @dataclass
 class Routed:
-    flop: Flop
-    delays: list
+    cells: BlockCells
+    extra: list             # hold-fix cells the planner added in front of each stage
     results: Path
     times: dict
 
+    @property
+    def stages(self) -> list:
+        return chain(self.cells, self.extra)
 
-def place_and_route(block_dir: Path = BLOCK_DIR, flop: Flop = None) -> Routed:
+    def planned_delays(self) -> dict:
+        """{instance: master} of every delay cell the netlist handed to ORFS holds."""
+        return {f"dly{i}_{k}": d.name for i, st in enumerate(self.stages, 1) for k, d in enumerate(st.delays, 1)}
+
+
+def chain_summary(stages: list) -> list:
+    return [{"stage": i, "flop": st.flop.name, "delays": [d.name for d in st.delays]}
+            for i, st in enumerate(stages, 1)]
+
+
+def place_and_route(block_dir: Path = BLOCK_DIR, cells: BlockCells = None) -> Routed:
     """Hold plan, then a clean ORFS run; returns what the checks need."""
-    flop = flop or block_flop()
+    cells = cells or block_cells()
     t0 = time.monotonic()
-    delays = plan_delays(flop, block_dir / "checks" / "hold_plan")
+    extra = plan_delays(cells, block_dir / "checks" / "hold_plan")
     t1 = time.monotonic()
-    res = run_orfs(flop, delays, block_dir)
+    res = run_orfs(cells, extra, block_dir)
     t2 = time.monotonic()
-    return Routed(flop, delays, res, {"hold_plan_s": round(t1 - t0, 1), "orfs_s": round(t2 - t1, 1)})
+    return Routed(cells, extra, res, {"hold_plan_s": round(t1 - t0, 1), "orfs_s": round(t2 - t1, 1)})
 
 
 def routed_once(session: str, block_dir: Path = BLOCK_DIR) -> Routed:
@@ -785,42 +863,46 @@ def routed_once(session: str, block_dir: Path = BLOCK_DIR) -> Routed:
     stamp = block_dir / "routed.json"
     with open(block_dir / "routed.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        flop = block_flop()
+        cells = block_cells()
+        names = [c.name for c in cells.all]
         if stamp.exists():
             s = json.loads(stamp.read_text())
-            if s.get("session") == session and s.get("flop") == flop.name:
-                return Routed(flop, s["delays"], Path(s["results"]), s["times"])
+            if s.get("session") == session and s.get("cells") == names:
+                return Routed(cells, s["hold_fix_added"], Path(s["results"]), s["times"])
         stamp.unlink(missing_ok=True)
-        r = place_and_route(block_dir, flop)
-        _write(stamp, json.dumps({"session": session, "flop": flop.name, "delays": r.delays,
-                                  "results": str(r.results), "times": r.times}) + "\n")
+        r = place_and_route(block_dir, cells)
+        _write(stamp, json.dumps({"session": session, "cells": names, "hold_fix_added": r.extra,
+                                  "stages": chain_summary(r.stages), "results": str(r.results),
+                                  "times": r.times}, indent=1) + "\n")
         return r
 
 
-def build(block_dir: Path = BLOCK_DIR, flop: Flop = None) -> dict:
-    """Plan hold delays, run ORFS, then the clock-net check, DRC, LVS and routed STA.
-    Writes block_dir/summary.json and returns it; check failures are reported, not raised
-    (tool failures raise BlockError)."""
+def build(block_dir: Path = BLOCK_DIR, cells: BlockCells = None) -> dict:
+    """Plan hold delays, run ORFS, then the clock-net check, DRC, LVS and routed STA, and that the
+    routed netlist instantiates every cell of ours.  Writes block_dir/summary.json and returns it;
+    check failures are reported, not raised (tool failures raise BlockError)."""
     t0 = time.monotonic()
-    routed = place_and_route(block_dir, flop)
-    flop, delays, res, times = routed.flop, routed.delays, routed.results, dict(routed.times)
+    routed = place_and_route(block_dir, cells)
+    cells, res, times = routed.cells, routed.results, dict(routed.times)
     checks = block_dir / "checks"
+    missing = cells_missing((res / "6_final.v").read_text(), cells_mod.registry())
     t = time.monotonic()
-    clock = check_clock_net(res / "6_final.odb", flop, checks / "clock_net")
+    clock = check_clock_net(res / "6_final.odb", cells, checks / "clock_net")
     times["clock_net_s"] = time.monotonic() - t
     t = time.monotonic()
     drc = run_drc(res / "6_final.gds", checks / "drc")
     times["drc_s"] = time.monotonic() - t
     t = time.monotonic()
-    cdl = write_lvs_netlist(res / "6_final.odb", flop, checks / "lvs")
+    cdl = write_lvs_netlist(res / "6_final.odb", cells, checks / "lvs")
     lvs = run_lvs(res / "6_final.gds", cdl, checks / "lvs" / "run")
     times["lvs_s"] = time.monotonic() - t
     t = time.monotonic()
-    timing = routed_timing(flop, res, checks / "sta")
+    timing = routed_timing(cells, res, checks / "sta")
     times["sta_s"] = time.monotonic() - t
     times["total_s"] = time.monotonic() - t0
     summary = {
-        "flop": flop.name, "delays": delays, "results": str(res),
+        "stages": chain_summary(routed.stages), "hold_fix_added": routed.extra, "results": str(res),
+        "every_cell": {"ok": not missing, "missing": missing},
         "clock_net": {"ok": clock.ok, "problems": clock.problems, "log": str(clock.log)},
         "drc": {"ok": drc.ok, "summary": drc.summary, "report": str(drc.report)},
         "lvs": {"ok": lvs.ok, "summary": lvs.summary, "report": str(lvs.report)},
@@ -842,7 +924,7 @@ def main(argv=None) -> int:
         print(e, file=sys.stderr)
         return 1
     print(json.dumps(s, indent=2))
-    return 0 if all(s[k]["ok"] for k in ("clock_net", "drc", "lvs", "sta")) else 1
+    return 0 if all(s[k]["ok"] for k in ("every_cell", "clock_net", "drc", "lvs", "sta")) else 1
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ ORFS corners and seed, and the per-corner RC pairs.  Expected values are read fr
 not from the generator; each comparison has a just-inside case (passes) and a just-past case on
 each side (fails)."""
 import math
+from pathlib import Path
 
 import pytest
 
@@ -87,29 +88,32 @@ def _mk_vars(text: str) -> dict:
         if line.startswith("export ") and " = " in line:
             k, v = line[len("export "):].split(" = ", 1)
             out[k.strip()] = v.strip()
+        elif line.startswith("export ") and " += " in line:      # appended to the platform's value
+            k, v = line[len("export "):].split(" += ", 1)
+            out[k.strip()] = v.strip()
     return out
 
 
 def test_generated_make_vars_match_spec():
-    v = _mk_vars(block.generated_mk(block.block_flop()))
+    v = _mk_vars(block.generated_mk(block.block_cells()))
     assert v["DESIGN_NAME"] == spec()["block"]["name"]
     assert int(v["OR_SEED"]) == int(spec()["block"]["seed"])
     assert v["CORNERS"].split() == [c["orfs"] for c in spec()["corners"].values()]
     assert v["BLOCK_CLOCK_NET"] == spec()["block"]["clock_port"]
 
 
-@pytest.mark.parametrize("cell", [c.name for c in block.cells_mod.flops()])
+@pytest.mark.parametrize("cell", list(block.cells_mod.registry()))
 def test_our_liberty_goes_to_its_orfs_corner(cell):
-    """The flop's and the block's delay cell's views, each corner's Liberty to that ORFS corner."""
-    flop = block.cell_flop(block.cells_mod.cell(cell))
-    dly = block.delay_cell()
-    v = _mk_vars(block.generated_mk(flop))
-    for name, c in spec()["corners"].items():
-        assert v[f"ADDITIONAL_{c['orfs'].upper()}_LIBS"].split() == [str(flop.libs[name]), str(dly.libs[name])]
-        assert flop.libs[name].name == f"{cell}__{name}.lib"
-        assert dly.libs[name].name == f"{dly.name}__{name}.lib"
-    assert v["ADDITIONAL_LEFS"].split() == [str(flop.lef), str(dly.lef)]
-    assert v["ADDITIONAL_GDS"].split() == [str(flop.gds), str(dly.gds)]
+    """Every cell of ours goes to the block: its LEF and GDS, each corner's Liberty to that ORFS corner."""
+    c = block.cells_mod.cell(cell)
+    v = _mk_vars(block.generated_mk(block.block_cells()))
+    for name, corner in spec()["corners"].items():
+        libs = v[f"ADDITIONAL_{corner['orfs'].upper()}_LIBS"].split()
+        assert str(c.liberty(name)) in libs and c.liberty(name).name == f"{cell}__{name}.lib"
+        assert all(Path(lib).name.endswith(f"__{name}.lib") for lib in libs)
+    assert str(c.lef) in v["ADDITIONAL_LEFS"].split()
+    assert str(c.gds) in v["ADDITIONAL_GDS"].split()
+    assert cell in v["DONT_USE_CELLS"].split()
 
 
 def expected_rc() -> dict:

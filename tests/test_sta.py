@@ -49,43 +49,48 @@ def test_slack_gate_at_zero(slack, fails):
 
 
 # ---- timing of the unrouted chain (cheap, no flow needed) -------------------------------------
-def _chain(run_dir, flop, extra_sdc=""):
+def _chain(run_dir, cells, extra_sdc=""):
     run_dir.mkdir(parents=True, exist_ok=True)
     net, sdc = run_dir / "netlist.v", run_dir / "constraint.sdc"
-    net.write_text(block.netlist_text(flop))
+    net.write_text(block.netlist_text(cells))
     sdc.write_text(block.sdc_text() + extra_sdc)
     return net, sdc
 
 
 def test_setup_failure_is_reported():
     """The chain with the clock period cut to 1/50: setup must fail at every corner."""
-    flop = block.block_flop()
+    cells = block.block_cells()
     period = block.clock_period_ns() / 50
-    net, sdc = _chain(RUN / "setup_damage", flop,
+    net, sdc = _chain(RUN / "setup_damage", cells,
                       f"create_clock -name sine -period {period} [get_ports {block.port_names()['clock']}]\n")
-    t = sta.check_timing(net, block.block_spec()["name"], sdc, block.sta_libs(flop), RUN / "setup_damage")
+    t = sta.check_timing(net, block.block_spec()["name"], sdc, block.sta_libs(cells), RUN / "setup_damage")
     for c in signoff_corners():
         assert t.worst(c["name"], "max") < 0
 
 
 def test_hold_planning_adds_delay_gates_where_hold_fails():
-    """With a hold uncertainty just past the chain's own hold slack, planning must put delay
-    gates in front of the flops fed by a flop; past the limit it must give up."""
-    flop = block.block_flop()
-    net, sdc = _chain(RUN / "hold_probe", flop)
-    t = sta.check_timing(net, block.block_spec()["name"], sdc, block.sta_libs(flop), RUN / "hold_probe")
+    """With a hold uncertainty just past the chain's own hold slack, planning must add hold-fix
+    cells in front of the flops whose hold it breaks; just inside it adds none; past the limit it
+    must give up."""
+    cells = block.block_cells()
+    net, sdc = _chain(RUN / "hold_probe", cells)
+    t = sta.check_timing(net, block.block_spec()["name"], sdc, block.sta_libs(cells), RUN / "hold_probe")
     inner = [s for (c, k), by in t.slacks.items() if k == "min"
-             for e, s in by.items() if e.startswith("stage") and e.endswith("/" + flop.data) and e != f"stage1/{flop.data}"]
+             for e, s in by.items() if e.startswith("stage") and e.endswith("/D") and e != "stage1/D"]
     margin = min(inner)
-    assert margin > 0, "unrouted chain should meet hold without delay gates"
-    delays = block.plan_delays(flop, RUN / "hold_plan_tight",
-                               extra_sdc=f"set_clock_uncertainty -hold {margin + 0.01} [get_clocks sine]\n")
-    assert all(d >= 1 for d in delays[1:]), delays
-    delays_ok = block.plan_delays(flop, RUN / "hold_plan_loose",
+    assert margin > 0, "unrouted chain should meet hold with its own delay cells only"
+    tight = margin + 0.01
+    short = {int(e[len("stage"):-len("/D")]) for (c, k), by in t.slacks.items() if k == "min"
+             for e, s in by.items() if e.startswith("stage") and e.endswith("/D") and e != "stage1/D" and s < tight}
+    assert short
+    delays = block.plan_delays(cells, RUN / "hold_plan_tight",
+                               extra_sdc=f"set_clock_uncertainty -hold {tight} [get_clocks sine]\n")
+    assert all(delays[i - 1] >= 1 for i in short), (short, delays)
+    delays_ok = block.plan_delays(cells, RUN / "hold_plan_loose",
                                   extra_sdc=f"set_clock_uncertainty -hold {margin - 0.01} [get_clocks sine]\n")
     assert delays_ok[1:] == [0] * (len(delays_ok) - 1)
     with pytest.raises(block.BlockError, match="still fails"):
-        block.plan_delays(flop, RUN / "hold_plan_impossible",
+        block.plan_delays(cells, RUN / "hold_plan_impossible",
                           extra_sdc=f"set_clock_uncertainty -hold {block.clock_period_ns()} [get_clocks sine]\n")
 
 
@@ -94,12 +99,12 @@ def test_hold_planning_adds_delay_gates_where_hold_fails():
 def test_liberty_flags_a_clock_faster_than_the_signed_off_range(fraction, violated):
     """CLK's min_period is the range's fastest sine: a clock just past it (99% of its period) is
     flagged by OpenSTA, the fastest itself and slower ones are not."""
-    flop = block.block_flop()
+    cells = block.block_cells()
     period = fastest_period() * 1e9 * fraction
     run = RUN / f"clock_range_{fraction:g}"
-    net, sdc = _chain(run, flop)
+    net, sdc = _chain(run, cells)
     sdc.write_text(block.sdc_text(dict(block.sdc_values(), clock_period_ns=period)))
-    found = sta.clock_pulse_violations(net, block.block_spec()["name"], sdc, block.sta_libs(flop), run)
+    found = sta.clock_pulse_violations(net, block.block_spec()["name"], sdc, block.sta_libs(cells), run)
     ours = [l for l in found if "/CLK" in l]
     assert bool(ours) == violated, found
 
@@ -111,9 +116,8 @@ def routed():
 
 
 def test_routed_block_meets_setup_and_hold(routed):
-    t = block.routed_timing(routed.flop, routed.results, RUN / "routed")
-    stages = int(block.block_spec()["stages"])
-    ends = {f"stage{i}/{p}" for i in range(1, stages + 1) for p in (routed.flop.data, routed.flop.enable)}
+    t = block.routed_timing(routed.cells, routed.results, RUN / "routed")
+    ends = {f"stage{i}/{p}" for i, st in enumerate(routed.stages, 1) for p in (st.flop.data, st.flop.enable)}
     ends.add(block.port_names()["q"])
     for c in signoff_corners():
         for kind in sta.KINDS:

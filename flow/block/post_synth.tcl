@@ -10,9 +10,12 @@ global_connect
 # The sine net: no buffer, inverter or resizing on it, ever.
 set_dont_touch [get_nets $::env(BLOCK_CLOCK_NET)]
 
-# Hold delay cells: remove_buffers in global placement deletes them unless dont_touch.
+# Our delay cells: remove_buffers in global placement deletes them unless dont_touch.
 # The flops stay touchable: repair_design fails on dont_touch flops (RSZ-3006).
-set delay_cells [get_cells -quiet -filter "ref_name == $::env(BLOCK_DELAY_CELL)" *]
+set delay_cells {}
+foreach ref $::env(BLOCK_DELAY_CELLS) {
+  lappend delay_cells {*}[get_cells -quiet -filter "ref_name == $ref" *]
+}
 if { [llength $delay_cells] > 0 } {
   set_dont_touch $delay_cells
 }

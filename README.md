@@ -24,6 +24,8 @@ Naming: `ivrclk_<family><g=gated><n=negative edge>_<drive>`.
 | cell | function | pins (order) |
 |---|---|---|
 | `ivrclk_sccerg_1` | gated single-ended conditional-capture energy-recovery flop (SCCER family): Q takes D at a rising CLK while EN is low, holds while EN is high | CLK EN D Q VDD VSS |
+| `ivrclk_hold_1` | hold-fix delay cell, drive 1: X = A, delayed | A X VDD VSS |
+| `ivrclk_hold_2` | hold-fix delay cell, drive 2: X = A, delayed | A X VDD VSS |
 
 Each cell lives in `cells/<name>/`: the hand-written CDL (M lines, the kit's device names), a manifest
 (pins, function, layout route and why) and the layout source. Committed views: `views/lef`, `views/lib`
@@ -95,10 +97,21 @@ that edge; OpenSTA's hold at a 40 ps data edge on a two-flop path must equal it 
 0.02% or 0.2 ps (delays), so that x2, x0.5, a swapped edge, a changed
 timing_sense or timing_type, min for max and a leakage mean for its min or max each fail; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
 kit cell is under 5% of its own area on each of Activ, GatPoly and Metal1 is a copy); OpenSTA; the routed
-block (ORFS, clock net dont_touch, no CTS) with DRC and LVS of its merged GDS; the spec against the SDC;
+block with DRC and LVS of its merged GDS (below); the spec against the SDC;
 damaged copies, each caught by its gate; `nokit` for an unknown kit. The kit flop's figures under
 our sine (`views/doc/kit_reference.json`) and the datasheet's like-for-like table are checked against
 a bench of our own (`tests/independent/kit_sine.py`, `tests/test_kit_sine.py`).
+
+### The routed block (`python -m ivrclk.block`, `tests/test_block.py`)
+A shift chain (`spec.yaml` `block`) of every cell of the registry: `block.flops` and
+`block.delay_cells` must together name every registry cell, or the block refuses to build, naming the
+one left out. Stage i's flop is `flops[(i-1) % n]`; one of our delay cells sits in front of every
+stage's D but the first, the delay cells taken in turn, and the hold planner adds the first delay cell
+where STA's hold still fails. ORFS places and routes it (clock net dont_touch, no CTS, the delay cells
+dont_touch); the test then requires the routed `6_final.v` to instantiate every registry cell
+(`shared/cases/c-01` as well, and a copy with one cell's instances taken out fails both), every delay
+instance handed to ORFS to survive with its master, the clock net to carry only flop clock pins, and
+DRC and LVS of the merged GDS to pass.
 
 ### PPA targets
 `brief.yaml` `targets` holds the library's PPA targets, each a figure of the datasheet's like-for-like
