@@ -1,7 +1,11 @@
 """LVS with the kit's run_lvs.py against the HAND-written CDL (cells/<c>/<c>.cdl), never a netlist
 derived from the layout.  Pass/fail is read from the .lvsdb (run_lvs.py exits 0 on a mismatch),
 and the layout's pin names must equal the schematic's.  --ignore_top_ports_mismatch is never used:
-with it a removed gate contact and swapped labels both "match".
+with it a removed gate contact and swapped labels both "match".  The kit deck pairs top-level pins by
+net, so the order of the .SUBCKT line never enters its compare; yet every positional instance of a
+cell (`X1 CLK EN D Q VDD VSS ivrclk_sccerg_1`) relies on it, so the verdict also requires the
+schematic's port order to be the one the cell declares (its manifest's pin order, which its LEF,
+Liberty and Verilog follow: tests/test_crossview.py).
 
     python -m ivrclk.lvs ivrclk_sccerg_1
 """
@@ -14,6 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import BUILD
+from . import cdl as cdl_mod
 from .kit import Kit, python_exe
 
 RUN_ROOT = BUILD / "run" / "signoff"
@@ -121,13 +126,36 @@ def judge(lvsdb, top: str) -> LvsResult:
     return LvsResult(not problems, lvsdb, problems, layout_pins, schematic_pins)
 
 
+def declared_ports(top: str):
+    """The port order a cell of our registry declares (its manifest's pins); None for a cell that is not
+    ours (a kit cell's CDL is its own declaration)."""
+    from .cells import registry
+    c = registry().get(top)
+    return None if c is None else c.pins
+
+
+def port_order_problems(cdl, top: str, declared) -> list:
+    """The schematic's .SUBCKT port order against the declared one (names compared case-blind)."""
+    if declared is None:
+        return []
+    try:
+        ports = cdl_mod.load_cell(cdl, top).ports
+    except cdl_mod.NetlistError as e:
+        raise LvsError(str(e)) from e
+    if [p.upper() for p in ports] != [p.upper() for p in declared]:
+        return [f"port order of .SUBCKT {top} in {cdl}: {' '.join(ports)}; the cell declares {' '.join(declared)}"]
+    return []
+
+
 def command(gds, cdl, run_dir) -> list:
     """The kit's LVS as we call it: default (flat) mode, strict top ports."""
     return [python_exe(), str(Kit().run_lvs), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}"]
 
 
-def run(gds, cdl, run_dir) -> LvsResult:
-    """Run the kit's LVS of one GDS against one hand CDL.  The top cell must be the .SUBCKT name.
+def run(gds, cdl, run_dir, ports=...) -> LvsResult:
+    """Run the kit's LVS of one GDS against one hand CDL.  The top cell must be the .SUBCKT name, and
+    the .SUBCKT's port order must be `ports` (default: the order the registry's cell of that name
+    declares; None: not checked, for a cell that is not ours).
     Tool failure (no .lvsdb) raises LvsError naming the layout; a mismatch returns passed=False."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     for p, what in ((gds, "GDS"), (cdl, "CDL")):
@@ -153,6 +181,10 @@ def run(gds, cdl, run_dir) -> LvsResult:
         raise LvsError(f"{gds}: LVS run failed (exit {proc.returncode}, no {lvsdb.name} in {run_dir}); "
                        f"log {log}: {' | '.join(tail)}")
     result = judge(lvsdb, top)
+    order = port_order_problems(cdl, top, declared_ports(top) if ports is ... else ports)
+    if order:
+        result.problems += order
+        result.passed = False
     # the deck's own verdict (it adds flag_missing_ports) must agree; it can only add a failure
     deck_log = run_dir / f"{gds.stem}.log"
     if deck_log.is_file() and "Netlists don't match" in deck_log.read_text(errors="replace"):
