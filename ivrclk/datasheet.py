@@ -27,7 +27,11 @@ REF_FILE = "shared/refs/000_b8f235d88e0532a0.txt"
 PUBLISHED = {
     "active_total_uw": 56.2, "active_data_uw": 45.1, "active_clock_uw": 11.1,
     "sleep_total_uw": 8.7, "setup_ps": 40, "hold_ps": 60, "clk_q_ps": 237, "d_q_ps": 282,
+    "ungated_total_uw": 56.6,      # the original (ungated) SCCER, Tables 1-2
+    "sleep_saving_pct": 99.9,      # Table 2's stated saving of the gated flop in sleep
+    "idle_saving_factor": 1000,    # abstract and text: "reduces their power by 1000X in the idle mode"
 }
+RATIO_HEADING = "## Gated versus active energy: our ratios beside the published ones"
 
 
 class DatasheetError(RuntimeError):
@@ -105,6 +109,49 @@ LIKE_ROWS = {"area_um2": "area (um^2)", "clk_q_rise_ps": "clk->Q, Q rising (ps),
              "clock_pin_charge_fj": "clock pin charge x VDD, mean over toggling cycles (fJ/cycle)",
              "sine_source_net_fj": "sine source net energy, D toggling (fJ/cycle)",
              "setup_plus_hold_rise_40ps_ps": "setup + hold, D rising, 40 ps data edge (ps)"}
+
+
+def gated_active_ratios(figs: dict, corners) -> dict:
+    """{corner: gated / active supply energy per cycle}, both patterns of that corner's own run (D toggling
+    every cycle; EN high against EN low)."""
+    out = {}
+    for c in corners:
+        pats = figs["corners"][c]["patterns"]
+        if pats["active"]["supply"] <= 0:
+            raise DatasheetError(f"active supply energy at {c} is {pats['active']['supply']} J: no ratio")
+        out[c] = pats["gated"]["supply"] / pats["active"]["supply"]
+    return out
+
+
+def _ratio(x: float) -> str:
+    return f"{x:.3g}" if x >= 0.01 else f"{x:.3e}"
+
+
+def render_ratios(figs: dict, corners, load_pf: float, f_hz: float) -> str:
+    """The gated/active ratios of our runs per sign-off corner beside the seed paper's, which are
+    references (its process, clock and activity), never pass marks."""
+    P = PUBLISHED
+    r = gated_active_ratios(figs, corners)
+    printed = P["sleep_total_uw"] / P["active_total_uw"]
+    out = [f"{RATIO_HEADING}\n\n",
+           f"Ours: the energy-per-cycle runs above ({f_hz / 1e6:g} MHz sine, Q load {load_pf * 1e3:g} fF, D toggling "
+           "every cycle in both), gated (EN high) over active (EN low), and its inverse, the saving factor. The "
+           f"published figures are the seed paper's (`{REF_FILE}`, gated SCCER, 50% data activity, its own "
+           "process and clock): references for scale, never pass marks.  Its Table 2 prints the sleep power in "
+           f"uW beside a {P['sleep_saving_pct']:g}% saving; {P['sleep_total_uw']:g} / {P['ungated_total_uw']:g} "
+           f"would mean a saving of {100 * (1 - P['sleep_total_uw'] / P['ungated_total_uw']):.0f}%, so the unit or the "
+           f"percentage is misprinted; the text's \"more than {P['idle_saving_factor']} times\" agrees with the "
+           "percentage.  Both readings are given.\n\n",
+           "| ratio | " + " | ".join(corners) + " | published (reference, not a pass mark) |\n",
+           "|---|" + "---|" * len(corners) + "---|\n",
+           "| gated / active, supply energy per cycle | " + " | ".join(_ratio(r[c]) for c in corners) +
+           f" | sleep / active, gated SCCER, Tables 2 / 1 as printed: {P['sleep_total_uw']:g} / "
+           f"{P['active_total_uw']:g} = {printed:.3f}; Table 2's {P['sleep_saving_pct']:g}% saving: "
+           f"{1 - P['sleep_saving_pct'] / 100:.3g} |\n",
+           "| active / gated, idle saving factor | " + " | ".join(f"{1 / r[c]:.3g}" for c in corners) +
+           f" | more than {P['idle_saving_factor']} (abstract and text, against the ungated flop); "
+           f"Tables 2 / 1 as printed: {1 / printed:.2f} |\n\n"]
+    return "".join(out)
 
 
 def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
@@ -186,6 +233,7 @@ def render(cell, lib_paths: dict, figures_path: Path, kit_path: Path) -> str:
                        for c in energy_corners)
     w(f"\nThe sine returns most of the clock pin's charge: the pin swings {swings} "
       f"(charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.\n\n")
+    w(render_ratios(figs, energy_corners, load_pf, f_hz))
     # --- the kit's flop under the same sine ----------------------------------------------------
     like = like_for_like(cell, lib_paths, figures_path, kit_path)
     w(f"## Beside the kit's flop under the same sine ({', '.join(like)}, both extracted)\n\n")

@@ -41,7 +41,8 @@ TARGET_FROM = ("datasheet", "bench_cost")
 COST_KEYS = ("worst_corner_core_s",)
 TARGET_BOUNDS = ("at_most", "at_least")
 UNITS = {"_ps": "ps", "_fj": "fJ", "_um2": "um^2", "_core_s": "core-s"}
-CHECK_OPS = {"file": (), "cells": (), "spec": ("equals", "includes")}   # check kind -> its operators
+CHECK_OPS = {"file": ("contains",), "cells": (), "spec": ("equals", "includes")}   # check kind -> its operators
+OPTIONAL_OPS = {"file"}            # a file check may name text the file must contain, or nothing more
 CELL_NAME = re.compile(r"^ivrclk_[a-z0-9]+_[0-9]+$")                     # the README's naming grammar
 
 
@@ -144,12 +145,14 @@ def _validate_check(check, where):
         raise UnmetError(f"{where}: a check needs exactly one of {', '.join(CHECK_OPS)}, got {check!r}")
     kind, ops = kinds[0], CHECK_OPS[kinds[0]]
     rest = set(check) - {kind}
-    if (ops and (len(rest) != 1 or not rest <= set(ops))) or (not ops and rest):
+    if (ops and (len(rest) > 1 or not rest <= set(ops) or (not rest and kind not in OPTIONAL_OPS))) or (not ops and rest):
         raise UnmetError(f"{where}: check {check!r}: {kind} takes " + (" or ".join(ops) if ops else "no other key"))
     if kind == "file" and (Path(str(check["file"])).is_absolute() or ".." in Path(str(check["file"])).parts):
         raise UnmetError(f"{where}: file {check['file']!r} must be a path inside the repository")
     if kind == "cells" and not (isinstance(check["cells"], list) and check["cells"]):
         raise UnmetError(f"{where}: cells must be a non-empty list")
+    if "contains" in check and not (isinstance(check["contains"], str) and check["contains"].strip()):
+        raise UnmetError(f"{where}: contains must be non-empty text")
     if "includes" in check and not (isinstance(check["includes"], list) and check["includes"]):
         raise UnmetError(f"{where}: includes must be a non-empty list")
 
@@ -220,7 +223,8 @@ def _spec_value(spec, dotted):
 
 def check_holds(check: dict, r: Repo) -> bool:
     if "file" in check:
-        return (r.root / check["file"]).is_file()
+        path = r.root / check["file"]
+        return path.is_file() and ("contains" not in check or check["contains"] in path.read_text())
     if "cells" in check:
         return set(check["cells"]) <= r.cells
     value = _spec_value(r.spec, check["spec"])

@@ -72,6 +72,59 @@ def test_published_figures_are_references_not_marks(cell):
     assert "never pass marks" in ref and "000_b8f235d88e0532a0.txt" in ref
 
 
+def ratio_problems(text, figs, corners) -> list:
+    """What the page's ratio section lacks: the heading, our gated/active and active/gated ratio at each
+    sign-off corner (printed from figures.json), and the published ratios beside them as references."""
+    if datasheet.RATIO_HEADING not in text:
+        return [f"no section {datasheet.RATIO_HEADING!r}"]
+    sec = text.split(datasheet.RATIO_HEADING, 1)[1].split("\n## ", 1)[0]
+    out = []
+    header = next((ln for ln in sec.splitlines() if ln.startswith("| ratio |")), None)
+    if header is None:
+        return ["no ratio table"]
+    cols = [c.strip() for c in header.strip("|").split("|")][1:]
+    if cols[:len(corners)] != list(corners) or "reference, not a pass mark" not in cols[-1]:
+        out.append(f"columns {cols}: want {list(corners)} then the published reference")
+    for label, f in (("gated / active, supply energy per cycle", lambda g, a: g / a),
+                     ("active / gated, idle saving factor", lambda g, a: a / g)):
+        try:
+            cells = row(sec, label)
+        except AssertionError as e:
+            out.append(str(e))
+            continue
+        for n, c in enumerate(corners):
+            pats = figs[c]["patterns"]
+            want = f(pats["gated"]["supply"], pats["active"]["supply"])
+            got = float(cells[n])
+            if abs(got - want) > 0.005 * abs(want):
+                out.append(f"{label} at {c}: printed {cells[n]}, figures give {want:.4g}")
+        published = cells[len(corners)]
+        need = ("8.7 / 56.2 = 0.155", "99.9% saving") if label.startswith("gated") else ("more than 1000",)
+        out += [f"{label}: published {p!r} not beside ours" for p in need if p not in published]
+    return out
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+def test_datasheet_sets_our_ratios_beside_the_published(cell):
+    """Issue 15 (shared/cases/c-04): our gated/active energy ratios per sign-off corner, recomputed from our
+    runs, beside the seed paper's, marked as references."""
+    text = committed(cell)
+    figs = json.loads(liberty.figures_json(cell.name).read_text())["corners"]
+    corners = spec()["signoff_corners"]
+    assert ratio_problems(text, figs, corners) == []
+    # just past: the section gone, a ratio off by 1%, a corner's columns swapped, the paper's ratio gone
+    sec_start = text.index(datasheet.RATIO_HEADING)
+    sec_end = text.index("\n## ", sec_start + 1)
+    assert ratio_problems(text[:sec_start] + text[sec_end + 1:], figs, corners)
+    line = next(ln for ln in text.splitlines() if ln.startswith("| gated / active"))
+    cells_ = [c.strip() for c in line.strip("|").split("|")]
+    off = line.replace(f" {cells_[1]} ", f" {float(cells_[1]) * 1.01:.4g} ", 1)
+    assert ratio_problems(text.replace(line, off), figs, corners)
+    swapped = line.replace(f" {cells_[1]} | {cells_[2]} ", f" {cells_[2]} | {cells_[1]} ", 1)
+    assert ratio_problems(text.replace(line, swapped), figs, corners)
+    assert ratio_problems(text.replace("8.7 / 56.2 = 0.155", "8.7 / 56.2"), figs, corners)
+
+
 def test_published_figures_match_the_reference_file():
     from pathlib import Path
     from ivrclk import ROOT
@@ -81,6 +134,8 @@ def test_published_figures_match_the_reference_file():
     assert re.search(r"SCCER 45\.5 11\.1 56\.6\s+45\.1\s+\(-0\.8%\)\s+11\.1\s+\(0%\)\s+56\.2", text)
     assert re.search(r"SCCER 45\.5 11\.1 56\.6\s+5\.7\s+\(99\.9\)\s+3\.0\s+\(99\.9\)\s+8\.7", text)
     assert re.search(r"SCCER 40 60 232 277 40 60 237\s+282", text)
+    # the ratios the datasheet sets beside ours: Table 2's 99.9% saving and the text's 1000X
+    assert "reduces their power by 1000X in the idle" in text and "more than 1000 times" in text
 
 
 def test_kit_reference_regenerates_within_the_gate():

@@ -92,6 +92,19 @@ def test_item_built_by_its_check_drops_its_row(tmp_path):
     assert fig.line() in render([fig]) and "| <= 1 ps | 2.0 ps | views/doc/ivrclk_a_1.md, like for like at tt |" in fig.line()
 
 
+def test_file_check_with_text_holds_only_when_the_file_holds_it(tmp_path):
+    """{file, contains}: no file, a file without the text (one character short of it), and the file with it."""
+    brief = load_brief(write_brief(tmp_path, "deliverables:\n  - id: ratios\n    what: ratios in the sheet\n"
+                                             "    built_when: [{file: doc/a.md, contains: '## Ratios here'}]\n"))
+    ids = lambda: [row.id for row in unmet_rows(brief, Repo(tmp_path, {}, frozenset(), _measure))]
+    assert ids() == ["ratios"]
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "a.md").write_text("# a\n## Ratios her\n")
+    assert ids() == ["ratios"]
+    (tmp_path / "doc" / "a.md").write_text("# a\n## Ratios here\n")
+    assert ids() == []
+
+
 @pytest.mark.parametrize("bound, limit, value, met", [
     ("at_most", 0.8, 0.7999, True), ("at_most", 0.8, 0.8, True), ("at_most", 0.8, 0.8001, False),
     ("at_least", 2.0, 2.0001, True), ("at_least", 2.0, 2.0, True), ("at_least", 2.0, 1.9999, False)])
@@ -154,6 +167,9 @@ BAD_BRIEFS = {
                         "from must be"),
     "cost_target_bad_key": ("targets:\n  - {id: t, figure: f, cell: c, corner: all, key: area_um2, of: ours, "
                             "from: bench_cost, at_most: 1}\n", "worst_corner_core_s"),
+    "empty_contains": ("deliverables:\n  - {id: b, what: w, built_when: [{file: a.md, contains: ''}]}\n", "non-empty text"),
+    "contains_not_on_file": ("deliverables:\n  - {id: b, what: w, built_when: [{cells: [ivrclk_a_1], contains: x}]}\n",
+                             "takes no other key"),
     "bad_cell_name": ("cells:\n  - {id: sccer, what: w}\n", "not ivrclk_"),
     "duplicate_id": ("cells:\n  - {id: ivrclk_a_1, what: w}\n  - {id: ivrclk_a_1, what: w}\n", "twice"),
 }

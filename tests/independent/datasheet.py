@@ -94,6 +94,11 @@ def our_sheet(meas_by_corner: dict, area_m2: float, corners) -> dict:
                 out["mode", label, f"{group}: {col}"] = (v, "energy_uW" if unit == "uW" else "energy_fJ")
         out["swing", "clock pin charge x VDD", c] = (m["energy"]["patterns"]["active"]["clock_pin_charge_swing"] * 1e15,
                                                      "energy_fJ")
+        # gated over active from the same two runs; its tolerance is theirs, carried through the quotient
+        g, a = (m["energy"]["patterns"][k]["supply"] for k in ("gated", "active"))
+        rel = allowed(g, "energy") / abs(g) + allowed(a, "energy") / abs(a)
+        out["ratio", "gated / active, supply energy per cycle", c] = (g / a, f"ratio_{rel:.6g}")
+        out["ratio", "active / gated, idle saving factor", c] = (a / g, f"ratio_{rel:.6g}")
     return out
 
 
@@ -101,6 +106,8 @@ UNIT = {"time": 1e-12, "constraint": 1e-12, "leakage": 1e-9, "energy_fJ": 1e-15,
 
 
 def _allowed_printed(ours, kind, half_unit, f_hz=None):
+    if kind.startswith("ratio_"):      # a quotient of two energies: their relative tolerances added
+        return float(kind[len("ratio_"):]) * abs(ours) + half_unit
     if kind == "energy_uW":            # uW = J x f x 1e6
         si = ours / (f_hz * 1e6)
         return allowed(si, "energy") * f_hz * 1e6 + half_unit
@@ -190,8 +197,7 @@ def damages(sheet: dict, corner: str, cell_name: str) -> list:
     ours = []    # (sheet key, finding key, number index)
     for key, text in sheet.items():
         table, label, col = key
-        if (table == "figure" and col == corner) or (table == "mode" and col.startswith(f"{corner} (")) or \
-                (table == "swing" and col == corner):
+        if (table in ("figure", "swing", "ratio") and col == corner) or (table == "mode" and col.startswith(f"{corner} (")):
             ours.append((key, key, 0))
         elif corner == "tt" and table == "figure" and col == cell_name and label in KIT_ROWS:
             n = 2 if label.startswith(("clk->Q", "clock pin")) else 1

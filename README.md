@@ -29,9 +29,11 @@ Naming: `ivrclk_<family><g=gated><n=negative edge>_<drive>`.
 
 Each cell lives in `cells/<name>/`: the hand-written CDL (M lines, the kit's device names), a manifest
 (pins, function, layout route and why) and the layout source. Committed views: `views/lef`, `views/lib`
-(tt, ss, ff), `views/verilog`, `views/doc` (one-page datasheet: our figures at tt and ss, then beside
-the kit's sg13g2_dfrbp_1 under the same 200 MHz sine, both extracted, with ours / kit ratios, then
-beside the kit's cells under a square clock). GDS, extraction output and routed
+(tt, ss, ff), `views/verilog`, `views/doc` (one-page datasheet: our figures at tt and ss; a flop's
+gated / active energy-per-cycle ratio and saving factor per sign-off corner, recomputed from our own
+runs, beside the seed paper's published ratios as references, never pass marks; then beside the kit's
+sg13g2_dfrbp_1 under the same 200 MHz sine, both extracted, with ours / kit ratios, then beside the
+kit's cells under a square clock). GDS, extraction output and routed
 results are build outputs, never committed.
 
 ### The clock
@@ -85,7 +87,12 @@ Two routes, both over the kit's rule table read by rule name (`ivrclk/rules.py` 
 
 ## Sign-off gates (`make test`)
 DRC (kit `run_drc.py --no_density`, extra deck on) alone, in a row between kit cells and in an
-abutment array; LVS (kit KLayout deck) against the hand CDL, decided from the lvsdb; klayout-pex 2.5D
+abutment array; LVS (kit KLayout deck) against the hand CDL, decided from the lvsdb, its `.SUBCKT`
+port order required to be the one the cell declares (manifest, LEF, Liberty, Verilog: the deck pairs
+top-level pins by net and never sees the order every positional instance relies on), and a copy of
+each hand CDL with two ports swapped in its `.SUBCKT` line, one with a device's W and one with its L a
+5 nm grid step off (the deck compares MOS W and L exactly), each failing LVS alone (`shared/cases/c-02`
+too); klayout-pex 2.5D
 RC extraction with no floating terminal; ngspice on the extracted netlist with a sine clock at every
 corner of the operating range (tt, ss, ff x 100/200 MHz x swing 0.9/1.1) against the Verilog model in
 Icarus; zero transitions while gated, entered from each (D, Q) state; Liberty regenerated within 1%

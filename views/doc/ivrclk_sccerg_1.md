@@ -32,6 +32,15 @@ Energy per cycle at the sign-off corners (tt (1.2 V), ss (1.08 V)), Q load 5 fF,
 
 The sine returns most of the clock pin's charge: the pin swings 13.32 fJ at tt, 10.01 fJ at ss (charge in the rising half x VDD) per cycle, of which the source loses only the net figure above.
 
+## Gated versus active energy: our ratios beside the published ones
+
+Ours: the energy-per-cycle runs above (200 MHz sine, Q load 5 fF, D toggling every cycle in both), gated (EN high) over active (EN low), and its inverse, the saving factor. The published figures are the seed paper's (`shared/refs/000_b8f235d88e0532a0.txt`, gated SCCER, 50% data activity, its own process and clock): references for scale, never pass marks.  Its Table 2 prints the sleep power in uW beside a 99.9% saving; 8.7 / 56.6 would mean a saving of 85%, so the unit or the percentage is misprinted; the text's "more than 1000 times" agrees with the percentage.  Both readings are given.
+
+| ratio | tt | ss | published (reference, not a pass mark) |
+|---|---|---|---|
+| gated / active, supply energy per cycle | 7.528e-05 | 3.284e-04 | sleep / active, gated SCCER, Tables 2 / 1 as printed: 8.7 / 56.2 = 0.155; Table 2's 99.9% saving: 0.001 |
+| active / gated, idle saving factor | 1.33e+04 | 3.04e+03 | more than 1000 (abstract and text, against the ungated flop); Tables 2 / 1 as printed: 6.46 |
+
 ## Beside the kit's flop under the same sine (tt, ss, both extracted)
 
 sg13g2_dfrbp_1 (RESET_B high) measured by `ivrclk.compare_kit` with our own benches on its klayout-pex extraction, clocked by the same 200 MHz rail-to-rail sine as ours, D and Q as ours (Q load 5 fF, D at its reference arrival, the same energy windows).  ours / kit < 1 is better.
