@@ -66,7 +66,15 @@ class Flop(CellViews):
     lef: Path = None
     gds: Path = None
     cdl: Path = None
-    libs: dict = field(default_factory=dict)    # spec corner -> Liberty
+    libs: dict = field(default_factory=dict)    # spec corner -> Liberty (the late view)
+    early_libs: dict = field(default_factory=dict)    # spec corner -> its early (min) view
+
+    def views(self) -> list:
+        return super().views() + list(self.early_libs.values())
+
+    def sta_entries(self, corner: str) -> list:
+        """OpenSTA reads the late view for max and the early view for min analysis."""
+        return [(self.libs[corner], "max"), (self.early_libs[corner], "min")]
 
 
 def cell_flop(cell) -> Flop:
@@ -80,8 +88,9 @@ def cell_flop(cell) -> Flop:
     if len(clocks) != 1 or len(outputs) != 1:
         raise BlockError(f"{cell.dir}/manifest.yaml: flop {cell.name} needs one clock and one output pin")
     libs = {c["name"]: cell.liberty(c["name"]) for c in spec_corners()}
+    early = {c["name"]: cell.liberty(c["name"], early=True) for c in spec_corners()}
     return Flop(cell.name, clock=clocks[0], data="D", enable="EN", q=outputs[0],
-                lef=cell.lef, gds=cell.gds, cdl=cell.cdl_path, libs=libs)
+                lef=cell.lef, gds=cell.gds, cdl=cell.cdl_path, libs=libs, early_libs=early)
 
 
 @dataclass(frozen=True)
@@ -94,6 +103,9 @@ class DelayCell(CellViews):
     gds: Path = None
     cdl: Path = None
     libs: dict = field(default_factory=dict)    # spec corner -> Liberty
+
+    def sta_entries(self, corner: str) -> list:
+        return [self.libs[corner]]
 
 
 def cell_delay(cell) -> DelayCell:
@@ -459,9 +471,10 @@ def write_inputs(cells: BlockCells, extra: list, inputs_dir: Path = INPUTS_DIR) 
 # timing: hold delays before the flow, setup/hold on the routed result
 # --------------------------------------------------------------------------------------------
 def sta_libs(cells: BlockCells, corners=None) -> dict:
-    """spec corner -> [kit Liberty, then each of our cells' Liberty] for OpenSTA."""
+    """spec corner -> [kit Liberty, then each of our cells' Liberty entries: a flop's late view for max
+    and its early view for min analysis (sta.read_liberty_line)] for OpenSTA."""
     kit = Kit()
-    return {c["name"]: [kit.stdcell_lib[c["name"]]] + [cell.libs[c["name"]] for cell in cells.all]
+    return {c["name"]: [kit.stdcell_lib[c["name"]]] + [e for cell in cells.all for e in cell.sta_entries(c["name"])]
             for c in corners or signoff_corners()}
 
 
@@ -560,7 +573,9 @@ def run_openroad(script: str, run_dir: Path, name: str) -> str:
 
 
 def _liberty_reads(cells: BlockCells, corner: str = "tt") -> list:
-    return [f"read_liberty {{{lib}}}" for lib in sta_libs(cells, [{"name": corner}])[corner]]
+    """The late views only: the clock-net check asks Liberty what a pin is, not how fast."""
+    return [f"read_liberty {{{sta.lib_path(lib)}}}" for lib in sta_libs(cells, [{"name": corner}])[corner]
+            if not (isinstance(lib, tuple) and lib[1] == "min")]
 
 
 CLOCK_NET_TCL = r"""

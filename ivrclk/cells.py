@@ -58,8 +58,10 @@ class Cell:
     def lef(self) -> Path:
         return VIEWS / "lef" / f"{self.name}.lef"
 
-    def liberty(self, corner: str) -> Path:
-        return VIEWS / "lib" / f"{self.name}__{corner}.lib"
+    def liberty(self, corner: str, early: bool = False) -> Path:
+        """The Liberty view at one corner; early: a flop's early (min) view, its clk->Q tables from the
+        fastest running history (ivrclk.liberty)."""
+        return VIEWS / "lib" / f"{self.name}__{corner}{'_early' if early else ''}.lib"
 
     @property
     def verilog(self) -> Path:

@@ -82,6 +82,14 @@ DATA_EDGES = (20e-12, 40e-12, 200e-12)
 SEED_HALF_WIDTH = 40e-12      # seeded bracket: the seed +- this, doubled outward until it encloses
 SEED_RESOLUTION = 0.7e-12     # seeded bisection stops at this bracket width (the full search's ~0.7 ps)
 SEED_SAFE_OFFSETS = (10e-12,)   # a point above a seeded result that must pass too (its bracket's end passed)
+# The early (min) view's clk->Q tables: the fastest running history.  Q toggles at every edge (a Q held
+# longer is slower), D with the fastest data edge of the constraint axis, arriving at the clock peak
+# after the previous edge (CLK still high: the fast plateau) and, in a second run, at the trough (the
+# reference arrival); the table value is the smallest over both runs and over the edges after the first
+# (edge 1 follows the held DC history).  Measured on the extracted flop at ss, Q falling: 823 ps held,
+# 709 ps toggling with D at the trough.
+TOGGLE_EDGES = 8
+TOGGLE_ARRIVALS = {"peak": 0.75, "trough": 0.25}     # D's 50% crossing this many periods before each edge
 
 
 def reference_lead() -> float:
@@ -955,6 +963,40 @@ class FlopBench:
                             "the flop does not capture at this corner")
         return r
 
+    def toggling_clk_to_q(self, load_pf, arrival):
+        """Q toggling at every edge 1..TOGGLE_EDGES from a DC point with Q held at 1: D (ramps of the
+        fastest data edge) takes the other level TOGGLE_ARRIVALS[arrival] periods before each edge.
+        Returns {"rise"|"fall": [(edge, clk->Q, Q 10-90% time)]} for the edges after the first."""
+        T, v = self.T, self.vdd
+        lead = TOGGLE_ARRIVALS[arrival] * T
+        t1090 = DATA_EDGES[0]
+        events = [(edge(k) - lead, (k + 1) % 2) for k in range(1, TOGGLE_EDGES + 1)]   # 0 before edge 1, 1 ...
+        meas, dirs = [], {}
+        for k in range(1, TOGGLE_EDGES + 1):
+            d = "fall" if k % 2 else "rise"
+            dirs[k] = d
+            t0 = edge(k) - T / 4
+            lo, hi = (0.1 * v, 0.9 * v) if d == "rise" else (0.9 * v, 0.1 * v)
+            meas += [f".meas tran m_clkq{k} trig v(clk) val={v / 2:.6g} td={_ps(t0)} rise=1 "
+                     f"targ v(q) val={v / 2:.6g} td={_ps(t0)} {d}=1",
+                     f".meas tran m_qtr{k} trig v(q) val={lo:.6g} td={_ps(t0)} {d}=1 "
+                     f"targ v(q) val={hi:.6g} td={_ps(t0)} {d}=1",
+                     f".meas tran m_qend{k} find v(q) at={_ps(edge(k) + 0.75 * T - 1e-12)}"]
+        sources = self._inputs(**{self.data: ramp_pwl(1, events, v, t1090), self.enable: "0"})
+        tend = edge(TOGGLE_EDGES) + 0.75 * T
+        deck = self._deck(f"clkq_toggling_{arrival}_{load_pf * 1e3:g}fF", sources, self._tran(tend, TABLE_STEP),
+                          meas, load_pf, q_dc=1)
+        r = self._run(deck)
+        out = {"rise": [], "fall": []}
+        for k, d in dirs.items():
+            new = 1 if d == "rise" else 0
+            if r.get(f"m_clkq{k}") is None or r.get(f"m_qtr{k}") is None or \
+                    abs(r.get(f"m_qend{k}", -1) - new * v) > LEVEL_TOLERANCE * v:
+                raise CharError(f"{deck.name}: Q did not toggle at edge {k} (run folder {self.runner.run_root})")
+            if k > 1:
+                out[d].append((k, r[f"m_clkq{k}"], r[f"m_qtr{k}"]))
+        return out
+
     def q_energy(self, load_pf, q_dir):
         """Supply energy of the cycle in which Q switches during steady toggling: edges 0, 1 and 2
         each switch Q (D at the reference lead every time), edge 2 is measured.  This history, not a
@@ -1136,6 +1178,8 @@ def characterize(net: Netlist, corner: str, runner: Runner, patterns: bool = Non
         for qd in ("rise", "fall"):
             jobs[("clkq", load, qd)] = lambda load=load, qd=qd: fb.clk_to_q(load, qd)
             jobs[("qenergy", load, qd)] = lambda load=load, qd=qd: fb.q_energy(load, qd)
+        for arrival in TOGGLE_ARRIVALS:
+            jobs[("toggling", load, arrival)] = lambda load=load, a=arrival: fb.toggling_clk_to_q(load, a)
     for en in (0, 1):
         for q in (0, 1):
             jobs[("steady", en, q)] = lambda en=en, q=q: fb.steady(en, q)
@@ -1286,6 +1330,21 @@ def assemble(fb: FlopBench, res: dict) -> dict:
         d_fall = pin_power[fb.data]["!EN&Q"]["fall"]
         tables["rise_power"].append(er - nochange_active - d_rise - c * v * v / 2)
         tables["fall_power"].append(ef - nochange_active - d_fall - c * v * v / 2)
+    # the early view: per load and direction the smallest clk->Q and Q edge of every history benched, the
+    # running toggling one (both arrivals, every edge after the first) and the held one of the late view
+    early = {"loads_pf": list(LOADS_PF), "cell_rise": [], "cell_fall": [], "rise_transition": [],
+             "fall_transition": [], "decided_by": []}
+    for i, load in enumerate(LOADS_PF):
+        runs = {a: res[("toggling", load, a)] for a in TOGGLE_ARRIVALS}
+        by = {}
+        for d in ("rise", "fall"):
+            pts = [(clkq, tr, f"toggling {a} edge {k}") for a, r in runs.items() for k, clkq, tr in r[d]]
+            pts.append((tables[f"cell_{d}"][i], tables[f"{d}_transition"][i], "held"))
+            best = min(pts)
+            early[f"cell_{d}"].append(best[0])
+            early[f"{d}_transition"].append(min(tr for _, tr, _ in pts))
+            by[d] = best[2]
+        early["decided_by"].append(by)
     c_clk_rise = sum(steady[(0, q)]["c_clk_rise"] for q in (0, 1)) / 2
     c_clk_fall = sum(steady[(0, q)]["c_clk_fall"] for q in (0, 1)) / 2
     caps = {fb.clock: {"rise": c_clk_rise, "fall": c_clk_fall}}
@@ -1300,7 +1359,7 @@ def assemble(fb: FlopBench, res: dict) -> dict:
             constraints[f"{pin}_{check}_{pin_edge}_q{q_dir}"] = val
     out = {"corner": fb.corner, "vdd": v, "temp_c": spec_corner(fb.corner)["temp_c"],
            "model": spec_corner(fb.corner)["model"], "period": fb.T, "clock_t1090": input_t1090(),
-           "reference_lead": reference_lead(), "tables": tables, "clk_power": clk_power,
+           "reference_lead": reference_lead(), "tables": tables, "early_tables": early, "clk_power": clk_power,
            "caps": caps, "leakage": leakage, "constraints": constraints, "pin_power": pin_power,
            "constraint_tables": res[("tables",)], "data_edges": data_edges(),
            "clock_source_energy": sum(steady[(0, q)]["e_clk_source"] for q in (0, 1)) / 2,
@@ -1340,6 +1399,7 @@ def bench_conventions() -> dict:
             "tran_step": TRAN_STEP, "constraint_step": CONSTRAINT_STEP, "table_step": TABLE_STEP, "power_step": POWER_STEP,
             "power_reltol": POWER_RELTOL, "reference_lead": reference_lead(),
             "early_lead": early_lead(), "enable_fall_lead": enable_fall_lead(), "pulse_gap": PULSE_GAP,
+            "toggle_edges": TOGGLE_EDGES, "toggle_arrivals": dict(TOGGLE_ARRIVALS), "toggle_data_edge": DATA_EDGES[0],
             "t1090": input_t1090(),
             "frequency": sine_frequency()}
 

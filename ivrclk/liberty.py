@@ -31,14 +31,14 @@ BUILD_LIB = BUILD / "lib"
 BUILD_DOC = BUILD / "doc"
 
 
-def library_name(corner: str, cell_name: str) -> str:
+def library_name(corner: str, cell_name: str, early: bool = False) -> str:
     """One library per cell file: two files of one corner read together (the block's STA) must not
     share a library name (OpenSTA warns and keeps one)."""
-    return f"{cell_name}_{spec_corner(corner)['liberty_name']}"
+    return f"{cell_name}_{spec_corner(corner)['liberty_name']}" + ("_early" if early else "")
 
 
-def build_liberty(cell_name: str, corner: str) -> Path:
-    return BUILD_LIB / f"{cell_name}__{corner}.lib"
+def build_liberty(cell_name: str, corner: str, early: bool = False) -> Path:
+    return BUILD_LIB / f"{cell_name}__{corner}{'_early' if early else ''}.lib"
 
 
 def figures_json(cell_name: str, root: Path = None) -> Path:
@@ -115,20 +115,58 @@ def _when(en: int, d: int, q: int, clk: int = None) -> str:
     return "&".join(parts)
 
 
-def header_comment(cell, fig: dict, area_src: str) -> str:
+def early_view_lines(cell, fig: dict) -> list:
+    """What the early (min) view is and how it differs from the late one (its header's first lines)."""
+    conv = fig["conventions"]
+    arrivals = " and ".join(f"{a} ({x:g} T before each edge)" for a, x in conv["toggle_arrivals"].items())
+    return [
+        f"EARLY (min) VIEW: read it with `read_liberty -min` beside {cell.name}__{fig['corner']}.lib (`-max`).",
+        "It is the late view below but for the CLK->Q tables (cell_rise, cell_fall, rise_transition,",
+        "fall_transition), which hold the fastest running history, so that a hold (min) analysis is never",
+        "optimistic: EN low, Q toggling at every edge (a Q held longer gives a slower clk->Q), D ramps of",
+        f"{conv['toggle_data_edge'] * 1e12:g} ps (10-90%) arriving at the {arrivals}; from a DC point with Q held,",
+        f"edges 1-{conv['toggle_edges']} each toggle Q.  Each entry is the smallest clk->Q (and Q edge) over both",
+        "arrivals and every edge after the first (edge 1 follows the held history), and the late view's own",
+        "entry (the held history): the smallest of every history benched.",
+        "Every other statement below holds for both views.",
+        "",
+    ]
+
+
+def timing_range_lines(freq: float) -> list:
+    """What the tables describe (the stated sine only) against what the cell is signed off for (function
+    and gating over spec.yaml operating_range), and how far off the tables are at the range's slowest sine."""
+    r = operating_range()
+    excess = ", ".join(f"{x * 100:.0f}% at {c}" for c, x in spec()["timing_views"]["slowest_sine_clkq_excess"].items())
+    text = (f"Timing: these tables describe the stated sine only ({freq / 1e6:g} MHz, one clock-transition point).  "
+            f"Function and gating are signed off for sines of {r['frequency_hz'][0] / 1e6:g}-{r['frequency_hz'][1] / 1e6:g} "
+            f"MHz with a peak-to-peak of {r['swing_of_vdd'][0]:g}-{r['swing_of_vdd'][1]:g} x VDD about VDD/2 at "
+            f"{', '.join(r['corners'])} (spec.yaml operating_range); CLK min_period is the range's fastest.  At the "
+            f"range's slowest sine ({r['frequency_hz'][0] / 1e6:g} MHz) these tables are optimistic: clk->Q exceeds "
+            f"them by up to {excess} (the bench of shared/cases/c-05; spec.yaml timing_views), and setup and hold "
+            "differ too (not characterized there): do not time a slower sine with them.")
+    lines, line = [], ""
+    for word in text.split():
+        if len(line) + len(word) + 1 > 100:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + [line]
+
+
+def header_comment(cell, fig: dict, area_src: str, early: bool = False) -> str:
     conv = fig["conventions"]
     nl = fig["netlist"]
     c = spec_corner(fig["corner"])
     T = 1 / conv["frequency"]
-    lines = [
-        f"{cell.name} at {fig['corner']} ({library_name(fig['corner'], cell.name)}): written by ivrclk.liberty from our",
+    lines = (early_view_lines(cell, fig) if early else []) + [
+        f"{cell.name} at {fig['corner']} ({library_name(fig['corner'], cell.name, early)}): written by ivrclk.liberty from our",
         "own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.",
         f"Netlist: {nl['path']} ({nl['kind']}, sha256 {nl['sha']}).  Area: {area_src}.",
         f"Corner: {c['model']}, VDD {c['vdd']} V, {c['temp_c']} C.",
         f"Clock: resonant sine SIN(vdd/2 vdd/2 {conv['frequency']:.6g} 0 0 -90); edge = its rising 50% crossing.",
-        (lambda r: f"Signed off for sines of {r['frequency_hz'][0] / 1e6:g}-{r['frequency_hz'][1] / 1e6:g} MHz with a "
-                   f"peak-to-peak of {r['swing_of_vdd'][0]:g}-{r['swing_of_vdd'][1]:g} x VDD about VDD/2 at "
-                   f"{', '.join(r['corners'])} (spec.yaml operating_range); CLK min_period is the fastest.")(operating_range()),
+        *timing_range_lines(conv["frequency"]),
         f"Transition index: the sine's 10-90% edge, {conv['t1090'] * NS:.6g} ns (asin(0.8)/(pi f)); slew thresholds",
         "10/90, delay thresholds 50.  D and EN bench ramps are linear; their 10-90% time is the sine's edge,",
         "except in the setup/hold tables, whose constrained_pin_transition axis is that ramp's 10-90% time:",
@@ -137,7 +175,9 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
         "left to the solver), D = Q and EN low unless stated, the clock stopped at its trough; edge 0",
         "changes nothing; edge 1 is measured.  The slowest history of this flop: with the clock running,",
         "a Q held 1, 9 or 100 cycles gives a slower clk->Q each time and approaches it from below, so the",
-        "tables bound every running history.",
+        "late view's clk->Q tables bound every running history from above (setup, max analysis).  A Q that",
+        "toggled at the edge before is faster (extracted, ss, Q falling: 709 ps against 823 ps held): the",
+        f"early view {cell.name}__{fig['corner']}_early.lib bounds it from below for hold (min) analysis.",
         f"Reference arrival of D: {conv['reference_lead'] * NS:.6g} ns (T/4, the sine's trough) before the edge.  Not",
         "half a period before: that is the falling crossing, where clk->Q sits between its two plateaus",
         "(data arriving while CLK is high gives a faster clk->Q).  clk->Q tables: D at its reference",
@@ -207,12 +247,12 @@ def header_comment(cell, fig: dict, area_src: str) -> str:
     return "/*\n" + "\n".join(" * " + l for l in lines) + "\n */\n"
 
 
-def library_head(corner: str, cell_name: str) -> str:
+def library_head(corner: str, cell_name: str, early: bool = False) -> str:
     """The library group's opening: units, thresholds (10/90 slew, 50 delay), operating conditions
     and supply of one corner; the same for every cell."""
     c = spec_corner(corner)
     vdd = c["vdd"]
-    lib = library_name(corner, cell_name)
+    lib = library_name(corner, cell_name, early)
     oc = c["liberty_name"]
     out = []
     w = out.append
@@ -242,23 +282,34 @@ def library_head(corner: str, cell_name: str) -> str:
     return "".join(out)
 
 
-def render(cell, fig: dict, area: float, area_src: str) -> str:
+def render(cell, fig: dict, area: float, area_src: str, early: bool = False) -> str:
     """Liberty text of one cell at one corner from its figures (SI units): a flop's from
-    ivrclk.char, any other cell's from ivrclk.comb."""
+    ivrclk.char (early: its early view), any other cell's from ivrclk.comb."""
     if fig.get("kind") == "comb":
+        if early:
+            raise LibertyError(f"{cell.name}: a combinational cell has no early view")
         return render_comb(cell, fig, area, area_src)
-    return render_flop(cell, fig, area, area_src)
+    return render_flop(cell, fig, area, area_src, early)
 
 
-def render_flop(cell, fig: dict, area: float, area_src: str) -> str:
-    """Liberty text of one flop at one corner from its char figures (SI units)."""
+def has_early_view(cell) -> bool:
+    """A flop's clk->Q depends on its history, so it has an early (min) view beside the late one."""
+    return bench_of(cell) is char
+
+
+def render_flop(cell, fig: dict, area: float, area_src: str, early: bool = False) -> str:
+    """Liberty text of one flop at one corner from its char figures (SI units); early: the early (min)
+    view, whose CLK->Q tables are the fastest running history's."""
     corner = fig["corner"]
     c = spec_corner(corner)
     vdd = c["vdd"]
     idx = _n(fig["clock_t1090"] * NS)
     tb = fig["tables"]
+    if early and fig.get("early_tables", {}).get("loads_pf") != tb["loads_pf"]:
+        raise LibertyError(f"{cell.name} at {corner}: no early clk->Q tables on the load axis {tb['loads_pf']}")
+    clkq = fig["early_tables"] if early else tb
     loads = _row(tb["loads_pf"])
-    out = [header_comment(cell, fig, area_src), library_head(corner, cell.name)]
+    out = [header_comment(cell, fig, area_src, early), library_head(corner, cell.name, early)]
     w = out.append
     w(f"  lu_table_template (ivrclk_delay_sine_x_load) {{\n    variable_1 : input_net_transition;\n"
       f"    variable_2 : total_output_net_capacitance;\n    index_1 (\"{idx}\");\n    index_2 (\"{loads}\");\n  }}\n")
@@ -329,7 +380,7 @@ def render_flop(cell, fig: dict, area: float, area_src: str) -> str:
            "      timing () {\n        related_pin : \"CLK\";\n        timing_type : rising_edge;\n"
            "        timing_sense : non_unate;\n"]
     for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        blk.append(f"        {t} (ivrclk_delay_sine_x_load) {{\n          values (\"{_row(tb[t], NS)}\");\n        }}\n")
+        blk.append(f"        {t} (ivrclk_delay_sine_x_load) {{\n          values (\"{_row(clkq[t], NS)}\");\n        }}\n")
     blk.append("      }\n")
     blk.append("      internal_power () {\n        related_pin : \"CLK\";\n")
     for t in ("rise_power", "fall_power"):
@@ -597,6 +648,11 @@ def read(path) -> dict:
         text = path.read_text()
     except OSError as e:
         raise LibertyError(f"{path}: cannot read ({e.strerror})") from e
+    return read_text(text, path)
+
+
+def read_text(text: str, path="<text>") -> dict:
+    """read() of a Liberty text."""
     lib = parse(text, path)
     out = {"library": lib.name(), "attrs": {k: v[0] for k, v in lib.attrs.items()}, "cells": {}}
     for cg in lib.find("cell"):
@@ -855,12 +911,14 @@ def build(cells=None, corners=None, source="auto", workers=None, update=False, r
     for cell in cells:
         area, area_src = cell_area(cell)
         figs = characterize_cell(cell, corners, source, workers, reuse)
+        views = [False, True] if has_early_view(cell) else [False]
         for c in corners:
-            out = build_liberty(cell.name, c)
-            write_atomic(out, render(cell, figs[c], area, area_src))
-            written.append(out)
-            staged.append((out, cell.liberty(c)))
-        sta_read([build_liberty(cell.name, c) for c in corners])
+            for early in views:
+                out = build_liberty(cell.name, c, early)
+                write_atomic(out, render(cell, figs[c], area, area_src, early))
+                written.append(out)
+                staged.append((out, cell.liberty(c, early)))
+        sta_read([build_liberty(cell.name, c, early) for c in corners for early in views])
         if bench_of(cell) is char:      # the flop datasheet's measurements (combinational cells have none yet)
             meas = figures_json(cell.name, BUILD_DOC)
             write_atomic(meas, json.dumps(measured_figures(cell, figs), indent=1, sort_keys=True))

@@ -87,13 +87,29 @@ class Timing:
         return out
 
 
+def lib_path(entry) -> Path:
+    """A Liberty entry of libs: a path (read for min and max analysis) or (path, "min"|"max")."""
+    return Path(entry[0] if isinstance(entry, tuple) else entry)
+
+
+def read_liberty_line(corner: str, entry) -> str:
+    """read_liberty of one entry: a flop's late view with -max, its early view with -min (OpenSTA then
+    takes each arc's delay from the one for the analysis at hand), any other file for both."""
+    if isinstance(entry, tuple):
+        path, which = entry
+        if which not in KINDS:
+            raise StaError(f"{path}: read for {which!r}, not one of {KINDS}")
+        return f"read_liberty -corner {corner} -{which} {_tcl_path(path)}"
+    return f"read_liberty -corner {corner} {_tcl_path(entry)}"
+
+
 def timing_script(netlist: Path, top: str, sdc: Path, libs: dict, spef: Path = None) -> str:
-    """libs: {corner name: [Liberty paths]} (the kit's and ours per corner)."""
+    """libs: {corner name: [Liberty entries]} (the kit's and ours per corner; see read_liberty_line)."""
     corners = list(libs)
     lines = [f"define_corners {' '.join(corners)}"]
     for c in corners:
         for lib in libs[c]:
-            lines.append(f"read_liberty -corner {c} {_tcl_path(lib)}")
+            lines.append(read_liberty_line(c, lib))
     lines += [f"read_verilog {_tcl_path(netlist)}", f"link_design {top}"]
     if spef:
         lines.append(f"read_spef {_tcl_path(spef)}")
@@ -135,7 +151,7 @@ def check_timing(netlist: Path, top: str, sdc: Path, libs: dict, run_dir: Path,
     """Time the netlist at every corner in libs; return the worst slack per endpoint.
     Any Warning line (an unlinked cell, an unannotated net) is an error here: a block timed
     on a partial picture is not timed."""
-    for p in [netlist, sdc] + ([spef] if spef else []) + [l for ls in libs.values() for l in ls]:
+    for p in [netlist, sdc] + ([spef] if spef else []) + [lib_path(l) for ls in libs.values() for l in ls]:
         if not Path(p).exists():
             raise StaError(f"{p}: missing input for the timing run {name}")
     out = run_script(timing_script(netlist, top, sdc, libs, spef), run_dir, name)
@@ -153,3 +169,37 @@ def check_timing(netlist: Path, top: str, sdc: Path, libs: dict, run_dir: Path,
         except ValueError:
             raise StaError(f"{log}: endpoint {end} at {corner}/{kind} has no slack ({slack})") from None
     return t
+
+
+_DCALC = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v])\n(?:.*\n)*?Delay = (\S+)", re.M)
+
+
+def arc_delays(cell: str, libs: list, corner: str, from_pin: str, to_pin: str, load_pf: float,
+               clock_transition_ns: float, run_dir: Path, name: str = "arc_delays") -> dict:
+    """The delay OpenSTA takes from the Liberty for one cell arc (one instance, from_pin a clock driven by
+    the port CLK with the given transition, to_pin loaded by load_pf), for min and max analysis:
+    {("min"|"max", "rise"|"fall"): ns}, the output's direction.  libs as timing_script's."""
+    lines = [f"define_corners {corner}"] + [read_liberty_line(corner, lib) for lib in libs]
+    net = Path(run_dir) / f"{name}.v"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(f"module top ({from_pin}, {to_pin});\n  input {from_pin};\n  output {to_pin};\n"
+                   f"  {cell} u0 (.{from_pin}({from_pin}), .{to_pin}({to_pin}));\nendmodule\n")
+    lines += [f"read_verilog {_tcl_path(net)}", "link_design top",
+              f"create_clock -name c -period 5 [get_ports {from_pin}]",
+              f"set_clock_transition {clock_transition_ns:.9g} [get_clocks c]",
+              f"set_load {load_pf:.9g} [get_ports {to_pin}]"]
+    for kind in KINDS:
+        lines += [f'puts "IVRCLK_DCALC {kind}"',
+                  f"report_dcalc -from u0/{from_pin} -to u0/{to_pin} -corner {corner} -{kind} -digits 6"]
+    out = run_script("\n".join(lines) + "\n", run_dir, name)
+    found = {}
+    for part in out.split("IVRCLK_DCALC ")[1:]:
+        kind = part.split(None, 1)[0]
+        for a, _, b, edge_, delay in _DCALC.findall(part):
+            if (a, b) == (from_pin, to_pin):
+                found[(kind, "rise" if edge_ == "^" else "fall")] = float(delay)
+    want = {(k, d) for k in KINDS for d in ("rise", "fall")}
+    if set(found) != want:
+        raise StaError(f"{Path(run_dir) / (name + '.log')}: no {sorted(want - set(found))} delay of {cell} "
+                       f"{from_pin}->{to_pin}")
+    return found

@@ -91,17 +91,23 @@ def test_lef_pins_agree(name):
     assert [p for p, _ in cdl_pins(c.cdl_path, name)] == [p.name for p in mac.pins]
 
 
+LIBERTY_VIEWS = [(n, early) for n in target_ids()
+                 for early in ((False, True) if _cell(n).manifest["kind"] == "flop" else (False,))]
+
+
 @pytest.mark.parametrize("corner", list(spec()["corners"]))
-@pytest.mark.parametrize("name", target_ids())
-def test_liberty_pins_agree(name, corner):
+@pytest.mark.parametrize("name,early", LIBERTY_VIEWS, ids=[f"{n}{'-early' if e else ''}" for n, e in LIBERTY_VIEWS])
+def test_liberty_pins_agree(name, early, corner):
+    """Every Liberty view: the late one, and a flop's early (min) view."""
     c = _cell(name)
-    pins, pg = liberty_pins(_need(c.liberty(corner), f"Liberty ({corner})"), name)
+    path = c.liberty(corner, early)
+    pins, pg = liberty_pins(_need(path, f"Liberty ({corner}{', early' if early else ''})"), name)
     want = [(p, c.pin(p)["direction"], c.pin(p)["use"] == "clock") for p in c.signal_pins]
-    assert pins == want, f"{c.liberty(corner)}: pins {pins}, manifest {want}"
+    assert pins == want, f"{path}: pins {pins}, manifest {want}"
     if pg:  # pg_pin groups are optional (the kit's Liberty has none); when present they must agree
         kind = {"power": "primary_power", "ground": "primary_ground"}
         want_pg = [(p, kind[c.pin(p)["use"]]) for p in c.pins if p not in c.signal_pins]
-        assert pg == want_pg, f"{c.liberty(corner)}: pg_pins {pg}, manifest {want_pg}"
+        assert pg == want_pg, f"{path}: pg_pins {pg}, manifest {want_pg}"
 
 
 @pytest.mark.parametrize("name", target_ids())

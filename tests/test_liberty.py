@@ -31,6 +31,10 @@ CELLS = list(registry().values())          # every cell: the gate covers them al
 cell_ids = [c.name for c in CELLS]
 COMB = [c for c in CELLS if c.manifest["kind"] != "flop"]
 comb_ids = [c.name for c in COMB]
+# every Liberty file: each cell's late view, and each flop's early (min) view beside it
+VIEWS = [(c, False) for c in CELLS] + [(c, True) for c in CELLS if liberty.has_early_view(c)]
+view_ids = [f"{c.name}{'-early' if early else ''}" for c, early in VIEWS]
+EARLY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @pytest.fixture(scope="session")
@@ -38,30 +42,68 @@ def regenerated(remembered):
     """Build a cell's Liberty into build/lib/ (once per session; a failure too)."""
     def build(cell):
         liberty.build([cell], CORNERS, update=False)
-        return {c: liberty.build_liberty(cell.name, c) for c in CORNERS}
+        return {(c, early): liberty.build_liberty(cell.name, c, early) for c in CORNERS for early in (False, True)}
     return remembered(build, key=lambda cell: cell.name)
 
 
-def golden_text(cell, corner):
-    p = cell.liberty(corner)
+def golden_text(cell, corner, early=False):
+    p = cell.liberty(corner, early)
     if not p.exists():
         pytest.fail(f"{p}: no committed Liberty (golden); run `python -m ivrclk.liberty --update`")
     return p.read_text()
 
 
 # --- the golden comparison -----------------------------------------------------------------
-@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
+@pytest.mark.parametrize("cell,early", VIEWS, ids=view_ids)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_golden_exists(cell, corner):
-    golden_text(cell, corner)
+def test_golden_exists(cell, early, corner):
+    golden_text(cell, corner, early)
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
+@pytest.mark.parametrize("cell,early", VIEWS, ids=view_ids)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_regenerated_equals_golden(cell, corner, regenerated):
-    new = regenerated(cell)[corner]
-    diffs = liberty.compare(golden_text(cell, corner), new.read_text(), str(cell.liberty(corner)), str(new))
+def test_regenerated_equals_golden(cell, early, corner, regenerated):
+    new = regenerated(cell)[(corner, early)]
+    diffs = liberty.compare(golden_text(cell, corner, early), new.read_text(), str(cell.liberty(corner, early)), str(new))
     assert not diffs, "regenerated Liberty differs from the committed one:\n" + "\n".join(diffs[:20])
+
+
+def _q_tables(text, cell_name):
+    q = liberty.read_text(text)["cells"][cell_name]["pins"]["Q"]["timing"][("CLK", "rising_edge")]
+    return {t: q[t] for t in EARLY_TABLES}
+
+
+def early_view_problems(late: str, early: str, cell_name: str) -> list:
+    """The early view is the late one but for the library name, its header and the four Q tables,
+    each entry of which is no larger than the late view's (the fastest history bounds from below)."""
+    out = []
+    body = lambda t: re.sub(r"^library \((\w+?)(_early)?\)", r"library (\1)", t.split("*/", 1)[1], flags=re.M)
+    strip = lambda t: re.sub(r"(%s) \(ivrclk_delay_sine_x_load\) \{\s*values \(\"[^\"]*\"\);" % "|".join(EARLY_TABLES), r"\1", body(t))
+    if strip(late) != strip(early):
+        out.append("the early view differs from the late one outside the four CLK->Q tables")
+    if not re.search(r"^library \(\w+_early\)", early, re.M):
+        out.append("the early view's library name lacks _early")
+    lt, et = _q_tables(late, cell_name), _q_tables(early, cell_name)
+    for t in EARLY_TABLES:
+        for i, (a, b) in enumerate(zip(lt[t], et[t])):
+            if b > a:
+                out.append(f"{t}[{i}]: early {b} ns above late {a} ns")
+    return out
+
+
+@pytest.mark.parametrize("cell", FLOPS, ids=ids)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_early_view_is_the_late_one_but_faster_clk_to_q(cell, corner):
+    """Issue 16: a hold (min) analysis reads the early view; it differs from the late view only in the
+    CLK->Q tables, and never exceeds them.  Just past: one early entry a step above the late one, or
+    one other entry changed, fails."""
+    late, early = golden_text(cell, corner), golden_text(cell, corner, early=True)
+    assert early_view_problems(late, early, cell.name) == []
+    lt = _q_tables(late, cell.name)["cell_fall"][1]
+    key = [k for k in liberty.figures(early) if "/cell_fall(" in k][1]
+    assert early_view_problems(late, liberty.perturb(early, key, value=f"{lt + 1e-4:.6g}"), cell.name)
+    other = [k for k in liberty.figures(early) if "/rise_constraint(" in k][0]
+    assert early_view_problems(late, liberty.perturb(early, other, factor=1.001), cell.name)
 
 
 @pytest.mark.parametrize("cell", FLOPS, ids=ids)
@@ -345,11 +387,11 @@ def test_comb_liberty_content(cell, corner):
     assert all(v > 0 for v in c["leakage"].values())
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=cell_ids)
-def test_opensta_reads_every_corner(cell):
-    out = liberty.sta_read([cell.liberty(c) for c in CORNERS])
+@pytest.mark.parametrize("cell,early", VIEWS, ids=view_ids)
+def test_opensta_reads_every_corner(cell, early):
+    out = liberty.sta_read([cell.liberty(c, early) for c in CORNERS])
     for c in CORNERS:
-        assert f"library {liberty.library_name(c, cell.name)}" in out
+        assert f"library {liberty.library_name(c, cell.name, early)}" in out
 
 
 def test_opensta_reports_a_broken_file(tmp_path):

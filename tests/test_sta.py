@@ -18,12 +18,15 @@ def session_key() -> str:
 
 
 # ---- Liberty read check -----------------------------------------------------------------------
+VIEWS = [(n, early) for n, c in registry().items() for early in ((False, True) if c.manifest["kind"] == "flop" else (False,))]
+
+
 @pytest.mark.parametrize("corner", [c["name"] for c in corners()])
-@pytest.mark.parametrize("cell", list(registry()))
-def test_our_liberty_reads_without_warnings(cell, corner):
-    lib = registry()[cell].liberty(corner)
+@pytest.mark.parametrize("cell,early", VIEWS, ids=[f"{n}{'-early' if e else ''}" for n, e in VIEWS])
+def test_our_liberty_reads_without_warnings(cell, early, corner):
+    lib = registry()[cell].liberty(corner, early)
     assert lib.exists(), f"{lib}: missing (make goldens)"
-    assert sta.liberty_messages(lib, RUN / "liberty", f"{cell}__{corner}") == []
+    assert sta.liberty_messages(lib, RUN / "liberty", f"{lib.stem}") == []
 
 
 def test_liberty_check_passes_the_kit_liberty():

@@ -4,7 +4,12 @@
  * Netlist: build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spice (extracted, sha256 e7013534e7b5e3c6).  Area: views/lef/ivrclk_sccerg_1.lef SIZE 21.12 BY 3.78.
  * Corner: mos_ss, VDD 1.08 V, 125 C.
  * Clock: resonant sine SIN(vdd/2 vdd/2 2e+08 0 0 -90); edge = its rising 50% crossing.
- * Signed off for sines of 100-200 MHz with a peak-to-peak of 0.9-1.1 x VDD about VDD/2 at tt, ss, ff (spec.yaml operating_range); CLK min_period is the fastest.
+ * Timing: these tables describe the stated sine only (200 MHz, one clock-transition point). Function
+ * and gating are signed off for sines of 100-200 MHz with a peak-to-peak of 0.9-1.1 x VDD about VDD/2
+ * at tt, ss, ff (spec.yaml operating_range); CLK min_period is the range's fastest. At the range's
+ * slowest sine (100 MHz) these tables are optimistic: clk->Q exceeds them by up to 19% at tt, 7% at ss
+ * (the bench of shared/cases/c-05; spec.yaml timing_views), and setup and hold differ too (not
+ * characterized there): do not time a slower sine with them.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
  * 10/90, delay thresholds 50.  D and EN bench ramps are linear; their 10-90% time is the sine's edge,
  * except in the setup/hold tables, whose constrained_pin_transition axis is that ramp's 10-90% time:
@@ -13,7 +18,9 @@
  * left to the solver), D = Q and EN low unless stated, the clock stopped at its trough; edge 0
  * changes nothing; edge 1 is measured.  The slowest history of this flop: with the clock running,
  * a Q held 1, 9 or 100 cycles gives a slower clk->Q each time and approaches it from below, so the
- * tables bound every running history.
+ * late view's clk->Q tables bound every running history from above (setup, max analysis).  A Q that
+ * toggled at the edge before is faster (extracted, ss, Q falling: 709 ps against 823 ps held): the
+ * early view ivrclk_sccerg_1__ss_early.lib bounds it from below for hold (min) analysis.
  * Reference arrival of D: 1.25 ns (T/4, the sine's trough) before the edge.  Not
  * half a period before: that is the falling crossing, where clk->Q sits between its two plateaus
  * (data arriving while CLK is high gives a faster clk->Q).  clk->Q tables: D at its reference

@@ -45,11 +45,32 @@ edge: real data edges are 30-50 ps, and a flop's hold grows as its data edge sha
 at tt: -8 ps at the sine's edge, 233 ps at 40 ps). The sine's point is searched over each arc's whole
 range; each faster point starts from the one above it (the Liberty header states how).
 
-The library is signed off for the range in `spec.yaml` `operating_range`: 100-200 MHz, a sine
-centred on VDD/2 with a peak-to-peak of 0.9-1.1 x VDD, at tt, ss and ff. The function and gating
-gates run on the extracted netlist at every corner of that box; the Liberty gives CLK
-`min_period : 5` and 2.5 ns pulse widths (the fastest sine), which OpenSTA checks. 400 MHz fails
-at tt and ss today and is a row of UNMET.md.
+**Function and timing are signed off for different ranges.** The function and gating are signed
+off for the range in `spec.yaml` `operating_range`: 100-200 MHz, a sine centred on VDD/2 with a
+peak-to-peak of 0.9-1.1 x VDD, at tt, ss and ff; those gates run on the extracted netlist at every
+corner of that box, and the Liberty gives CLK `min_period : 5` and 2.5 ns pulse widths (the fastest
+sine), which OpenSTA checks. **The timing views (Liberty, Verilog specify) describe the stated 200 MHz
+sine only**: their one clock-transition point is its edge. At the range's slow end they are
+optimistic and must not be used to time a slower sine: at 100 MHz clk->Q exceeds the tables by up to
+19% at tt and 7% at ss (`shared/cases/c-05`'s bench on the extracted flop, `spec.yaml`
+`timing_views`, re-measured by `tests/test_timing_cases.py`), and setup and hold differ too (not
+characterized there). Why not mended: a second clock-transition point doubles the flop's
+characterization (about 2,300 core-s for three corners) and its independent bench (about 1,900
+core-s), about 4,000 core-s more, which does not fit the 60-minute CI on two cores (about 50 minutes
+today); it is a row of UNMET.md (`timing_over_range`). 400 MHz fails at tt and ss today and
+is a row of UNMET.md too.
+
+**Early and late views.** A flop's clk->Q depends on its history: with the clock running, a Q held
+longer is slower. The Liberty `views/lib/<cell>__<corner>.lib` (the late view) holds the slowest
+history, Q held since the DC point, for setup (max) analysis; `views/lib/<cell>__<corner>_early.lib`
+(the early view) is the same file but for its four CLK->Q tables, which hold the fastest running
+history (Q toggling at every edge, D with 20 ps edges at the clock peak or the trough), for hold
+(min) analysis: read the late view with `read_liberty -max` and the early one with
+`read_liberty -min`, as the block's STA does. Extracted, ss, Q falling at 5 fF: 833 ps late, 695 ps
+early. `tests/test_timing_cases.py` runs `shared/cases/c-03`'s toggling decks on the extracted flop and
+requires the delay OpenSTA takes for a hold analysis to be no more than 5% (2 ps) above their fastest
+clk->Q; the independent bench checks every entry of the early views. ORFS reads the late views only
+(it repairs no hold here: the block's hold plan and its routed STA are ours and read both).
 
 ### How the gated SCCER works (`ivrclk_sccerg_1`)
 - `CKB = NOR(CLK, EN)`, pull-down stronger than pull-up (trip point below VDD/2), long gates: on a
@@ -105,7 +126,10 @@ that edge; OpenSTA's hold at a 40 ps data edge on a two-flop path must equal it 
 timing_sense or timing_type, min for max and a leakage mean for its min or max each fail; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
 kit cell is under 5% of its own area on each of Activ, GatPoly and Metal1 is a copy); OpenSTA; the routed
 block with DRC and LVS of its merged GDS (below); the spec against the SDC;
-damaged copies, each caught by its gate; `nokit` for an unknown kit. The kit flop's figures under
+damaged copies, each caught by its gate; `nokit` for an unknown kit; the shared cases' decks
+on the extracted flop (`tests/test_timing_cases.py`: `c-03`'s running history against the delay
+OpenSTA takes for hold, `c-05`'s stated sine between OpenSTA's min and max delays and its slowest sine
+against the excess `spec.yaml` states). The kit flop's figures under
 our sine (`views/doc/kit_reference.json`) and the datasheet's like-for-like table are checked against
 a bench of our own (`tests/independent/kit_sine.py`, `tests/test_kit_sine.py`).
 
