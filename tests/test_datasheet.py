@@ -120,6 +120,8 @@ def test_datasheet_sets_our_ratios_beside_the_published(cell):
     cells_ = [c.strip() for c in line.strip("|").split("|")]
     off = line.replace(f" {cells_[1]} ", f" {float(cells_[1]) * 1.01:.4g} ", 1)
     assert ratio_problems(text.replace(line, off), figs, corners)
+    inside = line.replace(f" {cells_[1]} ", f" {float(cells_[1]) * 1.004:.4g} ", 1)     # within its 0.5%
+    assert ratio_problems(text.replace(line, inside), figs, corners) == []
     swapped = line.replace(f" {cells_[1]} | {cells_[2]} ", f" {cells_[2]} | {cells_[1]} ", 1)
     assert ratio_problems(text.replace(line, swapped), figs, corners)
     assert ratio_problems(text.replace("8.7 / 56.2 = 0.155", "8.7 / 56.2"), figs, corners)

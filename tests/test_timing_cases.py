@@ -126,7 +126,21 @@ def test_case_c05_slowest_sine_excess_is_the_stated_one(corner):
     used = sta_delays(corner, block_entries(corner), f"c05_{corner}_late")
     sim = _c05(corner, 100)
     measured = max(sim[d] / used[("max", d)] - 1 for d in ("rise", "fall"))
-    assert abs(measured - stated_excess()[corner]) <= 0.01, (corner, measured, stated_excess()[corner])
+    assert excess_problems(measured, stated_excess()[corner]) == [], corner
+
+
+EXCESS_TOL = 0.01       # the stated excess is the measured one within a percentage point
+
+
+def excess_problems(measured: float, stated: float) -> list:
+    if abs(measured - stated) > EXCESS_TOL:
+        return [f"clk->Q exceeds the late tables by {measured:.1%} at the slowest sine; stated {stated:.1%}"]
+    return []
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0099, False), (-0.0099, False), (0.0101, True), (-0.0101, True)])
+def test_excess_check_at_its_limit(offset, fails):
+    assert bool(excess_problems(0.187 + offset, 0.187)) == fails
 
 
 def test_readme_and_liberty_state_the_timing_range():
