@@ -115,22 +115,32 @@ def _when(en: int, d: int, q: int, clk: int = None) -> str:
     return "&".join(parts)
 
 
+def _wrap(text: str, width: int = 100) -> list:
+    """A paragraph of the header as lines of at most width characters."""
+    lines, line = [], ""
+    for word in text.split():
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + [line]
+
+
 def early_view_lines(cell, fig: dict) -> list:
     """What the early (min) view is and how it differs from the late one (its header's first lines)."""
     conv = fig["conventions"]
     arrivals = " and ".join(f"{a} ({x:g} T before each edge)" for a, x in conv["toggle_arrivals"].items())
-    return [
-        f"EARLY (min) VIEW: read it with `read_liberty -min` beside {cell.name}__{fig['corner']}.lib (`-max`).",
-        "It is the late view below but for the CLK->Q tables (cell_rise, cell_fall, rise_transition,",
-        "fall_transition), which hold the fastest running history, so that a hold (min) analysis is never",
-        "optimistic: EN low, Q toggling at every edge (a Q held longer gives a slower clk->Q), D ramps of",
-        f"{conv['toggle_data_edge'] * 1e12:g} ps (10-90%) arriving at the {arrivals}; from a DC point with Q held,",
-        f"edges 1-{conv['toggle_edges']} each toggle Q.  Each entry is the smallest clk->Q (and Q edge) over both",
-        "arrivals and every edge after the first (edge 1 follows the held history), and the late view's own",
-        "entry (the held history): the smallest of every history benched.",
-        "Every other statement below holds for both views.",
-        "",
-    ]
+    return _wrap(
+        f"EARLY (min) VIEW: read it with `read_liberty -min` beside {cell.name}__{fig['corner']}.lib (`-max`).  "
+        "It is the late view below but for the CLK->Q tables (cell_rise, cell_fall, rise_transition, "
+        "fall_transition), which hold the fastest running history, so that a hold (min) analysis is never "
+        "optimistic: EN low, Q toggling at every edge (a Q held longer gives a slower clk->Q), D ramps of "
+        f"{conv['toggle_data_edge'] * 1e12:g} ps (10-90%) arriving at the {arrivals}; from a DC point with Q "
+        f"held, edges 1-{conv['toggle_edges']} each toggle Q.  Each entry is the smallest clk->Q (and Q edge) "
+        "over both arrivals and every edge after the first (edge 1 follows the held history), and the late "
+        "view's own entry (the held history): the smallest of every history benched.  Every other statement "
+        "below holds for both views.") + [""]
 
 
 def timing_range_lines(freq: float) -> list:
@@ -138,21 +148,14 @@ def timing_range_lines(freq: float) -> list:
     and gating over spec.yaml operating_range), and how far off the tables are at the range's slowest sine."""
     r = operating_range()
     excess = ", ".join(f"{x * 100:.0f}% at {c}" for c, x in spec()["timing_views"]["slowest_sine_clkq_excess"].items())
-    text = (f"Timing: these tables describe the stated sine only ({freq / 1e6:g} MHz, one clock-transition point).  "
-            f"Function and gating are signed off for sines of {r['frequency_hz'][0] / 1e6:g}-{r['frequency_hz'][1] / 1e6:g} "
-            f"MHz with a peak-to-peak of {r['swing_of_vdd'][0]:g}-{r['swing_of_vdd'][1]:g} x VDD about VDD/2 at "
-            f"{', '.join(r['corners'])} (spec.yaml operating_range); CLK min_period is the range's fastest.  At the "
-            f"range's slowest sine ({r['frequency_hz'][0] / 1e6:g} MHz) these tables are optimistic: clk->Q exceeds "
-            f"them by up to {excess} (the bench of shared/cases/c-05; spec.yaml timing_views), and setup and hold "
-            "differ too (not characterized there): do not time a slower sine with them.")
-    lines, line = [], ""
-    for word in text.split():
-        if len(line) + len(word) + 1 > 100:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}" if line else word
-    return lines + [line]
+    return _wrap(
+        f"Timing: these tables describe the stated sine only ({freq / 1e6:g} MHz, one clock-transition point).  "
+        f"Function and gating are signed off for sines of {r['frequency_hz'][0] / 1e6:g}-{r['frequency_hz'][1] / 1e6:g} "
+        f"MHz with a peak-to-peak of {r['swing_of_vdd'][0]:g}-{r['swing_of_vdd'][1]:g} x VDD about VDD/2 at "
+        f"{', '.join(r['corners'])} (spec.yaml operating_range); CLK min_period is the range's fastest.  At the "
+        f"range's slowest sine ({r['frequency_hz'][0] / 1e6:g} MHz) these tables are optimistic: clk->Q exceeds "
+        f"them by up to {excess} (the bench of shared/cases/c-05; spec.yaml timing_views), and setup and hold "
+        "differ too (not characterized there): do not time a slower sine with them.")
 
 
 def header_comment(cell, fig: dict, area_src: str, early: bool = False) -> str:

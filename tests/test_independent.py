@@ -16,6 +16,10 @@ What each test proves:
                  leakage mean for min/max) of each entry above 5 ps, 0.5 aJ, 0.05 fF or 1 pW fails the
                  finding of that entry
   tolerance_*    just inside each tolerance passes, just past it fails, on both sides
+  *early*        the same for each flop's early (min) view (issue 16): every entry as the late view's, but the
+                 Q arc's four tables against the smallest of our toggling history (independent/toggling.py) and
+                 our held one, as its header defines them; its damages add the late view's value of each of
+                 those entries where it differs (min for max, reversed)
 """
 import json
 import sys
@@ -26,7 +30,7 @@ import pytest
 from ivrclk import BUILD, cells, spec
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from independent import compare, damage, datasheet, libread, measure  # noqa: E402
+from independent import compare, damage, datasheet, libread, measure, toggling  # noqa: E402
 
 FLOPS = [c.name for c in cells.flops()]
 CORNERS = list(spec.spec()["corners"])                      # every corner with a Liberty
@@ -48,8 +52,8 @@ def _report(findings):
     return "\n".join(str(f) for f in compare.failures(findings))
 
 
-def _committed(cell, corner) -> Path:
-    return cells.cell(cell).liberty(corner)
+def _committed(cell, corner, early=False) -> Path:
+    return cells.cell(cell).liberty(corner, early)
 
 
 def _figures(cell) -> Path:
@@ -170,12 +174,13 @@ def test_damaged_datasheet_fails(cell, corner, dmg, measured):
 
 # ---- each tolerance, just inside and just past, on the committed Liberty ----
 
-def _edge_cases():
-    """One entry per tolerance kind and governing part (relative or absolute) at each corner."""
+def _edge_cases(early=False):
+    """One entry per tolerance kind and governing part (relative or absolute) at each corner; in the early
+    view, one per table of the Q arc and part (the entries it does not share with the late view)."""
     out = []
     for cell in FLOPS:
         for corner in CORNERS:
-            src = _committed(cell, corner)
+            src = _committed(cell, corner, early)
             if not src.exists():
                 continue
             seen = set()
@@ -183,10 +188,19 @@ def _edge_cases():
                 kind = compare.tolerance_kind(ent.kind)
                 rel, abs_ = compare.TOL[kind]
                 part = "rel" if rel * abs(ent.value) > abs_ else "abs"
-                if (kind, part) not in seen and (ent.value != 0 if part == "rel" else abs_ > 0):
-                    seen.add((kind, part))
+                group = next((t for t in compare.Q_TABLES if path.startswith("pin(Q)/timing[") and f"/{t}[" in path),
+                             None) if early else kind
+                if group and (group, part) not in seen and (ent.value != 0 if part == "rel" else abs_ > 0):
+                    seen.add((group, part))
                     out.append(pytest.param(cell, corner, path, id=f"{cell}-{corner}-{kind}-{part}-{path}"))
     return out
+
+
+def _nudged_fails_past_the_edge(src, where, path, ours, kind, side, findings_of):
+    for fraction, ok in ((damage.INSIDE, True), (damage.PAST, False)):
+        dst = damage.nudge(src, where / f"edge_{abs(hash(path))}_{side}_{fraction}.lib", path, ours, kind, fraction, side)
+        hit = [f for f in findings_of(dst) if f.entry == path]
+        assert hit and hit[0].ok == ok, f"{path} at {fraction} x the allowance ({side:+d}): {hit}"
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
@@ -195,11 +209,8 @@ def test_tolerance_edges(cell, corner, path, side, measured, area):
     m = measured(cell, corner)
     src = _committed(cell, corner)
     ours, kind = compare.expected(libread.read(src), m, area(cell))[path]
-    for fraction, ok in ((damage.INSIDE, True), (damage.PAST, False)):
-        dst = damage.nudge(src, OUT / cell / corner / f"edge_{abs(hash(path))}_{side}_{fraction}.lib", path, ours, kind,
-                           fraction, side)
-        hit = [f for f in compare.check_all(libread.read(dst), m, area(cell)) if f.entry == path]
-        assert hit and hit[0].ok == ok, f"{path} at {fraction} x the allowance ({side:+d}): {hit}"
+    _nudged_fails_past_the_edge(src, OUT / cell / corner, path, ours, kind, side,
+                                lambda dst: compare.check_all(libread.read(dst), m, area(cell)))
 
 
 @pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
@@ -233,6 +244,61 @@ def test_tolerance_arithmetic():
     assert not libread.when_true("(EN | !D)", {"EN": 0, "D": 1})
     assert libread.when_true("IQ'", libread.state_names({"Q": 0}))
     assert datasheet.printed("0.01") == (0.01, 0.005) and datasheet.printed("52.97 / 1.5", 1) == (1.5, 0.05)
+
+
+# ---- the early (min) view: its Q arc's tables hold the fastest running history (issue 16) ----
+
+@pytest.fixture(scope="session")
+def toggled(remembered):
+    return remembered(lambda cell, corner: toggling.measure_toggling(cells.cell(cell), corner))
+
+
+def _check_early(src, cell, corner, measured, toggled, area):
+    late_name = libread.read(_committed(cell, corner)).root.args
+    return compare.check_early(libread.read(src), measured(cell, corner), toggled(cell, corner), late_name, area(cell))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_bench_early_no_slower_than_held(cell, corner, measured, toggled):
+    """Our toggling history's clk->Q is no slower than our held one at any load, direction by direction."""
+    held, fast = measured(cell, corner)["delay"]["rows"], toggled(cell, corner)["rows"]
+    assert [r["load"] for r in fast] == [r["load"] for r in held]
+    for h, f in zip(held, fast):
+        for d in ("rise", "fall"):
+            assert f[f"cell_{d}"] <= h[f"cell_{d}"], (h["load"], d, f[f"cell_{d}"], h[f"cell_{d}"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_committed_early_liberty_matches_our_benches(cell, corner, measured, toggled, area):
+    src = _committed(cell, corner, early=True)
+    assert src.exists(), f"{src}: no committed early view (make goldens)"
+    findings = _check_early(src, cell, corner, measured, toggled, area)
+    assert not compare.failures(findings), _report(findings)
+
+
+def _early_cases(cell, corner):
+    src = _committed(cell, corner, early=True)
+    return damage.early_damages(src, _committed(cell, corner)) if src.exists() else []
+
+
+@pytest.mark.parametrize("cell,corner,dmg", _cases(_early_cases))
+def test_damaged_early_liberty_fails(cell, corner, dmg, measured, toggled, area):
+    m = compare.early_measurement(measured(cell, corner), toggled(cell, corner))
+    dst = dmg.write(_committed(cell, corner, early=True), OUT / cell / corner / f"early_{abs(hash(dmg.name))}.lib", m)
+    hit = [f for f in _check_early(dst, cell, corner, measured, toggled, area) if f.entry in dmg.entries]
+    assert hit and any(not f.ok for f in hit), f"{dmg.name} not caught: {[str(f) for f in hit]}"
+
+
+@pytest.mark.parametrize("side", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("cell,corner,path", _edge_cases(early=True))
+def test_tolerance_edges_early(cell, corner, path, side, measured, toggled, area):
+    src = _committed(cell, corner, early=True)
+    m = compare.early_measurement(measured(cell, corner), toggled(cell, corner))
+    ours, kind = compare.expected(libread.read(src), m, area(cell))[path]
+    _nudged_fails_past_the_edge(src, OUT / cell / corner / "early", path, ours, kind, side,
+                                lambda dst: _check_early(dst, cell, corner, measured, toggled, area))
 
 
 # ---- STA reads the data-edge axis as ngspice measures it (issue 7) ----

@@ -11,14 +11,13 @@ tolerance; setup and hold there are the independent bench's, at every table poin
 At the operating range's slowest sine, which the timing views do not describe, clk->Q exceeds the late
 tables by what spec.yaml timing_views states (and the Liberty header and the README print), at tt and
 at ss (the tt deck moved to ss)."""
-import re
 
 import pytest
 
 from _case_decks import RUN, at_corner, case_deck, filled, run
 from ivrclk import ROOT, sta
 from ivrclk.cells import flops
-from ivrclk.spec import corner as spec_corner, sine_edge_10_90, signoff_corners, spec
+from ivrclk.spec import sine_edge_10_90, signoff_corners, spec
 
 REL, FLOOR = 0.05, 2e-12            # the arc tolerance (test_arc_resim.py)
 LOAD_PF = 0.005                     # the decks' Q load

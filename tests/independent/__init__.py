@@ -16,6 +16,8 @@ parsing by liberty_parser (eda-liberty-parser).
   constraints.py  setup/hold of D and EN by our own search (coarse grid, then halving at the
                   characterizer's step down to 0.5 ps; worst of the start states)
   measure.py      all of it per (cell, corner), cached in build/run/independent/<cell>/<corner>/measured.json
+  toggling.py     the early (min) view's clk->Q history: Q toggling at every edge, D at two arrivals; cached
+                  beside measured.json (toggling/toggling.json)
   libread.py      Liberty -> numbers in SI units, every number by path, 'when' evaluation
   compare.py      the checks and their tolerances (justified there), Liberty and figures.json
   datasheet.py    the committed datasheet's printed figures against ours

@@ -32,7 +32,6 @@ import json
 import os
 import re
 import sys
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -42,6 +41,7 @@ import numpy as np
 from ivrclk import BUILD, cdl, cells, spec, spice
 
 from . import bench
+from .measure import cached
 from .netlist import BenchNetlistError, subckt_ports
 
 RUN_ROOT = BUILD / "run" / "independent"
@@ -448,14 +448,12 @@ def _measure(cell, corner, workers, use_cache, netlist, slews, loads, run_dir) -
     slews, loads = list(slews or lib_slews), list(loads or lib_loads)
     arc_list, quiet_list = arcs(cell), quiet_toggles(cell)
     key = cache_key(dut, corner, slews, loads, [arc_list, quiet_list])
-    cache = run_dir / "comb_measured.json"
-    if use_cache and cache.exists():
-        try:
-            data = json.loads(cache.read_text())
-            if data.get("key") == key:
-                return data
-        except ValueError:
-            pass
+    return cached(run_dir / "comb_measured.json", key,
+                  lambda: _measure_grid(cell, corner, workers, dut, slews, loads, axes_from, arc_list, quiet_list, run_dir),
+                  use_cache)
+
+
+def _measure_grid(cell, corner, workers, dut, slews, loads, axes_from, arc_list, quiet_list, run_dir) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
     c0, w0 = os.times(), time.time()
     leak = leakage(cell, dut, corner, run_dir)
@@ -498,7 +496,7 @@ def _measure(cell, corner, workers, use_cache, netlist, slews, loads, run_dir) -
     c1 = os.times()
     cpu = c1.children_user + c1.children_system + c1.user + c1.system - (
         c0.children_user + c0.children_system + c0.user + c0.system)
-    out = {"key": key, "cell": cell.name, "corner": corner, "source": {k: dut[k] for k in ("kind", "path")},
+    out = {"cell": cell.name, "corner": corner, "source": {k: dut[k] for k in ("kind", "path")},
            "vdd": spec.corner(corner)["vdd"], "slews": slews, "loads": loads, "axes_from": axes_from,
            "arcs": [], "leakage": leak,
            "cost": {"ngspice_runs": sum(r["runs"] for r in results) + 1, "cpu_s": round(cpu, 2), "wall_s": round(time.time() - w0, 2)}}
@@ -507,12 +505,7 @@ def _measure(cell, corner, workers, use_cache, netlist, slews, loads, run_dir) -
         out["arcs"].append(dict(a, id=arc_id(a), points=grid))
     out["quiet"] = [dict(q, id=arc_id(q), points=[r for j, r in zip(jobs, results) if j["arc"] is q])
                     for q in quiet_list]
-    text = json.dumps(out, indent=1)
-    fd, tmp = tempfile.mkstemp(dir=run_dir, suffix=".json")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, cache)
-    return json.loads(text)
+    return out
 
 
 def point(meas, arc, slew_i, load_i) -> dict:

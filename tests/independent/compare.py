@@ -293,6 +293,29 @@ def check_all(lib, meas, area_um2=None) -> list:
     return out
 
 
+# ---- the early (min) view: the late view but for its name and the Q arc's four tables ----
+
+Q_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def early_measurement(meas, toggling) -> dict:
+    """meas with the clk->Q rows the early view's header defines: per load, each of the four the smallest of
+    every history benched, the toggling one (toggling.py) and the held one (our late-view rows)."""
+    held, fast = meas["delay"]["rows"], toggling["rows"]
+    if [r["load"] for r in held] != [r["load"] for r in fast]:
+        raise ValueError(f"toggling loads {[r['load'] for r in fast]} are not the held ones {[r['load'] for r in held]}")
+    rows = [dict(h, **{t: min(h[t], f[t]) for t in Q_TABLES}) for h, f in zip(held, fast)]
+    return dict(meas, delay=dict(meas["delay"], rows=rows))
+
+
+def check_early(lib, meas, toggling, late_name, area_um2=None) -> list:
+    """Every entry of an early view as check_all checks the late one, its Q tables against early_measurement;
+    its library name is the late view's with _early (the two are read together)."""
+    name = lib.root.args
+    return check_all(lib, early_measurement(meas, toggling), area_um2) + [
+        Finding("library name", name == f"{late_name}_early", name, f"{late_name}_early")]
+
+
 # ---- the datasheet figures (views/doc/<cell>.figures.json) ----
 
 def figure_values(figs: dict) -> dict:

@@ -195,3 +195,24 @@ def nudge(src, dst, path, ours, kind, fraction, side) -> Path:
     e = Edit(src)
     e.entries[path].set(ours + side * fraction * allowed(ours, kind))
     return e.save(dst)
+
+
+# ---- the early (min) view ----
+
+def _put(path, value):
+    def apply(e, meas):
+        e.entries[path].set(value)
+    return apply
+
+
+def early_damages(src, late_src) -> list:
+    """liberty_damages of the early view, and min for max reversed: each entry of the Q arc's four tables
+    given the late (held) view's value, wherever the two differ by more than twice the entry's allowance."""
+    from .compare import Q_TABLES, allowed
+    late = libread.entries(libread.read(late_src))
+    out = liberty_damages(src)
+    for path, ent in libread.entries(libread.read(src)).items():
+        if re.fullmatch(rf"pin\(Q\)/timing\[\d+\]/({'|'.join(Q_TABLES)})\[\d+\]", path) and \
+                abs(late[path].value - ent.value) > 2 * allowed(ent.value, ent.kind):
+            out.append(Damage(f"late_for_early {path}", (path,), _put(path, late[path].value)))
+    return out

@@ -66,6 +66,36 @@ def cache_key(dut: dict, corner: str, loads, edges=()) -> str:
     return h.hexdigest()[:20]
 
 
+def cached(cache: Path, key: str, compute, use_cache: bool = True) -> dict:
+    """compute()'s dict (JSON-plain), kept in the file cache under key: read back when the file holds that
+    key, else computed and written through a temp file (a failed run leaves no half file)."""
+    if use_cache and cache.exists():
+        try:
+            data = json.loads(cache.read_text())
+            if data.get("key") == key:
+                return data
+        except ValueError:
+            pass
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(dict(compute(), key=key), indent=1, default=_plain)
+    fd, tmp = tempfile.mkstemp(dir=cache.parent, suffix=".json")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, cache)
+    return json.loads(text)
+
+
+def cli(fn, prog: str, argv=None, keys=("cell", "corner", "source", "loads", "cost")) -> int:
+    """`python -m <prog> <cell> <corner>`: fn(cell, corner, use_cache=False), a summary printed."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if len(argv) != 2:
+        print(f"usage: python -m {prog} <cell> <corner>", file=sys.stderr)
+        return 2
+    data = fn(cells.cell(argv[0]), argv[1], use_cache=False)
+    print(json.dumps({k: data[k] for k in keys}, indent=1))
+    return 0
+
+
 def measure(cell, corner: str, workers: int = None, use_cache: bool = True) -> dict:
     """One process measures a (cell, corner) at a time; the others (xdist workers) wait, then read its cache."""
     with spice.exclusive(RUN_ROOT / cell.name / f".{corner}.lock"):
@@ -76,18 +106,14 @@ def _measure(cell, corner: str, workers: int, use_cache: bool) -> dict:
     dut = netlist.dut_source(cell)
     loads, loads_from = loads_from_liberty(cell, corner)
     edges = constraint_edges_from_liberty(cell, corner)
-    key = cache_key(dut, corner, loads, edges)
     run_dir = RUN_ROOT / cell.name / corner
-    cache = run_dir / "measured.json"
-    if use_cache and cache.exists():
-        try:
-            data = json.loads(cache.read_text())
-            if data.get("key") == key:
-                return data
-        except ValueError:
-            pass
+    return cached(run_dir / "measured.json", cache_key(dut, corner, loads, edges),
+                  lambda: _measure_all(cell, corner, workers, dut, loads, loads_from, edges, run_dir), use_cache)
+
+
+def _measure_all(cell, corner, workers, dut, loads, loads_from, edges, run_dir) -> dict:
     run_dir.mkdir(parents=True, exist_ok=True)
-    out = {"key": key, "cell": cell.name, "corner": corner, "source": {k: dut[k] for k in ("kind", "path")},
+    out = {"cell": cell.name, "corner": corner, "source": {k: dut[k] for k in ("kind", "path")},
            "loads": loads, "loads_from": loads_from, "vdd": spec.corner(corner)["vdd"],
            "sine_edge_10_90": spec.sine_edge_10_90(), "period": spec.sine_period()}
     cost = {}
@@ -124,12 +150,7 @@ def _measure(cell, corner: str, workers: int, use_cache: bool) -> dict:
         for e in edges]
     cost["total"] = {k: round(sum(c[k] for c in cost.values()), 2) for k in ("wall_s", "cpu_s")}
     out["cost"] = cost
-    text = json.dumps(out, indent=1, default=_plain)
-    fd, tmp = tempfile.mkstemp(dir=run_dir, suffix=".json")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, cache)
-    return json.loads(text)
+    return out
 
 
 def _plain(x):
@@ -140,13 +161,7 @@ def _plain(x):
 
 
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if len(argv) != 2:
-        print("usage: python -m independent.measure <cell> <corner>", file=sys.stderr)
-        return 2
-    data = measure(cells.cell(argv[0]), argv[1], use_cache=False)
-    print(json.dumps({k: data[k] for k in ("cell", "corner", "source", "loads", "cost")}, indent=1))
-    return 0
+    return cli(measure, "independent.measure", argv)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,13 @@
 /*
- * EARLY (min) VIEW: read it with `read_liberty -min` beside ivrclk_sccerg_1__ss.lib (`-max`).
- * It is the late view below but for the CLK->Q tables (cell_rise, cell_fall, rise_transition,
+ * EARLY (min) VIEW: read it with `read_liberty -min` beside ivrclk_sccerg_1__ss.lib (`-max`). It is
+ * the late view below but for the CLK->Q tables (cell_rise, cell_fall, rise_transition,
  * fall_transition), which hold the fastest running history, so that a hold (min) analysis is never
- * optimistic: EN low, Q toggling at every edge (a Q held longer gives a slower clk->Q), D ramps of
- * 20 ps (10-90%) arriving at the peak (0.75 T before each edge) and trough (0.25 T before each edge); from a DC point with Q held,
- * edges 1-8 each toggle Q.  Each entry is the smallest clk->Q (and Q edge) over both
- * arrivals and every edge after the first (edge 1 follows the held history), and the late view's own
- * entry (the held history): the smallest of every history benched.
- * Every other statement below holds for both views.
+ * optimistic: EN low, Q toggling at every edge (a Q held longer gives a slower clk->Q), D ramps of 20
+ * ps (10-90%) arriving at the peak (0.75 T before each edge) and trough (0.25 T before each edge);
+ * from a DC point with Q held, edges 1-8 each toggle Q. Each entry is the smallest clk->Q (and Q edge)
+ * over both arrivals and every edge after the first (edge 1 follows the held history), and the late
+ * view's own entry (the held history): the smallest of every history benched. Every other statement
+ * below holds for both views.
  * 
  * ivrclk_sccerg_1 at ss (ivrclk_sccerg_1_slow_1p08V_125C_early): written by ivrclk.liberty from our
  * own ngspice benches (ivrclk/char.py); do not edit, run `python -m ivrclk.liberty --update`.

@@ -70,7 +70,8 @@ history (Q toggling at every edge, D with 20 ps edges at the clock peak or the t
 early. `tests/test_timing_cases.py` runs `shared/cases/c-03`'s toggling decks on the extracted flop and
 requires the delay OpenSTA takes for a hold analysis to be no more than 5% (2 ps) above their fastest
 clk->Q; the independent bench checks every entry of the early views. ORFS reads the late views only
-(it repairs no hold here: the block's hold plan and its routed STA are ours and read both).
+(it repairs no hold here: the block's hold plan and its routed STA are ours and read both), and the
+Verilog specify and the datasheet give the late view's clk->Q.
 
 ### How the gated SCCER works (`ivrclk_sccerg_1`)
 - `CKB = NOR(CLK, EN)`, pull-down stronger than pull-up (trip point below VDD/2), long gates: on a
