@@ -17,10 +17,13 @@ CHAR = BUILD / "char"
 COMMITTED = VIEWS / "doc" / "bench_cost.json"
 
 
-def records() -> dict:
-    """{cell: {corner: record}} of every characterization record with a CPU figure."""
+def records(cells=None) -> dict:
+    """{cell: {corner: record}} of every characterization record with a CPU figure; cells: only those names
+    (tests characterize copies under other names in the same folder: they are no cell's cost)."""
     out = {}
     for p in sorted(CHAR.glob("*/*.json")):
+        if cells is not None and p.parent.name not in cells:
+            continue
         try:
             rec = json.loads(p.read_text())
         except (OSError, ValueError) as e:
@@ -67,14 +70,14 @@ def worst_corner_core_s(cell: str, path=None):
 
 
 def main(argv=None) -> int:
-    from .cells import cell as registry_cell
+    from .cells import cell as registry_cell, registry
     from .cli import ArgumentParser
     ap = ArgumentParser(prog="python -m ivrclk.bench_cost", description=__doc__.splitlines()[0])
     ap.add_argument("cell", nargs="*")
     ap.add_argument("--update", action="store_true", help=f"rewrite {COMMITTED.relative_to(VIEWS.parent)}")
     a = ap.parse_args(argv)
     names = [registry_cell(n).name for n in a.cell]      # an unknown cell is an error, not an empty table
-    recs = records()
+    recs = records(registry())
     if a.update:
         if names or not recs:
             print(f"bench_cost: --update writes every cell's record and needs a characterization in {CHAR}",

@@ -22,6 +22,15 @@ def test_report_sums_corners_and_lists_stages(tmp_path, monkeypatch):
     assert "ss: 200 core-s, 12 runs" in text and "ff:" not in text
 
 
+def test_only_the_named_cells_count(tmp_path, monkeypatch):
+    """A test's copy characterized under another name (ivrclk_sccerg_1_failfast) is no cell's cost."""
+    monkeypatch.setattr(bench_cost, "CHAR", tmp_path)
+    _write(tmp_path, "cellA", "tt", {"cpu_s": 100.0, "runs": 10})
+    _write(tmp_path, "cellA_failfast", "tt", {"cpu_s": 24.0, "runs": 7})
+    assert set(bench_cost.records(["cellA"])) == {"cellA"}
+    assert set(bench_cost.records()) == {"cellA", "cellA_failfast"}
+
+
 def test_no_records_says_so(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_cost, "CHAR", tmp_path)
     assert "no records" in bench_cost.report(bench_cost.records())
