@@ -35,12 +35,16 @@ SECTIONS = {
 # a target's figure: `key` of the like-for-like table (datasheet.like_for_like; a delay cell's:
 # datasheet.delay_like_for_like) of `cell` at `corner`, `of` ours or the ratio ours / the kit cell that
 # table names, held to exactly one bound; with `from: bench_cost`, the key
-# worst_corner_core_s of the committed cost report (views/doc/bench_cost.json) instead
+# worst_corner_core_s of the committed cost report (views/doc/bench_cost.json) instead; with `from: ci_time`,
+# the key two_core_wall_min of the committed CI timing (views/doc/ci_time.json: .ci/run's own printed wall
+# time, a clean clone under `taskset -c 0,1`)
 TARGET_OF = ("ours", "ratio")
-TARGET_FROM = ("datasheet", "bench_cost")
+TARGET_FROM = ("datasheet", "bench_cost", "ci_time")
 COST_KEYS = ("worst_corner_core_s",)
+CI_KEYS = ("two_core_wall_min",)
+CI_TIME_FILE = ROOT / "views" / "doc" / "ci_time.json"
 TARGET_BOUNDS = ("at_most", "at_least")
-UNITS = {"_ps": "ps", "_fj": "fJ", "_um2": "um^2", "_core_s": "core-s"}
+UNITS = {"_ps": "ps", "_fj": "fJ", "_um2": "um^2", "_core_s": "core-s", "_min": "min"}
 CHECK_OPS = {"file": ("contains",), "cells": (), "spec": ("equals", "includes")}   # check kind -> its operators
 OPTIONAL_OPS = {"file"}            # a file check may name text the file must contain, or nothing more
 CELL_NAME = re.compile(r"^ivrclk_[a-z0-9]+_[0-9]+$")                     # the README's naming grammar
@@ -65,6 +69,8 @@ def committed_measure(target: dict):
     committed cost report."""
     from . import bench_cost, datasheet
     from .cells import registry
+    if target.get("from") == "ci_time":
+        return ci_time(target["key"])
     cell = registry().get(target["cell"])
     if cell is None:
         return None
@@ -85,6 +91,20 @@ def committed_measure(target: dict):
     return row[2] if target["of"] == "ratio" else row[0]
 
 
+def ci_time(key: str, path: Path = None):
+    """A figure of the committed CI timing report, None when it holds none."""
+    import json
+    path = path or CI_TIME_FILE
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError:
+        return None
+    except ValueError as e:
+        raise UnmetError(f"{path}: unreadable CI timing report ({e})") from None
+    v = data.get(key)
+    return None if v is None else float(v)
+
+
 def repo() -> Repo:
     from .cells import registry
     from .spec import spec
@@ -97,8 +117,9 @@ def target_row(t: dict, value) -> "Row | None":
     limit = float(t[bound])
     unit = "x" if t["of"] == "ratio" else " " + next((u for suffix, u in UNITS.items() if t["key"].endswith(suffix)), "")
     fmt = lambda v: f"{v:.2f}{unit}" if t["of"] == "ratio" else f"{v:.0f}{unit}" if unit == " core-s" else f"{v:.1f}{unit}"
-    where = (f"views/doc/bench_cost.json ({t['cell']}; CI prints a fresh one)" if t.get("from") == "bench_cost"
-             else f"views/doc/{t['cell']}.md, like for like at {t['corner']}")
+    where = {"bench_cost": f"views/doc/bench_cost.json ({t['cell']}; CI prints a fresh one)",
+             "ci_time": "views/doc/ci_time.json (.ci/run's printed wall time, clean clone, taskset -c 0,1)"}.get(
+        t.get("from"), f"views/doc/{t['cell']}.md, like for like at {t['corner']}")
     want = f"{'<=' if bound == 'at_most' else '>='} {limit:g}{unit}"
     if value is None:
         return Row(t["id"], "target", t["figure"], want, "not measured yet", where)
@@ -199,6 +220,8 @@ def load_brief(path: Path = BRIEF_FILE) -> dict:
                     raise UnmetError(f"{where} ({iid}): of must be one of {', '.join(TARGET_OF)}")
                 if item.get("from", "datasheet") not in TARGET_FROM:
                     raise UnmetError(f"{where} ({iid}): from must be one of {', '.join(TARGET_FROM)}")
+                if item.get("from") == "ci_time" and (item["key"] not in CI_KEYS or item["of"] != "ours"):
+                    raise UnmetError(f"{where} ({iid}): a ci_time target takes key {', '.join(CI_KEYS)} and of: ours")
                 if item.get("from") == "bench_cost" and (item["key"] not in COST_KEYS or item["of"] != "ours"):
                     raise UnmetError(f"{where} ({iid}): a bench_cost target takes key {', '.join(COST_KEYS)} "
                                      f"and of: ours")

@@ -139,6 +139,27 @@ def test_cost_target_row_at_its_limit(limit, value, met):
         assert row.target == "<= 300 core-s" and row.measured == "301 core-s" and "bench_cost.json" in row.where
 
 
+@pytest.mark.parametrize("value, met", [(60.0, True), (59.9, True), (60.1, False)])
+def test_ci_time_target_row_at_its_limit(value, met):
+    t = {"id": "ci", "figure": "f", "cell": "all", "corner": "all", "key": "two_core_wall_min", "of": "ours",
+         "from": "ci_time", "at_most": 60}
+    row = unmet_target_row(t, value)
+    assert (row is None) == met
+    if row is not None:
+        assert row.target == "<= 60 min" and row.measured == f"{value:.1f} min" and "ci_time.json" in row.where
+
+
+def test_ci_time_is_read_from_its_report(tmp_path):
+    from ivrclk.unmet import UnmetError, ci_time
+    report = tmp_path / "ci_time.json"
+    assert ci_time("two_core_wall_min", report) is None
+    report.write_text('{"two_core_wall_min": 71.5}')
+    assert ci_time("two_core_wall_min", report) == 71.5
+    report.write_text("{")
+    with pytest.raises(UnmetError, match="ci_time.json"):
+        ci_time("two_core_wall_min", report)
+
+
 def test_cost_target_reads_the_costliest_corner(tmp_path):
     from ivrclk import bench_cost
     report = tmp_path / "bench_cost.json"
@@ -170,6 +191,8 @@ BAD_BRIEFS = {
     "empty_contains": ("deliverables:\n  - {id: b, what: w, built_when: [{file: a.md, contains: ''}]}\n", "non-empty text"),
     "contains_not_on_file": ("deliverables:\n  - {id: b, what: w, built_when: [{cells: [ivrclk_a_1], contains: x}]}\n",
                              "takes no other key"),
+    "ci_target_bad_key": ("targets:\n  - {id: t, figure: f, cell: all, corner: all, key: wall_s, of: ours, "
+                          "from: ci_time, at_most: 60}\n", "two_core_wall_min"),
     "bad_cell_name": ("cells:\n  - {id: sccer, what: w}\n", "not ivrclk_"),
     "duplicate_id": ("cells:\n  - {id: ivrclk_a_1, what: w}\n  - {id: ivrclk_a_1, what: w}\n", "twice"),
 }

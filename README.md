@@ -56,8 +56,8 @@ optimistic and must not be used to time a slower sine: at 100 MHz clk->Q exceeds
 `timing_views`, re-measured by `tests/test_timing_cases.py`), and setup and hold differ too (not
 characterized there). Why not mended: a second clock-transition point doubles the flop's
 characterization (about 2,300 core-s for three corners) and its independent bench (about 1,900
-core-s), about 4,000 core-s more, which does not fit the 60-minute CI on two cores (about 50 minutes
-today); it is a row of UNMET.md (`timing_over_range`). 400 MHz fails at tt and ss today and
+core-s), about 4,000 core-s more, while the CI already takes 91 minutes on two cores against its
+60 (row `ci_two_cores`); it is a row of UNMET.md (`timing_over_range`). 400 MHz fails at tt and ss today and
 is a row of UNMET.md too.
 
 **Early and late views.** A flop's clk->Q depends on its history: with the clock running, a Q held
@@ -150,7 +150,11 @@ DRC and LVS of the merged GDS to pass.
 table (ours / sg13g2_dfrbp_1 under the same sine at tt, or ours alone), computed by
 `python -m ivrclk.unmet` from the committed views: area <= 0.8x, clk->Q <= 0.8x (rise and fall),
 energy per cycle <= 0.7x with D toggling and <= 0.4x with D held, setup + hold of a rising D at a
-40 ps data edge <= 250 ps. Each one missed is a row of UNMET.md with its measured value.
+40 ps data edge <= 250 ps. Each one missed is a row of UNMET.md with its measured value. The
+sign-off's own duration is a target too: CI within 60 minutes on two cores (`ci_two_cores`, read from
+`views/doc/ci_time.json`, the wall time `.ci/run` printed for a clean clone under `taskset -c 0,1`:
+91.4 minutes at 3429de3 on this machine, whose benches run about 1.8 times slower than the last
+report's; 34 minutes on its 8 cores).
 The delay cells' targets (at tt) come from their datasheet's table beside the kit's
 sg13g2_dlygate4sd{1,2,3}_1, all extracted and measured by one bench (`python -m ivrclk.compare_kit
 --delay-gates`, `views/doc/delay_reference.json`; the delay is the smaller of rise and fall at a
