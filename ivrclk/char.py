@@ -59,10 +59,13 @@ SAFE_SIDE_OFFSETS = (10e-12, 40e-12, 160e-12, 320e-12)
 SAFE_SIDE_ROUNDS = 3
 SETUP_BRACKET_LOW = -1.0e-9   # data 1 ns after the edge: must fail
 HOLD_BRACKET_HIGH = 2.0e-9    # hold: from -lead (the pin never leaves its old level) to 2 ns
-TRAN_STEP = 10e-12        # .tran maximum step: clk->Q within 0.2 ps, setup/hold within 0.5 ps of 2 ps
-# setup/hold benches and their reference clk->Q: against a 4 ps step, at tt and ss, the boundaries at 20 ps
-# moved by 0.6 ps at most (40 ps: 1.3 ps); a run costs 64% of one at 10 ps
-CONSTRAINT_STEP = 20e-12
+TRAN_STEP = 10e-12        # .tran maximum step of the benches not named below
+# setup/hold benches and their reference clk->Q (trapezoidal integration, the default).  At 20 ps EN rising's
+# setup boundary moved by 27 ps at ff and 9 ps at tt (shared/cases/c-08, issue 21); at 10 ps by 3-5 ps; at 5 ps
+# it lies where 2 ps and 1 ps put it (tt +122.5/+124 ps, ff +42/+45 ps for the case's 40 ps EN edge), and every
+# table entry at tt, ss and ff lies within 1.8 ps of a characterization at 2.5 ps (40 of 96 identical, 87 within
+# 0.7 ps, the bisection's resolution).  A run costs about 3.2 times one at 20 ps.
+CONSTRAINT_STEP = 5e-12
 TABLE_STEP = 5e-12        # clk->Q tables: a 37 ps Q edge needs it (10 ps overstated it by 2.7 ps)
 # no-change, pulse and pattern benches: a gated cycle's supply energy (a few aJ) is the 1e-3 difference of two
 # +-3 fJ halves.  At 10 ps and the default reltol it came out 20-50% off (tt gated cycle 2.76 aJ, 3.41 at

@@ -1,7 +1,8 @@
-"""The shared cases' ngspice decks (shared/cases/c-03, c-05) run on the product's own extracted netlist:
-their two placeholders filled, the kit's .spiceinit beside them (ivrclk.spice), one thread each.  A deck
-written for tt is moved to another corner by its model section, temperature and every voltage scaled
-with VDD (the sine's offset and amplitude, D's levels, the .meas levels)."""
+"""The shared cases' ngspice decks (shared/cases/c-03, c-05, c-06, c-08) and ours (tests/cases/timing) run on
+the product's own extracted netlist: their two placeholders filled, the kit's .spiceinit beside them
+(ivrclk.spice), one thread each.  A deck written for one corner is moved to another by its model section,
+temperature and every voltage scaled with VDD (the sine's offset and amplitude, the PWL levels of D and EN,
+the .meas levels, .nodeset and .ic values)."""
 import re
 from pathlib import Path
 
@@ -48,12 +49,14 @@ def at_corner(text: str, corner: str, written_for: str = "tt") -> str:
             line = re.sub(r"\S+$", f"{b['vdd']:.6g}", line)
         elif re.match(r"^VCLK\s", line, re.I):
             line = re.sub(r"SIN\((\S+) (\S+)", lambda m: f"SIN({float(m.group(1)) * k:.6g} {float(m.group(2)) * k:.6g}", line)
-        elif re.match(r"^VD\s", line, re.I):        # PWL(t v t v ...): the values, not the times
+        elif re.match(r"^V\w+\s", line, re.I) and "PWL(" in line:   # D, EN: the values, not the times
             head, body = line.split("PWL(", 1)
             nums = body.rstrip(")").split()
             line = head + "PWL(" + " ".join(n if i % 2 == 0 else f"{float(n) * k:.6g}" for i, n in enumerate(nums)) + ")"
         elif line.startswith(".meas"):
             line = re.sub(r"(?<=VAL=)[0-9.]+", volts, line)
+        elif line.startswith((".nodeset", ".ic")):      # v(node)=volts
+            line = re.sub(r"(?<=\)=)[0-9.]+", volts, line)
         out.append(line)
     return "\n".join(out) + "\n"
 

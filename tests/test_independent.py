@@ -5,9 +5,9 @@ ivrclk/char.py and ivrclk/liberty.py on purpose: the same stated definitions wri
 Run:   .venv/bin/python -m pytest tests/test_independent.py -n 3 --jobs 3
 The benches run once per (cell, corner) and are cached in build/run/independent/<cell>/<corner>/measured.json
 under a hash of netlist, bench code, spec, models and loads.  Cost from clean, one flop on its extracted
-netlist, 3 ngspice at once: about 150 CPU-s and 60 s wall a corner, 450 CPU-s for tt, ss and ff (before: 72
-CPU-s a corner at tt and ss only, at looser tolerances); the comparisons and their ~1900 damage cases
-take about 40 CPU-s more.
+netlist, 4 ngspice at once (2026-12-18, with the Gear 4 ps fine stage of issue 21): about 760 CPU-s and
+310 s wall a corner, 680 CPU-s of it setup/hold at four data edges; the comparisons and their ~1900 damage
+cases take about 40 CPU-s more.  `python -m ivrclk.bench_cost` prints the characterizer's cost.
 
 What each test proves:
   bench_*        our own figures are sane (each constraint resolved to 0.5 ps at the fine step, states held)
@@ -27,7 +27,7 @@ from pathlib import Path
 
 import pytest
 
-from ivrclk import BUILD, cells, spec
+from ivrclk import BUILD, ROOT, cells, spec
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from independent import compare, damage, datasheet, libread, measure, toggling  # noqa: E402
@@ -97,6 +97,20 @@ def test_bench_self_consistent(cell, corner, measured):
 def test_committed_liberty_matches_our_benches(cell, corner, measured, area):
     findings = compare.check_all(libread.read(_committed(cell, corner)), measured(cell, corner), area(cell))
     assert not compare.failures(findings), _report(findings)
+
+
+# The late views of 7588216, characterized at a 20 ps trapezoidal step (issue 21): EN rising's setup sat up to
+# 27 ps optimistic, and the fine stage then shared that step, so the two agreed.  Our own step and rule (Gear,
+# 4 ps) must find those entries wrong.
+STEP20_VIEWS = ROOT / "tests" / "cases" / "liberty" / "step20ps"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_views_from_a_coarse_step_fail(corner, measured, area):
+    cell = "ivrclk_sccerg_1"
+    findings = compare.check_all(libread.read(STEP20_VIEWS / f"{cell}__{corner}.lib"), measured(cell, corner), area(cell))
+    bad = {f.entry for f in compare.failures(findings)}
+    assert "pin(EN)/timing[0]/rise_constraint[1]" in bad, _report(findings)    # EN rising setup, 40 ps edge
 
 
 @pytest.mark.parametrize("cell", FLOPS)

@@ -1,4 +1,4 @@
-"""The timing views against the shared cases' decks, run on the extracted flop (issues 16 and 17).
+"""The timing views against the shared cases' decks and ours, run on the extracted flop (issues 16, 17, 21).
 
 c-03 (issue 16): Q toggling at every edge (D at every trough, 40 ps ramps, 5 fF, the stated sine); the
 fastest clk->Q of edges 3-9 per direction.  The delay OpenSTA takes for a hold (min) analysis, asked of
@@ -8,15 +8,20 @@ alone, as before the early view existed, fails at both sign-off corners.
 c-05 (issue 17): at the stated sine (the one the timing views describe), the deck's clk->Q (Q held one and
 two cycles) lies between the delays OpenSTA takes for min and for max analysis, each within the arc
 tolerance; setup and hold there are the independent bench's, at every table point (test_independent.py).
-At the operating range's slowest sine, which the timing views do not describe, clk->Q exceeds the late
-tables by what spec.yaml timing_views states (and the Liberty header and the README print), at tt and
-at ss (the tt deck moved to ss)."""
+At the range's slowest sine, which the timing views do not describe, clk->Q exceeds the late tables by what
+spec.yaml timing_views states (and the Liberty header and the README print), at tt and at ss (the tt deck
+moved to ss).
+c-08 (issue 21): EN rising's setup entries at a converged time step: the case's decks where EN lies inside
+the Liberty's limit must block, and every entry of the axis at every corner holds at the 2 ps step."""
+
+import re
 
 import pytest
 
 from _case_decks import RUN, at_corner, case_deck, filled, run
 from ivrclk import ROOT, sta
 from ivrclk.cells import flops
+from ivrclk.spec import corner as spec_corner
 from ivrclk.spec import sine_edge_10_90, signoff_corners, spec
 
 REL, FLOOR = 0.05, 2e-12            # the arc tolerance (test_arc_resim.py)
@@ -153,3 +158,136 @@ def test_readme_and_liberty_state_the_timing_range():
             head = CELL.liberty(corner, early).read_text().split("*/", 1)[0]
             assert "describe the stated sine only" in " ".join(head.replace(" * ", " ").split()), corner
             assert want.split(" at ")[0] in head, (corner, want)
+
+
+# ---- c-08 (issue 21): EN rising's setup at a converged time step -----------------------------------
+# The case's decks: Q held at 0, D rising at the clock peak after edge 0, EN rising (40 ps) after edge 1,
+# which must block the capture; each at ngspice's trapezoidal integration with a 2 ps and a 20 ps maximum
+# step.  At 20 ps the boundary sat 27 ps later at ff (the characterizer's step then); at 2 ps and 1 ps it
+# agrees, so 2 ps is the reference here.
+C08 = {"tt": "en_rise_setup_tt_40ps_plus128ps", "ff": "en_rise_setup_ff_40ps_plus55ps"}
+C08_STEPS = ("2p", "20p")
+REFERENCE_STEP = "2p"
+EDGE1 = 6.25e-9                     # the decks' edge under test (200 MHz: T/4 + T)
+C08_EN = re.compile(r"^VEN en 0 PWL\(0 0 (\S+)n 0 (\S+)n (\S+)\)$", re.M)
+C08_D = re.compile(r"^VD d 0 PWL\(0 0 (\S+)n 0 (\S+)n (\S+)\)$", re.M)
+SETUP_TOL = 1.5e-12                 # the setup/hold tolerance of the independent comparison (compare.py)
+TIGHT = 5e-12                       # EN this far past the Liberty's limit captures: the entry is not loose
+
+
+def _moved(text: str, source: re.Pattern, name: str, t50: float = None, t1090: float = None) -> str:
+    """A rising PWL source's 50% point moved to t50 and its ramp to a 10-90% time of t1090 (linear: the full
+    ramp is t1090 / 0.8), each when given."""
+    m = source.search(text)
+    assert m, f"c-08: the deck's {name} source is not the PWL this test moves"
+    t0, t1 = float(m.group(1)) * 1e-9, float(m.group(2)) * 1e-9
+    t50 = (t0 + t1) / 2 if t50 is None else t50
+    half = (t1 - t0) / 2 if t1090 is None else t1090 / 0.8 / 2
+    return source.sub(f"{name} {name[1:].lower()} 0 PWL(0 0 {(t50 - half) * 1e9:.6f}n 0 {(t50 + half) * 1e9:.6f}n "
+                      f"{m.group(3)})", text)
+
+
+def c08_text(corner: str, step: str, en_after: float = None, en_t1090: float = None) -> str:
+    """The case's deck for a corner (ss: the tt deck moved there), EN's 50% moved to edge 1 + en_after when
+    given, and with en_t1090 both ramps, EN's and D's, at that 10-90% time (the Liberty header's bench: the
+    constrained_pin_transition axis is the D and EN ramps' 10-90% time; D's 50% stays at the peak)."""
+    text = filled(case_deck("c-08", f"{C08.get(corner, C08['tt'])}_step{step}.sp"), CELL)
+    if corner not in C08:
+        text = at_corner(text, corner, "tt")
+    text = _moved(text, C08_EN, "VEN", None if en_after is None else EDGE1 + en_after, en_t1090)
+    return _moved(text, C08_D, "VD", None, en_t1090)
+
+
+def c08_en_after(corner: str) -> float:
+    m = C08_EN.search(c08_text(corner, REFERENCE_STEP))
+    return (float(m.group(1)) + float(m.group(2))) / 2 * 1e-9 - EDGE1
+
+
+def blocked(r: dict, corner: str) -> bool:
+    """The Liberty header's criterion: Q never leaves its rail by more than 10% of VDD after edge 0."""
+    return r["qmax"] < 0.1 * float(spec_corner(corner)["vdd"])
+
+
+def en_rise_setup(corner: str, en_t1090: float) -> float:
+    """The late view's EN setup_rising rise_constraint (s) at a 10-90% EN edge of the table's axis."""
+    from independent import libread
+    lib = libread.read(CELL.liberty(corner))
+    groups = [g for g in lib.timings("EN") if g.attr("timing_type") == "setup_rising"]
+    assert len(groups) == 1, f"{CELL.liberty(corner)}: {len(groups)} EN setup_rising groups"
+    t = lib.timing_tables(groups[0], ["rise_constraint"])["rise_constraint"]
+    axis = t.indices[t.variables.index("constrained_pin_transition")]
+    assert any(abs(x - en_t1090) < 1e-15 for x in axis), (axis, en_t1090)
+    return t.at(constrained_pin_transition=en_t1090, related_pin_transition=sine_edge_10_90())
+
+
+def en_axis(corner: str) -> list:
+    from independent import libread
+    lib = libread.read(CELL.liberty(corner))
+    g = next(g for g in lib.timings("EN") if g.attr("timing_type") == "setup_rising")
+    t = lib.timing_tables(g, ["rise_constraint"])["rise_constraint"]
+    return list(t.indices[t.variables.index("constrained_pin_transition")])
+
+
+def admitted_capture_problems(en_after: float, captured: bool, setup: float) -> list:
+    """EN rising en_after the edge is inside the Liberty's limit (setup s: EN at most -setup after the edge)
+    and the flop still captured: STA would pass an EN that does not block."""
+    if captured and en_after <= -setup:
+        return [f"EN rising {en_after * 1e12:+.1f} ps after the edge lies inside the Liberty's setup "
+                f"{setup * 1e12:.1f} ps and Q captured"]
+    return []
+
+
+@pytest.mark.parametrize("corner, step", [(c, s) for c in C08 for s in C08_STEPS])
+def test_case_c08_no_capture_inside_the_liberty_limit(corner, step):
+    """Each of the case's four decks as written: where its EN lies inside the committed Liberty's limit, EN
+    must block (at the 2 ps step the flop captures there at 7588216's figures; at 20 ps it does not)."""
+    en_after = c08_en_after(corner)
+    r = run(c08_text(corner, step), f"c08_{corner}_{step}")
+    assert admitted_capture_problems(en_after, not blocked(r, corner), en_rise_setup(corner, 40e-12)) == []
+
+
+@pytest.mark.parametrize("setup_ps, en_after_ps, captured, fails", [
+    (-131.8, 128.0, True, True),      # 7588216's tt figure and the case's capture at 2 ps: the fault
+    (-123.0, 128.0, True, False),     # outside the limit
+    (-128.0, 128.0, True, True),      # on the limit: inside
+    (-127.9, 128.0, True, False),     # just past it
+    (-131.8, 128.0, False, False)])   # blocked: nothing admitted
+def test_admitted_capture_check_at_its_limit(setup_ps, en_after_ps, captured, fails):
+    assert bool(admitted_capture_problems(en_after_ps * 1e-12, captured, setup_ps * 1e-12)) == fails
+
+
+@pytest.fixture(scope="module")
+def en_setup_at_reference_step(remembered):
+    """{(corner, t1090): (blocked just inside the limit, captured just past it)} at the reference step."""
+    def measure(key):
+        corner, t1090 = key
+        setup = en_rise_setup(corner, t1090)
+        name = f"c08_{corner}_{t1090 * 1e12:.0f}ps"
+        inside = run(c08_text(corner, REFERENCE_STEP, -setup - SETUP_TOL, t1090), name + "_inside")
+        past = run(c08_text(corner, REFERENCE_STEP, -setup + TIGHT, t1090), name + "_past")
+        return blocked(inside, corner), not blocked(past, corner)
+    return remembered(measure)
+
+
+def converged_setup_problems(blocked_inside: bool, captured_past: bool) -> list:
+    out = []
+    if not blocked_inside:
+        out.append(f"Q captured with EN {SETUP_TOL * 1e12:g} ps inside the Liberty's setup limit")
+    if not captured_past:
+        out.append(f"EN still blocked {TIGHT * 1e12:g} ps past the Liberty's setup limit")
+    return out
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_en_rise_setup_holds_at_the_reference_step(corner, en_setup_at_reference_step):
+    """Every EN rising setup entry of the late view (each EN edge of the axis), with the case's stimulus at
+    the 2 ps reference step: EN blocks the capture 1.5 ps (the comparison tolerance) inside the Liberty's
+    limit, and no longer 5 ps past it (the entry is neither optimistic nor loose)."""
+    problems = {t: converged_setup_problems(*en_setup_at_reference_step((corner, t))) for t in en_axis(corner)}
+    assert {t: p for t, p in problems.items() if p} == {}
+
+
+@pytest.mark.parametrize("blocked_inside, captured_past, fails", [
+    (True, True, False), (False, True, True), (True, False, True)])
+def test_converged_setup_check_each_side(blocked_inside, captured_past, fails):
+    assert bool(converged_setup_problems(blocked_inside, captured_past)) == fails

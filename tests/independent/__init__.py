@@ -13,8 +13,8 @@ parsing by liberty_parser (eda-liberty-parser).
                   steer every bench's starting point (the history the Liberty header states)
   timing.py       clk->Q and Q transitions, internal energies, energy per cycle, pin capacitance: each by
                   the header's definition, one copy per deck
-  constraints.py  setup/hold of D and EN by our own search (coarse grid, then halving at the
-                  characterizer's step down to 0.5 ps; worst of the start states)
+  constraints.py  setup/hold of D and EN by our own search (coarse grid, then halving at our own fine
+                  step, Gear at 4 ps, down to 0.5 ps; worst of the start states)
   measure.py      all of it per (cell, corner), cached in build/run/independent/<cell>/<corner>/measured.json
   toggling.py     the early (min) view's clk->Q history: Q toggling at every edge, D at two arrivals; cached
                   beside measured.json (toggling/toggling.json)

@@ -3,12 +3,18 @@ clock, data and enable sources, so one ngspice run answers many questions and ev
 pin charge can be read separately.  Waveforms come back through wrdata and are measured in numpy here
 (not by the characterizer's .meas code)."""
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from ivrclk import spec, spice
+
+
+# Gear integration sometimes fails on a transient's very last step ("Timestep too small" at the end time,
+# a step of 1e-23 s left over): such a run is made again a little longer; its measurements end earlier.
+END_MARGINS = (0.0, 3e-12, 7e-12)
 
 
 def period() -> float:
@@ -65,7 +71,7 @@ def pwl(level0: int, edges, vdd: float, ramp: float) -> str:
 
 
 def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probes: str = "q",
-         start: dict = None, reltol: float = None) -> tuple:
+         start: dict = None, reltol: float = None, method: str = None) -> tuple:
     """SPICE deck and the list of written vector names.  probes: 'q' (Q only) or 'all' (Q, and the
     clock voltage and the currents of the supply, clock, data and enable sources).
     start: {(CLK, EN, D, Q): {node inside a copy: volts}} from leakage.settle.  Each copy's operating point
@@ -100,7 +106,7 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
             vectors += [f"v(clk{k})", f"i(Vvdd{k})", f"i(Vclk{k})", f"i(Vd{k})", f"i(Ven{k})"]
     lines += [
         # klu: the same pass/fail and clk->Q as the default solver here, about a third faster
-        ".options klu" + (f" reltol={reltol:g}" if reltol else ""),
+        ".options klu" + (f" reltol={reltol:g}" if reltol else "") + (f" method={method}" if method else ""),
         f".tran {tmax:.3e} {tstop:.6e}",
         ".control",
         "set wr_singlescale",
@@ -114,11 +120,19 @@ def deck(dut_text: str, corner: str, instances, tstop: float, tmax: float, probe
 
 
 def run(dut_text: str, corner: str, instances, tstop: float, tmax: float, run_dir: Path, name: str,
-        probes: str = "q", start: dict = None, reltol: float = None) -> dict:
-    """Run one deck; return {'time': t, name: {'q': v(Q), ...currents}} per instance name."""
-    text, vectors = deck(dut_text, corner, instances, tstop, tmax, probes, start, reltol)
+        probes: str = "q", start: dict = None, reltol: float = None, method: str = None) -> dict:
+    """Run one deck; return {'time': t, name: {'q': v(Q), ...currents}} per instance name.  method: ngspice's
+    integration method (default trapezoidal)."""
     run_dir = Path(run_dir) / name
-    spice.run(text, run_dir, name)
+    for margin in END_MARGINS:
+        text, vectors = deck(dut_text, corner, instances, tstop + margin, tmax, probes, start, reltol, method)
+        try:
+            spice.run(text, run_dir, name)
+            break
+        except spice.SpiceError as e:
+            m = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", str(e))
+            if not m or abs(float(m.group(1)) - (tstop + margin)) > 1e-12 or margin == END_MARGINS[-1]:
+                raise
     wave = run_dir / "waves.txt"
     try:
         data = np.loadtxt(wave, skiprows=1, ndmin=2)

@@ -6,8 +6,9 @@ entry is (timing_type, timing_sense, related_pin, next_state ...) against what o
 Tolerances (relative, absolute), set from the worst agreement between the two benches on the committed
 views (extracted netlist, tt, ss and ff), with at least twice that as headroom:
   time        clk->Q, Q transition        0.02% or 0.2 ps   worst 0.075 ps, 0.017% (both at a 5 ps step)
-  constraint  setup, hold                 1.5 ps            worst 0.67 ps (the characterizer bisects to
-                                                            1 ps, we to 0.5 ps, both at a 20 ps step)
+  constraint  setup, hold                 1.5 ps            worst 0.67 ps when both ran trapezoidal at
+                                                            20 ps (the characterizer bisects to 1 ps, we to
+                                                            0.5 ps); now ours Gear 4 ps, its trapezoidal 5 ps
   energy      internal power, the         0.1% or 0.2 aJ    worst 0.086 aJ (a gated D pulse's 2 aJ excess,
               energies of figures.json                      figures.json), 0.007% on the large ones
                                                             (5 ps and reltol 1e-4 in both)

@@ -11,7 +11,7 @@ quarters after it (the next clock minimum: a second capture at the falling cross
 Criterion (the same for every arc): an outcome is correct when Q ends within 10% of VDD of the right rail
 with at most one move, and, where Q must stay, never leaves its rail by more than 10% of VDD (a glitch is
 a failure); a move is on time when its clk->Q is within 10% of our own reference clk->Q for that Q direction at the
-same load (timing.py: D at its reference arrival, the stated history, the 20 ps step).  Where the data
+same load (timing.py: D at its reference arrival, the stated history, the fine stage's step).  Where the data
 arrives:
   D, Q starting at the pin's new value: the old value arrives as late as a full-swing pulse allows (its
     ramp ends 5% of a ramp before the ramp back starts), at most at the clock minimum before the edge,
@@ -26,10 +26,13 @@ So
 Both criteria are computed; the reported figure is the larger (a capture-only setup is the smaller one).
 
 Search: a coarse grid over the whole range, then k-ary refinement of each bracket that can still decide the
-worst case, at coarse steps (they only bracket); then halving at the characterizer's 20 ps setup/hold step down to
-0.5 ps, for each arc's worst candidate and any within NEAR of it (a fixed number of stages: counts, not
-seconds).  The figure is the passing end of that bracket, as the characterizer's is (at 20-25 ps the
-boundaries moved by 0.5-2 ps; at the same step the two benches agree within 0.7 ps).  Pass/fail is not always
+worst case, at coarse trapezoidal steps (they only bracket: at 25-60 ps a boundary sits up to ~20 ps off); then
+halving at our fine stage down to 0.5 ps, Gear integration at a 4 ps step, for each arc's worst candidate and any
+within NEAR of it (a fixed number of stages: counts, not seconds).  The fine stage is not the characterizer's
+(trapezoidal, 5 ps) on purpose: at the 20 ps step both once shared, EN rising's setup boundary sat 27 ps from
+the converged one at ff and the two benches agreed with each other, not with the circuit (issue 21,
+shared/cases/c-08); Gear at 4 ps lands where trapezoidal integration at 2 ps and 1 ps does.  The figure is the
+passing end of that bracket, as the characterizer's is.  Pass/fail is not always
 monotonic in arrival time (data falling just after the edge can glitch Q inside a window of ~70 ps at tt):
 each boundary is the edge of the contiguous passing region on its safe side, so no simulated point on the
 safe side of a reported figure fails; where a predicate changed more than once it is recorded."""
@@ -40,18 +43,19 @@ import numpy as np
 
 from ivrclk import spec
 
-from . import bench
+from . import bench, timing
 
 PUSH_OUT = 0.10            # on time: clk->Q within 10% of the max clk->Q
 GRID = 6                   # stage-1 points per variant (D: 570 ps apart)
 REFINE = (5, 4)            # points per bracket in the later stages (then ~95 ps, ~19 ps apart)
 RESOLUTION = 4e-12         # stop refining a bracket narrower than this
 TMAX = (60e-12, 50e-12, 25e-12)  # ngspice max step per coarse stage: they only bracket the boundary
-FINE_TMAX = 20e-12         # the characterizer's setup/hold step: against 4 ps the boundaries moved by 0.6 ps
+FINE_TMAX = timing.REF_TMAX       # the fine stage: our own step and integration method (Gear, 4 ps), not the
+FINE_METHOD = timing.REF_METHOD   # characterizer's (trapezoidal, 5 ps); issue 21, shared/cases/c-08
 FINE_RESOLUTION = 0.5e-12  # fine halving stops at this bracket width
 FINE_STAGES = 12           # fine stages at most (~7: halvings of a ~20 ps bracket, its ends; more past an end)
-FINE_REACH = 50e-12        # the fine step moved boundaries by 2 ps at most; a variant's two boundaries
-                           # lie 110-150 ps apart
+FINE_REACH = 50e-12        # the fine stage moves a coarse boundary by ~20 ps at most; a variant's two
+                           # boundaries lie 110-150 ps apart
 NEAR = 30e-12              # candidates this close to their arc's worst are refined too: a min-for-max
                            # damage puts them in, and a coarse one may be 12 ps off
 SETTLE_AFTER_EDGE = 0.75   # simulated time after the test edge, in periods: to the next clock minimum
@@ -164,10 +168,10 @@ def classify(t, q, vdd, v: Variant, x):
 
 def _run_deck(args):
     """One deck of copies [(variant, x)]; returns [(variant key, (x, outcome, clk->Q))]."""
-    dut_text, corner, points, load, run_dir, name, start, tmax = args
+    dut_text, corner, points, load, run_dir, name, start, tmax, method = args
     insts = [v.instance(f"x{i}", x, load) for i, (v, x) in enumerate(points)]
     tstop = bench.rising_50(1) + SETTLE_AFTER_EDGE * bench.period()
-    w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, name, start=start)
+    w = bench.run(dut_text, corner, insts, tstop, tmax, run_dir, name, start=start, method=method)
     vdd = spec.corner(corner)["vdd"]
     return [(v.key, (x,) + classify(w["time"], w[f"x{i}"]["q"], vdd, v, x)) for i, (v, x) in enumerate(points)]
 
@@ -271,10 +275,14 @@ def _next_fine_points(s: Sweep, pred: str) -> list:
             return unverified
         return [0.5 * (a + b)] if abs(b - a) > FINE_RESOLUTION else []
     _, side = s.predicates()[pred]
-    xs = sorted(fine_xs)
-    step = RESOLUTION * 2 ** sum(1 for x in xs if not min(ca, cb) <= x <= max(ca, cb))
+    xs = sorted(fine_xs) or sorted((ca, cb))
     left = (a is None) == (side == "left")     # all fine points fail: go further to the passing side
-    return [xs[0] - step] if left else [xs[-1] + step]
+    # doubling with each fine point already past the coarse bracket on that side (the other side's points,
+    # another boundary's, do not count), and never past the reach: a point there would not count, and the
+    # search would wander off (it did at ff when Gear moved a boundary 10 ps past its coarse bracket)
+    beyond = [x for x in xs if (x < min(ca, cb) if left else x > max(ca, cb))]
+    step = RESOLUTION * 2 ** len(beyond)
+    return [max(xs[0] - step, lo)] if left else [min(xs[-1] + step, hi)]
 
 
 def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None, workers=2, t1090=None) -> dict:
@@ -295,7 +303,7 @@ def run_constraints(dut_text, corner, load, ref_clkq: dict, run_dir, start=None,
         """One deck per variant and stage: its copies share most events, so a deck of six costs little
         more than one (a deck mixing variants costs more per copy: its time steps are the union)."""
         jobs = [(dut_text, corner, [(sweeps[k].v, x) for x in xs], load, run_dir, f"sweep_{corner}{edge_tag}_{k}_{tag}",
-                 start, tmax) for k, xs in plan.items() if xs]
+                 start, tmax, FINE_METHOD if fine else None) for k, xs in plan.items() if xs]
         with ProcessPoolExecutor(max_workers=workers) as pool:
             for result in pool.map(_run_deck, jobs):
                 for key, p in result:

@@ -1,6 +1,6 @@
 """All our own measurements of one flop at one corner, cached under build/run/independent/.
-Cost on the extracted netlist, 3 ngspice at once on the shared machine: 145-190 CPU-s a corner (settle and
-leakage ~7, clk->Q and energies 50-80, setup/hold 75-105), 60-75 s wall.
+Cost on the extracted netlist, 4 ngspice at once (2026-12-18, the Gear 4 ps fine stage): about 760 CPU-s a
+corner (settle and leakage ~7, clk->Q and energies ~70, setup/hold at four data edges ~680), ~310 s wall.
 
 The cache key is a hash of everything the figures depend on: the netlist text, these bench sources, the
 spec, the corner's model header and the loads.  Any change re-runs every bench.

@@ -9,7 +9,7 @@ trough(k) the clock maximum after and minimum before it; data arrives at its ref
 
   delay      D changes at trough(1); clk->Q from the clock's rising 50% crossing to Q's, 10-90% slews; every
              load of the Liberty's axis, .tran step 5 ps (the header's table step)
-  reference  the same at the constraint load and the 20 ps step: the setup/hold benches' reference clk->Q
+  reference  the same at the constraint load, Gear at 4 ps: the setup/hold benches' reference clk->Q
   steady     no data change, D = Q, EN low or rising at e(0)+T/2: supply energy from peak(1) to peak(2),
              split at trough(2) into the falling and the rising half; the clock pin's charge in each half
   pulses     D (EN low or high) or EN (from low with D = Q, from high with D != Q, D set at trough(1))
@@ -28,7 +28,12 @@ from . import bench
 CONSTRAINT_LOAD = 5e-15   # Q load of the setup/hold, pulse, steady and pattern benches (the header's)
 TABLE_TMAX = 5e-12        # clk->Q tables and every energy bench
 TMAX = 10e-12             # pin capacitance
-REF_TMAX = 20e-12         # the reference clk->Q: the setup/hold benches' step
+# The setup/hold benches' fine stage and their reference clk->Q: Gear integration at a 4 ps step, not the
+# characterizer's (trapezoidal, 5 ps), so that the two agree only where each has converged.  At a 20 ps
+# trapezoidal step (the step both used before issue 21) the boundary of EN rising's setup moved by 27 ps
+# at ff (shared/cases/c-08); Gear at 4 ps lands where trapezoidal integration at 2 ps and 1 ps does.
+REF_TMAX = 4e-12
+REF_METHOD = "gear"
 POWER_RELTOL = 1e-4       # no-change, pulse and pattern benches: a gated cycle's few aJ are the 1e-3 difference
                           # of its two +-3 fJ halves, and the default reltol moved them by 0.3 aJ
 LEVEL = 0.10              # Q "at a level": within 10% of VDD
@@ -108,7 +113,7 @@ def delay_jobs(dut_text, corner, loads, run_dir, start):
     common = dict(dut_text=dut_text, run_dir=run_dir, probes="all", start=start)
     tstop = e(1) + bench.period() / 2       # at ss, 40 fF, Q is settled 1.4 ns after the edge
     return (_alone(_delay_copies(loads), corner, tstop, TABLE_TMAX, **common) +
-            _alone(_delay_copies([CONSTRAINT_LOAD], "ref"), corner, tstop, REF_TMAX, **common))
+            _alone(_delay_copies([CONSTRAINT_LOAD], "ref"), corner, tstop, REF_TMAX, method=REF_METHOD, **common))
 
 
 def delay_results(w, corner, loads) -> dict:

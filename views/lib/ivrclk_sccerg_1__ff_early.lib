@@ -85,7 +85,7 @@
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
  * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
- * cycle's few aJ are the difference of two +-3 fJ halves), 20 ps (setup/hold and their
+ * cycle's few aJ are the difference of two +-3 fJ halves), 5 ps (setup/hold and their
  * reference clk->Q), 10 ps (other benches).
  */
 library (ivrclk_sccerg_1_fast_1p32V_m40C_early) {
@@ -364,20 +364,20 @@ library (ivrclk_sccerg_1_fast_1p32V_m40C_early) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.0628071, -0.0695395, 0.0266016, -0.0490234");
+          values ("-0.0634697, -0.0440792, 0.0310449, -0.0477051");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.949017, 0.94338, 0.958281, 1.29141");
+          values ("0.949183, 0.944239, 0.959688, 1.29219");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.176648, 0.170718, 0.108281, 0.263281");
+          values ("0.173258, 0.158608, 0.106406, 0.263281");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-0.846217, -0.840648, -0.856094, -1.18359");
+          values ("-0.84692, -0.841273, -0.856094, -1.18359");
         }
       }
     }
@@ -429,20 +429,20 @@ library (ivrclk_sccerg_1_fast_1p32V_m40C_early) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0948343, 0.100104, 0.142266, 0.269141");
+          values ("0.0942975, 0.100808, 0.142891, 0.269141");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.130547, 0.134041, 0.171992, 0.320117");
+          values ("0.130548, 0.135194, 0.172363, 0.319238");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.157785, 0.153838, 0.122256, 0.0747559");
+          values ("0.159582, 0.153213, 0.122256, 0.0747559");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.140823, 0.136558, 0.0974414, -0.0350586");
+          values ("0.142004, 0.13768, 0.0980957, -0.0331543");
         }
       }
     }

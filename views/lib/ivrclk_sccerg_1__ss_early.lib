@@ -85,7 +85,7 @@
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
  * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
- * cycle's few aJ are the difference of two +-3 fJ halves), 20 ps (setup/hold and their
+ * cycle's few aJ are the difference of two +-3 fJ halves), 5 ps (setup/hold and their
  * reference clk->Q), 10 ps (other benches).
  */
 library (ivrclk_sccerg_1_slow_1p08V_125C_early) {
@@ -364,20 +364,20 @@ library (ivrclk_sccerg_1_slow_1p08V_125C_early) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.227489, -0.218275, -0.119561, -0.0151855");
+          values ("-0.233161, -0.21674, -0.115371, -0.0147461");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.79792, 1.78876, 1.77547, 2.14297");
+          values ("1.79927, 1.79001, 1.77594, 2.14219");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.511065, 0.496817, 0.357832, 0.355957");
+          values ("0.509473, 0.484082, 0.355957, 0.355957");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.67317, -1.66364, -1.65246, -2.00684");
+          values ("-1.67457, -1.66489, -1.65246, -2.00684");
         }
       }
     }
@@ -429,20 +429,20 @@ library (ivrclk_sccerg_1_slow_1p08V_125C_early) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0393278, 0.0456612, 0.101328, 0.395703");
+          values ("0.0396796, 0.0465501, 0.101514, 0.395264");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.0733185, 0.0776601, 0.122393, 0.424268");
+          values ("0.074451, 0.0786461, 0.122207, 0.424707");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.461596, 0.455027, 0.40748, 0.29248");
+          values ("0.461586, 0.454393, 0.406846, 0.291846");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.256769, 0.252477, 0.208145, -0.0706055");
+          values ("0.256612, 0.251783, 0.208154, -0.0699707");
         }
       }
     }

@@ -75,7 +75,7 @@
  * Pin capacitance: charge into the pin during its own ramp only / VDD (CLK: during the sine's
  * rising and falling halves, EN low).
  * .tran maximum step 5 ps (clk->Q tables, Q toggle energy), 5 ps and reltol 0.0001 (no-change cycles, pulses, patterns: a gated
- * cycle's few aJ are the difference of two +-3 fJ halves), 20 ps (setup/hold and their
+ * cycle's few aJ are the difference of two +-3 fJ halves), 5 ps (setup/hold and their
  * reference clk->Q), 10 ps (other benches).
  */
 library (ivrclk_sccerg_1_typ_1p20V_25C) {
@@ -354,20 +354,20 @@ library (ivrclk_sccerg_1_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("-0.129337, -0.131768, -0.0312109, -0.00683594");
+          values ("-0.140616, -0.123154, -0.028457, -0.00595703");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("1.29556, 1.28798, 1.29734, 1.64609");
+          values ("1.29642, 1.28986, 1.29734, 1.64609");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.303904, 0.2963, 0.215469, 0.283594");
+          values ("0.301843, 0.284815, 0.213594, 0.283594");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("-1.1699, -1.16279, -1.1709, -1.51465");
+          values ("-1.17131, -1.16404, -1.1709, -1.51465");
         }
       }
     }
@@ -419,20 +419,20 @@ library (ivrclk_sccerg_1_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.0181875, 0.0241256, 0.0766309, 0.281006");
+          values ("0.0182555, 0.0246722, 0.0760059, 0.281006");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.0624585, 0.0661122, 0.110342, 0.328467");
+          values ("0.0632498, 0.0674406, 0.110967, 0.328467");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (ivrclk_constraint_sine) {
-          values ("0.283035, 0.27809, 0.238525, 0.157275");
+          values ("0.284207, 0.277465, 0.238525, 0.157275");
         }
         fall_constraint (ivrclk_constraint_sine) {
-          values ("0.237482, 0.233009, 0.187227, -0.00839844");
+          values ("0.237424, 0.233098, 0.188486, -0.00776367");
         }
       }
     }

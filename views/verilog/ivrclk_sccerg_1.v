@@ -21,15 +21,15 @@ module ivrclk_sccerg_1 (CLK, EN, D, Q);
     // Q rise: cell_rise at index_1=1.47584 (input_net_transition), index_2=0.001 (total_output_net_capacitance); fall: cell_fall at index_1=1.47584 (input_net_transition), index_2=0.001 (total_output_net_capacitance)
     (posedge CLK => (Q : D)) = (0.5813, 0.4701);
     // EN rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
-    $setuphold(posedge CLK, posedge EN, -0.1293, 0.3039, notifier);
+    $setuphold(posedge CLK, posedge EN, -0.1406, 0.3018, notifier);
     // EN fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
-    $setuphold(posedge CLK, negedge EN, 1.2956, -1.1699, notifier);
+    $setuphold(posedge CLK, negedge EN, 1.2964, -1.1713, notifier);
     // D rise: setup_rising/hold_rising rise_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
-    $setup(posedge D, posedge CLK, 0.0182, notifier);
-    $hold(posedge CLK, posedge D, 0.2830, notifier);
+    $setup(posedge D, posedge CLK, 0.0183, notifier);
+    $hold(posedge CLK, posedge D, 0.2842, notifier);
     // D fall: setup_rising/hold_rising fall_constraint at index_1=1.47584 (related_pin_transition), index_2=0.02 (constrained_pin_transition)
-    $setup(negedge D, posedge CLK, 0.0625, notifier);
-    $hold(posedge CLK, negedge D, 0.2375, notifier);
+    $setup(negedge D, posedge CLK, 0.0632, notifier);
+    $hold(posedge CLK, negedge D, 0.2374, notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -43,7 +43,10 @@ corners, row and the routed block's constraints). The Liberty clock-pin transiti
 setup/hold tables carry a constrained-pin transition axis of 20, 40 and 200 ps and the sine's own
 edge: real data edges are 30-50 ps, and a flop's hold grows as its data edge sharpens (D hold falling
 at tt: -8 ps at the sine's edge, 233 ps at 40 ps). The sine's point is searched over each arc's whole
-range; each faster point starts from the one above it (the Liberty header states how).
+range; each faster point starts from the one above it (the Liberty header states how). The setup/hold
+benches run at a 5 ps maximum step (trapezoidal), where the boundaries have stopped moving: at the 20 ps
+step used before issue 21, EN rising's setup sat up to 27 ps optimistic (ff, 40 ps EN edge,
+`shared/cases/c-08`).
 
 **Function and timing are signed off for different ranges.** The function and gating are signed
 off for the range in `spec.yaml` `operating_range`: 100-200 MHz, a sine centred on VDD/2 with a
@@ -122,7 +125,9 @@ Icarus; zero transitions while gated, entered from each (D, Q) state; Liberty re
 5% (2 ps); an independent bench (`tests/independent/`, the same stated definitions written apart)
 that every Liberty entry and datasheet figure at tt, ss and ff must match within 0.1% or 0.2 aJ
 (energies), 1.5 ps (setup/hold, at every point of the data-edge axis, by its own search with ramps of
-that edge; OpenSTA's hold at a 40 ps data edge on a two-flop path must equal it within 5% or 2 ps),
+that edge and its own time step and integration rule, Gear at 4 ps against the characterizer's trapezoidal
+5 ps, so that the two agree only where both have converged; OpenSTA's hold at a 40 ps data edge on a
+two-flop path must equal it within 5% or 2 ps),
 0.02% or 0.2 ps (delays), so that x2, x0.5, a swapped edge, a changed
 timing_sense or timing_type, min for max and a leakage mean for its min or max each fail; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
 kit cell is under 5% of its own area on each of Activ, GatPoly and Metal1 is a copy); OpenSTA; the routed
@@ -130,7 +135,9 @@ block with DRC and LVS of its merged GDS (below); the spec against the SDC;
 damaged copies, each caught by its gate; `nokit` for an unknown kit; the shared cases' decks
 on the extracted flop (`tests/test_timing_cases.py`: `c-03`'s running history against the delay
 OpenSTA takes for hold, `c-05`'s stated sine between OpenSTA's min and max delays and its slowest sine
-against the excess `spec.yaml` states). The kit flop's figures under
+against the excess `spec.yaml` states, `c-08`'s EN rising setup decks: where EN lies inside the Liberty's
+limit it must block, and every EN rising setup entry, at every corner and EN edge, must hold 1.5 ps inside
+its limit and no longer 5 ps past it at a 2 ps step). The kit flop's figures under
 our sine (`views/doc/kit_reference.json`) and the datasheet's like-for-like table are checked against
 a bench of our own (`tests/independent/kit_sine.py`, `tests/test_kit_sine.py`).
 

@@ -28,8 +28,8 @@ It also holds every item of the project brief (`brief.yaml`) not yet built. Gene
 | `ppa_clk_q_rise` | target | clk->Q, Q rising, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.37x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_clk_q_fall` | target | clk->Q, Q falling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.18x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_energy_toggle` | target | energy per cycle, D toggling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.7x | 0.77x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
-| `ppa_setup_hold` | target | setup + hold, D rising, 40 ps data edge, ivrclk_sccerg_1 | <= 250 ps | 302.2 ps | views/doc/ivrclk_sccerg_1.md, like for like at tt |
-| `cost_char_per_corner` | target | Liberty characterization cost, ivrclk_sccerg_1, costliest corner | <= 300 core-s | 890 core-s | views/doc/bench_cost.json (ivrclk_sccerg_1; CI prints a fresh one) |
+| `ppa_setup_hold` | target | setup + hold, D rising, 40 ps data edge, ivrclk_sccerg_1 | <= 250 ps | 302.1 ps | views/doc/ivrclk_sccerg_1.md, like for like at tt |
+| `cost_char_per_corner` | target | Liberty characterization cost, ivrclk_sccerg_1, costliest corner | <= 300 core-s | 925 core-s | views/doc/bench_cost.json (ivrclk_sccerg_1; CI prints a fresh one) |
 | `ci_two_cores` | target | CI wall time on a 2-core machine (clean clone, taskset -c 0,1) | <= 60 min | 91.4 min | views/doc/ci_time.json (.ci/run's printed wall time, clean clone, taskset -c 0,1) |
 | `hold1_delay_per_area` | target | delay per um^2, ivrclk_hold_1 / sg13g2_dlygate4sd3_1, one bench | >= 1.2x | 0.78x | views/doc/ivrclk_hold_1.md, like for like at tt |
 | `hold2_delay_per_area` | target | delay per um^2, ivrclk_hold_2 / sg13g2_dlygate4sd3_1, one bench | >= 1.2x | 0.66x | views/doc/ivrclk_hold_2.md, like for like at tt |

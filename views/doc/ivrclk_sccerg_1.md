@@ -11,12 +11,12 @@ Netlist characterized: `build/cells/ivrclk_sccerg_1/pex/ivrclk_sccerg_1.pex.spic
 | area (um^2) | 79.8336 | 79.8336 |
 | clk->Q, Q rising (ps), 5 fF | 600.6 | 952.1 |
 | clk->Q, Q falling (ps), 5 fF | 489.5 | 833.1 |
-| setup D rising (ps) | 281.0 | 395.7 |
-| setup D falling (ps) | 328.5 | 424.3 |
-| hold D rising (ps) | 157.3 | 292.5 |
-| hold D falling (ps) | -8.4 | -70.6 |
-| setup EN rising (ps) | -6.8 | -15.2 |
-| setup EN falling (ps) | 1646.1 | 2143.0 |
+| setup D rising (ps) | 281.0 | 395.3 |
+| setup D falling (ps) | 328.5 | 424.7 |
+| hold D rising (ps) | 157.3 | 291.8 |
+| hold D falling (ps) | -7.8 | -70.0 |
+| setup EN rising (ps) | -6.0 | -14.7 |
+| setup EN falling (ps) | 1646.1 | 2142.2 |
 | hold EN rising (ps) | 283.6 | 356.0 |
 | hold EN falling (ps) | -1514.7 | -2006.8 |
 | leakage, mean of states (nW) | 0.304 | 1.389 |
@@ -54,7 +54,7 @@ sg13g2_dfrbp_1 (RESET_B high) measured by `ivrclk.compare_kit` with our own benc
 | supply energy, D held (fJ/cycle) | 11.34 | 28.99 | 0.391 | 8.10 | 20.48 | 0.395 |
 | clock pin charge x VDD, mean over toggling cycles (fJ/cycle) | 13.32 | 6.08 | 2.189 | 10.01 | 4.70 | 2.129 |
 | sine source net energy, D toggling (fJ/cycle) | 0.77 | 0.38 | 2.012 | 0.58 | 0.42 | 1.369 |
-| setup + hold, D rising, 40 ps data edge (ps) | 302.2 | - | - | 500.7 | - | - |
+| setup + hold, D rising, 40 ps data edge (ps) | 302.1 | - | - | 500.9 | - | - |
 
 ## Beside the kit's cells under a square clock (tt, 1.2 V, same benches)
 
