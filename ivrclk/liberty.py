@@ -154,8 +154,10 @@ def timing_range_lines(freq: float) -> list:
         f"MHz with a peak-to-peak of {r['swing_of_vdd'][0]:g}-{r['swing_of_vdd'][1]:g} x VDD about VDD/2 at "
         f"{', '.join(r['corners'])} (spec.yaml operating_range); CLK min_period is the range's fastest.  At the "
         f"range's slowest sine ({r['frequency_hz'][0] / 1e6:g} MHz) these tables are optimistic: clk->Q exceeds "
-        f"them by up to {excess} (the bench of shared/cases/c-05; spec.yaml timing_views), and setup and hold "
-        "differ too (not characterized there): do not time a slower sine with them.")
+        f"them by up to {excess}, the largest over Q held since the DC point, Q toggled once and Q held 32 edges "
+        "with the clock running, 5 fF, D at the trough (shared/cases/c-05 and c-06, tests/cases/timing; longer "
+        "holds not measured; spec.yaml timing_views), and setup and hold differ too (not characterized there): "
+        "do not time a slower sine with them.")
 
 
 def header_comment(cell, fig: dict, area_src: str, early: bool = False) -> str:

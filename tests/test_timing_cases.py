@@ -1,4 +1,4 @@
-"""The timing views against the shared cases' decks and ours, run on the extracted flop (issues 16, 17, 21).
+"""The timing views against the shared cases' decks and ours, run on the extracted flop (issues 16, 17, 21, 22).
 
 c-03 (issue 16): Q toggling at every edge (D at every trough, 40 ps ramps, 5 fF, the stated sine); the
 fastest clk->Q of edges 3-9 per direction.  The delay OpenSTA takes for a hold (min) analysis, asked of
@@ -8,13 +8,15 @@ alone, as before the early view existed, fails at both sign-off corners.
 c-05 (issue 17): at the stated sine (the one the timing views describe), the deck's clk->Q (Q held one and
 two cycles) lies between the delays OpenSTA takes for min and for max analysis, each within the arc
 tolerance; setup and hold there are the independent bench's, at every table point (test_independent.py).
-At the range's slowest sine, which the timing views do not describe, clk->Q exceeds the late tables by what
-spec.yaml timing_views states (and the Liberty header and the README print), at tt and at ss (the tt deck
-moved to ss).
+c-05, c-06 and ours (issue 22): at the operating range's slowest sine, which the timing views do not
+describe, clk->Q exceeds the late tables by at most what spec.yaml timing_views states (and the Liberty
+header and the README print), over several histories (Q held since the DC point, toggled, held 32 edges),
+at tt and at ss, and the statement is the largest of them.
 c-08 (issue 21): EN rising's setup entries at a converged time step: the case's decks where EN lies inside
 the Liberty's limit must block, and every entry of the axis at every corner holds at the 2 ps step."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -24,6 +26,7 @@ from ivrclk.cells import flops
 from ivrclk.spec import corner as spec_corner
 from ivrclk.spec import sine_edge_10_90, signoff_corners, spec
 
+OURS = ROOT / "tests" / "cases" / "timing"   # our own decks beside the shared cases
 REL, FLOOR = 0.05, 2e-12            # the arc tolerance (test_arc_resim.py)
 LOAD_PF = 0.005                     # the decks' Q load
 CELL = next(c for c in flops() if c.name == "ivrclk_sccerg_1")   # the cell the decks instantiate
@@ -121,30 +124,87 @@ def stated_excess() -> dict:
     return spec()["timing_views"]["slowest_sine_clkq_excess"]
 
 
+# ---- c-05, c-06 (issues 17, 22): the range's slowest sine, over several histories ------------------
+# (deck, the corner it was written for, {its .meas: the Q direction}).  The stated excess is the largest
+# over these: Q held since the DC point (c-06 rising at edge 2, c-05 falling at edge 2), Q toggled once
+# (c-05 rising at edge 4), Q held 32 edges with the clock running (ours, each direction).
+SLOWEST_SINE_HISTORIES = {
+    "c-06 held since the DC point": (("c-06", "clkq_ss_100MHz_held.sp"), "ss", {"clkq_rise_edge2_held": "rise"}),
+    "c-05 held since the DC point, then toggled": (("c-05", "clkq_tt_100MHz.sp"), "tt",
+                                                   {"clkq_fall_edge2": "fall", "clkq_rise_edge4": "rise"}),
+    "held 32 edges, Q rising": (OURS / "clkq_tt_100MHz_held32_rise.sp", "tt", {"clkq_rise_edge32_held": "rise"}),
+    "held 32 edges, Q falling": (OURS / "clkq_tt_100MHz_held32_fall.sp", "tt", {"clkq_fall_edge32_held": "fall"}),
+}
+
+
+def _slowest_sine_run(history: str, corner: str) -> dict:
+    deck, written_for, meas = SLOWEST_SINE_HISTORIES[history]
+    text = filled(case_deck(*deck) if isinstance(deck, tuple) else deck, CELL)
+    if corner != written_for:
+        text = at_corner(text, corner, written_for)
+    r = run(text, f"slowest_{corner}_{history.replace(' ', '_').replace(',', '')}")
+    missing = [m for m in meas if r.get(m) is None]
+    assert not missing, f"{history} at {corner}: Q did not switch ({missing}: {r})"
+    return {m: (d, r[m]) for m, d in meas.items()}
+
+
+@pytest.fixture(scope="module")
+def slowest_sine_clkq(remembered):
+    """{history: {.meas name: (Q direction, clk->Q s)}} at one corner, on the extracted flop; every history
+    of every sign-off corner runs at once on first use (the 32-edge decks take about two minutes each;
+    ivrclk.spice caps the ngspice processes at the session's --jobs)."""
+    def measure_all(_):
+        pairs = [(h, c) for c in CORNERS for h in SLOWEST_SINE_HISTORIES]
+        with ThreadPoolExecutor(len(pairs)) as pool:
+            got = list(pool.map(lambda hc: _slowest_sine_run(*hc), pairs))
+        return dict(zip(pairs, got))
+    every = remembered(measure_all)
+    return lambda corner: {h: every("all")[(h, corner)] for h in SLOWEST_SINE_HISTORIES}
+
+
+def excess_problems(excesses: dict, stated: float) -> list:
+    """excesses: {history: clk->Q / late table - 1}.  The stated excess must be the largest of them: none
+    above it (beyond the stated figure's rounding), and it no more than a percentage point above the largest."""
+    worst = max(excesses.values())
+    out = [f"{h}: clk->Q exceeds the late tables by {x:.1%}, above the stated {stated:.1%}"
+           for h, x in excesses.items() if x > stated + EXCESS_ROUNDING]
+    if stated - worst > EXCESS_TOL:
+        out.append(f"the stated {stated:.1%} lies more than {EXCESS_TOL:.0%} above the largest measured {worst:.1%}")
+    return out
+
+
+EXCESS_TOL = 0.01           # the stated excess is at most a percentage point above the largest measured one
+EXCESS_ROUNDING = 0.0005    # spec.yaml states it to 0.1%
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_case_c05_slowest_sine_excess_is_the_stated_one(corner):
+def test_slowest_sine_excess_is_the_largest_over_the_histories(corner, slowest_sine_clkq):
     """The timing views describe the stated sine only; at the range's slowest sine clk->Q exceeds the late
-    tables by the fraction spec.yaml states for this corner, within one percentage point."""
+    tables (as OpenSTA takes them for max analysis) by at most the fraction spec.yaml states for this corner,
+    over every history above, the held one among them, and the statement is that largest excess."""
     lo = min(float(f) for f in spec()["operating_range"]["frequency_hz"])
-    assert lo == 100e6, "the c-05 100 MHz deck is the range's slowest sine"
-    used = sta_delays(corner, block_entries(corner), f"c05_{corner}_late")
-    sim = _c05(corner, 100)
-    measured = max(sim[d] / used[("max", d)] - 1 for d in ("rise", "fall"))
-    assert excess_problems(measured, stated_excess()[corner]) == [], corner
+    assert lo == 100e6, "the decks' 100 MHz sine is the range's slowest"
+    used = sta_delays(corner, block_entries(corner), f"slowest_{corner}_late")
+    excesses = {f"{h}: {m}": t / used[("max", d)] - 1
+                for h, got in slowest_sine_clkq(corner).items() for m, (d, t) in got.items()}
+    assert excess_problems(excesses, stated_excess()[corner]) == [], corner
 
 
-EXCESS_TOL = 0.01       # the stated excess is the measured one within a percentage point
+def test_slowest_sine_histories_include_the_held_and_a_running_one():
+    held = [h for h in SLOWEST_SINE_HISTORIES if "held since the DC point" in h]
+    running = [h for h in SLOWEST_SINE_HISTORIES if "toggled" in h or "edges" in h]
+    assert held and running and len(SLOWEST_SINE_HISTORIES) > 1
 
 
-def excess_problems(measured: float, stated: float) -> list:
-    if abs(measured - stated) > EXCESS_TOL:
-        return [f"clk->Q exceeds the late tables by {measured:.1%} at the slowest sine; stated {stated:.1%}"]
-    return []
-
-
-@pytest.mark.parametrize("offset, fails", [(0.0099, False), (-0.0099, False), (0.0101, True), (-0.0101, True)])
-def test_excess_check_at_its_limit(offset, fails):
-    assert bool(excess_problems(0.187 + offset, 0.187)) == fails
+@pytest.mark.parametrize("measured, stated, fails", [
+    ({"held": 0.100, "toggled": 0.074}, 0.100, False),     # the largest, stated
+    ({"held": 0.100, "toggled": 0.074}, 0.074, True),      # issue 22: the toggled one's figure stated
+    ({"held": 0.1006, "toggled": 0.074}, 0.100, True),     # just past the rounding
+    ({"held": 0.1004, "toggled": 0.074}, 0.100, False),    # within it
+    ({"held": 0.100, "toggled": 0.074}, 0.1099, False),    # a point above the largest: still allowed
+    ({"held": 0.100, "toggled": 0.074}, 0.1101, True)])    # just past a point above
+def test_excess_check_at_its_limit(measured, stated, fails):
+    assert bool(excess_problems(measured, stated)) == fails
 
 
 def test_readme_and_liberty_state_the_timing_range():

@@ -7,9 +7,11 @@
  * Timing: these tables describe the stated sine only (200 MHz, one clock-transition point). Function
  * and gating are signed off for sines of 100-200 MHz with a peak-to-peak of 0.9-1.1 x VDD about VDD/2
  * at tt, ss, ff (spec.yaml operating_range); CLK min_period is the range's fastest. At the range's
- * slowest sine (100 MHz) these tables are optimistic: clk->Q exceeds them by up to 19% at tt, 7% at ss
- * (the bench of shared/cases/c-05; spec.yaml timing_views), and setup and hold differ too (not
- * characterized there): do not time a slower sine with them.
+ * slowest sine (100 MHz) these tables are optimistic: clk->Q exceeds them by up to 20% at tt, 10% at
+ * ss, the largest over Q held since the DC point, Q toggled once and Q held 32 edges with the clock
+ * running, 5 fF, D at the trough (shared/cases/c-05 and c-06, tests/cases/timing; longer holds not
+ * measured; spec.yaml timing_views), and setup and hold differ too (not characterized there): do not
+ * time a slower sine with them.
  * Transition index: the sine's 10-90% edge, 1.47584 ns (asin(0.8)/(pi f)); slew thresholds
  * 10/90, delay thresholds 50.  D and EN bench ramps are linear; their 10-90% time is the sine's edge,
  * except in the setup/hold tables, whose constrained_pin_transition axis is that ramp's 10-90% time:

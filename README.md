@@ -54,10 +54,14 @@ peak-to-peak of 0.9-1.1 x VDD, at tt, ss and ff; those gates run on the extracte
 corner of that box, and the Liberty gives CLK `min_period : 5` and 2.5 ns pulse widths (the fastest
 sine), which OpenSTA checks. **The timing views (Liberty, Verilog specify) describe the stated 200 MHz
 sine only**: their one clock-transition point is its edge. At the range's slow end they are
-optimistic and must not be used to time a slower sine: at 100 MHz clk->Q exceeds the tables by up to
-19% at tt and 7% at ss (`shared/cases/c-05`'s bench on the extracted flop, `spec.yaml`
-`timing_views`, re-measured by `tests/test_timing_cases.py`), and setup and hold differ too (not
-characterized there). Why not mended: a second clock-transition point doubles the flop's
+optimistic and must not be used to time a slower sine: at 100 MHz clk->Q exceeds the late tables by
+up to 20% at tt and 10% at ss, the largest over the histories measured on the extracted flop (5 fF, D
+at the trough): Q held since the DC point (`shared/cases/c-06` rising, `c-05` falling; at ss the held
+rise gives the 10%), Q toggled once (`c-05` rising: 7% at ss, the figure stated before issue 22), Q held
+32 edges with the clock running (`tests/cases/timing`: at tt the held fall gives the 20%; at 100 MHz
+clk->Q moves with how long Q was held, and longer holds were not measured). `spec.yaml` `timing_views`
+holds the figures; `tests/test_timing_cases.py` measures every history at tt and ss and requires the
+stated figure to be the largest of them. Setup and hold differ there too (not characterized). Why not mended: a second clock-transition point doubles the flop's
 characterization (about 2,300 core-s for three corners) and its independent bench (about 1,900
 core-s), about 4,000 core-s more, while the CI already takes 91 minutes on two cores against its
 60 (row `ci_two_cores`); it is a row of UNMET.md (`timing_over_range`). 400 MHz fails at tt and ss today and

@@ -22,14 +22,14 @@ It also holds every item of the project brief (`brief.yaml`) not yet built. Gene
 | `resonant_bench` | deliverable | resonant sine-clock generator bench: ideal inductor, M1 pull-down, M2 pull-up clip, drive pulses 180 degrees apart |  |  |  |
 | `block16` | deliverable | 16-stage routed block of all three gated flops with our hold-fix delay cells |  |  |  |
 | `hold_gatelevel` | deliverable | hold closure of the routed block shown in a gate-level Icarus run |  |  |  |
-| `timing_over_range` | deliverable | timing views over the operating range: a clock-transition axis spanning the sine edges of 100-200 MHz (today: 200 MHz only; at 100 MHz clk->Q exceeds the tables by up to 19% at tt) |  |  |  |
+| `timing_over_range` | deliverable | timing views over the operating range: a clock-transition axis spanning the sine edges of 100-200 MHz (today: 200 MHz only; at 100 MHz clk->Q exceeds the late tables by up to 20% at tt, 10% at ss) |  |  |  |
 | `frequency_axis_400mhz` | deliverable | clock frequency axis 100/200/400 MHz: 400 MHz in the signed-off operating range (today it fails at tt and ss) |  |  |  |
 | `ppa_area` | target | area, ivrclk_sccerg_1 / sg13g2_dfrbp_1 | <= 0.8x | 1.52x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_clk_q_rise` | target | clk->Q, Q rising, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.37x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_clk_q_fall` | target | clk->Q, Q falling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.8x | 1.18x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_energy_toggle` | target | energy per cycle, D toggling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.7x | 0.77x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_setup_hold` | target | setup + hold, D rising, 40 ps data edge, ivrclk_sccerg_1 | <= 250 ps | 302.1 ps | views/doc/ivrclk_sccerg_1.md, like for like at tt |
-| `cost_char_per_corner` | target | Liberty characterization cost, ivrclk_sccerg_1, costliest corner | <= 300 core-s | 925 core-s | views/doc/bench_cost.json (ivrclk_sccerg_1; CI prints a fresh one) |
+| `cost_char_per_corner` | target | Liberty characterization cost, ivrclk_sccerg_1, costliest corner | <= 300 core-s | 1024 core-s | views/doc/bench_cost.json (ivrclk_sccerg_1; CI prints a fresh one) |
 | `ci_two_cores` | target | CI wall time on a 2-core machine (clean clone, taskset -c 0,1) | <= 60 min | 91.4 min | views/doc/ci_time.json (.ci/run's printed wall time, clean clone, taskset -c 0,1) |
 | `hold1_delay_per_area` | target | delay per um^2, ivrclk_hold_1 / sg13g2_dlygate4sd3_1, one bench | >= 1.2x | 0.78x | views/doc/ivrclk_hold_1.md, like for like at tt |
 | `hold2_delay_per_area` | target | delay per um^2, ivrclk_hold_2 / sg13g2_dlygate4sd3_1, one bench | >= 1.2x | 0.66x | views/doc/ivrclk_hold_2.md, like for like at tt |
