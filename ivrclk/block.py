@@ -233,6 +233,7 @@ def clock_period_ns() -> float:
 def sdc_values() -> dict:
     """The numbers the SDC carries, in the Liberty units (ns, pF), straight from spec.yaml."""
     b = block_spec()
+    early, late = ordered_derate(b["derate"])
     return {
         "block_name": b["name"],
         "clock_port": b["clock_port"],
@@ -243,9 +244,21 @@ def sdc_values() -> dict:
         "max_transition_ns": float(b["max_transition_ns"]),
         "max_capacitance_pf": float(b["max_capacitance_pf"]),
         "max_fanout": int(b["max_fanout"]),
-        "derate_early": float(b["derate"]["early"]),
-        "derate_late": float(b["derate"]["late"]),
+        "derate_early": early,
+        "derate_late": late,
     }
+
+
+def ordered_derate(derate: dict) -> tuple:
+    """spec block.derate as (early, late), refused unless 0 < early <= 1 <= late (early == late == 1 is no
+    derate).  The SDC is generated from the spec, so the SDC-against-spec comparison cannot see a swap."""
+    early, late = float(derate["early"]), float(derate["late"])
+    if not 0.0 < early <= 1.0 <= late:
+        raise BlockError(f"{SPEC_FILE}: block.derate early {early}, late {late}: needs 0 < early <= 1 <= late; "
+                         f"an early derate above 1 (or above the late one) and a late one below 1 turn the min "
+                         f"(hold) analysis into a max one and the max (setup) one into a min one: both slacks "
+                         f"optimistic")
+    return early, late
 
 
 def _num(v) -> str:
@@ -341,6 +354,9 @@ def platform_rc(path: Path = None) -> list:
     return out
 
 
+RC_SLOW_TO_FAST = ("slow", "typ", "fast")      # the platform's ORFS corner names
+
+
 def corner_rc() -> dict:
     """ORFS corner name -> RC scale, checked against the spec corners' ORFS names."""
     b = block_spec()
@@ -348,6 +364,12 @@ def corner_rc() -> dict:
     orfs = [c["orfs"] for c in spec_corners()]
     if sorted(rc) != sorted(orfs) or any(c["rc"] not in rc for c in spec_corners()):
         raise BlockError(f"{SPEC_FILE}: block.corner_rc {sorted(rc)} must name the corners' ORFS/rc names {orfs}")
+    ranked = [(name, rc[name]) for name in RC_SLOW_TO_FAST if name in rc]
+    for (slower, s), (faster, f) in zip(ranked, ranked[1:]):
+        # less RC at a slower corner than at a faster one makes both the setup and the hold analysis optimistic
+        if s < f:
+            raise BlockError(f"{SPEC_FILE}: block.corner_rc {slower} {s} is below {faster} {f}: the scales "
+                             f"must run slow >= typ >= fast")
     return rc
 
 

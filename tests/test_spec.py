@@ -1,12 +1,19 @@
 """The routed block's generated constraints against spec.yaml: SDC numbers, derates, limits, the
 ORFS corners and seed, and the per-corner RC pairs.  Expected values are read from spec.yaml here,
 not from the generator; each comparison has a just-inside case (passes) and a just-past case on
-each side (fails)."""
+each side (fails).  The spec's min/max pairs (derates, operating range, corners, RC scales) are
+checked for their order, which the SDC-against-spec comparison cannot see: swapped and just past
+each fail (shared/cases/c-07 among them)."""
+import copy
 import math
+import re
 from pathlib import Path
 
 import pytest
+import yaml
 
+import ivrclk.spec
+from _case_decks import CASES
 from ivrclk import block
 from ivrclk.spec import spec, sine_frequency
 
@@ -154,3 +161,146 @@ def test_corner_rc_naming_a_corner_orfs_does_not_know_is_refused(monkeypatch):
     monkeypatch.setattr(block, "spec", lambda: s)
     with pytest.raises(block.BlockError, match="corner_rc"):
         block.layer_rc_text()
+
+
+# ---- the order of the spec's min/max pairs ------------------------------------------------------
+def spec_with(section: str, key: str, value) -> dict:
+    """A copy of spec.yaml with section[key] replaced; spec.yaml itself is never written."""
+    s = copy.deepcopy(spec())
+    s[section][key] = value
+    return s
+
+
+def test_shared_case_c07_swapped_derates_are_refused(monkeypatch):
+    """shared/cases/c-07 (issue 23): early 1.05, late 0.95 would make hold and setup slack optimistic."""
+    case = yaml.safe_load((CASES / "c-07" / "derate_swapped.yaml").read_text())
+    derate = case["derate"]
+    assert float(derate["early"]) > float(derate["late"])     # the case is still a swap
+    monkeypatch.setattr(block, "spec", lambda: spec_with("block", "derate", derate))
+    named = re.escape(f"block.derate early {float(derate['early'])}, late {float(derate['late'])}")
+    with pytest.raises(block.BlockError, match=named):
+        block.sdc_text()
+
+
+@pytest.mark.parametrize("early, late", [
+    (0.95, 1.05),           # spec.yaml's own
+    (1.0, 1.0),             # no derate
+    (1.0, 1.05), (0.95, 1.0),
+])
+def test_ordered_derates_build_the_sdc(monkeypatch, early, late):
+    monkeypatch.setattr(block, "spec", lambda: spec_with("block", "derate", {"early": early, "late": late}))
+    found = block.read_sdc_values(block.sdc_text())
+    assert (found["derate_early"], found["derate_late"]) == (early, late)
+
+
+@pytest.mark.parametrize("early, late", [
+    (1.05, 0.95),           # swapped
+    (1.0 + PAST, 1.05),     # early just above 1
+    (0.95, 1.0 - PAST),     # late just below 1
+    (1.0 + PAST, 1.0),      # early just above late
+    (0.0, 1.05),            # no early delay at all
+], ids=["swapped", "early_above_1", "late_below_1", "early_above_late", "early_zero"])
+def test_misordered_derates_are_refused(monkeypatch, early, late):
+    monkeypatch.setattr(block, "spec", lambda: spec_with("block", "derate", {"early": early, "late": late}))
+    named = re.escape(f"block.derate early {early}, late {late}: needs 0 < early <= 1 <= late")
+    with pytest.raises(block.BlockError, match=named):
+        block.sdc_text()
+
+
+def test_spec_derates_are_ordered():
+    b = spec()["block"]["derate"]
+    assert block.ordered_derate(b) == (float(b["early"]), float(b["late"]))
+
+
+RANGE_KEYS = ["frequency_hz", "swing_of_vdd"]
+
+
+def range_with(monkeypatch, key: str, pair: list):
+    monkeypatch.setattr(ivrclk.spec, "spec", lambda: spec_with("operating_range", key, pair))
+
+
+@pytest.mark.parametrize("key", RANGE_KEYS)
+def test_operating_range_pairs_in_order_pass(monkeypatch, key):
+    lo, hi = (float(v) for v in spec()["operating_range"][key])
+    assert ivrclk.spec.operating_range()[key] == (lo, hi)
+    range_with(monkeypatch, key, [hi * (1 - PAST), hi])        # low just under high
+    assert ivrclk.spec.operating_range()[key] == (hi * (1 - PAST), hi)
+
+
+@pytest.mark.parametrize("key", RANGE_KEYS)
+@pytest.mark.parametrize("case", ["swapped", "equal", "low_just_above_high", "low_zero"])
+def test_operating_range_pairs_out_of_order_are_refused(monkeypatch, key, case):
+    lo, hi = (float(v) for v in spec()["operating_range"][key])
+    pair = {"swapped": [hi, lo], "equal": [hi, hi], "low_just_above_high": [hi * (1 + PAST), hi],
+            "low_zero": [0.0, hi]}[case]
+    range_with(monkeypatch, key, pair)
+    with pytest.raises(RuntimeError, match=rf"operating_range\.{key} .*0 < low < high"):
+        ivrclk.spec.operating_range()
+
+
+def corners_with(monkeypatch, **changes):
+    """spec.yaml's corners with {corner: {field: value}} changes, read through ivrclk.spec."""
+    s = copy.deepcopy(spec())
+    for name, fields in changes.items():
+        s["corners"][name].update(fields)
+    monkeypatch.setattr(ivrclk.spec, "spec", lambda: s)
+
+
+def test_spec_corners_are_in_order():
+    ivrclk.spec.check_corner_order(spec()["corners"])
+    assert [c["name"] for c in ivrclk.spec.corners()] == list(spec()["corners"])
+
+
+def swapped(field: str, a: str = "ss", b: str = "ff") -> dict:
+    c = spec()["corners"]
+    return {a: {field: c[b][field]}, b: {field: c[a][field]}}
+
+
+@pytest.mark.parametrize("field", ["model", "orfs", "rc", "liberty_name"])
+def test_corner_names_swapped_between_slow_and_fast_are_refused(monkeypatch, field):
+    corners_with(monkeypatch, **swapped(field))
+    with pytest.raises(RuntimeError, match=rf"corners\.ss has {{'{field}'"):
+        ivrclk.spec.corners()
+
+
+def test_corner_vdd_swapped_is_refused(monkeypatch):
+    corners_with(monkeypatch, **swapped("vdd"))
+    with pytest.raises(RuntimeError, match=r"corners\.ss vdd .* is above corners\.tt vdd"):
+        ivrclk.spec.corner("tt")
+
+
+@pytest.mark.parametrize("slower, faster", [("ss", "tt"), ("tt", "ff")])
+def test_corner_vdd_just_past_the_next_corner_is_refused(monkeypatch, slower, faster):
+    vdd = float(spec()["corners"][faster]["vdd"])
+    corners_with(monkeypatch, **{slower: {"vdd": vdd * (1 + PAST)}})
+    with pytest.raises(RuntimeError, match=rf"corners\.{slower} vdd .* is above corners\.{faster} vdd"):
+        ivrclk.spec.corners()
+    corners_with(monkeypatch, **{slower: {"vdd": vdd}})          # equal supplies pass
+    assert ivrclk.spec.corner(slower)["vdd"] == vdd
+
+
+def rc_with(monkeypatch, **scales):
+    rc = dict(spec()["block"]["corner_rc"], **scales)
+    monkeypatch.setattr(block, "spec", lambda: spec_with("block", "corner_rc", rc))
+
+
+def test_spec_corner_rc_runs_slow_to_fast():
+    rc = block.corner_rc()
+    assert rc["slow"] >= rc["typ"] >= rc["fast"]
+
+
+def test_corner_rc_swapped_is_refused(monkeypatch):
+    rc = spec()["block"]["corner_rc"]
+    rc_with(monkeypatch, slow=rc["fast"], fast=rc["slow"])
+    with pytest.raises(block.BlockError, match=r"block\.corner_rc slow .* is below typ .*slow >= typ >= fast"):
+        block.layer_rc_text()
+
+
+@pytest.mark.parametrize("corner, past_typ", [("slow", 1 - PAST), ("fast", 1 + PAST)])
+def test_corner_rc_just_past_typ_is_refused(monkeypatch, corner, past_typ):
+    typ = float(spec()["block"]["corner_rc"]["typ"])
+    rc_with(monkeypatch, **{corner: typ * past_typ})
+    with pytest.raises(block.BlockError, match=r"block\.corner_rc .* is below .*slow >= typ >= fast"):
+        block.corner_rc()
+    rc_with(monkeypatch, **{corner: typ})                        # equal scales pass
+    assert block.corner_rc()[corner] == typ

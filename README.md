@@ -135,7 +135,9 @@ two-flop path must equal it within 5% or 2 ps),
 0.02% or 0.2 ps (delays), so that x2, x0.5, a swapped edge, a changed
 timing_sense or timing_type, min for max and a leakage mean for its min or max each fail; cross-view pins; XOR originality against every sg13g2_stdcell cell (a cell whose XOR with a
 kit cell is under 5% of its own area on each of Activ, GatPoly and Metal1 is a copy); OpenSTA; the routed
-block with DRC and LVS of its merged GDS (below); the spec against the SDC;
+block with DRC and LVS of its merged GDS (below); the spec against the SDC, and the spec's min/max
+pairs in order, which that comparison cannot see (derates 0 < early <= 1 <= late, `shared/cases/c-07`;
+operating range low < high; ss/tt/ff models, ORFS, RC and Liberty names and VDD; RC slow >= typ >= fast);
 damaged copies, each caught by its gate; `nokit` for an unknown kit; the shared cases' decks
 on the extracted flop (`tests/test_timing_cases.py`: `c-03`'s running history against the delay
 OpenSTA takes for hold, `c-05`'s stated sine between OpenSTA's min and max delays and its slowest sine
