@@ -7,7 +7,9 @@ CELLS   := $(notdir $(patsubst %/manifest.yaml,%,$(wildcard cells/*/manifest.yam
 B       := build/cells
 GDS     := $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 PEX     := $(foreach c,$(CELLS),$(B)/$(c)/pex/$(c).pex.spice)
-LAYOUT_SRC := ivrclk/layout.py ivrclk/rules.py ivrclk/layers.py spec.yaml
+# the kit's rule table too: the layout reads it by rule name (ivrclk/rules.py)
+RULE_TABLE := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)
+LAYOUT_SRC := ivrclk/layout.py ivrclk/rulecheck.py ivrclk/rules.py ivrclk/layers.py spec.yaml $(RULE_TABLE)
 LCLAYOUT_SRC := ivrclk/lclayout_run.py ivrclk/lclayout_launch.py ivrclk/lclayout_tech.py ivrclk/lclayout_frame.py \
                 ivrclk/cdl.py cells/%/%.cdl .venv-lclayout/ok
 # a manifest's layout.<field> (route, script), read without Python so make stays fast

@@ -5,7 +5,9 @@ diffusion strips with their gates and contacts, Metal1 and poly wires, poly cont
 Everything the kit's cells share (rails, tie rows, NWell, pSD, boundary) is drawn here once,
 as sg13g2_stdcell draws it, so our cells abut the kit's.
 
-Units: integer nanometres (database unit 1 nm).  Rule values come from ivrclk.rules by name.
+Units: integer nanometres (database unit 1 nm).  Rule values come from ivrclk.rules by name, read
+when a cell is drawn (Derived); a script states what its floorplan needs of them (CellDraw.fit,
+require), and build() checks the cell against the table (ivrclk.rulecheck) before writing it.
 """
 import importlib.util
 import sys
@@ -23,7 +25,8 @@ def nm(um: float) -> int:
     return int(round(um * 1000))
 
 
-# Row template of sg13g2_stdcell (measured on the kit's 84 cells, shared/notes/lclayout.md).
+# Row template of sg13g2_stdcell, measured on the kit's 84 cells (shared/notes/lclayout.md): facts
+# of the cells ours abut, no rule values, so typed here (the README names them).
 ROW_H = nm(spec()["row"]["height_um"])        # 3780
 SITE_W = nm(spec()["row"]["site_um"])         # 480
 RAIL_HALF = 220                                # Metal1 rails 0.44 um wide centred on the cell edges
@@ -35,32 +38,53 @@ NWELL_TOP = ROW_H + 390
 NWELL_OVER = 240                               # NWell extends 0.24 um past the cell sides
 PSD_Y0, PSD_Y1 = 1760, 3600                    # PMOS pSD box
 PSD_OVER = 70
+PSD_TIE_TOP = TIE_HALF + 30                    # pSD over the substrate tie row reaches y = 0.18 um
 
-# Derived from the rule table
-CNT = nm(R.Cnt_a)
-CNT_ACT = nm(R.Cnt_c)          # Activ enclosure of Cont
-CNT_GATE = nm(R.Cnt_f)         # Cont on Activ to GatPoly
-CNT_POLY = nm(R.Cnt_d)         # GatPoly enclosure of Cont
-CNT_POLY_ACT = nm(R.Cnt_e)     # Cont on GatPoly to Activ
-M1W = nm(R.M1_a)
-M1_END = nm(R.M1_c1)           # Metal1 end-cap enclosure of Cont
-GAT_END = nm(R.Gat_c)          # GatPoly end cap over Activ
-SD_CONTACTED = CNT_GATE + CNT + CNT_GATE   # gate-to-gate distance with a contact between
-SD_SHARED = nm(R.Gat_b)                    # gate-to-gate distance without a contact
-SD_END = CNT_ACT + CNT + CNT_GATE          # Activ edge to gate with an end contact
-PSD_TIE_TOP = TIE_HALF + 30                      # pSD over the substrate tie row reaches y = 0.18 um
-# lowest NMOS Activ edge: the gate end cap clears the tie row, and the gate keeps pSD_j from its pSD
-N_ACT_MIN = max(TIE_HALF + nm(R.Gat_d) + GAT_END, PSD_TIE_TOP + nm(R.pSD_j))
-N_ACT_MAX = NWELL_Y - nm(R.NW_d)                 # highest NMOS Activ edge
-P_ACT_MIN = PSD_Y0 + nm(R.pSD_i)                 # lowest PMOS Activ edge (pSD encloses the gate)
-P_ACT_MAX = PSD_Y1 - nm(R.pSD_i)
+
+class Derived:
+    """The drawing's values from the rule table, by rule name, read when a cell is drawn (not when
+    this module is imported): a build under another PDK_ROOT draws with that kit's table."""
+
+    def __init__(self):
+        self.GRID = nm(R.grid)                   # manufacturing grid
+        self.ACT_SPACE = nm(R.Act_b)
+        self.CNT = nm(R.Cnt_a)
+        self.CNT_ACT = nm(R.Cnt_c)               # Activ enclosure of Cont
+        self.CNT_GATE = nm(R.Cnt_f)              # Cont on Activ to GatPoly
+        self.CNT_POLY = nm(R.Cnt_d)              # GatPoly enclosure of Cont
+        self.CNT_POLY_ACT = nm(R.Cnt_e)          # Cont on GatPoly to Activ
+        self.M1W = nm(R.M1_a)
+        self.M1_SPACE = nm(R.M1_b)
+        self.M1_PITCH = self.M1W + self.M1_SPACE  # Metal1 tracks of minimum width at minimum space
+        self.M1_END = nm(R.M1_c1)                # Metal1 end-cap enclosure of Cont
+        self.GAT_L = nm(R.Gat_a)
+        self.GAT_SPACE = nm(R.Gat_b)
+        self.GAT_END = nm(R.Gat_c)               # GatPoly end cap over Activ
+        self.GAT_ACT = nm(R.Gat_d)               # GatPoly to Activ
+        self.PAD_POLY = self.CNT // 2 + self.CNT_POLY   # half a poly contact's GatPoly pad
+        self.PAD_M1 = self.CNT // 2 + self.M1_END       # half a contact's Metal1 pad, end-cap way
+        self.SD_CONTACTED = self.CNT_GATE + self.CNT + self.CNT_GATE   # gate-to-gate distance with a contact between
+        self.SD_SHARED = self.GAT_SPACE                                # gate-to-gate distance without a contact
+        self.SD_END = self.CNT_ACT + self.CNT + self.CNT_GATE          # Activ edge to gate with an end contact
+        # lowest NMOS Activ edge: Act_b from the tie row, the gate end cap Gat_d from it, and the gate
+        # pSD_j from the tie row's pSD
+        self.N_ACT_MIN = max(TIE_HALF + self.ACT_SPACE, TIE_HALF + self.GAT_ACT + self.GAT_END,
+                             PSD_TIE_TOP + nm(R.pSD_j))
+        self.N_ACT_MAX = NWELL_Y - nm(R.NW_d)                 # highest NMOS Activ edge
+        self.P_ACT_MIN = PSD_Y0 + nm(R.pSD_i)                 # lowest PMOS Activ edge (pSD encloses the gate)
+        # highest PMOS Activ edge: pSD encloses the gate, and the same clearances from the top tie row
+        self.P_ACT_MAX = min(PSD_Y1 - nm(R.pSD_i), ROW_H - TIE_HALF - self.ACT_SPACE,
+                             ROW_H - TIE_HALF - self.GAT_ACT - self.GAT_END)
+        self.ACT_HALF = -(-self.ACT_SPACE // 2)       # half of Act_b, rounded up: a neighbour keeps the other half
+        self.SIDE = self.ACT_HALF + self.GRID          # a script cell's devices from its right side
 
 
 class Strip:
     """One diffusion strip, left to right.  `items` alternate S/D regions and gates:
       ('c', net[, y])  S/D with one contact at height y (default: middle of the narrower neighbour),
       ('s', net[, w])  S/D shared by two gates without a contact (w: its length, default Gat_b),
-      ('g', net[, L[, W]])  a gate of length L and channel width W (default: the strip's w).
+      ('g', net[, L[, W]])  a gate of length L (default: the drawing's gate_l) and channel width W
+                            (default: the strip's w).
     An S/D region next to a narrower gate is widened only beyond Gat_d from that gate's end cap,
     so the contact then sits Gat_d + Cnt_c from the gate instead of Cnt_f (a dog-bone)."""
 
@@ -77,7 +101,8 @@ class Strip:
                 j += step
             return gw[j] if 0 <= j < n else None
 
-        gat_d = nm(R.Gat_d)
+        d = cd.d
+        gat_d = d.GAT_ACT
 
         def ys(h):          # y range of an element of height h
             return (y0 - h, y0) if top_aligned else (y0, y0 + h)
@@ -86,11 +111,11 @@ class Strip:
         for i, it in enumerate(items):
             first, last = i == 0, i == n - 1
             if it[0] == "g":
-                L = it[2] if len(it) > 2 and it[2] else nm(R.Gat_a)
+                L = it[2] if len(it) > 2 and it[2] else cd.gate_l
                 self.gates.append((it[1], x, x + L, gw[i]))
                 ya, yb = ys(gw[i])
                 cd.rect("Activ", x, ya, x + L, yb)
-                cd.rect("GatPoly", x, ya - GAT_END, x + L, yb + GAT_END)
+                cd.rect("GatPoly", x, ya - d.GAT_END, x + L, yb + d.GAT_END)
                 x += L
                 continue
             if first or last:
@@ -99,7 +124,7 @@ class Strip:
             wl, wr = near(i, -1), near(i, +1)
             narrow = min(v for v in (wl, wr) if v is not None)
             if it[0] == "s":
-                span = it[2] if len(it) > 2 else SD_SHARED
+                span = it[2] if len(it) > 2 else d.SD_SHARED
                 # a shared region as tall as the wider gate it touches; narrowed Gat_d before a narrower gate
                 adj_l = wl if (i > 0 and gw[i - 1] is not None) else None
                 adj_r = wr if (i < n - 1 and gw[i + 1] is not None) else None
@@ -111,26 +136,26 @@ class Strip:
                 x += span
                 continue
             na, nb = ys(narrow)
-            need = CNT + 2 * CNT_ACT
+            need = d.CNT + 2 * d.CNT_ACT
             default = (na + nb) // 2 if narrow >= need else (na + need // 2 if not top_aligned else nb - need // 2)
             cy = it[2] if len(it) > 2 and it[2] is not None else default
-            c0, c1 = cy - CNT // 2 - CNT_ACT, cy + CNT // 2 + CNT_ACT      # Activ needed round the contact
+            c0, c1 = cy - d.CNT // 2 - d.CNT_ACT, cy + d.CNT // 2 + d.CNT_ACT      # Activ needed round the contact
             if (c0 < y0) if not top_aligned else (c1 > y0):
                 raise ValueError(f"{cd.name}: contact at y={cy} outside its strip (edge {y0})")
             tall = max(v for v in (wl, wr, (c1 - y0) if not top_aligned else (y0 - c0)) if v is not None)
             # Activ taller than a neighbouring gate keeps Gat_d from that gate's end cap
             dl = gat_d if (wl is not None and wl < tall) else 0
             dr = gat_d if (wr is not None and wr < tall) else 0
-            gl = CNT_ACT if first else max(CNT_GATE, dl + CNT_ACT)
-            gr = CNT_ACT if last else max(CNT_GATE, dr + CNT_ACT)
+            gl = d.CNT_ACT if first else max(d.CNT_GATE, dl + d.CNT_ACT)
+            gr = d.CNT_ACT if last else max(d.CNT_GATE, dr + d.CNT_ACT)
             cx0 = x + gl
-            x1 = cx0 + CNT + gr
+            x1 = cx0 + d.CNT + gr
             cd.rect("Activ", x, na, x1, nb)
             ta, tb = ys(tall)
             cd.rect("Activ", x + dl, ta, x1 - dr, tb)
-            self.contacts.append((it[1], cx0 + CNT // 2, cy))
-            cd.cont(cx0 + CNT // 2, cy)
-            cd.rect("Metal1", cx0 + CNT // 2 - M1W // 2, cy - CNT // 2 - M1_END, cx0 + CNT // 2 + M1W // 2, cy + CNT // 2 + M1_END)
+            self.contacts.append((it[1], cx0 + d.CNT // 2, cy))
+            cd.cont(cx0 + d.CNT // 2, cy)
+            cd.rect("Metal1", cx0 + d.CNT // 2 - d.M1W // 2, cy - d.CNT // 2 - d.M1_END, cx0 + d.CNT // 2 + d.M1W // 2, cy + d.CNT // 2 + d.M1_END)
             x = x1
         self.x1 = x
 
@@ -150,16 +175,19 @@ class Strip:
 class CellDraw:
     def __init__(self, name):
         self.name = name
+        self.d = Derived()      # the rule table's values for this drawing
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.width = None
         self.right = 0          # the cell script sets the right edge of its devices
         self.pins = {}
+        self.unfit = []         # floorplan bounds the rule table broke (fit, require)
+        self.gate_l = self.d.GAT_L   # a gate's default length; a script sets its CDL's (device size, not Gat_a)
 
     def li(self, name, purpose="drawing"):
-        l, d = layer(name, purpose)
-        return self.layout.layer(l, d)
+        ln, dt = layer(name, purpose)
+        return self.layout.layer(ln, dt)
 
     def rect(self, lname, x0, y0, x1, y1, purpose="drawing"):
         x0, x1 = sorted((x0, x1))
@@ -167,7 +195,7 @@ class CellDraw:
         self.cell.shapes(self.li(lname, purpose)).insert(db.Box(x0, y0, x1, y1))
 
     def cont(self, cx, cy):
-        h = CNT // 2
+        h = self.d.CNT // 2
         self.rect("Cont", cx - h, cy - h, cx + h, cy + h)
 
     # --- devices ----------------------------------------------------------------------------
@@ -180,7 +208,7 @@ class CellDraw:
     # --- wiring -----------------------------------------------------------------------------
     def wire(self, lname, pts, width=None):
         """Manhattan path through pts, square ends extended by half the width."""
-        w = width or (M1W if lname == "Metal1" else nm(R.Gat_a))
+        w = width or (self.d.M1W if lname == "Metal1" else self.d.GAT_L)
         h = w // 2
         for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
             if xa != xb and ya != yb:
@@ -196,13 +224,13 @@ class CellDraw:
     def polycon(self, cx, cy, m1_horizontal=True):
         """A poly contact: Cont, GatPoly pad (Cnt_d around it) and a Metal1 pad with end caps."""
         self.cont(cx, cy)
-        h = CNT // 2 + CNT_POLY
+        h = self.d.PAD_POLY
         self.rect("GatPoly", cx - h, cy - h, cx + h, cy + h)
-        e = CNT // 2 + M1_END
+        e = self.d.PAD_M1
         if m1_horizontal:
-            self.rect("Metal1", cx - e, cy - CNT // 2, cx + e, cy + CNT // 2)
+            self.rect("Metal1", cx - e, cy - self.d.CNT // 2, cx + e, cy + self.d.CNT // 2)
         else:
-            self.rect("Metal1", cx - CNT // 2, cy - e, cx + CNT // 2, cy + e)
+            self.rect("Metal1", cx - self.d.CNT // 2, cy - e, cx + self.d.CNT // 2, cy + e)
 
     def pin(self, name, x0, y0, x1, y1):
         """A Metal1 pin shape on 8/2 inside the drawn Metal1, and its text on 8/25."""
@@ -222,8 +250,8 @@ class CellDraw:
         self.rect("Activ", 0, -TIE_HALF, W, TIE_HALF)
         self.rect("Activ", 0, ROW_H - TIE_HALF, W, ROW_H + TIE_HALF)
         for x in range(TIE_X0, W, TIE_PITCH):
-            self.cont(x + CNT // 2, 0)
-            self.cont(x + CNT // 2, ROW_H)
+            self.cont(x + self.d.CNT // 2, 0)
+            self.cont(x + self.d.CNT // 2, ROW_H)
         self.rect("pSD", -PSD_OVER, -PSD_TIE_TOP, W + PSD_OVER, PSD_TIE_TOP)
         self.rect("pSD", -PSD_OVER, PSD_Y0, W + PSD_OVER, PSD_Y1)
         self.rect("NWell", -NWELL_OVER, NWELL_Y, W + NWELL_OVER, NWELL_TOP)
@@ -240,6 +268,54 @@ class CellDraw:
             shapes.clear()
             shapes.insert(region)
 
+    # --- a script's floorplan against the table -----------------------------------------------
+    def fit(self, what, lowest, highest, rules):
+        """A script's floorplan element that must lie at y >= lowest and y <= highest, both derived
+        from the table; if the table leaves no room, the build stops naming `rules` (the ones the
+        element grows with) and both bounds."""
+        if lowest > highest:
+            from .rulecheck import Unfit
+            self.unfit.append(Unfit(what, tuple(dict.fromkeys(rules)), lowest, highest))
+
+    def require(self, ok, what, rules):
+        """A script's floorplan condition (two rows' columns aligned, say) that holds under the kit's
+        table and may not under another; if not, the build stops naming `rules` (what it depends on)."""
+        if not ok:
+            from .rulecheck import Unfit
+            self.unfit.append(Unfit(what, tuple(dict.fromkeys(rules))))
+
+    def keep_off_left_side(self):
+        """Shift the drawing east until its Activ, GatPoly and Metal1 keep half of Act_b, Gat_b,
+        M1_b from the cell's west side (a neighbour keeps the other half); no shift needed, none made."""
+        halves = {"Activ": self.d.ACT_HALF, "GatPoly": -(-self.d.GAT_SPACE // 2), "Metal1": -(-self.d.M1_SPACE // 2)}
+        need = 0
+        for name, half in halves.items():
+            region = db.Region(self.cell.shapes(self.li(name)))
+            if not region.is_empty():
+                need = max(need, half - region.bbox().left)
+        if need > 0:
+            step = -(-need // self.d.GRID) * self.d.GRID
+            self.cell.transform(db.Trans(step, 0))
+            self.right += step
+            self.pins = {n: (a + step, b, c + step, d) for n, (a, b, c, d) in self.pins.items()}
+
+    def close(self):
+        """A drawn script cell in the kit's frame: off the west side by half of each spacing, the
+        narrowest whole number of sites that keeps SIDE between our devices and the cell's east side,
+        the row frame, merged layers.  A floorplan the table broke (fit) stops here."""
+        if self.unfit:
+            from .rulecheck import RuleTableError
+            raise RuleTableError(self.name, self.unfit)
+        self.keep_off_left_side()
+        self.width = -(-(self.right + self.d.SIDE) // SITE_W) * SITE_W
+        self.frame()
+        self.finish()
+
+    def check(self):
+        """Raise RuleTableError unless the drawing meets the rule table it was drawn from."""
+        from .rulecheck import require
+        require(self.layout, self.cell)
+
     def write(self, path: Path):
         """Write to a temporary file first: a failed build leaves no half-written GDS."""
         write_gds(self.layout, path)
@@ -251,35 +327,46 @@ ROUTES = ("klayout.db", "lclayout")
 def build(cell_name: str, out: Path = None) -> Path:
     """Lay out a registry cell into out (default: the cell's build GDS), by its manifest's
     layout.route: `klayout.db` draws its script (cells/<c>/layout.py); `lclayout` routes its stored
-    placement with lclayout and frames the result (ivrclk/lclayout_frame.py)."""
+    placement with lclayout and frames the result (ivrclk/lclayout_frame.py).  Either way the cell
+    is checked against the rule table it was drawn from before anything is written: a table the
+    layout cannot follow stops the build (RuleTableError naming the cell, the rules and where)."""
     from .cells import ManifestError, cell
     c = cell(cell_name)
     route = c.manifest["layout"]["route"]
     out = Path(out or c.gds)
     if route == "klayout.db":
-        cd = _draw_script(c)
+        cd = draw_script(c.name, load_script(c.layout_script))
     elif route == "lclayout":
         cd = _route_lclayout(c, out.parent / "lclayout")
     else:
         raise ManifestError(f"{c.dir / 'manifest.yaml'}: layout.route {route!r} is none of {ROUTES}")
+    cd.check()
     cd.write(out)
     return out
 
 
-def _draw_script(c) -> CellDraw:
-    spec_ = importlib.util.spec_from_file_location(f"layout_{c.name}", c.layout_script)
+def load_script(path: Path):
+    """A cell script as a fresh module: its floorplan is read again for every drawing."""
+    spec_ = importlib.util.spec_from_file_location(f"layout_{Path(path).parent.name}", path)
     mod = importlib.util.module_from_spec(spec_)
     try:
         spec_.loader.exec_module(mod)
     except Exception as e:
-        raise RuntimeError(f"{c.layout_script}: {e}") from e
-    cd = CellDraw(c.name)
-    mod.draw(cd)
-    # the narrowest whole number of sites that keeps Act_b/2 between our Activ and a neighbour's
-    edge = nm(R.Act_b) // 2 + 5
-    cd.width = -(-(cd.right + edge) // SITE_W) * SITE_W
-    cd.frame()
-    cd.finish()
+        raise RuntimeError(f"{path}: {e}") from e
+    return mod
+
+
+def draw_script(name: str, script) -> CellDraw:
+    """Cell `name` drawn by a loaded cell script (load_script) in the kit's frame; not yet checked."""
+    cd = CellDraw(name)
+    try:
+        script.draw(cd)
+    except Exception:
+        if cd.unfit:        # a floorplan the table broke drew on from broken positions: that is the cause
+            from .rulecheck import RuleTableError
+            raise RuleTableError(cd.name, cd.unfit)
+        raise
+    cd.close()
     return cd
 
 

@@ -16,7 +16,6 @@ from .layout import SITE_W, CellDraw, nm
 from .rules import R
 
 DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")   # lclayout's drawing kept as it is
-GRID = 5                                                   # the kit's 5 nm manufacturing grid
 
 
 class FrameError(RuntimeError):
@@ -39,14 +38,15 @@ def _labels(ly, cell):
     return out
 
 
-def _up_to_grid(v: int) -> int:
-    return -(-v // GRID) * GRID
+def _up_to_grid(v: int, grid: int) -> int:
+    return -(-v // grid) * grid
 
 
 def _meet_min_area(metal1: db.Region, cell_name: str) -> db.Region:
     """Lengthen every Metal1 polygon under M1_d (lclayout leaves its poly-contact pads so)."""
     min_area = int(round(R.M1_d * 1e6))          # M1_d is in um^2; nm^2 = um^2 * 1e6
     space = nm(R.M1_b)
+    grid = nm(R.grid)                            # the manufacturing grid
     polys = list(metal1.merged().each())
     out = db.Region()
     for i, p in enumerate(polys):
@@ -57,8 +57,8 @@ def _meet_min_area(metal1: db.Region, cell_name: str) -> db.Region:
         b = p.bbox()
         for vertical in (True, False):
             across = b.width() if vertical else b.height()
-            grow = _up_to_grid(max(0, -(-min_area // across) - (b.height() if vertical else b.width())))
-            lo, hi = grow // 2 // GRID * GRID, grow - grow // 2 // GRID * GRID
+            grow = _up_to_grid(max(0, -(-min_area // across) - (b.height() if vertical else b.width())), grid)
+            lo, hi = grow // 2 // grid * grid, grow - grow // 2 // grid * grid
             bigger = (db.Box(b.left, b.bottom - lo, b.right, b.top + hi) if vertical
                       else db.Box(b.left - lo, b.bottom, b.right + hi, b.top))
             grown = db.Region(p) + db.Region(bigger)
@@ -89,7 +89,7 @@ def frame(lclayout_gds, cell) -> CellDraw:
     outline = _region(ly, top, "prBoundary", "boundary").bbox()
     if outline.empty():
         raise FrameError(f"{lclayout_gds}: no outline on prBoundary")
-    devices_right = kept["Activ"].bbox().right + nm(R.Act_b) // 2
+    devices_right = kept["Activ"].bbox().right + cd.d.ACT_HALF
     cd.width = -(-max(outline.right, devices_right) // SITE_W) * SITE_W
     cd.frame()
     labels = _labels(ly, top)

@@ -23,8 +23,13 @@ TECH_PATH = BUILD / "lclayout" / "sg13g2_tech.py"
 
 # Names an expression may use: every rule by name (R.X), the row template, nm(), and GATE_L: the
 # longest channel of the cell being laid out (nm; the minimum gate, Gat_a, unless a cell has longer).
-ROW_NAMES = {"ROW_H": row.ROW_H, "SITE_W": row.SITE_W, "RAIL_HALF": row.RAIL_HALF,
-             "N_ACT_MIN": row.N_ACT_MIN, "P_ACT_MAX": row.P_ACT_MAX}
+def row_names() -> dict:
+    """The row template, and the Activ limits it gives under the current rule table (read now)."""
+    d = row.Derived()
+    return {"ROW_H": row.ROW_H, "SITE_W": row.SITE_W, "RAIL_HALF": row.RAIL_HALF,
+            "N_ACT_MIN": d.N_ACT_MIN, "P_ACT_MAX": d.P_ACT_MAX}
+
+
 GATE_L_LINE = re.compile(r"^# GATE_L = (\d+)\b")
 
 
@@ -35,7 +40,7 @@ def nm(um: float) -> int:
 def evaluate(expr: str, rules=R, gate_l: int = None) -> int:
     """Value of a source expression such as 'nm(R.M1_b)' or 'ROW_H - P_ACT_MAX' (nanometres);
     gate_l: the cell's longest channel in nm (default the minimum gate, Gat_a)."""
-    names = {"R": rules, "nm": nm, "GATE_L": nm(rules.Gat_a) if gate_l is None else gate_l, **ROW_NAMES}
+    names = {"R": rules, "nm": nm, "GATE_L": nm(rules.Gat_a) if gate_l is None else gate_l, **row_names()}
     return eval(expr, {"__builtins__": {"max": max, "min": min}}, names)
 
 

@@ -12,41 +12,78 @@ An S/D net of both rows (DB, CKB, QB, QI) joins through one of its own gate colu
 wire has to cross the channel; crossings of Metal1 wires go under in GatPoly.
 Metal1 only inside the cell, as the kit's flops.
 """
-from ivrclk.layout import nm, N_ACT_MIN, P_ACT_MAX, CNT, CNT_ACT, M1_END, M1W
-from ivrclk.rules import R
+from ivrclk.layout import RAIL_HALF, ROW_H, TIE_HALF
 
-NY = N_ACT_MIN                      # NMOS strips share this bottom edge
-PY = P_ACT_MAX                      # PMOS strips share this top edge
-GAP = nm(0.21) + 10                 # between strips: Act_b and a margin
-L13 = 130
-PITCH = 340                         # Metal1 width + space
-LV = [1120 + k * PITCH for k in range(5)]          # channel levels in L
-TR = [1500 + k * PITCH for k in range(6)]          # tracks over M
-LINK = 1050                         # contact height of the stack nodes linked along the N row
-LOW = NY + CNT_ACT + CNT // 2      # lowest contact in an NMOS strip (VSS, short way to the rail)
+# Floorplan: typed positions and slack (nm), no rule values.  Every distance a rule bounds is that
+# rule, read by name when the cell is drawn, plus the slack named here; the build then checks the
+# result against the table (ivrclk.rulecheck) and stops if this floorplan cannot follow it.
+L13 = 130                           # the CDL's 0.13 um channels (device sizes, not rules)
+PD_W = 600                          # the CDL's W of L1's pull-up (MPD)
+X0 = 200                            # west edge of the first strip
+ACT_SLACK = 10                      # between strips: Act_b and this
+LINK_SLACK = 30                     # stack links above the VSS contacts' pads: M1_b and up to this
+TR_SLACK = 60                       # M's lowest track above the links' pads: M1_b and up to this
+DP_SLACK = 10                       # dp's wires beside the pads they pass: M1_b and this
+POLY_SLACK = 5                      # DG's poly column beside DB's pads: Gat_b and this
+CAP_JOIN = 80                       # a poly column's overlap with the gate end cap it joins
 XLV = 2600                          # R: X pull-up drains to the MPSET gate column
 QBLV = 2180                         # R: QB from M to the MPXR gate and the feedback gate column
 QBB = 1950                          # R: QB inverter drains to the output gate columns
 PINLOW = 1000                       # L: CLK pin landing below the channel levels
-DB_LOW = PY - 600 + CNT // 2 + CNT_ACT             # L1: DB's P contact as low as its strip allows
-DP_HIGH = PY - CNT // 2 - CNT_ACT                  # L1: dp's P contact as high
-DP_WIRE = DB_LOW + CNT // 2 + M1_END + nm(R.M1_b) + M1W // 2 + 10   # dp's wire, clear of DB's contact
+
+# The rules the row's limits and a pad's clearances are derived from (ivrclk.layout.Derived), named
+# when a stack of levels no longer fits
+ROW_ACTIV = ("Act_b", "Gat_c", "Gat_d", "pSD_i", "pSD_j")          # N_ACT_MIN, P_ACT_MAX
+PADS = ("Cnt_a", "Cnt_c", "Cnt_d", "Cnt_e", "M1_c1")               # contact and poly-contact pads
+STRIPS = ("Cnt_a", "Cnt_c", "Cnt_f", "Gat_d")                     # where a strip puts its gates and contacts
 
 
 def draw(c):
     m1, poly, pc = c.m1, c.poly, c.polycon
+    d = c.d
+    c.gate_l = L13
+    CNT, CNT_ACT, M1W, PAD_M1, PAD_POLY = d.CNT, d.CNT_ACT, d.M1W, d.PAD_M1, d.PAD_POLY
+    NY = d.N_ACT_MIN                    # NMOS strips share this bottom edge
+    PY = d.P_ACT_MAX                    # PMOS strips share this top edge
+    GAP = d.ACT_SPACE + ACT_SLACK       # between strips
+    PITCH = d.M1_PITCH                  # Metal1 tracks
+    LOW = NY + CNT_ACT + CNT // 2       # lowest contact in an NMOS strip (VSS, short way to the rail)
+    above = PAD_M1 + d.M1_SPACE + M1W // 2          # a wire's centre above a contact pad's centre
+    # M: stack node links along the N row (LINK) above the VSS contacts, six tracks (TR) above the
+    # links and below the VDD rail and tie row; the floorplan's slack is given up first
+    tr_top = min(ROW_H - RAIL_HALF - d.M1_SPACE - M1W // 2,              # Metal1 below the VDD rail
+                 ROW_H - TIE_HALF - d.GAT_ACT - PAD_POLY,                 # poly pads below its tie row
+                 ROW_H - TIE_HALF - d.CNT_POLY_ACT - CNT // 2)            # and their contacts
+    room = tr_top - 5 * PITCH - (LOW + 2 * above)
+    LINK = LOW + above + max(0, min(LINK_SLACK, room))              # contact height of the stack nodes linked along the N row
+    tr0 = LINK + above + max(0, min(TR_SLACK, room - LINK_SLACK))
+    c.fit("M's six Metal1 tracks over the stacks (pitch M1_a + M1_b)", tr0, tr_top - 5 * PITCH,
+          ("M1_a", "M1_b") + ROW_ACTIV + PADS)
+    TR = [tr0 + k * PITCH for k in range(6)]                          # tracks over M
+    DB_LOW = PY - PD_W + CNT // 2 + CNT_ACT                          # L1: DB's P contact as low as its strip allows
+    DP_HIGH = PY - CNT // 2 - CNT_ACT                               # L1: dp's P contact as high
+    DP_WIRE = DB_LOW + PAD_M1 + d.M1_SPACE + M1W // 2 + DP_SLACK    # dp's wire, clear of DB's contact
     # ---- L1: EN clamp of dp, data NOR (EN on top of its pull-up), DG inverter --------------
     # N: dp | EN (MNDC) | VSS | D (MND) | DB | EN (MNDE) | VSS | DB (MNDG) | DG
     # P:                  DB  | D (MPD) | dp | EN (MPDE) | VDD | DB (MPDG) | DG
     # dp leaves the P row over DB's (low) contact and crosses the channel at the cell's west edge,
     # west of every net that runs east, so the clamp needs no crossing of its own.
-    x = 200
+    x = X0
     nd = c.nstrip(x, NY, 420, [("c", "dp"), ("g", "EN", L13, 300), ("c", "VSS"), ("g", "D"), ("c", "DB"),
                                ("g", "EN"), ("c", "VSS"), ("g", "DB", L13, 300), ("s", "DG", 150), ("c", "DG")])
     xp = nd.c(1)[0] - CNT // 2 - CNT_ACT               # P's first contact sits over N's VSS contact
-    pd = c.pstrip(xp, PY, 600, [("c", "DB", DB_LOW), ("g", "D"), ("c", "dp", DP_HIGH), ("g", "EN"), ("c", "VDD"),
+    pd = c.pstrip(xp, PY, PD_W, [("c", "DB", DB_LOW), ("g", "D"), ("c", "dp", DP_HIGH), ("g", "EN"), ("c", "VDD"),
                                 ("g", "DB", L13, 420), ("s", "DG", 150), ("c", "DG")], top_aligned=True)
-    assert [nd.gx(k)[:2] for k in (1, 2, 3)] == [pd.gx(k)[:2] for k in (0, 1, 2)], "L1: N and P gates misaligned"
+    c.require([nd.gx(k)[:2] for k in (1, 2, 3)] == [pd.gx(k)[:2] for k in (0, 1, 2)],
+              "L1: N and P gates D, EN, DB share their columns", STRIPS)
+    # channel levels in L, poly contacts on the highest and the lowest: between L1's P strip and its
+    # N strip and contacts (L2's are narrower)
+    pad_off_act = max(PAD_POLY + d.GAT_ACT, CNT // 2 + d.CNT_POLY_ACT)     # a poly contact's centre off Activ
+    lv_top = PY - PD_W - pad_off_act
+    lv_low = max(NY + nd.w + pad_off_act, max(cy for _, _, cy in nd.contacts) + above)
+    c.fit("L's five Metal1 levels in the channel (pitch M1_a + M1_b)", lv_low, lv_top - 4 * PITCH,
+          ("M1_a", "M1_b") + ROW_ACTIV + PADS)
+    LV = [lv_top - (4 - k) * PITCH for k in range(5)]
     x = max(nd.x1, pd.x1) + GAP + 200
     # ---- L2: clock NOR, pull-down stronger than pull-up -------------------------------------
     nc = c.nstrip(x, NY, 300, [("c", "VSS"), ("g", "CLK", 1000, 150), ("c", "CKB"), ("g", "EN"), ("c", "VSS")])
@@ -54,11 +91,13 @@ def draw(c):
                                 ("c", "CKB")], top_aligned=True)
     xj = max(nc.x1, pcs.x1) + 300
     # ---- M: reset stack, set stack -----------------------------------------------------------
+    # gates joined without a contact lie far enough apart for poly pads on both columns (Gat_b)
+    SPAN = max(d.SD_SHARED, 2 * PAD_POLY + d.GAT_SPACE - L13)
     x = xj + 6 * PITCH + 200
-    rs = c.nstrip(x, NY, 800, [("c", "r1", LINK), ("g", "DB"), ("s", "r2", 350), ("g", "CLK"), ("c", "VSS", LOW),
+    rs = c.nstrip(x, NY, 800, [("c", "r1", LINK), ("g", "DB"), ("s", "r2", SPAN), ("g", "CLK"), ("c", "VSS", LOW),
                                ("g", "EN"), ("c", "r1", LINK), ("g", "CKB"), ("s", "QI", 300), ("c", "QI", LINK)])
     x = rs.x1 + GAP
-    ss = c.nstrip(x, NY, 800, [("c", "s1", LINK), ("g", "QB"), ("s", "s2", 350), ("g", "DG"), ("s", "s3", 350),
+    ss = c.nstrip(x, NY, 800, [("c", "s1", LINK), ("g", "QB"), ("s", "s2", SPAN), ("g", "DG"), ("s", "s3", SPAN),
                                ("g", "CLK"), ("c", "VSS", LOW), ("g", "EN"), ("c", "s1", LINK), ("g", "CKB"),
                                ("c", "X", LINK)])
     xr = ss.x1 + GAP
@@ -71,7 +110,7 @@ def draw(c):
     for st in (pd, pcs):
         for net, cx, cy in st.contacts:
             if net == "VDD":
-                m1((cx, cy), (cx, 3780))
+                m1((cx, cy), (cx, ROW_H))
 
     # ---- L routing ---------------------------------------------------------------------------
     xenc, xd, xen1, xdb = nd.g(0), nd.g(1), nd.g(2), nd.g(3)
@@ -80,7 +119,7 @@ def draw(c):
         x0, x1, _ = nd.gx(k)
         poly(((x0 + x1) // 2, nd.y0), ((x0 + x1) // 2, pd.y0))
     # dp: P contact up onto the high wire, west past DB's contact, down the west edge to the clamp
-    xv = xenc - CNT // 2 - M1_END - nm(R.M1_b) - M1W // 2 - 10
+    xv = xenc - PAD_M1 - d.M1_SPACE - M1W // 2 - DP_SLACK
     m1(pd.c(1), (pd.c(1)[0], DP_WIRE), (xv, DP_WIRE), (xv, nd.c(0)[1]), nd.c(0))
     # EN: the clamp's gate column rises to LV[3], joined to the NOR's EN column, which also leaves east on LV[1]
     poly((xenc, nd.y0 + nd.gx(0)[2]), (xenc, LV[3]))
@@ -89,15 +128,15 @@ def draw(c):
     xen2 = nc.g(1)
     pc(xen2, LV[1])
     m1((xen1, LV[1]), (xj + 4 * PITCH, LV[1]), (xj + 4 * PITCH, TR[1]))
-    c.pin("EN", xen1 + 300, LV[1] - 80, xen1 + 800, LV[2] + 80)
+    c.pin("EN", xen1 + 300, LV[1] - M1W // 2, xen1 + 800, LV[2] + M1W // 2)
     # D: pin on the D column at LV[2]
     pc(xd, LV[2])
-    c.pin("D", xd - 200, LV[1] - 80, xd + 190, LV[2] + 80)        # room for a Via1 landing
+    c.pin("D", xd - 200, LV[1] - M1W // 2, xd + 190, LV[2] + M1W // 2)        # room for a Via1 landing
     # DB: P drain down to LV[4], N drain up to LV[0], both onto the DB gate column; leaves east on LV[3]
     m1(pd.c(0), (pd.c(0)[0], LV[4]), (xdb, LV[4])); pc(xdb, LV[4])
     m1(nd.c(2), (nd.c(2)[0], LV[0]), (xdb, LV[0])); pc(xdb, LV[0])
     pc(xdb, LV[3])
-    c.rect("GatPoly", xdb - 150, LV[3], xdb + 150, LV[4])          # no notch between neighbouring pads
+    c.rect("GatPoly", xdb - PAD_POLY, LV[3], xdb + PAD_POLY, LV[4])          # no notch between neighbouring pads
     # DB crosses under DG in J: DB rises to TR[4] and DG to TR[3], the order the M tracks need (DB, not
     # DG, runs beside CKB's TR[5]: DG's fall beside CKB narrowed the reset window)
     xa = xj + PITCH + PITCH // 2
@@ -105,8 +144,8 @@ def draw(c):
     poly((xa, LV[3]), (xa, TR[4])); pc(xa, TR[4])
     # DG: P drain down to LV[4], N drain up to LV[0]; joined by a poly column east of the DB pads,
     # under the wires running east; leaves east on LV[4]
-    xdg, xdgj = nd.c(4)[0], xdb + 150 + nm(R.Gat_b) + 150 + 5
-    assert xdg == pd.c(3)[0], "L1: DG contacts misaligned"
+    xdg, xdgj = nd.c(4)[0], xdb + PAD_POLY + d.GAT_SPACE + PAD_POLY + POLY_SLACK
+    c.require(xdg == pd.c(3)[0], "L1: DG's N and P contacts share a Metal1 column", STRIPS)
     m1(pd.c(3), (xdg, LV[4]), (xdgj, LV[4])); pc(xdgj, LV[4])
     m1(nd.c(4), (xdg, LV[0]), (xdgj, LV[0])); pc(xdgj, LV[0])
     poly((xdgj, LV[0]), (xdgj, LV[4]))
@@ -122,8 +161,8 @@ def draw(c):
     c.pin("CLK", xclk - 250, PINLOW - 130, xclk + 250, PINLOW + 200)
     # EN column of the clock NOR: N gate up into the P gate
     ex0, ex1, _ = nc.gx(1)
-    assert pcs.gx(1)[0] <= ex0 and ex1 <= pcs.gx(1)[1], "clock NOR: N EN gate must sit under the P EN gate"
-    poly(((ex0 + ex1) // 2, nc.y0), ((ex0 + ex1) // 2, pcs.y0 - pcs.w - 100))   # into the P gate's end cap
+    c.require(pcs.gx(1)[0] <= ex0 and ex1 <= pcs.gx(1)[1], "clock NOR: the N EN gate sits under the P EN gate", STRIPS)
+    poly(((ex0 + ex1) // 2, nc.y0), ((ex0 + ex1) // 2, pcs.y0 - pcs.w - d.GAT_END + CAP_JOIN))   # into the P gate's end cap
     # CKB: NMOS drain on LV[0] -> TR[0]; PMOS drain east at its own height -> TR[5]
     m1(nc.c(1), (nc.c(1)[0], LV[0]), (xj + 5 * PITCH, LV[0]), (xj + 5 * PITCH, TR[0]))
     m1(pcs.c(1), (xj, pcs.c(1)[1]), (xj, TR[5]))
@@ -137,8 +176,8 @@ def draw(c):
             pc(gxm, y)
         ys = sorted(ys)
         for a, b in zip(ys, ys[1:]):
-            if b - a < 2 * PITCH:          # neighbouring pads on one column: fill the notch between them
-                c.rect("GatPoly", gxm - 150, a, gxm + 150, b)
+            if b - a - 2 * PAD_POLY < d.GAT_SPACE:     # pads on one column closer than Gat_b: fill the notch
+                c.rect("GatPoly", gxm - PAD_POLY, a, gxm + PAD_POLY, b)
         return gxm
     c_db, c_clk_r, c_en_r, c_ckb_r = (column(rs, 0, TR[4]), column(rs, 1, TR[2]), column(rs, 2, TR[1]),
                                       column(rs, 3, TR[0], TR[4], TR[5]))
@@ -170,10 +209,13 @@ def draw(c):
     xqi = pm.c(1)[0]
     nm_ = c.nstrip(xqi - CNT // 2 - CNT_ACT, NY, 740, [("c", "QI"), ("g", "QB", 500, 150), ("c", "VSS"), ("g", "QB"),
                                                      ("s", "Q", 550), ("c", "Q", LOW)])
-    assert nm_.gx(0)[0] == pm.gx(1)[0] and nm_.gx(1)[0] == pm.gx(2)[0], "fb/out columns misaligned"
+    c.require(nm_.gx(0)[0] == pm.gx(1)[0] and nm_.gx(1)[0] == pm.gx(2)[0],
+              "R: the feedback and output gates of both rows share their columns", STRIPS)
+    c.require(nm_.c(2)[0] == pm.c(3)[0], "R: Q's N and P contacts share a Metal1 column", STRIPS)
     x = max(pm.x1, nm_.x1) + GAP
     pq = c.pstrip(x, PY, 420, [("c", "VDD"), ("g", "QI"), ("c", "QB")], top_aligned=True)
     nq = c.nstrip(x, NY, 300, [("c", "VSS"), ("g", "QI"), ("c", "QB")])
+    c.require(nq.c(1)[0] == pq.c(1)[0], "R: QB's N and P contacts share a Metal1 column", STRIPS)
     c.right = max(pq.x1, nq.x1)
     for st in (nm_, nq):
         for net, cx, cy in st.contacts:
@@ -182,7 +224,7 @@ def draw(c):
     for st in (pxg, pm, pq):
         for net, cx, cy in st.contacts:
             if net == "VDD":
-                m1((cx, cy), (cx, 3780))
+                m1((cx, cy), (cx, ROW_H))
     # X: from the set stack on LINK to the MPSET gate column; the pull-up drains join it on XLV
     xg = pm.g(0)
     poly((xg, LINK), (xg, PY - 420))
@@ -197,7 +239,7 @@ def draw(c):
     m1((xr, TR[0]), (xqi, TR[0]))
     m1(nm_.c(0), pm.c(1))
     xq = pm.c(3)[0]
-    xiu = xq - 80 - 180 - 130                     # QI's poly contact west of the Q column
+    xiu = xq - M1W // 2 - d.M1_SPACE - PAD_M1     # QI's poly contact west of the Q column
     m1((xqi, TR[0]), (xiu, TR[0])); pc(xiu, TR[0])
     xqg = pq.g(0)
     poly((xiu, TR[0]), (xqg, TR[0]))
@@ -206,7 +248,7 @@ def draw(c):
     xb = pxg.g(0)
     poly((xb, QBLV), (xb, PY - 300))
     pc(xb, QBLV)
-    xbu = xqi - 80 - 180 - 80                     # QB's poly contact west of the QI column
+    xbu = xqi - M1W // 2 - d.M1_SPACE - CNT // 2  # QB's poly contact (pad upright) west of the QI column
     m1((xr, QBLV), (xbu, QBLV)); pc(xbu, QBLV, False)
     xfb = pm.g(1)
     poly((xbu, QBLV), (xfb, QBLV))
@@ -216,7 +258,7 @@ def draw(c):
     # QB inverter drains: one Metal1 column; west over its gate, under Q in poly, onto the output gates
     xqb = pq.c(1)[0]
     m1(nq.c(1), pq.c(1))
-    xbd = xq + 80 + 180 + 80
+    xbd = xq + M1W // 2 + d.M1_SPACE + CNT // 2   # and east of the Q column
     m1((xqb, QBB), (xbd, QBB)); pc(xbd, QBB, False)
     poly((xbd, QBB), (xfb, QBB))
     # Q: output column
