@@ -62,9 +62,9 @@ rise gives the 10%), Q toggled once (`c-05` rising: 7% at ss, the figure stated 
 clk->Q moves with how long Q was held, and longer holds were not measured). `spec.yaml` `timing_views`
 holds the figures; `tests/test_timing_cases.py` measures every history at tt and ss and requires the
 stated figure to be the largest of them. Setup and hold differ there too (not characterized). Why not mended: a second clock-transition point doubles the flop's
-characterization (about 2,300 core-s for three corners) and its independent bench (about 1,900
-core-s), about 4,000 core-s more, while the CI already takes 91 minutes on two cores against its
-60 (row `ci_two_cores`); it is a row of UNMET.md (`timing_over_range`). 400 MHz fails at tt and ss today and
+characterization (about 2,500 core-s for three corners since issue 21's finer step) and its
+independent bench (about 2,300 core-s), about 4,800 core-s more, while the CI already takes 66
+minutes on two cores against its 60 (row `ci_two_cores`); it is a row of UNMET.md (`timing_over_range`). 400 MHz fails at tt and ss today and
 is a row of UNMET.md too.
 
 **Early and late views.** A flop's clk->Q depends on its history: with the clock running, a Q held
@@ -199,8 +199,9 @@ energy per cycle <= 0.7x with D toggling and <= 0.4x with D held, setup + hold o
 40 ps data edge <= 250 ps. Each one missed is a row of UNMET.md with its measured value. The
 sign-off's own duration is a target too: CI within 60 minutes on two cores (`ci_two_cores`, read from
 `views/doc/ci_time.json`, the wall time `.ci/run` printed for a clean clone under `taskset -c 0,1`:
-91.4 minutes at 3429de3 on this machine, whose benches run about 1.8 times slower than the last
-report's; 34 minutes on its 8 cores).
+66.1 minutes at b3131e3, 26.5 minutes on the other 6 cores of this machine; its speed varies from day
+to day: the same benches ran 2.6 times faster on 2026-12-18 than on 2026-12-17, when 3429de3 took
+91.4 minutes).
 The delay cells' targets (at tt) come from their datasheet's table beside the kit's
 sg13g2_dlygate4sd{1,2,3}_1, all extracted and measured by one bench (`python -m ivrclk.compare_kit
 --delay-gates`, `views/doc/delay_reference.json`; the delay is the smaller of rise and fall at a

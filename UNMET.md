@@ -30,7 +30,7 @@ It also holds every item of the project brief (`brief.yaml`) not yet built. Gene
 | `ppa_energy_toggle` | target | energy per cycle, D toggling, ivrclk_sccerg_1 / sg13g2_dfrbp_1 under the same sine | <= 0.7x | 0.77x | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `ppa_setup_hold` | target | setup + hold, D rising, 40 ps data edge, ivrclk_sccerg_1 | <= 250 ps | 302.1 ps | views/doc/ivrclk_sccerg_1.md, like for like at tt |
 | `cost_char_per_corner` | target | Liberty characterization cost, ivrclk_sccerg_1, costliest corner | <= 300 core-s | 1024 core-s | views/doc/bench_cost.json (ivrclk_sccerg_1; CI prints a fresh one) |
-| `ci_two_cores` | target | CI wall time on a 2-core machine (clean clone, taskset -c 0,1) | <= 60 min | 91.4 min | views/doc/ci_time.json (.ci/run's printed wall time, clean clone, taskset -c 0,1) |
+| `ci_two_cores` | target | CI wall time on a 2-core machine (clean clone, taskset -c 0,1) | <= 60 min | 66.1 min | views/doc/ci_time.json (.ci/run's printed wall time, clean clone, taskset -c 0,1) |
 | `hold1_delay_per_area` | target | delay per um^2, ivrclk_hold_1 / sg13g2_dlygate4sd3_1, one bench | >= 1.2x | 0.78x | views/doc/ivrclk_hold_1.md, like for like at tt |
 | `hold2_delay_per_area` | target | delay per um^2, ivrclk_hold_2 / sg13g2_dlygate4sd3_1, one bench | >= 1.2x | 0.66x | views/doc/ivrclk_hold_2.md, like for like at tt |
 | `hold2_leakage_per_delay` | target | leakage per ps of delay, ivrclk_hold_2 / the lowest of sg13g2_dlygate4sd1_1, 2_1, 3_1 | <= 1x | 1.12x | views/doc/ivrclk_hold_2.md, like for like at tt |
