@@ -14,14 +14,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .layers import layer
-from .layout import RAIL_HALF, ROW_H, TIE_HALF
+from .layout import RAIL_HALF, ROW_H, TIE_HALF, nm
 from .rules import R, table_path
 
 SHOWN = 3          # places named per rule in a message
-
-
-def nm(um: float) -> int:
-    return int(round(um * 1000))
 
 
 class RuleTableError(RuntimeError):

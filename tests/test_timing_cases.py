@@ -21,6 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from _case_decks import RUN, at_corner, case_deck, filled, run
+from independent import compare, libread
 from ivrclk import ROOT, sta
 from ivrclk.cells import flops
 from ivrclk.spec import corner as spec_corner
@@ -153,13 +154,13 @@ def slowest_sine_clkq(remembered):
     """{history: {.meas name: (Q direction, clk->Q s)}} at one corner, on the extracted flop; every history
     of every sign-off corner runs at once on first use (the 32-edge decks take about two minutes each;
     ivrclk.spice caps the ngspice processes at the session's --jobs)."""
-    def measure_all(_):
+    def measure_all():
         pairs = [(h, c) for c in CORNERS for h in SLOWEST_SINE_HISTORIES]
         with ThreadPoolExecutor(len(pairs)) as pool:
             got = list(pool.map(lambda hc: _slowest_sine_run(*hc), pairs))
         return dict(zip(pairs, got))
     every = remembered(measure_all)
-    return lambda corner: {h: every("all")[(h, corner)] for h in SLOWEST_SINE_HISTORIES}
+    return lambda corner: {h: every()[(h, corner)] for h in SLOWEST_SINE_HISTORIES}
 
 
 def excess_problems(excesses: dict, stated: float) -> list:
@@ -231,7 +232,7 @@ REFERENCE_STEP = "2p"
 EDGE1 = 6.25e-9                     # the decks' edge under test (200 MHz: T/4 + T)
 C08_EN = re.compile(r"^VEN en 0 PWL\(0 0 (\S+)n 0 (\S+)n (\S+)\)$", re.M)
 C08_D = re.compile(r"^VD d 0 PWL\(0 0 (\S+)n 0 (\S+)n (\S+)\)$", re.M)
-SETUP_TOL = 1.5e-12                 # the setup/hold tolerance of the independent comparison (compare.py)
+SETUP_TOL = compare.TOL["constraint"][1]   # the independent comparison's setup/hold tolerance (1.5 ps)
 TIGHT = 5e-12                       # EN this far past the Liberty's limit captures: the entry is not loose
 
 
@@ -268,24 +269,24 @@ def blocked(r: dict, corner: str) -> bool:
     return r["qmax"] < 0.1 * float(spec_corner(corner)["vdd"])
 
 
-def en_rise_setup(corner: str, en_t1090: float) -> float:
-    """The late view's EN setup_rising rise_constraint (s) at a 10-90% EN edge of the table's axis."""
-    from independent import libread
+def en_rise_setup_table(corner: str):
+    """The late view's EN setup_rising rise_constraint table (libread.Table, SI units)."""
     lib = libread.read(CELL.liberty(corner))
     groups = [g for g in lib.timings("EN") if g.attr("timing_type") == "setup_rising"]
     assert len(groups) == 1, f"{CELL.liberty(corner)}: {len(groups)} EN setup_rising groups"
-    t = lib.timing_tables(groups[0], ["rise_constraint"])["rise_constraint"]
-    axis = t.indices[t.variables.index("constrained_pin_transition")]
-    assert any(abs(x - en_t1090) < 1e-15 for x in axis), (axis, en_t1090)
-    return t.at(constrained_pin_transition=en_t1090, related_pin_transition=sine_edge_10_90())
+    return lib.timing_tables(groups[0], ["rise_constraint"])["rise_constraint"]
 
 
 def en_axis(corner: str) -> list:
-    from independent import libread
-    lib = libread.read(CELL.liberty(corner))
-    g = next(g for g in lib.timings("EN") if g.attr("timing_type") == "setup_rising")
-    t = lib.timing_tables(g, ["rise_constraint"])["rise_constraint"]
+    t = en_rise_setup_table(corner)
     return list(t.indices[t.variables.index("constrained_pin_transition")])
+
+
+def en_rise_setup(corner: str, en_t1090: float) -> float:
+    """The entry (s) at a 10-90% EN edge of the table's axis."""
+    assert any(abs(x - en_t1090) < 1e-15 for x in en_axis(corner)), (en_axis(corner), en_t1090)
+    t = en_rise_setup_table(corner)
+    return t.at(constrained_pin_transition=en_t1090, related_pin_transition=sine_edge_10_90())
 
 
 def admitted_capture_problems(en_after: float, captured: bool, setup: float) -> list:
@@ -338,7 +339,7 @@ def converged_setup_problems(blocked_inside: bool, captured_past: bool) -> list:
     return out
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", list(spec()["corners"]))
 def test_en_rise_setup_holds_at_the_reference_step(corner, en_setup_at_reference_step):
     """Every EN rising setup entry of the late view (each EN edge of the axis), with the case's stimulus at
     the 2 ps reference step: EN blocks the capture 1.5 ps (the comparison tolerance) inside the Liberty's
